@@ -48,8 +48,18 @@ def bits_of(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=None):
-    tstop = T_START + (nbits + 4) * UI
+# Step setting, chosen by a convergence run at tt against the as-built 5 ps ceiling with trtol
+# cut to 1 (benches/lanebench/converge.py, docs/failures.md): xtrtol = 7 gives trtol back from
+# the XSPICE source's cut, and a 10 ps ceiling held the eye height within 0.44 %, the capture
+# setup and hold within 0.7 ps and every far-end crossing within 0.76 ps (120 bits)
+TMAX = "10p"
+XTRTOL = 7
+
+
+def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=None,
+         tmax=TMAX, xtrtol=XTRTOL, t_start=None):
+    t_start = T_START if t_start is None else t_start
+    tstop = t_start + (nbits + 4) * UI
     d = " ".join(f"d{i}" for i in range(16))
     vcm = vdd - 8e-3 * 50          # 8 mA a side into 50 ohm on chip: the driver's common mode
     hi, lo = vdd - 0.05, vdd - 0.55
@@ -87,12 +97,17 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           "Cfp fp 0 200f", "Cfn fn 0 200f",
           f"Vcm vcm 0 {vcm:.4f}", "Rfp fp vcm 50", "Rfn fn vcm 50",
           # ngspice has no noise: fbdiv2's ring would sit at its symmetric operating point, so
-          # the bench sets its two latches apart at t = 0, as noise does on silicon
-          f".ic v(xl.xdiv.q_p)={vdd} v(xl.xdiv.q_n)={vdd - 0.4:.2f} "
+          # the bench sets its two latches apart at t = 0, as noise does on silicon. fbdiv2's
+          # outputs are the lane's nets c1g_p/c1g_n (an .ic on a subcircuit's port is dropped
+          # with a warning: design review R12); m_p/m_n are inside fbdiv2. Both states start:
+          # benches/blocks/divstart.py
+          f".ic v(xl.c1g_p)={vdd} v(xl.c1g_n)={vdd - 0.4:.2f} "
           f"v(xl.xdiv.m_p)={vdd} v(xl.xdiv.m_n)={vdd - 0.4:.2f}",
+          *([f".option xtrtol={xtrtol}"] if xtrtol else []),
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=7",
-          f"tran 1p {tstop:.4e} 0 5p",
+          f"tran 1p {tstop:.4e} 0 {tmax}",
+          "rusage traniter tranpoints trantime",
           "wrdata lane.txt v(fp) v(fn) i(vdd) v(xl.ckm_p) v(xl.ckm_n) v(xl.xtx.evc_p) "
           "v(xl.xtx.evc_n) v(xl.xtx.odc_p) v(xl.xtx.odc_n) v(xl.ck1g) v(xl.xtree.c500) "
           "v(clk250) v(clk125) v(xl.pm_p) v(xl.pm_n)",
@@ -116,7 +131,7 @@ def freq_mhz(t, x, vdd, t0):
     return (len(c) - 1) / (c[-1] - c[0]) / 1e6
 
 
-def analyse(data, vdd, nbits, tstop):
+def analyse(data, vdd, nbits, tstop, t_start=T_START):
     t = data[:, 0]
     vdiff = data[:, 1] - data[:, 2]
     idd = -data[:, 3]
@@ -171,10 +186,10 @@ def analyse(data, vdd, nbits, tstop):
     # capture margin: txfinal captures ev and od on the falling edge of its mux clock
     ckm = data[:, 4] - data[:, 5]
     edges = crossings(t, ckm, 0.0, -1)
-    edges = edges[edges > T_START]
+    edges = edges[edges > t_start]
     trans = np.sort(np.concatenate([crossings(t, data[:, 6] - data[:, 7]),
                                     crossings(t, data[:, 8] - data[:, 9])]))
-    trans = trans[trans > T_START - 2e-9]
+    trans = trans[trans > t_start - 2e-9]
     setups, holds = [], []
     for e in edges:
         before = trans[trans <= e]
@@ -193,7 +208,7 @@ def analyse(data, vdd, nbits, tstop):
         out[name] = freq_mhz(t, data[:, col], vdd, 5e-9)
     # main predriver edge at the output pair's gates, 20-80 % of its swing
     pm = data[:, 14] - data[:, 15]
-    m = t > T_START
+    m = t > t_start
     amp = 0.5 * (np.percentile(pm[m], 98) - np.percentile(pm[m], 2))
     r = []
     up = crossings(t[m], pm[m], 0.6 * amp, +1)
@@ -205,6 +220,21 @@ def analyse(data, vdd, nbits, tstop):
     out["predrv_edge_ps"] = float(np.median(r)) * 1e12 if r else float("nan")
     out["predrv_swing_mv"] = 2 * amp * 1e3
     return out, (t, vdiff, t_first, centre)
+
+
+def rusage(log):
+    """ngspice's own count of the transient's time points and Newton iterations."""
+    got = {}
+    for line in log.splitlines():
+        for key, name in (("Transient iterations =", "tran_iterations"),
+                          ("Transient timepoints =", "tran_points"),
+                          ("Rejected timepoints =", "tran_rejected")):
+            if line.strip().startswith(key):
+                got[name] = int(float(line.split("=")[1]))
+    if "tran_iterations" not in got or "tran_points" not in got:
+        raise RuntimeError("ngspice printed no rusage counts")
+    got["iterations_per_point"] = got["tran_iterations"] / got["tran_points"]
+    return got
 
 
 def eye_plot(path, t, vdiff, t_first, ph, nbits, title):
@@ -239,6 +269,11 @@ def main():
     ap.add_argument("--work", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
     ap.add_argument("--levels", nargs="*", help="level files in place of lane/'s (bring-up)")
     ap.add_argument("--channel", help="channel subcircuit file in place of channel/ladder.sp")
+    ap.add_argument("--tmax", default=TMAX, help="tran step ceiling (convergence runs)")
+    ap.add_argument("--xtrtol", type=float, default=XTRTOL,
+                    help=".option xtrtol; 0 leaves ngspice's cut of trtol to 1 for XSPICE "
+                         "(convergence runs)")
+    ap.add_argument("--t-start", type=float, default=T_START, help="start-up before the compared bits, s")
     args = ap.parse_args()
 
     codes = tomllib.loads(CODES.read_text())[args.corner]
@@ -267,7 +302,7 @@ def main():
         Path(netlist).write_text("".join((ROOT / "lane" / f"{c}.sp").read_text()
                                          for c in LEAVES))
     text, tstop = deck(args.corner, vdd, header, netlist, codes, args.bits, args.duty,
-                      args.levels, args.channel)
+                      args.levels, args.channel, args.tmax, args.xtrtol, args.t_start)
     (work / "lane.sp").write_text(text)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     p = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=work, capture_output=True, text=True)
@@ -276,10 +311,21 @@ def main():
     if p.returncode != 0 or not (work / "lane.txt").exists():
         sys.stderr.write((p.stdout + p.stderr)[-3000:])
         sys.exit("lane: ngspice failed")
+    # a dropped initial condition, a missing model or a failed measure voids the run; the
+    # kit's "IKR too small - model effect disabled" on the pad diodes is the model's own
+    # ikr = 0 (no high-injection knee) and changes nothing
+    fatal = [ln for ln in (p.stdout + p.stderr).splitlines()
+             if any(k in ln.lower() for k in ("non-existent node", "could not find",
+                                              "measure", "timestep too small", "singular"))
+             and "warning" in ln.lower() or "error" in ln.lower()[:8]]
+    if fatal:
+        sys.stderr.write("\n".join(fatal[:20]) + "\n")
+        sys.exit("lane: ngspice warned of a dropped condition or a failed step")
     data = np.loadtxt(work / "lane.txt", skiprows=1)
-    out, eye = analyse(data, vdd, args.bits, tstop)
+    out, eye = analyse(data, vdd, args.bits, tstop, args.t_start)
     out["cpu_s"] = cpu
     out["cpu_s_per_bit"] = cpu / ((tstop) / UI)
+    out.update(rusage(p.stdout))
     for k in ("tcode", "dcc_code", "post", "edge_sel"):
         out[k] = codes[k]
     for k, v in out.items():

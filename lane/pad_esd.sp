@@ -1,10 +1,15 @@
 * pad_esd: the pad's ESD diodes and pad metal, 200 fF at the output common mode (~1.4 V).
 .subckt pad_esd pad vdd vss
+* The kit's ESD diodes (the _esd subcircuits: the junction with a 1.1 ohm series resistor
+* outside it). The plain junction models carry rs = 600 uohm inside, a node so stiff that the
+* lane took about 9.5 Newton iterations a time point against 3.5 with these (benches/lane.py,
+* tt, 8 ns: docs/failures.md). The _esd subcircuit scales area by 1.54 inside, so area=32.47
+* draws the same 50 um2 junction as before.
 * pad to vss: n+ in p-well (anode p-well at vss, cathode at pad), 1.4 V reverse; 50 um2
 * (5 x 10 um) each: about 39 fF apiece at 1.4 V, the diode half of the 200 fF
-XDN vss pad sky130_fd_pr__diode_pw2nd_05v5 area=50 perim=30
+XDN vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=32.47 perim=30
 * pad to vdd: p+ in n-well (anode at pad, cathode n-well at vdd), 0.4 V reverse
-XDP pad vdd sky130_fd_pr__diode_pd2nw_05v5 area=50 perim=30
+XDP pad vdd sky130_fd_pr__diode_pd2nw_05v5_esd area=32.47 perim=30
 * pad metal to substrate (lumped until extraction): 123 fF, with the diodes' 77 fF at 1.4 V
 * (tt) 200 fF; benches/blocks/pad_esd_cv.sp prints C vs bias
 CPAD pad vss 123f

@@ -6,6 +6,7 @@ under benches/blocks/ are design aids run by hand, and take this one instead. Th
 are the four of the specification (tt, ss_hot, ss_cold, ff_cold), as in
 signoff/caimux.limits.toml.
 """
+import os
 import sys
 
 CORNERS = {
@@ -14,12 +15,35 @@ CORNERS = {
     "ss_cold": ("ss", 1.71, -40, "high", "high"),
     "ff_cold": ("ff", 1.89, -40, "low", "low"),
 }
+# The crossings that the specification's ranges allow (issue "Crossed corners"), run once
+# outside CI by `make crossed`: fast and hot at the low supply, slow and cold at the high
+# supply, and the passives against the transistors (slow transistors with res and cap low,
+# fast transistors with res and cap high). The signoff corners stay the four above.
+CROSSED = {
+    "x_ff_hot_lowv": ("ff", 1.71, 105, "typical", "typical"),
+    "x_ss_cold_highv": ("ss", 1.89, -40, "typical", "typical"),
+    "x_ss_rclow": ("ss", 1.71, 105, "low", "low"),
+    "x_ff_rchigh": ("ff", 1.89, -40, "high", "high"),
+}
+ALL = {**CORNERS, **CROSSED}
 FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
          "models_resistors", "models_capacitors")
 
 
-def header(corner, pdk="/opt/pdk/sky130A"):
-    proc, vdd, temp, res, cap = CORNERS[corner]
+def kit():
+    """sky130A under $PDK_ROOT (design review R13): no fixed path, and a clear stop without it."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        sys.exit("header.py: PDK_ROOT is not set (the SKY130 kit sky130A lies under it)")
+    pdk = os.path.join(root, "sky130A")
+    if not os.path.isdir(os.path.join(pdk, "libs.tech", "combined")):
+        sys.exit(f"header.py: no sky130A models under PDK_ROOT={root}")
+    return pdk
+
+
+def header(corner, pdk=None):
+    pdk = pdk or kit()
+    proc, vdd, temp, res, cap = ALL[corner]
     c = f"{pdk}/libs.tech/combined"
     short = {"typical": "nom"}
     lines = [f"* {corner} (benches/blocks/header.py)",
@@ -39,6 +63,6 @@ def header(corner, pdk="/opt/pdk/sky130A"):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in CORNERS:
-        sys.exit("usage: header.py tt|ss_hot|ss_cold|ff_cold")
+    if len(sys.argv) != 2 or sys.argv[1] not in ALL:
+        sys.exit("usage: header.py " + "|".join(ALL))
     sys.stdout.write(header(sys.argv[1]))

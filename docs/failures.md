@@ -39,6 +39,31 @@ lane bench, as each note says.
   (abstol, vntol, trtol, gear) did not lower it. The lane compares 200 bits a corner (the row
   asks 127) so that CI, four corners in parallel plus the planted fault at tt, stays within its
   time.
+- The lane took 12.5 Newton iterations a time point (as built, tt, 120 bits: 17,481 points,
+  6.6 CPU s a bit with other runs beside it). Cause: the kit's plain junction diodes in
+  pad_esd (sky130_fd_pr__diode_pw2nd_05v5 and __pd2nw_05v5) carry rs = 600 uohm inside
+  (rs_int), an internal node of 1.7e9 S; an 8 ns slice of the lane took 13,118 iterations in
+  1,307 points with them, 3,484 in 993 with the diodes taken out, and 3,519 in 990 with the
+  kit's ESD diode subcircuits (the same junction with rs = 0 and 1.1 ohm outside it); the
+  XSPICE source and method=gear changed nothing. Fix: pad_esd uses the kit's _esd diodes at the
+  same 50 um2 junction (pad capacitance 200.2 fF at 1.4 V, benches/blocks/pad_esd_cv.sp, tt).
+  The lane at tt then read 3.26 iterations a point, eye 195.2 mV against 195.6 mV, capture
+  setup and hold within 0.06 ps of the old diodes (ref and ref_new below; the two runs' PRBS
+  words started 12 bits apart, so their far-end crossings are not comparable one to one).
+- Step setting (design review R10), convergence runs at tt on the schematic, 120 bits each,
+  `python3 benches/lane.py --corner tt --bits 120 --tmax T [--xtrtol 7]` on the same lane files,
+  compared by benches/lanebench/converge.py against the as-built setting (5 ps ceiling, trtol
+  cut to 1 by the XSPICE source):
+  | setting | eye height | capture setup / hold | far-end crossings, max / rms | points | iterations a point | CPU s a bit |
+  |---|---|---|---|---|---|---|
+  | as built (5 ps, trtol 1) | 195.209 mV | 152.18 / 314.42 ps | reference | 11,601 | 3.26 | 1.30 |
+  | xtrtol 7, 10 ps | -0.44 % | -0.61 / +0.68 ps | 0.76 / 0.59 ps | 6,276 | 3.68 | 0.84 |
+  | xtrtol 7, 20 ps | -2.61 % | -4.43 / +3.01 ps | 4.70 / 3.75 ps | 3,964 | 4.01 | 0.61 |
+  With the old diodes: xtrtol 7 and 5 ps moved nothing (0.11 ps, 0.02 %), xtrtol 7 and 10 ps
+  0.88 ps and 0.20 %. Chosen: xtrtol 7 with a 10 ps ceiling (within 1 % and 1 ps). CPU seconds
+  were taken with four to eight runs side by side on the 8 cores. Start-up: the far-end bits are
+  valid from about 14.5 ns at tt (a 10 ns start read 12 errors in the first bits), so the 20 ns
+  start stays for the slow corners.
 - The rehearsal of .ci/run on a clean clone (commit 978ad9f) ended SIGNOFF FAIL: the lane
   bench's 40-minute time-out cut the ss_hot run and the tree fault's tt run, which cost more
   wall time with four lanes side by side (6.8-8.4 CPU s a bit against 5.7-6.8 alone). Fix: the
