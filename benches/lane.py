@@ -40,7 +40,7 @@ import prbs  # noqa: E402
 
 UI = 250e-12
 T_START = 20e-9          # power-up: dividers, PRBS start, the tree's latency and the channel
-LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2", "txfinal", "caimux_lane"]
+LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2", "txfinal", "outstage", "caimux_lane"]
 CODES = ROOT / "benches" / "lanebench" / "codes.toml"
 
 
@@ -86,7 +86,9 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
     for name, val in (("idle", 0), ("edge_sel", codes["edge_sel"]), ("swap", 0), ("rep_en", 0),
                       ("cmp_clk", 0)):
         L.append(f"V{name} {name} 0 {vdd if val else 0}")
-    L += ["Rrext rext 0 2k", "Rterm_hi term_hi 0 1meg", "Rdcc_hi dcc_hi 0 1meg",
+    # REXT = 8 x 50 ohm from the rext pin to vdd (term_rep is a 1/8 copy of term_seg); in
+    # register mode rep_en and cmp_clk stay low and the calibration blocks draw nothing
+    L += ["Rrext rext vdd 400", "Rterm_hi term_hi 0 1meg", "Rdcc_hi dcc_hi 0 1meg",
           f"Xl ck2g_p ck2g_n ibias {d} clk250 clk125 "
           + " ".join(f"tcode{i}" for i in range(5)) + " "
           + " ".join(f"dcc_code{i}" for i in range(7)) + " "
@@ -103,6 +105,9 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           # benches/blocks/divstart.py
           f".ic v(xl.c1g_p)={vdd} v(xl.c1g_n)={vdd - 0.4:.2f} "
           f"v(xl.xdiv.m_p)={vdd} v(xl.xdiv.m_n)={vdd - 0.4:.2f}",
+          # the strongarms' SR latches are bistable and never clocked in register mode: their
+          # outputs are set low, as the logic's reset leaves them after a first comparison
+          ".ic v(term_hi)=0 v(dcc_hi)=0",
           *([f".option xtrtol={xtrtol}"] if xtrtol else []),
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=7",
@@ -110,7 +115,7 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           "rusage traniter tranpoints trantime",
           "wrdata lane.txt v(fp) v(fn) i(vdd) v(xl.ckm_p) v(xl.ckm_n) v(xl.xtx.evc_p) "
           "v(xl.xtx.evc_n) v(xl.xtx.odc_p) v(xl.xtx.odc_n) v(xl.ck1g) v(xl.xtree.c500) "
-          "v(clk250) v(clk125) v(xl.pm_p) v(xl.pm_n)",
+          "v(clk250) v(clk125) v(xl.xout.pm_p) v(xl.xout.pm_n)",
           "quit", ".endc", ".end"]
     return "\n".join(L) + "\n", tstop
 
@@ -293,8 +298,9 @@ def main():
         netlist = str(work / "leaves_mixed.spice")
         Path(netlist).write_text("".join((ROOT / "lane" / f"{c}.sp").read_text() for c in keep)
                                  + (ROOT / "benches" / "lanebench" / "behavioural.sp").read_text())
+    import header as hdr
+    hdr.spiceinit(work)
     if not header:
-        import header as hdr
         header = str(work / "header.spice")
         Path(header).write_text(hdr.header(args.corner))
     if not netlist:
@@ -308,6 +314,8 @@ def main():
     p = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=work, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - r0
     (work / "ngspice.log").write_text(p.stdout + p.stderr)
+    if not hdr.compat_ok(p.stdout + p.stderr):
+        sys.exit("lane: ngspice did not take the kit's compatibility mode (.spiceinit)")
     if p.returncode != 0 or not (work / "lane.txt").exists():
         sys.stderr.write((p.stdout + p.stderr)[-3000:])
         sys.exit("lane: ngspice failed")
@@ -338,7 +346,7 @@ def main():
 
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",
           "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "predrv", "drv_out",
-          "term_seg", "pad_esd"]
+          "term_seg", "pad_esd", "term_rep", "strongarm", "dcc_rc", "cml_dly"]
 
 if __name__ == "__main__":
     main()

@@ -7,8 +7,15 @@
 *                   raises the duty at the muxes); post0..4 post-cursor units (0-28)
 *   idle            electrical idle; edge_sel swaps the clock into fbdiv2 (250 ps shift of
 *                   the divided clocks and of ev/od against the fixed capture edge)
-*   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports; their blocks (strongarm,
-*                   term_rep, dcc_rc) are not built yet, and these ports connect to nothing
+*   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports (architecture, "Calibration,
+*                   training and idle"). rext: REXT = 400 ohm (8 x 50) from this pin to vdd,
+*                   off chip. rep_en turns term_rep's sinks on (TERM only). cmp_clk (CMOS) clocks
+*                   both strongarms; swap exchanges their inputs (and term_rep's two sinks):
+*                   ctrl inverts a swapped decision. term_hi = 1 (swap = 0): the replica reads
+*                   higher than REXT, more legs are needed (tcode up). dcc_hi = 1 (swap = 0):
+*                   the duty of ckm (ckm_p high) is above 50 %. Both hold the last decision
+*                   until the next rising cmp_clk. With cmp_clk = 0 and rep_en = 0 (register
+*                   mode) the calibration blocks draw no current.
 *   txp txn         the pads
 .subckt caimux_lane ck2g_p ck2g_n ibias d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  clk250 clk125
 + tcode0 tcode1 tcode2 tcode3 tcode4 dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4
@@ -22,19 +29,19 @@ Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd vss fbdiv2
 Xc2c c1g_p c1g_n ck1g ck1gb nb_c2c vdd vss cml2cmos
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  ck1g ck1gb ev od clk250 clk125 vdd vss tree16to2
 Xtx ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb_tx vdd vss txfinal
-* predrivers in two tapered stages a tap (design review R9): the final mux's 1 mA cannot
-* drive the 100-unit stage's ~90 fF of input a side within a UI, so a 40-unit stage (main)
-* and a 20-unit stage (post) come first; the two taps see matched delays (post = main one
-* UI later at drv_out's gates)
-Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd vss predrv units=40
-Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd vss predrv units=100
-Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd vss predrv units=20
-Xprp2 pp1_p pp1_n pp_p pp_n idle nb_prp vdd vss predrv units=40
-Xdrv pm_p pm_n pp_p pp_n post0 post1 post2 post3 post4 txp txn nb_drv vdd vss drv_out
-Xtp txp tcode0 tcode1 tcode2 tcode3 tcode4 vdd vss term_seg
-Xtn txn tcode0 tcode1 tcode2 tcode3 tcode4 vdd vss term_seg
-Xep txp vdd vss pad_esd
-Xen txn vdd vss pad_esd
+* output stage (level lane/outstage.sp, shared with the row benches and the model): two
+* tapered predriver stages a tap, drv_out, term_seg and pad_esd on each pad, their wire loads
+Xout main_p main_n post_p post_n idle post0 post1 post2 post3 post4 tcode0 tcode1 tcode2
++ tcode3 tcode4 txp txn nb_prm nb_prp nb_drv vdd vss outstage
+* calibration: the termination replica against REXT and the duty detector at the mux clock
+* pins, each read by a strongarm. term_rep's two sinks (20 unit tail devices each) take their
+* gate from nb_drv: a DC gate load only (~0.4 pF of gate on a line that already holds drv_out's
+* tails and its own decoupling), and the sinks are then ratios of the same unit as drv_out's
+* 16 mA, which sets the pad's drop the replica copies
+Xrep rext tcode0 tcode1 tcode2 tcode3 tcode4 rep_en swap vrep nb_drv vdd vss term_rep
+Xcmt rext vrep cmp_clk swap term_hi term_hib vdd vss strongarm
+Xdrc ckm_p ckm_n fdc_p fdc_n vdd vss dcc_rc
+Xcmd fdc_p fdc_n cmp_clk swap dcc_hi dcc_hib vdd vss strongarm
 * wire loads (docs/design.md): clock spine 50 fF, between blocks 20 fF, predriver to driver 50 fF
 CW_ck_p ck_p vss 50f
 CW_ck_n ck_n vss 50f
@@ -46,16 +53,14 @@ CW_ck1g ck1g vss 20f
 CW_ck1gb ck1gb vss 20f
 CW_ev ev vss 20f
 CW_od od vss 20f
-CW_main_p main_p vss 20f
-CW_main_n main_n vss 20f
-CW_post_p post_p vss 20f
-CW_post_n post_n vss 20f
-CW_pm1_p pm1_p vss 5f
-CW_pm1_n pm1_n vss 5f
-CW_pp1_p pp1_p vss 5f
-CW_pp1_n pp1_n vss 5f
-CW_pm_p pm_p vss 50f
-CW_pm_n pm_n vss 50f
-CW_pp_p pp_p vss 50f
-CW_pp_n pp_n vss 50f
+* calibration wires: dcc_rc sits at the mux clock pins (a short wire inside txfinal's group,
+* 5 fF); the replica and its comparator sit together near the pads (20 fF from the rext pin)
+CW_ckm_p ckm_p vss 5f
+CW_ckm_n ckm_n vss 5f
+CW_rext rext vss 20f
+CW_vrep vrep vss 5f
+CW_term_hi term_hi vss 20f
+CW_dcc_hi dcc_hi vss 20f
+CW_term_hib term_hib vss 5f
+CW_dcc_hib dcc_hib vss 5f
 .ends caimux_lane

@@ -16,10 +16,13 @@ XMN txp m_n tm vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps
 * pair's (with 120/40 um the off sides leaked ~3 % and code 28 lost 0.3 dB)
 XPP txp p_p tp vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
 XPN txn p_n tp vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=6
-* fixed 49 units (196 unit tail devices; 49 + 31 steered = 80) always on the main pair; a switch held on gives
-* them the same drain voltage as the steered units (5 um of switch per unit: ~65 mV)
-XTF cf nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=196
-XSF tm vdd cf vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=49
+* fixed 49 units (196 unit tail devices; 49 + 31 steered = 80) always on the main pair, their
+* drains straight on tm. A switch held on in series (5 um a unit, as the steered units have)
+* put 245 um of triode channel and its junctions on tm, about 1.8 pF in all with the steered
+* groups: tm dipped ~65 mV as the gates crossed and recharged for ~100 ps, so a transition bit
+* carried 2-3 % more current and code 0 read 0.12-0.31 dB of de-emphasis (deemph bench); the
+* fixed units' drains now sit ~65 mV above the steered units', well inside their saturation
+XTF tm nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=196
 * steered groups: n = 1, 2, 4, 8, 16 units (4n unit tail devices); postb high steers the
 * group to the post pair, low to the main pair; 5 um of switch per unit (3 um dropped
 * 0.1 V, eating the unit tails' headroom)

@@ -17,9 +17,11 @@ xmc2 sh ck_n t vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 p
 * track pair: W=6 gives gm for a DC gain near 2 with the load below
 xmd1 q_n d_p st vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmd2 q_p d_n st vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* hold pair (cross-coupled): W=4, smaller than the track pair (less load), loop gain > 1
-xmh1 q_n q_p sh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmh2 q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* hold pair (cross-coupled): W=6, as wide as the track pair: at W=4 the hold loop's gain fell
+* below 1 at ss 1.71 V 105 C with res and cap low (a crossed corner): the held output drooped to
+* 139 mV and fbdiv2 stalled; at W=6 it holds 286 mV there (benches/blocks/capture.py)
+xmh1 q_n q_p sh vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmh2 q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * loads: about 1.35 kohm each (head 409 + body 945 ohm at w=0.69)
 xrp vdd q_p vss sky130_fd_pr__res_high_po w=0.69 l=1.76
 xrn vdd q_n vss sky130_fd_pr__res_high_po w=0.69 l=1.76

@@ -5,15 +5,25 @@
 * main = ev while ck high, od while ck low; post = main one UI (250 ps) later:
 *   post a (ck high) = od path through one more latch transparent while ck low,
 *   post b (ck low)  = ev path through one more latch transparent while ck high.
-* ck_p/ck_n: any CML level or the bench clock; cml_buf turns it into the clock level
-* (vdd-0.3 V .. vdd-0.7 V) on ckm_p/ckm_n, the latch and mux clock pins (for dcc_rc).
+* ck_p/ck_n: any CML level or the bench clock; cml_dly delays it by about 107 ps (tt; 82 ps
+* ff_cold to 129 ps ss_hot) and cml_buf turns it into the clock level (vdd-0.3 V .. vdd-0.7 V)
+* on ckm_p/ckm_n, the latch and mux clock pins (for dcc_rc).
+* Capture phase (architecture, "Data path and its timing", way (a)): with edge_sel = 1 at every
+* corner, cml_dly puts the capture edge (ckm falling) inside the ev/od window: setup and hold
+* >= 105 ps at the four corners and three crossed ones, 96 ps at ss with res and cap low, where
+* fbdiv2 runs only with a stronger latch hold pair (benches/blocks/capture.py, schematic, 50 %
+* bench clock). Without cml_dly, edge_sel = 1 left 0.1 ps at ss_hot and edge_sel = 0 11.5 ps
+* at ff_cold.
 * main, post: CML data level (vdd high, about 0.43 V per side low).
-* Currents: cml_buf 3 mA, 7 latches x 0.5 mA, 2 muxes x 1 mA, 2 cmos2cml x 0.8 mA = 10.1 mA.
+* Currents: cml_dly 1 mA, cml_buf 3 mA, 7 latches x 0.5 mA, 2 muxes x 1 mA, 2 cmos2cml x 0.8 mA
+* = 11.1 mA.
 .subckt txfinal ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb vdd vss
 * CMOS to CML at the flip-flops' inputs
 xcev ev evc_p evc_n nb vdd vss cmos2cml
 xcod od odc_p odc_n nb vdd vss cmos2cml
-xbuf ck_p ck_n ckm_p ckm_n nb vdd vss cml_buf
+* capture clock: the fixed delay, then the local clock buffer
+xdly ck_p ck_n ckl_p ckl_n nb vdd vss cml_dly
+xbuf ckl_p ckl_n ckm_p ckm_n nb vdd vss cml_buf
 * ev flip-flop: master transparent while ck high, slave while ck low (captures at the fall)
 xlem evc_p evc_n ckm_p ckm_n em_p em_n nb vdd vss fbmcml_latch
 xles em_p em_n ckm_n ckm_p ef_p ef_n nb vdd vss fbmcml_latch
@@ -29,6 +39,8 @@ xlpb ef_p ef_n ckm_p ckm_n pb_p pb_n nb vdd vss fbmcml_latch
 xmm ef_p ef_n oh_p oh_n ckm_p ckm_n main_p main_n nb vdd vss fbmcml_mux2
 xmp pa_p pa_n pb_p pb_n ckm_p ckm_n post_p post_n nb vdd vss fbmcml_mux2
 * wire loads: 50 fF clock spine, 5 fF inside the cell group
+CW_ckl_p ckl_p vss 5f
+CW_ckl_n ckl_n vss 5f
 CW_ckm_p ckm_p vss 50f
 CW_ckm_n ckm_n vss 50f
 CW_evc_p evc_p vss 5f

@@ -77,11 +77,12 @@ def main():
         work = ROOT / "build" / "blocks" / "divstart" / corner / state
         work.mkdir(parents=True, exist_ok=True)
         (work / "header.spice").write_text(hdr.header(corner))
+        hdr.spiceinit(work)
         (work / "deck.sp").write_text(deck(vdd, state))
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=work, capture_output=True, text=True)
         log = p.stdout + p.stderr
         (work / "run.log").write_text(log)
-        if p.returncode or not (work / "div.txt").exists():
+        if p.returncode or not (work / "div.txt").exists() or not hdr.compat_ok(log):
             sys.exit(f"divstart: ngspice failed ({work}/run.log)")
         warn = [ln for ln in log.splitlines() if "warning" in ln.lower() and
                 ("ic" in ln.lower() or "node" in ln.lower())]

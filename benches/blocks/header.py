@@ -41,6 +41,22 @@ def kit():
     return pdk
 
 
+def spiceinit(work):
+    """Put the kit's ngspice start-up file in a run folder as .spiceinit: ngbehavior=hsa (the
+    kit's BSIM compatibility mode, which signoff's own deck runs take) and nomodcheck. A script
+    that starts ngspice in a folder without it simulates the kit in another mode."""
+    src = os.path.join(kit(), "libs.tech", "ngspice", "spinit")
+    if not os.path.isfile(src):
+        sys.exit(f"header.py: the kit has no ngspice spinit at {src}")
+    with open(src) as f, open(os.path.join(str(work), ".spiceinit"), "w") as g:
+        g.write(f.read())
+
+
+def compat_ok(log):
+    """True when an ngspice log shows the kit's compatibility mode in force."""
+    return "Compatibility modes selected: hs a" in log
+
+
 def header(corner, pdk=None):
     pdk = pdk or kit()
     proc, vdd, temp, res, cap = ALL[corner]

@@ -9,6 +9,8 @@ name=$(basename "$deck" .sp)
 dir=$root/build/blocks/$name/$corner
 mkdir -p "$dir"
 python3 "$root/benches/blocks/header.py" "$corner" > "$dir/header.spice"
+# the kit's ngspice start-up file (ngbehavior=hsa, as signoff's deck runs take it)
+python3 -c "import sys; sys.path.insert(0, '$root/benches/blocks'); import header; header.spiceinit('$dir')"
 sed "s#ROOT/#$root/#g" "$deck" > "$dir/deck.sp"
 cd "$dir"
 ngspice -b deck.sp > run.log 2>&1 || { tail -20 run.log; echo "ngspice failed: $dir/run.log" >&2; exit 1; }

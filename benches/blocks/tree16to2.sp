@@ -4,8 +4,10 @@
 * the logic's clock-to-output). ev and od each drive a cmos2cml-sized input (10 fF) plus
 * 20 fF of wire. No initial conditions: the dividers start from the operating point.
 * tree16to2_check.py (run from .control) checks the serial order ev, od, ev, od, ... against
-* d0..d15 of each word and prints the ck1g-to-ev/od delays, the ev/od valid window and the
-* latency; the bench prints the supply current of the tree.
+* d0..d15 of each word, d0 on ev in a slot that starts at a ck1g rising edge (errors), and
+* prints the ck1g-to-ev/od delays, the ev/od valid window and the latency; the bench prints the
+* supply current of the tree. The signoff bench `tree` (benches/tree.sp) is this bench made
+* short: five words, 32 ns, the same checker.
 .include header.spice
 .include ROOT/lane/cmos_div2.sp
 .include ROOT/lane/cmos_ddrmux.sp

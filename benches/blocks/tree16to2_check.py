@@ -1,17 +1,33 @@
 #!/usr/bin/env python3
-"""Check a tree16to2 bench run: serial order, ck1g-to-ev/od delay, valid window, latency.
+"""Check a tree16to2 run against the documented bit order; print its timing.
 
-Reads the wrdata table (time, ck1g, ev, od, clk250, clk125, vdd) and the bench's word file.
-Prints 'name = number' lines: errors (bits that differ from d0..d15 of each word, in order),
-the delays from ck1g rising and falling edges to ev/od crossing mid-supply (ps), the valid
-window (500 ps minus the spread of all ev/od mid-supply crossings, and the same with the 20-80 %
-transition bands), the latency from the clk250 rising edge that launches a word to the start
-of its d0 slot, and the divided clock periods.
+Usage: tree16to2_check.py TABLE WORDS. Two callers:
+  - the signoff bench `tree` (benches/tree.sp) runs it as its post script from the project's
+    root (a planted copy's own under a fault): $SIGNOFF_DIR/tree.dat tests/cases/tree_words.in;
+  - the design aid benches/blocks/tree16to2.sp, from its .control, with the 12-word file.
+
+The table (wrdata) holds time, ck1g, ev, od, clk250, clk125, vdd. Prints 'name = number':
+  errors        bits of the stream ev, od, ev, od, ... that differ from d0..d15 of each word.
+                The order is the one lane/tree16to2.sp documents: d0 on ev in a slot that
+                starts at a ck1g rising edge, then d1 on od, d2 on ev in the next slot, ...
+                Only the word phase (which word comes first) is searched, since the dividers
+                and the word source start in any phase.
+  bits          bits compared
+  valid_ps      500 ps less the spread of all ev/od 20-80 % transition bands, each taken
+                against the ck1g edge before it (valid_mid_ps: the same with mid-supply
+                crossings); the architecture budgets >= 350 ps
+  dly_ck{rise,fall}_{ev,od}_{min,max}_ps   ck1g edge to ev/od mid-supply crossing
+  latency_ns    the clk250 rising edge that launches a word to the start of its d0 slot
+  period_clk250_ns, period_clk125_ns
+Exits non-zero when the table is missing or a figure cannot be computed.
 """
+import os
 import sys
+
 import numpy as np
 
-T_SKIP = 14e-9          # start-up of the dividers and the first word through the tree
+T_SKIP = 10e-9          # start-up: the dividers, then the first launched word through the tree
+SLOT = 500e-12          # one ev/od bit (half a ck1g period)
 
 
 def crossings(t, v, level, direction=0):
@@ -25,59 +41,71 @@ def crossings(t, v, level, direction=0):
     return np.array(out)
 
 
-def main():
-    print()     # ngspice's progress line ends without a newline
-    data = np.loadtxt(sys.argv[1], skiprows=1)
-    t, ck, ev, od, c250, c125, vdd = data.T
-    vh = vdd.max() / 2
+def read_words(path):
+    """Words of a d_state file: 'state d0 .. d15 input -> next', one line per input value."""
     words = []
-    for line in open(sys.argv[2]):
+    for line in open(path):
         f = line.split()
         if not f or f[0].startswith('*') or f[-2] != '->' or f[-3] != '0':
             continue
         words.append([1 if x[0] == '1' else 0 for x in f[1:17]])
+    if not words:
+        sys.exit(f'tree16to2_check: no words in {path}')
+    return words
+
+
+def main():
+    print()     # ngspice's progress line ends without a newline
+    if len(sys.argv) != 3:
+        sys.exit('usage: tree16to2_check.py TABLE WORDS')
+    table, wordfile = sys.argv[1], sys.argv[2]
+    if not os.path.isfile(table):
+        sys.exit(f'tree16to2_check: no table {table}: the simulation did not run')
+    data = np.loadtxt(table, skiprows=1)
+    t, ck, ev, od, c250, c125, vdd = data.T
+    vh = vdd.max() / 2
+    words = read_words(wordfile)
     ck_r = crossings(t, ck, vh, +1)
     ck_f = crossings(t, ck, vh, -1)
     edges = np.sort(np.concatenate([ck_r, ck_f]))
     edges = edges[(edges > T_SKIP) & (edges < t[-1] - 1e-9)]
+    if len(edges) < 8 * len(words):
+        sys.exit(f'tree16to2_check: {len(edges)} ck1g edges after start-up, too few for one '
+                 f'pass of {len(words)} words (8 slots a word)')
+    t_end = edges[-1] + SLOT          # crossings later than the last slot are not judged
+    rising = np.array([np.min(abs(ck_r - e)) < 1e-12 for e in edges])
     # delays: every ev/od crossing belongs to the last ck1g edge before it
     res = {}
     spread50, band = [], []
+    lo, hi = 0.4 * vh, 1.6 * vh
     for name, v in (('ev', ev), ('od', od)):
         for kind, ref in (('rise', ck_r), ('fall', ck_f)):
             d = []
             for x in crossings(t, v, vh):
                 e = ref[ref < x]
-                if len(e) and x > T_SKIP and x - e[-1] < 1e-9:
+                if len(e) and T_SKIP < x < t_end and x - e[-1] < 1e-9:
                     allp = edges[edges < x]
                     if len(allp) and allp[-1] == e[-1]:
                         d.append(x - e[-1])
             res[(name, kind)] = np.array(d)
             spread50 += d
         # 20-80 % bands of each transition, relative to its ck1g edge
-        lo, hi = 0.4 * vh, 1.6 * vh
         for x in crossings(t, v, vh):
-            if x <= T_SKIP:
+            if not T_SKIP < x < t_end:
                 continue
             e = edges[edges < x]
             if not len(e):
                 continue
-            i = np.searchsorted(t, x)
             win = (t > x - 300e-12) & (t < x + 300e-12)
-            tt, vv = t[win], v[win]
-            c = np.concatenate([crossings(tt, vv, lo), crossings(tt, vv, hi)])
+            c = np.concatenate([crossings(t[win], v[win], lo), crossings(t[win], v[win], hi)])
             if len(c):
                 band += [c.min() - e[-1], c.max() - e[-1]]
-    for (name, kind), d in res.items():
-        if len(d):
-            print(f'dly_ck{kind}_{name}_min_ps = {d.min()*1e12:.1f}')
-            print(f'dly_ck{kind}_{name}_max_ps = {d.max()*1e12:.1f}')
+    if not spread50 or not band:
+        sys.exit('tree16to2_check: ev/od never change after start-up')
     spread50 = np.array(spread50)
     band = np.array(band)
-    print(f'valid_mid_ps = {500 - (spread50.max() - spread50.min())*1e12:.1f}')
-    print(f'valid_2080_ps = {500 - (band.max() - band.min())*1e12:.1f}')
-    # sample each slot half-way between the latest crossing and the next edge
-    off = (spread50.max() + 500e-12) / 2
+    # sample each slot half-way between the latest mid-supply crossing and the next edge
+    off = (spread50.max() + SLOT) / 2
     obs = []
     for e in edges:
         i = np.searchsorted(t, e + off)
@@ -85,17 +113,29 @@ def main():
     obs = np.array(obs)
     exp = np.array(sum(words, []))
     n = len(exp)
+    # obs[2k], obs[2k+1] are ev, od of the slot that starts at edges[k]; with the stream
+    # aligned so that obs[i] is exp[(s + i) % n], a word starts at obs index i = (-s) % 16 (mod 16):
+    # the documented order needs i even (d0 on ev) and edges[i / 2] a rising edge
     best = None
     for s in range(n):
-        ref = np.array([exp[(s + k) % n] for k in range(len(obs))])
+        i0 = (-s) % 16
+        if i0 % 2 or not rising[i0 // 2]:
+            continue
+        ref = exp[(s + np.arange(len(obs))) % n]
         err = int(np.sum(ref != obs))
         if best is None or err < best[0]:
             best = (err, s)
     err, s = best
-    print(f'bits_checked = {len(obs)}')
-    print(f'order_errors = {err}')
-    # latency: word w starts at slot k0 where (s + 2*k0) % 16 == 0
-    k0 = next(k for k in range(8) if (s + 2 * k) % 16 == 0)
+    print(f'bits = {len(obs)}')
+    print(f'errors = {err}')
+    print(f'valid_ps = {(SLOT - (band.max() - band.min()))*1e12:.1f}')
+    print(f'valid_mid_ps = {(SLOT - (spread50.max() - spread50.min()))*1e12:.1f}')
+    for (name, kind), d in res.items():
+        if len(d):
+            print(f'dly_ck{kind}_{name}_min_ps = {d.min()*1e12:.1f}')
+            print(f'dly_ck{kind}_{name}_max_ps = {d.max()*1e12:.1f}')
+    # latency: the first word start in the run is at slot k0 = i0 / 2, holding word w
+    k0 = ((-s) % 16) // 2
     w = ((s + 2 * k0) // 16) % len(words)
     t_slot = edges[k0]
     c250_r = crossings(t, c250, vh, +1)
@@ -103,10 +143,7 @@ def main():
     # counted modulo the word count: take the latest such edge before the slot
     launch = [c250_r[j] for j in range(len(c250_r)) if (j + 1) % len(words) == w and c250_r[j] < t_slot]
     if launch:
-        lat = t_slot - launch[-1]
-        print(f'latency_launch_to_d0_ns = {lat*1e9:.3f}')
-    first_r = ck_r[np.argmin(abs(ck_r - t_slot))]
-    print(f'd0_slot_on_ck1g_rise = {int(abs(first_r - t_slot) < 1e-12)}')
+        print(f'latency_ns = {(t_slot - launch[-1])*1e9:.3f}')
     for name, v in (('clk250', c250), ('clk125', c125)):
         r = crossings(t, v, vh, +1)
         r = r[r > T_SKIP]

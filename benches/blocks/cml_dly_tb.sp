@@ -1,0 +1,86 @@
+* cml_dly bench: an ideal 2 GHz clock at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V
+* low a side, 40 ps ramps) drives (a) txfinal's clock path as it was, cml_buf alone (xa), and
+* (b) cml_dly then cml_buf (xd, xb), as txfinal now has it. Each cml_buf carries txfinal's
+* clock load: the clock pins of 7 fbmcml_latch and 2 fbmcml_mux2 (fixed data) and the 50 fF
+* spine. cml_dly's output carries 5 fF of wire a side.
+* Prints: d_ref (ck -> ckm, cml_buf alone), d_new (ck -> ckm through cml_dly), d_add (the
+* added delay, falling ckm edge: the capture edge), d_addr (rising), d_st1 and d_st2 (each
+* stage of cml_dly), the swing a side of m (stage 1), y (stage 2), ckm with and without
+* cml_dly, and cml_dly's supply current.
+* Run: benches/blocks/run.sh benches/blocks/cml_dly_tb.sp CORNER
+.include header.spice
+.include ROOT/lane/cml_buf.sp
+.include ROOT/lane/fbmcml_latch.sp
+.include ROOT/lane/fbmcml_mux2.sp
+.include ROOT/lane/cml_dly.sp
+.option num_threads=1
+vdd vdd 0 {vdd}
+vdly vddd 0 {vdd}
+ib vdd nb 100u
+xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vckp ck_p 0 pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
+vckn ck_n 0 pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
+vdp dp 0 {vdd}
+vdn dn 0 {vdd-0.4}
+* (a) cml_buf alone and its load
+xa ck_p ck_n ka_p ka_n nb vdd 0 cml_buf
+.subckt ckload k_p k_n dp dn nb vdd
+xl1 dp dn k_p k_n q1p q1n nb vdd 0 fbmcml_latch
+xl2 dp dn k_n k_p q2p q2n nb vdd 0 fbmcml_latch
+xl3 dp dn k_p k_n q3p q3n nb vdd 0 fbmcml_latch
+xl4 dp dn k_n k_p q4p q4n nb vdd 0 fbmcml_latch
+xl5 dp dn k_p k_n q5p q5n nb vdd 0 fbmcml_latch
+xl6 dp dn k_n k_p q6p q6n nb vdd 0 fbmcml_latch
+xl7 dp dn k_p k_n q7p q7n nb vdd 0 fbmcml_latch
+xm1 dp dn dn dp k_p k_n y1p y1n nb vdd 0 fbmcml_mux2
+xm2 dp dn dn dp k_p k_n y2p y2n nb vdd 0 fbmcml_mux2
+cs1 k_p 0 50f
+cs2 k_n 0 50f
+.ends ckload
+xla ka_p ka_n dp dn nb vdd ckload
+* (b) cml_dly, then cml_buf and the same load
+xd ck_p ck_n y_p y_n nb vddd 0 cml_dly
+cwy1 y_p 0 5f
+cwy2 y_n 0 5f
+xb y_p y_n kb_p kb_n nb vdd 0 cml_buf
+xlb kb_p kb_n dp dn nb vdd ckload
+.control
+set num_threads=1
+tran 1p 6n 0 2p
+let ck = v(ck_p)-v(ck_n)
+let ya = v(ka_p)-v(ka_n)
+let yb = v(kb_p)-v(kb_n)
+let yd = v(y_p)-v(y_n)
+let md = v(xd.m_p)-v(xd.m_n)
+meas tran tck when ck=0 fall=1 td=4n
+meas tran tckr when ck=0 rise=1 td=4n
+meas tran ta when ya=0 fall=1 td=4n
+meas tran tb when yb=0 fall=1 td=4n
+meas tran tar when ya=0 rise=1 td=4n
+meas tran tbr when yb=0 rise=1 td=4n
+meas tran tm when md=0 fall=1 td=4n
+meas tran ty when yd=0 fall=1 td=4n
+let d_ref = (ta-tck)*1e12
+let d_new = (tb-tck)*1e12
+let d_add = (tb-ta)*1e12
+let d_addr = (tbr-tar)*1e12
+let d_st1 = (tm-tck)*1e12
+let d_st2 = (ty-tm)*1e12
+print d_ref d_new d_add d_addr d_st1 d_st2
+meas tran mhi max v(xd.m_p) from=4n to=6n
+meas tran mlo min v(xd.m_p) from=4n to=6n
+meas tran yhi max v(y_p) from=4n to=6n
+meas tran ylo min v(y_p) from=4n to=6n
+meas tran kbhi max v(kb_p) from=4n to=6n
+meas tran kblo min v(kb_p) from=4n to=6n
+meas tran kahi max v(ka_p) from=4n to=6n
+meas tran kalo min v(ka_p) from=4n to=6n
+meas tran idly avg i(vdly) from=4n to=6n
+let sw_m_mv = (mhi-mlo)*1e3
+let sw_y_mv = (yhi-ylo)*1e3
+let sw_ckm_mv = (kbhi-kblo)*1e3
+let sw_ckm_ref_mv = (kahi-kalo)*1e3
+let i_dly_ma = -idly*1e3
+print sw_m_mv sw_y_mv sw_ckm_mv sw_ckm_ref_mv i_dly_ma
+.endc
+.end

@@ -1,0 +1,128 @@
+* deemph: post-cursor de-emphasis of the transistor output stage, codes 0-28, dynamic
+*
+* Rows: deemph.max_db >= 9, deemph.first_db <= 0.1, deemph.step_max_db <= 1.0,
+* deemph.step_min_db >= 0.1 (every code raises the de-emphasis).
+* The output stage of the lane (lane/outstage.sp: main predriver 40 then 100 units,
+* post 20 then 40, drv_out, term_seg and pad_esd on each pad, the lane's wire loads), biased by
+* bias_mirror from 100 uA through 1 Mohm as in the lane. The final muxes are ideal CML sources
+* (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main and the
+* same one UI later on post, from the operating point of a steady zero. Near-end load: the far
+* end without the channel, 50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
+* De-emphasis of code k = 20 log10(transition level / steady level) of the differential pad
+* voltage, both taken peak to peak (rising less falling transition bit, 4th one less 4th zero),
+* each sampled mid-bit after the driver's delay (input crossing to pad crossing, measured at
+* code 0 and held for every code, so that every code is read at the same instant). Dynamic, so
+* the main pair's incomplete switching shows (design review R9).
+* Termination held at code 16 (mid-range), not the calibrated code, so that the bench needs no
+* model: both levels are currents into the same pad load, so the load divides out of the ratio
+* of ideal steering, and what is left is the driver's own dependence on the pad's voltage.
+* Measured at tt, tcode 0 against 31 (63 against 41 ohm): every code's figure moves by 0.06 to
+* 0.11 dB alike (the transition bit's excess current at code 0 grows with the lower pad
+* resistance), the steps by under 0.003 dB.
+.param tc=16
+.include $ROOT/lane/outstage.sp
+.option method=gear noinit
+Vdd vdd 0 {vdd}
+* bias as in the lane: 100 uA through 1 Mohm of source impedance into bias_mirror
+Ibias 0 ibias 100u
+Rbias ibias 0 1meg
+Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
+* final mux outputs: offsets on vdd (0 for a one on _p, -0.4 for a zero), 30 ps edges
+* main bits 0011110000 (bit 0 from 0 to 250 ps): rises at 0.5 ns, falls at 1.5 ns
+Vmp main_p vdd PWL(0 -0.4 485p -0.4 515p 0 1485p 0 1515p -0.4)
+Vmn main_n vdd PWL(0 0 485p 0 515p -0.4 1485p -0.4 1515p 0)
+* post = main one UI (250 ps) later
+Vpp post_p vdd PWL(0 -0.4 735p -0.4 765p 0 1735p 0 1765p -0.4)
+Vpn post_n vdd PWL(0 0 735p 0 765p -0.4 1735p -0.4 1765p 0)
+Vidle idle 0 0
+* post code bits (CMOS), set per code in the loop below
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+* termination code tc, bit by bit
+Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
+Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
+Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
+Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
+Vt4 t4 0 {vdd*floor(tc/16)}
+* the stage's current (predrivers and drv_out) read through its own ground
+Vsd sd 0 0
+Xos main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn nb_prm nb_prp
++ nb_drv vdd sd outstage
+* far end without the channel
+Vcm vcm 0 {vdd-0.4}
+RFP txp vcm 50
+RFN txn vcm 50
+CFP txp 0 200f
+CFN txn 0 200f
+.control
+set num_threads=1
+op
+let vdv = v(vdd)
+set vdv = "$&vdv"
+let istg = i(vsd)*1e3
+echo "i_stage_ma = $&istg"
+set dprev = 0
+set smax = -100
+set smin = 100
+set dmax = -100
+set dly = 0
+foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28
+  let x = ($k - 2*floor($k/2))*$vdv
+  alter vk0 dc = $&x
+  let x = (floor($k/2) - 2*floor($k/4))*$vdv
+  alter vk1 dc = $&x
+  let x = (floor($k/4) - 2*floor($k/8))*$vdv
+  alter vk2 dc = $&x
+  let x = (floor($k/8) - 2*floor($k/16))*$vdv
+  alter vk3 dc = $&x
+  let x = floor($k/16)*$vdv
+  alter vk4 dc = $&x
+* 5 ps ceiling: against 2 ps it moved codes 0 and 28 by 0.013 and 0.020 dB (tt)
+  tran 1p 2.6n 0 5p
+  let vd = v(txp) - v(txn)
+  if $k = 0
+*   the driver's delay: main input crossing (0.5 ns) to the pad's crossing
+    meas tran m_tcross when vd=0 rise=1
+    let dl = m_tcross - 0.5n
+    set dly = "$&dl"
+    let dlp = dl*1e12
+    echo "delay_ps = $&dlp"
+  end
+* mid-bit samples: rising transition (bit 2), 4th one (bit 5), falling transition (bit 6),
+* 4th zero (bit 9)
+  let ts4 = 0.625n + $dly
+  let ts7 = 1.375n + $dly
+  let ts8 = 1.625n + $dly
+  let ts11 = 2.375n + $dly
+  meas tran m_tr find vd at=$&ts4
+  meas tran m_sh find vd at=$&ts7
+  meas tran m_tf find vd at=$&ts8
+  meas tran m_sl find vd at=$&ts11
+  let de = 20*log10((m_tr - m_tf)/(m_sh - m_sl))
+  let trm = (m_tr - m_tf)*1e3
+  let stm = (m_sh - m_sl)*1e3
+  echo "table: code $k deemph_db $&de transition_mvpp $&trm steady_mvpp $&stm"
+  if $k = 0
+    echo "first_db = $&de"
+  else
+    let st = de - $dprev
+    if st > $smax
+      set smax = "$&st"
+    end
+    if st < $smin
+      set smin = "$&st"
+    end
+  end
+  if de > $dmax
+    set dmax = "$&de"
+  end
+  set dprev = "$&de"
+end
+echo "max_db = $dmax"
+echo "step_max_db = $smax"
+echo "step_min_db = $smin"
+.endc
+.end

@@ -1,0 +1,103 @@
+* idle: electrical idle of the transistor output stage
+*
+* Rows: idle.diff_mv <= 20 (differential output in idle), idle.cm_shift_mv <= 100 (common-mode
+* shift between active and idle).
+* The output stage of the lane (lane/outstage.sp), biased by bias_mirror from 100 uA
+* through 1 Mohm as in the lane, into the far end without the channel (50 ohm a side to
+* vdd - 0.4 V, 200 fF). Termination at code 16 (mid-range) in both states, so that the shift is
+* the driver's alone.
+* Active: static data from ideal CML sources (high at vdd, 0.4 V per side), a steady one and a
+* steady zero (main = post), at post codes 0, 14 and 28; its common mode is the mean of txp and
+* txn. Idle: idle = 1 on all four predriver stages, so both gates of each drv_out pair go high
+* and each pad carries half of the 16 mA. Operating points only: idle is a static state.
+* Prints diff_mv, the largest |txp - txn| in idle, and cm_shift_mv, the largest |common mode in
+* idle - common mode active| over the codes and data states; a table line per case.
+.param tc=16
+.include $ROOT/lane/outstage.sp
+Vdd vdd 0 {vdd}
+* bias as in the lane: 100 uA through 1 Mohm of source impedance into bias_mirror
+Ibias 0 ibias 100u
+Rbias ibias 0 1meg
+Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
+* final mux outputs as offsets on vdd: a one is _p at vdd, _n at vdd - 0.4 (set in the loop)
+Vmp main_p vdd 0
+Vmn main_n vdd -0.4
+Vpp post_p vdd 0
+Vpn post_n vdd -0.4
+Vidle idle 0 0
+* post code bits (CMOS), set in the loop
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+* termination code tc, bit by bit
+Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
+Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
+Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
+Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
+Vt4 t4 0 {vdd*floor(tc/16)}
+Xos main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn nb_prm nb_prp
++ nb_drv vdd 0 outstage
+* far end without the channel
+Vcm vcm 0 {vdd-0.4}
+RFP txp vcm 50
+RFN txn vcm 50
+CFP txp 0 200f
+CFN txn 0 200f
+.control
+set num_threads=1
+op
+let vdv = v(vdd)
+set vdv = "$&vdv"
+set dmax = 0
+set cmax = 0
+foreach k 0 14 28
+  let x = ($k - 2*floor($k/2))*$vdv
+  alter vk0 dc = $&x
+  let x = (floor($k/2) - 2*floor($k/4))*$vdv
+  alter vk1 dc = $&x
+  let x = (floor($k/4) - 2*floor($k/8))*$vdv
+  alter vk2 dc = $&x
+  let x = (floor($k/8) - 2*floor($k/16))*$vdv
+  alter vk3 dc = $&x
+  let x = floor($k/16)*$vdv
+  alter vk4 dc = $&x
+* idle first (data held at a one), then active with a one and with a zero
+  alter vidle dc = $vdv
+  op
+  let vcmi = (v(txp) + v(txn))/2
+* rounded to 1 uV, ngspice's voltage tolerance (vntol): below it the figure is noise
+  let vdi = floor(abs(v(txp) - v(txn))*1e6 + 0.5)/1e3
+  set vcmi = "$&vcmi"
+  set vdi = "$&vdi"
+  if $vdi > $dmax
+    set dmax = "$vdi"
+  end
+  alter vidle dc = 0
+  foreach b 1 0
+    let xp = ($b - 1)*0.4
+    let xn = -$b*0.4
+    alter vmp dc = $&xp
+    alter vpp dc = $&xp
+    alter vmn dc = $&xn
+    alter vpn dc = $&xn
+    op
+    let vcma = (v(txp) + v(txn))/2
+    let vda = (v(txp) - v(txn))*1e3
+    let sh = ($vcmi - vcma)*1e3
+    let ash = abs(sh)
+    echo "table: code $k data $b active_cm_v $&vcma active_diff_mv $&vda idle_cm_v $vcmi idle_diff_mv $vdi shift_mv $&sh"
+    if ash > $cmax
+      set cmax = "$&ash"
+    end
+  end
+  alter vmp dc = 0
+  alter vpp dc = 0
+  alter vmn dc = -0.4
+  alter vpn dc = -0.4
+end
+echo "diff_mv = $dmax"
+echo "cm_shift_mv = $cmax"
+.endc
+.end

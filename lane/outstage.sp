@@ -1,0 +1,41 @@
+* outstage: the lane's output stage as one level. caimux_lane instantiates it, and so do the
+* benches deemph, idle, rl, the zout table (benches/outstage/zout.py) and the model: two tapered
+* predriver stages a tap (main 40 then 140 units, post 20 then 40), drv_out, term_seg and
+* pad_esd on each pad. A level: leaves and wire loads
+* only; the leaves come from the signoff netlist (or lane/*.sp by hand).
+* Ports: main_p main_n post_p post_n  the final muxes' outputs (CML data level)
+*        idle                        electrical idle (CMOS), to all four predriver stages
+*        post0..post4                post-cursor units (CMOS, legal 0-28)
+*        t0..t4                      termination code (CMOS)
+*        txp txn                     the pads
+*        nb_prm nb_prp nb_drv        bias lines from bias_mirror
+.subckt outstage main_p main_n post_p post_n idle post0 post1 post2 post3 post4
++ t0 t1 t2 t3 t4 txp txn nb_prm nb_prp nb_drv vdd vss
+* main tap: 2 mA stage, then the 7 mA stage that drives drv_out's 160 um pair (review R9:
+* >= 4.5 mA). 140 units, not 100: a sharper edge at the pair keeps the main tail node quiet
+* through a transition, so code 0 reads under 0.1 dB of de-emphasis (deemph bench, docs/failures.md)
+Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd vss predrv units=40
+Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd vss predrv units=140
+* post tap: 1 mA stage, then the 2 mA stage into the 60 um post pair (delay matched to main)
+Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd vss predrv units=20
+Xprp2 pp1_p pp1_n pp_p pp_n idle nb_prp vdd vss predrv units=40
+Xdrv pm_p pm_n pp_p pp_n post0 post1 post2 post3 post4 txp txn nb_drv vdd vss drv_out
+Xtp txp t0 t1 t2 t3 t4 vdd vss term_seg
+Xtn txn t0 t1 t2 t3 t4 vdd vss term_seg
+Xep txp vdd vss pad_esd
+Xen txn vdd vss pad_esd
+* wire loads as in the lane: mux to predriver 20 fF (between blocks), inside the predriver
+* pair 5 fF, predriver to driver 50 fF
+CW_main_p main_p vss 20f
+CW_main_n main_n vss 20f
+CW_post_p post_p vss 20f
+CW_post_n post_n vss 20f
+CW_pm1_p pm1_p vss 5f
+CW_pm1_n pm1_n vss 5f
+CW_pp1_p pp1_p vss 5f
+CW_pp1_n pp1_n vss 5f
+CW_pm_p pm_p vss 50f
+CW_pm_n pm_n vss 50f
+CW_pp_p pp_p vss 50f
+CW_pp_n pp_n vss 50f
+.ends outstage

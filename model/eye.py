@@ -1,0 +1,253 @@
+"""Statistical eye, PRBS7 noise-free eye and vertical-opening scan from a far-end pulse response.
+
+Signal. With p(t) the far-end differential response to a one-bit pulse (less the steady level)
+and bits b_n = +-1, the far-end voltage about its mid level is
+
+    v(t) = sum_n b_n p_n(t - t_n) / 2
+
+where bit n starts at t_n and lasts w_n. The mux selects the even bit while its clock is high,
+so with the duty D (in %) at the mux clock pins the widths alternate, w_even = 2 UI D/100 and
+w_odd = 2 UI - w_even. A pulse of width w follows from the step response s:
+
+    s(t) = sum_{m >= 0} p(t - m UI),      p_w(t) = s(t) - s(t - w)
+
+Sampling. The receiver samples every UI; at phase phi after an even bit's start the odd bit
+that follows is sampled at phi - (w_even - UI) after its own start. The cursors of a bit
+sampled at time tau after its start are c_n = p_{w_n}(tau - t_n), n = 0 the bit itself.
+
+Statistics (ones; the zeros are their mirror image, since b and -b are equally likely). For a
+random-jitter offset delta ~ N(0, sigma_j) of the sampling time, the value is
+
+    v = c_0(delta) / 2 + sum_{n != 0} b_n c_n(delta) / 2 + noise,   noise ~ N(0, sigma_n)
+
+Its distribution is built on a voltage grid (bins of DV). The main cursor and its two
+neighbours are taken exactly at each delta on a grid of DELTA_STEP sigma_j to +-DELTA_SPAN
+sigma_j (weights of the normal density), over their four patterns; the other cursors' ISI is
+the convolution of the two-point distributions {+-c_n/2} (each split between neighbouring
+bins) for those of at least DV/4, and a normal term for the many smaller ones of the tail
+(variance sum c_n^2/4); their jitter enters to first order (variance sigma_j^2 sum c_n'^2/4).
+The normal terms and the noise are one Gaussian, convolved directly (non-negative terms, so the
+tails at 1e-12 are not lost in rounding). The ones' distribution is the mean of the even and
+the odd bits' (half of the bits each). The vertical opening at BER is
+
+    vopen = 2 q,   P(v_one < q) = BER
+
+(the zeros' upper quantile is -q). The eye centre (0.5 UI) is the middle of the phases at which
+the opening at BER is positive; vopen is read there.
+"""
+import numpy as np
+from scipy.special import ndtr
+
+UI = 250e-12
+DV = 0.1e-3                  # voltage bin, V
+DELTA_SPAN = 8.0             # jitter grid: +-8 sigma_j ...
+DELTA_STEP = 0.25            # ... in steps of 0.25 sigma_j
+
+
+def step_response(p, dt, ui=UI):
+    """s(t) = sum_{m >= 0} p(t - m UI) on p's grid (UI a whole number of dt)."""
+    n = int(round(ui / dt))
+    if abs(n * dt - ui) > 1e-3 * dt:
+        raise ValueError("UI must be a whole number of time steps")
+    s = p.copy()
+    for i in range(n, len(s), n):
+        s[i:i + n] += s[i - n:i][:len(s[i:i + n])]
+    return s
+
+
+class Pulse:
+    """A far-end pulse response p(t) on a uniform grid (t[0] = 0, step dt), whose bit starts
+    at t_bit (the input's 50 % point), and its step response."""
+
+    def __init__(self, t, p, t_bit, ui=UI):
+        self.dt = t[1] - t[0]
+        self.t, self.p, self.t_bit, self.ui = t, p, t_bit, ui
+        self.s = step_response(p, self.dt, ui)
+
+    def _s(self, tt):
+        """s at times tt (interpolated; 0 before the grid; past it, the last UI repeated: the
+        response has ended, so s is periodic in UI there)."""
+        tt = np.asarray(tt, float)
+        late = np.maximum(np.ceil((tt - self.t[-1]) / self.ui), 0)
+        return np.interp(tt - late * self.ui, self.t, self.s, left=0.0)
+
+    def width(self, tt, w):
+        """p_w(tt) = s(tt) - s(tt - w): a bit of width w starting at t_bit."""
+        return self._s(tt) - self._s(tt - w)
+
+    def peak_time(self):
+        """The middle of the main lobe: of the run of samples around the largest that stay
+        at or above half of it."""
+        i = int(np.argmax(self.p))
+        half = self.p[i] / 2
+        lo, hi = i, i
+        while lo > 0 and self.p[lo - 1] >= half:
+            lo -= 1
+        while hi < len(self.p) - 1 and self.p[hi + 1] >= half:
+            hi += 1
+        return 0.5 * (self.t[lo] + self.t[hi])
+
+    def cursors(self, tau, w0, w1, pre=4):
+        """Cursors of a bit of width w0 sampled tau after its start, its neighbours' widths
+        alternating w1, w0, ...: (c, n) with c_n = p_{w_n}(tau - t_n) for n = -pre ... as far as
+        the response lasts."""
+        n_post = int((self.t[-1] - self.t_bit) / self.ui) - 2
+        n = np.arange(-pre, n_post)
+        w = np.where(n % 2 == 0, w0, w1)
+        # starts: t_{2m} = 2m UI, t_{2m+1} = 2m UI + w0
+        start = (n - n % 2) * self.ui + np.where(n % 2 == 1, w0, 0.0)
+        c = self.width(self.t_bit + tau - start, w)
+        return c, n
+
+
+def _split_add(pmf, idx_float, weight, out):
+    """out += weight x pmf placed at fractional offset idx_float bins (linear split)."""
+    i0 = int(np.floor(idx_float))
+    a = idx_float - i0
+    n = len(pmf)
+    for j, wt in ((i0, weight * (1 - a)), (i0 + 1, weight * a)):
+        if wt == 0:
+            continue
+        lo, hi = max(0, j), min(len(out), j + n)
+        if lo < hi:
+            out[lo:hi] += wt * pmf[lo - j:hi - j]
+
+
+def isi_pmf(c, nbins):
+    """Distribution of sum_n b_n c_n / 2 (b_n = +-1 equally likely, independent) on bins of DV
+    centred on index nbins // 2."""
+    pmf = np.zeros(nbins)
+    pmf[nbins // 2] = 1.0
+    for ck in c:
+        h = ck / 2 / DV
+        if abs(h) < 1e-6:
+            continue
+        new = np.zeros(nbins)
+        _split_add(pmf, h, 0.5, new)
+        _split_add(pmf, -h, 0.5, new)
+        pmf = new
+    return pmf
+
+
+def ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half):
+    """Distribution of the ones (bins of DV over +-v_half, centre index at 0 V), the even and the
+    odd bits' mean, sampled tau_even after an even bit's start."""
+    nb = 2 * int(v_half / DV) + 1
+    we = 2 * pulse.ui * duty_pct / 100
+    wo = 2 * pulse.ui - we
+    dgrid = np.arange(-DELTA_SPAN, DELTA_SPAN + 1e-9, DELTA_STEP)
+    wts = np.exp(-0.5 * dgrid ** 2)
+    wts /= wts.sum()
+    pdf = np.zeros(nb)
+    for tau, w0, w1 in ((tau_even, we, wo), (tau_even - (we - pulse.ui), wo, we)):
+        part = np.zeros(nb)
+        c, n = pulse.cursors(tau, w0, w1)
+        h = 0.1e-12
+        slope = (pulse.cursors(tau + h, w0, w1)[0] - pulse.cursors(tau - h, w0, w1)[0]) / (2 * h)
+        near = np.abs(n) <= 1
+        big = ~near & (np.abs(c) >= DV / 4)
+        small = ~near & ~big
+        # far cursors: their ISI distribution exactly (the large ones) or as a normal term
+        # (the many small ones of the tail), and their jitter to first order
+        span = 0.5 * np.abs(c[big]).sum() + 2 * DV
+        nf = 2 * int(span / DV) + 1
+        far = isi_pmf(c[big], nf)
+        var = (sigma_n ** 2 + (c[small] ** 2).sum() / 4
+               + sigma_j ** 2 * (slope[~near] ** 2).sum() / 4)
+        # main and first neighbours: exactly at each jitter offset, over the four patterns
+        tt = pulse.t_bit + tau + dgrid[:, None] * sigma_j - np.array([-w1, 0.0, w0])[None, :]
+        cn = pulse.width(tt, np.array([w1, w0, w1])[None, :])
+        for (cm1, c0, cp1), wt in zip(cn, wts):
+            for bm in (-1, 1):
+                for bp in (-1, 1):
+                    mu = (c0 + bm * cm1 + bp * cp1) / 2
+                    _split_add(far, mu / DV + nb // 2 - nf // 2, 0.25 * wt, part)
+        # the normal part: direct convolution (non-negative terms, exact far into the tails)
+        sd = np.sqrt(var)
+        kk = np.arange(-int(9 * sd / DV) - 1, int(9 * sd / DV) + 2) * DV
+        g = ndtr((kk + DV / 2) / sd) - ndtr((kk - DV / 2) / sd)
+        pdf += 0.5 * np.convolve(part, g / g.sum(), mode="same")
+    return pdf
+
+
+def quantile_low(pdf, ber, v_half):
+    """q with P(v < q) = ber for a pdf on bins of DV over +-v_half (linear within a bin)."""
+    cdf = np.cumsum(pdf)
+    v = (np.arange(len(pdf)) - len(pdf) // 2) * DV + DV / 2     # upper edge of each bin
+    i = int(np.searchsorted(cdf, ber))
+    if i == 0:
+        return v[0]
+    if i >= len(cdf):
+        return v[-1]
+    c0, c1 = cdf[i - 1], cdf[i]
+    return v[i - 1] + DV * (ber - c0) / (c1 - c0)
+
+
+def vopen(pulse, tau_even, duty_pct, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12):
+    """Vertical opening at BER (V) at phase tau_even after an even bit's start."""
+    c, _ = pulse.cursors(pulse.peak_time() - pulse.t_bit, pulse.ui, pulse.ui)
+    v_half = 0.6 * np.abs(c).sum() + 12 * sigma_n + 0.02
+    pdf = ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half)
+    return 2 * quantile_low(pdf, ber, v_half)
+
+
+def scan(pulse, duty_pct, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12, n_phase=50):
+    """Vertical opening at BER over one UI of phase about the pulse's peak.
+
+    Returns (phases (s after an even bit's start), vopen (V), centre phase, vopen at the
+    centre): the centre is the middle of the phases with an open eye at BER, or the phase of
+    the largest opening when none is open."""
+    tau0 = pulse.peak_time() - pulse.t_bit
+    ph = tau0 + (np.arange(n_phase) / n_phase - 0.5) * pulse.ui
+    v = np.array([vopen(pulse, tp, duty_pct, sigma_n, sigma_j, ber) for tp in ph])
+    open_ = np.nonzero(v > 0)[0]
+    if len(open_):
+        # the longest run of open phases
+        runs = np.split(open_, np.nonzero(np.diff(open_) != 1)[0] + 1)
+        run = max(runs, key=len)
+        centre = 0.5 * (ph[run[0]] + ph[run[-1]])
+        return ph, v, centre, vopen(pulse, centre, duty_pct, sigma_n, sigma_j, ber)
+    i = int(np.argmax(v))
+    return ph, v, ph[i], v[i]
+
+
+def waveform(pulse, b, duty_pct):
+    """Noise-free periodic waveform of the bit pattern b (0/1, an even number of bits, the
+    first even) about its mid level: v(t) = sum_n b_n p_{w_n}(t - t_n) / 2, b_n = +-1, on the
+    pulse's grid over one period. Returns (t from the first bit's start, v, bit starts)."""
+    nbits = len(b)
+    if nbits % 2:
+        raise ValueError("an even number of bits (even and odd UIs alternate)")
+    we = 2 * pulse.ui * duty_pct / 100
+    period = nbits * pulse.ui
+    dt = pulse.dt
+    t = np.arange(0, period, dt)
+    n = np.arange(nbits)
+    start = (n - n % 2) * pulse.ui + np.where(n % 2 == 1, we, 0.0)
+    w = np.where(n % 2 == 0, we, 2 * pulse.ui - we)
+    sym = 2 * np.asarray(b, float) - 1
+    v = np.zeros_like(t)
+    # each bit's pulse, folded onto the period (the response outlasts it; the next period's
+    # bits reach back through the pre-cursors)
+    span = pulse.t[-1] - pulse.t_bit
+    for k in range(nbits):
+        for m in range(-1, int(np.ceil(span / period)) + 1):
+            v += sym[k] * pulse.width(pulse.t_bit + t + m * period - start[k], w[k]) / 2
+    return t, v, start
+
+
+def eye_height(pulse, b, duty_pct, n_phase=125):
+    """The lane bench's eye height on the model's waveform: at each sampling phase (every UI,
+    uniformly spaced) the ones' lowest less the zeros' highest; the largest over the phases.
+    Returns (height V, best phase s after the first bit's start)."""
+    t, v, start = waveform(pulse, b, duty_pct)
+    b = np.asarray(b)
+    best = (-np.inf, 0.0)
+    for ph in np.arange(n_phase) / n_phase * pulse.ui:
+        ts = ph + np.arange(len(b)) * pulse.ui
+        # the waveform's own delay: bits arrive one channel delay later
+        x = np.interp(ts + pulse.peak_time() - pulse.t_bit - pulse.ui / 2, t, v,
+                      period=len(b) * pulse.ui)
+        h = x[b == 1].min() - x[b == 0].max()
+        best = max(best, (h, ph))
+    return best

@@ -1,0 +1,24 @@
+// sync2: two-flop synchroniser (Caimux logic).
+// Brings an asynchronous level (a StrongARM decision, or the release of rst_n) into the clock
+// domain of clk. Reset is asynchronous and sets the output to RST_VAL at once.
+`timescale 1ns / 1ps
+module sync2 #(
+  parameter logic RST_VAL = 1'b0
+) (
+  input  logic clk,
+  input  logic rst_n,
+  input  logic d,
+  output logic q
+);
+  logic meta;   // first flop: may go metastable, never used outside this module
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta <= RST_VAL;
+      q    <= RST_VAL;
+    end else begin
+      meta <= d;
+      q    <= meta;
+    end
+  end
+endmodule

@@ -191,3 +191,67 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
 - L from the lossless z0 left |Zc| = 51.4 ohm at 2 GHz (the skin's internal inductance adds to L).
   Fix: the geometry factor is solved so that |Zc| = z0 at f_ref.
 
+
+## strongarm, dcc_rc, term_rep (block benches under benches/blocks/, schematic)
+
+- strongarm: a NAND SR latch loaded the core's outputs through a Miller capacitance that
+  depended on the stored state, so the core kept its last decision at +-0.5 mV. Fix: two equal
+  inverters, then a NOR SR latch.
+- strongarm: W=2 swap switches with nothing on their gates let the pair's common-mode kick at
+  the clock's rise relax through mismatched switch resistances, an offset the swap did not
+  cancel (one sample: +16 mV straight, +12 mV swapped). Fix: W=4/2 switches and 0.55 pF NMOS
+  capacitors on their gates: the straight-and-swapped mean is 0.13 mV sigma (50 samples, tt).
+- strongarm: the brief's PMOS input pair for a high common mode had 0.3-0.5 V of gate drive
+  against |Vtp| near 1 V at 1.2-1.5 V of input: it never turned on. Fix: an NMOS pair.
+- term_rep: a switch drawn 8/8 = W=1 carried 0.86-0.90 of a W=8 switch's current (the kit's
+  narrow-width effect), so the replica read 1.3 % high. Fix: W=1.12; within +-0.25 % at the
+  four corners.
+- term_rep: the two sinks' mismatch (0.7-1.0 % sigma) went one for one into the pad's
+  resistance, 2-3 % at 3 sigma of the 5 % budget. Fix: swap also exchanges the sinks, so TERM's
+  straight-and-swapped mean cancels it (3 sigma 0.08-0.16 %). term_rep gains a swap port.
+- dcc_rc: its second capacitor was sized for ~0.9 pF of comparator input, but the comparator
+  shows ~0.45 pF, so the slow tau was 61 ns at tt and would fall under 60 ns at ff_cold. Fix:
+  1.18 pF (W=12 L=12): 64.5 ns at ff_cold, 76 ns at tt, 89 ns at ss_hot.
+- Offset bench: `set rndseed=N` inside .control did not repeat the kit's AGAUSS draws. Fix:
+  `setseed N` before the circuit loads; the bench checks that a repeated seed repeats.
+- strongarm bench: at the default reltol of 1e-3 the +-0.5 mV decisions came out random. Fix:
+  reltol 1e-5 and vntol 1e-8 in that bench.
+- dcc_rc bench: abstol 1e-15 with cmp_clk held low stopped the run (timestep too small) on a
+  comparator node. Fix: the default abstol and an .ic on the latch's q/qb.
+
+## Output stage (deemph, idle, rl benches; lane/outstage.sp)
+
+- deemph_zero failed at every corner: code 0 read 0.12-0.31 dB of de-emphasis (deemph bench,
+  tcode 16). Cause: drv_out's main tail node tm carried ~1.8 pF (the fixed units' series switch
+  and the steered groups' switches in triode, 320 unit tails behind them); it dipped ~65 mV
+  while the gates crossed and recharged for ~100 ps, so a transition bit carried 2-3 % more
+  current at mid-bit. Fix: the 49 fixed units' tails straight on tm (no series switch) and the
+  main predriver's last stage 140 units (7 mA) in place of 100: code 0 reads 0.066 / 0.049 /
+  0.064 / 0.026 dB (tt / ss_hot / ss_cold / ff_cold, `signoff sim ... deemph`), range
+  9.94-10.29 dB, steps 0.21-0.67 dB. Cost: about 2 mA.
+- Scripted ngspice runs lacked the kit's compatibility mode: signoff's deck runs take the kit's
+  spinit (ngbehavior=hsa), but ngspice started by a script in a folder without a .spiceinit
+  does not (the same rl deck read 15.10 against 15.55 dB). Fix: every script puts the kit's
+  spinit in its run folder (benches/blocks/header.py spiceinit) and fails when the log lacks
+  "Compatibility modes selected: hs a"; the lane bench too.
+- `meas ac ... min` on an `ac dec 40` sweep returned 15.70 dB where the least computed point
+  was 15.22 dB, and `find at=2g` failed since the sweep stopped short of 2 GHz. Fix: vecmin()
+  over the computed points of `ac lin 96 100meg 2g`.
+
+## Logic (rtl/, bench benches/rtl.py)
+
+- PRBS31 did not start from its seed: on a change of source the seed was loaded in the old
+  source's layout. Fix: the seed load follows the new source.
+- The bench's PRBS checker counted 6 errors on a clean PRBS7: it locked on the idle zeros
+  before the sequence reached the line. Fix: it starts 10 clk250 cycles after the change.
+- The idle test saw 807 of 3200 bits wrong: it captured in three windows and lost the words
+  sent during the register writes between them. Fix: one continuous capture.
+- A wrapping tcode still set TERM's error bit: with a two-way search from code 16, a wrapping
+  counter never flips against an unreachable REXT and runs to the time-out, which sets the bit
+  too. Fix: the bench asserts the end-code cause, the end code and at most 17 comparisons; the
+  planted term_wrap then fails 2 scenarios.
+- The DCC wait of 50 cycles (408 ns) covered a slow pole up to 80 ns, but dcc_rc's slow pole is
+  up to 89 ns (ss_hot). Fix: 64 cycles (520 ns, 5 tau up to 104 ns); nominal training went from
+  6.3 to 7.9 us.
+- cmp_clk ran at 15.6 MHz with a TERM wait of 4, above the comparator's 12.5 MHz. Fix: TERM
+  wait 6 (80 ns a step).
