@@ -7,7 +7,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup lane test signoff pytest pending channel ladder plots clean
+.PHONY: setup lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,27 @@ test: setup
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	cat signoff/pending; \
 	exit $$rc
+
+# the logic: lint, synthesis check (no latch) and its bench against the loops' plant
+rtl: setup
+	$(MAKE) -C rtl lint synth bench
+
+# the statistical model at one corner (block runs, the logic's training, the eye)
+model: setup
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# design runs outside CI, results recorded in docs/: the capture margin at the four corners and
+# the crossed ones (way (a), edge_sel = 1), fbdiv2's start from both states, and each block's
+# shortest bench at the crossed corners (docs/crossed.md)
+capture: setup
+	$(PYTHON) benches/blocks/capture.py --edge-sel 1
+
+divstart:
+	for c in tt ss_hot ss_cold ff_cold x_ff_hot_lowv x_ss_cold_highv x_ss_rclow x_ff_rchigh; do \
+	  $(PYTHON) benches/blocks/divstart.py $$c || exit 1; done
+
+crossed: setup
+	$(PYTHON) benches/blocks/crossed.py
 
 clean:
 	rm -rf build

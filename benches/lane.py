@@ -3,32 +3,41 @@
 
 Run by signoff as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
 works in $SIGNOFF_DIR), or by hand: `python3 benches/lane.py --corner tt` (then it writes the
-corner's header itself and takes the leaves from lane/). It writes one ngspice deck: the bench
-clock (2 GHz, 45/55 duty, 50 ohm a side), the bias (100 uA through 1 Mohm), the logic's word
-from a PRBS7 source clocked by the lane's own clk250, the lane in register mode (tcode,
-dcc_code, post and edge_sel held at the corner's codes, no training: design review R8), the
-channel on each side, and the far end (200 fF, 50 ohm a side to the driver's output common
-mode). From the far-end differential voltage it finds the best sampling phase and prints:
+corner's header itself and takes the leaves from lane/). The model bench's script comes first:
+the block runs at the corner, the logic (rtl/) trained on that plant and the statistical eye
+(model/, as benches/model.py runs it) give tcode, dcc_code, the best preset post and edge_sel
+(design review R11: no code comes from the corner's name). Then it writes one ngspice deck:
+the bench clock (2 GHz, 45/55 duty, 50 ohm a side), the bias (100 uA through 1 Mohm), the
+logic's word from a PRBS7 source clocked by the lane's own clk250, the lane in register mode
+with those codes (no training: design review R8), REXT, the channel on each side, and the far
+end (200 fF, 50 ohm a side to the driver's output common mode). From the far-end differential
+voltage it finds the best sampling phase and prints:
 
   errors, bits            PRBS7 errors over the bits compared after start-up
   eye_height_mv           vertical opening at the best phase (ones' lowest less zeros' highest)
   eye_width_ui            the run of phases around it with an open eye, in UI
   energy_pj_bit           lane supply energy over the compared bits, a bit
   capture_setup_ps, capture_hold_ps, capture_margin_ps
-                          ev/od at txfinal's capture flip-flops against the capturing ck edge (R2)
+                          ev/od at txfinal's capture flip-flops against the capturing ck edge,
+                          at the logic's edge_sel (R2, R17)
   f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz
                           the divided clocks, counted over the run from power-up (R3)
   predrv_edge_ps          20-80 % edge of the main predriver at the output pair's gates (R9)
-  cpu_s, cpu_s_per_bit    ngspice's CPU time (R8)
+  cpu_s, cpu_s_per_bit    ngspice's CPU time of the lane run, and the time points and Newton
+                          iterations it took (R10); cpu_model_s the model's part
+  tcode dcc_code post edge_sel   the codes the logic found on the model
+  model_prbs7_eye_mv, model_error_pct   the model's noise-free PRBS7 eye at the same codes and
+                          its difference from the lane's eye height, in % (row model_agreement)
 Each figure is the schematic's (wire loads included); the bits simulated are printed.
-Exits non-zero when ngspice fails or a figure cannot be computed.
+Exits non-zero when ngspice fails, warns of a dropped condition, or a figure cannot be
+computed.
 """
 import argparse
 import os
 import resource
 import subprocess
 import sys
-import tomllib
+import time
 from pathlib import Path
 
 import numpy as np
@@ -37,11 +46,12 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import prbs  # noqa: E402
+sys.path.insert(0, str(ROOT))     # the model package, ahead of benches/model.py (the model bench)
+from model import SimulationError, model_at_corner  # noqa: E402
 
 UI = 250e-12
 T_START = 20e-9          # power-up: dividers, PRBS start, the tree's latency and the channel
 LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2", "txfinal", "outstage", "caimux_lane"]
-CODES = ROOT / "benches" / "lanebench" / "codes.toml"
 
 
 def bits_of(value, n):
@@ -281,11 +291,6 @@ def main():
     ap.add_argument("--t-start", type=float, default=T_START, help="start-up before the compared bits, s")
     args = ap.parse_args()
 
-    codes = tomllib.loads(CODES.read_text())[args.corner]
-    if args.edge_sel is not None:
-        codes["edge_sel"] = args.edge_sel
-    if args.post is not None:
-        codes["post"] = args.post
     work = Path(args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or
@@ -307,6 +312,25 @@ def main():
         netlist = str(work / "leaves.spice")
         Path(netlist).write_text("".join((ROOT / "lane" / f"{c}.sp").read_text()
                                          for c in LEAVES))
+    # the codes: the logic trained on the model at this corner (the same block runs, plant and
+    # training as the model bench), then the model's best preset; nothing is read from the
+    # corner's name (design review R11). --post and --edge-sel override them by hand only.
+    t_model = time.process_time()
+    c_model = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        m = model_at_corner(work / "model", header, netlist, vdd, args.duty)
+    except (SimulationError, RuntimeError, OSError, ValueError) as e:
+        sys.exit(f"lane: the model at this corner failed: {e}")
+    if m.get("edge_sel") is None or m.get("training_us") is None:
+        sys.exit("lane: the logic gave no codes (no training on the model)")
+    codes = {k: int(m[k]) for k in ("tcode", "dcc_code", "post", "edge_sel")}
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_model = (time.process_time() - t_model + c1.ru_utime - c_model.ru_utime
+                 + c1.ru_stime - c_model.ru_stime)
+    if args.edge_sel is not None:
+        codes["edge_sel"] = args.edge_sel
+    if args.post is not None:
+        codes["post"] = args.post
     text, tstop = deck(args.corner, vdd, header, netlist, codes, args.bits, args.duty,
                       args.levels, args.channel, args.tmax, args.xtrtol, args.t_start)
     (work / "lane.sp").write_text(text)
@@ -336,6 +360,16 @@ def main():
     out.update(rusage(p.stdout))
     for k in ("tcode", "dcc_code", "post", "edge_sel"):
         out[k] = codes[k]
+    # the model beside the transistor lane: its noise-free PRBS7 eye at the same codes and
+    # preset, against the lane's eye height (row model_agreement)
+    out["model_prbs7_eye_mv"] = m["prbs7_eye_mv"]
+    out["model_vopen_mv"] = m["vopen_mv"]
+    out["model_training_us"] = m["training_us"]
+    if out["eye_height_mv"] <= 0:
+        sys.exit("lane: the lane's eye is closed; no model agreement can be computed")
+    if args.post is None:
+        out["model_error_pct"] = 100 * abs(m["prbs7_eye_mv"] - out["eye_height_mv"]) / out["eye_height_mv"]
+    out["cpu_model_s"] = cpu_model
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     if args.eye:

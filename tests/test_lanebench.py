@@ -39,15 +39,6 @@ def test_checker_sees_swapped_bits():
     assert prbs.align(s.reshape(-1))[0] > 0
 
 
-def test_codes_cover_every_corner():
-    lim = tomllib.loads((ROOT / "signoff" / "caimux.limits.toml").read_text())
-    codes = tomllib.loads((ROOT / "benches" / "lanebench" / "codes.toml").read_text())
-    for c in lim["corner"]:
-        k = codes[c["name"]]
-        assert 0 <= k["tcode"] <= 31 and 0 <= k["post"] <= 28
-        assert -64 <= k["dcc_code"] <= 63 and k["edge_sel"] in (0, 1)
-
-
 def test_eye_analysis_on_a_synthetic_lane():
     """An ideal PRBS7 NRZ wave with edges: no errors, height and width as drawn."""
     ui, nbits = lane.UI, 160

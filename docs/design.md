@@ -63,6 +63,16 @@ it, the reason is given here.
   low; the post mux passes the previous od while ck is high and ev while low (one latch more on
   each post input), so post(t) = main(t - UI). With capture on the falling edge, every mux input
   is stable through the half-period that selects it.
+- Capture phase, way (a) of the architecture: the capture clock passes a fixed CML delay
+  (leaf cml_dly, two 0.5 mA stages, about 107 ps at tt, 82 ps at ff_cold, 129 ps at ss_hot)
+  before txfinal's local cml_buf, and edge_sel = 1 (the logic's reset value) is the one setting
+  at every corner: the ev/od path's delay moves 249 ps over the four corners (cml2cmos 111 ps of
+  it, cmos2cml 65, the 4:2 cell 50), and the delay, which slows with the same corners, leaves
+  207 ps of that against a ~466 ps valid window. Capture bench (benches/blocks/capture.py,
+  schematic, bench clock 50 %, dcc_code 0): setup / hold 256.5 / 209.7 ps at tt, 128.2 / 332.8
+  at ss_hot, 138.6 / 324.8 at ss_cold, 344.0 / 133.2 at ff_cold, and 96.0 / 365.7 ps at the
+  worst crossed corner (ss 1.71 V 105 C, res and cap low). Nothing changes edge_sel while the
+  logic runs (design review R18).
 - edge_sel does not move the capture edge (capturing on the rising edge would change ev while
   the main mux selects it): it swaps the 2 GHz clock into fbdiv2 (leaf `ck_swap`), which moves
   the whole divided clock, the tree and ev/od by 250 ps against the fixed capture edge.
@@ -71,9 +81,40 @@ it, the reason is given here.
 
 ## Output path
 
-- The final muxes (1 mA) drive two tapered predriver stages a tap: main 40 then 100 units
-  (2 + 5 mA), post 20 then 40 units (1 + 2 mA), so that each mux sees a small input and the
-  two taps see matched delays at drv_out's gates (post = main one UI later).
+- The output stage is one level, lane/outstage.sp, that caimux_lane, the row benches (deemph,
+  idle, rl, the zout table) and the model all instantiate, so there is one netlist of it.
+- The final muxes (1 mA) drive two tapered predriver stages a tap: main 40 then 140 units
+  (2 + 7 mA), post 20 then 40 units (1 + 2 mA), so that each mux sees a small input and the
+  two taps see matched delays at drv_out's gates (post = main one UI later). The main
+  predriver's last stage went from 100 to 140 units, and drv_out's 49 fixed units lost their
+  series switch, to bring de-emphasis code 0 under 0.1 dB (docs/failures.md).
+- Pads: pad_esd uses the kit's ESD diode subcircuits (sky130_fd_pr__diode_pw2nd_05v5_esd,
+  __pd2nw_05v5_esd, 50 um2 of junction each); the plain junction models carry a 600 uohm series
+  resistance that cost the lane four times its Newton iterations.
+
+## Calibration
+
+- Termination: term_rep is a 1/8 copy of term_seg leg by leg (8 units in series a leg, switches
+  W=1.12 for term_seg's W=8, the narrow-width effect measured), with two 1 mA sinks of unit
+  tail devices on nb_drv, one through the replica (vrep) and one through REXT = 400 ohm from the
+  rext pin to vdd. strongarm compares rext (inp) with vrep (inn): term_hi = 1 with swap = 0
+  means the replica reads higher than REXT and tcode must rise. swap exchanges the comparator's
+  inputs and term_rep's two sinks, so the logic's straight-and-swapped mean cancels both the
+  comparator's offset and the sinks' mismatch. rep_en gates the sinks (off after TERM).
+- Duty: dcc_rc (two matched halves, 22 kohm / 0.2 pF then 22 kohm / 1.18 pF: slow tau 65-89 ns,
+  fast 1.8-2.3 ns over the corners, 8.0 mV per 1 % of duty) sits on the mux clock pins ckm;
+  strongarm compares its outputs: dcc_hi = 1 with swap = 0 means the duty of ckm is above 50 %.
+- strongarm: NMOS input pair (the inputs sit at 1.2-1.5 V: a PMOS pair would not turn on), swap
+  transmission gates in front, an SR latch that holds q until the next rising cmp_clk. In
+  register mode cmp_clk and rep_en stay low and the calibration blocks draw nothing.
+
+## ngspice runs
+
+- Every script that starts ngspice puts the kit's spinit in its run folder as .spiceinit
+  (ngbehavior=hsa, as signoff's deck runs take it; benches/blocks/header.py spiceinit) and fails
+  when the log lacks the compatibility mode.
+- The lane runs with xtrtol = 7 and a 10 ps step ceiling (the convergence run in
+  docs/failures.md).
 
 ## Wire loads
 

@@ -255,3 +255,57 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   6.3 to 7.9 us.
 - cmp_clk ran at 15.6 MHz with a TERM wait of 4, above the comparator's 12.5 MHz. Fix: TERM
   wait 6 (80 ns a step).
+
+## Capture phase (cml_dly, fbmcml_latch; benches/blocks/capture.py)
+
+- With edge_sel fixed, no one value held 60 ps at every corner (capture bench, schematic,
+  before cml_dly: edge_sel 1 gave 0.1 / 0.1 ps at ss_hot, edge_sel 0 11.5 ps at ff_cold).
+  Cause: the ev/od path's delay moves 249 ps over the corners (cml2cmos 111 ps, cmos2cml 65,
+  the 4:2 cell 50), the capture clock's only 9 ps. Fix: cml_dly, a fixed CML delay of 82-129
+  ps before txfinal's cml_buf, which slows with the same corners; edge_sel = 1 everywhere.
+- fbdiv2 stalled at the crossed corner ss 1.71 V 105 C with res and cap low (and at ff 1.71 V
+  105 C with res and cap low), with or without .ic: its outputs sat at 1.51-1.53 V. Cause:
+  fbmcml_latch's hold pair (W=4) held only 139 mV there (loop gain under 1). Fix: hold pair W=6:
+  286-346 mV held at the four corners and two crossings (benches/blocks/fbmcml_latch_tb.sp), DC
+  gain 1.46-1.91.
+- cml_dly's first loads (w=2, l=1.8) gave 0.23 V a side at tt: the resistor heads are about
+  210 ohm. Fix: sized from the measured R = 210 + 139 l ohm; at l=3.6 (710 ohm) ckm fell to
+  254-264 mV a side with res low at 105 C, so the loads are 900 ohm (l=5.0).
+
+## muxmm and tree benches
+
+- muxmm: every sample failed with "could not find a valid modelname": signoff puts its header
+  after the deck's first line, so a bare bench-name line became an element line. Fix: the
+  first line is a comment title.
+- muxmm: hand reruns of signoff's sample decks gave other values (seed 2: 454.6 against 375.4
+  mV): without ngbehavior=hsa, ngspice draws the kit's mismatch in another order. Fix: hand runs
+  take the kit's spinit as .spiceinit (benches/blocks/run.sh).
+- tree: valid_ps read -579 ps on the first short run: ev/od crossings after the last ck1g edge
+  kept were charged to that edge. Fix: crossings after the last judged slot are not judged.
+- tree: the checker searched the stream's alignment freely, so a tree sending od before ev, or
+  d0 in a falling-edge slot, could read 0 errors. Fix: only word phases with d0 on ev at a ck1g
+  rising-edge slot are searched (ev/od swapped now reads 32 errors, the clock inverted 34).
+- tree: the first signoff bench cost 94 CPU s at tt (66 ns, 10 ps ceiling, 7,668 points). Fix:
+  five words that code every bit position, 32 ns, a 20 ps ceiling: 28-38 s a corner, the valid
+  window within 1.4 ps of a 5 ps-ceiling run.
+- A [[goal]] on the tree's errors could not carry the planted fault: signoff runs a bench only
+  for a row and catches a fault only by a check's item. Fix: a binding project row, tree_order.
+
+## Model (model/, benches/model.py)
+
+- The taps were not proportional to their units: per-unit pulses at post codes 4 and 28
+  differed by 6.9 % (main) and 15.7 % (post) of the peak, from feed-through of the predriver's
+  swing through the fixed-width pairs. Fix: each tap is affine in the code between two
+  measured codes; a third run at code 16 lands within 0.55 % of the far-end pulse's peak.
+- The duty fit without a square term left 0.69 % once cml_dly joined the clock path. Fix: a
+  full cubic from five codes, residual 0.03-0.09 %.
+- At ss_hot, code -64 from a 45 % clock and +63 from a 55 % clock stop the clock at ckm
+  (idac_dcc's full scale exceeds stage 1's swing), and the model bench failed. Fix in the model:
+  a stopped clock counts as 0 or 100 % and stays out of the fit. Left in the circuit: listed.
+- ngspice's `reset` (needed after alterparam) undid earlier `alter`s of the code sources, so
+  the clock deck gave one duty for every code. Fix: reset first, then alter.
+- The exact jitter convolution over all 255 cursors took 17 s a phase. Fix: the main cursor and
+  its neighbours exactly, cursors of 25 uV or more as an exact distribution, the rest as one
+  Gaussian: 15 ms a phase, within 0.5 mV of the exact result.
+- The PRBS7 waveform left out the next period's pre-cursors and held the step response
+  constant past its grid (found by the closed-form tests). Fix: both folded in.
