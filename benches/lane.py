@@ -372,10 +372,12 @@ def main():
     out["cpu_model_s"] = cpu_model
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    if args.eye:
-        Path(args.eye).parent.mkdir(parents=True, exist_ok=True)
-        eye_plot(args.eye, *eye, args.bits,
-                 f"far-end eye, {args.corner}, schematic, {args.bits} bits PRBS7, post={codes['post']}")
+    # the far-end eye, in the run folder (and where --eye says)
+    title = (f"far-end eye, {args.corner}, schematic, {args.bits} bits PRBS7, logic's codes "
+             f"tcode={codes['tcode']} dcc={codes['dcc_code']} post={codes['post']}")
+    for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        eye_plot(path, *eye, args.bits, title)
 
 
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",

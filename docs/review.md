@@ -11,15 +11,15 @@ README's table with the run that made them.
 
 | finding | what it asks | answered by | state |
 |---|---|---|---|
-| R1 duty loop sensed its own trim node | idac_dcc offsets a first CML stage, a second limits; dcc_rc taps the mux clock pins (ckm) | ckbuf_dcc is built so (lane/ckbuf_dcc.sp) and txfinal brings out ckm; the run that measures the duty at ckm after correction comes with the dcc bench (dcc_rc, strongarm) | comes with the dcc bench |
+| R1 duty loop sensed its own trim node | idac_dcc offsets a first CML stage, a second limits; dcc_rc taps the mux clock pins (ckm) | ckbuf_dcc is built so; dcc_rc sits on ckm in caimux_lane (lane/dcc_rc.sp); the dcc bench measures the duty at ckm at the logic's code | dcc_rc built; the dcc bench: see the pending list |
 | R2 capture phase had no budget | capture ev/od on one edge with fbMCML flip-flops, od then half-cycle latched; margin >= 60 ps a corner | lane bench: capture_setup_ps, capture_hold_ps, capture_margin_ps at every corner | answered by the lane bench (figures in the README) |
 | R3 fbdiv2 had no bias port | nb on fbdiv2, cml2cmos and cmos2cml from bias_mirror | lane bench: f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz from power-up | answered by the lane bench |
-| R4 replica did not copy the switches' bias | term_rep as a 1/M copy leg by leg | comes with term_rep and the termcal bench | comes with term_rep |
+| R4 replica did not copy the switches' bias | term_rep as a 1/M copy leg by leg | term_rep (lane/term_rep.sp, M = 8): replica against R(pad) within -0.23 / -0.14 / +0.25 / -0.05 % over all 32 codes at tt / ss_hot / ss_cold / ff_cold (benches/blocks/term_rep_tb.sp, schematic); zout after calibration: the termcal bench | replica built and measured; termcal: see the pending list |
 | R5 6-bit duty code | dcc_code 7 bits two's complement; ends saturate | idac_dcc is 7-bit (lane/idac_dcc.sp; its block bench prints range and step a corner); the dcc bench's code and codes-left come with the loop | partly: DAC built, loop run comes with the dcc bench |
-| R6 swapped decisions gave a dead band | straight-and-swapped trip codes, mean kept; two-pole dcc_rc | comes with strongarm, dcc_rc and the RTL | comes with those blocks |
-| R7 codes at their ends | post 0-28 saturating; tcode/dcc_code saturate; end code sets the error bit | drv_out takes post 0-28 (lane/drv_out.sp); the register and sequencer runs come with the RTL, the 0-28 sweep with the deemph bench | comes with the RTL and deemph bench |
-| R8 lane runs would carry the training | register mode: codes loaded, no TERM/DCC in the lane run | lane bench: runs in register mode with the corner's codes (benches/lanebench/codes.toml), prints cpu_s and cpu_s_per_bit | answered by the lane bench |
-| R9 main predriver could not switch the pair | main predriver >= 4.5 mA, post 2 mA | lane bench: predrv_edge_ps at the output pair's gates; the deemph top step comes with the deemph bench | answered by the lane bench (edge); deemph step comes later |
+| R6 swapped decisions gave a dead band | straight-and-swapped trip codes, mean kept; two-pole dcc_rc | strongarm offset over 50 mismatch samples at tt: 1.33 mV sigma straight, 0.126 mV sigma for the straight-and-swapped mean (benches/blocks/strongarm_offset.py); rtl bench: offset at +3 and -3 sigma, DCC trips 22 / 31 and -27 / -36, mean = the ideal code | answered on the plant; the closed loop on transistors: pending (review2.case3) |
+| R7 codes at their ends | post 0-28 saturating; tcode/dcc_code saturate; end code sets the error bit | rtl bench: post = 31 reads back 28; REXT unreachable above and below ends TERM at code 0 / 31 with its error bit, no time-out; the planted term_wrap fails 2 scenarios; deemph bench sweeps 0-28 | answered (rtl and deemph benches) |
+| R8 lane runs would carry the training | register mode: codes loaded, no TERM/DCC in the lane run | lane bench: register mode with the codes the logic found on the model at that corner, prints cpu_s and cpu_s_per_bit | answered by the lane bench |
+| R9 main predriver could not switch the pair | main predriver >= 4.5 mA, post 2 mA | lane bench: predrv_edge_ps at the output pair's gates; deemph bench: largest step 0.60-0.67 dB at the four corners (main predriver now 7 mA) | answered |
 
 ## Second review (cases 1-4)
 
@@ -29,3 +29,23 @@ README's table with the run that made them.
 | 2 | No one edge_sel value covers the corners and nothing on chip picks it | held, still open and listed (signoff/pending, review2.case2). The lane runs of this issue show it (schematic, 200 bits, benches/lane.py with --edge-sel): capture margin with edge_sel 0 / 1 was 68.6 / 151.7 ps at tt, 194.2 / 20.4 ps at ss_cold, 10.1 / 211.8 ps at ff_cold, and at ss_hot edge_sel 1 put the ev/od transitions on the capture edge (0.1 ps); so tt and ff_cold want 1 and the slow corners 0. The lane bench sets edge_sel for its corner (benches/lanebench/codes.toml); an on-chip phase check that the sequencer reads comes with the RTL |
 | 3 | The duty loop's signs and code format were undefined | signs stated (docs/design.md and lane/idac_dcc.sp: two's complement, a positive code raises the duty at the muxes; dcc_hi = 1 with swap = 0 means duty above 50 %); the closed-loop run of the RTL's search on the transistor clock path is not built yet, listed (review2.case3) |
 | 4 | TERM does not cancel the comparator offset the plan allows | not built yet, listed (review2.case4): TERM with swap 0 and 1 and the mean code, and a termcal case with the 3 sigma offset inserted, come with term_rep, strongarm and the RTL |
+
+## Review of the first lane and of the plan (R10-R20)
+
+Figures are schematic runs; each names its run. "signoff sim" is `signoff sim
+signoff/caimux.toml BENCH --corner C` (one bench, one corner); the README's table holds the CI
+run's figures.
+
+| finding | what it asks | answered by | state |
+|---|---|---|---|
+| R10 lane cost | choose xtrtol and the ceiling by a convergence run; find why a point takes ~10 iterations; <= 2.5 CPU s a bit at tt | the pad diodes' 600 uohm internal resistance cost the iterations (12.5 a point, 3.3 with the kit's ESD diode subcircuits); xtrtol 7 and a 10 ps ceiling held the eye within 0.44 %, capture within 0.7 ps and every far-end crossing within 0.76 ps of the as-built setting (docs/failures.md, benches/lanebench/converge.py); the lane prints tran_points, tran_iterations, iterations_per_point: 3.67 a point, 1.57 CPU s a bit at tt (`python3 benches/lane.py --corner tt`, 200 bits, other runs beside it) | answered |
+| R11 codes from knowing the corner | codes from the logic trained on the model; edge_sel from a fixed centring | benches/lanebench/codes.toml is gone: the lane bench runs the model's block runs, trains the logic (rtl/ on Icarus) on that plant, takes tcode, dcc_code, the best preset post and edge_sel from it and prints them | answered |
+| R12 fbdiv2's start rested on a dropped .ic | .ic on nets that exist; dividers start from both states | the lane's .ic names the nets c1g_p/c1g_n of the lane and fails on any dropped condition; benches/blocks/divstart.py: 1 GHz, 500, 250 and 125 MHz from both initial states at tt, ss_hot, ss_cold, ff_cold, no initial-condition warning | answered (crossed corners: docs/crossed.md) |
+| R13 fixed kit path | take the kit from PDK_ROOT, fail without it | benches/blocks/header.py reads $PDK_ROOT and stops with a message when it is unset or holds no sky130A | answered |
+| R14 'met' for rows the specification judges extracted | say 'met on the schematic; extracted muxes pending' | tools/results.py writes that state for prbs7_errors, eye_height_slow, eye_width_slow | answered |
+| R15 tree fault reran the whole lane | a short tree bench carries tree_swap | bench tree (benches/tree.sp, ~30 CPU s a corner, 84 bits of five coded words) and the project row tree_order; tree_swap reads 4 errors at every corner and is caught (signoff run of a scratch configuration with the tree bench) | answered |
+| R16 duty search decides before dcc_rc settles | unequal poles, slow >= 60 ns, fast >= 5x faster; wait >= 5 slow tau; a short wait fails the rtl bench | dcc_rc: slow tau 76 / 89 / 84 / 65 ns, fast 2.0 / 2.3 / 1.8 / 1.8 ns (tt / ss_hot / ss_cold / ff_cold, benches/blocks/dcc_rc_tb.sp); the logic waits 64 cycles (512 ns) a step; rtl bench: a 10-cycle wait ends 5 codes off (a scenario that asserts it goes wrong) | answered on the plant; the closed loop on transistors: pending (review2.case3) |
+| R17 a half-period phase check cannot choose | way (a) or an early/late check; register mode loads edge_sel | way (a): cml_dly centres the capture edge; edge_sel = 1 at every corner (the logic's reset value); capture bench setup / hold >= 96 ps at the four corners and the four crossings (docs/design.md); register mode loads edge_sel (rtl bench) | answered; the lane prints the margin at the logic's setting |
+| R18 changing edge_sel while the logic runs | own bias, or no change at run time | way (a): edge_sel never changes while the logic runs (it is loaded at PRESET or in register mode) | answered by the choice of way (a) |
+| R19 CI does not fit its time | measure block runs; each bench builds only what it needs | the model's tables from one run each (termination tables 6.4 s, clock 58 s, stage 9.5 s, two trainings 3.1 s at tt); CI's wall time and each bench's CPU minutes in the closing note | answered by the CI run |
+| R20 mux_no_feedback cannot fail mux_vmin | drop it | dropped; the muxmm bench confirms: without its feedback devices the mux reads 539.6 / 623.8 mV (ss_hot / ss_cold, nominal) against 403.8 / 480.0 with them | answered |
