@@ -12,15 +12,18 @@ $SIGNOFF_DIR set; by hand, `python3 benches/model.py --corner tt` writes the cor
           (one ngspice run, a few transients, fitted)
   stage   the output stage's Norton pulses of both taps at two post codes    model/pulse.py
           and its pad admittance, at the logic's tcode (one ngspice run)
+  cal     dcc_rc's step response and gain with strongarm as its load, and    model/cal.py
+          strongarm's trip points straight and swapped (one run each)
 
-then runs the logic on the plant (model/loops.py, when it exists), joins the stage to the
+then runs the logic on that plant (model/loops.py; a logic that cannot run fails the bench),
+joins the stage to the
 channel's scikit-rf network, and computes the statistical eye at every post code with the
 duty residual at the logic's dcc_code (model/eye.py). The best preset is the post code with the
 largest vertical opening. It prints `name = number`:
 
   vopen_mv          vertical opening at BER 1e-12 at the eye centre, best preset (row model_vopen)
-  training_us       the logic's training time on the plant (only when model/loops.py exists)
-  tcode dcc_code post edge_sel   the codes (edge_sel only when the logic gives it)
+  training_us       the logic's training time on the plant
+  tcode dcc_code post edge_sel   the codes the logic found
   prbs7_eye_mv      the model's noise-free eye height of 127-bit PRBS7 at that preset
   hopen_ui          phases with an eye open at 1e-12, in UI
   duty_pct          duty at the mux clock pins at dcc_code from the 45 % bench clock (the model's)
@@ -29,11 +32,11 @@ largest vertical opening. It prints `name = number`:
   duty_fit_residual_pct_in45/55   the duty fit's largest residual (when a point is left over)
   duty_stopped_codes_in45/55      codes at which the clock at ckm stopped (kept out of the fit)
   per_unit_spread_main/post_pct   how far each tap is from strictly proportional to its units
-  cpu_term_s cpu_clock_s cpu_stage_s cpu_train_s cpu_s   CPU seconds of each run (ngspice;
-                    the two Icarus trainings) and of the whole bench
-and the vertical opening at each post code (vopen_mv_postK). Where model/loops.py does not
-exist, tcode and dcc_code are the tables' own nearest codes (replica at 50 ohm, 50 %) and no
-training figure is printed; the bench says so in a line without a figure.
+  tau_*, det_*, cmp_*              the plant's detector poles and gain, and the comparator's
+                    trips, from model/cal.py's runs
+  cpu_term_s cpu_clock_s cpu_stage_s cpu_cal_s cpu_train_s cpu_s   CPU seconds of each run
+                    (ngspice; the two Icarus trainings) and of the whole bench
+and the vertical opening at each post code (vopen_mv_postK).
 
 Plots (PNG in the work folder): model_scan.png (vertical opening at 1e-12 and the BER at the
 mid threshold against phase) and model_pulse.png (far-end pulse at the best preset).
@@ -93,6 +96,28 @@ def plots(work, res, corner):
     plt.close(fig)
 
 
+def trace_plot(work, res, corner):
+    """The logic's training on this corner's plant: codes against time (training_trace.csv and
+    .png in the work folder), drawn by the rtl bench's own plot (benches/rtl.py)."""
+    import importlib.util
+    trace = res["arrays"].get("trace") or []
+    if not trace:
+        raise RuntimeError("the logic's training returned no trace")
+    cols = ["t_ns", "state", "tcode", "dcc_code", "swap", "rep_en", "det_mv", "cmp", "term_hi",
+            "dcc_hi"]
+    path = work / "training_trace.csv"
+    with open(path, "w") as fh:
+        fh.write(",".join(cols) + "\n")
+        for r in trace:
+            fh.write(",".join("" if r.get(c) is None else str(r[c]) for c in cols) + "\n")
+    spec = importlib.util.spec_from_file_location("rtl_bench", ROOT / "benches" / "rtl.py")
+    rtl_bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(rtl_bench)
+    rtl_bench.plot_trace(path, work / "training_trace.png",
+                         title=f"ctrl_top training on the model's plant at {corner} "
+                               f"(model bench: RTL on Icarus, schematic block runs)")
+
+
 def linearity_check(work, header, netlist, vdd, tcode, k_mid=16):
     """Once, not in CI: a third code's run against the affine form between K_A and K_B.
     Prints the far-end pulse's largest difference in % of its peak."""
@@ -126,6 +151,7 @@ def main():
         sys.stderr.write(f"model bench: {e}\n")
         return 1
     plots(work, res, args.corner)
+    trace_plot(work, res, args.corner)
     res["cpu_model_s"] = time.process_time() - t0
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
     res["cpu_s"] = res["cpu_model_s"] + ch.ru_utime + ch.ru_stime

@@ -35,7 +35,7 @@ def scenario_names():
             and any("cocotb.test" in ast.unparse(d) for d in f.decorator_list)]
 
 
-def plot_trace(csv_path, png_path):
+def plot_trace(csv_path, png_path, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -66,7 +66,7 @@ def plot_trace(csv_path, png_path):
                 ax.axvspan(t[i], t[i + 1], color="0.92", lw=0)
         ax.grid(alpha=0.3)
     a3.set_xlabel("time from go (us); shaded: swap = 1")
-    a1.set_title("ctrl_top training on the nominal plant, 45 % input clock\n"
+    a1.set_title(title or "ctrl_top training on the nominal plant, 45 % input clock\n"
                  "rtl bench (RTL on Icarus, plant model/loops.py), no transistor corner",
                  fontsize=9)
     fig.tight_layout()

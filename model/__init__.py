@@ -7,6 +7,7 @@ parameters come from block runs at the corner.
                    noise-free eye
     model.clock    duty at the mux clock pins against dcc_code (ngspice, fitted)
     model.loops    the calibration loops' plant and the logic's training run on it (its own file)
+    model.cal      the plant's detector, comparator and sense figures from block runs
 
 Every table is rebuilt by the bench that uses it (design review R19): nothing here caches.
 This file holds the one way the model runs ngspice, and model_at_corner: the block runs, the
@@ -108,47 +109,83 @@ POSTS = range(0, 29)
 CLOCK_LEVELS = ("ckbuf_dcc", "fbdiv2", "txfinal")   # the levels the clock run .includes
 
 
-def plant_at_corner(term, duty):
-    """The calibration loops' plant (model/loops.py) with this corner's tables: R(pad) and
-    term_rep's resistance (referred to the pad) against tcode with the comparator's mV per
-    ohm, and the duty at the mux clock pins against dcc_code at 45 % and 55 % (the fit). The
-    detector's gain and poles and the comparator's offset are the plant's nominal set until
-    their blocks' runs join this bench."""
-    import dataclasses
-    from model import loops
-    nominal = loops.PLANTS["nominal"]
+def plant_at_corner(term, duty, det, os_, sense_):
+    """The calibration loops' plant (model/loops.py) with this corner's tables and block runs
+    (model/cal.py): R(pad) and term_rep's resistance (referred to the pad) against tcode with
+    the comparator's mV per ohm; the duty at the mux clock pins against dcc_code at 45 % and
+    55 % (the fit), as dcc_rc reads it; dcc_rc's gain against that duty and its two poles from
+    its step run with strongarm's load; strongarm's offset at the corner's nominal models."""
+    from . import cal
     codes = np.arange(-64, 64)
-    return dataclasses.replace(
-        nominal, name="model_bench",
-        term_ohm=[float(r) for r in term["r_pad"]],
-        term_rep_ohm=[float(r) for r in term["r_rep"]], rext_ohm=50.0,
-        term_mv_per_ohm=term["mv_per_ohm"],
-        duty_45=[float(x) for x in duty.duty(codes, 45.0)],
-        duty_55=[float(x) for x in duty.duty(codes, 55.0)],
-        notes="model bench: termination and duty tables from block runs at the corner; "
-              "detector and comparator from the nominal set")
+    return cal.plant("model_bench", term, det, os_,
+                     duty.duty(codes, 45.0), duty.duty(codes, 55.0), sense_,
+                     notes="model bench: every table and figure from block runs at the corner")
 
 
-def train_on_plant(work, term, duty, duty_in, post=None, seed=1):
+def train_on_plant(work, plant, duty_in, post=None, seed=1):
     """The logic's training on the plant (model/loops.py, the calibration loops' own file):
     the RTL on Icarus, its post register loaded with `post` (the logic's default when None);
-    edge_sel is the logic's own (its register's reset value). None when that file does not
-    exist yet."""
-    try:
-        from model import loops
-    except ImportError:
-        return None
+    edge_sel is the logic's own (its register's reset value). A missing logic or simulator
+    fails (ImportError, loops.RTLError): no code is ever picked from the tables instead."""
+    from model import loops
     kw = {} if post is None else {"post": int(post)}
-    return loops.train(plant_at_corner(term, duty), duty_in, seed=seed, work=work / "train",
-                       **kw)
+    return loops.train(plant, duty_in, seed=seed, work=Path(work) / "train", **kw)
+
+
+# --- light paths: one code each, for the benches that need only that code --------------------
+def term_code(work, header, netlist, vdd, duty_in=DUTY_IN, seed=1):
+    """The logic's termination code at this corner, from only the runs TERM needs: the
+    termination table (model/pulse.py) and strongarm's trip points (model/cal.py), then the
+    logic's training on that plant. The DCC phase of the same training runs against a flat
+    50 % duty table and the nominal set's detector poles (model/loops.py): its code is not
+    used. Returns dict(tcode, trained, term, plant, os, cpu_s)."""
+    from . import cal, pulse
+    from .loops import PLANTS
+    work = Path(work)
+    term, cpu_t = pulse.term_table(work, header, netlist, vdd)
+    os_ = cal.offset(work, header, netlist, vdd)
+    det = {"tau_slow_ns": PLANTS["nominal"].tau_slow_ns,
+           "tau_fast_ns": PLANTS["nominal"].tau_fast_ns, "dc_ratio": 1.0}
+    plant = cal.plant("term_code", term, det, os_, cal.flat_duty(), cal.flat_duty(), None,
+                      notes="termination from block runs at the corner; DCC phase against a "
+                            "flat 50 % duty table (its code unused)")
+    trained = train_on_plant(work, plant, duty_in, seed=seed)
+    return {"tcode": int(trained["tcode"]), "trained": trained, "term": term, "plant": plant,
+            "os": os_, "cpu_s": cpu_t + os_["cpu_s"]}
+
+
+def duty_code(work, header, netlist, vdd, duty_in, levels=None, seed=1):
+    """The logic's duty code at this corner and input duty, from only the runs DCC needs: the
+    clock table (model/clock.py; at the input duty alone when it is 45 or 55 %, the plant's two
+    rows), dcc_rc's step and gain (model/cal.py) and strongarm's trip points, then the logic's
+    training on that plant. The TERM phase of the same training runs against the nominal set's
+    termination stand-in (model/loops.py): its code is not used.
+    Returns dict(dcc_code, trained, duty, plant, det, os, sense, cpu_s)."""
+    from . import cal, clock
+    work = Path(work)
+    levels = levels or [ROOT / "lane" / f"{lv}.sp" for lv in CLOCK_LEVELS]
+    duties = (float(duty_in),) if float(duty_in) in clock.DUTIES else clock.DUTIES
+    duty = clock.DutyTable(work, header, netlist, vdd, levels, duties=duties)
+    det, os_ = cal.calibration_runs(work, header, netlist, vdd)
+    sense_ = cal.sense(work, clock.CODES, duties)
+    codes = np.arange(-64, 64)
+    rows = [duty.duty(codes, d) for d in duties]
+    plant = cal.plant("duty_code", None, det, os_, rows[0], rows[-1], sense_,
+                      notes="duty, detector and comparator from block runs at the corner; "
+                            "TERM phase against the nominal set's stand-in (its code unused)"
+                            + ("; one input duty's row in both rows" if len(rows) == 1 else ""))
+    trained = train_on_plant(work, plant, duty_in, seed=seed)
+    return {"dcc_code": int(trained["dcc_code"]), "trained": trained, "duty": duty,
+            "plant": plant, "det": det, "os": os_, "sense": sense_,
+            "cpu_s": duty.cpu_s + det["cpu_s"] + os_["cpu_s"]}
 
 
 def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, log=print):
     """The model at one corner: the block runs, the logic's codes, the statistical eye at every
-    post code and the best preset. Returns a dict: tcode, dcc_code, post, edge_sel (or None),
-    training_us (or None), vopen_mv, prbs7_eye_mv, the figures below, and the run's arrays
-    (key 'arrays') for plots."""
-    from . import clock, eye, pulse
+    post code and the best preset. Returns a dict: tcode, dcc_code, post, edge_sel,
+    training_us, the plant's detector and comparator figures (model/cal.py), vopen_mv,
+    prbs7_eye_mv, the figures below, and the run's arrays (key 'arrays') for plots."""
+    from . import cal, clock, eye, pulse
     sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
     import prbs
     work = Path(work)
@@ -163,15 +200,15 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
         out[f"duty_fit_residual_pct_in{int(d)}"] = duty.residual[d]
         out[f"duty_stopped_codes_in{int(d)}"] = len(duty.stopped[d])
 
+    det, os_ = cal.calibration_runs(work, header, netlist, vdd)
+    sense_ = cal.sense(work, clock.CODES, clock.DUTIES)
+    out["cpu_cal_s"] = det["cpu_s"] + os_["cpu_s"]
+    out.update(cal.summary(det, os_, sense_))
+    plant = plant_at_corner(term, duty, det, os_, sense_)
+
     c0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    trained = train_on_plant(work, term, duty, duty_in)
-    if trained is None:
-        log("model/loops.py not found: tcode and dcc_code are the tables' nearest codes to "
-            "50 ohm and 50 percent, not the logic's; no training figure")
-        tcode = int(np.argmin(np.abs(term["r_rep"] - 50.0)))
-        dcc_code = duty.code_for(50.0, duty_in)
-    else:
-        tcode, dcc_code = int(trained["tcode"]), int(trained["dcc_code"])
+    trained = train_on_plant(work, plant, duty_in)
+    tcode, dcc_code = int(trained["tcode"]), int(trained["dcc_code"])
     duty_pct = float(duty.duty(dcc_code, duty_in))
 
     stage = pulse.Stage(work, header, netlist, vdd, tcode)
@@ -188,22 +225,20 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
         if best is None or vc > scans[best][4]:
             best = k
     # the logic again, its post register loaded with the best preset: the codes it reports
-    edge_sel = None
-    if trained is not None:
-        again = train_on_plant(work, term, duty, duty_in, post=best)
-        if (again["tcode"], again["dcc_code"]) != (tcode, dcc_code):
-            raise RuntimeError(f"the logic's codes moved with the preset: {tcode}, {dcc_code} "
-                               f"then {again['tcode']}, {again['dcc_code']}")
-        if int(again["post"]) != best:
-            raise RuntimeError(f"the logic read back post {again['post']}, loaded {best}")
-        if int(again["train_err"]):
-            log(f"the logic's training ended with error bits {again['train_err']}")
-        c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-        out["cpu_train_s"] = (c1.ru_utime - c0.ru_utime + c1.ru_stime - c0.ru_stime
-                              - out["cpu_stage_s"])
-        out["training_us"] = float(again["training_us"])
-        out["train_err"] = int(again["train_err"])
-        edge_sel = int(again["edge_sel"])
+    again = train_on_plant(work, plant, duty_in, post=best)
+    if (again["tcode"], again["dcc_code"]) != (tcode, dcc_code):
+        raise RuntimeError(f"the logic's codes moved with the preset: {tcode}, {dcc_code} "
+                           f"then {again['tcode']}, {again['dcc_code']}")
+    if int(again["post"]) != best:
+        raise RuntimeError(f"the logic read back post {again['post']}, loaded {best}")
+    if int(again["train_err"]):
+        log(f"the logic's training ended with error bits {again['train_err']}")
+    c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_train_s"] = (c1.ru_utime - c0.ru_utime + c1.ru_stime - c0.ru_stime
+                          - out["cpu_stage_s"])
+    out["training_us"] = float(again["training_us"])
+    out["train_err"] = int(again["train_err"])
+    edge_sel = int(again["edge_sel"])
     p, ph, vo, centre, vc = scans[best]
     step = ph[1] - ph[0]
     b = np.tile(prbs.prbs7(127), 2)           # 254 bits: each bit once even, once odd
@@ -215,7 +250,8 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
         "duty_pct": duty_pct, "rpad_ohm": float(r_pad[tcode]),
         "rrep_ohm": float(term["r_rep"][tcode]),
         "per_unit_spread_main_pct": pm, "per_unit_spread_post_pct": pp,
-        "arrays": {"r_pad": r_pad, "scan": (ph - centre, vo), "pulse": (p.t, p.p),
+        "arrays": {"trace": again.get("trace", []),
+                   "r_pad": r_pad, "scan": (ph - centre, vo), "pulse": (p.t, p.p),
                    "centre": centre, "t_bit": p.t_bit, "duty": duty,
                    "ber": [ber_mid(p, x, duty_pct) for x in ph], "phase": ph - centre},
     })

@@ -1,0 +1,104 @@
+* rl: differential return loss at the pad pair, 100 MHz to 2 GHz
+*
+* Row: rl.rl_min_db >= 10 (pad included, schematic with wire loads, at the calibrated code).
+* The output stage of the lane (lane/outstage.sp: predrivers with their wire loads,
+* drv_out, term_seg and pad_esd on each pad), biased by bias_mirror from 100 uA through 1 Mohm
+* as in the lane, active in a static data state (a steady one from ideal CML sources), at the
+* termination code tc (bits t0..t4; benches/rl.py sets the calibrated code, 16 by hand).
+* The pads' operating point is that of a matched line: 50 ohm a side to vdd - 0.4 V through
+* 1 H (a bias tee: open at the frequencies measured, so the reference impedance below is the
+* only port load).
+* Two copies of the stage in one AC run: copy a gets a differential test current (+1 A into
+* txp, -1 A into txn), copy b a common-mode one (0.5 A into each), so that
+*   Vd = v(p) - v(n), Vc = (v(p) + v(n))/2, Id = (Ip - In)/2, Ic = Ip + In
+*   copy a: Zdd = Vd, Zcd = Vc;  copy b: Zdc = Vd, Zcc = Vc
+* and the mixed-mode reflection against 100 ohm differential, 25 ohm common-mode reference
+* (50 ohm a side) is
+*   Sdd11 = ((Zdd - 100)(Zcc + 25) - Zdc Zcd) / ((Zdd + 100)(Zcc + 25) - Zdc Zcd)
+* RL = -20 log10 |Sdd11|; rl_min_db is its least value over 100 MHz to 2 GHz and over post
+* codes 0 and 28 (the two ends of the post tap: which devices of drv_out are on).
+.param tc=16
+.include $ROOT/lane/outstage.sp
+Vdd vdd 0 {vdd}
+* termination code tc, bit by bit
+Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
+Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
+Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
+Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
+Vt4 t4 0 {vdd*floor(tc/16)}
+* post code bits (CMOS), set in the loop
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+* a steady one from the final muxes (ideal CML: _p at vdd, _n 0.4 V below), no idle
+Vmp main_p vdd 0
+Vmn main_n vdd -0.4
+Vpp post_p vdd 0
+Vpn post_n vdd -0.4
+Vidle idle 0 0
+Vcm vcm 0 {vdd-0.4}
+* copy a: differential test current
+Iba 0 iba 100u
+Rba iba 0 1meg
+Xba iba nca1 nca2 nca3 nca4 nb_prma nb_prpa nb_drva vdd 0 bias_mirror
+Xosa main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 dpa dna nb_prma nb_prpa
++ nb_drva vdd 0 outstage
+LFPa dpa fpa 1
+RFPa fpa vcm 50
+LFNa dna fna 1
+RFNa fna vcm 50
+Ipa 0 dpa dc 0 ac 1
+Ina dna 0 dc 0 ac 1
+* copy b: common-mode test current
+Ibb 0 ibb 100u
+Rbb ibb 0 1meg
+Xbb ibb ncb1 ncb2 ncb3 ncb4 nb_prmb nb_prpb nb_drvb vdd 0 bias_mirror
+Xosb main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 cpa cna nb_prmb nb_prpb
++ nb_drvb vdd 0 outstage
+LFPb cpa fpb 1
+RFPb fpb vcm 50
+LFNb cna fnb 1
+RFNb fnb vcm 50
+Ipb 0 cpa dc 0 ac 0.5
+Inb 0 cna dc 0 ac 0.5
+.control
+set num_threads=1
+op
+let vdv = v(vdd)
+set vdv = "$&vdv"
+set rmin = 1000
+foreach k 0 28
+  let x = ($k - 2*floor($k/2))*$vdv
+  alter vk0 dc = $&x
+  let x = (floor($k/2) - 2*floor($k/4))*$vdv
+  alter vk1 dc = $&x
+  let x = (floor($k/4) - 2*floor($k/8))*$vdv
+  alter vk2 dc = $&x
+  let x = (floor($k/8) - 2*floor($k/16))*$vdv
+  alter vk3 dc = $&x
+  let x = floor($k/16)*$vdv
+  alter vk4 dc = $&x
+* 100 MHz to 2 GHz in 20 MHz steps, both ends included
+  ac lin 96 100meg 2g
+  let zdd = v(dpa) - v(dna)
+  let zcd = (v(dpa) + v(dna))/2
+  let zdc = v(cpa) - v(cna)
+  let zcc = (v(cpa) + v(cna))/2
+  let sdd = ((zdd - 100)*(zcc + 25) - zdc*zcd)/((zdd + 100)*(zcc + 25) - zdc*zcd)
+  let rl = -20*log10(abs(sdd))
+  let rlk = vecmin(rl)
+  let n = length(rl) - 1
+  let rtop = rl[n]
+  let zd1 = real(zdd[0])
+  let zdt = real(zdd[n])
+  let zdi = imag(zdd[n])
+  echo "table: post code $k rl_min_db $&rlk rl_2ghz_db $&rtop zdiff_100mhz_ohm $&zd1 zdiff_2ghz_ohm $&zdt j $&zdi"
+  if rlk < $rmin
+    set rmin = "$&rlk"
+  end
+end
+echo "rl_min_db = $rmin"
+.endc
+.end

@@ -7,31 +7,42 @@ retimer. It takes a 32-bit word at 125 MHz and drives a 100 ohm differential pad
 with tolerance to threshold voltage fluctuation", IEEE JSSC 2001, section IV) runs where the
 2 GHz half-rate clock runs: the first divide-by-two and the final 2:1 muxes; every slower stage
 is CMOS. The output is a two-tap current-mode driver (16 mA, post-cursor de-emphasis 0 to
-10.5 dB ideal) with segmented res_high_po termination. State: every block of the data path is a
-first-cut transistor circuit, and the whole lane carries PRBS7 through the channel
-to the far-end pad; calibration, training, the logic, the model and the drawn muxes are not
-built yet (signoff/pending lists each).
+10.5 dB ideal) with segmented res_high_po termination, calibrated against an external
+reference through a replica, and a duty-cycle corrector on the 2 GHz clock.
+
+State: every block is a transistor circuit on the schematic with lumped wire loads; the logic
+(SystemVerilog, rtl/) trains termination and duty on the statistical model of the lane at each
+corner (model/), and the whole transistor lane carries PRBS7 through the channel at each corner
+with the codes the logic found. Not built yet: the drawn final muxes (rows judged on the
+extracted muxes are met on the schematic only), the logic's OpenROAD flow, the duty loop closed
+on transistors; signoff/pending lists each.
 
 ## Block diagram
 
 ```
- d[15:0] @250 Mb/s (PRBS7 source in the bench until the RTL exists)
+ word[31:0] @125M --> ctrl_top (rtl/: regs, train, prbs7/31, idle, gear32to16) --> d[15:0] @250M
+   (the lane bench drives d[15:0] from a PRBS7 source clocked by the lane's clk250; ctrl_top
+   runs in the rtl bench and on the model)
    --> tree16to2: CMOS DDR 2:1 cells 16:8 @250M, 8:4 @500M, 4:2 @1G --> ev, od @2 Gb/s (CMOS)
    --> txfinal: cmos2cml, fbMCML flip-flops capturing on the falling mux-clock edge,
-       od half-cycle latch, main mux + post mux (fbMCML), local clock buffer (cml_buf)
-   --> main, post @4 Gb/s --> predrv x2 a tap (main 2 + 5 mA, post 1 + 2 mA)
-   --> drv_out (80 x 0.2 mA, post 0-28)
-   --> term_seg P/N (res_high_po, 5-bit code) + pad_esd (200 fF) --> channel (14.14 dB at 2 GHz: channel bench) --> far end
- ck2g_p/n (bench, 45/55, 50 ohm a side) --> ckbuf_dcc: cml_buf + idac_dcc (7-bit) + cml_buf
-   --> txfinal's clock; --> ck_swap (edge_sel) --> fbdiv2 (fbMCML /2) --> cml2cmos --> ck1g
-   --> tree16to2's CMOS dividers: 500M, clk250, clk125
+       od half-cycle latch, main mux + post mux (fbMCML), cml_dly (fixed capture delay,
+       way (a)) + local clock buffer (cml_buf) --> ckm
+   --> main, post @4 Gb/s --> outstage: predrv x2 a tap (main 2 + 7 mA, post 1 + 2 mA)
+       --> drv_out (80 x 0.2 mA, post 0-28) --> term_seg P/N (res_high_po, tcode) + pad_esd
+   --> channel (14.14 dB at 2 GHz: channel bench) --> far end (200 fF, 50 ohm a side)
+ ck2g_p/n (bench, 45/55, 50 ohm a side) --> ckbuf_dcc: cml_buf + idac_dcc (7-bit, dcc_code)
+   + cml_buf --> txfinal's clock; --> ck_swap (edge_sel = 1) --> fbdiv2 (fbMCML /2) --> cml2cmos
+   --> ck1g --> tree16to2's CMOS dividers: 500M, clk250, clk125
+ calibration: term_rep (1/8 replica of term_seg) vs REXT 400 ohm --> strongarm --> term_hi
+              dcc_rc on ckm --> strongarm --> dcc_hi;  swap, cmp_clk, rep_en from ctrl_top
  ibias 100 uA --> bias_mirror --> nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv
 ```
 
 Blocks are one a file under lane/ (leaves listed in signoff/caimux.toml; levels ckbuf_dcc,
-fbdiv2, tree16to2, txfinal and caimux_lane are included by the benches). docs/design.md holds
-the conventions (ports, bias, levels, clock phases, wire loads); docs/review.md the design
-review's findings and the runs that answer them; docs/failures.md each design failure.
+fbdiv2, tree16to2, txfinal, outstage and caimux_lane are included by the benches). docs/design.md
+holds the conventions (ports, bias, levels, clock phases, calibration, wire loads); docs/review.md
+the design review's findings and the runs that answer them; docs/failures.md each design
+failure; docs/crossed.md the blocks' benches at the crossed corners.
 
 ## Results
 
@@ -91,46 +102,44 @@ The lane bench's own figures a corner (design review R2, R3, R8, R9), same runs:
 <!-- end of results -->
 
 Plots: docs/channel_loss.png (channel bench, `python3 benches/channel.py --plot`: ngspice
-ladder against the scikit-rf network); docs/eye_tt.png and docs/eye_ss_hot.png (the far-end
-eye of `python3 benches/lane.py --corner tt --edge-sel 1` and `--corner ss_hot --edge-sel 0`,
-the codes of benches/lanebench/codes.toml, schematic with wire loads, 200 bits of PRBS7 each;
-separate runs of the same deck as the table's, outside signoff).
+ladder against the scikit-rf network); PLOTS_FROM_CI
 
-## What the lane bench prints
+## What the benches print
 
-Per corner (benches/lane.py, 200 PRBS7 bits compared after 20 ns of start-up, register mode:
-tcode, dcc_code, post and edge_sel from benches/lanebench/codes.toml, no training): errors,
-bits, eye height and width at the far-end pad, energy per bit from the lane's supply, the
-capture margin of ev/od at txfinal's flip-flops (design review R2), the divided clocks'
-frequencies from power-up (R3), the main predriver's 20-80 % edge at the output pair's gates
-(R9) and its own CPU seconds (R8). The post code (26 at every corner) is the one that opened
-the widest worst-case eye in benches/lanebench/preset_sweep.py (ideal current steering, pads,
-channel, far end); the statistical model will pick it once it exists.
-
-## Not built yet
-
-signoff/pending lists every row not met and every block and planted fault of the
-specification not built yet: term_rep, strongarm and dcc_rc (so no termination or duty
-calibration runs: tcode and dcc_code are held at codes taken from the block benches), the
-SystemVerilog logic and its OpenROAD flow (the lane takes its word from a behavioural PRBS7
-source clocked by the lane's own clk250), the statistical model, and txfinal drawn and
-extracted. Until txfinal is drawn, the lane rows are judged on the schematic with lumped wire
-loads.
+- lane (benches/lane.py): first the model bench's script at the corner (block runs, the logic
+  trained on that plant, the statistical eye), which gives tcode, dcc_code, the best preset
+  post and edge_sel; then the whole transistor lane in register mode with those codes, 200
+  PRBS7 bits compared after 20 ns of start-up: errors, bits, eye height and width at the far-end
+  pad, energy per bit from the lane's supply, the capture margin at txfinal's flip-flops at the
+  logic's edge_sel (design review R2, R17), the divided clocks from power-up (R3), the main
+  predriver's 20-80 % edge at the output pair (R9), ngspice's time points, Newton iterations and
+  CPU seconds (R8, R10), and the model's PRBS7 eye beside the lane's (model_error_pct).
+- model (benches/model.py): the vertical opening at 1e-12 (2 ps RMS random jitter, 1 mV RMS
+  noise, the duty residual at the logic's code) at every post code, the best preset, the codes,
+  the training time, the plots model_scan.png and model_pulse.png in its run folder.
+- deemph, idle (plain decks on lane/outstage.sp), muxmm (50 fixed-seed mismatch samples at the
+  slow corners), tree (the serialiser tree against its documented bit order), rtl (the logic on
+  Icarus through cocotb against the loops' plant: 20 scenarios), channel, and the calibration
+  benches named in signoff/caimux.toml.
 
 ## Commands
 
-This project needs `signoff`, the project's sign-off tool, and ngspice with the SKY130 kit
-under PDK_ROOT. Only a run whose last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list (signoff/pending), which `make test`
-prints.
+This project needs `signoff`, the project's sign-off tool, ngspice with the SKY130 kit under
+PDK_ROOT, Icarus Verilog and Yosys. Only a run whose last line is **SIGNOFF PASS** is signed
+off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending),
+which `make test` prints.
 
-- `make lane` sets up the Python packages and runs the whole transistor lane at tt (200 bits of
-  PRBS7 through the channel), printing its figures and writing the far-end eye to
-  build/lane/eye_tt.png (`make lane CORNER=ss_hot` for another corner).
+- `make lane` sets up the Python packages and runs the whole transistor lane at tt: the model
+  and the logic's training at the corner, then 200 bits of PRBS7 through the channel with the
+  logic's codes, printing its figures and writing the far-end eye to build/lane/eye_tt.png
+  (`make lane CORNER=ss_hot` for another corner).
 - `make test` runs `signoff run signoff/caimux.toml` (every bench at every corner, and the
   planted faults), the project's Python tests (tests/), then prints signoff/pending.
   .ci/run calls it.
 
-Other targets: `make ladder` regenerates channel/ladder.sp from channel/params.toml;
-`make channel` runs the channel bench and redraws docs/channel_loss.png. Block benches (design
-aids, not sign-off) run one at a time: `benches/blocks/run.sh benches/blocks/DECK.sp CORNER`.
+Other targets: `make rtl` (lint, synthesis check and the logic's bench), `make model` (the model
+at one corner), `make capture`, `make divstart` and `make crossed` (design runs outside CI at the
+four corners and the crossed ones, results in docs/), `make ladder` (channel/ladder.sp from
+channel/params.toml), `make channel` (the channel bench and docs/channel_loss.png). Block benches
+(design aids, not sign-off) run one at a time: `benches/blocks/run.sh benches/blocks/DECK.sp
+CORNER`.
