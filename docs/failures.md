@@ -309,3 +309,17 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   Gaussian: 15 ms a phase, within 0.5 mV of the exact result.
 - The PRBS7 waveform left out the next period's pre-cursors and held the step response
   constant past its grid (found by the closed-form tests). Fix: both folded in.
+
+## Calibration benches (termcal, dcc; model/cal.py)
+
+- The dcc bench's check run read the detector 0.18 % low (49.62 against 49.79 % at tt from a
+  45 % clock). Cause: dcc_rc started from the operating point's static clock levels, so its
+  80 ns filter pushed about 9 uA into ckm through the whole 4 ns run. Fix: .ic on dcc_rc's inner
+  and output nets at the clock's mean at 50 % (vdd - 0.5 V).
+- The detector gain fitted over the duty runs left a 2.6 mV residual: only two points lay within
+  8 % of 50 %, so the fit took all five and the ends of the code range bend. Fix: the three
+  points nearest 50 %.
+- The first dcc_sign fault did not count as caught: with the DAC's sign inverted the clock at
+  ckm stopped at code 63 (ss_hot), the bench exited non-zero, and a crash is no catch. Fix: a
+  stopped clock is a measured duty of 0 or 100 % (printed with ckm_stopped = 1), which the row
+  judges.

@@ -27,8 +27,8 @@ README's table with the run that made them.
 |---|---|---|
 | 1 | Capturing ev/od on the rising ck edge changes the main mux's input in the very half-period that selects it, so only one edge_sel value could ever be clean | fixed: txfinal always captures on the falling edge of its mux clock, and edge_sel instead swaps the 2 GHz clock into fbdiv2 (leaf ck_swap), which moves the divided clocks and ev/od by 250 ps against the fixed capture edge (docs/design.md, "Clock phases and edge_sel"); the lane bench prints the capture margin at each corner |
 | 2 | No one edge_sel value covers the corners and nothing on chip picks it | answered by way (a) of the architecture: a fixed CML delay (cml_dly) before txfinal's clock buffer centres the capture edge, and edge_sel = 1 (the logic's reset value) holds setup and hold >= 96 ps at the four corners and the four crossed corners (benches/blocks/capture.py, schematic; docs/design.md, "Clock phases and edge_sel"). Before it, the lane runs of the first issue read a capture margin with edge_sel 0 / 1 of 68.6 / 151.7 ps at tt, 194.2 / 20.4 ps at ss_cold, 10.1 / 211.8 ps at ff_cold and 0.1 ps at ss_hot with 1. The lane bench prints the margin at the logic's setting |
-| 3 | The duty loop's signs and code format were undefined | signs stated (docs/design.md and lane/idac_dcc.sp: two's complement, a positive code raises the duty at the muxes; dcc_hi = 1 with swap = 0 means duty above 50 %); the closed-loop run of the RTL's search on the transistor clock path is not built yet, listed (review2.case3) |
-| 4 | TERM does not cancel the comparator offset the plan allows | not built yet, listed (review2.case4): TERM with swap 0 and 1 and the mean code, and a termcal case with the 3 sigma offset inserted, come with term_rep, strongarm and the RTL |
+| 3 | The duty loop's signs and code format were undefined | signs stated (docs/design.md and lane/idac_dcc.sp: two's complement, a positive code raises the duty at the muxes; dcc_hi = 1 with swap = 0 means duty above 50 %); the logic's DCC search runs on the plant made from the transistor clock path's runs at each corner (model and dcc benches), its code is checked on transistors (dcc bench: duty error 0.05-0.38 % from 45 % and 55 %, four corners, `signoff sim ... dcc`), and the planted dcc_sign (DAC sign inverted) fails dcc_error; the search closed on the transistor clock path in one run is not built yet, listed (review2.case3) |
+| 4 | TERM does not cancel the comparator offset the plan allows | answered: TERM runs straight and swapped (swap also exchanges term_rep's two sinks) and keeps the mean; termcal inserts +-4 mV (the strongarm's 3 sigma over 50 samples at tt) in the plant: the trips move by one code and the mean stays within one LSB at the four corners; zout after calibration 48.97-49.82 ohm (termcal bench, schematic) |
 
 ## Review of the first lane and of the plan (R10-R20)
 
