@@ -50,7 +50,7 @@ divstart:
 	  $(PYTHON) benches/blocks/divstart.py $$c || exit 1; done
 
 crossed: setup
-	$(PYTHON) benches/blocks/crossed.py
+	$(PYTHON) benches/blocks/crossed.py --ref
 
 clean:
 	rm -rf build

@@ -225,12 +225,13 @@ def run(corner, edge_sel, args, work):
                                           absolute(args.txfinal),
                                           [absolute(f) for f in args.leaf], args.tmax,
                                           args.xtrtol, replace))
+    hdr.spiceinit(work)                             # the kit's compatibility mode (hsa)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     p = subprocess.run(["ngspice", "-b", "capture.sp"], cwd=work, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - r0
     log = p.stdout + p.stderr
     (work / "ngspice.log").write_text(log)
-    if p.returncode != 0 or not (work / "capture.txt").exists():
+    if p.returncode != 0 or not (work / "capture.txt").exists() or not hdr.compat_ok(log):
         sys.stderr.write(log[-3000:])
         raise RuntimeError(f"capture {corner} e{edge_sel}: ngspice failed")
     bad = check_log(log)

@@ -323,3 +323,17 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   ckm stopped at code 63 (ss_hot), the bench exited non-zero, and a crash is no catch. Fix: a
   stopped clock is a measured duty of 0 or 100 % (printed with ckm_stopped = 1), which the row
   judges.
+
+## Crossed corners (docs/crossed.md, `make crossed`)
+
+- At ss 1.71 V 105 C with res and cap low, fbdiv2 stalled with the latch's W=4 hold pair (see
+  "Capture phase"); with W=6 every block works at the four crossings. Misses of block budgets
+  there (no row of the specification): cml_buf's edge, fbmcml_latch's DC gain (1.46 at ff
+  1.71 V 105 C), fbmcml_mux2's swing (0.377 V a side at ss 1.71 V 105 C, res low; mux_vmin
+  holds at 267.2 mV worst of 50 samples); each is listed in signoff/pending.
+- cml_buf's block bench read its edge 36.5-51.2 ps at every corner: its second stage takes the
+  measured node as input, a W=40 pair that txfinal's ckm does not carry. Not mended yet
+  (listed); fed from its own copy the edge reads 25.3-37.1 ps.
+- ck_swap's block bench read a 270.5 ps shift and failed its start measure at ss 1.71 V 105 C
+  with res and cap low: it reads the phase at 4.5 ns, while fbdiv2 needs 6.4 ns to start there.
+  Not mended yet (listed); read from 10.5 ns the shift is 250.0 ps.
