@@ -263,7 +263,7 @@ def eye_plot(path, t, vdiff, t_first, ph, nbits, title):
         ax.plot(tt / UI, np.interp(t0 + tt, t, vdiff) * 1e3, color="C0", lw=0.4, alpha=0.4)
     ax.set_xlabel("UI")
     ax.set_ylabel("far-end differential (mV)")
-    ax.set_title(title, fontsize=9)
+    ax.set_title(title, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(path)
@@ -373,8 +373,9 @@ def main():
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     # the far-end eye, in the run folder (and where --eye says)
-    title = (f"far-end eye, {args.corner}, schematic, {args.bits} bits PRBS7, logic's codes "
-             f"tcode={codes['tcode']} dcc={codes['dcc_code']} post={codes['post']}")
+    title = (f"far-end eye, {args.corner}, schematic with wire loads, {args.bits} bits PRBS7\n"
+             f"logic's codes on the model: tcode={codes['tcode']} dcc_code={codes['dcc_code']} "
+             f"post={codes['post']} edge_sel={codes['edge_sel']}")
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         eye_plot(path, *eye, args.bits, title)

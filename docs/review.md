@@ -11,11 +11,11 @@ README's table with the run that made them.
 
 | finding | what it asks | answered by | state |
 |---|---|---|---|
-| R1 duty loop sensed its own trim node | idac_dcc offsets a first CML stage, a second limits; dcc_rc taps the mux clock pins (ckm) | ckbuf_dcc is built so; dcc_rc sits on ckm in caimux_lane (lane/dcc_rc.sp); the dcc bench measures the duty at ckm at the logic's code | dcc_rc built; the dcc bench: see the pending list |
+| R1 duty loop sensed its own trim node | idac_dcc offsets a first CML stage, a second limits; dcc_rc taps the mux clock pins (ckm) | ckbuf_dcc is built so; dcc_rc sits on ckm in caimux_lane (lane/dcc_rc.sp); the dcc bench measures the duty at ckm by threshold crossings at the logic's code and prints the duty at the sense point beside it: duty error 0.05-0.38 % from 45 % and 55 % at the four corners (CI run of commit 53e81a2) | answered |
 | R2 capture phase had no budget | capture ev/od on one edge with fbMCML flip-flops, od then half-cycle latched; margin >= 60 ps a corner | lane bench: capture_setup_ps, capture_hold_ps, capture_margin_ps at every corner | answered by the lane bench (figures in the README) |
 | R3 fbdiv2 had no bias port | nb on fbdiv2, cml2cmos and cmos2cml from bias_mirror | lane bench: f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz from power-up | answered by the lane bench |
-| R4 replica did not copy the switches' bias | term_rep as a 1/M copy leg by leg | term_rep (lane/term_rep.sp, M = 8): replica against R(pad) within -0.23 / -0.14 / +0.25 / -0.05 % over all 32 codes at tt / ss_hot / ss_cold / ff_cold (benches/blocks/term_rep_tb.sp, schematic); zout after calibration: the termcal bench | replica built and measured; termcal: see the pending list |
-| R5 6-bit duty code | dcc_code 7 bits two's complement; ends saturate | idac_dcc is 7-bit (lane/idac_dcc.sp; its block bench prints range and step a corner); the dcc bench's code and codes-left come with the loop | partly: DAC built, loop run comes with the dcc bench |
+| R4 replica did not copy the switches' bias | term_rep as a 1/M copy leg by leg | term_rep (lane/term_rep.sp, M = 8): replica against R(pad) within -0.23 / -0.14 / +0.25 / -0.05 % over all 32 codes at tt / ss_hot / ss_cold / ff_cold (benches/blocks/term_rep_tb.sp, schematic); zout after calibration: the termcal bench | answered: zout after calibration 48.97-49.82 ohm, both output states, four corners (termcal bench, CI run of commit 53e81a2) |
+| R5 6-bit duty code | dcc_code 7 bits two's complement; ends saturate | idac_dcc is 7-bit (lane/idac_dcc.sp); the dcc bench prints the code the logic found and the codes left to each end: 31 or more at every corner from 45 % and 55 % (CI run of commit 53e81a2); at ss_hot the end codes stop the clock at ckm (listed: budget.idac_dcc_ends) | answered |
 | R6 swapped decisions gave a dead band | straight-and-swapped trip codes, mean kept; two-pole dcc_rc | strongarm offset over 50 mismatch samples at tt: 1.33 mV sigma straight, 0.126 mV sigma for the straight-and-swapped mean (benches/blocks/strongarm_offset.py); rtl bench: offset at +3 and -3 sigma, DCC trips 22 / 31 and -27 / -36, mean = the ideal code | answered on the plant; the closed loop on transistors: pending (review2.case3) |
 | R7 codes at their ends | post 0-28 saturating; tcode/dcc_code saturate; end code sets the error bit | rtl bench: post = 31 reads back 28; REXT unreachable above and below ends TERM at code 0 / 31 with its error bit, no time-out; the planted term_wrap fails 2 scenarios; deemph bench sweeps 0-28 | answered (rtl and deemph benches) |
 | R8 lane runs would carry the training | register mode: codes loaded, no TERM/DCC in the lane run | lane bench: register mode with the codes the logic found on the model at that corner, prints cpu_s and cpu_s_per_bit | answered by the lane bench |
@@ -38,7 +38,7 @@ run's figures.
 
 | finding | what it asks | answered by | state |
 |---|---|---|---|
-| R10 lane cost | choose xtrtol and the ceiling by a convergence run; find why a point takes ~10 iterations; <= 2.5 CPU s a bit at tt | the pad diodes' 600 uohm internal resistance cost the iterations (12.5 a point, 3.3 with the kit's ESD diode subcircuits); xtrtol 7 and a 10 ps ceiling held the eye within 0.44 %, capture within 0.7 ps and every far-end crossing within 0.76 ps of the as-built setting (docs/failures.md, benches/lanebench/converge.py); the lane prints tran_points, tran_iterations, iterations_per_point: 3.67 a point, 1.57 CPU s a bit at tt (`python3 benches/lane.py --corner tt`, 200 bits, other runs beside it) | answered |
+| R10 lane cost | choose xtrtol and the ceiling by a convergence run; find why a point takes ~10 iterations; <= 2.5 CPU s a bit at tt | the pad diodes' 600 uohm internal resistance cost the iterations (12.5 a point, 3.3 with the kit's ESD diode subcircuits); xtrtol 7 and a 10 ps ceiling held the eye within 0.44 %, capture within 0.7 ps and every far-end crossing within 0.76 ps of the as-built setting (docs/failures.md, benches/lanebench/converge.py); the lane prints tran_points, tran_iterations, iterations_per_point: in the CI run of commit 53e81a2, 3.51-3.95 a point and 1.25-1.66 CPU s a bit (1.28 at tt), four lanes and the other benches side by side on 8 cores | answered |
 | R11 codes from knowing the corner | codes from the logic trained on the model; edge_sel from a fixed centring | benches/lanebench/codes.toml is gone: the lane bench runs the model's block runs, trains the logic (rtl/ on Icarus) on that plant, takes tcode, dcc_code, the best preset post and edge_sel from it and prints them | answered |
 | R12 fbdiv2's start rested on a dropped .ic | .ic on nets that exist; dividers start from both states | the lane's .ic names the nets c1g_p/c1g_n of the lane and fails on any dropped condition; benches/blocks/divstart.py: 1 GHz, 500, 250 and 125 MHz from both initial states at tt, ss_hot, ss_cold, ff_cold, no initial-condition warning | answered (crossed corners: docs/crossed.md) |
 | R13 fixed kit path | take the kit from PDK_ROOT, fail without it | benches/blocks/header.py reads $PDK_ROOT and stops with a message when it is unset or holds no sky130A | answered |
@@ -47,5 +47,5 @@ run's figures.
 | R16 duty search decides before dcc_rc settles | unequal poles, slow >= 60 ns, fast >= 5x faster; wait >= 5 slow tau; a short wait fails the rtl bench | dcc_rc: slow tau 76 / 89 / 84 / 65 ns, fast 2.0 / 2.3 / 1.8 / 1.8 ns (tt / ss_hot / ss_cold / ff_cold, benches/blocks/dcc_rc_tb.sp); the logic waits 64 cycles (512 ns) a step; rtl bench: a 10-cycle wait ends 5 codes off (a scenario that asserts it goes wrong) | answered on the plant; the closed loop on transistors: pending (review2.case3) |
 | R17 a half-period phase check cannot choose | way (a) or an early/late check; register mode loads edge_sel | way (a): cml_dly centres the capture edge; edge_sel = 1 at every corner (the logic's reset value); capture bench setup / hold >= 96 ps at the four corners and the four crossings (docs/design.md); register mode loads edge_sel (rtl bench) | answered; the lane prints the margin at the logic's setting |
 | R18 changing edge_sel while the logic runs | own bias, or no change at run time | way (a): edge_sel never changes while the logic runs (it is loaded at PRESET or in register mode) | answered by the choice of way (a) |
-| R19 CI does not fit its time | measure block runs; each bench builds only what it needs | the model's tables from one run each (termination tables 6.4 s, clock 58 s, stage 9.5 s, two trainings 3.1 s at tt); CI's wall time and each bench's CPU minutes in the closing note | answered by the CI run |
+| R19 CI does not fit its time | measure block runs; each bench builds only what it needs | the model's tables from one run each (termination tables 6.4 s, clock 58 s, stage 9.5 s, two trainings 3.1 s at tt); termcal and rl take only the termination table and TERM, dcc only the clock table and DCC; the CI run of commit 53e81a2 on a clean clone took 1245 s of wall time (spec 612 s, faults 621 s): lane 8.0-10.1 CPU min a corner (model 2.0-2.2 of it), model 2.0-2.3, dcc 0.9-1.2 a run (8 runs), termcal 0.35-0.6 | answered |
 | R20 mux_no_feedback cannot fail mux_vmin | drop it | dropped; the muxmm bench confirms: without its feedback devices the mux reads 539.6 / 623.8 mV (ss_hot / ss_cold, nominal) against 403.8 / 480.0 with them | answered |
