@@ -39,9 +39,13 @@ def run_ngspice(work, name, text, outputs=()):
     Returns (cpu_s, log): cpu_s is ngspice's user + system CPU time (children of this
     process). Raises SimulationError on a non-zero exit, a missing output, or a log line that
     says error, fatal, aborted, failed (a measure; not a gmin or source stepping that hands
-    over) or 'timestep too small', or a warning about an initial condition."""
+    over) or 'timestep too small', a warning about an initial condition, or a log without the
+    kit's compatibility mode (the kit's spinit is put in work as .spiceinit)."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    sys.path.insert(0, str(ROOT / "benches" / "blocks"))
+    import header as hdr
+    hdr.spiceinit(work)          # the kit's compatibility mode (hsa), as signoff's decks take
     deck = work / f"{name}.sp"
     deck.write_text(text)
     for o in outputs:
@@ -61,6 +65,8 @@ def run_ngspice(work, name, text, outputs=()):
     bad = [ln for ln in log.splitlines()
            if any(b in ln.lower() for b in _BAD) and "stepping" not in ln.lower()
            or ("warning" in ln.lower() and (".ic" in ln.lower() or "initial" in ln.lower()))]
+    if not hdr.compat_ok(log):
+        bad.append("ngspice did not take the kit's compatibility mode (.spiceinit)")
     missing = [o for o in outputs if not (work / o).is_file()]
     if p.returncode != 0 or bad or missing:
         tail = "\n".join((bad or log.splitlines())[-12:])

@@ -312,6 +312,13 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
 
 ## Calibration benches (termcal, dcc; model/cal.py)
 
+- The model's block runs (model/__init__.py run_ngspice: termination tables, clock, stage,
+  detector, comparator, and the dcc bench's check run) ran without the kit's compatibility mode,
+  unlike the lane, the row decks and the zout table; found after the CI run of commit 53e81a2.
+  Fix: run_ngspice puts the kit's spinit in its folder and fails without the mode. The figures
+  did not move: `signoff sim signoff/caimux.toml model` read 187.18 mV at tt and 180.80 mV at
+  ss_hot, as in that CI run, and the dcc bench 0.3837 % at ss_hot from 55 %.
+
 - The dcc bench's check run read the detector 0.18 % low (49.62 against 49.79 % at tt from a
   45 % clock). Cause: dcc_rc started from the operating point's static clock levels, so its
   80 ns filter pushed about 9 uA into ckm through the whole 4 ns run. Fix: .ic on dcc_rc's inner
