@@ -50,7 +50,7 @@ let vg_off0 = v(xs0.g1)
 let vg_off1 = v(xs1.g0)
 let vnb = v(nb)
 print i0 i1 vt0 vt1 vg_off0 vg_off1 vnb
-tran 1p 6.6n
+tran 1p 12.6n
 let ad = v(a_p)-v(a_n)
 let y0d = v(y0_p)-v(y0_n)
 let y1d = v(y1_p)-v(y1_n)
@@ -58,8 +58,8 @@ let q0d = v(q0_p)-v(q0_n)
 let q1d = v(q1_p)-v(q1_n)
 let aq0 = abs(q0d)
 let aq1 = abs(q1d)
-meas tran t_start0 when aq0=0.3 cross=1
-meas tran t_start1 when aq1=0.3 cross=1
+meas tran t_start0 when aq0=0.2 cross=1
+meas tran t_start1 when aq1=0.2 cross=1
 * levels and swing a side (below vdd)
 meas tran y0hi max v(y0_p) from=4n to=6n
 meas tran y0lo min v(y0_p) from=4n to=6n
@@ -99,10 +99,12 @@ meas tran th1 trig y1d val=0 rise=1 td=4n targ y1d val=0 fall=1 td=$&tr1y
 let duty0 = th0/500p
 let duty1 = th1/500p
 print duty0 duty1
-* phase of q against the input clock: q's rising crossing after 4.5 ns, less the last fall
-* of a before it (within 500 ps: the phase is taken modulo the 2 GHz period)
-meas tran tq0 when q0d=0 rise=1 td=4.5n
-meas tran tq1 when q1d=0 rise=1 td=4.5n
+* phase of q against the input clock: q's rising crossing after 10.5 ns, less the last fall
+* of a before it (within 500 ps: the phase is taken modulo the 2 GHz period). Read late: at
+* ss 1.71 V 105 C with res and cap low fbdiv2 takes 6.4 ns to leave its start, and its full
+* |q| there (0.30 V) sits at the old 0.3 V start threshold (docs/crossed.md)
+meas tran tq0 when q0d=0 rise=1 td=10.5n
+meas tran tq1 when q1d=0 rise=1 td=10.5n
 let tb0 = tq0 - 500p
 let tb1 = tq1 - 500p
 meas tran ta0 when ad=0 fall=1 td=$&tb0
@@ -116,8 +118,8 @@ if shift < 0
 end
 print phase0 phase1 shift
 * q keeps dividing: its period
-meas tran tq0b when q0d=0 rise=2 td=4.5n
-meas tran tq1b when q1d=0 rise=2 td=4.5n
+meas tran tq0b when q0d=0 rise=2 td=10.5n
+meas tran tq1b when q1d=0 rise=2 td=10.5n
 let qper0 = tq0b - tq0
 let qper1 = tq1b - tq1
 print qper0 qper1

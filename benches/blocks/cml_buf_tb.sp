@@ -1,6 +1,7 @@
 * cml_buf bench: 2 GHz bench clock (1.25-1.75 V per side) into cml_buf, loaded by the
 * clock pins of 7 fbmcml_latch + 2 fbmcml_mux2 (as in txfinal) and 50 fF spine per side;
-* a second cml_buf stage then takes the clock level as its input.
+* a second cml_buf stage takes the clock level as its input, from its own copy of the DUT, so
+* that its W=40 pair does not load the measured node (txfinal's ckm carries no such pair).
 * Prints: current, output levels, 20-80 % edges (differential), delay, duty.
 .include header.spice
 .include ROOT/lane/cml_buf.sp
@@ -30,8 +31,12 @@ xl6 dh dl ck_p ck_n q6p q6n nb vdd vss fbmcml_latch
 xl7 dh dl ck_n ck_p q7p q7n nb vdd vss fbmcml_latch
 xm1 dh dl dl dh ck_p ck_n y1p y1n nb vdd vss fbmcml_mux2
 xm2 dh dl dl dh ck_p ck_n y2p y2n nb vdd vss fbmcml_mux2
-* second stage: clock level in, same load as a cell's pins (8 fF lumped)
-xb2 ck_p ck_n c2_p c2_n nb vdd vss cml_buf
+* second stage: clock level in, from a copy of the DUT with the spine's 50 fF (the measured
+* node ck_p/ck_n carries txfinal's load alone), its own output with a cell's pins (60 fF)
+xdut2 ckin_p ckin_n k_p k_n nb vdd vss cml_buf
+ckp k_p 0 50f
+ckn k_n 0 50f
+xb2 k_p k_n c2_p c2_n nb vdd vss cml_buf
 cc2p c2_p 0 60f
 cc2n c2_n 0 60f
 .control

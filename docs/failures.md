@@ -338,9 +338,13 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   there (no row of the specification): cml_buf's edge, fbmcml_latch's DC gain (1.46 at ff
   1.71 V 105 C), fbmcml_mux2's swing (0.377 V a side at ss 1.71 V 105 C, res low; mux_vmin
   holds at 267.2 mV worst of 50 samples); each is listed in signoff/pending.
-- cml_buf's block bench read its edge 36.5-51.2 ps at every corner: its second stage takes the
-  measured node as input, a W=40 pair that txfinal's ckm does not carry. Not mended yet
-  (listed); fed from its own copy the edge reads 25.3-37.1 ps.
+- cml_buf's block bench read its edge 36.5-51.2 ps at every corner: its second stage took the
+  measured node as input, a W=40 pair that txfinal's ckm does not carry. Fix: the second stage
+  takes a copy of the DUT's output: 31.1 / 37.2 / 35.0 / 25.2 ps at tt / ss_hot / ss_cold /
+  ff_cold (`benches/blocks/run.sh benches/blocks/cml_buf_tb.sp C`); the 35 ps budget is still
+  missed at ss_hot (listed).
 - ck_swap's block bench read a 270.5 ps shift and failed its start measure at ss 1.71 V 105 C
-  with res and cap low: it reads the phase at 4.5 ns, while fbdiv2 needs 6.4 ns to start there.
-  Not mended yet (listed); read from 10.5 ns the shift is 250.0 ps.
+  with res and cap low: it read the phase at 4.5 ns, while fbdiv2 needs 6.4 ns to start there,
+  and its start threshold (0.3 V) sat at the full |q| there. Fix: a 12.6 ns run, the phase read
+  from 10.5 ns, a 0.2 V start threshold: 250.0 ps at tt and at that crossing (benches/blocks/
+  run.sh benches/blocks/ck_swap_tb.sp tt / x_ss_rclow). docs/crossed.md keeps the run before it.
