@@ -201,7 +201,7 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   the clock's rise relax through mismatched switch resistances, an offset the swap did not
   cancel (one sample: +16 mV straight, +12 mV swapped). Fix: W=4/2 switches and 0.55 pF NMOS
   capacitors on their gates: the straight-and-swapped mean is 0.13 mV sigma (50 samples, tt).
-- strongarm: the brief's PMOS input pair for a high common mode had 0.3-0.5 V of gate drive
+- strongarm: a PMOS input pair, first chosen for the high common mode, had 0.3-0.5 V of gate drive
   against |Vtp| near 1 V at 1.2-1.5 V of input: it never turned on. Fix: an NMOS pair.
 - term_rep: a switch drawn 8/8 = W=1 carried 0.86-0.90 of a W=8 switch's current (the kit's
   narrow-width effect), so the replica read 1.3 % high. Fix: W=1.12; within +-0.25 % at the
@@ -277,8 +277,8 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
 - muxmm: every sample failed with "could not find a valid modelname": signoff puts its header
   after the deck's first line, so a bare bench-name line became an element line. Fix: the
   first line is a comment title.
-- muxmm: hand reruns of signoff's sample decks gave other values (seed 2: 454.6 against 375.4
-  mV): without ngbehavior=hsa, ngspice draws the kit's mismatch in another order. Fix: hand runs
+- muxmm: reruns of signoff's sample decks outside signoff gave other values (seed 2: 454.6 against 375.4
+  mV): without ngbehavior=hsa, ngspice draws the kit's mismatch in another order. Fix: such runs
   take the kit's spinit as .spiceinit (benches/blocks/run.sh).
 - tree: valid_ps read -579 ps on the first short run: ev/od crossings after the last ck1g edge
   kept were charged to that edge. Fix: crossings after the last judged slot are not judged.
