@@ -50,6 +50,9 @@ lane bench, as each note says.
   The lane at tt then read 3.26 iterations a point, eye 195.2 mV against 195.6 mV, capture
   setup and hold within 0.06 ps of the old diodes (ref and ref_new below; the two runs' PRBS
   words started 12 bits apart, so their far-end crossings are not comparable one to one).
+  The runs with the old diodes (the 8 ns slices and the 120-bit ref) used the lane deck from
+  before the R12 repair: ngspice dropped its .ic on fbdiv2's outputs (the one on fbdiv2's inner
+  nets held, and the dividers started): they locate the cost, and are no figure of the lane.
 - Step setting (design review R10), convergence runs at tt on the schematic, 120 bits each,
   `python3 benches/lane.py --corner tt --bits 120 --tmax T [--xtrtol 7]` on the same lane files,
   compared by benches/lanebench/converge.py against the as-built setting (5 ps ceiling, trtol
@@ -59,8 +62,9 @@ lane bench, as each note says.
   | as built (5 ps, trtol 1) | 195.209 mV | 152.18 / 314.42 ps | reference | 11,601 | 3.26 | 1.30 |
   | xtrtol 7, 10 ps | -0.44 % | -0.61 / +0.68 ps | 0.76 / 0.59 ps | 6,276 | 3.68 | 0.84 |
   | xtrtol 7, 20 ps | -2.61 % | -4.43 / +3.01 ps | 4.70 / 3.75 ps | 3,964 | 4.01 | 0.61 |
-  With the old diodes: xtrtol 7 and 5 ps moved nothing (0.11 ps, 0.02 %), xtrtol 7 and 10 ps
-  0.88 ps and 0.20 %. Chosen: xtrtol 7 with a 10 ps ceiling (within 1 % and 1 ps). CPU seconds
+  The three runs of the table took the repaired .ic (no ngspice warning). With the old diodes
+  and the old deck's dropped .ic: xtrtol 7 and 5 ps moved nothing (0.11 ps, 0.02 %), xtrtol 7
+  and 10 ps 0.88 ps and 0.20 %. Chosen: xtrtol 7 with a 10 ps ceiling (within 1 % and 1 ps). CPU seconds
   were taken with four to eight runs side by side on the 8 cores. Start-up: the far-end bits are
   valid from about 14.5 ns at tt (a 10 ns start read 12 errors in the first bits), so the 20 ns
   start stays for the slow corners.
