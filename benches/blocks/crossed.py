@@ -574,14 +574,13 @@ NOTES = [
     "- The kit's diode model prints \"IKR too small - model effect disabled\" for pad_esd's ESD "
     "diodes at every corner; it is the kit's model card, not a dropped condition, and is not "
     "counted as a fault.",
-    "- ck_swap_tb starts its two fbdiv2 from ngspice's symmetric operating point and reads q's "
-    "phase from 4.5 ns and its start at 0.3 V of |q|. Where fbdiv2 leaves that point slowly, the "
-    "start measure fails and the phase is read before q has its full swing: that is the bench's "
-    "window, and divstart (both states from .ic, the lane's path) is the start's own bench.",
-    "- cml_buf_tb's second stage (xb2) takes ck_p/ck_n as its input, so the measured node carries "
-    "a W=40 cml_buf input pair that txfinal's ckm does not (there, cml_buf drives the seven "
-    "latches, the two muxes, 50 fF of spine and dcc_rc's 22 kohm): its edge reads that much slower "
-    "than txfinal's.",
+    "- ck_swap_tb starts its two fbdiv2 from ngspice's symmetric operating point; it reads q's "
+    "phase from 10.5 ns of a 12.6 ns run and its start at 0.2 V of |q|, after fbdiv2's slowest "
+    "start (6.4 ns at ss 1.71 V 105 C with res and cap low; docs/failures.md). divstart (both "
+    "states from .ic, the lane's path) is the start's own bench.",
+    "- cml_buf_tb's second stage (xb2) takes a copy of the DUT's output as its input, so the "
+    "measured node carries only what txfinal's ckm carries (its load stand-in), not a W=40 input "
+    "pair (docs/failures.md).",
     "- fbmcml_latch_tb prints no setup or hold time (its comment names them): the architecture's "
     "hold >= 60 ps is read at the lane level as the capture bench's hold.",
 ]

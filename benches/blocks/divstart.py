@@ -10,8 +10,17 @@ nets c1g_p/c1g_n here; its inner nets m_p/m_n are xdiv.m_p/m_n). State a: c1g_p 
 state b: the opposite. It prints, for each state, the frequencies of the 1 GHz clock and the
 divided clocks from 4 ns on, and fails on an ngspice warning about an initial condition.
 
-Usage: python3 benches/blocks/divstart.py CORNER   (writes build/blocks/divstart/CORNER/)
+It also prints f_c1g_err_pct, the larger error of fbdiv2's output against 1 GHz over the two
+states (100 % when it stalls, or follows the 2 GHz clock undivided), and f_clk125_min_mhz, the
+slower clk125 of the two: signoff's
+command bench divstart_x runs it at the crossing where fbdiv2 once stalled (ss, 1.71 V, 105 C,
+res and cap low: docs/failures.md, "Capture phase") and keeps that case as the project's row
+div_start_crossed (issue "Crossed corners").
+
+Usage: python3 benches/blocks/divstart.py CORNER   (writes $SIGNOFF_DIR/STATE when signoff runs
+it, else build/blocks/divstart/CORNER/STATE)
 """
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -72,9 +81,13 @@ def freq_mhz(t, x, level, t0):
 def main():
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     vdd = hdr.ALL[corner][1]
+    if corner not in hdr.ALL:
+        sys.exit(f"divstart: unknown corner {corner}")
+    base = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "blocks" / "divstart" / corner)
     bad = 0
+    f_c1g, f_125 = [], []
     for state in ("a", "b"):
-        work = ROOT / "build" / "blocks" / "divstart" / corner / state
+        work = base / state
         work.mkdir(parents=True, exist_ok=True)
         (work / "header.spice").write_text(hdr.header(corner))
         hdr.spiceinit(work)
@@ -95,6 +108,10 @@ def main():
             [freq_mhz(t, d[:, k], vdd / 2, 4e-9) for k in (2, 3, 4, 5)]
         for name, v in zip(("f_c1g", "f_ck1g", "f_ck500", "f_clk250", "f_clk125"), f):
             print(f"{name}_{state}_mhz = {v:.2f}")
+        f_c1g.append(f[0])
+        f_125.append(f[4])
+    print(f"f_c1g_err_pct = {max(abs(x - 1000.0) / 10.0 for x in f_c1g):.3f}")
+    print(f"f_clk125_min_mhz = {min(f_125):.2f}")
     print(f"ic_warnings = {bad}")
     sys.exit(1 if bad else 0)
 
