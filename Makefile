@@ -7,7 +7,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed
+.PHONY: setup lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -51,6 +51,13 @@ divstart:
 
 crossed: setup
 	$(PYTHON) benches/blocks/crossed.py --ref
+
+# the logic's TERM and DCC searches closed on the transistor clock path, term_rep, dcc_rc and
+# both strongarms in one run, against the static search on the plant (design review R16);
+# 2.2-2.8 CPU hours a run, one thread; results recorded in docs/review.md (R16)
+DUTY ?= 45
+dccloop: setup
+	$(PYTHON) benches/blocks/dccloop.py --corner $(CORNER) --duty-in $(DUTY)
 
 clean:
 	rm -rf build

@@ -31,32 +31,42 @@ T_SETTLE = 2.0e-9
 T_STEP = 2e-12
 
 
-def clock_deck(header, netlist, vdd, levels, codes=CODES, duties=DUTIES):
-    """One ngspice run: at each input duty and code, a transient of the clock path."""
+def clock_path(vdd, sel="0"):
+    """The clock path's elements as the lane has them, from the bench clock to ckm: bias_mirror
+    from 100 uA through 1 Mohm, the bench clock (duty set by .param th, the high time) through
+    50 ohm a side, ckbuf_dcc at the code on nets c0..c6, ck_swap with its select on net sel
+    (held at `sel` unless None: then the deck drives it), fbdiv2, txfinal with ev and od held,
+    and caimux_lane's wire loads on these nets."""
     hi, lo, tr = vdd - 0.05, vdd - 0.55, 30e-12
-    tstop = T_SETTLE + N_PERIODS * PERIOD + 20e-12
-    L = ["* Caimux model: duty at the mux clock pins against dcc_code (model/clock.py)",
-         f".include {header}", f".include {netlist}"]
-    L += [f".include {lv}" for lv in levels]
-    L += [".option num_threads=1",
-          f"Vdd vdd 0 {vdd}",
-          "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
-          "Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror",
-          f".param th={duties[0] / 100 * PERIOD:.6e}",
-          f"Vckp ckp_s 0 pulse({lo} {hi} 0 {tr} {tr} {{th - {tr}}} {PERIOD})",
-          f"Vckn ckn_s 0 pulse({hi} {lo} 0 {tr} {tr} {{th - {tr}}} {PERIOD})",
-          "Rckp ckp_s ck2g_p 50", "Rckn ckn_s ck2g_n 50",
-          "Xckb ck2g_p ck2g_n ck_p ck_n c0 c1 c2 c3 c4 c5 c6 nb_ck vdd 0 ckbuf_dcc",
-          "Vsel sel 0 0",
-          "Xsw ck_p ck_n sel ckd_p ckd_n nb_div vdd 0 ck_swap",
+    L = [f"Vdd vdd 0 {vdd}",
+         "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
+         "Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror",
+         f"Vckp ckp_s 0 pulse({lo} {hi} 0 {tr} {tr} {{th - {tr}}} {PERIOD})",
+         f"Vckn ckn_s 0 pulse({hi} {lo} 0 {tr} {tr} {{th - {tr}}} {PERIOD})",
+         "Rckp ckp_s ck2g_p 50", "Rckn ckn_s ck2g_n 50",
+         "Xckb ck2g_p ck2g_n ck_p ck_n c0 c1 c2 c3 c4 c5 c6 nb_ck vdd 0 ckbuf_dcc"]
+    L += [f"Vsel sel 0 {sel}"] if sel is not None else []
+    L += ["Xsw ck_p ck_n sel ckd_p ckd_n nb_div vdd 0 ck_swap",
           "Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd 0 fbdiv2",
-          "Vev ev 0 {vdd}".replace("{vdd}", str(vdd)), "Vod od 0 0",
+          f"Vev ev 0 {vdd}", "Vod od 0 0",
           "Xtx ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb_tx vdd 0 txfinal",
           # caimux_lane's wire loads on these nets
           "CW_ck_p ck_p 0 50f", "CW_ck_n ck_n 0 50f", "CW_ckd_p ckd_p 0 20f",
           "CW_ckd_n ckd_n 0 20f", "CW_c1g_p c1g_p 0 20f", "CW_c1g_n c1g_n 0 20f",
           "CW_main_p main_p 0 20f", "CW_main_n main_n 0 20f", "CW_post_p post_p 0 20f",
           "CW_post_n post_n 0 20f"]
+    return L
+
+
+def clock_deck(header, netlist, vdd, levels, codes=CODES, duties=DUTIES):
+    """One ngspice run: at each input duty and code, a transient of the clock path."""
+    tstop = T_SETTLE + N_PERIODS * PERIOD + 20e-12
+    L = ["* Caimux model: duty at the mux clock pins against dcc_code (model/clock.py)",
+         f".include {header}", f".include {netlist}"]
+    L += [f".include {lv}" for lv in levels]
+    L += [".option num_threads=1",
+          f".param th={duties[0] / 100 * PERIOD:.6e}"]
+    L += clock_path(vdd)
     L += [f"Vc{i} c{i} 0 0" for i in range(7)]
     L += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=10"]

@@ -13,9 +13,10 @@ reference through a replica, and a duty-cycle corrector on the 2 GHz clock.
 State: every block is a transistor circuit on the schematic with lumped wire loads; the logic
 (SystemVerilog, rtl/) trains termination and duty on the statistical model of the lane at each
 corner (model/), and the whole transistor lane carries PRBS7 through the channel at each corner
-with the codes the logic found. Not built yet: the drawn final muxes (rows judged on the
-extracted muxes are met on the schematic only), the logic's OpenROAD flow, the duty loop closed
-on transistors; signoff/pending lists each.
+with the codes the logic found. Outside CI, the logic's TERM and DCC searches also close on the
+transistor blocks in one run (`make dccloop`; docs/review.md, R16). Not built yet: the drawn
+final muxes (rows judged on the extracted muxes are met on the schematic only) and the logic's
+OpenROAD flow; signoff/pending lists each.
 
 ## Block diagram
 
@@ -149,7 +150,9 @@ docs/eye_ss_cold.png (the lane bench's far-end eye at ss_cold with the logic's c
 readable title), docs/model_scan_tt.png, _ss_hot, _ss_cold, _ff_cold (the model bench's vertical
 opening at 1e-12 and the BER at the mid threshold against phase, at the best preset and the
 logic's codes), docs/training_trace_tt.png (the logic's training on the model's plant at tt:
-tcode, dcc_code and dcc_rc's output against time, from the model bench).
+tcode, dcc_code and dcc_rc's output against time, from the model bench). docs/dccloop_tt_d45.png:
+the DCC search closed on transistors at tt from a 45 % clock (`make dccloop`, schematic; drawn
+by `python3 benches/blocks/dccloop.py --corner tt --duty-in 45 --plot FILE` from that run).
 
 ## What the benches print
 
@@ -168,6 +171,9 @@ tcode, dcc_code and dcc_rc's output against time, from the model bench).
   slow corners), tree (the serialiser tree against its documented bit order), rtl (the logic on
   Icarus through cocotb against the loops' plant: 20 scenarios), channel, and the calibration
   benches named in signoff/caimux.toml.
+- divstart_x (benches/blocks/divstart.py at ss, 1.71 V, 105 C with res and cap low, a crossed
+  corner the bench sets itself): the lane's divider chain from both initial states, for the
+  project's row div_start_crossed (fbdiv2 once stalled there; docs/failures.md).
 
 ## Commands
 
@@ -186,7 +192,9 @@ which `make test` prints.
 
 Other targets: `make rtl` (lint, synthesis check and the logic's bench), `make model` (the model
 at one corner), `make capture`, `make divstart` and `make crossed` (design runs outside CI at the
-four corners and the crossed ones, results in docs/), `make ladder` (channel/ladder.sp from
+four corners and the crossed ones, results in docs/), `make dccloop CORNER=tt DUTY=45` (the
+logic's TERM and DCC searches closed on the transistor blocks in one run, 2.2-2.8 CPU hours;
+results in docs/review.md), `make ladder` (channel/ladder.sp from
 channel/params.toml), `make channel` (the channel bench and docs/channel_loss.png). Block benches
 (design aids, not sign-off) run one at a time: `benches/blocks/run.sh benches/blocks/DECK.sp
 CORNER`.

@@ -107,6 +107,12 @@ it, the reason is given here.
 - strongarm: NMOS input pair (the inputs sit at 1.2-1.5 V: a PMOS pair would not turn on), swap
   transmission gates in front, an SR latch that holds q until the next rising cmp_clk. In
   register mode cmp_clk and rep_en stay low and the calibration blocks draw nothing.
+- The closed run (`make dccloop CORNER=.. DUTY=..`, benches/blocks/dccloop.py): ctrl_top as
+  built runs in ngspice's d_cosim on Icarus (benches/blocks/dccloop_top.sv makes its clocks,
+  reset and the go write) and trains on the transistor clock path, term_rep with REXT, dcc_rc
+  and both strongarms in one transient, from the operating point (no initial condition). Its
+  codes are compared with the logic's static search on the plant of the same corner (design
+  review R16: within one code); figures in docs/review.md, R16.
 
 ## ngspice runs
 
