@@ -1,19 +1,22 @@
 # Caimux: the two commands of the README, and what they are made of.
 #   make lane   runs the whole transistor lane at tt and prints its figures
-#   make test   signoff run of signoff/caimux.toml, the project's Python tests, the pending list
+#   make test   the drawn block's layout, signoff run of signoff/caimux.toml and
+#               signoff/txmux.toml, the project's Python tests, the pending list
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
+.PHONY: setup layout layout-plot lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-lane: setup
-	$(PYTHON) benches/lane.py --corner $(CORNER) --bits $(BITS) --eye build/lane/eye_$(CORNER).png
+lane: setup layout
+	signoff extract signoff/caimux.toml txmux
+	$(PYTHON) benches/lane.py --corner $(CORNER) --bits $(BITS) --eye build/lane/eye_$(CORNER).png \
+	  --txmux build/extracted/txmux.spice
 
 # the channel ladder is generated from channel/params.toml (committed with its generator)
 ladder:
@@ -22,10 +25,29 @@ ladder:
 channel: setup
 	$(PYTHON) benches/channel.py --plot
 
-test: setup
+# the drawn block txmux: layout/txmux.tcl in Magic writes build/layout/txmux.gds (never
+# committed); the script prints Magic's own DRC count, signoff judges DRC and LVS
+PDK_ROOT ?= /opt/pdk
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/txmux.gds build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/txmux.tcl \
+	  < /dev/null > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	@grep "^txmux:" build/layout/magic.log
+	@grep -q "^txmux: written" build/layout/magic.log && test -s build/layout/txmux.gds || \
+	  { echo "layout: build/layout/txmux.gds was not written (build/layout/magic.log)"; exit 1; }
+
+# docs/txmux_layout.png from that GDS, in the kit's KLayout colours (layout/plot.py)
+PYTHON_EXE ?= python3
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
+
+test: setup layout
 	@mkdir -p build
 	@rc=0; \
 	signoff run signoff/caimux.toml 2>&1 | tee build/signoff.log || rc=1; \
+	signoff run signoff/txmux.toml 2>&1 | tee build/signoff_txmux.log || rc=1; \
 	$(PYTHON) -m pytest -q tests || rc=1; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	cat signoff/pending; \

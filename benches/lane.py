@@ -28,7 +28,9 @@ voltage it finds the best sampling phase and prints:
   tcode dcc_code post edge_sel   the codes the logic found on the model
   model_prbs7_eye_mv, model_error_pct   the model's noise-free PRBS7 eye at the same codes and
                           its difference from the lane's eye height, in % (row model_agreement)
-Each figure is the schematic's (wire loads included); the bits simulated are printed.
+Each figure is the schematic's (wire loads included) with the drawn block txmux from its
+extraction where signoff gives it (the netlist says so, and the eye's title with it); the bits
+simulated are printed.
 Exits non-zero when ngspice fails, warns of a dropped condition, or a figure cannot be
 computed.
 """
@@ -279,6 +281,8 @@ def main():
                     help="run the behavioural stand-ins of these leaves (all when none is "
                          "named) and lane/'s transistors for the rest: bench bring-up")
     ap.add_argument("--eye", help="write the eye diagram to this PNG")
+    ap.add_argument("--txmux", help="the drawn block's extracted netlist in place of lane/txmux.sp "
+                    "(outside signoff: `make lane` gives build/extracted/txmux.spice)")
     ap.add_argument("--edge-sel", type=int, choices=(0, 1), help="override the corner's edge_sel")
     ap.add_argument("--post", type=int, help="override the corner's post code")
     ap.add_argument("--work", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
@@ -310,8 +314,10 @@ def main():
         Path(header).write_text(hdr.header(args.corner))
     if not netlist:
         netlist = str(work / "leaves.spice")
-        Path(netlist).write_text("".join((ROOT / "lane" / f"{c}.sp").read_text()
-                                         for c in LEAVES))
+        files = [ROOT / "lane" / f"{c}.sp" for c in LEAVES]
+        if args.txmux:
+            files = [f for f in files if f.stem != "txmux"] + [Path(args.txmux)]
+        Path(netlist).write_text("".join(f.read_text() for f in files))
     # the codes: the logic trained on the model at this corner (the same block runs, plant and
     # training as the model bench), then the model's best preset; nothing is read from the
     # corner's name (design review R11). --post and --edge-sel override them by hand only.
@@ -373,7 +379,10 @@ def main():
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     # the far-end eye, in the run folder (and where --eye says)
-    title = (f"far-end eye, {args.corner}, schematic with wire loads, {args.bits} bits PRBS7\n"
+    drawn = "extracted by Magic" in Path(netlist).read_text()
+    source = ("schematic with wire loads, txmux extracted from its layout" if drawn
+              else "schematic with wire loads")
+    title = (f"far-end eye, {args.corner}, {source}, {args.bits} bits PRBS7\n"
              f"logic's codes on the model: tcode={codes['tcode']} dcc_code={codes['dcc_code']} "
              f"post={codes['post']} edge_sel={codes['edge_sel']}")
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):
@@ -383,7 +392,7 @@ def main():
 
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",
           "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "predrv", "drv_out",
-          "term_seg", "pad_esd", "term_rep", "strongarm", "dcc_rc", "cml_dly"]
+          "term_seg", "pad_esd", "term_rep", "strongarm", "dcc_rc", "cml_dly", "txmux"]
 
 if __name__ == "__main__":
     main()

@@ -1,9 +1,13 @@
 * muxmm: the final (main) fbmcml_mux2 in its lane surroundings, over mismatch (row mux_vmin)
 *
 * Run by signoff once per mismatch sample (the kit's mismatch on, fixed seeds): signoff
-* supplies the models, the corner's {vdd} and temperature, and the leaves (bias_mirror,
-* cml_buf, ck_swap, fbmcml_latch, fbmcml_mux2, predrv). No trim of any kind: the mux is
-* judged as built.
+* supplies the models, the corner's {vdd} and temperature, and the cells (bias_mirror,
+* cml_buf, ck_swap, fbmcml_latch, fbmcml_mux2, predrv, and txmux, the drawn block). No trim
+* of any kind: the mux is judged as built.
+*
+* The device under test is the drawn block txmux (lane/txmux.sp), as txfinal instantiates it:
+* its main mux is the one judged, its post mux carries static inputs, and its local clock
+* buffer turns ck_p/ck_n into ckm_p/ckm_n for both muxes and for the latches outside it.
 *
 * What is simulated, as txfinal and caimux_lane connect it:
 * - bias: 100 uA through 1 Mohm into bias_mirror; nb_ck, nb_div, nb_tx, nb_prm as in the lane.
@@ -11,14 +15,15 @@
 *   100 ps ramps: that stage is slowed on purpose for the duty range) into a cml_buf that is
 *   ckbuf_dcc's limiting second stage, so ck_p/ck_n carry ckbuf_dcc's output level and edge at
 *   the corner; ck_p/ck_n load: 50 fF spine, ck_swap's input (its output into 20 fF wire plus
-*   fbdiv2's clock pins, 20 fF est.), and txfinal's local clock buffer (cml_buf) whose output
-*   ckm_p/ckm_n drives the clock pins of all seven latches and both muxes plus 50 fF.
+*   fbdiv2's clock pins, 20 fF est.), and txmux's local clock buffer (cml_buf) whose output
+*   ckm_p/ckm_n drives the clock pins of both muxes inside txmux and of the seven latches
+*   outside it, plus 25 fF a side for the run from txmux to those latches.
 * - data: the mux's two inputs come from real fbmcml_latch outputs, as in txfinal: a from the
 *   ev flip-flop's slave latch (transparent while ck low), b from od's half-cycle latch
 *   (transparent while ck high). Each latch's d input is an ideal CML source at the data level
 *   (vdd high, vdd-0.4 V low, 30 ps ramps) that changes in the middle of the latch's opaque
-*   half period, at 2 Gb/s a side. The five other latches and the post mux are there as clock
-*   load with static inputs.
+*   half period, at 2 Gb/s a side. The five other latches, and txmux's post mux, are there as
+*   clock load with static inputs.
 * - load: the first main predriver stage (predrv units=40) plus 20 fF of wire a side; behind
 *   it the second stage (units=140, as lane/outstage.sp) into drv_out's main pair gates
 *   (0.25 pF est.) and 50 fF.
@@ -59,10 +64,9 @@ Vsel sel 0 0
 Xsw ck_p ck_n sel ckd_p ckd_n nb_div vdd 0 ck_swap
 CL_ckd_p ckd_p 0 40f
 CL_ckd_n ckd_n 0 40f
-* txfinal's local clock buffer and its spine
-Xbuf ck_p ck_n ckm_p ckm_n nb_tx vdd 0 cml_buf
-CW_ckm_p ckm_p 0 50f
-CW_ckm_n ckm_n 0 50f
+* ckm's run from txmux out to txfinal's seven latches (the wire inside txmux is its own)
+CW_ckm_p ckm_p 0 25f
+CW_ckm_n ckm_n 0 25f
 
 * data bits (0/1) of the two latches' d inputs
 Vba ba 0 pwl(0p 0 1685p 0 1715p 1 2185p 1 2215p 0 3185p 0 3215p 1 4685p 1 4715p 0)
@@ -80,19 +84,21 @@ CW_ef_p ef_p 0 5f
 CW_ef_n ef_n 0 5f
 CW_oh_p oh_p 0 5f
 CW_oh_n oh_n 0 5f
-* the device under test: txfinal's main mux (a while ck high, b while ck low)
-Xmm ef_p ef_n oh_p oh_n ckm_p ckm_n main_p main_n nb_tx vdd 0 fbmcml_mux2
+* the device under test: the drawn block txmux as txfinal has it. Its main mux (a while ck
+* high, b while ck low) is judged, from the latches above; its post mux gets static inputs
+* (a high, b low); its local clock buffer takes ck_p/ck_n and drives ckm_p/ckm_n
+Vlo lo 0 {vdd-0.4}
+Xmux ef_p ef_n oh_p oh_n vdd lo lo vdd ck_p ck_n main_p main_n post_p post_n
++ ckm_p ckm_n nb_tx vdd 0 txmux
 CW_main_p main_p 0 20f
 CW_main_n main_n 0 20f
 
-* the rest of txfinal's clock load: five latches and the post mux, static inputs
-Vlo lo 0 {vdd-0.4}
+* the rest of txfinal's clock load: five latches, static inputs
 Xlem vdd lo ckm_p ckm_n em_p em_n nb_tx vdd 0 fbmcml_latch
 Xlom vdd lo ckm_p ckm_n om_p om_n nb_tx vdd 0 fbmcml_latch
 Xlos vdd lo ckm_n ckm_p of_p of_n nb_tx vdd 0 fbmcml_latch
 Xlpa vdd lo ckm_n ckm_p pa_p pa_n nb_tx vdd 0 fbmcml_latch
 Xlpb vdd lo ckm_p ckm_n pb_p pb_n nb_tx vdd 0 fbmcml_latch
-Xmp vdd lo lo vdd ckm_p ckm_n post_p post_n nb_tx vdd 0 fbmcml_mux2
 
 * load: the main predriver's two stages (outstage Xprm1, Xprm2), idle low
 Vidle idle 0 0

@@ -21,9 +21,8 @@
 * CMOS to CML at the flip-flops' inputs
 xcev ev evc_p evc_n nb vdd vss cmos2cml
 xcod od odc_p odc_n nb vdd vss cmos2cml
-* capture clock: the fixed delay, then the local clock buffer
+* capture clock: the fixed delay; the local clock buffer is in txmux (below)
 xdly ck_p ck_n ckl_p ckl_n nb vdd vss cml_dly
-xbuf ckl_p ckl_n ckm_p ckm_n nb vdd vss cml_buf
 * ev flip-flop: master transparent while ck high, slave while ck low (captures at the fall)
 xlem evc_p evc_n ckm_p ckm_n em_p em_n nb vdd vss fbmcml_latch
 xles em_p em_n ckm_n ckm_p ef_p ef_n nb vdd vss fbmcml_latch
@@ -35,14 +34,18 @@ xloh of_p of_n ckm_p ckm_n oh_p oh_n nb vdd vss fbmcml_latch
 * post inputs: od path through a latch transparent while ck low, ev path while ck high
 xlpa oh_p oh_n ckm_n ckm_p pa_p pa_n nb vdd vss fbmcml_latch
 xlpb ef_p ef_n ckm_p ckm_n pb_p pb_n nb vdd vss fbmcml_latch
-* muxes: a while ck high, b while ck low
-xmm ef_p ef_n oh_p oh_n ckm_p ckm_n main_p main_n nb vdd vss fbmcml_mux2
-xmp pa_p pa_n pb_p pb_n ckm_p ckm_n post_p post_n nb vdd vss fbmcml_mux2
-* wire loads: 50 fF clock spine, 5 fF inside the cell group
+* the drawn block txmux: the local clock buffer (ckl in, ckm out) and both muxes, a while
+* ck high, b while ck low (main: ev flip-flop / od half-cycle latch; post: pa / pb)
+xmux ef_p ef_n oh_p oh_n pa_p pa_n pb_p pb_n ckl_p ckl_n main_p main_n post_p post_n
++ ckm_p ckm_n nb vdd vss txmux
+* wire loads outside the drawn block txmux (its own wiring, the clock spine to both muxes
+* included, comes from its extraction): 25 fF a side of clock spine from txmux out to the
+* seven latches (was 50 fF for the whole spine before txmux was drawn), 5 fF a net between
+* the cells outside it
 CW_ckl_p ckl_p vss 5f
 CW_ckl_n ckl_n vss 5f
-CW_ckm_p ckm_p vss 50f
-CW_ckm_n ckm_n vss 50f
+CW_ckm_p ckm_p vss 25f
+CW_ckm_n ckm_n vss 25f
 CW_evc_p evc_p vss 5f
 CW_evc_n evc_n vss 5f
 CW_odc_p odc_p vss 5f

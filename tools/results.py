@@ -1,18 +1,23 @@
 #!/usr/bin/env python3
 """Fill the README's table of results from one signoff run.
 
-Usage: python3 tools/results.py "RUN NAME" SPEC_DIR [SPEC_DIR ...]
+Usage: python3 tools/results.py "RUN NAME" SPEC_DIR [SPEC_DIR ...] [--txmux RUN_DIR]
 Each SPEC_DIR is the spec folder of a `signoff run` or `signoff sim` (build/signoff/caimux/spec,
 ...). The rows' figures come from the run's spec/values.csv (row, where, value, unit, netlist);
 the lane bench's own figures from its command.log at each corner (lane/CORNER/command.log). A
 later folder fills only what an earlier one lacks. Every row of the locked limits file gets a
 line a corner it holds at (rows run over mismatch samples: the worst sample), with its limit,
 its value or why there is none, the source of the figure and the bits simulated; rows under
-signoff/pending say so. Rows that the specification judges on the extracted final muxes read
-"met on the schematic; extracted muxes pending" (design review R14). The table replaces the one
-between the README's markers.
+signoff/pending say so. A row whose run simulated the drawn block txmux from its extraction
+(values.csv's netlist column reads "layout") says so in its source; rows that the
+specification judges on the extracted final muxes read "met on the schematic only" where the run
+had the schematic (design review R14). With --txmux, the drawn block's own configuration
+(signoff/txmux.toml: RUN_DIR is its build/signoff/txmux) adds a table of its rows a corner, its
+area and its wiring capacitance (report.json's figures). The tables replace the ones between
+the README's markers.
 """
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -26,6 +31,7 @@ SOURCE = {"channel": "ladder vs scikit-rf network", "lane": "schematic, wire loa
           "model": "model (schematic blocks, channel network)", "rtl": "RTL on Icarus, loop plant",
           "rl": "schematic, wire loads"}
 EXTRACTED = {"prbs7_errors", "eye_height_slow", "eye_width_slow"}
+NETLIST = {}   # (row, where): the netlist the run simulated ("layout" with txmux extracted)
 LANE_KEYS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
              "capture_setup_ps", "capture_hold_ps", "f_ck1g_mhz", "f_clk125_mhz",
              "predrv_edge_ps", "model_prbs7_eye_mv", "model_error_pct", "iterations_per_point",
@@ -40,6 +46,7 @@ def values(spec_dirs):
         if f.is_file():
             for r in csv.DictReader(open(f)):
                 rows.setdefault(r["row"], {}).setdefault(r["where"], []).append(r["value"])
+                NETLIST[(r["row"], r["where"])] = r.get("netlist", "")
         for log in sorted(Path(d).glob("lane/*/command.log")):
             for line in log.read_text().splitlines():
                 m = re.match(r"^([A-Za-z_]\w*) = (\S+)$", line.strip())
@@ -49,7 +56,13 @@ def values(spec_dirs):
 
 
 def main():
-    run, dirs = sys.argv[1], sys.argv[2:]
+    args = sys.argv[1:]
+    txmux = None
+    if "--txmux" in args:
+        i = args.index("--txmux")
+        txmux = Path(args[i + 1])
+        args = args[:i] + args[i + 2:]
+    run, dirs = args[0], args[1:]
     lim = tomllib.loads((ROOT / "signoff" / "caimux.limits.toml").read_text())
     corners = [c["name"] for c in lim["corner"]]
     rows, lane = values(dirs)
@@ -90,6 +103,8 @@ def main():
             "", "| corner | " + " | ".join(LANE_KEYS) + " |", "|---" * (len(LANE_KEYS) + 1) + "|"]
     for c in corners:
         out.append(f"| {c} | " + " | ".join(lane.get((c, k), "-") for k in LANE_KEYS) + " |")
+    if txmux is not None:
+        out += txmux_table(txmux)
     out += ["", END]
     readme = ROOT / "README.md"
     text = readme.read_text()
@@ -103,8 +118,9 @@ def line_of(s, limit, unit, xs, where, bench, lane, pending):
     lo, hi = s.get("min"), s.get("max")
     ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for x in xs)
     state = "met" if ok else "unmet"
-    if ok and s["name"] in EXTRACTED:
-        state = "met on the schematic; extracted muxes pending"
+    drawn = NETLIST.get((s["name"], where.split(" (")[0]), "") == "layout"
+    if s["name"] in EXTRACTED and not drawn:
+        state += " on the schematic only"
     if s["name"] in pending:
         state += "; pending: " + pending[s["name"]]
     if s.get("stretch"):
@@ -112,8 +128,38 @@ def line_of(s, limit, unit, xs, where, bench, lane, pending):
     corner = where.split()[0]
     bits = lane.get((corner, "bits"), "-") if bench == "lane" else "-"
     value = ", ".join(f"{x:.4g}" for x in xs)
+    source = SOURCE.get(s["figure"], SOURCE.get(bench, "schematic"))
+    if drawn:
+        source += "; txmux extracted"
     return (f"| {s['name']} | {limit} {unit} | {value} {unit} | {where} "
-            f"| {SOURCE.get(s['figure'], SOURCE.get(bench, 'schematic'))} | {bits} | {state} |")
+            f"| {source} | {bits} | {state} |")
+
+
+def txmux_table(run_dir):
+    """The drawn block's rows a corner (its spec/values.csv), its area and wiring capacitance."""
+    lim = tomllib.loads((ROOT / "signoff" / "txmux.limits.toml").read_text())
+    cfg = tomllib.loads((ROOT / "signoff" / "txmux.toml").read_text())
+    figures = json.loads((run_dir / "report.json").read_text())["figures"]
+    got = {}
+    for r in csv.DictReader(open(run_dir / "spec" / "values.csv")):
+        got[(r["row"], r["where"])] = (float(r["value"]), r["netlist"])
+    out = ["", "The drawn block txmux alone (signoff run signoff/txmux.toml, same CI run; the "
+           "rows on its extracted layout, bench muxout):", "",
+           "| row | limit | " + " | ".join(c["name"] for c in lim["corner"]) + " | netlist |",
+           "|---" * (len(lim["corner"]) + 3) + "|"]
+    for s in lim["spec"] + cfg.get("spec", []):
+        lo, hi = s.get("min"), s.get("max")
+        limit = ", ".join(x for x in (f">= {lo}" if lo is not None else "",
+                                       f"<= {hi}" if hi is not None else "") if x)
+        vals = [got.get((s["name"], c["name"])) for c in lim["corner"]]
+        nets = sorted({v[1] for v in vals if v})
+        out.append(f"| {s['name']} | {limit} {s.get('unit', '')} | "
+                   + " | ".join(f"{v[0]:.4g}" if v else "not measured" for v in vals)
+                   + f" | {', '.join(nets) or '-'} |")
+    out += ["", f"txmux area {figures.get('txmux.area_um2', float('nan')):.1f} um2, wiring "
+            f"capacitance {figures.get('txmux.wiring_fF', float('nan')):.1f} fF (signoff's "
+            "txmux.area_um2 and txmux.wiring_fF, Magic's extraction of build/layout/txmux.gds)."]
+    return out
 
 
 if __name__ == "__main__":

@@ -57,7 +57,7 @@ import prbs  # noqa: E402
 CROSSED = hdr.CROSSED
 CORNERS = hdr.ALL
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",
-          "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "cml_dly"]
+          "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "cml_dly", "txmux"]
 LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2"]
 PER = 500e-12
 

@@ -61,7 +61,7 @@ OUTSTAGE = ["bias_mirror", "predrv", "drv_out", "term_seg", "pad_esd"]
 OUTDECKS = {"deemph": (OUTSTAGE, ['as_printed = ["first_db"]']),
             "idle": (OUTSTAGE, ['as_printed = ["diff_mv", "cm_shift_mv"]']),
             "muxmm": (["bias_mirror", "cml_buf", "ck_swap", "fbmcml_latch", "fbmcml_mux2",
-                       "predrv"], [])}
+                       "predrv", "txmux"], [])}   # txmux from its schematic here
 SCRIPTS = ["divstart", "capture", "muxmm_mm"]
 # "name = number", and a measure's "name = number at= ..." or "... targ= ... trig= ..."
 NUM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)", re.I)

@@ -11,6 +11,7 @@
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbmcml_mux2.sp
+.include ROOT/lane/txmux.sp
 .include ROOT/lane/txfinal.sp
 .option num_threads=1
 .param tsh=0

@@ -1,0 +1,410 @@
+# txmux layout: txfinal's local clock buffer (cml_buf) and its two final feedback-MCML muxes
+# (fbmcml_mux2, main and post), drawn for Magic on sky130A. Run by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc \
+#         layout/txmux.tcl        (from build/layout/; writes txmux.gds there)
+# The schematic is lane/txmux.sp; sizes and their reasons stay in lane/cml_buf.sp and
+# lane/fbmcml_mux2.sp. Devices are the kit's own (Magic's sky130 device procedures, through
+# magic::gencell); this script places them and wires them with explicit segments.
+#
+# Floorplan (x to the right, y up; um):
+#   main mux | gap | cml_buf | gap | post mux      each mux column the mirror of the other
+#   about the buffer's axis, so the clock spine (ckm_p, ckm_n) runs the same length to both
+#   muxes and both sides of each pair. Each column stacks, from the vss rail up: tail row(s),
+#   the switching pair(s), the loads (res_high_po), and in the muxes the feedback PMOS (MF)
+#   in their own n-well under the vdd rail: tails and loads next to their pair.
+# Wiring: device terminals are the generator's metal1 stripes; every horizontal bus is metal2,
+#   every vertical run metal3, the clock spine included. A ptap guard ring (vss) surrounds
+#   the whole block, with a tap band down each gap and one across the buffer between its pair
+#   and its loads (every n-diffusion within 15 um of a tap, LU.2).
+# Rails: vdd and vss on metal2, 3 um wide, for the block's 5 mA (3 mA buffer, 1 mA a mux):
+#   1.7 mA/um at most against metal2's 2.8 mA/um (average, 90 C, the kit's tech LEF). DC runs
+#   are 0.8 um of metal3 with two or four via2 cuts (vrun), busy stripes two via1 cuts (mosrow).
+
+set OUT txmux
+drc off
+snap internal
+load $OUT -silent
+
+
+# --- drawing primitives (um) ------------------------------------------------------------
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} {set t $x1; set x1 $x2; set x2 $t}
+    if {$y1 > $y2} {set t $y1; set y1 $y2; set y2 $t}
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+# via1 drawn 0.26 (cut 0.15 inside), n cuts in a column at a 0.32 pitch; metal1 longer in y,
+# metal2 longer in x (via.5a, met2.5)
+proc V1 {x y {n 1}} {
+    set h [expr {0.13 + 0.16*($n-1)}]
+    R via1 [expr {$x-0.13}] [expr {$y-$h}] [expr {$x+0.13}] [expr {$y+$h}]
+    R metal1 [expr {$x-0.13}] [expr {$y-$h-0.03}] [expr {$x+0.13}] [expr {$y+$h+0.03}]
+    R metal2 [expr {$x-0.16}] [expr {$y-$h}] [expr {$x+0.16}] [expr {$y+$h}]
+}
+# via2 drawn 0.28 (cut 0.2), nx by ny cuts at a 0.4 pitch; metal2 longer in x (via2.4a),
+# metal3 0.025 around (met3.4)
+proc V2 {x y {nx 1} {ny 1}} {
+    set hx [expr {0.14 + 0.2*($nx-1)}]; set hy [expr {0.14 + 0.2*($ny-1)}]
+    R via2 [expr {$x-$hx}] [expr {$y-$hy}] [expr {$x+$hx}] [expr {$y+$hy}]
+    R metal2 [expr {$x-$hx-0.045}] [expr {$y-$hy}] [expr {$x+$hx+0.045}] [expr {$y+$hy}]
+    R metal3 [expr {$x-$hx-0.06}] [expr {$y-$hy-0.06}] [expr {$x+$hx+0.06}] [expr {$y+$hy+0.06}]
+}
+
+# --- the kit's devices ----------------------------------------------------------------------
+# magic::gencell puts a device's lower-left corner (Magic's bounding box) at the box. Where
+# the generator puts its terminals at these sizes (read from its output, in that frame):
+# metal1 source/drain stripes 0.23 wide, centred at x0+SX + k*P, over y0+SY .. y0+SY+w; gate
+# contacts 0.23 high centred at y0+GY (bottom) and y0+h-GY (top), at x0+GX + k*P; at L=0.15
+# the contacts alternate, finger k even at the bottom and odd at the top, otherwise every
+# finger has both.
+array set PITCH {n0.15 0.48 n0.5 0.79 p0.3 0.59}
+array set GX    {n0.15 0.385 n0.5 0.54 p0.3 0.62}
+set BUSES {}     ;# metal2 buses: {net x1 x2 yc height}
+set PATCH {}     ;# metal2 patches on resistor heads: {net x1 y1 x2 y2}
+
+proc cellsize {inst} {
+    select cell $inst
+    set b [box values]
+    select clear
+    return [list [expr {([lindex $b 2]-[lindex $b 0])/200.0}] [expr {([lindex $b 3]-[lindex $b 1])/200.0}]]
+}
+
+# one MOS unit: kind n/p, w, l, nf at lower-left (x, y); nets: gate, source (even stripes),
+# drain (odd stripes); "dummy" units tie everything to the gate's net with one metal1 plate.
+# Returns {width height stripes pads}: stripes {x net}, pads {x yc side net}.
+proc mos {inst kind w l nf x y g s d} {
+    global PITCH GX
+    box ${x}um ${y}um ${x}um ${y}um
+    if {$kind eq "n"} {
+        magic::gencell sky130::sky130_fd_pr__nfet_01v8 $inst w $w l $l nf $nf guard 0
+        set sx 0.145; set sy 0.44; set gy 0.165
+    } else {
+        magic::gencell sky130::sky130_fd_pr__pfet_01v8 $inst w $w l $l nf $nf guard 0
+        set sx 0.325; set sy 0.5; set gy 0.18
+    }
+    lassign [cellsize $inst] cw ch
+    set key $kind$l
+    set p $PITCH($key)
+    set st {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend st [list [expr {$x+$sx+$k*$p}] [expr {$k % 2 ? $d : $s}]]
+    }
+    set pads {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set px [expr {$x+$GX($key)+$k*$p}]
+        if {$l != 0.15 || $k % 2 == 0} {lappend pads [list $px [expr {$y+$gy}] b $g]}
+        if {$l != 0.15 || $k % 2 == 1} {lappend pads [list $px [expr {$y+$ch-$gy}] t $g]}
+    }
+    if {$s eq "dummy"} {
+        # a dummy: gate, source and drain on one metal1 plate over the device
+        R metal1 [expr {$x+$sx-0.115}] [expr {$y+0.05}] [expr {$x+$sx+$nf*$p+0.115}] [expr {$y+$ch-0.05}]
+        set st [list [list [expr {$x+$sx}] $g] [list [expr {$x+$sx+$nf*$p}] $g]]
+        set pads {}
+    }
+    return [list $cw $ch $st $pads [expr {$y+$sy}] [expr {$y+$sy+$w}]]
+}
+
+# A row of MOS units left to right from x0 at y0, GAP between cells. units: {inst kind w l nf g s d}
+# Draws: the in-row buses (one per stripe net, evenly over the stripe height, across xa..xb),
+# the gate buses below (bottom contacts) and above (top contacts), one per gate net, metal1
+# stubs from each contact down or up to its bus. With bar = 1 the bottom contacts of one gate
+# net are joined by a metal1 bar and a single stub (the tails, whose every finger has both).
+set GAP 0.3
+proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}}} {
+    global GAP BUSES
+    set x $x0
+    set st {}; set pads {}; set ylo 1e9; set yhi -1e9; set htop 0
+    foreach u $units {
+        lassign $u inst kind w l nf g s d
+        lassign [mos $inst $kind $w $l $nf $x $y0 $g $s $d] cw ch ust upads sylo syhi
+        set st [concat $st $ust]; set pads [concat $pads $upads]
+        set ylo [expr {min($ylo,$sylo)}]; set yhi [expr {max($yhi,$syhi)}]
+        set htop [expr {max($htop,$y0+$ch)}]
+        set x [expr {$x+$cw+$GAP}]
+    }
+    # in-row buses
+    set nets {}
+    foreach s $st { if {[lsearch $nets [lindex $s 1]] < 0} {lappend nets [lindex $s 1]} }
+    set n [llength $nets]
+    # two via1 cuts a stripe where the buses are 0.75 um apart or more (each cut is good for
+    # 0.29 mA average at 90 C, the kit's tech LEF)
+    set cuts [expr {($yhi-$ylo)/$n >= 0.74 ? 2 : 1}]
+    set i 0
+    foreach net $nets {
+        set yc [expr {$ylo + ($yhi-$ylo)*($i+0.5)/$n}]
+        R metal2 $xa [expr {$yc-0.15}] $xb [expr {$yc+0.15}]
+        lappend BUSES [list $net $xa $xb $yc 0.3]
+        foreach s $st { if {[lindex $s 1] eq $net} {V1 [lindex $s 0] $yc $cuts} }
+        incr i
+    }
+    # gate buses
+    foreach side $sides {
+        set gn {}
+        foreach p $pads { if {[lindex $p 2] eq $side && [lsearch $gn [lindex $p 3]] < 0} {lappend gn [lindex $p 3]} }
+        set i 0
+        foreach net $gn {
+            if {$side eq "b"} {
+                set yc [expr {$ygb ne {} ? [lindex $ygb $i] : $y0 - 0.45 - 0.6*$i}]
+            } else {
+                set yc [expr {$ygt ne {} ? [lindex $ygt $i] : $htop + 0.45 + 0.6*$i}]
+            }
+            R metal2 $xa [expr {$yc-0.15}] $xb [expr {$yc+0.15}]
+            lappend BUSES [list $net $xa $xb $yc 0.3]
+            set xs {}
+            foreach p $pads {
+                if {[lindex $p 2] ne $side || [lindex $p 3] ne $net} continue
+                lappend xs [lindex $p 0]
+                set py [lindex $p 1]
+                set pyb $py
+                if {!$bar} {
+                    R metal1 [expr {[lindex $p 0]-0.13}] $py [expr {[lindex $p 0]+0.13}] $yc
+                    V1 [lindex $p 0] $yc
+                }
+            }
+            if {$bar} {
+                set py $pyb
+                R metal1 [expr {[lindex $xs 0]-0.14}] [expr {$py-0.115}] [expr {[lindex $xs end]+0.14}] [expr {$py+0.115}]
+                foreach xx [list [lindex $xs 0] [lindex $xs end]] {
+                    R metal1 [expr {$xx-0.13}] $py [expr {$xx+0.13}] $yc
+                    V1 $xx $yc
+                }
+            }
+            incr i
+        }
+    }
+    # the contacts of a side with no bus: joined by a bar (small pads alone are under metal1's
+    # minimum area)
+    if {$bar} {
+        foreach side {b t} {
+            if {$side in $sides} continue
+            set xs {}
+            foreach p $pads { if {[lindex $p 2] eq $side} {lappend xs [lindex $p 0]; set py [lindex $p 1]} }
+            if {$xs ne {}} { R metal1 [expr {[lindex $xs 0]-0.14}] [expr {$py-0.115}] [expr {[lindex $xs end]+0.14}] [expr {$py+0.115}] }
+        }
+    }
+    return [list $x $htop]
+}
+
+# A res_high_po pair (nx = 2, one generator cell) at lower-left (x, y): bottom heads on nets
+# nb1 nb2, top heads nt1 nt2 (left, right). The heads get metal2 patches with vias.
+proc respair {inst wcode l x y nb1 nb2 nt1 nt2} {
+    global PATCH
+    box ${x}um ${y}um ${x}um ${y}um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_$wcode $inst w [string map {p .} $wcode] l $l nx 2 guard 0
+    lassign [cellsize $inst] cw ch
+    # heads (metal1) at x0+HX + k*pitch, HW wide; bottom y0+0.03..2.1, top the same from the top
+    if {$wcode eq "1p41"} {set hx 0.05; set hw 1.31; set pitch 1.89} else {set hx 0.02; set hw 5.69; set pitch 6.21}
+    foreach k {0 1} nb [list $nb1 $nb2] nt [list $nt1 $nt2] {
+        set x1 [expr {$x + $hx + $k*$pitch}]; set x2 [expr {$x1 + $hw}]
+        foreach {ya yb net} [list [expr {$y+0.1}] [expr {$y+2.05}] $nb [expr {$y+$ch-2.05}] [expr {$y+$ch-0.1}] $nt] {
+            R metal2 $x1 $ya $x2 $yb
+            lappend PATCH [list $net $x1 $ya $x2 $yb]
+            for {set vx [expr {$x1+0.3}]} {$vx < $x2-0.25} {set vx [expr {$vx+0.6}]} {
+                for {set vy [expr {$ya+0.3}]} {$vy < $yb-0.25} {set vy [expr {$vy+0.6}]} { V1 $vx $vy }
+            }
+        }
+    }
+    # heads of one net side by side: joined in metal2 across the gap between the two bodies
+    set xg1 [expr {$x + $hx + $hw - 0.5}]; set xg2 [expr {$x + $hx + $pitch + 0.5}]
+    if {$nb1 eq $nb2} { R metal2 $xg1 [expr {$y+0.1}] $xg2 [expr {$y+2.05}] }
+    if {$nt1 eq $nt2} { R metal2 $xg1 [expr {$y+$ch-2.05}] $xg2 [expr {$y+$ch-0.1}] }
+    return [list $cw $ch]
+}
+
+# A metal3 run of a net from (x, ya) to (x, yb), with a via2 onto every metal2 bus or patch of
+# that net that it crosses. Runs that carry the block's DC (tails, sources, loads, rails) are
+# 0.8 um wide with two via2 cuts side by side; on a rail or a resistor head, two rows of them
+# (a via2 cut is good for 0.48 mA average at 90 C, metal3 for 6.8 mA/um: the kit's tech LEF).
+proc vrun {net x ya yb {w 0.4}} {
+    global BUSES PATCH
+    R metal3 [expr {$x-$w/2}] $ya [expr {$x+$w/2}] $yb
+    set nx [expr {$w >= 0.8 ? 2 : 1}]
+    set lo [expr {min($ya,$yb)}]; set hi [expr {max($ya,$yb)}]
+    foreach b $BUSES {
+        lassign $b n x1 x2 yc h
+        if {$n eq $net && $x >= $x1+0.15 && $x <= $x2-0.15 && $yc >= $lo && $yc <= $hi} {V2 $x $yc $nx [expr {$h >= 1.0 ? 2 : 1}]}
+    }
+    foreach b $PATCH {
+        lassign $b n x1 y1 x2 y2
+        set yc [expr {($y1+$y2)/2.0}]
+        if {$n eq $net && $x >= $x1+0.15 && $x <= $x2-0.15 && $yc >= $lo && $yc <= $hi} {V2 $x $yc $nx 2}
+    }
+}
+# a metal2 run at height y from xa to xb, registered as a bus of net
+proc hrun {net xa xb y} {
+    global BUSES
+    R metal2 $xa [expr {$y-0.15}] $xb [expr {$y+0.15}]
+    lappend BUSES [list $net [expr {min($xa,$xb)}] [expr {max($xa,$xb)}] $y 0.3]
+}
+
+# a ptap band (vss): p+ diffusion, contacts, local interconnect and metal1, 0.8 wide
+proc ptap {x1 y1 x2 y2} {
+    R psd $x1 $y1 $x2 $y2
+    set v [expr {($x2-$x1) < ($y2-$y1)}]
+    if {$v} {R psc [expr {$x1+0.25}] [expr {$y1+0.3}] [expr {$x2-0.25}] [expr {$y2-0.3}]} else {R psc [expr {$x1+0.3}] [expr {$y1+0.25}] [expr {$x2-0.3}] [expr {$y2-0.25}]}
+    R li $x1 $y1 $x2 $y2
+    if {$v} {R mcon [expr {$x1+0.3}] [expr {$y1+0.3}] [expr {$x2-0.3}] [expr {$y2-0.3}]} else {R mcon [expr {$x1+0.3}] [expr {$y1+0.3}] [expr {$x2-0.3}] [expr {$y2-0.3}]}
+    R metal1 $x1 $y1 $x2 $y2
+}
+# an ntap band (vdd) in the n-well
+proc ntap {x1 y1 x2 y2} {
+    R nsd $x1 $y1 $x2 $y2
+    R nsc [expr {$x1+0.3}] [expr {$y1+0.25}] [expr {$x2-0.3}] [expr {$y2-0.25}]
+    R li $x1 $y1 $x2 $y2
+    R mcon [expr {$x1+0.3}] [expr {$y1+0.3}] [expr {$x2-0.3}] [expr {$y2-0.3}]
+    R metal1 $x1 $y1 $x2 $y2
+}
+# a port: label on metal at (x, y)
+proc pin {name layer x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+    port make
+}
+
+# ==== floorplan ==========================================================================
+# x: ring 0-0.8 | main mux 1.3-23.3 | gap 23.3-27.3 | cml_buf 27.3-57.3 | gap 57.3-61.3 |
+#    post mux 61.3-83.3 | ring 83.8-84.6; the axis of symmetry at x = 42.3
+set XW 84.6 ; set AX 42.3 ; set YH 42.4
+proc mx {x} { global XW; return [expr {$XW - $x}] }   ;# mirror about the axis
+proc XF {f x} { if {$f} {return [mx $x]} else {return $x} }
+
+# --- rows: the main mux's columns and its mirror (post) ----------------------------------
+# tail 20 x (2/0.5) between dummies; the clock pair ABBA (A = ck_p side) between dummies;
+# each data pair ABBA (A = the p input's device) between dummies; the load pair (one
+# generator cell, nx = 2); MF PMOS pair between dummies in one n-well.
+foreach {m xm0 pre ip in} {main 1.3 mm m main post 61.3 mp p post} {
+    set xm1 [expr {$xm0 + 22.0}]
+    set xc  [expr {$xm0 + 11.0}]
+    set yp ${in}_p; set yn ${in}_n
+    set ap ${ip}a_p; set an ${ip}a_n; set bp ${ip}b_p; set bn ${ip}b_n
+    # tail (y 4.4-7.32): the gate bar down to the shared nb bus
+    mosrow [list [list ${pre}_dt1 n 2 0.5 2 vss dummy dummy] \
+                 [list ${pre}_tail n 2 0.5 20 nb vss ${pre}_t] \
+                 [list ${pre}_dt2 n 2 0.5 2 vss dummy dummy]] \
+        [expr {$xc - 10.215}] 4.4 $xm0 $xm1 1 {3.55} {} {b}
+    # clock pair (y 9.0-12.92), W = 12 a side as 2 x (nf 2 x 3)
+    set A [list n 3 0.15 2 ckm_p ${pre}_t ${pre}_sa]
+    set B [list n 3 0.15 2 ckm_n ${pre}_t ${pre}_sb]
+    mosrow [list [list ${pre}_dc1 n 3 0.15 2 vss dummy dummy] [concat ${pre}_ca1 $A] [concat ${pre}_cb1 $B] \
+                 [concat ${pre}_cb2 $B] [concat ${pre}_ca2 $A] [list ${pre}_dc2 n 3 0.15 2 vss dummy dummy]] \
+        [expr {$xc - 4.5}] 9.0 $xm0 $xm1
+    # data pair a (y 15.7-19.12) and b (y 21.9-25.32), W = 10 a side as 2 x (nf 2 x 2.5)
+    foreach {row y0 p n s} [list a 15.7 $ap $an ${pre}_sa b 21.9 $bp $bn ${pre}_sb] {
+        set A [list n 2.5 0.15 2 $p $s $yn]
+        set B [list n 2.5 0.15 2 $n $s $yp]
+        mosrow [list [list ${pre}_d${row}1 n 2.5 0.15 2 vss dummy dummy] [concat ${pre}_${row}1 $A] \
+                     [concat ${pre}_${row}2 $B] [concat ${pre}_${row}3 $B] [concat ${pre}_${row}4 $A] \
+                     [list ${pre}_d${row}2 n 2.5 0.15 2 vss dummy dummy]] \
+            [expr {$xc - 4.5}] $y0 $xm0 $xm1
+    }
+    # loads (y 27.1-33.28): left head yp, right yn (mirrored in the post mux)
+    if {$m eq "main"} {set l1 $yp; set l2 $yn} else {set l1 $yn; set l2 $yp}
+    respair ${pre}_rl 1p41 1.62 [expr {$xc - 1.65}] 27.1 $l1 $l2 vdd vdd
+    # MF PMOS (y 34.2-37.96), gates at vss through the bar below, in one n-well with its tap
+    if {$m eq "main"} {set q1 $yp; set q2 $yn} else {set q1 $yn; set q2 $yp}
+    mosrow [list [list ${pre}_dp1 p 2.75 0.3 2 vdd dummy dummy] [list ${pre}_mf1 p 2.75 0.3 2 vss vdd $q1] \
+                 [list ${pre}_mf2 p 2.75 0.3 2 vss vdd $q2] [list ${pre}_dp2 p 2.75 0.3 2 vdd dummy dummy]] \
+        [expr {$xc - 4.11}] 34.2 $xm0 $xm1 1 {} {} {b}
+    R nwell [expr {$xc - 4.6}] 33.95 [expr {$xc + 4.6}] 39.4
+    ntap [expr {$xc - 4.0}] 38.3 [expr {$xc + 4.0}] 39.1
+    for {set vx [expr {$xc - 3.6}]} {$vx <= $xc + 3.61} {set vx [expr {$vx + 0.8}]} { V1 $vx 38.7 }
+}
+
+# --- cml_buf (x 27.3-57.3) ----------------------------------------------------------------
+set xb0 27.3 ; set xb1 57.3
+# tail 60 x (2/0.5) in two rows of 30 between dummies; the lower row's gate bar to the nb bus
+# below, the upper row's to its own nb bus above (y 11.17)
+mosrow [list [list cb_dt1 n 2 0.5 2 vss dummy dummy] [list cb_tail1 n 2 0.5 30 nb vss cb_t] \
+             [list cb_dt2 n 2 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 4.4 $xb0 $xb1 1 {3.55} {} {b}
+mosrow [list [list cb_dt3 n 2 0.5 2 vss dummy dummy] [list cb_tail2 n 2 0.5 30 nb vss cb_t] \
+             [list cb_dt4 n 2 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 7.8 $xb0 $xb1 1 {} {11.17} {t}
+# pair (y 12.9-18.82), W = 40 a side as 2 x (nf 4 x 5), ABBA; A = xm1 (gate ck_p, drain ckm_n)
+set A [list n 5 0.15 4 ck_p cb_t ckm_n]
+set B [list n 5 0.15 4 ck_n cb_t ckm_p]
+mosrow [list [list cb_dd1 n 5 0.15 2 vss dummy dummy] [concat cb_a1 $A] [concat cb_b1 $B] \
+             [concat cb_b2 $B] [concat cb_a2 $A] [list cb_dd2 n 5 0.15 2 vss dummy dummy]] \
+    [expr {$AX - 6.42}] 12.9 $xb0 $xb1
+# loads Rp | Rn (y 21.6-26.86): bottom heads ckm_p | ckm_n, top heads the shared node cb_x;
+# the level-shift pair RS (y 27.9-34.46): bottom heads cb_x, top vdd
+respair cb_rl 5p73 1.1 [expr {$AX - 5.97}] 21.6 ckm_p ckm_n cb_x cb_x
+respair cb_rs 5p73 2.4 [expr {$AX - 5.97}] 27.9 cb_x cb_x vdd vdd
+
+# --- the clock spine: buffer drains out to both gaps, down to each mux's clock buses -------
+foreach b $BUSES {
+    lassign $b net x1 x2 yc
+    if {$net in {ckm_p ckm_n}} {
+        if {abs($x1 - $xb0) < 0.01 && abs($x2 - $xb1) < 0.01} { hrun $net 23.8 [mx 23.8] $yc } else {
+            if {$x1 < $AX} { hrun $net $x2 25.6 $yc } else { hrun $net [mx 25.6] $x1 $yc }
+        }
+    }
+}
+foreach x {24.3 25.1} net {ckm_p ckm_n} {
+    vrun $net $x 0.6 18.0
+    vrun $net [mx $x] 7.5 18.0
+}
+
+# --- rails, ring and gap taps ----------------------------------------------------------------
+R metal2 0 0 $XW 3.0            ;# vss rail
+R metal2 0.8 38.2 [mx 0.8] 41.2 ;# vdd rail
+hrun nb 1.3 [mx 1.3] 3.55       ;# bias, shared by the three tails
+foreach {x1 y1 x2 y2} [list 0 0 $XW 0.8  0 [expr {$YH-0.8}] $XW $YH  0 0 0.8 $YH  [mx 0.8] 0 $XW $YH \
+                           26.1 0 26.9 $YH  [mx 26.9] 0 [mx 26.1] $YH  26.9 20.3 [mx 26.9] 21.1] {
+    ptap $x1 $y1 $x2 $y2
+}
+for {set vx 1.0} {$vx < $XW - 0.9} {set vx [expr {$vx + 1.0}]} { V1 $vx 0.4 }
+lappend BUSES [list vss 0 $XW 0.4 3.0] [list vdd 0.8 [mx 0.8] 39.7 3.0]
+
+# --- vertical runs (metal3): each mux, then its mirror ---------------------------------------
+# t: tail to clock pair; sa, sb: clock pair to data pairs; outputs from the data pairs through
+# the load heads and MF to the top edge; vdd from the load heads and MF to the rail; vss at
+# both column edges from the rail to every dummy and MF's gate bus; the data inputs at the
+# outer edge, joining each input's buses below and above its pair.
+foreach {m f pre ip in} {main 0 mm m main post 1 mp p post} {
+    foreach x {7.8 16.8} { vrun ${pre}_t [XF $f $x] 5.0 12.3 0.8 }
+    vrun ${pre}_sa [XF $f 9.8] 11.0 17.3 0.8
+    vrun ${pre}_sb [XF $f 14.8] 12.0 23.5 0.8
+    vrun ${in}_p [XF $f 10.95] 17.5 $YH
+    vrun ${in}_n [XF $f 13.65] 17.5 $YH
+    foreach x {11.76 12.84} { vrun vdd [XF $f $x] 29.3 40.2 }
+    foreach x {1.7 22.9} { vrun vss [XF $f $x] 0.2 34.0 0.8 }
+    vrun ${ip}a_p [XF $f 2.8] 14.4 20.4
+    vrun ${ip}a_n [XF $f 3.6] 14.4 20.4
+    vrun ${ip}b_p [XF $f 4.4] 20.6 26.6
+    vrun ${ip}b_n [XF $f 5.2] 20.6 26.6
+    pin ${in}_p metal3 [XF $f 10.95] [expr {$YH - 0.3}]
+    pin ${in}_n metal3 [XF $f 13.65] [expr {$YH - 0.3}]
+    pin ${ip}a_p metal3 [XF $f 2.8] 17.4
+    pin ${ip}a_n metal3 [XF $f 3.6] 17.4
+    pin ${ip}b_p metal3 [XF $f 4.4] 23.6
+    pin ${ip}b_n metal3 [XF $f 5.2] 23.6
+}
+# cml_buf: inputs from the bottom edge on the axis; tail node, loads, level shift, rails
+vrun ck_p 41.8 0.5 20.0
+vrun ck_n 42.8 0.5 20.0
+foreach x {35.3 38.3} { vrun cb_t $x 5.0 15.7 0.8 ; vrun cb_t [mx $x] 5.0 15.7 0.8 }
+foreach x {37.3 39.3} { vrun ckm_p $x 17.4 23.2 0.8 ; vrun ckm_n [mx $x] 16.2 23.2 0.8 }
+foreach x {37.0 38.8 40.6} {
+    vrun cb_x $x 25.3 29.5 0.8 ; vrun cb_x [mx $x] 25.3 29.5 0.8
+    vrun vdd $x 32.0 40.2 0.8 ; vrun vdd [mx $x] 32.0 40.2 0.8
+}
+foreach x {27.7} { vrun vss $x 0.2 14.5 0.8 ; vrun vss [mx $x] 0.2 14.5 0.8 }
+foreach x {29.1} { vrun nb $x 3.3 11.5 ; vrun nb [mx $x] 3.3 11.5 }
+pin ck_p metal3 41.8 0.6
+pin ck_n metal3 42.8 0.6
+pin ckm_p metal3 24.3 0.8
+pin ckm_n metal3 25.1 0.8
+pin nb metal2 1.5 3.55
+pin vdd metal2 1.5 39.7
+pin vss metal2 1.5 0.4
+
+# --- write ---------------------------------------------------------------------------------
+select top cell
+gds write $OUT.gds
+puts "txmux: written [file normalize $OUT.gds]"
+drc on
+drc check
+drc catchup
+set n [drc list count total]
+puts "txmux: Magic DRC errors $n"
+if {$n > 0} { foreach {why boxes} [drc listall why] { puts "DRC: $why  ([llength $boxes])"; foreach b [lrange $boxes 0 11] { puts "   at [lmap v $b {expr {$v/200.0}}]" } } }
+quit -noprompt

@@ -10,13 +10,14 @@ is CMOS. The output is a two-tap current-mode driver (16 mA, post-cursor de-emph
 10.5 dB ideal) with segmented res_high_po termination, calibrated against an external
 reference through a replica, and a duty-cycle corrector on the 2 GHz clock.
 
-State: every block is a transistor circuit on the schematic with lumped wire loads; the logic
-(SystemVerilog, rtl/) trains termination and duty on the statistical model of the lane at each
-corner (model/), and the whole transistor lane carries PRBS7 through the channel at each corner
-with the codes the logic found. Outside CI, the logic's TERM and DCC searches also close on the
-transistor blocks in one run (`make dccloop`; docs/review.md, R16). Not built yet: the drawn
-final muxes (rows judged on the extracted muxes are met on the schematic only) and the logic's
-OpenROAD flow; signoff/pending lists each.
+State: every block is a transistor circuit on the schematic with lumped wire loads, except the
+drawn block txmux (the two final muxes and their local clock buffer), which is drawn in Magic
+(layout/txmux.tcl), DRC-clean and LVS-matched, and simulated from its extraction in every bench
+that holds it; the logic (SystemVerilog, rtl/) trains termination and duty on the statistical
+model of the lane at each corner (model/), and the whole transistor lane carries PRBS7 through
+the channel at each corner with the codes the logic found. Outside CI, the logic's TERM and DCC
+searches also close on the transistor blocks in one run (`make dccloop`; docs/review.md, R16).
+Not built yet: the logic's OpenROAD flow; signoff/pending lists it.
 
 ## Block diagram
 
@@ -179,19 +180,25 @@ by `python3 benches/blocks/dccloop.py --corner tt --duty-in 45 --plot FILE` from
 ## Commands
 
 This project needs `signoff`, the project's sign-off tool, ngspice with the SKY130 kit under
-PDK_ROOT, Icarus Verilog and Yosys. Only a run whose last line is **SIGNOFF PASS** is signed
+PDK_ROOT, Magic, Icarus Verilog and Yosys. Only a run whose last line is **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending),
 which `make test` prints.
 
-- `make lane` sets up the Python packages and runs the whole transistor lane at tt: the model
-  and the logic's training at the corner, then 200 bits of PRBS7 through the channel with the
-  logic's codes, printing its figures and writing the far-end eye to build/lane/eye_tt.png
-  (`make lane CORNER=ss_hot` for another corner).
-- `make test` runs `signoff run signoff/caimux.toml` (every bench at every corner, and the
-  planted faults), the project's Python tests (tests/), then prints signoff/pending.
-  .ci/run calls it.
+- `make lane` sets up the Python packages, draws txmux (`make layout`) and extracts it
+  (`signoff extract`), and runs the whole transistor lane at tt: the model and the logic's
+  training at the corner, then 200 bits of PRBS7 through the channel with the logic's codes and
+  txmux from its extraction, printing its figures and writing the far-end eye to
+  build/lane/eye_tt.png (`make lane CORNER=ss_hot` for another corner).
+- `make test` draws txmux (`make layout`: Magic runs layout/txmux.tcl into
+  build/layout/txmux.gds), runs `signoff run signoff/caimux.toml` (every bench at every corner,
+  and the planted faults) and `signoff run signoff/txmux.toml` (the drawn block alone: DRC, LVS,
+  extraction, its rows at every corner, its planted fault), the project's Python tests
+  (tests/), then prints signoff/pending. .ci/run calls it. Magic is needed besides the tools
+  above.
 
-Other targets: `make rtl` (lint, synthesis check and the logic's bench), `make model` (the model
+Other targets: `make layout` (the drawn block alone), `make layout-plot` (docs/txmux_layout.png
+from its GDS, with KLayout's Python: `make layout-plot PYTHON_EXE=$PYTHON_EXE`), `make rtl`
+(lint, synthesis check and the logic's bench), `make model` (the model
 at one corner), `make capture`, `make divstart` and `make crossed` (design runs outside CI at the
 four corners and the crossed ones, results in docs/), `make dccloop CORNER=tt DUTY=45` (the
 logic's TERM and DCC searches closed on the transistor blocks in one run, 2.2-2.8 CPU hours;

@@ -126,7 +126,50 @@ it, the reason is given here.
 
 Until a level is drawn, each net between leaves in a level file carries a lumped capacitor to
 vss as its wire load, named `CW_<net>`: 5 fF for a net inside a cell group, 20 fF for a net
-between blocks, 50 fF for the clock spine and the predriver-to-driver nets.
+between blocks, 50 fF for the clock spine and the predriver-to-driver nets. The drawn block
+txmux (below) brings its own wiring from its extraction; txfinal keeps 25 fF a side of clock
+spine from txmux out to its seven latches (50 fF stood for the whole spine before).
+
+## The drawn block txmux
+
+txmux (lane/txmux.sp) is txfinal's local clock buffer (cml_buf) and its two final fbMCML muxes,
+main and post: the one block the specification asks drawn. layout/txmux.tcl draws it in Magic
+(`make layout`, build/layout/txmux.gds, never committed; docs/txmux_layout.png by
+`make layout-plot`). signoff/caimux.toml gives the lane, muxmm, model and dcc benches its
+extraction (capacitance only); signoff/txmux.toml judges the block alone (bench muxout).
+
+Floorplan, 84.6 x 42.4 um inside its guard ring (signoff's txmux.area_um2 counts the implants
+around it):
+- Three columns, main mux | cml_buf | post mux, each mux the mirror of the other about the
+  buffer's axis, so ckm_p and ckm_n run the same length to both muxes and to both sides of each
+  clock pair. The buffer's drains run out on metal2 to a gap on each side; in each gap ckm_p and
+  ckm_n go down side by side on metal3 to that mux's clock-pair buses.
+- Each column stacks from the vss rail up: tail row(s), the switching pair(s), the loads, and in
+  the muxes the feedback PMOS (MF) in one n-well under the vdd rail. Tails and loads sit next to
+  their pairs; the outputs leave at the top edge towards the predrivers, ck_p/ck_n come in at
+  the bottom on the axis, ckm leaves at the bottom of the left gap towards the latches, the
+  data inputs at the muxes' outer edges.
+- Matching: every pair is two units a side in ABBA order between dummies (the clock pairs
+  4 fingers of 3 um, the data pairs 4 of 2.5 um, the buffer's pair 8 of 5 um); the dummies'
+  gate, source and drain sit on one metal1 plate at vss (vdd for the PMOS). Each tail row has
+  dummies at its ends. Each load pair is one generator cell of two res_high_po bodies.
+- Wiring: device terminals are the generator's metal1 stripes, every horizontal bus metal2,
+  every vertical run metal3.
+- Rails on metal2, 3 um wide: the block's 5 mA (3 mA buffer, 1 mA a mux) is 1.7 mA/um at most
+  against 2.8 mA/um for metal2 (average, 90 C, the kit's tech LEF). Runs that carry DC (tails,
+  sources, loads, supplies) are 0.8 um of metal3 with two via2 cuts side by side (four on a
+  rail or a resistor head): the buffer's two vss runs carry 1.5 mA each (1.9 mA/um against
+  6.8 for metal3; four cuts at the rail), every other run 0.75 mA or less, under 0.48 mA a
+  cut. Source and drain stripes
+  take two via1 cuts where their buses leave room (the buffer's pair: 0.375 mA average a drain
+  stripe against 0.29 mA a cut); the data pairs, with 0.125 mA a stripe, one. These limits are
+  the kit's at 90 C; ss_hot runs at 105 C.
+- Taps: a ptap guard ring (vss) round the block, a tap band down each gap and one across the
+  buffer between its pair and its loads, so that every n-diffusion is within 15 um of a tap
+  (LU.2); an ntap band in each MF n-well to vdd.
+- Balance is a row of its own (txmux_ckm_skew in signoff/txmux.toml): ckm_p's against ckm_n's
+  mid-level crossing at the mux clock pins, within 1 ps; docs/failures.md says why (the
+  block's vmin barely moves with the spine's capacitance).
 
 ## Corners and runs
 

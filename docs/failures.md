@@ -352,3 +352,45 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   and its start threshold (0.3 V) sat at the full |q| there. Fix: a 12.6 ns run, the phase read
   from 10.5 ns, a 0.2 V start threshold: 250.0 ps at tt and at that crossing (benches/blocks/
   run.sh benches/blocks/ck_swap_tb.sp tt / x_ss_rclow). docs/crossed.md keeps the run before it.
+
+## Drawn block txmux (layout/txmux.tcl, `make layout`)
+
+Each note is a run of `make layout` (Magic's own DRC count in build/layout/magic.log) and of
+`signoff extract signoff/txmux.toml txmux` (LVS) or `signoff run signoff/txmux.toml`, in the
+order they were met on 2026-12-20.
+
+- The first script stopped on its own vertical-run procedure: a procedure named `X` clashed
+  with a command of Magic's. Fix: the mirror helper is `XF`.
+- The first placement put vias 0.1-0.4 um beside the source and drain stripes (528 metal1
+  spacing errors): the terminal offsets had been read from the GDS's bounding box, which holds
+  implant and marker layers beyond the cell box that Magic places at the given corner. Fix: the
+  offsets read again in Magic's own frame (stripe centres at +0.145 um, not +0.27 um).
+- The MF PMOS gate bar was drawn at their top contacts, not the bottom ones its bus is under:
+  the bar took the y of the last contact of the loop, which was a top one. Fix: the bar's y from
+  the contacts of its own side; the unused top contacts get their own bar (a lone 0.29 x 0.23
+  um contact is under metal1's minimum area).
+- LVS: ckm_p, ckm_n and vss shorted. The clock spine's extension into the gaps took every
+  ckm bus that started right of the buffer's left edge as a buffer bus, so the post mux's clock
+  buses were drawn across the whole buffer at their heights, over the buffer's tail-row vss
+  bus. Fix: a buffer bus is one that spans exactly the buffer's column.
+- LVS: one clock-pair gate of the post mux unconnected. A metal3 run placed its via only where
+  it lay 0.2 um inside a bus, and the right gap's runs sat exactly 0.2 um from the bus ends,
+  which floating point put outside. Fix: 0.15 um, and the buses extended 0.3 um further.
+- LVS: the buffer's shared level-shift node split in two: the resistor pairs (one generator
+  cell, nx = 2) have separate heads, and the node cb_x joined each load only to the level-shift
+  resistor above it. Fix: heads of one net side by side are joined in metal2.
+- DRC (signoff, Magic's full rules): LU.2, n-diffusion more than 15 um from a p-tap at the
+  middle of the buffer's input pair (41.6-42.6 um, 16.9 um). Fix: a tap band across the buffer
+  between its pair and its loads; the loads moved up 1 um.
+- The planted fault first tried for this block did not fail any row: txmux_vmin moves little
+  with the spine's capacitance. Runs of the muxout deck at ss_hot on the extraction with a
+  capacitor added: 200 fF on ckm_p alone 306.3 mV, 400 fF 276.7 mV (335.0 mV without); 60 and
+  100 fF on main_p alone 301.6 and 279.3 mV. A narrow vss rail (0.8 um for 3 um) with wire
+  resistance extracted (parasitics = "rc", 8,356 resistors, 4.5 CPU minutes a corner in place
+  of about 25 s) read 318.7 mV against 318.9 mV with the full rail: the ring and the gap tap
+  bands carry vss too. A wrong load length (l = 0.5 um) is caught by LVS, which compares
+  resistor lengths. So the spine's balance got its own row, txmux_ckm_skew (the mean skew of
+  ckm_p against ckm_n at the mux clock pins, within 1 ps): -0.20 to -0.27 ps as drawn, about
+  0.25 ps a fF of imbalance at ss_hot; the planted fault txmux_spine_long (the post mux's ckm_p
+  taken round the block on metal4, about 160 um more wire) reads +3.7 to +4.5 ps and is caught.
+  The block keeps capacitance-only extraction (known-here: extract capacitance only).
