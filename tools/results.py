@@ -9,7 +9,7 @@ later folder fills only what an earlier one lacks. Every row of the locked limit
 line a corner it holds at (rows run over mismatch samples: the worst sample), with its limit,
 its value or why there is none, the source of the figure and the bits simulated; rows under
 signoff/pending say so. A row whose run simulated the drawn block txmux from its extraction
-(values.csv's netlist column reads "layout") says so in its source; rows that the
+(the run folder's cells.spice holds Magic's extraction of it) says so in its source; rows that the
 specification judges on the extracted final muxes read "met on the schematic only" where the run
 had the schematic (design review R14). With --txmux, the drawn block's own configuration
 (signoff/txmux.toml: RUN_DIR is its build/signoff/txmux) adds a table of its rows a corner, its
@@ -31,7 +31,18 @@ SOURCE = {"channel": "ladder vs scikit-rf network", "lane": "schematic, wire loa
           "model": "model (schematic blocks, channel network)", "rtl": "RTL on Icarus, loop plant",
           "rl": "schematic, wire loads"}
 EXTRACTED = {"prbs7_errors", "eye_height_slow", "eye_width_slow"}
-NETLIST = {}   # (row, where): the netlist the run simulated ("layout" with txmux extracted)
+SPEC_DIRS = []   # the run folders' spec directories, for the cells each run simulated
+
+
+def drawn_in(bench, where):
+    """Whether the run of bench at where (a corner, maybe with its setting or sample) simulated
+    txmux from its extraction: its run folder's cells.spice says "extracted by Magic"."""
+    corner = where.split()[0]
+    for d in SPEC_DIRS:
+        for f in sorted(Path(d).glob(f"{bench}/{corner}*/cells.spice")):
+            if "extracted by Magic" in f.read_text():
+                return True
+    return False
 LANE_KEYS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
              "capture_setup_ps", "capture_hold_ps", "f_ck1g_mhz", "f_clk125_mhz",
              "predrv_edge_ps", "model_prbs7_eye_mv", "model_error_pct", "iterations_per_point",
@@ -46,7 +57,6 @@ def values(spec_dirs):
         if f.is_file():
             for r in csv.DictReader(open(f)):
                 rows.setdefault(r["row"], {}).setdefault(r["where"], []).append(r["value"])
-                NETLIST[(r["row"], r["where"])] = r.get("netlist", "")
         for log in sorted(Path(d).glob("lane/*/command.log")):
             for line in log.read_text().splitlines():
                 m = re.match(r"^([A-Za-z_]\w*) = (\S+)$", line.strip())
@@ -63,6 +73,7 @@ def main():
         txmux = Path(args[i + 1])
         args = args[:i] + args[i + 2:]
     run, dirs = args[0], args[1:]
+    SPEC_DIRS.extend(dirs)
     lim = tomllib.loads((ROOT / "signoff" / "caimux.limits.toml").read_text())
     corners = [c["name"] for c in lim["corner"]]
     rows, lane = values(dirs)
@@ -118,7 +129,7 @@ def line_of(s, limit, unit, xs, where, bench, lane, pending):
     lo, hi = s.get("min"), s.get("max")
     ok = all((lo is None or x >= lo) and (hi is None or x <= hi) for x in xs)
     state = "met" if ok else "unmet"
-    drawn = NETLIST.get((s["name"], where.split(" (")[0]), "") == "layout"
+    drawn = drawn_in(bench, where)
     if s["name"] in EXTRACTED and not drawn:
         state += " on the schematic only"
     if s["name"] in pending:
