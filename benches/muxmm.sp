@@ -2,8 +2,8 @@
 *
 * Run by signoff once per mismatch sample (the kit's mismatch on, fixed seeds): signoff
 * supplies the models, the corner's {vdd} and temperature, and the cells (bias_mirror,
-* cml_buf, ck_swap, fbmcml_latch, fbmcml_mux2, predrv, and txmux, the drawn block). No trim
-* of any kind: the mux is judged as built.
+* cml_buf, ck_swap, fbmcml_latch, predrv, and txmux, the drawn block, from its extraction).
+* No trim of any kind: the mux is judged as built.
 *
 * The device under test is the drawn block txmux (lane/txmux.sp), as txfinal instantiates it:
 * its main mux is the one judged, its post mux carries static inputs, and its local clock
