@@ -392,5 +392,7 @@ order they were met on 2026-12-20.
   resistor lengths. So the spine's balance got its own row, txmux_ckm_skew (the mean skew of
   ckm_p against ckm_n at the mux clock pins, within 1 ps): -0.20 to -0.27 ps as drawn, about
   0.25 ps a fF of imbalance at ss_hot; the planted fault txmux_spine_long (the post mux's ckm_p
-  taken round the block on metal4, about 160 um more wire) reads +3.7 to +4.5 ps and is caught.
+  taken round the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in the CI
+  run of commit c025ef6 (extracted; tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 /
+  3.94 ps) and is caught.
   The block keeps capacitance-only extraction (known-here: extract capacitance only).
