@@ -383,16 +383,17 @@ order they were met on 2026-12-20.
   middle of the buffer's input pair (41.6-42.6 um, 16.9 um). Fix: a tap band across the buffer
   between its pair and its loads; the loads moved up 1 um.
 - The planted fault first tried for this block did not fail any row: txmux_vmin moves little
-  with the spine's capacitance. Runs of the muxout deck at ss_hot on the extraction with a
+  with the spine's capacitance. Runs of the muxout deck at ss_hot on the extraction of the
+  first complete drawing (before its vias were doubled for current; the same spine), with a
   capacitor added: 200 fF on ckm_p alone 306.3 mV, 400 fF 276.7 mV (335.0 mV without); 60 and
   100 fF on main_p alone 301.6 and 279.3 mV. A narrow vss rail (0.8 um for 3 um) with wire
   resistance extracted (parasitics = "rc", 8,356 resistors, 4.5 CPU minutes a corner in place
   of about 25 s) read 318.7 mV against 318.9 mV with the full rail: the ring and the gap tap
   bands carry vss too. A wrong load length (l = 0.5 um) is caught by LVS, which compares
   resistor lengths. So the spine's balance got its own row, txmux_ckm_skew (the mean skew of
-  ckm_p against ckm_n at the mux clock pins, within 1 ps): -0.20 to -0.27 ps as drawn, about
-  0.25 ps a fF of imbalance at ss_hot; the planted fault txmux_spine_long (the post mux's ckm_p
-  taken round the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in the CI
-  run of commit c025ef6 (extracted; tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 /
-  3.94 ps) and is caught.
-  The block keeps capacitance-only extraction (known-here: extract capacitance only).
+  ckm_p against ckm_n at the mux clock pins, within 1 ps): -0.16 to -0.22 ps as drawn (CI run
+  of commit c025ef6, extracted), about 0.25 ps a fF of imbalance at ss_hot (the capacitor runs
+  above, 10 and 20 fF); the planted fault txmux_spine_long (the post mux's ckm_p taken round
+  the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in that CI run
+  (tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 / 3.94 ps) and is caught. The block
+  keeps capacitance-only extraction, as "Known here" asks (section ngspice).
