@@ -392,8 +392,8 @@ order they were met on 2026-12-20.
   bands carry vss too. A wrong load length (l = 0.5 um) is caught by LVS, which compares
   resistor lengths. So the spine's balance got its own row, txmux_ckm_skew (the mean skew of
   ckm_p against ckm_n at the mux clock pins, within 1 ps): -0.16 to -0.22 ps as drawn (CI run
-  of commit c025ef6, extracted), about 0.25 ps a fF of imbalance at ss_hot (the capacitor runs
-  above, 10 and 20 fF); the planted fault txmux_spine_long (the post mux's ckm_p taken round
+  of commit c025ef6, extracted), about 0.25 ps a fF of imbalance at ss_hot (two more runs of that
+  kind, 10 and 20 fF on ckm_p); the planted fault txmux_spine_long (the post mux's ckm_p taken round
   the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in that CI run
   (tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 / 3.94 ps) and is caught. The block
   keeps capacitance-only extraction, as "Known here" asks (section ngspice).
