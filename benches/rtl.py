@@ -9,6 +9,8 @@ Prints one line a scenario (benches/rtl/test_scenarios.py) with its verdict and 
   tests         scenarios run
   failures      scenarios that failed (a failing scenario stays listed and counted)
   training_us   training time of the nominal plant from a 45 % input clock (TCYC x 8 ns)
+                (every scenario that trains holds TCYC within 2 of the bench's own count of
+                clk125 edges from go to train_done)
 
 and writes there train_trace_nominal.csv (codes against time, nominal plant, 45 %) and its
 plot train_trace.png. Exits non-zero only when the simulation cannot run (no Icarus, no

@@ -1,22 +1,4 @@
-// ctrl_top: the logic of the Caimux lane (architecture: "Logic" and "Calibration, training and
-// idle"). Clocks clk125 and clk250 come from the lane's divider chain (one source, fixed phase).
-//
-//   regs        register bank and its map (regs.sv)
-//   train       sequencer RESET -> TERM -> DCC -> PRESET -> DONE, or register mode (train.sv)
-//   prbs        PRBS7 / PRBS31 word source, seeded (prbs.sv)
-//   gear32to16  word at 125 MHz -> d16 at 250 MHz, word bit 0 first (gear32to16.sv)
-//   sync2       two-flop synchronisers: rst_n's release into each clock domain, and the two
-//               StrongARM decisions term_hi and dcc_hi, which are asynchronous (sync2.sv)
-//
-// Signs: term_hi = 1 when the replica's resistance is above REXT's (tcode must rise: more
-// legs); dcc_hi = 1 when the duty at the mux clock pins is above 50 % (dcc_code must fall);
-// both with swap = 0. swap = 1 exchanges each StrongARM's inputs; the sequencer inverts the
-// decision then. cmp_clk clocks both StrongARMs, one rising edge a comparison.
-// Data: CTRL.src picks the mission word, PRBS7 or PRBS31. A change of src reseeds the PRBS and
-// the new source goes out from the next word. Idle (CTRL.idle, set at reset): the idle output
-// tells the analog side (predrv tails off, common mode held) and the data path holds its last
-// state: every bit repeats the last bit sent, and the PRBS stops where it was.
-// Every output is a flop output, except rdata (a read mux of flops) and idle (the register).
+// ctrl_top: the logic of the Caimux lane, on the clocks of the lane's divider chain.
 `timescale 1ns / 1ps
 module ctrl_top (
   input  logic        clk125,
@@ -54,7 +36,7 @@ module ctrl_top (
   sync2 u_sync_dcc  (.clk(clk125), .rst_n(rst125_n), .d(dcc_hi),  .q(dcc_s));
 
   // registers
-  logic        go, reg_mode, edge_reg;
+  logic        go, reg_mode;
   logic [1:0]  src;
   logic [4:0]  tcode_reg, post_reg;
   logic [6:0]  dcode_reg;
@@ -65,7 +47,7 @@ module ctrl_top (
 
   regs u_regs (
     .clk(clk125), .rst_n(rst125_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
-    .go(go), .reg_mode(reg_mode), .idle(idle), .src(src), .edge_sel(edge_reg),
+    .go(go), .reg_mode(reg_mode), .idle(idle), .src(src),
     .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg),
     .dcc_wait(dcc_wait), .term_wait(term_wait), .tmo(tmo), .seed(seed),
     .status(status), .codes({1'b0, dcc_code, 3'd0, tcode}), .ttrip(ttrip), .dtrip(dtrip),
@@ -74,13 +56,16 @@ module ctrl_top (
 
   train u_train (
     .clk(clk125), .rst_n(rst125_n), .go(go), .reg_mode(reg_mode),
-    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg), .edge_reg(edge_reg),
+    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg),
     .dcc_wait(dcc_wait), .term_wait(term_wait), .tmo(tmo),
     .term_s(term_s), .dcc_s(dcc_s),
-    .tcode(tcode), .dcc_code(dcc_code), .post(post), .edge_sel(edge_sel), .swap(swap),
+    .tcode(tcode), .dcc_code(dcc_code), .post(post), .swap(swap),
     .rep_en(rep_en), .cmp_clk(cmp_clk), .train_done(train_done), .train_err(train_err),
     .status(status), .ttrip(ttrip), .dtrip(dtrip), .tcyc(tcyc)
   );
+
+  // the capture phase is fixed: ck_swap never switches, so the divided clocks never glitch
+  assign edge_sel = 1'b1;
 
   // data source: src_q is the source on the line; a change of src reseeds first (in the
   // layout of the new src: mode31 follows src, which equals src_q whenever the PRBS runs)

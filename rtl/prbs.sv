@@ -1,14 +1,4 @@
-// prbs: PRBS7 (x^7 + x^6 + 1) and PRBS31 (x^31 + x^28 + 1), 32 bits a clk125 cycle (Caimux logic).
-//
-// Recurrences: PRBS7 b[n] = b[n-6] ^ b[n-7]; PRBS31 b[n] = b[n-28] ^ b[n-31]. word[i] is
-// b[n+i]: bit 0 goes to the line first (gear32to16 and the tree send word bit 0 first).
-// hist holds the last 31 bits of the sequence, hist[30] the newest (b[n-1]) and hist[0] the
-// oldest (b[n-31]), so b[n-k] = hist[31-k]. Seeding follows the lane bench's PRBS7 reference:
-// seed bit 0 is the oldest bit of the starting history (PRBS7 b[-7..-1] = seed[0..6]; PRBS31
-// b[-31..-1] = seed[0..30]). A seed with all its used bits zero would lock the sequence at
-// zero, so it is replaced by all ones.
-// load holds the seed; run advances one word a cycle; word is the word that the current
-// history starts, so the first word after load is b[0..31].
+// prbs: the seeded PRBS7 and PRBS31 word source, 32 bits a clk125 cycle.
 `timescale 1ns / 1ps
 module prbs (
   input  logic        clk,
@@ -19,7 +9,7 @@ module prbs (
   input  logic [30:0] seed,
   output logic [31:0] word
 );
-  logic [30:0] hist, hist_next, hist_seed;
+  logic [30:0] hist, hist_next, hist_seed;   // hist[30] the newest bit, hist[0] the oldest
 
   // the next 32 bits from a history, and the history after them
   function automatic logic [62:0] next32(input logic [30:0] h, input logic m31);
@@ -36,6 +26,7 @@ module prbs (
   endfunction
 
   assign {hist_next, word} = next32(hist, mode31);
+  // an all-zero seed would lock the sequence at zero: all ones instead
   assign hist_seed = mode31 ? ((seed == 31'd0) ? 31'h7FFF_FFFF : seed)
                             : {((seed[6:0] == 7'd0) ? 7'h7F : seed[6:0]), 24'd0};
 

@@ -1,10 +1,4 @@
-// prbs_check: PRBS7 / PRBS31 checker on the 16-bit line words, clk250 (Caimux logic).
-//
-// Self-synchronising: each received bit is predicted from the 31 bits received before it
-// (PRBS7 b[n] = b[n-6] ^ b[n-7], PRBS31 b[n] = b[n-28] ^ b[n-31]), d[0] first in time as the
-// tree sends it. Counting starts once 32 bits have been received (locked). A single wrong bit
-// on the line is counted once for itself and once for each tap that later reads it: 3 times.
-// It serves the rtl bench; ctrl_top does not use it.
+// prbs_check: the rtl bench's self-synchronising PRBS7 and PRBS31 checker on d16.
 `timescale 1ns / 1ps
 module prbs_check (
   input  logic        clk,
@@ -15,7 +9,7 @@ module prbs_check (
   output logic        locked,
   output logic [15:0] errors      // saturates at 0xFFFF
 );
-  logic [30:0] hist;              // hist[30] = newest received bit
+  logic [30:0] hist;              // hist[30] = newest received bit; a wrong bit counts 3 times
   logic [5:0]  nrx;               // bits received since reset, saturating at 32
   logic [30:0] hist_next;
   logic [4:0]  nerr;

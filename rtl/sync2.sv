@@ -1,6 +1,4 @@
-// sync2: two-flop synchroniser (Caimux logic).
-// Brings an asynchronous level (a StrongARM decision, or the release of rst_n) into the clock
-// domain of clk. Reset is asynchronous and sets the output to RST_VAL at once.
+// sync2: a two-flop synchroniser with an asynchronous reset.
 `timescale 1ns / 1ps
 module sync2 #(
   parameter logic RST_VAL = 1'b0

@@ -1,34 +1,4 @@
-// train: the calibration sequencer of ctrl_top, on clk125 (Caimux logic).
-//
-//   RESET --go--> TERM --> DCC --> PRESET --> DONE --go--> TERM ...   (reg_mode: REG, from anywhere)
-//
-// Every comparison is one step: the code is applied, the step waits WAIT+1 cycles, cmp_clk is
-// high for one cycle (the StrongARMs decide on its rising edge), and the decision is read three
-// cycles after that rising edge, once it has passed the two-flop synchroniser. A step is
-// WAIT + 4 cycles of clk125.
-//
-// TERM (rep_en on): tcode starts at 16. The first decision gives the direction (term_hi = 1:
-// the replica's resistance is above REXT's, so raise tcode, which adds legs); tcode then steps
-// one code a step until the decision flips. The trip code of a run is the code on the
-// low-resistance side of the flip. The run is made with swap = 0 and again with swap = 1 (the
-// comparator's inputs exchanged, its decision inverted here); tcode = mean of the two trip
-// codes, so the comparator's offset cancels (second review, case 4); a half code rounds down,
-// towards the flip. rep_en is off after TERM.
-// DCC: a 7-step binary search of dcc_code (two's complement, -64..63, searched as offset binary
-// u = code + 64), straight and swapped, mean kept (a half code rounds up, towards the flip).
-// dcc_hi = 1 means duty above 50 % at the mux clock pins, so the trial bit is cleared; a
-// positive code raises the duty. The search's result is the highest code judged at or below
-// 50 %. Each step waits >= 5 slow tau of dcc_rc
-// (WAIT register; design review R16), so the comparator sees the settled detector.
-// Ends and time-outs: codes saturate and never wrap. A TERM run that reaches code 0 or 31 with
-// no flip, a DCC run whose seven decisions all agree (result -64 or 63), or a phase longer than
-// TMO x 16 cycles sets that phase's error bit, keeps the last code and goes on to the next
-// phase, without the phase's remaining run (design review R7). The bench checks that an
-// unreachable REXT ends TERM at its end code, not by the time-out: a wrapping tcode would
-// never flip either, and only the time-out would stop it.
-// PRESET loads post and edge_sel from their registers. edge_sel changes only there (or in
-// register mode), never while a phase runs (design review R18).
-// REG (register mode): tcode, dcc_code, post and edge_sel follow their registers; no training.
+// train: ctrl_top's calibration sequencer (TERM, DCC, PRESET, register mode), on clk125.
 `timescale 1ns / 1ps
 module train (
   input  logic        clk,
@@ -39,7 +9,6 @@ module train (
   input  logic [4:0]  tcode_reg,
   input  logic [6:0]  dcode_reg,
   input  logic [4:0]  post_reg,
-  input  logic        edge_reg,
   input  logic [7:0]  dcc_wait,
   input  logic [3:0]  term_wait,
   input  logic [7:0]  tmo,
@@ -50,7 +19,6 @@ module train (
   output logic [4:0]  tcode,
   output logic [6:0]  dcc_code,
   output logic [4:0]  post,
-  output logic        edge_sel,
   output logic        swap,
   output logic        rep_en,
   output logic        cmp_clk,
@@ -132,7 +100,6 @@ module train (
       tcode      <= T_START;
       dcc_code   <= 7'd0;
       post       <= 5'd0;
-      edge_sel   <= 1'b1;   // the fixed capture phase (way (a)), as regs' reset value
       swap       <= 1'b0;
       rep_en     <= 1'b0;
       cmp_clk    <= 1'b0;
@@ -141,6 +108,7 @@ module train (
       tcyc       <= 16'd0;
     end else begin
       cmp_clk <= 1'b0;
+      // training time: every cycle of TERM, DCC and PRESET, to the edge that raises train_done
       if (state == S_TERM || state == S_DCC || state == S_PRESET)
         tcyc <= (tcyc == 16'hFFFF) ? tcyc : tcyc + 16'd1;
 
@@ -166,7 +134,6 @@ module train (
         tcode      <= tcode_reg;
         dcc_code   <= dcode_reg;
         post       <= post_reg;
-        edge_sel   <= edge_reg;
         swap       <= 1'b0;
         rep_en     <= 1'b0;
         cmp_clk    <= 1'b0;
@@ -295,7 +262,6 @@ module train (
 
           S_PRESET: begin
             post       <= post_reg;
-            edge_sel   <= edge_reg;
             train_done <= 1'b1;
             state      <= S_DONE;
           end

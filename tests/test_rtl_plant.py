@@ -64,10 +64,14 @@ def test_plant_round_trips_as_plain_data():
 
 
 def test_train_runs_from_any_folder(tmp_path, monkeypatch):
-    """train() builds into the folder it is given and finds the codes (Icarus and cocotb)."""
+    """train() builds into the folder it is given and finds the codes (Icarus and cocotb); its
+    training time is the bench's own count of clk125 edges (within 2), and edge_sel stays 1
+    though the go write asks for 0."""
     monkeypatch.chdir(tmp_path)
-    r = loops.train(PLANTS["fast_like"], 45.0, seed=2, work=tmp_path / "w")
+    r = loops.train(PLANTS["fast_like"], 45.0, seed=2, work=tmp_path / "w", edge_sel=0)
     assert r["train_done"] == 1 and r["train_err"] == 0
+    assert abs(r["cycles"] - r["bench_cycles"]) <= 2, (r["cycles"], r["bench_cycles"])
+    assert r["edge_sel"] == 1
     assert abs(r["tcode"] - r["ideal_tcode"]) <= 1
     assert abs(r["dcc_code"] - r["ideal_dcc_code"]) <= 1
     assert r["training_us"] == pytest.approx(r["cycles"] * 8e-3)

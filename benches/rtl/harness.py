@@ -6,7 +6,8 @@ PlantLoop   on every rising clk125 edge: steps dcc_rc's filter over the cycle ju
             the duty of the code that held in it, and on a rising cmp_clk edge answers both
             StrongARMs (term_hi, dcc_hi) 1 ns later, from tcode, swap, rep_en and the filter
 train()     one training run: registers, go, wait for train_done (a cycle limit, never a time),
-            and the result read back through the register bus
+            and the result read back through the register bus, with the bench's own count of
+            clk125 edges from go to train_done
 Inputs change 1 ns after a rising clk125 edge, away from every clock edge.
 """
 import random
@@ -162,11 +163,12 @@ class Bench:
         d.we.value = 0
 
     async def read(self, addr):
+        """rdata is registered: addr set after one edge, the register read after the next."""
         d = self.dut
         await self.after_edge()
         d.we.value = 0
         d.addr.value = addr
-        await Timer(1, unit="ns")
+        await self.after_edge()
         await ReadOnly()
         v = value(d.rdata)
         if v is None:
@@ -205,12 +207,16 @@ async def train(b, plant, duty_in, seed=1, post=26, edge_sel=None, dcc_wait=None
         await b.write(TMO, tmo)
     await b.write(POST, post)
     await b.set_ctrl(go=1, reg_mode=0, edge_sel=edge_sel)
-    n, hang = 0, True
+    # n: clk125 rising edges after the edge that took the go write, up to and including the
+    # edge at which train_done rises (it falls when the sequencer takes go)
+    n, hang, low = 0, True, False
     while n < limit:
         await RisingEdge(dut.clk125)
         await ReadOnly()
         n += 1
-        if n > 2 and value(dut.train_done) == 1:
+        done = value(dut.train_done)
+        low = low or done == 0
+        if low and done == 1:
             hang = False
             break
     st = await b.status()

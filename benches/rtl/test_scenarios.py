@@ -2,7 +2,9 @@
 
 Each scenario starts from a reset, judges by assertions, and leaves one line of figures in
 scenarios.jsonl in the work folder. A scenario whose failure is the point (the short DCC wait)
-asserts that it goes wrong. The plants are model/loops.py's named sets.
+asserts that it goes wrong. The plants are model/loops.py's named sets. Every training run is
+held to the bench's own clock: TCYC (training_us = TCYC x 8 ns) within 2 of the clk125 edges
+the bench counts from go to train_done.
 """
 import json
 import os
@@ -14,8 +16,9 @@ import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 import harness
-from harness import (DCODE, OUTPUTS, POST, SEEDH, SEEDL, TCODE, Bench, Capture, prbs_bits,
-                     capture, resolved, signed7, value, words_to_bits)
+from harness import (CODES, CTRL, DCODE, DTRIP, OUTPUTS, POST, SEEDH, SEEDL, STATUS, TCODE,
+                     TCYC, TMO, TTRIP, WAIT, Bench, Capture, prbs_bits, capture, resolved,
+                     signed7, value, words_to_bits)
 from model.loops import PLANTS
 
 WORK = Path(os.environ.get("CAIMUX_RTL_WORK", "."))
@@ -24,6 +27,7 @@ sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
 import prbs as lane_prbs  # noqa: E402  (the lane bench's PRBS7 reference)
 
 POST_PRESET = 26               # the preset register value the trained runs load
+TCYC_TOL = 2                   # TCYC against the bench's count of clk125 edges, go to train_done
 
 
 def note(name, text, **fig):
@@ -38,6 +42,16 @@ async def start(dut):
     return b
 
 
+async def train(b, plant, duty_in, **kw):
+    """One training run (harness.train), its cycle counter held to the bench's own count."""
+    r = await harness.train(b, plant, duty_in, **kw)
+    assert not r["hang"], f"no train_done within the cycle limit ({r['bench_cycles']} edges)"
+    assert abs(r["cycles"] - r["bench_cycles"]) <= TCYC_TOL, (
+        f"TCYC reads {r['cycles']} cycles ({r['training_us']:.3f} us) against {r['bench_cycles']} "
+        f"clk125 edges from go to train_done counted by the bench")
+    return r
+
+
 def within_one(r, plant, duty_in):
     it, idc = plant.ideal_tcode(), plant.ideal_dcc_code(duty_in)
     return abs(r["tcode"] - it) <= 1 and abs(r["dcc_code"] - idc) <= 1, it, idc
@@ -47,14 +61,13 @@ def summary(r, plant, duty_in):
     it, idc = plant.ideal_tcode(), plant.ideal_dcc_code(duty_in)
     return (f"tcode {r['tcode']} (ideal {it}, trips {r['term_trips']}), dcc_code {r['dcc_code']} "
             f"(ideal {idc}, trips {r['dcc_trips']}), err {r['train_err']:02b}, "
-            f"{r['cycles']} cycles = {r['training_us']:.2f} us")
+            f"{r['cycles']} cycles = {r['training_us']:.2f} us (bench count {r['bench_cycles']})")
 
 
 async def trained_ok(dut, name, plant_name, duty_in, trace_file=None):
     b = await start(dut)
     plant = PLANTS[plant_name]
-    r = await harness.train(b, plant, duty_in, seed=11, post=POST_PRESET,
-                            trace=trace_file is not None)
+    r = await train(b, plant, duty_in, seed=11, post=POST_PRESET, trace=trace_file is not None)
     if trace_file:
         harness.trace_csv(WORK / trace_file, r["trace"])
     ok, it, idc = within_one(r, plant, duty_in)
@@ -106,7 +119,7 @@ async def reset_mid_training(dut):
     new go trains to the same codes as an uninterrupted run."""
     b = await start(dut)
     plant = PLANTS["nominal"]
-    whole = await harness.train(b, plant, 45.0, seed=11, post=POST_PRESET)
+    whole = await train(b, plant, 45.0, seed=11, post=POST_PRESET)
     seen = []
     for cut_at in (20, 400):                   # cycles after go: in TERM, in DCC
         b.loop.attach(plant, 45.0, seed=3)
@@ -130,7 +143,7 @@ async def reset_mid_training(dut):
         dut.rst_n.value = 1
         b.ctrl = 0x04
         await ClockCycles(dut.clk125, 4)
-    r = await harness.train(b, plant, 45.0, seed=11, post=POST_PRESET)
+    r = await train(b, plant, 45.0, seed=11, post=POST_PRESET)
     same = (r["tcode"], r["dcc_code"], r["cycles"]) == (whole["tcode"], whole["dcc_code"],
                                                          whole["cycles"])
     note("reset_mid_training", "; ".join(seen) + f"; retrained: {summary(r, plant, 45.0)}; "
@@ -298,13 +311,13 @@ async def post_saturates(dut):
 
 @cocotb.test()
 async def register_mode(dut):
-    """Register mode drives tcode, dcc_code, post and edge_sel from the registers, with no
-    training: no cmp_clk, no rep_en, train_done at once."""
+    """Register mode drives tcode, dcc_code and post from the registers (edge_sel stays 1), with
+    no training: no cmp_clk, no rep_en, train_done at once."""
     b = await start(dut)
     await b.write(TCODE, 7)
     await b.write(DCODE, (-20) & 0x7F)
     await b.write(POST, 12)
-    await b.set_ctrl(reg_mode=1, edge_sel=1)
+    await b.set_ctrl(reg_mode=1)
     pulses = rep = 0
     for _ in range(200):
         await RisingEdge(dut.clk125)
@@ -321,6 +334,149 @@ async def register_mode(dut):
          f"written -> tcode {live}; state {st['state']}")
     assert got == dict(tcode=7, dcc_code=-20, post=12, edge_sel=1, train_done=1), f"{got}"
     assert pulses == 0 and rep == 0 and live == 30 and st["state"] == "REG"
+
+
+@cocotb.test()
+async def read_one_cycle(dut):
+    """rdata is registered: a new addr leaves rdata at the register read before until the next
+    rising clk125 edge, which brings the addressed register; a write reads back one edge after
+    it lands; one read an edge, every address in turn, each one edge after its addr."""
+    b = await start(dut)
+    vals = {TCODE: 5, DCODE: 0x55, POST: 19, WAIT: 0x0A33, TMO: 0x77, SEEDL: 0xBEEF,
+            SEEDH: 0x1234}
+    for a, v in vals.items():
+        await b.write(a, v)
+    # addr TCODE through an edge, then POST between edges
+    await b.after_edge()
+    dut.addr.value = TCODE
+    await b.after_edge()
+    dut.addr.value = POST
+    held = []
+    for dt in (0.5, 2.0, 2.5, 1.5, 0.45):            # to 7.95 ns after the edge, past clk250's
+        await Timer(dt, unit="ns")
+        await ReadOnly()
+        held.append(value(dut.rdata))
+    await RisingEdge(dut.clk125)
+    await ReadOnly()
+    new = value(dut.rdata)
+    # a write to the addressed register: the edge that writes it reads the old value
+    await Timer(1, unit="ns")
+    dut.addr.value = TCODE
+    dut.wdata.value = 9
+    dut.we.value = 1
+    await RisingEdge(dut.clk125)
+    await ReadOnly()
+    at_write = value(dut.rdata)
+    await Timer(1, unit="ns")
+    dut.we.value = 0
+    await RisingEdge(dut.clk125)
+    await ReadOnly()
+    after_write = value(dut.rdata)
+    # back-to-back reads of all 16 addresses, from reset's read-only words
+    want = {a: 0 for a in range(16)}
+    want.update(vals)
+    want.update({CTRL: 0x24, TCODE: 9, STATUS: 0, CODES: 16, TTRIP: 0, DTRIP: 0, TCYC: 0})
+    got = {}
+    await Timer(1, unit="ns")
+    dut.addr.value = 0
+    for a in range(16):
+        await RisingEdge(dut.clk125)
+        await ReadOnly()
+        got[a] = value(dut.rdata)
+        await Timer(1, unit="ns")
+        dut.addr.value = (a + 1) % 16
+    bad = {f"{a:#x}": (got[a], want[a]) for a in range(16) if got[a] != want[a]}
+    note("read_one_cycle", f"addr TCODE -> POST between edges: rdata {held} until the edge, then "
+         f"{new}; TCODE written 9 over 5: {at_write} on the writing edge, {after_write} one edge "
+         f"later; 16 back-to-back reads, {16 - len(bad)} as expected")
+    assert held == [5] * len(held), f"rdata moved before the edge: {held}"
+    assert new == 19, f"rdata {new} after the edge, not POST's 19"
+    assert (at_write, after_write) == (5, 9), f"read around a write: {at_write}, {after_write}"
+    assert not bad, f"address: (read, expected) {bad}"
+
+
+@cocotb.test()
+async def outputs_registered(dut):
+    """No output moves between clock edges: 1 ns after each clk125 edge and 1 ns after the clk250
+    edge between, every input but the clocks and the asynchronous reset changes at random, and
+    every output is compared just before the change and 1 ns after it, over 600 cycles. The
+    writes go to random addresses (short waits and time-outs, so that training runs through its
+    phases; go, register mode, idle and the PRBS from CTRL), so every output but edge_sel also
+    moves at the edges."""
+    b = await start(dut)
+    rng = random.Random(7)
+
+    def wdata(addr):
+        if addr == CTRL:        # go often, register mode seldom, idle and src at random
+            return (int(rng.random() < 0.5) | int(rng.random() < 0.1) << 1
+                    | rng.getrandbits(3) << 2 | rng.getrandbits(1) << 5)
+        if addr == WAIT:
+            return rng.randrange(4) << 8 | rng.randrange(8)
+        if addr == TMO:
+            return rng.randrange(1, 6)
+        return rng.getrandbits(16)
+    moved, at_edges = [], {o: 0 for o in OUTPUTS}
+    last = None
+    for cyc in range(600):
+        for half in (0, 1):
+            await RisingEdge(dut.clk250)
+            await Timer(1, unit="ns")
+            before = {o: str(getattr(dut, o).value) for o in OUTPUTS}
+            if last is not None:
+                for o in OUTPUTS:
+                    at_edges[o] += before[o] != last[o]
+            dut.word.value = rng.getrandbits(32)
+            addr = rng.getrandbits(4)
+            dut.addr.value = addr
+            dut.wdata.value = wdata(addr)
+            dut.we.value = int(rng.random() < 0.2)
+            dut.term_hi.value = rng.getrandbits(1)
+            dut.dcc_hi.value = rng.getrandbits(1)
+            await Timer(1, unit="ns")
+            await ReadOnly()
+            last = {o: str(getattr(dut, o).value) for o in OUTPUTS}
+            diff = [o for o in OUTPUTS if last[o] != before[o]]
+            if diff:
+                moved.append(f"cycle {cyc}.{half}: {diff}")
+    await Timer(1, unit="ns")
+    dut.we.value = 0
+    note("outputs_registered", f"1200 input changes between edges: outputs moved with them "
+         f"{len(moved)} times; changes at the edges {at_edges}")
+    assert not moved, "an output follows an input between edges: " + "; ".join(moved[:6])
+    assert all(at_edges[o] for o in OUTPUTS if o != "edge_sel"), (
+        f"an output never moved, too little activity to judge it: {at_edges}")
+
+
+@cocotb.test()
+async def edge_sel_fixed(dut):
+    """edge_sel is fixed at 1: CTRL's bit 5 reads 1 after writes of 0, in training and in register
+    mode, and the edge_sel output is 1 on every clk250 edge throughout."""
+    b = await start(dut)
+    seen = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk250)
+            await ReadOnly()
+            seen.append(value(dut.edge_sel))
+    task = cocotb.start_soon(watch())
+    reads = {"reset": await b.read(CTRL)}
+    await b.write(CTRL, 0x0000)
+    reads["0x0000 written"] = await b.read(CTRL)
+    plant = PLANTS["nominal"]
+    r = await train(b, plant, 45.0, seed=11, post=POST_PRESET, edge_sel=0)
+    reads["trained after go with edge_sel 0"] = await b.read(CTRL)
+    await b.set_ctrl(reg_mode=1, edge_sel=0)
+    await ClockCycles(dut.clk125, 50)
+    reads["register mode, edge_sel 0 written"] = await b.read(CTRL)
+    task.cancel()
+    ones = sum(v == 1 for v in seen)
+    note("edge_sel_fixed", "CTRL read: " + ", ".join(f"{k} {v:#06x}" for k, v in reads.items())
+         + f"; edge_sel output 1 on {ones} of {len(seen)} clk250 edges; " + summary(r, plant, 45.0))
+    assert all((v >> 5) & 1 for v in reads.values()), f"edge_sel read 0: {reads}"
+    assert (reads["register mode, edge_sel 0 written"] >> 1) & 1, "the register-mode write did not land"
+    assert seen and ones == len(seen), f"edge_sel output not 1 on {len(seen) - ones} edges"
+    assert r["train_done"] == 1 and r["train_err"] == 0 and r["edge_sel"] == 1, summary(r, plant, 45.0)
 
 
 # --- training on the plant ----------------------------------------------------------------------
@@ -360,7 +516,7 @@ async def offset_minus_3sigma(dut):
 async def rext_case(dut, name, plant_name, end_code):
     b = await start(dut)
     plant = PLANTS[plant_name]
-    r = await harness.train(b, plant, 45.0, seed=11, post=POST_PRESET, limit=20000)
+    r = await train(b, plant, 45.0, seed=11, post=POST_PRESET, limit=20000)
     n_term = r["comparisons"]["term"]
     note(name, summary(r, plant, 45.0) + f"; TERM end code {r['term_end']}, time-out "
          f"{r['term_tmo']}, {n_term} TERM comparisons", cycles=r["cycles"])
@@ -389,7 +545,7 @@ async def dcc_unreachable(dut):
     """A 37 % input lies beyond the DAC's range: DCC's error bit, dcc_code kept at 63."""
     b = await start(dut)
     plant = PLANTS["nominal"]
-    r = await harness.train(b, plant, 37.0, seed=11, post=POST_PRESET)
+    r = await train(b, plant, 37.0, seed=11, post=POST_PRESET)
     note("dcc_unreachable", summary(r, plant, 37.0) + f"; DCC end code {r['dcc_end']}")
     assert not r["hang"] and r["train_done"] == 1
     assert r["train_err"] == 0b10 and r["dcc_end"] == 1 and r["dcc_code"] == 63, summary(r, plant, 37.0)
@@ -402,7 +558,7 @@ async def dcc_wait_short_goes_wrong(dut):
     (design review R16). This case is expected to go wrong; it asserts that it does."""
     b = await start(dut)
     plant = PLANTS["nominal"]
-    r = await harness.train(b, plant, 45.0, seed=11, post=POST_PRESET, dcc_wait=10)
+    r = await train(b, plant, 45.0, seed=11, post=POST_PRESET, dcc_wait=10)
     idc = plant.ideal_dcc_code(45.0)
     note("dcc_wait_short_goes_wrong", f"wait 10 cycles: dcc_code {r['dcc_code']} against ideal "
          f"{idc} (off {r['dcc_code'] - idc:+d}; expected off by more than 1)")
@@ -416,7 +572,7 @@ async def phase_timeout(dut):
     codes and go on to DONE within a bounded count (the slow-like plant, whose TERM is long)."""
     b = await start(dut)
     plant = PLANTS["slow_like"]          # TERM needs 13 steps here: it cannot finish in 32 cycles
-    r = await harness.train(b, plant, 45.0, seed=11, post=POST_PRESET, tmo=2, limit=2000)
+    r = await train(b, plant, 45.0, seed=11, post=POST_PRESET, tmo=2, limit=2000)
     note("phase_timeout", summary(r, plant, 45.0) + f"; time-outs TERM {r['term_tmo']} DCC "
          f"{r['dcc_tmo']}; post {r['post']}", cycles=r["cycles"])
     assert not r["hang"] and r["train_done"] == 1

@@ -65,14 +65,16 @@ it, the reason is given here.
   is stable through the half-period that selects it.
 - Capture phase, way (a) of the architecture: the capture clock passes a fixed CML delay
   (leaf cml_dly, two 0.5 mA stages, about 107 ps at tt, 82 ps at ff_cold, 129 ps at ss_hot)
-  before txfinal's local cml_buf, and edge_sel = 1 (the logic's reset value) is the one setting
+  before txfinal's local cml_buf, and edge_sel = 1 (fixed in the logic) is the one setting
   at every corner: the ev/od path's delay moves 249 ps over the four corners (cml2cmos 111 ps of
   it, cmos2cml 65, the 4:2 cell 50), and the delay, which slows with the same corners, leaves
   207 ps of that against a ~466 ps valid window. Capture bench (benches/blocks/capture.py,
   schematic, bench clock 50 %, dcc_code 0): setup / hold 256.5 / 209.7 ps at tt, 128.2 / 332.8
   at ss_hot, 138.6 / 324.8 at ss_cold, 344.0 / 133.2 at ff_cold, and 96.0 / 365.7 ps at the
-  worst crossed corner (ss 1.71 V 105 C, res and cap low). Nothing changes edge_sel while the
-  logic runs (design review R18).
+  worst crossed corner (ss 1.71 V 105 C, res and cap low). edge_sel is fixed at 1 in the logic
+  (ctrl_top ties its output to 1; CTRL's bit reads 1 and ignores writes) and caimux_lane ties
+  ck_swap's select high, so nothing changes it while the logic runs: ck_swap shares nb_div with fbdiv2, and a switch would droop fbdiv2's
+  bias and could glitch the divided clocks the logic runs on.
 - edge_sel does not move the capture edge (capturing on the rising edge would change ev while
   the main mux selects it): it swaps the 2 GHz clock into fbdiv2 (leaf `ck_swap`), which moves
   the whole divided clock, the tree and ev/od by 250 ps against the fixed capture edge.
@@ -113,6 +115,120 @@ it, the reason is given here.
   and both strongarms in one transient, from the operating point (no initial condition). Its
   codes are compared with the logic's static search on the plant of the same corner (design
   review R16: within one code); figures in docs/review.md, R16.
+
+## Logic (rtl/)
+
+ctrl_top (rtl/ctrl_top.sv) is the lane's logic: regs (register bank), train (sequencer), prbs
+(word source), gear32to16 (word to line), sync2 (synchronisers); prbs_check is the rtl bench's
+checker and not part of ctrl_top. Each file opens with one sentence; the rules are here.
+
+- Clocks: clk125 and clk250 come from the lane's divider chain, one source at a fixed phase:
+  every rising clk125 edge comes with (a divider delay after) a rising clk250 edge. The
+  register bus, the sequencer and the word run on clk125, d16 on clk250.
+- Resets: rst_n is asynchronous and sets every flop at once; its release passes a two-flop
+  synchroniser (sync2) into each clock domain. term_hi and dcc_hi, asynchronous StrongARM
+  decisions, pass sync2 into clk125.
+- Every output is a flop output, or a constant (edge_sel): nothing runs combinationally from an
+  input port to an output port. `make -C rtl synth` fails on any such path (Yosys: the input
+  ports' fan-out through combinational cells must reach no output port) and on any latch; the
+  rtl bench's outputs_registered changes every input between clock edges and fails when an
+  output follows. rst_n reaches the outputs through the flops' asynchronous reset only.
+- Signs (swap = 0), as in Calibration above: term_hi = 1 when the replica's resistance is above
+  REXT's (tcode must rise: more legs); dcc_hi = 1 when the duty at the mux clock pins is above
+  50 % (dcc_code must fall; a positive code raises the duty). swap = 1 exchanges each
+  StrongARM's inputs and the sequencer inverts the decision. cmp_clk clocks both StrongARMs,
+  one rising edge a comparison.
+- edge_sel is fixed at 1: the output is tied to 1 and CTRL's bit 5 reads 1 and ignores writes,
+  in training and in register mode (see Clock phases and edge_sel). The port stays, so that
+  the model and the benches that read the setting from the logic still get 1.
+
+### Registers (regs.sv)
+
+addr[3:0], 16-bit data. A write takes effect at the rising clk125 edge with we high. rdata is
+registered: it is the register at addr as it stood just before a rising clk125 edge, held from
+that edge to the next, so a read returns on the clk125 edge after addr (one read an edge,
+back to back), and a read of a register on the edge that writes it returns the old value (the
+new one an edge later). rdata is 0 in reset. Unlisted addresses read 0 and ignore writes;
+unlisted bits read 0.
+
+| addr | name | access | bits | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | rw | [0] | 0 | go: write 1 to start training (a one-cycle strobe, reads 0); ignored while TERM or DCC runs |
+| | | | [1] | 0 | reg_mode: tcode, dcc_code and post follow TCODE, DCODE and POST; no training |
+| | | | [2] | 1 | idle: electrical idle (below) |
+| | | | [4:3] | 0 | src: 0 mission word, 1 PRBS7, 2 PRBS31, 3 mission word |
+| | | | [5] | 1 | edge_sel: reads 1, writes ignored (fixed capture phase) |
+| 0x1 | TCODE | rw | [4:0] | 16 | termination code for register mode |
+| 0x2 | DCODE | rw | [6:0] | 0 | duty code for register mode, two's complement |
+| 0x3 | POST | rw | [4:0] | 0 | de-emphasis code; a write above 28 (to 0xFFFF) stores 28: drv_out has 28 post units |
+| 0x4 | WAIT | rw | [7:0] | 64 | DCC wait W: the comparison comes W+1 clk125 cycles after the code, >= 5 slow tau of dcc_rc: 64 gives 520 ns, 5 tau of a slow tau up to 104 ns (dcc_rc's: 65-89 ns over the corners) |
+| | | | [11:8] | 6 | TERM wait, the same way (the replica settles in ns); 6 keeps cmp_clk at or below 12.5 MHz, strongarm's rate |
+| 0x5 | TMO | rw | [7:0] | 255 | phase time-out, in units of 16 clk125 cycles (0: time-out in the phase's first cycle) |
+| 0x6 | SEEDL | rw | [15:0] | 0xFFFF | PRBS seed bits 15:0 (PRBS7 uses bits 6:0) |
+| 0x7 | SEEDH | rw | [14:0] | 0x7FFF | PRBS seed bits 30:16 (PRBS31 uses bits 30:0) |
+| 0x8 | STATUS | ro | [0] | | train_done |
+| | | | [1] [2] | | train_err[0]: TERM ended in error; train_err[1]: DCC ended in error |
+| | | | [5:3] | | sequencer state: 0 RESET, 1 TERM, 2 DCC, 3 PRESET, 4 DONE, 5 REG |
+| | | | [6] [7] | | TERM ended at an end code / by time-out |
+| | | | [8] [9] | | DCC ended at an end code / by time-out |
+| 0x9 | CODES | ro | [4:0] [14:8] | | tcode and dcc_code as driven |
+| 0xA | TTRIP | ro | [4:0] [12:8] | | TERM trip code, straight run and swapped run |
+| 0xB | DTRIP | ro | [6:0] [14:8] | | DCC trip code, straight run and swapped run (two's complement) |
+| 0xC | TCYC | ro | [15:0] | | training cycles (below); saturates at 0xFFFF |
+
+### Sequencer (train.sv)
+
+RESET --go--> TERM --> DCC --> PRESET --> DONE --go--> TERM ...; reg_mode = 1 goes to REG from
+any state.
+- A step: the code is applied, the step waits WAIT+1 cycles, cmp_clk is high for one cycle (the
+  StrongARMs decide on its rising edge), and the decision is read three cycles after that
+  edge, once through the synchroniser: WAIT + 4 cycles of clk125.
+- TERM (rep_en on): tcode starts at 16; the first decision gives the direction (term_hi = 1:
+  raise tcode), then tcode moves one code a step until the decision flips. A run's trip code is
+  the code on the low-resistance side of the flip. The run is made with swap = 0 and again
+  with swap = 1; tcode = the mean of the two trip codes, a half code rounded down (towards the
+  flip), so the comparator's offset and the sinks' mismatch cancel. rep_en is off after TERM.
+- DCC: a 7-step binary search of dcc_code (-64..63, searched as offset binary u = code + 64),
+  straight and swapped, the mean kept (a half code rounds up, towards the flip). dcc_hi = 1
+  clears the trial bit; a run's result is the highest code judged at or below 50 %. WAIT's
+  reset value lets the comparator see the settled detector.
+- Ends and time-outs: codes saturate and never wrap. A TERM run that reaches code 0 or 31 with
+  no flip, a DCC run whose seven decisions agree (-64 or 63), or a phase longer than TMO x 16
+  cycles sets that phase's error bit, keeps the last code and goes on to the next phase without
+  the phase's remaining run. A wrapping tcode would never flip and only the time-out would stop
+  it, so the rtl bench's unreachable REXT must end TERM at its end code.
+- PRESET loads post from POST and raises train_done.
+- REG: tcode, dcc_code and post follow their registers; swap, rep_en and cmp_clk stay low;
+  train_done is 1. Leaving REG returns to RESET with the codes kept: training starts at the next
+  go.
+- TCYC counts the cycles in TERM, DCC and PRESET: the write of go lands on one clk125 edge, the
+  sequencer takes go on the next, and TCYC counts each edge after that up to the one that
+  raises train_done, so it reads one less than the clk125 edges after the write's edge up to
+  train_done's. The rtl bench counts those edges itself and holds TCYC within 2 of its count in
+  every scenario that trains; training_us = TCYC x 8 ns.
+
+### Data path and idle (ctrl_top.sv, prbs.sv, gear32to16.sv)
+
+- CTRL.src picks the mission word, PRBS7 or PRBS31. A change of src reseeds the PRBS and the new
+  source goes out from the next word.
+- prbs: PRBS7 b[n] = b[n-6] ^ b[n-7], PRBS31 b[n] = b[n-28] ^ b[n-31], 32 bits a clk125 cycle;
+  word[i] = b[n+i], bit 0 to the line first. Seed bit 0 is the oldest bit of the history that
+  starts the sequence (the lane bench's convention): PRBS7 b[-7..-1] = seed[0..6], PRBS31
+  b[-31..-1] = seed[0..30]. A seed with its used bits all zero would lock the sequence at zero
+  and is replaced by all ones. The first word after a load is b[0..31].
+- gear32to16: the tree sends d16[0] first (tree16to2: d0, d1, ..., d15), so d16 = word[15:0] on
+  the clk250 edge after the word is taken, then word[31:16] on the next (the next clk125 edge).
+  The clk125 side toggles tog with each word; the clk250 side sends the low half when tog differs
+  from its copy of it one clk250 cycle old, the high half when they agree, so the order holds
+  from whatever cycles the two resets are released in. The clk125 to clk250 crossing is a
+  half-period (4 ns) path; hold holds on the coincident edge since clk125 is divided from clk250
+  and comes later.
+- Idle (CTRL.idle, set at reset): the idle output tells the analog side (predriver tails off,
+  common mode held) and the data path holds its last state: every bit repeats the last bit
+  sent, and the PRBS stops where it was and resumes from there.
+- prbs_check (the rtl bench's): self-synchronising, each bit predicted from the 31 received
+  before it, d[0] first; it counts once 32 bits are in, and a single wrong bit counts 3 times
+  (itself and the two taps that read it).
 
 ## ngspice runs
 
