@@ -5,27 +5,31 @@ Run by signoff as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNOF
 works in $SIGNOFF_DIR), or by hand: `python3 benches/lane.py --corner tt` (then it writes the
 corner's header itself and takes the leaves from lane/). The model bench's script comes first:
 the block runs at the corner, the logic (rtl/) trained on that plant and the statistical eye
-(model/, as benches/model.py runs it) give tcode, dcc_code, the best preset post and edge_sel
+(model/, as benches/model.py runs it) give tcode, dcc_code and the best preset post
 (design review R11: no code comes from the corner's name). Then it writes one ngspice deck:
 the bench clock (2 GHz, 45/55 duty, 50 ohm a side), the bias (100 uA through 1 Mohm), the
-logic's word from a PRBS7 source clocked by the lane's own clk250, the lane in register mode
-with those codes (no training: design review R8), REXT, the channel on each side, and the far
-end (200 fF, 50 ohm a side to the driver's output common mode). From the far-end differential
-voltage it finds the best sampling phase and prints:
+logic's word from a PRBS7 source clocked by the lane's own clk250 and driven onto d[15:0]
+through the output stage of the logic's flops (a kit inverter, DRIVER below), the lane in
+register mode with those codes (no training: design review R8), REXT, the channel on each
+side, and the far end (200 fF, 50 ohm a side to the driver's output common mode). From the
+far-end differential voltage it finds the best sampling phase and prints:
 
-  errors, bits            PRBS7 errors over the bits compared after start-up
+  errors, bits            PRBS7 errors over the bits compared after start-up, against the
+                          sequence in its true polarity only (an inverted lane reads errors)
+  polarity                +1, or -1 when the far end matches the complement better (R23)
   eye_height_mv           vertical opening at the best phase (ones' lowest less zeros' highest)
   eye_width_ui            the run of phases around it with an open eye, in UI
   energy_pj_bit           lane supply energy over the compared bits, a bit
   capture_setup_ps, capture_hold_ps, capture_margin_ps
-                          ev/od at txfinal's capture flip-flops against the capturing ck edge,
-                          at the logic's edge_sel (R2, R17)
+                          ev/od at txfinal's capture flip-flops against the capturing ck edge
+                          (ck_swap's select is tied high in the lane, as edge_sel = 1)
   f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz
                           the divided clocks, counted over the run from power-up (R3)
   predrv_edge_ps          20-80 % edge of the main predriver at the output pair's gates (R9)
   cpu_s, cpu_s_per_bit    ngspice's CPU time of the lane run, and the time points and Newton
                           iterations it took (R10); cpu_model_s the model's part
-  tcode dcc_code post edge_sel   the codes the logic found on the model
+  tcode dcc_code post edge_sel   the codes the logic found on the model (edge_sel is the
+                          logic's register, fixed at 1; the lane takes no edge_sel)
   model_prbs7_eye_mv, model_error_pct   the model's noise-free PRBS7 eye at the same codes and
                           its difference from the lane's eye height, in % (row model_agreement)
 Each figure is the schematic's (wire loads included) with the drawn block txmux from its
@@ -67,6 +71,18 @@ def bits_of(value, n):
 TMAX = "10p"
 XTRTOL = 7
 
+# The stage that drives d[15:0] on chip. Every output of the logic is a flop output (ctrl_top),
+# and sky130_fd_sc_hd__dfxtp_1 drives Q through an inverter of nfet 0.65 um and pfet_hvt 1.0 um
+# at L 0.15, the devices of sky130_fd_sc_hd__inv_1: the stage d leaves the logic through while
+# the flow adds no port buffer (one it adds drives d in its place, and is then the cell to take
+# here). The PRBS flops' complement outputs feed it through dac_bridges, as the flop's inner
+# node does, so d keeps its polarity. It runs from its own source at vdd (the logic's supply),
+# so energy_pj_bit stays the lane's. 32 devices against the lane's thousands. Run alone into
+# d's 20 fF of wire and a tree input, it switches in 74-144 ps falling and 234-363 ps rising
+# (20-80 %) over the four corners, the slowest rise at ss_cold: the word still settles over
+# 3 ns before the tree captures it.
+DRIVER = "sky130_fd_sc_hd__inv_1"
+
 
 def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=None,
          tmax=TMAX, xtrtol=XTRTOL, t_start=None):
@@ -89,14 +105,16 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           # the 2 GHz bench clock, ck_p high for duty % of the period, 50 ohm a side
           f"Vckp ckp_s 0 pulse({lo} {hi} 0 {tr} {tr} {th - tr} {per})",
           f"Vckn ckn_s 0 pulse({hi} {lo} 0 {tr} {tr} {th - tr} {per})",
-          "Rckp ckp_s ck2g_p 50", "Rckn ckn_s ck2g_n 50"]
-    L.append(prbs.xspice_source(vdd))
+          "Rckp ckp_s ck2g_p 50", "Rckn ckn_s ck2g_n 50",
+          # the logic's output stage on d[15:0], a kit cell on the logic's own supply
+          f"Vlogic vlogic 0 {vdd}"]
+    L.append(prbs.kit_cell(DRIVER))
+    L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic"))
     for name, value, n in (("tcode", codes["tcode"], 5), ("dcc_code", codes["dcc_code"] & 0x7F, 7),
                            ("post", codes["post"], 5)):
         for i, b in enumerate(bits_of(value, n)):
             L.append(f"V{name}{i} {name}{i} 0 {vdd if b else 0}")
-    for name, val in (("idle", 0), ("edge_sel", codes["edge_sel"]), ("swap", 0), ("rep_en", 0),
-                      ("cmp_clk", 0)):
+    for name, val in (("idle", 0), ("swap", 0), ("rep_en", 0), ("cmp_clk", 0)):
         L.append(f"V{name} {name} 0 {vdd if val else 0}")
     # REXT = 8 x 50 ohm from the rext pin to vdd (term_rep is a 1/8 copy of term_seg); in
     # register mode rep_en and cmp_clk stay low and the calibration blocks draw nothing
@@ -105,7 +123,7 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           + " ".join(f"tcode{i}" for i in range(5)) + " "
           + " ".join(f"dcc_code{i}" for i in range(7)) + " "
           + " ".join(f"post{i}" for i in range(5))
-          + " idle edge_sel swap rep_en term_hi dcc_hi cmp_clk rext txp txn vdd 0 caimux_lane",
+          + " idle swap rep_en term_hi dcc_hi cmp_clk rext txp txn vdd 0 caimux_lane",
           # the board and the far end
           "Xchp txp fp chan_se", "Xchn txn fn chan_se",
           "Cfp fp 0 200f", "Cfn fn 0 200f",
@@ -155,7 +173,8 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
     out = {}
     # sampling grid: the bench clock fixes the UI; compare the last nbits UIs. First pass:
     # the PRBS7 alignment and the opening at each of 50 phases; the best phase has the fewest
-    # errors, then the widest opening.
+    # errors, then the widest opening. Only the sequence's true polarity is a match; the
+    # polarity is read at the phase that matches best in either polarity.
     t_first = tstop - nbits * UI - 2 * UI
 
     def sample(ph):
@@ -165,14 +184,16 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
         ones, zeros = v[ref == 1], v[ref == 0]
         return (ones.min() - zeros.max()) if len(ones) and len(zeros) else -1.0
 
-    best = None
+    best = pol = None
     for ph in np.arange(50) / 50:
         v = sample(ph)
-        err, shift, inv = prbs.align((v > 0).astype(np.int8))
-        ref = prbs.prbs7(127 + nbits)[shift:shift + nbits] ^ (1 if inv else 0)
+        err, shift, polarity, match = prbs.align((v > 0).astype(np.int8))
+        ref = prbs.prbs7(127 + nbits)[shift:shift + nbits]
         cand = (err, -opening(v, ref), ph, ref)
         if best is None or cand[:2] < best[:2]:
             best = cand
+        if pol is None or match < pol[0]:
+            pol = (match, polarity)
     err, _, ph, ref = best
     # second pass, with the alignment of the best phase held: the opening against the offset
     # from it; the eye width is the run of offsets around it where the eye is open, and the
@@ -192,6 +213,7 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
     centre = ph + offs[(lo_i + hi_i) // 2]
     out["errors"] = err
     out["bits"] = nbits
+    out["polarity"] = pol[1]
     out["eye_height_mv"] = max(op.max(), 0.0) * 1e3 if err == 0 else 0.0
     out["eye_width_ui"] = width
     out["best_phase_ui"] = centre % 1.0
@@ -283,7 +305,6 @@ def main():
     ap.add_argument("--eye", help="write the eye diagram to this PNG")
     ap.add_argument("--txmux", help="the drawn block's extracted netlist in place of lane/txmux.sp "
                     "(outside signoff: `make lane` gives build/extracted/txmux.spice)")
-    ap.add_argument("--edge-sel", type=int, choices=(0, 1), help="override the corner's edge_sel")
     ap.add_argument("--post", type=int, help="override the corner's post code")
     ap.add_argument("--work", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
     ap.add_argument("--levels", nargs="*", help="level files in place of lane/'s (bring-up)")
@@ -320,7 +341,8 @@ def main():
         Path(netlist).write_text("".join(f.read_text() for f in files))
     # the codes: the logic trained on the model at this corner (the same block runs, plant and
     # training as the model bench), then the model's best preset; nothing is read from the
-    # corner's name (design review R11). --post and --edge-sel override them by hand only.
+    # corner's name (design review R11). --post overrides the preset by hand only. The lane
+    # takes no edge_sel: ck_swap's select is tied high inside it.
     t_model = time.process_time()
     c_model = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
@@ -333,8 +355,6 @@ def main():
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_model = (time.process_time() - t_model + c1.ru_utime - c_model.ru_utime
                  + c1.ru_stime - c_model.ru_stime)
-    if args.edge_sel is not None:
-        codes["edge_sel"] = args.edge_sel
     if args.post is not None:
         codes["post"] = args.post
     text, tstop = deck(args.corner, vdd, header, netlist, codes, args.bits, args.duty,
@@ -371,11 +391,12 @@ def main():
     out["model_prbs7_eye_mv"] = m["prbs7_eye_mv"]
     out["model_vopen_mv"] = m["vopen_mv"]
     out["model_training_us"] = m["training_us"]
-    if out["eye_height_mv"] <= 0:
-        sys.exit("lane: the lane's eye is closed; no model agreement can be computed")
-    if args.post is None:
+    closed = out["eye_height_mv"] <= 0
+    if args.post is None and not closed:
         out["model_error_pct"] = 100 * abs(m["prbs7_eye_mv"] - out["eye_height_mv"]) / out["eye_height_mv"]
     out["cpu_model_s"] = cpu_model
+    # every figure is printed, a closed eye's too (errors and polarity say why), before the
+    # bench fails on it
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     # the far-end eye, in the run folder (and where --eye says)
@@ -388,6 +409,9 @@ def main():
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         eye_plot(path, *eye, args.bits, title)
+    if closed:
+        sys.exit("lane: the lane's eye is closed (errors or an inverted output); no model "
+                 "agreement can be computed")
 
 
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",

@@ -5,8 +5,7 @@
 *   d0..d15         the 250 Mb/s word from the logic, d0 sent first; clk250 clk125 its clocks
 *   tcode0..4       termination code; dcc_code0..6 duty code (two's complement, positive
 *                   raises the duty at the muxes); post0..4 post-cursor units (0-28)
-*   idle            electrical idle; edge_sel swaps the clock into fbdiv2 (250 ps shift of
-*                   the divided clocks and of ev/od against the fixed capture edge)
+*   idle            electrical idle
 *   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports (architecture, "Calibration,
 *                   training and idle"). rext: REXT = 400 ohm (8 x 50) from this pin to vdd,
 *                   off chip. rep_en turns term_rep's sinks on (TERM only). cmp_clk (CMOS) clocks
@@ -17,14 +16,21 @@
 *                   until the next rising cmp_clk. With cmp_clk = 0 and rep_en = 0 (register
 *                   mode) the calibration blocks draw no current.
 *   txp txn         the pads
+* No edge_sel port: ck_swap's select is tied high (edge_sel = 1, its crossed pair on), so fbdiv2
+* divides on the other edge of the buffered clock and ev/od sit 250 ps later against txfinal's
+* fixed capture edge: the one setting with capture margin at every corner (capture bench,
+* schematic: setup 96.0 ps at ss 1.71 V 105 C with res and cap low, its tightest; with the
+* select low the setup at tt is 6.5 ps). A select that changed while the lane runs would also
+* droop nb_div, which biases fbdiv2, for about 2 ns and could send a runt down the dividers
+* that clock the logic.
 .subckt caimux_lane ck2g_p ck2g_n ibias d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  clk250 clk125
 + tcode0 tcode1 tcode2 tcode3 tcode4 dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4
-+ dcc_code5 dcc_code6 post0 post1 post2 post3 post4 idle edge_sel swap rep_en term_hi dcc_hi
++ dcc_code5 dcc_code6 post0 post1 post2 post3 post4 idle swap rep_en term_hi dcc_hi
 + cmp_clk rext txp txn vdd vss
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd vss bias_mirror
 Xckb ck2g_p ck2g_n ck_p ck_n dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4 dcc_code5
 + dcc_code6 nb_ck vdd vss ckbuf_dcc
-Xsw ck_p ck_n edge_sel ckd_p ckd_n nb_div vdd vss ck_swap
+Xsw ck_p ck_n vdd ckd_p ckd_n nb_div vdd vss ck_swap
 Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd vss fbdiv2
 Xc2c c1g_p c1g_n ck1g ck1gb nb_c2c vdd vss cml2cmos
 Xtree d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  ck1g ck1gb ev od clk250 clk125 vdd vss tree16to2
@@ -53,6 +59,23 @@ CW_ck1g ck1g vss 20f
 CW_ck1gb ck1gb vss 20f
 CW_ev ev vss 20f
 CW_od od vss 20f
+* the word's wires from the logic to the tree's first stage (between blocks)
+CW_d0 d0 vss 20f
+CW_d1 d1 vss 20f
+CW_d2 d2 vss 20f
+CW_d3 d3 vss 20f
+CW_d4 d4 vss 20f
+CW_d5 d5 vss 20f
+CW_d6 d6 vss 20f
+CW_d7 d7 vss 20f
+CW_d8 d8 vss 20f
+CW_d9 d9 vss 20f
+CW_d10 d10 vss 20f
+CW_d11 d11 vss 20f
+CW_d12 d12 vss 20f
+CW_d13 d13 vss 20f
+CW_d14 d14 vss 20f
+CW_d15 d15 vss 20f
 * calibration wires: dcc_rc sits at the mux clock pins (a short wire inside txfinal's group,
 * 5 fF); the replica and its comparator sit together near the pads (20 fF from the rext pin)
 CW_ckm_p ckm_p vss 5f

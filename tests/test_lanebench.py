@@ -27,10 +27,12 @@ def test_prbs7_period_is_127():
 
 def test_checker_counts_errors_and_polarity():
     bits = prbs.prbs7(300)[40:240].copy()
-    assert prbs.align(bits)[0] == 0
+    assert prbs.align(bits)[0] == 0 and prbs.align(bits)[2] == 1
     bits[[5, 77, 150]] ^= 1
-    assert prbs.align(bits)[0] == 3
-    assert prbs.align(1 - prbs.prbs7(200))[:1] == (0,)
+    assert prbs.align(bits)[0] == 3 and prbs.align(bits)[2] == 1
+    # an inverted sequence is no match: it reads about half its bits in error, polarity -1
+    err, _, polarity, match = prbs.align(1 - prbs.prbs7(200))
+    assert err >= 80 and polarity == -1 and match == 0
 
 
 def test_checker_sees_swapped_bits():
@@ -39,9 +41,11 @@ def test_checker_sees_swapped_bits():
     assert prbs.align(s.reshape(-1))[0] > 0
 
 
-def test_eye_analysis_on_a_synthetic_lane():
-    """An ideal PRBS7 NRZ wave with edges: no errors, height and width as drawn."""
-    ui, nbits = lane.UI, 160
+def synthetic_lane(nbits):
+    """The columns benches/lane.py records from its deck, for an ideal PRBS7 NRZ wave with
+    edges at the far end: t, v(fp), v(fn), i(vdd), the mux clock, ev/od, the divided clocks
+    and the predriver."""
+    ui = lane.UI
     t = np.arange(0, lane.T_START + (nbits + 4) * ui, 2e-12)
     seq = prbs.prbs7(4000)
     k = np.floor(t / ui).astype(int)
@@ -62,9 +66,28 @@ def test_eye_analysis_on_a_synthetic_lane():
     for col, f in ((10, 1e9), (11, 5e8), (12, 2.5e8), (13, 1.25e8)):
         data[:, col] = 0.9 + 0.9 * np.sign(np.sin(2 * np.pi * f * t))
     data[:, 14], data[:, 15] = v, -v
-    out, _ = lane.analyse(data, 1.8, nbits, t[-1])
-    assert out["errors"] == 0 and out["bits"] == nbits
+    return data
+
+
+def test_eye_analysis_on_a_synthetic_lane():
+    """An ideal PRBS7 NRZ wave with edges: no errors, height and width as drawn."""
+    ui, nbits = lane.UI, 160
+    data = synthetic_lane(nbits)
+    out, _ = lane.analyse(data, 1.8, nbits, data[-1, 0])
+    assert out["errors"] == 0 and out["bits"] == nbits and out["polarity"] == 1
     assert abs(out["eye_height_mv"] - 400) < 5
     assert 0.95 <= out["eye_width_ui"] <= 1.0     # no jitter: open but at the crossings
     assert abs(out["f_clk250_mhz"] - 250) < 1
     assert abs(out["energy_pj_bit"] - 1.8 * 0.04 * ui * 1e12) < 0.1
+
+
+def test_eye_analysis_with_the_pads_exchanged():
+    """The same far-end waveform with txp and txn exchanged: an inverted lane reads errors,
+    a closed eye and polarity -1, not a pass."""
+    nbits = 160
+    data = synthetic_lane(nbits)
+    data[:, [1, 2]] = data[:, [2, 1]]
+    out, _ = lane.analyse(data, 1.8, nbits, data[-1, 0])
+    assert out["errors"] >= nbits // 4
+    assert out["polarity"] == -1
+    assert out["eye_height_mv"] == 0

@@ -6,6 +6,9 @@ by the lane's own clk250: 16 flip-flops hold the word; each next bit is the XOR 
 the previous word that the recurrence reaches back to (it spans 7 bits, so every new bit is a
 function of the previous word's last 7 bits, d9..d15).
 """
+import os
+from pathlib import Path
+
 import numpy as np
 
 TAPS = (6, 7)      # b[n] = b[n-6] ^ b[n-7]
@@ -37,8 +40,15 @@ def word_terms():
     return terms
 
 
-def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d"):
-    """XSPICE netlist lines: 16 flip-flops on the rising edge of `clk` driving d0..d15."""
+def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d", driver=None,
+                  supply="vdd"):
+    """XSPICE netlist lines: 16 flip-flops on the rising edge of `clk` driving d0..d15.
+
+    With driver (a kit inverter's subcircuit name, ports A VGND VNB VPB VPWR Y, powered from
+    `supply`), each flop's complement output goes through a dac_bridge with real edges into the
+    inverter, which drives d: the word then leaves through the output stage of a flop of the
+    kit, with its impedance, and keeps its polarity. Without it the dac_bridges drive d
+    directly, with no source impedance."""
     L = ["* PRBS7 source, 16 bits a word, clocked by the lane's clk250 (benches/lanebench/prbs.py)",
          f".model prbs_adc adc_bridge(in_low={0.3*vdd:.3f} in_high={0.7*vdd:.3f} rise_delay=1e-12 fall_delay=1e-12)",
          f".model prbs_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={t_edge_ps}p t_fall={t_edge_ps}p)",
@@ -57,22 +67,55 @@ def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d"):
             L.append(f"Aprbs_x{i} [{ins}] prbs_n{i} prbs_xor")
         setpin = "prbs_dinit" if i == WORD - 1 else "NULL"
         L.append(f"Aprbs_ff{i} prbs_n{i} prbs_dclk {setpin} NULL prbs_q{i} prbs_qb{i} prbs_ff")
-        L.append(f"Aprbs_d{i} [prbs_q{i}] [{prefix}{i}] prbs_dac")
+        if driver:
+            L.append(f"Aprbs_d{i} [prbs_qb{i}] [{prefix}{i}_b] prbs_dac")
+            L.append(f"Xprbs_o{i} {prefix}{i}_b 0 0 {supply} {supply} {prefix}{i} {driver}")
+        else:
+            L.append(f"Aprbs_d{i} [prbs_q{i}] [{prefix}{i}] prbs_dac")
     return "\n".join(L) + "\n"
 
 
+def kit_cell(name, lib="sky130_fd_sc_hd"):
+    """One standard cell's subcircuit from the kit's SPICE netlist under $PDK_ROOT (the whole
+    library is some 900 kB of subcircuits; the deck takes only the cell it uses). Its devices
+    take their models from the corner's header."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set (the kit's standard cells lie under it)")
+    path = Path(root) / "sky130A" / "libs.ref" / lib / "spice" / f"{lib}.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no standard-cell netlist at {path}")
+    out, keep = [], False
+    for line in path.read_text().splitlines():
+        w = line.split()
+        if w[:2] == [".subckt", name]:
+            keep = True
+        if keep:
+            out.append(line)
+            if w and w[0].lower() == ".ends":
+                break
+    if not out or out[-1].split()[0].lower() != ".ends":
+        raise RuntimeError(f"{path} has no subcircuit {name}")
+    return "\n".join(out) + "\n"
+
+
 def align(bits, period=127):
-    """Best alignment of received bits to PRBS7: (errors, shift, inverted)."""
-    ref = prbs7(period + len(bits))
-    best = (len(bits) + 1, 0, False)
-    for s in range(period):
-        r = ref[s:s + len(bits)]
-        e = int(np.count_nonzero(r != bits))
-        if e < best[0]:
-            best = (e, s, False)
-        if len(bits) - e < best[0]:
-            best = (len(bits) - e, s, True)
-    return best
+    """Best alignment of received bits to PRBS7 in its true polarity:
+    (errors, shift, polarity, match).
+
+    errors are the bits that differ from the sequence at its best shift. Only the true polarity
+    is a match: an inverted stream (pads exchanged, or an inverting stage) agrees with no shift
+    of the sequence and reads about half its bits or more in error. polarity is +1 when the
+    sequence matches at least as well as its complement, -1 when the complement matches better;
+    match is the fewest differing bits in either polarity, to pick the phase at which the
+    polarity is read."""
+    bits = np.asarray(bits)
+    n = len(bits)
+    ref = prbs7(period + n)
+    errs = np.array([np.count_nonzero(ref[s:s + n] != bits) for s in range(period)])
+    s = int(np.argmin(errs))
+    inv = n - int(errs.max())          # the complement's fewest differing bits
+    return int(errs[s]), s, (1 if errs[s] <= inv else -1), min(int(errs[s]), inv)
 
 
 if __name__ == "__main__":
