@@ -2,7 +2,7 @@
 *
 * Rows: deemph.max_db >= 9, deemph.first_db <= 0.1, deemph.step_max_db <= 1.0,
 * deemph.step_min_db >= 0.1 (every code raises the de-emphasis).
-* The output stage of the lane (lane/outstage.sp: main predriver 40 then 100 units,
+* The output stage of the lane (lane/outstage.sp: main predriver 40 then 140 units,
 * post 20 then 40, drv_out, term_seg and pad_esd on each pad, the lane's wire loads), biased by
 * bias_mirror from 100 uA through 1 Mohm as in the lane. The final muxes are ideal CML sources
 * (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main and the
@@ -13,13 +13,12 @@
 * each sampled mid-bit after the driver's delay (input crossing to pad crossing, measured at
 * code 0 and held for every code, so that every code is read at the same instant). Dynamic, so
 * the main pair's incomplete switching shows (design review R9).
-* Termination held at code 16 (mid-range), not the calibrated code, so that the bench needs no
-* model: both levels are currents into the same pad load, so the load divides out of the ratio
-* of ideal steering, and what is left is the driver's own dependence on the pad's voltage.
-* Measured at tt, tcode 0 against 31 (63 against 41 ohm): every code's figure moves by 0.06 to
-* 0.11 dB alike (the transition bit's excess current at code 0 grows with the lower pad
-* resistance), the steps by under 0.003 dB.
-.param tc=16
+* Termination at the code the part runs at: benches/outstage/atcode.py (command bench deemph)
+* trains the logic (rtl/) on the corner's termination plant (model.term_code, as the rl bench
+* does) and sets it as the parameter tc, with the corner's models and leaves; the deck sets no
+* code of its own, so it runs at no other. The code matters: at tt, tcode 0 against 31 (63
+* against 41 ohm) moved every code's figure by 0.06 to 0.11 dB alike (the transition bit's
+* excess current at code 0 grows with the lower pad resistance), the steps by under 0.003 dB.
 .include $ROOT/lane/outstage.sp
 .option method=gear noinit
 Vdd vdd 0 {vdd}

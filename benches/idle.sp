@@ -4,15 +4,17 @@
 * shift between active and idle).
 * The output stage of the lane (lane/outstage.sp), biased by bias_mirror from 100 uA
 * through 1 Mohm as in the lane, into the far end without the channel (50 ohm a side to
-* vdd - 0.4 V, 200 fF). Termination at code 16 (mid-range) in both states, so that the shift is
-* the driver's alone.
+* vdd - 0.4 V, 200 fF). Termination at the code the part runs at, the same in both states, so
+* that the shift is the driver's alone: benches/outstage/atcode.py (command bench idle) trains
+* the logic (rtl/) on the corner's termination plant (model.term_code, as the rl bench does)
+* and sets it as the parameter tc, with the corner's models and leaves; the deck sets no code
+* of its own, so it runs at no other.
 * Active: static data from ideal CML sources (high at vdd, 0.4 V per side), a steady one and a
 * steady zero (main = post), at post codes 0, 14 and 28; its common mode is the mean of txp and
 * txn. Idle: idle = 1 on all four predriver stages, so both gates of each drv_out pair go high
 * and each pad carries half of the 16 mA. Operating points only: idle is a static state.
 * Prints diff_mv, the largest |txp - txn| in idle, and cm_shift_mv, the largest |common mode in
 * idle - common mode active| over the codes and data states; a table line per case.
-.param tc=16
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
 * bias as in the lane: 100 uA through 1 Mohm of source impedance into bias_mirror

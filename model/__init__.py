@@ -144,7 +144,9 @@ def term_code(work, header, netlist, vdd, duty_in=DUTY_IN, seed=1):
     termination table (model/pulse.py) and strongarm's trip points (model/cal.py), then the
     logic's training on that plant. The DCC phase of the same training runs against a flat
     50 % duty table and the nominal set's detector poles (model/loops.py): its code is not
-    used. Returns dict(tcode, trained, term, plant, os, cpu_s)."""
+    used. A training that did not finish (train_done 0, a hang) or whose TERM phase ended in
+    error (an end code or the time-out) gives no code: RuntimeError.
+    Returns dict(tcode, trained, term, plant, os, cpu_s)."""
     from . import cal, pulse
     from .loops import PLANTS
     work = Path(work)
@@ -156,6 +158,12 @@ def term_code(work, header, netlist, vdd, duty_in=DUTY_IN, seed=1):
                       notes="termination from block runs at the corner; DCC phase against a "
                             "flat 50 % duty table (its code unused)")
     trained = train_on_plant(work, plant, duty_in, seed=seed)
+    if trained.get("hang") or int(trained["train_done"]) != 1 or int(trained["train_err"]) & 1:
+        raise RuntimeError(f"the logic's training gave no termination code (train_done "
+                           f"{trained['train_done']}, train_err {trained['train_err']}, hang "
+                           f"{trained.get('hang')}, tcode {trained['tcode']}; see {work}/train)")
+    if not 0 <= int(trained["tcode"]) <= 31:
+        raise RuntimeError(f"the logic's tcode {trained['tcode']} is outside 0-31")
     return {"tcode": int(trained["tcode"]), "trained": trained, "term": term, "plant": plant,
             "os": os_, "cpu_s": cpu_t + os_["cpu_s"]}
 

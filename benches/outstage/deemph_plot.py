@@ -1,16 +1,15 @@
 #!/usr/bin/env python3
 """De-emphasis against post code: the deemph bench's table beside the ideal current steering.
 
-As the deemph bench's post script (signoff runs it after the deck, in $SIGNOFF_DIR, where the
-deck's output is run.log) it writes deemph.png there; by hand:
-    python3 benches/outstage/deemph_plot.py RUN.LOG OUT.PNG [TITLE]
+The deemph bench (benches/outstage/atcode.py deemph) calls summary() on its deck's log and
+writes deemph.png in its run folder; by hand, on such a log:
+    python3 benches/outstage/deemph_plot.py DEEMPH.LOG OUT.PNG [TITLE]
 The ideal is 20 log10(16 / (16 - 0.4 k)) dB: k of drv_out's 80 units of 0.2 mA moved to the
-post tap, which subtracts the previous bit (architecture, "Data path and its timing"). It
-prints the largest departure from the ideal as a line without a figure, and exits non-zero
-when the table is missing or incomplete.
+post tap, which subtracts the previous bit (architecture, "Data path and its timing").
+summary() returns the largest departure from the ideal as a line without a figure, and raises
+ValueError (by hand: exits non-zero) when the table is missing or incomplete.
 """
 import math
-import os
 import re
 import sys
 from pathlib import Path
@@ -54,24 +53,29 @@ def plot(t, png, title):
     a2.set_xlabel("post code k")
     fig.tight_layout()
     fig.savefig(png, dpi=90)
+    plt.close(fig)
+
+
+def summary(log, png, title):
+    """Plot the log's table into png; the largest departure from ideal steering, as a line."""
+    t = read_table(log)
+    if sorted(t) != list(CODES):
+        raise ValueError(f"deemph_plot: {len(t)} of 29 codes in {log}")
+    plot(t, png, title)
+    worst = max(CODES, key=lambda i: abs(t[i][0] - ideal(i)))
+    return (f"largest departure from ideal steering: {t[worst][0] - ideal(worst):+.3f} dB "
+            f"at code {worst}; plot {png}")
 
 
 def main():
-    if len(sys.argv) >= 3:
-        log, png = sys.argv[1], sys.argv[2]
-        title = sys.argv[3] if len(sys.argv) > 3 else "deemph"
-    else:
-        d = Path(os.environ.get("SIGNOFF_DIR", "."))
-        log, png = d / "run.log", d / "deemph.png"
-        title = (f"deemph, {os.environ.get('SIGNOFF_CORNER', '')}, schematic "
-                 "(benches/deemph.sp)")
-    t = read_table(log)
-    if sorted(t) != list(CODES):
-        sys.exit(f"deemph_plot: {len(t)} of 29 codes in {log}")
-    plot(t, png, title)
-    worst = max(CODES, key=lambda i: abs(t[i][0] - ideal(i)))
-    print(f"# largest departure from ideal steering: {t[worst][0] - ideal(worst):+.3f} dB "
-          f"at code {worst}; plot {png}")
+    if len(sys.argv) < 3:
+        sys.exit(__doc__)
+    log, png = sys.argv[1], sys.argv[2]
+    title = sys.argv[3] if len(sys.argv) > 3 else "deemph"
+    try:
+        print(f"# {summary(log, png, title)}")
+    except (ValueError, OSError) as e:
+        sys.exit(str(e))
 
 
 if __name__ == "__main__":

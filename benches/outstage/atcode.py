@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""The output stage's decks at the logic's termination code: command benches deemph and idle.
+
+    python3 benches/outstage/atcode.py deemph     benches/deemph.sp (rows deemph_*)
+    python3 benches/outstage/atcode.py idle       benches/idle.sp (rows idle_diff, idle_cm)
+
+Each gets the code the part runs at first, as benches/rl.py does: model.term_code (the
+termination table and strongarm's trip points from block runs at the corner, then the logic
+(rtl/) trained on that plant); nothing here chooses a code from the corner's name. A training
+that the logic did not finish (train_done 0, a hang) or whose TERM phase ended in error (its
+error bit: an end code or the time-out) gives no code, and the bench fails. Then
+it runs the deck with that code as its parameter tc, through model.run_ngspice (the kit's
+compatibility mode, and a log line with an error, a failed measure or a dropped initial
+condition voids the run), and prints tcode, every figure the deck prints (each exactly once,
+a finite number), the deck's table lines as comments, cpu_s (the deck's ngspice run) and
+cpu_all_s (the whole bench: the training's ngspice and Icarus runs and this script). deemph
+also writes deemph.png (benches/outstage/deemph_plot.py) and prints its line.
+Exits non-zero, with no figure, when the code cannot be had, ngspice fails, a figure is
+missing or unparsed, or the table is incomplete.
+
+signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and
+$SIGNOFF_DIR set. By hand: python3 benches/outstage/atcode.py deemph --corner tt [--tcode N]
+(run folder build/outstage/BENCH/CORNER; the corner's header is written there and the leaves
+taken from lane/; --tcode runs a given code, not the trained one, as a design aid, and says so).
+"""
+import argparse
+import math
+import os
+import re
+import resource
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches" / "outstage"))
+import model  # noqa: E402
+import deemph_plot  # noqa: E402
+
+# bench: the figures its deck prints (each once) and its count of table lines
+BENCHES = {
+    "deemph": {"figures": ("i_stage_ma", "delay_ps", "first_db", "max_db", "step_max_db",
+                           "step_min_db"),
+               "table": len(deemph_plot.CODES)},          # one line a post code 0-28
+    "idle": {"figures": ("diff_mv", "cm_shift_mv"),
+             "table": 6},                                  # post codes 0, 14, 28 by data 1, 0
+}
+
+
+def deck_text(deck, header, netlist, tcode):
+    """The deck with the corner's header, the leaves and `.param tc=CODE` after its title. The
+    deck carries no code of its own (one that does is refused), so that it runs at no code
+    but the one given here."""
+    lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    own = [ln for ln in lines if re.match(r"\s*\.param\s+tc\s*=", ln, re.I)]
+    if own:
+        raise ValueError(f"{deck} sets the code itself ({own[0].strip()!r})")
+    out = [lines[0], f".include {header}", f".include {netlist}", f".param tc={int(tcode)}"]
+    return "\n".join(out + lines[1:]) + "\n"
+
+
+def figures(log, names):
+    """{name: the deck's printed token} for each name, printed exactly once as a finite number."""
+    got = {}
+    for name in names:
+        m = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+        if len(m) != 1:
+            raise ValueError(f"figure {name} printed {len(m)} times, not once")
+        try:
+            ok = math.isfinite(float(m[0]))
+        except ValueError:
+            ok = False
+        if not ok:
+            raise ValueError(f"figure {name} = {m[0]} is not a finite number")
+        got[name] = m[0]
+    return got
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("bench", choices=sorted(BENCHES))
+    ap.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    ap.add_argument("--tcode", type=int, default=None,
+                    help="run this code, not the trained one (design aid)")
+    a = ap.parse_args()
+    b = BENCHES[a.bench]
+    if os.environ.get("SIGNOFF_HEADER"):
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    else:
+        work = (ROOT / "build" / "outstage" / a.bench / a.corner).resolve()
+    t0 = time.process_time()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        # every leaf by hand, as the model bench takes them; signoff's files otherwise
+        header, netlist, vdd = model.corner_files(work, a.corner)
+        if a.tcode is None:
+            tcode = int(model.term_code(Path(work) / "term", header, netlist, vdd)["tcode"])
+            source = "the logic trained on the corner's termination plant"
+        else:
+            tcode, source = a.tcode, "the command line (a design aid, not the calibrated code)"
+        text = deck_text(ROOT / "benches" / f"{a.bench}.sp", header, netlist, tcode)
+        cpu, log = model.run_ngspice(work, a.bench, text)
+        got = figures(log, b["figures"])
+        table = [ln for ln in log.splitlines() if ln.startswith("table:")]
+        if len(table) != b["table"]:
+            raise ValueError(f"{len(table)} table lines, not {b['table']}")
+        post = None
+        if a.bench == "deemph":
+            post = deemph_plot.summary(
+                work / "deemph.log", work / "deemph.png",
+                f"deemph, {a.corner}, schematic (benches/deemph.sp), tcode {tcode}")
+    except Exception as e:  # any failure is the bench's failure: no figure
+        sys.exit(f"{a.bench}: {e}")
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_all = (time.process_time() - t0 + (r1.ru_utime - r0.ru_utime)
+               + (r1.ru_stime - r0.ru_stime))
+    print(f"# {a.bench} at corner {a.corner}, schematic with wire loads (lane/outstage.sp); "
+          f"tcode from {source}")
+    for ln in table:
+        print(f"# {ln}")
+    if post:
+        print(f"# {post}")
+    print(f"tcode = {tcode}")
+    for name, val in got.items():
+        print(f"{name} = {val}")
+    print(f"cpu_s = {cpu:.2f}")
+    print(f"cpu_all_s = {cpu_all:.2f}")
+
+
+if __name__ == "__main__":
+    main()
