@@ -9,26 +9,46 @@
 * - bias: 100 uA through 1 Mohm into bias_mirror, as the lane bench; txmux and the seven latches
 *   on nb_tx, the predrivers on nb_prm (main) and nb_prp (post).
 * - supply: txmux alone on its own source Vddm (its current is printed), all else on Vdd.
-* - clock into ck_p/ck_n: an ideal 2 GHz clock at cml_dly's output level and edge, which is what
-*   reaches txmux in the lane: high at vdd, low at vdd-0.45 V a side, 180 ps linear ramps
-*   (20-80 % of the differential 108 ps; cml_dly's output into a cml_buf input with txfinal's
-*   clock load, as benches/blocks/cml_dly_tb.sp sets it up, read 95-116 ps 20-80 % and
-*   0.41-0.43 V a side at tt, ss_hot and ff_cold on the schematic). Rising crossings at
-*   k x 500 ps (k >= 1). One waveform at every corner.
-* - data: ideal CML at fbmcml_latch's output level (vdd high, vdd-0.4 V low; 50 ps linear
-*   ramps, 20-80 % 30 ps), 2 Gb/s a side. As the latches in txfinal do, an a input (ma, pa)
-*   changes after ckm falls, while the mux has b selected, and a b input (mb, pb) after ckm
-*   rises: 100 ps after the ideal clock's crossing, about 80 ps after ckm's (tt), later than a
-*   latch's own clock-to-output delay, so each input settles no earlier than in the lane.
+* - Each input is fed as on chip, from the open-circuit voltage of the stage that drives it
+*   through that stage's output resistance, so the block's own input capacitance (its
+*   extraction's) sets the edges at its pins. Both resistances are largest at ss_hot (res high,
+*   105 C), where txmux_vmin is lowest: the bench takes those values at every corner, which is
+*   the slower input at the others (one waveform and one resistance at every corner).
+* - clock into ck_p/ck_n: on chip cml_dly's second stage, a pair switching 0.5 mA into
+*   res_high_po loads (w=2, l=5.0; lane/cml_dly.sp). Its output resistance is that load:
+*   1.19 kohm at ss_hot (1.01 tt, 1.12 ss_cold, 0.85 ff_cold; the pair in saturation adds
+*   little). Source: cml_dly's open-circuit output at ss_hot, high at vdd, low at vdd-0.6 V a
+*   side, 82 ps 20-80 % (0.48-0.60 V and 44-82 ps at the four corners), as a linear ramp of
+*   138 ps; rising crossings at k x 500 ps (k >= 1); 5 fF of wire a side as txfinal has it. At
+*   the pins, ss_hot, this reads 405 mV a side and 107 ps 20-80 % against 397 mV and 117 ps
+*   with cml_dly itself driving the extracted block (tt: 408 mV, 109 ps against 419 mV,
+*   113 ps).
+* - data into ma, mb, pa, pb: on chip fbmcml_latch outputs (ma from the ev flip-flop's slave,
+*   mb from od's half-cycle latch, pa and pb from the post latches). A latch's output
+*   resistance is its load resistor (res_high_po w=0.69 l=1.76) in parallel with its
+*   feedback PMOS (w=3 l=0.3, gate at vss, in triode): 1.56 kohm || 3.25 kohm = 1.06 kohm at
+*   ss_hot (0.91 tt, 1.04 ss_cold, 0.76 ff_cold). Source: vdd high, vdd-0.4 V low, the
+*   latch's level while it tracks (holding, it sits about 50 mV lower at ss_hot, so the bench
+*   has the smaller swing), with the open-circuit latch's 20-80 % edge at ss_hot (76 ps) as a
+*   linear ramp of 124 ps; 2 Gb/s a side; 5 fF of wire a side as txfinal has it, and ma and mb
+*   also carry the d inputs of the post latches (xlpb, xlpa) as in txfinal. As the latches in
+*   txfinal do, an a input (ma, pa) changes after ckm falls, while the mux has b selected, and a
+*   b input (mb, pb) after ckm rises: each source is half-way 125 ps after the clock source's
+*   crossing, so that at ss_hot ckm's crossing to the data's at the pin reads 65-68 ps against
+*   64-65 ps from a real latch (extracted block, cml_dly clock); at the other corners ckm
+*   comes earlier here and the data later against it (tt 69-72 ps against 53-55 ps, ss_cold
+*   66-69 against 59-61 ps, ff_cold 73-76 against 43-44 ps), so each input settles no earlier
+*   than in the lane.
 * - load on main: the main predriver's two stages (outstage Xprm1 units=40, Xprm2 units=140),
 *   20 fF of wire a side before it, 5 fF between the stages, and behind them drv_out's main pair
 *   gates (160 um x 0.15 um a side, about 0.25 pF est.) plus 50 fF.
 * - load on post: the post predriver's two stages as outstage has them (Xprp1 units=20, Xprp2
 *   units=40), the same wires, and drv_out's post pair gates (60 um x 0.15 um a side, about
 *   0.1 pF est.) plus 50 fF.
-* - load on ckm_p/ckm_n: the clock pins of txfinal's seven fbmcml_latch (static inputs, each
-*   with its clock pins as txfinal turns them) and 25 fF a side, which stands for the run from
-*   txmux to those latches outside the drawn block (the wire inside it is the extraction's).
+* - load on ckm_p/ckm_n: the clock pins of txfinal's seven fbmcml_latch (each with its clock
+*   pins as txfinal turns them; static inputs but for xlpa and xlpb) and 25 fF a side, which
+*   stands for the run from txmux to those latches outside the drawn block (the wire inside it
+*   is the extraction's).
 *   dcc_rc's 22 kohm input (about 2 fF a side) is left out.
 *
 * Patterns (each mux output, one slot per UI; even slots a, odd slots b):
@@ -45,20 +65,24 @@
 *                  signed so that a wrong bit is negative: y x (2 bit - 1), bit the expected value
 *   vmin_main_mv, vmin_post_mv   the same for each mux; vmin_main_slot, vmin_post_slot: where
 *   vmax_mv        largest such value of either mux (the settled level)
-*   tck_ps         ideal clock crossing to ckm crossing (txmux's local buffer)
+*   tck_ps         clock source's crossing to ckm crossing (the input's RC and txmux's local
+*                  buffer)
 *   ckm_skew_ps    the clock spine's balance at the mux clock pins: each side's crossing of
 *                  its own mid level (half-way between its high and low, 4-6 ns), ckm_p's
 *                  less ckm_n's, the mean of the two edges of the period after 5 ns (a
 *                  side's extra capacitance moves it about 0.25 ps a fF at ss_hot); ckm_sk1_ps
-*                  (ckm_p rising) and ckm_sk2_ps (ckm_p falling) are the two edges
+*                  (ckm_p rising) and ckm_sk2_ps (ckm_p falling) are the two edges. Fed
+*                  through cml_dly's resistance, the block's own clock inputs show too: ck_n
+*                  carries 1.5 fF more than ck_p in the extraction (2.7 fF to nb against
+*                  0.5 fF), +0.6 ps at ss_hot (-0.06 ps with the clock resistors shorted)
 *   tcq_main_a_ps, tcq_main_b_ps, tcq_post_a_ps, tcq_post_b_ps   ckm edge to output crossing,
 *                  a slots (ckm rising) and b slots (falling)
 *   i_txmux_ma     txmux's mean supply current over 16 clock periods (1 ns to 9 ns)
 * Mid-UI of slot j: half-way between the output's expected crossings that bound it (the ckm
 * edge that starts the slot plus that mux's clock-to-output delay for it, and the same for the
 * next slot). The expected bit of slot j is read from its data source at that ckm edge, where
-* the source holds the value for the slot (it changed 150 ps or more before and changes again
-* 250 ps or more after).
+* the source holds the value for the slot (its ramp ended 150 ps or more before and the next
+* starts 200 ps or more after).
 .option num_threads=1
 .include $ROOT/lane/bias_mirror.sp
 .include $ROOT/lane/fbmcml_latch.sp
@@ -71,43 +95,71 @@ Ibias 0 ibias 100u
 Rbias ibias 0 1meg
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
 
-* 2 GHz clock at cml_dly's output level and edge; rising crossings at k x 500 ps (k >= 1)
-Vckp ck_p 0 pulse({vdd-0.45} {vdd} 410p 180p 180p 70p 500p)
-Vckn ck_n 0 pulse({vdd} {vdd-0.45} 410p 180p 180p 70p 500p)
+* 2 GHz clock: cml_dly's open-circuit output (ss_hot) through its output resistance (its
+* load, 1.19 kohm at ss_hot); rising crossings of the source at k x 500 ps (k >= 1)
+Vckp cks_p 0 pulse({vdd-0.6} {vdd} 431p 138p 138p 112p 500p)
+Vckn cks_n 0 pulse({vdd} {vdd-0.6} 431p 138p 138p 112p 500p)
+Rckp cks_p ck_p 1.19k
+Rckn cks_n ck_n 1.19k
+* the wire from cml_dly to txmux (txfinal's, 5 fF a side)
+CW_ck_p ck_p 0 5f
+CW_ck_n ck_n 0 5f
 
 * data bits (0/1): main a and b (ma, mb), post a and b (pa, pb)
-Vbma bma 0 pwl(0p 0 1825p 0 1875p 1 2325p 1 2375p 0 3325p 0 3375p 1 4825p 1 4875p 0 5325p 0
-+ 5375p 1 6825p 1 6875p 0 8325p 0 8375p 1 8825p 1 8875p 0)
-Vbmb bmb 0 pwl(0p 0 1075p 0 1125p 1 2575p 1 2625p 0 3575p 0 3625p 1 4075p 1 4125p 0 5075p 0
-+ 5125p 1 5575p 1 5625p 0 6075p 0 6125p 1 7075p 1 7125p 0 7575p 0 7625p 1 8075p 1 8125p 0)
-Vbpa bpa 0 pwl(0p 1 2325p 1 2375p 0 3825p 0 3875p 1 4325p 1 4375p 0 4825p 0 4875p 1 5825p 1
-+ 5875p 0 7325p 0 7375p 1 7825p 1 7875p 0 8325p 0 8375p 1 8825p 1 8875p 0)
-Vbpb bpb 0 pwl(0p 1 1075p 1 1125p 0 2075p 0 2125p 1 2575p 1 2625p 0 3075p 0 3125p 1 4075p 1
-+ 4125p 0 5075p 0 5125p 1 6575p 1 6625p 0 7075p 0 7125p 1 7575p 1 7625p 0 8575p 0 8625p 1)
-* the latches' output level: vdd high, vdd-0.4 V low
-Bma_p ma_p 0 v={vdd}-0.4*(1-v(bma))
-Bma_n ma_n 0 v={vdd}-0.4*v(bma)
-Bmb_p mb_p 0 v={vdd}-0.4*(1-v(bmb))
-Bmb_n mb_n 0 v={vdd}-0.4*v(bmb)
-Bpa_p pa_p 0 v={vdd}-0.4*(1-v(bpa))
-Bpa_n pa_n 0 v={vdd}-0.4*v(bpa)
-Bpb_p pb_p 0 v={vdd}-0.4*(1-v(bpb))
-Bpb_n pb_n 0 v={vdd}-0.4*v(bpb)
+Vbma bma 0 pwl(0p 0 1813p 0 1937p 1 2313p 1 2437p 0 3313p 0 3437p 1 4813p 1 4937p 0 5313p 0
++ 5437p 1 6813p 1 6937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
+Vbmb bmb 0 pwl(0p 0 1063p 0 1187p 1 2563p 1 2687p 0 3563p 0 3687p 1 4063p 1 4187p 0 5063p 0
++ 5187p 1 5563p 1 5687p 0 6063p 0 6187p 1 7063p 1 7187p 0 7563p 0 7687p 1 8063p 1 8187p 0)
+Vbpa bpa 0 pwl(0p 1 2313p 1 2437p 0 3813p 0 3937p 1 4313p 1 4437p 0 4813p 0 4937p 1 5813p 1
++ 5937p 0 7313p 0 7437p 1 7813p 1 7937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
+Vbpb bpb 0 pwl(0p 1 1063p 1 1187p 0 2063p 0 2187p 1 2563p 1 2687p 0 3063p 0 3187p 1 4063p 1
++ 4187p 0 5063p 0 5187p 1 6563p 1 6687p 0 7063p 0 7187p 1 7563p 1 7687p 0 8563p 0 8687p 1)
+* the latches' output: vdd high, vdd-0.4 V low, ramps half-way 125 ps after the clock
+* source's crossing
+Bma_p mas_p 0 v={vdd}-0.4*(1-v(bma))
+Bma_n mas_n 0 v={vdd}-0.4*v(bma)
+Bmb_p mbs_p 0 v={vdd}-0.4*(1-v(bmb))
+Bmb_n mbs_n 0 v={vdd}-0.4*v(bmb)
+Bpa_p pas_p 0 v={vdd}-0.4*(1-v(bpa))
+Bpa_n pas_n 0 v={vdd}-0.4*v(bpa)
+Bpb_p pbs_p 0 v={vdd}-0.4*(1-v(bpb))
+Bpb_n pbs_n 0 v={vdd}-0.4*v(bpb)
+* through the latches' output resistance (load resistor with its feedback PMOS, 1.06 kohm at
+* ss_hot)
+Rma_p mas_p ma_p 1.06k
+Rma_n mas_n ma_n 1.06k
+Rmb_p mbs_p mb_p 1.06k
+Rmb_n mbs_n mb_n 1.06k
+Rpa_p pas_p pa_p 1.06k
+Rpa_n pas_n pa_n 1.06k
+Rpb_p pbs_p pb_p 1.06k
+Rpb_n pbs_n pb_n 1.06k
+* txfinal's wire on those nets outside txmux (5 fF a side); ma and mb also feed the post
+* latches' d inputs (xlpb, xlpa below)
+CW_ma_p ma_p 0 5f
+CW_ma_n ma_n 0 5f
+CW_mb_p mb_p 0 5f
+CW_mb_n mb_n 0 5f
+CW_pa_p pa_p 0 5f
+CW_pa_n pa_n 0 5f
+CW_pb_p pb_p 0 5f
+CW_pb_n pb_n 0 5f
 
 * the device under test: the drawn block
 Xmux ma_p ma_n mb_p mb_n pa_p pa_n pb_p pb_n ck_p ck_n main_p main_n post_p post_n
 + ckm_p ckm_n nb_tx vddm 0 txmux
 
 * ckm's load outside the block: txfinal's seven latches (clock pins as txfinal turns them:
-* xlem, xles, xlom, xlos, xloh, xlpa, xlpb), static inputs, and the run out to them
+* xlem, xles, xlom, xlos, xloh, xlpa, xlpb) and the run out to them; static inputs, but for
+* xlpa and xlpb, whose d inputs hang on mb and ma as in txfinal
 Vlo lo 0 {vdd-0.4}
 Xlem vdd lo ckm_p ckm_n em_p em_n nb_tx vdd 0 fbmcml_latch
 Xles vdd lo ckm_n ckm_p es_p es_n nb_tx vdd 0 fbmcml_latch
 Xlom vdd lo ckm_p ckm_n om_p om_n nb_tx vdd 0 fbmcml_latch
 Xlos vdd lo ckm_n ckm_p os_p os_n nb_tx vdd 0 fbmcml_latch
 Xloh vdd lo ckm_p ckm_n oh_p oh_n nb_tx vdd 0 fbmcml_latch
-Xlpa vdd lo ckm_n ckm_p lpa_p lpa_n nb_tx vdd 0 fbmcml_latch
-Xlpb vdd lo ckm_p ckm_n lpb_p lpb_n nb_tx vdd 0 fbmcml_latch
+Xlpa mb_p mb_n ckm_n ckm_p lpa_p lpa_n nb_tx vdd 0 fbmcml_latch
+Xlpb ma_p ma_n ckm_p ckm_n lpb_p lpb_n nb_tx vdd 0 fbmcml_latch
 CW_ckm_p ckm_p 0 25f
 CW_ckm_n ckm_n 0 25f
 

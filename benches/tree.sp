@@ -1,30 +1,48 @@
 * tree: the serialiser tree16to2 and its divider chain against the documented bit order
 * (design review R15: the short bench that carries the planted fault tree_swap).
 *
-* An ideal 1 GHz CMOS clock (ck1g, ck1gb complementary, 50 ps edges, 50 fF of spine each)
-* drives tree16to2 (lane/tree16to2.sp, a level: included here; signoff supplies its leaves
-* cmos_div2 and cmos_ddrmux). The five words of tests/cases/tree_words.in are launched on
-* d0..d15 by a d_state clocked on the rising edge of the tree's own clk250 (150 ps
-* clock-to-output, 50 ps edges: the logic's launch). ev and od each drive a cmos2cml-sized
-* input (10 fF) plus 20 fF of wire. No initial conditions: the dividers start from the
-* operating point. 32 ns: 10 ns of start-up (the dividers, then the first launched word
-* through the tree), one pass of the five words (20 ns) and two slots to spare. A 20 ps step
-* ceiling: at tt the valid window came within 1.4 ps of a 5 ps-ceiling run, for 0.7 of its cost.
+* Each input is driven as on chip, through a kit standard cell (sky130_fd_sc_hd, its SPICE as
+* the kit ships it) with that cell's own output impedance and edges:
+* - ck1g, ck1gb: on chip cml2cmos's output inverters (PMOS 14 um, NMOS 6 um). Here each comes
+*   from a sky130_fd_sc_hd__clkinv_16 (PMOS 24 um hvt, NMOS 6.7 um), the kit cell nearest that
+*   drive: into 80 fF from the same 50 ps input edge it gives 20-80 % edges of 37.8 ps fall and
+*   39.5 ps rise at tt against cml2cmos's 37.2 and 50.3 ps, 58.3 and 47.5 ps at ss_hot against
+*   48.0 and 58.4 ps (inv_12: 30.7/75.8 ps at tt, inv_16: 24.0/58.4 ps). An ideal 1 GHz clock
+*   (50 ps edges) of the opposite phase drives each inverter, so ck1g and ck1gb keep their
+*   polarity; 50 fF of spine on each.
+* - d0..d15: on chip the logic's output flip-flops (sky130_fd_sc_hd__dfxtp_1, whose Q leaves
+*   through an inverter of PMOS 1 um hvt and NMOS 0.65 um). Here each d comes from that same
+*   inverter as a cell, sky130_fd_sc_hd__inv_1, driven by the complement of the word bit: the
+*   five words of tests/cases/tree_words.in are launched by a d_state clocked on the rising
+*   edge of the tree's own clk250 (150 ps to the flip-flop's inner node, 50 ps edges; inv_1
+*   adds its own delay and edge into the tree's input pin).
+* The tree (lane/tree16to2.sp, a level: included here; signoff supplies its leaves cmos_div2
+* and cmos_ddrmux). ev and od each drive a cmos2cml-sized input (10 fF) plus 20 fF of wire.
+* No initial conditions: the dividers start from the operating point. 32 ns: 10 ns of
+* start-up (the dividers, then the first launched word through the tree), one pass of the
+* five words (20 ns) and two slots to spare. A 20 ps step ceiling: at tt the valid window came
+* within 1.4 ps of a 5 ps-ceiling run, for 0.7 of its cost.
 * The run writes tree.dat; the post script, benches/blocks/tree16to2_check.py with the table
 * and the word file as arguments, prints
 *   errors      bits of ev, od, ev, od, ... that differ from d0..d15 of each word, d0 on ev in
 *               a slot that starts at a ck1g rising edge (the order tree16to2 documents)
 *   bits        bits compared
 *   valid_ps    ev/od valid window: 500 ps less the spread of all 20-80 % transition bands
-*               against their ck1g edge (valid_mid_ps: the same with mid-supply crossings)
+*               against their ck1g edge (valid_mid_ps: the same with mid-supply crossings);
+*               tightest at ss_hot, 363.1 ps (389.3 ps from ideal sources: the kit cell's
+*               slower clock edges, 46 and 55 ps 20-80 % there, widen the 4:2 cell's spread)
 *   latency_ns  clk250 launch edge to the start of the word's d0 slot
 * It exits non-zero when the table is missing or a figure cannot be computed.
 .include $ROOT/lane/tree16to2.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * XSPICE devices make ngspice cut trtol to 1; xtrtol=7 gives it back
 .option num_threads=1 xtrtol=7
 Vdd vdd 0 {vdd}
-vck ck1g 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
-vckb ck1gb 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
+* the ideal clock, each phase into the inverter that drives the opposite one
+vck cki 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
+vckb ckib 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
+xcki ckib 0 0 vdd vdd ck1g sky130_fd_sc_hd__clkinv_16
+xckib cki 0 0 vdd vdd ck1gb sky130_fd_sc_hd__clkinv_16
 cspine ck1g 0 50f
 cspineb ck1gb 0 50f
 xt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g ck1gb ev od clk250 clk125 vdd 0
@@ -41,9 +59,27 @@ azero zero pd
 awords [zero] clkd zero [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15] words
 .model words d_state(clk_delay=150p reset_delay=1p
 + state_file="$ROOT/tests/cases/tree_words.in" reset_state=0)
+* the flip-flops' inner node: the complement of each bit (vdd for 0, 0 for 1)
 adac [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15]
-+ [d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15] dacb
-.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
++ [dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15] dacb
+.model dacb dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
+* the flip-flops' output inverters
+xq0 dn0 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_1
+xq1 dn1 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
+xq2 dn2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_1
+xq3 dn3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_1
+xq4 dn4 0 0 vdd vdd d4 sky130_fd_sc_hd__inv_1
+xq5 dn5 0 0 vdd vdd d5 sky130_fd_sc_hd__inv_1
+xq6 dn6 0 0 vdd vdd d6 sky130_fd_sc_hd__inv_1
+xq7 dn7 0 0 vdd vdd d7 sky130_fd_sc_hd__inv_1
+xq8 dn8 0 0 vdd vdd d8 sky130_fd_sc_hd__inv_1
+xq9 dn9 0 0 vdd vdd d9 sky130_fd_sc_hd__inv_1
+xq10 dn10 0 0 vdd vdd d10 sky130_fd_sc_hd__inv_1
+xq11 dn11 0 0 vdd vdd d11 sky130_fd_sc_hd__inv_1
+xq12 dn12 0 0 vdd vdd d12 sky130_fd_sc_hd__inv_1
+xq13 dn13 0 0 vdd vdd d13 sky130_fd_sc_hd__inv_1
+xq14 dn14 0 0 vdd vdd d14 sky130_fd_sc_hd__inv_1
+xq15 dn15 0 0 vdd vdd d15 sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 tran 5p 32n 0 20p
