@@ -43,7 +43,7 @@ def drawn_in(bench, where):
             if "extracted by Magic" in f.read_text():
                 return True
     return False
-LANE_KEYS = ("errors", "bits", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
+LANE_KEYS = ("errors", "bits", "polarity", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
              "capture_setup_ps", "capture_hold_ps", "f_ck1g_mhz", "f_clk125_mhz",
              "predrv_edge_ps", "model_prbs7_eye_mv", "model_error_pct", "iterations_per_point",
              "cpu_s_per_bit", "cpu_model_s", "tcode", "dcc_code", "post", "edge_sel")

@@ -57,11 +57,14 @@ DECKS = ["tb_bias_mirror", "cml_buf_tb", "tb_ckbuf_dcc", "ck_swap_tb", "fbmcml_l
 # signoff benches run here through a scratch configuration: (their leaves, their keys as in
 # signoff/caimux.toml). muxmm runs its nominal sample only (row mux_vmin takes 50 mismatch
 # samples at ss_hot and ss_cold); its mismatch run at a crossing is a separate command.
-OUTSTAGE = ["bias_mirror", "predrv", "drv_out", "term_seg", "pad_esd"]
-OUTDECKS = {"deemph": (OUTSTAGE, ['as_printed = ["first_db"]']),
-            "idle": (OUTSTAGE, ['as_printed = ["diff_mv", "cm_shift_mv"]']),
-            "muxmm": (["bias_mirror", "cml_buf", "ck_swap", "fbmcml_latch", "fbmcml_mux2",
-                       "predrv", "txmux"], [])}   # txmux from its schematic here
+# deemph and idle are command benches at the logic's termination code (benches/outstage/atcode.py)
+OUTSTAGE = ["bias_mirror", "predrv", "drv_out", "term_seg", "pad_esd", "term_rep", "strongarm"]
+OUTDECKS = {"deemph": (OUTSTAGE, ['command = "python3 benches/outstage/atcode.py deemph"',
+                                  'as_printed = ["first_db"]']),
+            "idle": (OUTSTAGE, ['command = "python3 benches/outstage/atcode.py idle"',
+                                'as_printed = ["diff_mv", "cm_shift_mv"]']),
+            "muxmm": (["bias_mirror", "cml_buf", "ck_swap", "cml_dly", "fbmcml_latch",
+                       "fbmcml_mux2", "predrv", "txmux"], [])}   # txmux from its schematic here
 SCRIPTS = ["divstart", "capture", "muxmm_mm"]
 # "name = number", and a measure's "name = number at= ..." or "... targ= ... trig= ..."
 NUM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)", re.I)
@@ -143,7 +146,11 @@ def scratch_config():
     for c in sorted({c for v in OUTDECKS.values() for c in v[0]}):
         L += ["[[cell]]", f'name = "{c}"', f'schematic = "lane/{c}.sp"']
     for b, (cells, keys) in OUTDECKS.items():
-        L += ["", "[[bench]]", f'name = "{b}"', f'deck = "benches/{b}.sp"'] + keys
+        if any(k.startswith("command") for k in keys):
+            L += ["", "[[bench]]", f'name = "{b}"'] + keys + [
+                "cell = [" + ", ".join(f'"{c}"' for c in cells) + "]", "minutes = 10"]
+        else:
+            L += ["", "[[bench]]", f'name = "{b}"', f'deck = "benches/{b}.sp"'] + keys
     WORK.mkdir(parents=True, exist_ok=True)
     f = WORK / "scratch.toml"
     f.write_text("\n".join(L) + "\n")
@@ -169,6 +176,16 @@ def run_outdeck(name, corner):
     work.mkdir(parents=True, exist_ok=True)
     p, spec, cpu = signoff_sim(name, corner, 0)
     (work / "signoff.out").write_text(p.stdout + p.stderr)
+    cmd = spec / corner / "command.log"
+    if cmd.exists():
+        # a command bench: its figures from what it printed, its faults from its ngspice log
+        src = spec / corner / f"{name}.log"
+        log = src.read_text() if src.exists() else ""
+        (work / "run.log").write_text(log)
+        extra = [] if src.exists() else [f"signoff sim left no ngspice log ({src})"]
+        r = result(p.returncode, log, cpu, extra)
+        r["vals"] = numbers(cmd.read_text())
+        return r
     src = spec / corner / "run.log"
     if not src.exists():            # a bench with samples keeps its nominal run under _sample_0
         src = spec / f"{corner}_sample_0" / "run.log"
