@@ -1,13 +1,13 @@
 * caimux_lane: the Caimux transmitter slice (a level: leaves and levels, plus wire loads).
-* Ports as the architecture's lane (codes spelled out bit by bit, LSB first):
+* Ports (codes spelled out bit by bit, LSB first):
 *   ck2g_p ck2g_n   2 GHz clock from the bench (45/55 duty, 50 ohm a side)
 *   ibias           100 uA reference into bias_mirror
 *   d0..d15         the 250 Mb/s word from the logic, d0 sent first; clk250 clk125 its clocks
 *   tcode0..4       termination code; dcc_code0..6 duty code (two's complement, positive
 *                   raises the duty at the muxes); post0..4 post-cursor units (0-28)
 *   idle            electrical idle
-*   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports (architecture, "Calibration,
-*                   training and idle"). rext: REXT = 400 ohm (8 x 50) from this pin to vdd,
+*   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports (docs/design.md,
+*                   "Calibration"). rext: REXT = 400 ohm (8 x 50) from this pin to vdd,
 *                   off chip. rep_en turns term_rep's sinks on (TERM only). cmp_clk (CMOS) clocks
 *                   both strongarms; swap exchanges their inputs (and term_rep's two sinks):
 *                   ctrl inverts a swapped decision. term_hi = 1 (swap = 0): the replica reads

@@ -1,4 +1,5 @@
-* ckbuf_dcc (level): the 2 GHz clock buffer with duty trim (design review R1).
+* ckbuf_dcc (level): the 2 GHz clock buffer with duty trim: idac_dcc offsets
+* the first stage and the second limits, so the offset becomes a duty change.
 * Stage 1 (cml_buf) takes the clock; idac_dcc pulls a code-set differential current out of
 * stage 1's outputs m_p/m_n, which moves their zero crossing (rising and falling edges move
 * in opposite directions); stage 2 (cml_buf) limits, so the offset leaves as a duty change at

@@ -1,11 +1,11 @@
 * dcc_rc: duty detector at the mux clock pins (ckm_p/ckm_n, cml_buf's clock level: high
 * vdd-0.3 V, low vdd-0.7 V, 2 GHz). Two matched halves, each a two-pole RC ladder from its
 * clock pin to strongarm's input:  ck -- R1 -- m -- R2 -- f, C1 at m, C2 at f (to vss).
-* f_p - f_n = 0.4 V x (2D - 1): 8 mV per 1 % of duty (architecture, "Calibration, training and
-* idle"); the filter has no DC load (strongarm's gates), so the resistors' mismatch moves the
+* f_p - f_n = 0.4 V x (2D - 1): 8 mV per 1 % of duty; the
+* filter has no DC load (strongarm's gates), so the resistors' mismatch moves the
 * poles, never the DC levels.
 *
-* Poles (design review R16), with strongarm's input as part of C2 (its two gate reservoirs and
+* Poles (unequal, so a search step settles in 5 slow tau), with strongarm's input as part of C2 (its two gate reservoirs and
 * the pair's gate through its swap switches, ~0.45 pF as the bench finds it):
 *   R1 = R2 = 22 kohm, C1 = 0.2 pF, C2 = 1.18 pF + ~0.45 pF; from
 *   s^2 R1C1 R2C2 + s (R1C1 + R2C2 + R1C2) + 1 = 0, tau_slow ~ 77 ns and tau_fast ~ 2 ns at tt.

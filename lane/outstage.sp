@@ -11,8 +11,8 @@
 *        nb_prm nb_prp nb_drv        bias lines from bias_mirror
 .subckt outstage main_p main_n post_p post_n idle post0 post1 post2 post3 post4
 + t0 t1 t2 t3 t4 txp txn nb_prm nb_prp nb_drv vdd vss
-* main tap: 2 mA stage, then the 7 mA stage that drives drv_out's 160 um pair (review R9:
-* >= 4.5 mA). 140 units, not 100: a sharper edge at the pair keeps the main tail node quiet
+* main tap: 2 mA stage, then the 7 mA stage that drives drv_out's 160 um pair (>= 4.5 mA
+* switches its 0.3 pF of gate within a quarter UI). 140 units, not 100: a sharper edge at the pair keeps the main tail node quiet
 * through a transition, so code 0 reads under 0.1 dB of de-emphasis (deemph bench, docs/failures.md)
 Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd vss predrv units=40
 Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd vss predrv units=140

@@ -1,7 +1,7 @@
 * predrv: CML predriver between the final mux and drv_out's pair gates.
 * One file for both lane instances through the parameter units (tail units of 50 uA,
-* a multiple of 10): main predriver 40 then 140 units (2 + 7 mA, design review R9: >= 4.5 mA
-* at the output pair), post predriver 20 then 40 units (1 + 2 mA): lane/outstage.sp. Everything scales by slices of 10 units (0.5 mA).
+* a multiple of 10): main predriver 40 then 140 units (2 + 7 mA: >= 4.5 mA at
+* the output pair switches its 0.3 pF of gate within a quarter UI), post predriver 20 then 40 units (1 + 2 mA): lane/outstage.sp. Everything scales by slices of 10 units (0.5 mA).
 * Levels: inputs a_p/a_n at the CML data level (high at vdd, 0.4 V per side) or the
 * shifted clock level. Outputs: high at vdd - 0.08 V, low 0.5 V below it by design (vs drops
 * the whole tail through rs, the loads drop one branch); benches/blocks/outstage.sp reads

@@ -13,7 +13,7 @@
 *
 * Swap: transmission gates in front of the one comparator core exchange the inputs, so the
 * straight and swapped decisions see the same devices and the mean of the two trip points
-* cancels the core's offset (architecture, "Calibration, training and idle"). A crossed second
+* cancels the core's offset. A crossed second
 * pair would carry its own offset and cancel nothing. The gates carry no DC current (they only
 * drive gates), so at rest their resistance adds no offset; during a decision it does, which
 * sets their size (below). The PMOS half conducts at this common mode (Vsg 1.2-1.5 V), the
@@ -24,7 +24,7 @@
 * through the pair's integration gain; the bench measures it over 50 mismatch samples. The
 * pair's common-mode kick at each clk rise, shared unevenly by mismatched gates and
 * reservoirs, adds about as much again: the raw offset is ~1.5 mV sigma, above the
-* architecture's aim of 2 mV at 3 sigma, and ctrl's mean of the straight and swapped trip
+* aim of 2 mV at 3 sigma, and ctrl's mean of the straight and swapped trip
 * points cancels it to ~0.1 mV sigma (the bench prints both).
 * Kickback: at each decision the inputs take a common-mode kick (the pair's source falling)
 * and a differential one (its drains parting); the sources' capacitors absorb them (dcc_rc's

@@ -3,14 +3,14 @@
 *   t0..t4 (tcode, as term_seg), en (rep_en: 1 during TERM), swap (ctrl's swap, as strongarm's),
 *   vrep (the replica's bottom node, to strongarm), nb (bias: the gate line of the two current
 *   sinks), vdd vss.
-*   nb and swap are additions to the architecture's port list: the sinks are the project's unit
+*   nb and swap: the sinks are the project's unit
 *   tail devices and take their gate from a bias_mirror line (docs/design.md, "Bias"); swap
 *   exchanges the two sinks between the replica and REXT together with strongarm's inputs, so
 *   that TERM's mean of the straight and swapped trip codes cancels the sinks' mismatch as it
 *   cancels the comparator's offset (the sinks' 1 sigma, 0.7-1.0 % over the corners, would
 *   otherwise enter the pad's resistance one for one: 2-3 % at 3 sigma of the 5 % budget;
 *   the mean leaves 0.08-0.16 % at 3 sigma).
-* Design review R4: every leg of term_seg (one unit res_high_po W=0.69 L=5.8 in series with a
+* A copy leg by leg, so the switches see the pad's Vgs: every leg of term_seg (one unit res_high_po W=0.69 L=5.8 in series with a
 * PMOS switch W=8 L=0.15, source at vdd) becomes here M = 8 units in series (so the poly heads
 * scale with the body) and a switch 1/8 as strong with its source at vdd; the same 58 always-on legs
 * and binary bit legs (1, 2, 4, 8, 16), the same local inverters' logic. Each leg carries 1/8 of

@@ -8,7 +8,7 @@
 * ck_p/ck_n: any CML level or the bench clock; cml_dly delays it by about 107 ps (tt; 82 ps
 * ff_cold to 129 ps ss_hot) and cml_buf turns it into the clock level (vdd-0.3 V .. vdd-0.7 V)
 * on ckm_p/ckm_n, the latch and mux clock pins (for dcc_rc).
-* Capture phase (architecture, "Data path and its timing", way (a)): with edge_sel = 1 at every
+* Capture phase (a fixed centring, docs/design.md "Clock phases and edge_sel"): with edge_sel = 1 at every
 * corner, cml_dly puts the capture edge (ckm falling) inside the ev/od window: setup and hold
 * >= 105 ps at the four corners and three crossed ones, 96 ps at ss with res and cap low, where
 * fbdiv2 runs only with a stronger latch hold pair (benches/blocks/capture.py, schematic, 50 %

@@ -9,7 +9,8 @@ parameters come from block runs at the corner.
     model.loops    the calibration loops' plant and the logic's training run on it (its own file)
     model.cal      the plant's detector, comparator and sense figures from block runs
 
-Every table is rebuilt by the bench that uses it (design review R19): nothing here caches.
+Every table is rebuilt by the bench that uses it, from as few runs as its form needs: nothing
+here caches.
 This file holds the one way the model runs ngspice, and model_at_corner: the block runs, the
 logic's training on the plant, the statistical eye at every preset and the best one (the model
 bench prints it; the lane bench imports it: `from model import model_at_corner`).

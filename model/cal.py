@@ -1,5 +1,5 @@
-"""The calibration blocks' part of the loops' plant, from block runs at the corner (design
-review R19: each from as few runs as its form needs).
+"""The calibration blocks' part of the loops' plant, from block runs at the corner (each from
+as few runs as its form needs).
 
     detector   dcc_rc with strongarm's input as its load (lane/dcc_rc.sp, lane/strongarm.sp):
                one transient of a 45 % -> 55 % step of the clock's mean, fitted by the two
@@ -16,7 +16,7 @@ review R19: each from as few runs as its form needs).
                    mean(ckm_p - ckm_n) = gain x (D - 50) + v0
                is fitted over the run's points within 8 % of 50 % (at least the three nearest;
                D from threshold crossings). v0 is what the detector reads at a 50 % duty (the
-               waveform's asymmetry, design review R1); the loop zeroes the reading, so it
+               waveform's asymmetry); the loop zeroes the reading, so it
                lands at D = 50 - v0 / gain.
     offset     strongarm's input-referred offset at the corner's nominal models (no mismatch):
                one run, a binary search of the trip point with the inputs straight and swapped

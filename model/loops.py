@@ -24,7 +24,7 @@ with e1 = x1 - u, e2 = x2 - u, a = exp(-dt/tau_s), b = exp(-dt/tau_f), K = e1 ta
 
     e1(dt) = e1 a,    e2(dt) = K a + (e2 - K) b.
 
-A comparison made before the slow pole has settled reads the old side (design review R16).
+A comparison made before the slow pole has settled reads the old side.
 
 Comparator. swap = 1 exchanges the StrongARM's inputs, so its offset V_os enters with the other
 sign against the signal; the logic inverts that run's decision. Each decision also carries a
@@ -143,8 +143,8 @@ class DetectorFilter:
 # --- named parameter sets -------------------------------------------------------------------
 # term_seg (lane/term_seg.sp): 58 base legs plus tcode legs of one unit, ~3.7 kohm a leg at tt,
 # so R(pad) = R_leg / (58 + t); the replica reads 0.6 % high (head and switch mismatch left
-# after the 1/M copy, design review R4). Duty: idac_dcc through ckbuf_dcc and txfinal's buffer,
-# about 0.18 % a code at tt (design review R16), a fixed 0.3 % of distortion of its own at
+# after the 1/M copy). Duty: idac_dcc through ckbuf_dcc and txfinal's buffer,
+# about 0.18 % a code at tt, a fixed 0.3 % of distortion of its own at
 # the mux clock pins, and 8 % compression of the slope at the ends of the code range.
 # dcc_rc's poles as its own file states them: slow about 79 ns at tt, about 100 ns at the slow
 # corners, >= 60 ns at ff_cold; the fast one some 35 times faster. These are stand-ins until
