@@ -12,23 +12,37 @@ w_odd = 2 UI - w_even. A pulse of width w follows from the step response s:
     s(t) = sum_{m >= 0} p(t - m UI),      p_w(t) = s(t) - s(t - w)
 
 Sampling. The receiver samples every UI; at phase phi after an even bit's start the odd bit
-that follows is sampled at phi - (w_even - UI) after its own start. The cursors of a bit
-sampled at time tau after its start are c_n = p_{w_n}(tau - t_n), n = 0 the bit itself.
+that follows is sampled at phi - (w_even - UI) after its own start. The cursors of a bit (n = 0)
+sampled at time tau after its start are
+
+    c_n = p_{w_n}(tau - t_n),    n = -N ... -1, 0, 1 ... PRE
+
+An earlier bit (n < 0, t_n < 0) is read tau - t_n after its start, on the pulse's tail: every
+one is counted as far as the pulse's window holds its response (N whole UIs from the sample to
+the window's end, about 240 bits for the far end's 64 ns window), since the channel's dielectric
+tail runs for tens of UI (at the best preset 1-5 mV a cursor over its first twenty UI, still
+0.1 mV sixty UI on). A later bit (n > 0) is read before its own start, on the pulse's rise:
+PRE = 4 of them, since the channel is causal and its main lobe rises within a UI of its peak
+(from two to five UI before the peak the far-end pulse reads its window's floor, at most
+0.012 mV at any corner and post code, at ff_cold); further back the window holds only its
+wrapped-around tail, no signal of the later bits.
 
 Statistics (ones; the zeros are their mirror image, since b and -b are equally likely). For a
 random-jitter offset delta ~ N(0, sigma_j) of the sampling time, the value is
 
     v = c_0(delta) / 2 + sum_{n != 0} b_n c_n(delta) / 2 + noise,   noise ~ N(0, sigma_n)
 
-Its distribution is built on a voltage grid (bins of DV). The main cursor and its two
-neighbours are taken exactly at each delta on a grid of DELTA_STEP sigma_j to +-DELTA_SPAN
-sigma_j (weights of the normal density), over their four patterns; the other cursors' ISI is
-the convolution of the two-point distributions {+-c_n/2} (each split between neighbouring
-bins) for those of at least DV/4, and a normal term for the many smaller ones of the tail
+Its distribution is built on a voltage grid (bins of DV, wide enough to hold it). The main
+cursor and its two neighbours are taken exactly at each delta on a grid of DELTA_STEP sigma_j to
++-DELTA_SPAN sigma_j (weights of the normal density), over their four patterns; the other
+cursors' ISI is the convolution of the two-point distributions {+-c_n/2} (each split between
+neighbouring bins) for those of at least DV/4, and a normal term for the smaller ones
 (variance sum c_n^2/4); their jitter enters to first order (variance sigma_j^2 sum c_n'^2/4).
-The normal terms and the noise are one Gaussian, convolved directly (non-negative terms, so the
-tails at 1e-12 are not lost in rounding). The ones' distribution is the mean of the even and
-the odd bits' (half of the bits each). The vertical opening at BER is
+Splitting a cursor between two bins adds a known spread, a (1 - a) DV^2 for the fraction a of
+a bin; over the tail's two hundred cursors that is 0.2-0.3 mV^2, so it is taken off the normal
+term's variance. The normal terms and the noise are one Gaussian, convolved directly
+(non-negative terms, so the tails at 1e-12 are not lost in rounding). The ones' distribution is
+the mean of the even and the odd bits' (half of the bits each). The vertical opening at BER is
 
     vopen = 2 q,   P(v_one < q) = BER
 
@@ -42,6 +56,8 @@ UI = 250e-12
 DV = 0.1e-3                  # voltage bin, V
 DELTA_SPAN = 8.0             # jitter grid: +-8 sigma_j ...
 DELTA_STEP = 0.25            # ... in steps of 0.25 sigma_j
+PRE = 4                      # later bits counted (pre-cursors)
+N_SD = 9                     # the Gaussian part's kernel, +-9 sd
 
 
 def step_response(p, dt, ui=UI):
@@ -56,11 +72,36 @@ def step_response(p, dt, ui=UI):
 
 
 class Pulse:
-    """A far-end pulse response p(t) on a uniform grid (t[0] = 0, step dt), whose bit starts
-    at t_bit (the input's 50 % point), and its step response."""
+    """A far-end pulse response p(t) on a uniform grid (step dt), whose bit starts at t_bit (the
+    input's 50 % point), and its step response. A pulse that cannot be one raises ValueError:
+    empty, not finite, times not uniform and increasing, lengths that differ, t_bit off the
+    grid (or less than a UI before its end), or no positive value after t_bit."""
 
     def __init__(self, t, p, t_bit, ui=UI):
-        self.dt = t[1] - t[0]
+        t, p = np.asarray(t, float), np.asarray(p, float)
+        if t.ndim != 1 or p.ndim != 1:
+            raise ValueError("pulse: t and p must be one-dimensional")
+        if len(t) != len(p):
+            raise ValueError(f"pulse: {len(t)} times but {len(p)} values")
+        if len(t) < 2:
+            raise ValueError(f"pulse: empty ({len(t)} samples)")
+        if not (np.isfinite(t).all() and np.isfinite(p).all()):
+            raise ValueError("pulse: NaN or inf in its times or values")
+        if not (np.isfinite(ui) and ui > 0):
+            raise ValueError(f"pulse: UI {ui} is not a positive time")
+        dt = t[1] - t[0]
+        steps = np.diff(t)
+        if (steps <= 0).any():
+            raise ValueError("pulse: the times do not increase")
+        if np.abs(steps - dt).max() > 1e-6 * dt:
+            raise ValueError(f"pulse: the time grid is not uniform (steps "
+                             f"{steps.min():.4g} to {steps.max():.4g} s)")
+        if not (np.isfinite(t_bit) and t[0] <= t_bit <= t[-1] - ui):
+            raise ValueError(f"pulse: t_bit {t_bit:.4g} s is not on the grid "
+                             f"({t[0]:.4g} to {t[-1]:.4g} s, less one UI)")
+        if not (p[t >= t_bit] > 0).any():
+            raise ValueError("pulse: no positive value after t_bit (no main lobe)")
+        self.dt = dt
         self.t, self.p, self.t_bit, self.ui = t, p, t_bit, ui
         self.s = step_response(p, self.dt, ui)
 
@@ -87,21 +128,27 @@ class Pulse:
             hi += 1
         return 0.5 * (self.t[lo] + self.t[hi])
 
-    def cursors(self, tau, w0, w1, pre=4):
+    def tail_bits(self, tau):
+        """N: the earlier bits whose response the window still holds at a sample tau after
+        the bit's start (the whole UIs from the sample to the window's end)."""
+        return max(int(np.floor((self.t[-1] - self.t_bit - tau) / self.ui)), 1)
+
+    def cursors(self, tau, w0, w1, pre=PRE, n_tail=None):
         """Cursors of a bit of width w0 sampled tau after its start, its neighbours' widths
-        alternating w1, w0, ...: (c, n) with c_n = p_{w_n}(tau - t_n) for n = -pre ... as far as
-        the response lasts."""
-        n_post = int((self.t[-1] - self.t_bit) / self.ui) - 2
-        n = np.arange(-pre, n_post)
+        alternating w1, w0, ...: (c, n) with c_n = p_{w_n}(tau - t_n) for n = -N ... pre, N =
+        n_tail or tail_bits(tau)."""
+        n_tail = self.tail_bits(tau) if n_tail is None else n_tail
+        n = np.arange(-n_tail, pre + 1)
         w = np.where(n % 2 == 0, w0, w1)
-        # starts: t_{2m} = 2m UI, t_{2m+1} = 2m UI + w0
+        # starts: t_{2m} = 2m UI, t_{2m+1} = 2m UI + w0 (m < 0 for the earlier bits)
         start = (n - n % 2) * self.ui + np.where(n % 2 == 1, w0, 0.0)
         c = self.width(self.t_bit + tau - start, w)
         return c, n
 
 
 def _split_add(pmf, idx_float, weight, out):
-    """out += weight x pmf placed at fractional offset idx_float bins (linear split)."""
+    """out += weight x pmf placed at fractional offset idx_float bins (linear split).
+    Returns the variance that the split adds, in bins^2: a (1 - a) for the fraction a."""
     i0 = int(np.floor(idx_float))
     a = idx_float - i0
     n = len(pmf)
@@ -111,84 +158,115 @@ def _split_add(pmf, idx_float, weight, out):
         lo, hi = max(0, j), min(len(out), j + n)
         if lo < hi:
             out[lo:hi] += wt * pmf[lo - j:hi - j]
+    return a * (1 - a)
 
 
 def isi_pmf(c, nbins):
     """Distribution of sum_n b_n c_n / 2 (b_n = +-1 equally likely, independent) on bins of DV
-    centred on index nbins // 2."""
+    centred on index nbins // 2, and the variance (V^2) that the bins added: each cursor's
+    linear split between two bins adds a (1 - a) DV^2, a its fraction of a bin, a known zero-mean
+    spread that the caller takes off its Gaussian term. Raises ValueError if the bins do not
+    hold the whole distribution."""
     pmf = np.zeros(nbins)
     pmf[nbins // 2] = 1.0
+    var_bins = 0.0
     for ck in c:
         h = ck / 2 / DV
         if abs(h) < 1e-6:
             continue
         new = np.zeros(nbins)
-        _split_add(pmf, h, 0.5, new)
-        _split_add(pmf, -h, 0.5, new)
+        var_bins += _split_add(pmf, h, 0.5, new) / 2
+        var_bins += _split_add(pmf, -h, 0.5, new) / 2
         pmf = new
-    return pmf
+    if abs(pmf.sum() - 1) > 1e-12:
+        raise ValueError(f"ISI distribution lost {1 - pmf.sum():.3g} of its mass off its bins")
+    return pmf, var_bins * DV ** 2
 
 
-def ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half):
+def _bit_terms(pulse, tau, w0, w1, sigma_j, dgrid):
+    """A bit of width w0 sampled tau after its start, its neighbours alternating w1, w0:
+    (near, far, var). near: c_-1, c_0, c_1 at tau + delta for each jitter offset of dgrid
+    (sigma_j); far: the other cursors of at least DV/4, counted exactly; var: the normal part's
+    variance, the smaller cursors' ISI (sum c_n^2 / 4) and the far cursors' jitter to first
+    order (sigma_j^2 sum c_n'^2 / 4)."""
+    nt = pulse.tail_bits(tau)
+    c, n = pulse.cursors(tau, w0, w1, n_tail=nt)
+    h = 0.1e-12
+    slope = (pulse.cursors(tau + h, w0, w1, n_tail=nt)[0]
+             - pulse.cursors(tau - h, w0, w1, n_tail=nt)[0]) / (2 * h)
+    near = np.abs(n) <= 1
+    big = ~near & (np.abs(c) >= DV / 4)
+    small = ~near & ~big
+    var = (c[small] ** 2).sum() / 4 + sigma_j ** 2 * (slope[~near] ** 2).sum() / 4
+    # bits -1, 0, +1 start at -w1, 0, w0 and last w1, w0, w1
+    tt = pulse.t_bit + tau + dgrid[:, None] * sigma_j - np.array([-w1, 0.0, w0])[None, :]
+    cn = pulse.width(tt, np.array([w1, w0, w1])[None, :])
+    return cn, c[big], var
+
+
+def ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half=None):
     """Distribution of the ones (bins of DV over +-v_half, centre index at 0 V), the even and the
-    odd bits' mean, sampled tau_even after an even bit's start."""
-    nb = 2 * int(v_half / DV) + 1
+    odd bits' mean, sampled tau_even after an even bit's start. v_half None: the half-width
+    that holds the distribution (the near cursors' largest sum, the far ones' and 9 sd of the
+    normal part); one given that is too narrow raises ValueError."""
     we = 2 * pulse.ui * duty_pct / 100
     wo = 2 * pulse.ui - we
     dgrid = np.arange(-DELTA_SPAN, DELTA_SPAN + 1e-9, DELTA_STEP)
     wts = np.exp(-0.5 * dgrid ** 2)
     wts /= wts.sum()
-    pdf = np.zeros(nb)
+    bits, need = [], 0.0
     for tau, w0, w1 in ((tau_even, we, wo), (tau_even - (we - pulse.ui), wo, we)):
-        part = np.zeros(nb)
-        c, n = pulse.cursors(tau, w0, w1)
-        h = 0.1e-12
-        slope = (pulse.cursors(tau + h, w0, w1)[0] - pulse.cursors(tau - h, w0, w1)[0]) / (2 * h)
-        near = np.abs(n) <= 1
-        big = ~near & (np.abs(c) >= DV / 4)
-        small = ~near & ~big
-        # far cursors: their ISI distribution exactly (the large ones) or as a normal term
-        # (the many small ones of the tail), and their jitter to first order
-        span = 0.5 * np.abs(c[big]).sum() + 2 * DV
+        cn, far_c, var = _bit_terms(pulse, tau, w0, w1, sigma_j, dgrid)
+        span = 0.5 * np.abs(far_c).sum() + 2 * DV
         nf = 2 * int(span / DV) + 1
-        far = isi_pmf(c[big], nf)
-        var = (sigma_n ** 2 + (c[small] ** 2).sum() / 4
-               + sigma_j ** 2 * (slope[~near] ** 2).sum() / 4)
+        far, var_bins = isi_pmf(far_c, nf)
+        # the bins' own spread comes off the Gaussian term (not below zero)
+        sd = np.sqrt(max(sigma_n ** 2 + var - var_bins, 0.0))
+        bits.append((cn, far, sd))
+        need = max(need, 0.5 * np.abs(cn).sum(axis=1).max() + nf // 2 * DV
+                   + (N_SD * sd + 3 * DV))
+    if v_half is None:
+        v_half = need
+    elif v_half < need:
+        raise ValueError(f"voltage grid +-{v_half * 1e3:.1f} mV cannot hold the ones' "
+                         f"distribution (+-{need * 1e3:.1f} mV)")
+    nb = 2 * int(v_half / DV) + 1
+    pdf = np.zeros(nb)
+    for cn, far, sd in bits:
+        part = np.zeros(nb)
+        nf = len(far)
         # main and first neighbours: exactly at each jitter offset, over the four patterns
-        tt = pulse.t_bit + tau + dgrid[:, None] * sigma_j - np.array([-w1, 0.0, w0])[None, :]
-        cn = pulse.width(tt, np.array([w1, w0, w1])[None, :])
         for (cm1, c0, cp1), wt in zip(cn, wts):
             for bm in (-1, 1):
                 for bp in (-1, 1):
                     mu = (c0 + bm * cm1 + bp * cp1) / 2
                     _split_add(far, mu / DV + nb // 2 - nf // 2, 0.25 * wt, part)
         # the normal part: direct convolution (non-negative terms, exact far into the tails)
-        sd = np.sqrt(var)
-        kk = np.arange(-int(9 * sd / DV) - 1, int(9 * sd / DV) + 2) * DV
-        g = ndtr((kk + DV / 2) / sd) - ndtr((kk - DV / 2) / sd)
+        if sd < DV / 10:
+            g = np.ones(1)
+        else:
+            kk = np.arange(-int(N_SD * sd / DV) - 1, int(N_SD * sd / DV) + 2) * DV
+            g = ndtr((kk + DV / 2) / sd) - ndtr((kk - DV / 2) / sd)
         pdf += 0.5 * np.convolve(part, g / g.sum(), mode="same")
     return pdf
 
 
 def quantile_low(pdf, ber, v_half):
-    """q with P(v < q) = ber for a pdf on bins of DV over +-v_half (linear within a bin)."""
+    """q with P(v < q) = ber for a pdf on bins of DV over +-v_half (linear within a bin).
+    Raises ValueError when the quantile is not inside the grid."""
     cdf = np.cumsum(pdf)
     v = (np.arange(len(pdf)) - len(pdf) // 2) * DV + DV / 2     # upper edge of each bin
     i = int(np.searchsorted(cdf, ber))
-    if i == 0:
-        return v[0]
-    if i >= len(cdf):
-        return v[-1]
+    if i == 0 or i >= len(cdf):
+        raise ValueError(f"the {ber:.3g} quantile is off the voltage grid")
     c0, c1 = cdf[i - 1], cdf[i]
     return v[i - 1] + DV * (ber - c0) / (c1 - c0)
 
 
 def vopen(pulse, tau_even, duty_pct, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12):
     """Vertical opening at BER (V) at phase tau_even after an even bit's start."""
-    c, _ = pulse.cursors(pulse.peak_time() - pulse.t_bit, pulse.ui, pulse.ui)
-    v_half = 0.6 * np.abs(c).sum() + 12 * sigma_n + 0.02
-    pdf = ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half)
-    return 2 * quantile_low(pdf, ber, v_half)
+    pdf = ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j)
+    return 2 * quantile_low(pdf, ber, (len(pdf) // 2) * DV)
 
 
 def scan(pulse, duty_pct, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12, n_phase=50):
