@@ -403,7 +403,7 @@ def main():
     drawn = "extracted by Magic" in Path(netlist).read_text()
     source = ("schematic with wire loads, txmux extracted from its layout" if drawn
               else "schematic with wire loads")
-    title = (f"far-end eye, {args.corner}, {source}, {args.bits} bits PRBS7\n"
+    title = (f"far-end eye, {args.corner}, {args.bits} bits PRBS7\n{source}\n"
              f"logic's codes on the model: tcode={codes['tcode']} dcc_code={codes['dcc_code']} "
              f"post={codes['post']} edge_sel={codes['edge_sel']}")
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):

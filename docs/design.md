@@ -73,8 +73,9 @@ it, the reason is given here.
   at ss_hot, 138.6 / 324.8 at ss_cold, 344.0 / 133.2 at ff_cold, and 96.0 / 365.7 ps at the
   worst crossed corner (ss 1.71 V 105 C, res and cap low). edge_sel is fixed at 1 in the logic
   (ctrl_top ties its output to 1; CTRL's bit reads 1 and ignores writes) and caimux_lane ties
-  ck_swap's select high, so nothing changes it while the logic runs: ck_swap shares nb_div with fbdiv2, and a switch would droop fbdiv2's
-  bias and could glitch the divided clocks the logic runs on.
+  ck_swap's select high, so nothing changes it while the logic runs: ck_swap shares nb_div
+  with fbdiv2, and a switch would droop fbdiv2's bias and could glitch the divided clocks the
+  logic runs on.
 - edge_sel does not move the capture edge (capturing on the rising edge would change ev while
   the main mux selects it): it swaps the 2 GHz clock into fbdiv2 (leaf `ck_swap`), which moves
   the whole divided clock, the tree and ev/od by 250 ps against the fixed capture edge.

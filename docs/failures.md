@@ -72,6 +72,18 @@ lane bench, as each note says.
   bench's 40-minute time-out cut the ss_hot run and the tree fault's tt run, which cost more
   wall time with four lanes side by side (6.8-8.4 CPU s a bit against 5.7-6.8 alone). Fix: the
   bench's time-out is 90 minutes (signoff/caimux.toml); not rehearsed again in that session.
+- The lane passed with its output inverted: the PRBS7 checker (benches/lanebench/prbs.py
+  align) took the complement of the sequence as a match, so exchanged pads or an inverting
+  stage read 0 errors and the same eye, and prbs7_errors, the eye rows and model_agreement
+  could not see it. Fix: only the true polarity matches; the lane prints `polarity`. Run:
+  tests/test_lanebench.py, a synthetic far-end waveform with txp and txn exchanged reads 69
+  errors of 160 and polarity -1; on a copy with the old comparison it read 0 errors.
+- The word's wires had no load and no driver: tree16to2 leaves d[15:0]'s wire load to the
+  level above, but caimux_lane gave them none, and the lane drove them from XSPICE dac_bridges
+  of zero source impedance. Fix: 20 fF a bit in caimux_lane, and each bit through the kit's
+  sky130_fd_sc_hd__inv_1 (the output stage of the kit's dfxtp_1, the logic's output flops).
+  Run: the lane at tt (`signoff sim signoff/caimux.toml lane --corner tt`, schematic, txmux
+  extracted, 200 bits): 0 errors, eye 183.07 mV against 182.8 before.
 
 ## bias_mirror, idac_dcc, ckbuf_dcc
 
@@ -241,6 +253,17 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
 - `meas ac ... min` on an `ac dec 40` sweep returned 15.70 dB where the least computed point
   was 15.22 dB, and `find at=2g` failed since the sweep stopped short of 2 GHz. Fix: vecmin()
   over the computed points of `ac lin 96 100meg 2g`.
+- deemph and idle ran at tcode 16 at every corner, a code the part never uses where the logic
+  trains elsewhere (28 at ss_hot, 23 at ss_cold, 5 at ff_cold). Fix: both are command benches
+  (benches/outstage/atcode.py) at the logic's code, trained on the corner's termination plant
+  as rl and termcal are. Code 0's de-emphasis at ss_hot moved from 0.049 dB (tcode 16) to
+  0.093 dB (tcode 28) against 0.1 (`signoff sim signoff/caimux.toml deemph --corner ss_hot`,
+  schematic); the rest in docs/review.md, R25.
+- A training that had not finished gave a code: model.term_code returned the tcode whatever
+  train_done and TERM's error bit said, and an ss_hot run made while the rtl bench's harness
+  read rdata a cycle early read back tcode 1 (train_done 0, train_err 2), which rl and
+  termcal would have taken. Fix: model.term_code refuses a training that did not finish or
+  whose TERM phase ended in error, for every bench that takes the code from it.
 
 ## Logic (rtl/, bench benches/rtl.py)
 
@@ -259,6 +282,20 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   6.3 to 7.9 us.
 - cmp_clk ran at 15.6 MHz with a TERM wait of 4, above the comparator's 12.5 MHz. Fix: TERM
   wait 6 (80 ns a step).
+- rdata was combinational from addr: with half a clk125 period each for the bus's input and
+  output, a 13-way, 16-bit read mux had no time in the flow. Fix: rdata registered (a read
+  returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path
+  from an input port to an output port that no flop cuts. Run: the rtl bench's scenarios
+  read_one_cycle and outputs_registered, and `make -C rtl synth`, all fail on a copy with the
+  combinational read.
+- edge_sel was a writable bit: 0 leaves 6.5 ps of capture setup at tt, and a change switches
+  ck_swap while the logic runs on the divided clocks. Fix: fixed at 1 (CTRL's bit reads 1 and
+  ignores writes, the output is tied, caimux_lane ties ck_swap's select). Run: the scenario
+  edge_sel_fixed fails on the old logic.
+- The training-cycle counter was never checked against the bench: a TCYC that counted only
+  during TERM passed all 20 scenarios and printed 0.32 us. Fix: the bench counts clk125 edges
+  from the go write to train_done and holds TCYC within 2 of it in every training scenario.
+  Run: on a copy with the counter running only in TERM, 13 of 23 scenarios fail.
 
 ## Capture phase (cml_dly, fbmcml_latch; benches/blocks/capture.py)
 
@@ -294,6 +331,20 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   window within 1.4 ps of a 5 ps-ceiling run.
 - A [[goal]] on the tree's errors could not carry the planted fault: signoff runs a bench only
   for a row and catches a fault only by a check's item. Fix: a binding project row, tree_order.
+- muxmm judged the mux at a clock level it never has: it clocked txmux from ckbuf_dcc's second
+  stage at the clock level, while txfinal feeds txmux's local buffer through cml_dly at the data
+  level, which puts the mux clock pins lower and leaves the mux tail less headroom. Fix: muxmm
+  clocks txmux through cml_dly, its latches' data timed from ckm. mux_vmin at ss_hot went from
+  342.7 mV (sample 2) to 306.4 mV (sample 3), at ss_cold from 395.5 to 385.3 mV (`signoff sim
+  signoff/caimux.toml muxmm --corner C`, 50 samples, txmux extracted).
+- tree and muxout fed their blocks from sources of zero impedance. Fix: the tree's 1 GHz clock
+  through the kit's clkinv_16 (the drive nearest cml2cmos's output inverter) and its words
+  through inv_1; muxout's clock and data through the output resistance of the stage that
+  drives them (cml_dly's load, 1.19 kohm; fbmcml_latch's load with its feedback device,
+  1.06 kohm; both at ss_hot, the highest), with txfinal's wire and latch loads. tree_valid at
+  ss_hot went from 389.3 to 363.1 ps (the kit cell's 46/55 ps edges against the ideal 30 ps);
+  txmux_ckm_skew from -0.18 to +0.60 ps at ss_hot: ck_n carries 1.5 fF more than ck_p in the
+  extraction, which the ideal sources hid (with the clock resistors shorted it reads -0.06 ps).
 
 ## Model (model/, benches/model.py)
 
@@ -313,6 +364,26 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   Gaussian: 15 ms a phase, within 0.5 mV of the exact result.
 - The PRBS7 waveform left out the next period's pre-cursors and held the step response
   constant past its grid (found by the closed-form tests). Fix: both folded in.
+- The statistical eye left out the channel's tail: Pulse.cursors indexed the bits from n = -4
+  up with c_n = p(tau - t_n), so every bit from the fifth before the sampled one was lost and
+  the later bits were read on the pulse's pre-cursor side, where it is about zero. The
+  dielectric tail (1-5 mV a cursor for about 20 UI at the best preset, still 0.1 mV at 60 UI)
+  was never counted: model_vopen read about 15 % high (187.1 against 159.5 mV at tt), the
+  bathtub 0.08 UI too wide, and at ss_hot the preset chosen was 26, not 27. The PRBS7
+  comparison used the full waveform and could not see it. Fix: every earlier bit the pulse's
+  window holds (about 240) and four pre-cursors. Run: the model bench at the four corners
+  (docs/review.md, R21); tests/test_model_eye.py's enumeration test fails on the old indexing
+  (off by 59.4 mV).
+- Once the long tail was counted, splitting each cursor between two 0.1 mV bins added a spread
+  of 0.2-0.33 mV^2 over the ~110 cursors taken exactly, and the opening read 0.7 mV low. Fix:
+  isi_pmf returns that spread and ones_pdf takes it off the Gaussian term; the result is within
+  0.01 mV of a ten times finer grid.
+- The jitter test could not fail: it compared an edge sample with the flat top against a 5 mV
+  bound, so sigma_j forced to 0 passed; and the test pulse's shifted copies did not add up to a
+  step, so at a duty other than 50 % its step response rippled for ever. Fix: the edge sample
+  is held to its closed form within 0.5 mV at 2 ps (1 ps and 4 ps miss it by 11.6 and 26.6 mV),
+  and the test pulse's edges sit on the UI bounds. Run: with sigma_j forced to 0 the test is
+  off by 17.4 mV and fails.
 
 ## Calibration benches (termcal, dcc; model/cal.py)
 

@@ -46,6 +46,35 @@ run's figures.
 | R15 tree fault reran the whole lane | a short tree bench carries tree_swap | bench tree (benches/tree.sp, ~30 CPU s a corner, 84 bits of five coded words) and the project row tree_order; tree_swap reads 4 errors at every corner and is caught (signoff run of a scratch configuration with the tree bench) | answered |
 | R16 duty search decides before dcc_rc settles | unequal poles, slow >= 60 ns, fast >= 5x faster; wait >= 5 slow tau; a short wait fails the rtl bench | dcc_rc: slow tau 76 / 89 / 84 / 65 ns, fast 2.0 / 2.3 / 1.8 / 1.8 ns (tt / ss_hot / ss_cold / ff_cold, benches/blocks/dcc_rc_tb.sp); the logic waits 64 cycles (512 ns) a step; rtl bench: a 10-cycle wait ends 5 codes off (a scenario that asserts it goes wrong); the closed run on transistors (`make dccloop`, benches/blocks/dccloop.py: ctrl_top in ngspice's d_cosim on Icarus with the transistor clock path, term_rep, dcc_rc and both strongarms in one transient, schematic; runs of 2026-12-20 in build/dccloop/): dcc_code 23 / -24 at tt from 45 / 55 %, 19 at ss_hot from 45 %, -33 at ff_cold from 55 %, against the static search's 23 / -24 / 19 / -32 on that corner's plant (within one code, as R16 asks); duty at ckm after training 49.87 / 49.87 / 49.91 / 49.77 %; training done at 8.0 / 8.0 / 9.8 / 9.8 us; 2.2-2.8 CPU hours a run (docs/dccloop_tt_d45.png). Not run closed: ss_cold, and the other input duty at ss_hot and ff_cold | answered |
 | R17 a half-period phase check cannot choose | way (a) or an early/late check; register mode loads edge_sel | way (a): cml_dly centres the capture edge; edge_sel = 1 at every corner (the logic's reset value); capture bench setup / hold >= 96 ps at the four corners and the four crossings (docs/design.md); register mode loads edge_sel (rtl bench) | answered; the lane prints the margin at the logic's setting |
-| R18 changing edge_sel while the logic runs | own bias, or no change at run time | way (a): edge_sel never changes while the logic runs (it is loaded at PRESET or in register mode) | answered by the choice of way (a) |
+| R18 changing edge_sel while the logic runs | own bias, or no change at run time | way (a), and edge_sel fixed at 1 in the logic: ctrl_top ties its output to 1, CTRL's bit reads 1 and ignores writes, caimux_lane ties ck_swap's select high; nothing changes it while the logic runs. rtl bench scenario edge_sel_fixed: writes of 0 read back 1, the output is 1 on 2,140 of 2,140 clk250 edges in training and in register mode (`signoff sim signoff/caimux.toml rtl`, 2026-12-20) | answered (R33 below) |
 | R19 CI does not fit its time | measure block runs; each bench builds only what it needs | the model's tables from one run each (termination tables 6.4 s, clock 58 s, stage 9.5 s, two trainings 3.1 s at tt); termcal and rl take only the termination table and TERM, dcc only the clock table and DCC; the CI run of commit 53e81a2 on a clean clone took 1245 s of wall time (spec 612 s, faults 621 s): lane 8.0-10.1 CPU min a corner (model 2.0-2.2 of it), model 2.0-2.3, dcc 0.9-1.2 a run (8 runs), termcal 0.35-0.6 | answered |
 | R20 mux_no_feedback cannot fail mux_vmin | drop it | dropped; the muxmm bench confirms: without its feedback devices the mux reads 539.6 / 623.8 mV (ss_hot / ss_cold, nominal) against 403.8 / 480.0 with them | answered |
+
+## Review of the trained lane and the drawn block (R21-R36)
+
+"CI run of 1e394a4" is .ci/run on a clean clone of commit 1e394a4 (2026-12-20, empty HOME):
+`signoff run signoff/caimux.toml` at the four corners, txmux from its extraction in every bench
+that holds it, the lane 200 PRBS7 bits a corner at the codes the logic found on the model. Its
+figures are in the README's table. "Before" is the CI run of commit c025ef6, the run that review
+read. Test runs name the test; each new check was also run once on a scratch copy with its
+guarded term broken, and failed, as its row says. R26-R28, R31 and R34-R36 are circuit repairs
+and belong to the issue "The circuits at the slow corners"; they are open here.
+
+| finding | what it asks | answered by | state |
+|---|---|---|---|
+| R21 the statistical eye leaves out the channel's tail | every bit before the sampled one over the whole response, pre-cursors over a few UI; a test against exact enumeration | model/eye.py: Pulse.cursors counts every earlier bit the pulse's 64 ns window holds after the sample (about 240) and four pre-cursors (the pulse 2-5 UI before its peak reads at most 0.012 mV at the four corners and 29 codes); the bins' own spread is taken off the Gaussian term. model_vopen 187.1 / 180.8 / 183.7 / 193.4 mV before, 159.5 / 155.4 / 156.9 / 165.2 mV after (tt / ss_hot / ss_cold / ff_cold, model bench, CI run of 1e394a4); the open width at 1e-12 0.80 UI before (the old eye on the same pulses), 0.72 UI after; the best preset moved from 26 to 27 at ss_hot (26 elsewhere), and the lane took it: eye 172.5 to 175.3 mV, model_agreement 10.81 to 7.23 % at ss_hot. Tests (tests/test_model_eye.py): cursors at 6, 9 and 14 UI and one pre-cursor against all 16 patterns enumerated (within 0.1 mV; 0.007 mV off), a 58-cursor tail against its exact lattice distribution (0.0075 mV off); with the old indexing they are off by 59.4 and 24.1 mV and fail. A missing or garbled pulse (empty, NaN, a non-uniform or falling grid, mismatched lengths, t_bit off the grid, no positive value) is refused, nine cases | answered |
+| R22 the model's tests pass with the jitter deleted | the edge sample held to its closed form within 0.5 mV, so 1 ps and 4 ps fail at 2 ps | tests/test_model_eye.py test_edge_sample_matches_its_closed_form: on a linear edge with no other cursor within +-8 sigma_j, vopen = c0(tau) + 2 ndtri(BER) sqrt(sigma_n^2 + (slope sigma_j / 2)^2): the model reads within 0.005 mV of it at 2 ps (68.54 mV); the closed form at 1 ps and 4 ps is 80.10 and 41.99 mV; with sigma_j forced to 0 in ones_pdf the test is off by 17.4 mV and fails | answered |
+| R23 the lane passes with its output inverted | an inverted alignment counts as errors; the lane prints its polarity | benches/lanebench/prbs.py align matches in the sequence's own polarity only; the lane prints `polarity`: 1 at the four corners, 0 errors in 200 bits (CI run of 1e394a4). tests/test_lanebench.py: the synthetic far-end waveform with txp and txn exchanged reads 69 errors of 160 and polarity -1, an inverted sequence 80 or more errors; both read 0 errors and fail with the old comparison | answered |
+| R24 the training time is not checked against the bench's own count | the rtl bench holds the counter to its count of clk125 edges from go to train_done, within 2 | benches/rtl/harness.py counts clk125 edges from the go write to train_done; every training scenario (13 of 23) holds TCYC within 2 of it (nominal: TCYC 993, the bench's count 994; training_us 7.944 at tt, unchanged). On a copy whose counter runs only in TERM, 13 scenarios fail ("TCYC reads 40 cycles (0.320 us) against 994 clk125 edges") | answered |
+| R25 de-emphasis and idle at a code the part never uses | both benches at the logic's code at each corner | deemph and idle are command benches (benches/outstage/atcode.py) at the logic's termination code, trained on the corner's termination plant as rl and termcal are: tcode 16 / 28 / 23 / 5. deemph_zero 0.0657 / 0.0486 / 0.0637 / 0.0262 dB at tcode 16 before, 0.0657 / 0.0932 / 0.0760 / 0.0188 dB after; deemph_range 10.23 / 9.94 / 10.21 / 10.29 before, 10.23 / 9.97 / 10.22 / 10.28 dB after; steps within 0.002 dB; idle_diff 0 mV; idle_cm 4.69 / 10.68 / 5.76 / 2.67 before, 4.69 / 9.72 / 5.47 / 2.98 mV after (CI run of 1e394a4). model.term_code now refuses a training that did not finish or whose TERM ended in error, for every bench that takes its code. Code 0 at ss_hot keeps 0.007 dB of margin with today's over-corrected tail; at the design current it is R31's | answered; R31 open |
+| R26 the tails follow the bias source | a bias input whose loss into the source does not matter; tails within 5 % over the stated range | - | open (issue "The circuits at the slow corners") |
+| R27 the tails run out of headroom at the slow corners | restore it; each block bench prints Vds less Vdsat over a transient | - | open (same issue) |
+| R28 mux_vmin fails at a crossed corner on the drawn block | the crossed case as a row on the extraction | - (muxmm now clocks through cml_dly, R29, so that row's bench can follow it) | open (same issue) |
+| R29 muxmm clocks the muxes without the delay cell | muxmm clocks txmux through cml_dly, its data timed from ckm | benches/muxmm.sp: ck through cml_dly (5 fF a side) into txmux as txfinal does, ck_swap's select tied; the mux data from real fbmcml_latch stages whose inputs change 125 ps after the ckm edge that closes them. mux_vmin 342.7 mV (sample 2) before, 306.4 mV (sample 3) after at ss_hot; 395.5 before, 385.3 mV after at ss_cold (sample 2), worst of 50, txmux extracted (CI run of 1e394a4) | answered |
+| R30 benches drive the IP from ideal sources | each input through the impedance of the stage that drives it on chip | lane: d[15:0] through the kit's sky130_fd_sc_hd__inv_1 (the output stage of dfxtp_1, the logic's flops) with 20 fF of wire a bit: eye 182.8 / 172.5 / 187.3 / 193.4 mV before, 183.1 / 175.3 / 187.2 / 193.4 mV after (ss_hot also moved preset, R21), capture setup / hold unchanged within 0.01 ps. tree: the 1 GHz clock through clkinv_16 (the drive nearest cml2cmos's output inverter) and the words through inv_1: tree_order 0 errors; tree_valid 410.1 / 389.3 / 386.0 / 425.5 ps before (`signoff sim signoff/caimux.toml tree` on a copy of commit b4276e2, schematic), 411.4 / 363.1 / 397.0 / 430.1 ps after. muxout: clock and data through the output resistance of cml_dly's load (1.19 kohm) and of fbmcml_latch's load with its feedback device (1.06 kohm), the ss_hot values (the highest) at every corner, with txfinal's wire and latch loads: txmux_vmin 386.1 / 334.1 / 418.8 / 365.4 mV before, 380.2 / 331.1 / 419.0 / 362.7 after; txmux_ckm_skew -0.22 / -0.18 / -0.16 / -0.22 ps before, +0.41 / +0.60 / +0.54 / +0.27 ps after (ck_n carries 1.5 fF more than ck_p in the extraction; the ideal sources hid it). Figures: CI run of 1e394a4 | answered |
+| R31 the repairs' order makes deemph_zero fail at ss_hot | bias first, then deemph at the trained code and design current | - | open (issue "The circuits at the slow corners") |
+| R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch | answered; the flow's setup slack is issue 9's |
+| R33 edge_sel is a writable register | fixed at 1: the bit reads 1 and ignores writes, ck_swap's select tied, the bench writes 0 and reads 1 | rtl: CTRL's bit 5 reads 1 and ignores writes, ctrl_top's edge_sel output is tied to 1; lane/caimux_lane.sp ties ck_swap's select to vdd (the port is gone). rtl bench edge_sel_fixed: writes of 0 read back 1 and the output is 1 on every clk250 edge, in training and in register mode; it fails on the old logic. The lane prints the logic's edge_sel: 1 at the four corners | answered |
+| R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | - | open (issue "The circuits at the slow corners") |
+| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | - | open (same issue, and issue 9's release) |
+| R36 a duty code can stop the clock the logic runs on | no code stops the clock | - | open (same issue) |
