@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup layout layout-plot lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
+.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,15 @@ layout:
 PYTHON_EXE ?= python3
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# the logic through the stock OpenROAD flow and the kit's checks (flow/run.sh, in build/flow;
+# CI runs it as the signoff bench `flow`); docs/ctrl_top_layout.png from its GDS
+flow:
+	flow/run.sh
+
+flow-plot:
+	$(PYTHON_EXE) layout/plot.py build/flow/flow/results/sky130hd/ctrl_top/base/6_final.gds \
+	  docs/ctrl_top_layout.png 700 700
 
 test: setup layout
 	@mkdir -p build

@@ -71,17 +71,16 @@ def bits_of(value, n):
 TMAX = "10p"
 XTRTOL = 7
 
-# The stage that drives d[15:0] on chip. Every output of the logic is a flop output (ctrl_top),
-# and sky130_fd_sc_hd__dfxtp_1 drives Q through an inverter of nfet 0.65 um and pfet_hvt 1.0 um
-# at L 0.15, the devices of sky130_fd_sc_hd__inv_1: the stage d leaves the logic through while
-# the flow adds no port buffer (one it adds drives d in its place, and is then the cell to take
-# here). The PRBS flops' complement outputs feed it through dac_bridges, as the flop's inner
-# node does, so d keeps its polarity. It runs from its own source at vdd (the logic's supply),
-# so energy_pj_bit stays the lane's. 32 devices against the lane's thousands. Run alone into
-# d's 20 fF of wire and a tree input, it switches in 74-144 ps falling and 234-363 ps rising
-# (20-80 %) over the four corners, the slowest rise at ss_cold: the word still settles over
-# 3 ns before the tree captures it.
-DRIVER = "sky130_fd_sc_hd__inv_1"
+# The stage that drives d[15:0] on chip: the port buffer the logic's flow puts on each d16
+# output, sky130_fd_sc_hd__buf_2 (flow/config.mk names it; the routed netlist has it on all 16).
+# The PRBS flops' outputs feed it through dac_bridges with real edges. It runs from its own
+# source at vdd (the logic's supply), so energy_pj_bit stays the lane's. Run alone from an 80 ps
+# edge into d's 20 fF of wire and a tree input (cmos_ddrmux; benches/blocks/d_driver.sp at the
+# four corners), it switches in 50-91 ps falling
+# and 133-204 ps rising (20-80 %) over the four corners, the slowest rise at ss_cold
+# (inv_1, the flop's own output stage, which the lane took before the flow was built: 79-155
+# and 260-399 ps); the word settles well over 3 ns before the tree captures it.
+DRIVER = "sky130_fd_sc_hd__buf_2"
 
 
 def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=None,
@@ -109,7 +108,7 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           # the logic's output stage on d[15:0], a kit cell on the logic's own supply
           f"Vlogic vlogic 0 {vdd}"]
     L.append(prbs.kit_cell(DRIVER))
-    L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic"))
+    L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic", inverts=False))
     for name, value, n in (("tcode", codes["tcode"], 5), ("dcc_code", codes["dcc_code"] & 0x7F, 7),
                            ("post", codes["post"], 5)):
         for i, b in enumerate(bits_of(value, n)):

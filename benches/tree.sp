@@ -10,12 +10,10 @@
 *   48.0 and 58.4 ps (inv_12: 30.7/75.8 ps at tt, inv_16: 24.0/58.4 ps). An ideal 1 GHz clock
 *   (50 ps edges) of the opposite phase drives each inverter, so ck1g and ck1gb keep their
 *   polarity; 50 fF of spine on each.
-* - d0..d15: on chip the logic's output flip-flops (sky130_fd_sc_hd__dfxtp_1, whose Q leaves
-*   through an inverter of PMOS 1 um hvt and NMOS 0.65 um). Here each d comes from that same
-*   inverter as a cell, sky130_fd_sc_hd__inv_1, driven by the complement of the word bit: the
-*   five words of tests/cases/tree_words.in are launched by a d_state clocked on the rising
-*   edge of the tree's own clk250 (150 ps to the flip-flop's inner node, 50 ps edges; inv_1
-*   adds its own delay and edge into the tree's input pin).
+* - d0..d15: on chip the port buffers the logic's flow puts on d16, sky130_fd_sc_hd__buf_2
+*   (flow/config.mk), each driven by the word bit: the five words of tests/cases/tree_words.in
+*   are launched by a d_state clocked on the rising edge of the tree's own clk250 (150 ps to
+*   the buffer's input, 50 ps edges; buf_2 adds its own delay and edge into the tree's input).
 * The tree (lane/tree16to2.sp, a level: included here; signoff supplies its leaves cmos_div2
 * and cmos_ddrmux). ev and od each drive a cmos2cml-sized input (10 fF) plus 20 fF of wire.
 * No initial conditions: the dividers start from the operating point. 32 ns: 10 ns of
@@ -59,27 +57,27 @@ azero zero pd
 awords [zero] clkd zero [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15] words
 .model words d_state(clk_delay=150p reset_delay=1p
 + state_file="$ROOT/tests/cases/tree_words.in" reset_state=0)
-* the flip-flops' inner node: the complement of each bit (vdd for 0, 0 for 1)
+* each bit into its port buffer
 adac [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15]
 + [dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15] dacb
-.model dacb dac_bridge(out_low={vdd} out_high=0 t_rise=50p t_fall=50p)
-* the flip-flops' output inverters
-xq0 dn0 0 0 vdd vdd d0 sky130_fd_sc_hd__inv_1
-xq1 dn1 0 0 vdd vdd d1 sky130_fd_sc_hd__inv_1
-xq2 dn2 0 0 vdd vdd d2 sky130_fd_sc_hd__inv_1
-xq3 dn3 0 0 vdd vdd d3 sky130_fd_sc_hd__inv_1
-xq4 dn4 0 0 vdd vdd d4 sky130_fd_sc_hd__inv_1
-xq5 dn5 0 0 vdd vdd d5 sky130_fd_sc_hd__inv_1
-xq6 dn6 0 0 vdd vdd d6 sky130_fd_sc_hd__inv_1
-xq7 dn7 0 0 vdd vdd d7 sky130_fd_sc_hd__inv_1
-xq8 dn8 0 0 vdd vdd d8 sky130_fd_sc_hd__inv_1
-xq9 dn9 0 0 vdd vdd d9 sky130_fd_sc_hd__inv_1
-xq10 dn10 0 0 vdd vdd d10 sky130_fd_sc_hd__inv_1
-xq11 dn11 0 0 vdd vdd d11 sky130_fd_sc_hd__inv_1
-xq12 dn12 0 0 vdd vdd d12 sky130_fd_sc_hd__inv_1
-xq13 dn13 0 0 vdd vdd d13 sky130_fd_sc_hd__inv_1
-xq14 dn14 0 0 vdd vdd d14 sky130_fd_sc_hd__inv_1
-xq15 dn15 0 0 vdd vdd d15 sky130_fd_sc_hd__inv_1
+.model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* the port buffers
+xq0 dn0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
+xq1 dn1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
+xq2 dn2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
+xq3 dn3 0 0 vdd vdd d3 sky130_fd_sc_hd__buf_2
+xq4 dn4 0 0 vdd vdd d4 sky130_fd_sc_hd__buf_2
+xq5 dn5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_2
+xq6 dn6 0 0 vdd vdd d6 sky130_fd_sc_hd__buf_2
+xq7 dn7 0 0 vdd vdd d7 sky130_fd_sc_hd__buf_2
+xq8 dn8 0 0 vdd vdd d8 sky130_fd_sc_hd__buf_2
+xq9 dn9 0 0 vdd vdd d9 sky130_fd_sc_hd__buf_2
+xq10 dn10 0 0 vdd vdd d10 sky130_fd_sc_hd__buf_2
+xq11 dn11 0 0 vdd vdd d11 sky130_fd_sc_hd__buf_2
+xq12 dn12 0 0 vdd vdd d12 sky130_fd_sc_hd__buf_2
+xq13 dn13 0 0 vdd vdd d13 sky130_fd_sc_hd__buf_2
+xq14 dn14 0 0 vdd vdd d14 sky130_fd_sc_hd__buf_2
+xq15 dn15 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 tran 5p 32n 0 20p

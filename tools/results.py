@@ -29,7 +29,7 @@ END = "<!-- end of results -->"
 SOURCE = {"channel": "ladder vs scikit-rf network", "lane": "schematic, wire loads",
           "lane.model_error_pct": "model against the schematic lane",
           "model": "model (schematic blocks, channel network)", "rtl": "RTL on Icarus, loop plant",
-          "rl": "schematic, wire loads"}
+          "rl": "schematic, wire loads", "flow": "OpenROAD flow, sky130hd, routed"}
 EXTRACTED = {"prbs7_errors", "eye_height_slow", "eye_width_slow"}
 SPEC_DIRS = []   # the run folders' spec directories, for the cells each run simulated
 
@@ -114,6 +114,7 @@ def main():
             "", "| corner | " + " | ".join(LANE_KEYS) + " |", "|---" * (len(LANE_KEYS) + 1) + "|"]
     for c in corners:
         out.append(f"| {c} | " + " | ".join(lane.get((c, k), "-") for k in LANE_KEYS) + " |")
+    out += flow_line(dirs)
     if txmux is not None:
         out += txmux_table(txmux)
     out += ["", END]
@@ -144,6 +145,32 @@ def line_of(s, limit, unit, xs, where, bench, lane, pending):
         source += "; txmux extracted"
     return (f"| {s['name']} | {limit} {unit} | {value} {unit} | {where} "
             f"| {source} | {bits} | {state} |")
+
+
+def flow_line(spec_dirs):
+    """The logic's build in one sentence, from the flow bench's command.log (flow/run.sh's
+    name = number lines); a run without it stops the script."""
+    keys = ("cells", "cell_area_um2", "die_width_um", "die_height_um", "utilization_pct",
+            "setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
+            "hold_slack_fast_ns")
+    for d in spec_dirs:
+        for log in sorted(Path(d).glob("flow/*/command.log")):
+            got = dict(re.findall(r"^(\w+) = (\S+)$", log.read_text(), re.M))
+            missing = [k for k in keys if k not in got]
+            if missing:
+                sys.exit(f"results: {log} lacks {', '.join(missing)}")
+            g = {k: float(got[k]) for k in keys}
+            return ["", f"The logic, ctrl_top, through the stock OpenROAD flow on sky130hd (bench "
+                    f"flow, flow/run.sh, same run): {int(g['cells'])} standard cells (fill, tap "
+                    f"and decap cells aside), {g['cell_area_um2']:.0f} um2 of cells in a "
+                    f"{g['die_width_um']:.1f} x {g['die_height_um']:.1f} um die "
+                    f"({g['utilization_pct']:.1f} % of the core); setup slack "
+                    f"{g['setup_slack_slow_ns']:.3f} / {g['setup_slack_fast_ns']:.3f} ns and hold "
+                    f"slack {g['hold_slack_slow_ns']:.3f} / {g['hold_slack_fast_ns']:.3f} ns at the "
+                    "kit's slow / fast Liberty (ss 100 C 1.60 V, ff -40 C 1.95 V) with 5 % derates "
+                    "and the flow's OpenRCX parasitics; DRC (Magic, drc(full)), LVS (netgen) and "
+                    "antenna in the table above."]
+    sys.exit("results: no flow bench log (spec/flow/*/command.log) in the runs named")
 
 
 def txmux_table(run_dir):

@@ -19,6 +19,9 @@ The table (wrdata) holds time, ck1g, ev, od, clk250, clk125, vdd. Prints 'name =
   dly_ck{rise,fall}_{ev,od}_{min,max}_ps   ck1g edge to ev/od mid-supply crossing
   latency_ns    the clk250 rising edge that launches a word to the start of its d0 slot
   period_clk250_ns, period_clk125_ns
+  clk125_dly_{min,max}_ps   clk250 rising edge to the clk125 rising edge it makes (mid-supply,
+                every one after start-up): the divider's delay, the logic's clk125 source
+                latency against clk250 (flow/ctrl_top.sdc)
 Exits non-zero when the table is missing or a figure cannot be computed.
 """
 import os
@@ -144,10 +147,18 @@ def main():
     launch = [c250_r[j] for j in range(len(c250_r)) if (j + 1) % len(words) == w and c250_r[j] < t_slot]
     if launch:
         print(f'latency_ns = {(t_slot - launch[-1])*1e9:.3f}')
+    rise = {}
     for name, v in (('clk250', c250), ('clk125', c125)):
         r = crossings(t, v, vh, +1)
-        r = r[r > T_SKIP]
-        print(f'period_{name}_ns = {np.mean(np.diff(r))*1e9:.3f}')
+        rise[name] = r[r > T_SKIP]
+        print(f'period_{name}_ns = {np.mean(np.diff(rise[name]))*1e9:.3f}')
+    # each clk125 rise comes from the latest clk250 rise before it (less than a clk250 period)
+    dly = [x - rise['clk250'][rise['clk250'] < x][-1] for x in rise['clk125']
+           if np.any(rise['clk250'] < x)]
+    if not dly or max(dly) > 2e-9:
+        sys.exit('tree16to2_check: no clk125 rising edge within half a clk250 period of a clk250 one')
+    print(f'clk125_dly_min_ps = {min(dly)*1e12:.1f}')
+    print(f'clk125_dly_max_ps = {max(dly)*1e12:.1f}')
 
 
 main()

@@ -41,14 +41,14 @@ def word_terms():
 
 
 def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d", driver=None,
-                  supply="vdd"):
+                  supply="vdd", inverts=False):
     """XSPICE netlist lines: 16 flip-flops on the rising edge of `clk` driving d0..d15.
 
-    With driver (a kit inverter's subcircuit name, ports A VGND VNB VPB VPWR Y, powered from
-    `supply`), each flop's complement output goes through a dac_bridge with real edges into the
-    inverter, which drives d: the word then leaves through the output stage of a flop of the
-    kit, with its impedance, and keeps its polarity. Without it the dac_bridges drive d
-    directly, with no source impedance."""
+    With driver (a kit cell's subcircuit name, one input and one output, ports A VGND VNB VPB
+    VPWR and X or Y, powered from `supply`), each flop's output goes through a dac_bridge with
+    real edges into that cell, which drives d with its own impedance: the flop's true output
+    into a buffer, its complement into an inverter (inverts=True), so d keeps its polarity.
+    Without it the dac_bridges drive d directly, with no source impedance."""
     L = ["* PRBS7 source, 16 bits a word, clocked by the lane's clk250 (benches/lanebench/prbs.py)",
          f".model prbs_adc adc_bridge(in_low={0.3*vdd:.3f} in_high={0.7*vdd:.3f} rise_delay=1e-12 fall_delay=1e-12)",
          f".model prbs_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={t_edge_ps}p t_fall={t_edge_ps}p)",
@@ -68,7 +68,7 @@ def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d", 
         setpin = "prbs_dinit" if i == WORD - 1 else "NULL"
         L.append(f"Aprbs_ff{i} prbs_n{i} prbs_dclk {setpin} NULL prbs_q{i} prbs_qb{i} prbs_ff")
         if driver:
-            L.append(f"Aprbs_d{i} [prbs_qb{i}] [{prefix}{i}_b] prbs_dac")
+            L.append(f"Aprbs_d{i} [prbs_q{'b' if inverts else ''}{i}] [{prefix}{i}_b] prbs_dac")
             L.append(f"Xprbs_o{i} {prefix}{i}_b 0 0 {supply} {supply} {prefix}{i} {driver}")
         else:
             L.append(f"Aprbs_d{i} [prbs_q{i}] [{prefix}{i}] prbs_dac")

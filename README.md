@@ -17,7 +17,9 @@ that holds it; the logic (SystemVerilog, rtl/) trains termination and duty on th
 model of the lane at each corner (model/), and the whole transistor lane carries PRBS7 through
 the channel at each corner with the codes the logic found. Outside CI, the logic's TERM and DCC
 searches also close on the transistor blocks in one run (`make dccloop`; docs/review.md, R16).
-Not built yet: the logic's OpenROAD flow; signoff/pending lists it.
+The logic is built by the stock OpenROAD flow on sky130hd and checked there (flow/: timing at
+the kit's slow and fast Liberty, Magic's DRC, LVS in netgen, antenna). docs/datasheet.md is the
+IP's datasheet, its tables from the CI run named in it.
 
 ## Block diagram
 
@@ -196,6 +198,9 @@ docs/design.md.
   through kit inverters), rtl (the logic on Icarus through cocotb against the loops' plant: 23
   scenarios, the training-cycle counter held to the bench's own count of clk125 edges), channel,
   and the calibration benches named in signoff/caimux.toml.
+- flow (flow/run.sh): ctrl_top through the stock OpenROAD flow, then its setup and hold slack
+  (worst over the slow and fast Liberty, and each), Magic's DRC errors, netgen's LVS mismatches,
+  antenna violations, cells and area (docs/design.md, "Logic's build").
 - divstart_x (benches/blocks/divstart.py at ss, 1.71 V, 105 C with res and cap low, a crossed
   corner the bench sets itself): the lane's divider chain from both initial states, for the
   project's row div_start_crossed (fbdiv2 once stalled there; docs/failures.md).
@@ -203,7 +208,8 @@ docs/design.md.
 ## Commands
 
 This project needs `signoff`, the project's sign-off tool, ngspice with the SKY130 kit under
-PDK_ROOT, Magic, Icarus Verilog and Yosys. Only a run whose last line is **SIGNOFF PASS** is signed
+PDK_ROOT, Magic, netgen, Icarus Verilog, Yosys, and OpenROAD with its stock flow at FLOW_HOME
+(KLayout's Python, $PYTHON_EXE, for the layout plots only). Only a run whose last line is **SIGNOFF PASS** is signed
 off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending),
 which `make test` prints.
 
@@ -214,13 +220,15 @@ which `make test` prints.
   build/lane/eye_tt.png (`make lane CORNER=ss_hot` for another corner).
 - `make test` draws txmux (`make layout`: Magic runs layout/txmux.tcl into
   build/layout/txmux.gds), runs `signoff run signoff/caimux.toml` (every bench at every corner,
-  and the planted faults) and `signoff run signoff/txmux.toml` (the drawn block alone: DRC, LVS,
+  the logic's OpenROAD flow and its checks, and the planted faults) and `signoff run signoff/txmux.toml` (the drawn block alone: DRC, LVS,
   extraction, its rows at every corner, its planted fault), the project's Python tests
   (tests/), then prints signoff/pending. .ci/run calls it. Magic is needed besides the tools
   above.
 
 Other targets: `make layout` (the drawn block alone), `make layout-plot` (docs/txmux_layout.png
-from its GDS, with KLayout's Python: `make layout-plot PYTHON_EXE=$PYTHON_EXE`), `make rtl`
+from its GDS, with KLayout's Python: `make layout-plot PYTHON_EXE=$PYTHON_EXE`), `make flow` (the
+logic through the OpenROAD flow and its checks, in build/flow; about 5 minutes on 2 cores) and
+`make flow-plot` (docs/ctrl_top_layout.png from its GDS), `make rtl`
 (lint, synthesis check and the logic's bench), `make model` (the model
 at one corner), `make capture`, `make divstart` and `make crossed` (design runs outside CI at the
 four corners and the crossed ones, results in docs/), `make dccloop CORNER=tt DUTY=45` (the

@@ -231,6 +231,47 @@ any state.
   before it, d[0] first; it counts once 32 bits are in, and a single wrong bit counts 3 times
   (itself and the two taps that read it).
 
+## Logic's build (flow/)
+
+ctrl_top goes through the stock OpenROAD flow ($FLOW_HOME, platform sky130hd) by flow/run.sh
+(`make flow`, and the signoff bench `flow` in CI): flow/config.mk sets the design, its
+SystemVerilog (rtl/ without the bench's prbs_check, read by Yosys's read_slang), the SDC and
+the corners; flow/report.tcl, flow/magic_drc.tcl, flow/magic_ext.tcl and flow/lvs.tcl check
+the result; flow/figures.py prints the bench's figures and fails on a missing or unparsed
+report.
+
+- Corners: CORNERS = slow fast, the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty (both
+  outside the lane's 1.71-1.89 V, so pessimistic); the flow repairs setup and hold at both, with
+  5 % derates early and late (in the SDC) and 50 ps of setup and hold margin
+  (SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN). Synthesis maps to the typical Liberty.
+- Clocks (flow/ctrl_top.sdc): clk250 4 ns and clk125 8 ns on their ports, related; clk125's
+  source latency is the divider's clk250-to-clk125 delay as the tree bench prints it
+  (clk125_dly, 123.3 ps at ff_cold to 223.1 ps at ss_hot; `signoff sim signoff/caimux.toml tree`
+  at the four corners, schematic, 32 ns each). 50 ps of clock uncertainty. The clock ports are
+  driven as cmos_div2's output buffers drive them (inv_4's strength).
+- Ports: the word and the register bus (in) and rdata (out) have half a clk125 period each
+  outside, counted from the mean arrival of the built clk125 tree at ctrl_top's registers (the
+  switch's logic runs on the same clk125), by signoff's sdc.tcl (`at_mean_arrival`); the SDC is
+  read again after the tree is built (flow/post_cts.tcl: the flow's own repair after the tree is
+  replaced by one that first reads the SDC again). d16 is timed against clk250 at the port,
+  which is the edge tree16to2's first stage takes it on: 200 ps of setup (cmos_ddrmux at ss) and
+  60 ps before the edge for hold, so ctrl_top's clock-tree delay is spent from d16's budget.
+  rst_n, term_hi and dcc_hi are asynchronous (cut at their synchronisers' first flop); the
+  codes, controls, train_done and train_err are quasi-static and cut; cmp_clk is the
+  comparators' clock, whose decisions come back through sync2.
+- Port buffers: buf_2 on every port (BUFFER_PORTS_ARGS; the flow's default picks
+  clkdlybuf4s50_1). The routed netlist drives all 16 d16 bits through buf_2, and the lane and
+  tree benches drive the tree's d inputs through that cell.
+- Cells: the kit's list of cells whose layout fails its own DRC
+  (libs.tech/openlane/sky130_fd_sc_hd/drc_exclude.cells) is never placed (docs/failures.md:
+  a2111oi_0 failed Magic's licon.8a twice in the first build).
+- Checks: DRC is the kit's full deck in Magic (drc(full)) on the flow's GDS; LVS is netgen
+  (sky130A setup) between Magic's extraction of that GDS (devices and connectivity, no
+  parasitics) and the flow's netlist with its supplies, the cells from the kit's SPICE;
+  antenna is OpenROAD's check_antennas on the final routing (violating pins). Timing is
+  OpenSTA on the final database with the flow's OpenRCX parasitics (one extraction, at both
+  corners). The flow's own `make lvs` is not used (it fails as installed).
+
 ## ngspice runs
 
 - Every script that starts ngspice puts the kit's spinit in its run folder as .spiceinit

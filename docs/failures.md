@@ -468,3 +468,16 @@ order they were met on 2026-12-20.
   the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in that CI run
   (tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 / 3.94 ps) and is caught. The block
   keeps capacitance-only extraction, as "Known here" asks (section ngspice).
+
+## The logic's build (flow/, `make flow`)
+
+- **A kit cell that fails the kit's DRC.** The first build (flow/run.sh, working copy before
+  commit, ctrl_top 1,748 cells) read drc_errors = 2 in Magic's drc(full): licon.8a (poly overlap
+  of a poly contact under 0.08 um) inside two instances of sky130_fd_sc_hd__a2111oi_0, at
+  (31.4, 126.6) and (45.2, 36.5) um. Cause: the cell's own layout; the kit lists it, with others
+  of the same kind, in libs.tech/openlane/sky130_fd_sc_hd/drc_exclude.cells, which the stock
+  flow's platform does not read. Fix: flow/config.mk adds that list to DONT_USE_CELLS; the next
+  build (1,734 cells) read 0 errors, setup and hold slack 0.252 / 0.060 ns.
+- **Extraction for LVS that took minutes.** Magic's `extract all` of the routed GDS took 8 min
+  25 s, computing coupling capacitance that LVS does not use. Fix: `extract no all` first
+  (devices and connectivity only): 9 s, and netgen matched that extraction uniquely.
