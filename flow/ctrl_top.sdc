@@ -6,7 +6,8 @@
 # clk250 and clk125 come from one source: cmos_div2 halves clk250 into clk125, so every rising
 # clk125 edge follows a rising clk250 edge by the divider's delay. The pair is related (timed
 # against each other at both edges); clk125's source latency is that delay as the tree bench
-# reads it (clk125_dly, schematic, 32 ns a corner): 123.3 ps at ff_cold to 223.1 ps at ss_hot.
+# reads it (clk125_dly, schematic, 32 ns a corner, CI run of commit 6d14a0e): 123.3 ps at
+# ff_cold to 223.1 ps at ss_hot.
 create_clock -name clk250 -period 4.0 [get_ports clk250]
 create_clock -name clk125 -period 8.0 [get_ports clk125]
 set_clock_latency -source -early 0.123 [get_clocks clk125]

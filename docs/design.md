@@ -246,8 +246,8 @@ report.
   (SETUP_SLACK_MARGIN, HOLD_SLACK_MARGIN). Synthesis maps to the typical Liberty.
 - Clocks (flow/ctrl_top.sdc): clk250 4 ns and clk125 8 ns on their ports, related; clk125's
   source latency is the divider's clk250-to-clk125 delay as the tree bench prints it
-  (clk125_dly, 123.3 ps at ff_cold to 223.1 ps at ss_hot; `signoff sim signoff/caimux.toml tree`
-  at the four corners, schematic, 32 ns each). 50 ps of clock uncertainty. The clock ports are
+  (clk125_dly, 123.3 ps at ff_cold to 223.1 ps at ss_hot; tree bench at the four corners in the
+  CI run of commit 6d14a0e, schematic, 32 ns each). 50 ps of clock uncertainty. The clock ports are
   driven as cmos_div2's output buffers drive them (inv_4's strength).
 - Ports: the word and the register bus (in) and rdata (out) have half a clk125 period each
   outside, counted from the mean arrival of the built clk125 tree at ctrl_top's registers (the
@@ -271,6 +271,14 @@ report.
   antenna is OpenROAD's check_antennas on the final routing (violating pins). Timing is
   OpenSTA on the final database with the flow's OpenRCX parasitics (one extraction, at both
   corners). The flow's own `make lvs` is not used (it fails as installed).
+- Result (flow bench, CI run of commit 6d14a0e, routed layout): 1,734 standard cells (fill,
+  tap and decap aside), 17,700 um2 of cells in a 198.4 x 198.4 um die (46.8 % of the core);
+  setup slack 0.251 ns at slow (addr, half a clk125 period after the edge, through the
+  read's address decode into rdata's flops; the clk125-to-clk250 crossing in gear32to16, tog
+  through the half-select into d16's flops, has 0.301 ns) and 2.565 ns at fast; hold slack
+  0.253 / 0.060 ns (the fast corner's worst: a register write from wdata); Magic DRC 0, netgen
+  circuits match uniquely, 0 antenna violations. The stock flow took 343 s of the bench's wall
+  time on 2 cores, its checks 34 s.
 
 ## ngspice runs
 

@@ -73,7 +73,7 @@ and belong to the issue "The circuits at the slow corners"; they are open here.
 | R29 muxmm clocks the muxes without the delay cell | muxmm clocks txmux through cml_dly, its data timed from ckm | benches/muxmm.sp: ck through cml_dly (5 fF a side) into txmux as txfinal does, ck_swap's select tied; the mux data from real fbmcml_latch stages whose inputs change 125 ps after the ckm edge that closes them. mux_vmin 342.7 mV (sample 2) before, 306.4 mV (sample 3) after at ss_hot; 395.5 before, 385.3 mV after at ss_cold (sample 2), worst of 50, txmux extracted (CI run of 1e394a4) | answered |
 | R30 benches drive the IP from ideal sources | each input through the impedance of the stage that drives it on chip | lane: d[15:0] through the kit's sky130_fd_sc_hd__inv_1 (the output stage of dfxtp_1, the logic's flops) with 20 fF of wire a bit: eye 182.8 / 172.5 / 187.3 / 193.4 mV before, 183.1 / 175.3 / 187.2 / 193.4 mV after (ss_hot also moved preset, R21), capture setup / hold unchanged within 0.01 ps. tree: the 1 GHz clock through clkinv_16 (the drive nearest cml2cmos's output inverter) and the words through inv_1: tree_order 0 errors; tree_valid 410.1 / 389.3 / 386.0 / 425.5 ps before (`signoff sim signoff/caimux.toml tree` on a copy of commit b4276e2, schematic), 411.4 / 363.1 / 397.0 / 430.1 ps after. muxout: clock and data through the output resistance of cml_dly's load (1.19 kohm) and of fbmcml_latch's load with its feedback device (1.06 kohm), the ss_hot values (the highest) at every corner, with txfinal's wire and latch loads: txmux_vmin 386.1 / 334.1 / 418.8 / 365.4 mV before, 380.2 / 331.1 / 419.0 / 362.7 after; txmux_ckm_skew -0.22 / -0.18 / -0.16 / -0.22 ps before, +0.41 / +0.60 / +0.54 / +0.27 ps after (ck_n carries 1.5 fF more than ck_p in the extraction; the ideal sources hid it). Figures: CI run of 1e394a4 | answered |
 | R31 the repairs' order makes deemph_zero fail at ss_hot | bias first, then deemph at the trained code and design current | - | open (issue "The circuits at the slow corners") |
-| R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch | answered; the flow's setup slack is issue 9's |
+| R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch. The routed logic (flow bench, CI run of 6d14a0e): setup slack 0.251 ns at ss 100 C 1.60 V, its worst path addr through the read's decode into rdata's flops with half a clk125 period outside | answered |
 | R33 edge_sel is a writable register | fixed at 1: the bit reads 1 and ignores writes, ck_swap's select tied, the bench writes 0 and reads 1 | rtl: CTRL's bit 5 reads 1 and ignores writes, ctrl_top's edge_sel output is tied to 1; lane/caimux_lane.sp ties ck_swap's select to vdd (the port is gone). rtl bench edge_sel_fixed: writes of 0 read back 1 and the output is 1 on every clk250 edge, in training and in register mode; it fails on the old logic. The lane prints the logic's edge_sel: 1 at the four corners | answered |
 | R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | - | open (issue "The circuits at the slow corners") |
 | R35 the release has no route past a pending project row | new rows met, budget rows met or closed | - | open (same issue, and issue 9's release) |
