@@ -76,5 +76,5 @@ and belong to the issue "The circuits at the slow corners"; they are open here.
 | R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch. The routed logic (flow bench, CI run of 6d14a0e): setup slack 0.251 ns at ss 100 C 1.60 V, its worst path addr through the read's decode into rdata's flops with half a clk125 period outside | answered |
 | R33 edge_sel is a writable register | fixed at 1: the bit reads 1 and ignores writes, ck_swap's select tied, the bench writes 0 and reads 1 | rtl: CTRL's bit 5 reads 1 and ignores writes, ctrl_top's edge_sel output is tied to 1; lane/caimux_lane.sp ties ck_swap's select to vdd (the port is gone). rtl bench edge_sel_fixed: writes of 0 read back 1 and the output is 1 on every clk250 edge, in training and in register mode; it fails on the old logic. The lane prints the logic's edge_sel: 1 at the four corners | answered |
 | R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | - | open (issue "The circuits at the slow corners") |
-| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | - | open (same issue, and issue 9's release) |
+| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | `signoff run --release` of signoff/caimux.toml and signoff/txmux.toml on the CI clone of 6d14a0e: both SIGNOFF PASS (caimux 29 of 29 rows, 8 of 8 faults, 706 + 405 s; txmux 3 of 3 rows, 1 of 1 fault). The ten budget rows of signoff/pending are the project's own and not judged by it; the repairs' new rows do not exist yet | open for the repairs (the budget rows, the new rows) |
 | R36 a duty code can stop the clock the logic runs on | no code stops the clock | - | open (same issue) |
