@@ -35,7 +35,7 @@ report_checks -path_delay max -scenes slow -format full_clock_expanded -digits 3
 report_checks -path_delay min -scenes fast -format full_clock_expanded -digits 3 > $::env(FLOW_REPORTS)/hold_fast.rpt
 report_checks -path_delay min -scenes slow -format full_clock_expanded -digits 3 > $::env(FLOW_REPORTS)/hold_slow.rpt
 report_checks -path_delay max -scenes fast -format full_clock_expanded -digits 3 > $::env(FLOW_REPORTS)/setup_fast.rpt
-# every endpoint the SDC times must be timed: unconstrained ones other than the ports it cuts
+# slew, capacitance and fanout violators of the Liberty and the SDC, for the reader (empty when none)
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $::env(FLOW_REPORTS)/electrical.rpt
 
 # antenna: the router's own check on the final routing (its ANT-0001 and ANT-0002 lines count
