@@ -86,7 +86,7 @@ Interface timing, as the flow builds and times ctrl_top (flow/ctrl_top.sdc; slac
 build table below): the word and the register bus must be valid from 4 ns after a rising clk125
 edge (as it reaches ctrl_top's registers: the mean arrival of its clock tree) until the next,
 and rdata is valid within 4 ns of that edge; clk125 follows clk250 by the divider's delay
-(123-224 ps, tree bench); d16 settles at least 200 ps before the next clk250 edge at the lane's
+(123-224 ps; tree bench, schematic, CI run of commit 6d14a0e); d16 settles at least 200 ps before the next clk250 edge at the lane's
 tree and changes no earlier than 60 ps before it; rst_n, term_hi and dcc_hi are asynchronous;
 the codes and controls are static while the lane uses them. Every port but the two clocks has a
 buf_2 port buffer (the clocks enter the clock tree).
