@@ -4,7 +4,8 @@
 * deemph.step_min_db >= 0.1 (every code raises the de-emphasis).
 * The output stage of the lane (lane/outstage.sp: main predriver 40 then 140 units,
 * post 20 then 40, drv_out, term_seg and pad_esd on each pad, the lane's wire loads), biased by
-* bias_mirror from 100 uA through 1 Mohm as in the lane. The final muxes are ideal CML sources
+* bias_mirror from 100 uA with 1 Mohm, then 100 Mohm, of source impedance (the ends of the
+* datasheet's range; atcode.py runs the deck at each). The final muxes are ideal CML sources
 * (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main and the
 * same one UI later on post, from the operating point of a steady zero. Near-end load: the far
 * end without the channel, 50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
@@ -22,9 +23,9 @@
 .include $ROOT/lane/outstage.sp
 .option method=gear noinit
 Vdd vdd 0 {vdd}
-* bias as in the lane: 100 uA through 1 Mohm of source impedance into bias_mirror
+* bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
 Ibias 0 ibias 100u
-Rbias ibias 0 1meg
+Rbias ibias 0 {rbias}
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
 * final mux outputs: offsets on vdd (0 for a one on _p, -0.4 for a zero), 30 ps edges
 * main bits 0011110000 (bit 0 from 0 to 250 ps): rises at 0.5 ns, falls at 1.5 ns

@@ -3,7 +3,8 @@
 * Rows: idle.diff_mv <= 20 (differential output in idle), idle.cm_shift_mv <= 100 (common-mode
 * shift between active and idle).
 * The output stage of the lane (lane/outstage.sp), biased by bias_mirror from 100 uA
-* through 1 Mohm as in the lane, into the far end without the channel (50 ohm a side to
+* with 1 Mohm, then 100 Mohm, of source impedance (the ends of the datasheet's range;
+* atcode.py runs the deck at each), into the far end without the channel (50 ohm a side to
 * vdd - 0.4 V, 200 fF). Termination at the code the part runs at, the same in both states, so
 * that the shift is the driver's alone: benches/outstage/atcode.py (command bench idle) trains
 * the logic (rtl/) on the corner's termination plant (model.term_code, as the rl bench does)
@@ -17,9 +18,9 @@
 * idle - common mode active| over the codes and data states; a table line per case.
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
-* bias as in the lane: 100 uA through 1 Mohm of source impedance into bias_mirror
+* bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
 Ibias 0 ibias 100u
-Rbias ibias 0 1meg
+Rbias ibias 0 {rbias}
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
 * final mux outputs as offsets on vdd: a one is _p at vdd, _n at vdd - 0.4 (set in the loop)
 Vmp main_p vdd 0

@@ -26,6 +26,11 @@ Prints `name = number`:
   tcode_os_plus tcode_os_minus   the logic's code with +-OS_3SIGMA_MV in the plant, their
                       trip codes, and os_code_shift (the larger distance from tcode, LSB)
   zout_os_worst_ohm   the R(pad) farthest from 50 ohm over both states at those codes
+  tcode_m40c tcode_105c          the logic's code trained at this corner's process, supply and
+                      res/cap but at -40 C, and at 105 C (readings for the datasheet: a part
+                      trained cold and run hot, and the reverse; nothing is judged)
+  zout_m40c_code_at_105c_sink_ohm, _nosink_ohm   R(pad) at 105 C with the code trained at -40 C
+  zout_105c_code_at_m40c_sink_ohm, _nosink_ohm   R(pad) at -40 C with the code trained at 105 C
   cpu_s               CPU seconds of the whole bench (ngspice and Icarus)
 Exits non-zero when a run fails or a figure cannot be had.
 
@@ -36,6 +41,7 @@ run folder build/termcal/CORNER).
 import argparse
 import dataclasses
 import os
+import re
 import resource
 import sys
 import time
@@ -51,6 +57,33 @@ import zout  # noqa: E402
 # strongarm's offset for one decision, |mean| + 3 sigma: 4.03 mV (its offset bench, tt, 50
 # mismatch samples, sigma 1.33 mV), taken as 4 mV either way
 OS_3SIGMA_MV = 4.0
+
+
+def at_temp(header, temp, work):
+    """The corner's header with its one `.temp` line set to temp (C), written into work; the
+    process, supply, res/cap and model files as given. A header without exactly one `.temp`
+    line is refused (ValueError)."""
+    text = Path(header).read_text()
+    lines = text.splitlines()
+    hits = [i for i, ln in enumerate(lines) if re.match(r"^\.temp\s+\S+\s*$", ln.strip())]
+    if len(hits) != 1:
+        raise ValueError(f"{header}: {len(hits)} .temp lines, not one")
+    lines[hits[0]] = f".temp {temp}"
+    work.mkdir(parents=True, exist_ok=True)
+    out = work / f"header_{temp}c.spice"
+    out.write_text("\n".join(lines) + "\n")
+    return str(out)
+
+
+def crossed_temps(work, header, netlist, vdd):
+    """The code trained at -40 C and at 105 C (this corner's process, supply and res/cap), and
+    R(pad) in both output states at the other temperature with that code."""
+    hdr = {t: at_temp(header, t, work / "xtemp") for t in (-40, 105)}
+    code = {t: model.term_code(work / "xtemp" / f"term_{t}c", hdr[t], netlist, vdd)["tcode"]
+            for t in hdr}
+    tab = {t: zout.table(work / "xtemp" / f"zout_{t}c", hdr[t], netlist, vdd) for t in hdr}
+    return {"tcode_m40c": code[-40], "tcode_105c": code[105],
+            "at105": zout.zout_at(tab[105], code[-40]), "atm40": zout.zout_at(tab[-40], code[105])}
 
 
 def plot(path, tab, term, tcode, tag):
@@ -99,6 +132,7 @@ def main():
         for tag, os_mv in (("plus", OS_3SIGMA_MV), ("minus", -OS_3SIGMA_MV)):
             p = dataclasses.replace(plant, cmp_offset_mv=os_mv, name=f"termcal_os_{tag}")
             cases[tag] = loops.train(p, model.DUTY_IN, seed=1, work=work / f"train_os_{tag}")
+        xt = crossed_temps(work, header, netlist, vdd)
     except (model.SimulationError, zout.SimulationError, RuntimeError, OSError, ValueError,
             ImportError) as e:
         sys.exit(f"termcal: {e}")
@@ -131,6 +165,11 @@ def main():
         "trip_straight_os_minus": int(cases["minus"]["term_trips"][0]),
         "trip_swapped_os_minus": int(cases["minus"]["term_trips"][1]),
         "os_code_shift": shift, "zout_os_worst_ohm": worst,
+        "tcode_m40c": int(xt["tcode_m40c"]), "tcode_105c": int(xt["tcode_105c"]),
+        "zout_m40c_code_at_105c_sink_ohm": xt["at105"][0],
+        "zout_m40c_code_at_105c_nosink_ohm": xt["at105"][1],
+        "zout_105c_code_at_m40c_sink_ohm": xt["atm40"][0],
+        "zout_105c_code_at_m40c_nosink_ohm": xt["atm40"][1],
         "cpu_s": cpu,
     }
     for k, v in vals.items():

@@ -1,35 +1,21 @@
-* caimux_lane: the Caimux transmitter slice (a level: leaves and levels, plus wire loads).
-* Ports (codes spelled out bit by bit, LSB first):
-*   ck2g_p ck2g_n   2 GHz clock from the bench (45/55 duty, 50 ohm a side)
-*   ibias           100 uA reference into bias_mirror
-*   d0..d15         the 250 Mb/s word from the logic, d0 sent first; clk250 clk125 its clocks
-*   tcode0..4       termination code; dcc_code0..6 duty code (two's complement, positive
-*                   raises the duty at the muxes); post0..4 post-cursor units (0-28)
-*   idle            electrical idle
-*   swap rep_en cmp_clk rext term_hi dcc_hi: calibration ports (docs/design.md,
-*                   "Calibration"). rext: REXT = 400 ohm (8 x 50) from this pin to vdd,
-*                   off chip. rep_en turns term_rep's sinks on (TERM only). cmp_clk (CMOS) clocks
-*                   both strongarms; swap exchanges their inputs (and term_rep's two sinks):
-*                   ctrl inverts a swapped decision. term_hi = 1 (swap = 0): the replica reads
-*                   higher than REXT, more legs are needed (tcode up). dcc_hi = 1 (swap = 0):
-*                   the duty of ckm (ckm_p high) is above 50 %. Both hold the last decision
-*                   until the next rising cmp_clk. With cmp_clk = 0 and rep_en = 0 (register
-*                   mode) the calibration blocks draw no current.
-*   txp txn         the pads
-* No edge_sel port: ck_swap's select is tied high (edge_sel = 1, its crossed pair on), so fbdiv2
-* divides on the other edge of the buffered clock and ev/od sit 250 ps later against txfinal's
-* fixed capture edge: the one setting with capture margin at every corner (capture bench,
-* schematic: setup 96.0 ps at ss 1.71 V 105 C with res and cap low, its tightest; with the
-* select low the setup at tt is 6.5 ps). A select that changed while the lane runs would also
-* droop nb_div, which biases fbdiv2, for about 2 ns and could send a runt down the dividers
-* that clock the logic.
 .subckt caimux_lane ck2g_p ck2g_n ibias d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15  clk250 clk125
 + tcode0 tcode1 tcode2 tcode3 tcode4 dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4
 + dcc_code5 dcc_code6 post0 post1 post2 post3 post4 idle swap rep_en term_hi dcc_hi
 + cmp_clk rext txp txn vdd vss
+* The Caimux transmitter slice (a level: leaves and levels, plus wire loads). Ports, codes bit by
+* bit LSB first: ck2g_p ck2g_n the 2 GHz clock; ibias the 100 uA reference; d0..d15 the 250 Mb/s
+* word (d0 sent first) with clk250 clk125 its clocks; tcode0..4, dcc_code0..6 (two's complement,
+* positive raises the duty at the muxes), post0..4 (0-28), idle, swap, rep_en, cmp_clk CMOS;
+* term_hi dcc_hi CMOS decisions; rext to REXT = 400 ohm (8 x 50) off chip to vdd; txp txn pads.
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd vss bias_mirror
 Xckb ck2g_p ck2g_n ck_p ck_n dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4 dcc_code5
 + dcc_code6 nb_ck vdd vss ckbuf_dcc
+* ck_swap's select is tied high (edge_sel = 1, its crossed pair on): fbdiv2 divides on the
+* other edge of the buffered clock and ev/od sit 250 ps later against txfinal's fixed capture
+* edge, the one setting with capture margin at every corner (capture bench: setup 96.0 ps at
+* ss 1.71 V 105 C with res and cap low, the tightest). Tied, since a select that changed while
+* the lane runs would droop nb_div, which biases fbdiv2, and could send a runt down the dividers
+* that clock the logic.
 Xsw ck_p ck_n vdd ckd_p ckd_n nb_div vdd vss ck_swap
 Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd vss fbdiv2
 Xc2c c1g_p c1g_n ck1g ck1gb nb_c2c vdd vss cml2cmos
@@ -43,7 +29,11 @@ Xout main_p main_n post_p post_n idle post0 post1 post2 post3 post4 tcode0 tcode
 * pins, each read by a strongarm. term_rep's two sinks (20 unit tail devices each) take their
 * gate from nb_drv: a DC gate load only (~0.4 pF of gate on a line that already holds drv_out's
 * tails and its own decoupling), and the sinks are then ratios of the same unit as drv_out's
-* 16 mA, which sets the pad's drop the replica copies
+* 16 mA, which sets the pad's drop the replica copies. rep_en turns term_rep's sinks on (TERM
+* only); cmp_clk clocks both strongarms; swap exchanges their inputs and term_rep's two sinks.
+* term_hi = 1 (swap = 0): the replica reads higher than REXT, more legs are needed (tcode up).
+* dcc_hi = 1 (swap = 0): the duty of ckm (ckm_p high) is above 50 %. Both hold the last decision
+* until the next rising cmp_clk; with cmp_clk = 0 and rep_en = 0 the calibration draws nothing.
 Xrep rext tcode0 tcode1 tcode2 tcode3 tcode4 rep_en swap vrep nb_drv vdd vss term_rep
 Xcmt rext vrep cmp_clk swap term_hi term_hib vdd vss strongarm
 Xdrc ckm_p ckm_n fdc_p fdc_n vdd vss dcc_rc

@@ -16,8 +16,10 @@
 * inverters' switching; 0.82-0.95 mA in all at 1 GHz into 2 x 80 fF (cml2cmos bench).
 * Every device L=0.15 unless noted; junctions ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt cml2cmos a_p a_n y yb nb vdd vss
-* tail: 2 unit devices (W=2 L=0.5 each, 50 uA at nb) = 100 uA
-xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 2 unit devices of the clock and data family (W=10 L=0.5 each, 50 uA at nb) = 100 uA;
+* cml2cmos.sp reads the drain >= 314 mV above Vdsat at ss_cold with the data-level input, the
+* tightest slow corner, and >= 198 mV with the input at the 1.0-1.4 V clock level (ss_cold)
+xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * input pair, W=4: 0.4 V per side (0.4 V differential at the crossing region) steers the
 * 100 uA fully; drains sit at vdd - Vsg(pmos diode) ~ 1.1 V, enough for an input common
 * mode of 1.6 V to keep the pair near saturation

@@ -4,7 +4,8 @@
 * through an always-on transmission gate and one inverter, so the gates cross at the same time
 * (a plain inverter/no-inverter split would skew them by one inverter).
 * Pair: NMOS W=8 steering a tail of 16 unit devices at nb (16 x 50 uA = 0.8 mA) into two
-* res_high_po loads of ~500 ohm (0.8 mA x 500 ohm = 0.4 V), each output loaded by an fbMCML
+* res_high_po loads of ~500 ohm (0.8 mA x 500 ohm = 0.4 V; cmos2cml.sp: 0.44 V a side at tt,
+* 0.40-0.53 V at the slow and crossed corners), each output loaded by an fbMCML
 * latch input (~20 fF) and 20 fF of wire: tau ~ 500 ohm x 50 fF = 25 ps.
 * Current: 0.8 mA tail + the inverters' switching.
 * MOSFETs L=0.15 unless noted; junctions ad=as=W*0.29, pd=ps=2*(W+0.29).
@@ -24,12 +25,16 @@ xtgn a2 vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58
 xtgp a2 vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi3p gn a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xi3n gn a2 vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
-* pair W=8: with its gate at vdd it carries 0.8 mA at Vgs ~0.75 V, so the tail node stays
-* near 1 V, well above the tail device's saturation voltage
+* pair W=8: with its gate at vdd it carries 0.8 mA at Vgs ~0.75 V, so the tail node stays near
+* 1 V between transitions; it dips at each crossing of the gates (to 0.42 V at ss_hot)
 xmp y_n gp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmn y_p gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* tail: 16 unit devices (W=2 L=0.5 each, 50 uA at nb) = 0.8 mA
-xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tail: 16 unit devices of the clock and data family (W=10 L=0.5 each, 50 uA at nb) = 0.8 mA;
+* its Vdsat is 0.16 V at ss 105 C (0.32 V for a W=2 unit, whose drain dipped into triode at each
+* crossing, -12 mV at ss_hot): cmos2cml.sp reads the drain >= 264 mV above Vdsat at ss_hot, the
+* tightest corner (322 ss_cold, 268 ss with res and cap low, 476 ss 1.89 V -40 C); its drain
+* capacitance slows the crossing (20-80 % edges 43-44 ps at tt, 30-36 with the W=2 unit)
+xt tail nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * loads: res_high_po W=2.85 L=3.1: ~385 ohm of body plus ~115 ohm of heads = ~500 ohm;
 * the wide unit keeps the heads a small part of the value
 xrp vdd y_p vss sky130_fd_pr__res_high_po w=2.85 l=3.1

@@ -1,18 +1,8 @@
-* cmos_div2: CMOS divide-by-two, toggles on the rising edge of ck.
-* Static C2MOS master-slave flip-flop fed from its own slave (toggle).
-*   master: clocked NOR2 of (sb, rst), transparent while ck low -> m (= s while rst low);
-*           mf = not m
-*   slave : two clocked inverters, transparent while ck high: s = not m, sb = not mf, so s and
-*           sb switch together on the rising edge and q = not s, qb = not sb are symmetric.
-*   The master has a clocked keeper, the slave a weak cross-coupled pair: every node is static
-*   and the ring of m, s, sb admits one state per clock phase, so it toggles from any
-*   power-up state (the bench starts it from the ngspice operating point).
-* The master drives the slave directly (no logic between the clocked stages), which makes the
-* pair insensitive to ck/ckb overlap (C2MOS): ck and ckb may be skewed by an inverter delay.
-* rst high holds m low, so the next rising edge sets s high and q low; no device fights.
-* Levels: CMOS, rail to rail. Ports: ck, ckb (complement of ck), q, qb outputs, rst (tie low).
-* Every device L=0.15 unless noted; junctions ad=as=W*0.29, pd=ps=2*(W+0.29).
 .subckt cmos_div2 ck ckb q qb rst vdd vss
+* CMOS divide-by-two, toggles on the rising edge of ck: a static C2MOS master-slave flip-flop fed
+* from its own slave, every node static, so it toggles from any power-up state. Levels: CMOS;
+* ck and ckb (its complement; skew of an inverter delay is tolerated); q qb outputs; rst (tie
+* low) high holds m low, so the next rising edge sets q low with no device fighting.
 * master: clocked NOR2(sb, rst) -> m, enabled while ck low (pmos gate ck, nmos gate ckb)
 * three series pmos: W=2 each so m rises within ~100 ps at ss_cold (500 ps available)
 xmp1 mp1 rst vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,7 +27,8 @@ xsp1 sp1 m vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps
 xsp2 s ckb sp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xsn2 s ck sn1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xsn1 sn1 m vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-* slave, sb side: the same clocked inverter from mf -> sb (sb also feeds the master)
+* slave, sb side: the same clocked inverter from mf -> sb (sb also feeds the master), so s and
+* sb switch together on the rising edge and q, qb are symmetric
 xtp1 tp1 mf vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtp2 sb ckb tp1 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xtn2 sb ck tn1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

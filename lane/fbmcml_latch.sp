@@ -8,12 +8,20 @@
 * leaves it off, so it serves as the paper's resistive MF in parallel with the load and
 * sets the DC gain with it (the bench measures 1.5-2.5).
 .subckt fbmcml_latch d_p d_n ck_p ck_n q_p q_n nb vdd vss
-* tail: 0.5 mA = 10 unit devices
-xmt t nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* clock pair: W=6, low Vgs at 0.5 mA so the tail keeps headroom and the clock's 0.35 V per
-* side switches it fully; no larger, it loads cml_buf
-xmc1 st ck_p t vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmc2 sh ck_n t vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* tail: 0.5 mA = 10 unit devices of the clock and data family (W=10 L=0.5, 50 uA each at nb).
+* Three devices stack on 1.71 V with the clock high at vdd-0.35 V (ss, res high), so the tail
+* keeps headroom only with a low Vdsat: the wide unit's is 0.16 V at ss 105 C (0.10 V at -40 C)
+* against the W=2 unit's 0.32 V, which left the tail in triode (its drain 0.31 V, 434 uA of 500).
+* fbmcml_latch_tb.sp reads the tail's drain >= 65.6 mV above Vdsat through both clock phases at
+* ss_hot, the tightest corner (121 ss_cold, 164 ss with res and cap low, 321 ss 1.89 V -40 C);
+* the W=2 unit read -93 mV there
+xmt t nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* clock pair: W=7: the tail node is the clock's crossing level less the pair's Vgs at half the
+* current, lowest at each clock edge; W=7 lifts it about 20 mV over W=6 (tail margin at ss_hot
+* 48 mV with W=6 in the sizing runs); no larger, it loads cml_buf (7 latches and 2 muxes on ckm:
+* cml_buf_tb.sp reads its edge 37.1 ps at ss_hot against the 40 ps budget; 40.6 ps with W=8)
+xmc1 st ck_p t vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmc2 sh ck_n t vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * track pair: W=6 gives gm for a DC gain near 2 with the load below
 xmd1 q_n d_p st vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmd2 q_p d_n st vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58

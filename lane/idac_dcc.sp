@@ -1,30 +1,23 @@
-* idac_dcc: 7-bit two's-complement current DAC on the outputs of ckbuf_dcc's first stage.
-* code6 is the sign bit; code0..code6 are CMOS levels (static, set by ctrl).
-*
-* Sign convention: a positive code pulls more current out of y_n than out of y_p, which raises
-* y_p - y_n; stage 2 of ckbuf_dcc limits, so the duty of ck_p (ck_p above ck_n) at ckbuf_dcc's
-* output rises. Differential current I(y_n) - I(y_p) = 2 x code x I, I = 12.5 uA
-* (25 uA a code step, -1.6 mA at code -64, +1.575 mA at code +63; zero at code 0).
-*
-* Every cell always steers its current to one side (no cell ever switches off), so the total
-* pulled is 128 x I = 1.6 mA at every code; two PMOS sources put 64 x I back into each side, so
-* the first stage's common mode does not move with the code (the pulled side's mean
-* current, not the code, sets the common mode). Weights (units of I): bits 0-5 pull 2^i from
-* y_n when 1 and from y_p when 0; bit 6 pulls 64 from y_p when 1 and from y_n when 0; one more
-* cell of 1 always pulls from y_p. Sum: I(y_n) - I(y_p) = (2u - 63) + 64(1 - 2 code6) - 1 = 2 code.
-*
-* The PMOS sources' drains (~0.3 pF each side) also slow stage 1's edge (tau ~ 50 ps), so that
-* an offset moves its zero crossing by a useful time; stage 2 then limits again.
-* Current: 1.6 mA (PMOS sources into the cells) + 50 uA local bias + 50 uA cell bias = 1.7 mA.
 .subckt idac_dcc y_p y_n code0 code1 code2 code3 code4 code5 code6 nb vdd vss
-* local bias: one unit tail device (50 uA at nb) into the PMOS diode pdl
-XMb1  pdl nb  vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS diode, m=4 of W=8 L=0.5 at 50 uA (12.5 uA each): same device as the CM sources below
-XMpd  pdl pdl vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 50 uA into nbl: four unit devices in a diode, so that one unit device at nbl carries I = 12.5 uA
-XMp1  nbl pdl vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 7-bit two's-complement current DAC on the outputs of ckbuf_dcc's first stage; code0..code6 are
+* CMOS and static, code6 the sign. I(y_n) - I(y_p) = 2 x code x I: a positive code raises
+* y_p - y_n, so the duty of ck_p at ckbuf_dcc's output rises. I comes from a resistor of the
+* loads' own poly, not from nb: port nb is unused and stays for ckbuf_dcc's wiring.
+* reference: R = res_high_po W=1 L=80 (about 26 kohm at tt, the loads' poly) from vdd into a
+* diode of four unit devices: 4 I = (vdd - Vgs(nbl)) / R, so the offset I x Rload does not follow
+* the poly's corner and temperature. L=80 sets the range: tb_ckbuf_dcc reads 8.18 % at ck at
+* ss_cold (code 0 to 63), the least (L=90 read 7.28 % once the CML tails took their W=10 unit);
+* ckpath_ends reads ckm at 24.4 % duty at code -64 from a 45 % clock at ss_hot, the shortest
+* pulse (and running)
+XR    vdd nbl vss sky130_fd_pr__res_high_po W=1 L=80
 XMnl  nbl nbl vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* common-mode sources: 64 x 12.5 uA = 800 uA into each side (m=64 of the diode's unit, 16x the diode)
+* four unit devices at nbl (4 I) into the PMOS diode pdl, m=4: one PMOS unit at pdl carries I
+XMb1  pdl nbl vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpd  pdl pdl vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* common-mode sources: 64 x I into each side (m=64 of the diode's unit, 16x the diode): every
+* cell always pulls 128 I in all, so stage 1's common mode does not move with the code. Their
+* drains (~0.3 pF a side) also slow stage 1's edge (tau ~ 50 ps), so that an offset moves its
+* zero crossing by a useful time
 XMcp  y_p pdl vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=64 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMcn  y_n pdl vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.5 m=64 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * code buffers: bb = not code, bt = code (two minimum inverters each: the code is static)
@@ -56,8 +49,9 @@ XP1_6 bb6 code6 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 XN1_6 bb6 code6 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP2_6 bt6 bb6 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN2_6 bt6 bb6 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* cells: 2^i unit devices at nbl (12.5 uA each, all cells from one device: exact ratios), and a
-* switch pair, W ~ 1 um per 50 uA at L=0.15 so that it drops < 0.3 V at its current
+* cells: 2^i unit devices at nbl (I each, all cells from one device: exact ratios), and a
+* switch pair, W ~ 1 um per 50 uA at L=0.15 so that it drops < 0.3 V at its current; bit i pulls
+* 2^i from y_n when 1 and from y_p when 0
 XMs0  s0 nbl vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMa0  y_n bt0 s0 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMb0  y_p bb0 s0 vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

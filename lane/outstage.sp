@@ -1,19 +1,14 @@
-* outstage: the lane's output stage as one level. caimux_lane instantiates it, and so do the
-* benches deemph, idle, rl, the zout table (benches/outstage/zout.py) and the model: two tapered
-* predriver stages a tap (main 40 then 140 units, post 20 then 40), drv_out, term_seg and
-* pad_esd on each pad. A level: leaves and wire loads
-* only; the leaves come from the signoff netlist (or lane/*.sp by hand).
-* Ports: main_p main_n post_p post_n  the final muxes' outputs (CML data level)
-*        idle                        electrical idle (CMOS), to all four predriver stages
-*        post0..post4                post-cursor units (CMOS, legal 0-28)
-*        t0..t4                      termination code (CMOS)
-*        txp txn                     the pads
-*        nb_prm nb_prp nb_drv        bias lines from bias_mirror
 .subckt outstage main_p main_n post_p post_n idle post0 post1 post2 post3 post4
 + t0 t1 t2 t3 t4 txp txn nb_prm nb_prp nb_drv vdd vss
+* The lane's output stage as one level (leaves and wire loads): two tapered predriver stages a
+* tap, drv_out, term_seg and pad_esd on each pad. caimux_lane, the benches deemph, idle, rl, the
+* zout table and the model instantiate it. Levels: main_p main_n post_p post_n at the CML data
+* level (from the final muxes); idle, post0..post4 (legal 0-28) and t0..t4 CMOS; txp txn the
+* pads; nb_prm nb_prp nb_drv bias lines from bias_mirror.
 * main tap: 2 mA stage, then the 7 mA stage that drives drv_out's 160 um pair (>= 4.5 mA
-* switches its 0.3 pF of gate within a quarter UI). 140 units, not 100: a sharper edge at the pair keeps the main tail node quiet
-* through a transition, so code 0 reads under 0.1 dB of de-emphasis (deemph bench, docs/failures.md)
+* switches its 0.3 pF of gate within a quarter UI). 140 units, not 100: a sharper edge at the
+* pair keeps the main tail node quiet through a transition, so code 0 reads 0.049 dB of
+* de-emphasis at ss_hot, the tightest (deemph)
 Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd vss predrv units=40
 Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd vss predrv units=140
 * post tap: 1 mA stage, then the 2 mA stage into the 60 um post pair (delay matched to main)

@@ -1,10 +1,8 @@
-* pad_esd: the pad's ESD diodes and pad metal, 200 fF at the output common mode (~1.4 V).
 .subckt pad_esd pad vdd vss
-* The kit's ESD diodes (the _esd subcircuits: the junction with a 1.1 ohm series resistor
-* outside it). The plain junction models carry rs = 600 uohm inside, a node so stiff that the
-* lane took about 9.5 Newton iterations a time point against 3.5 with these (benches/lane.py,
-* tt, 8 ns: docs/failures.md). The _esd subcircuit scales area by 1.54 inside, so area=32.47
-* draws the same 50 um2 junction as before.
+* The pad's ESD diodes and pad metal: 200 fF at the output common mode (~1.4 V).
+* The kit's ESD diode subcircuits (_esd: the junction with a 1.1 ohm series resistor outside
+* it): the plain junction models' 600 uohm inside made a node so stiff that the lane took about
+* three times its Newton iterations. _esd scales area by 1.54 inside: area=32.47 draws 50 um2.
 * pad to vss: n+ in p-well (anode p-well at vss, cathode at pad), 1.4 V reverse; 50 um2
 * (5 x 10 um) each: about 39 fF apiece at 1.4 V, the diode half of the 200 fF
 XDN vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=32.47 perim=30

@@ -1,50 +1,19 @@
-* strongarm: clocked StrongARM latch comparator with a swap port, then an SR latch (NOR).
-* Ports: inp inn (analog inputs), clk (CMOS cmp_clk, a few MHz to 12.5 MHz), swap (CMOS,
-* static during a comparison), q qb (CMOS decision), vdd vss.
-* Decision: on each rising clk, q = 1 when inp > inn (swap = 0), or when inn > inp (swap = 1);
-* q and qb hold that decision until the next rising clk (the SR latch keeps it through the
-* precharge while clk is low). ctrl inverts the swapped decision itself.
-*
-* Input pair type: NMOS. Its inputs sit high, at the dcc_rc outputs (about vdd - 0.5 V) and at
-* the termination replica against REXT (about vdd - 0.4 V): 1.2-1.5 V over the corners. An NMOS
-* pair above a clocked tail has 1 V or more of Vgs there; a PMOS pair with its source at vdd
-* would see only 0.3-0.5 V of Vsg against a |Vtp| near 1 V (docs/design.md, fbMCML) and never
-* turn on. (A PMOS input suits a LOW common mode; this one is high.)
-*
-* Swap: transmission gates in front of the one comparator core exchange the inputs, so the
-* straight and swapped decisions see the same devices and the mean of the two trip points
-* cancels the core's offset. A crossed second
-* pair would carry its own offset and cancel nothing. The gates carry no DC current (they only
-* drive gates), so at rest their resistance adds no offset; during a decision it does, which
-* sets their size (below). The PMOS half conducts at this common mode (Vsg 1.2-1.5 V), the
-* NMOS half helps near the bottom of the range.
-*
-* Offset: the input pair is large (W=20 L=2, 40 um2 a device: the kit's NMOS mismatch of
-* 3.36 mV um gives 0.75 mV sigma for the pair) and the latch devices are referred to the input
-* through the pair's integration gain; the bench measures it over 50 mismatch samples. The
-* pair's common-mode kick at each clk rise, shared unevenly by mismatched gates and
-* reservoirs, adds about as much again: the raw offset is ~1.5 mV sigma, above the
-* aim of 2 mV at 3 sigma, and ctrl's mean of the straight and swapped trip
-* points cancels it to ~0.1 mV sigma (the bench prints both).
-* Kickback: at each decision the inputs take a common-mode kick (the pair's source falling)
-* and a differential one (its drains parting); the sources' capacitors absorb them (dcc_rc's
-* C2, REXT and the replica's low impedance) and the charge returns at precharge. Behind dcc_rc
-* it is ~7-8 mV peak-to-peak right after a decision and < 0.11 mV by the next one.
-* Current: none while clk is low (precharge, tail off) and none at rest after a decision; a
-* comparison draws 0.55-0.85 pC from vdd (7-11 uA at 12.5 MHz; the bench prints it).
-* Input load: ~0.45 pF a side (gate reservoirs and the pair's gate through the switches).
-* Power-up: the NOR latch is bistable; with no comparison yet, a simulator leaves it at its
-* symmetric point (q = qb ~ vdd/2), so a bench that never clocks it sets q apart with .ic.
 .subckt strongarm inp inn clk swap q qb vdd vss
+* Clocked StrongARM latch comparator with a swap port, then an SR latch (NOR). On each rising
+* clk, q = 1 when inp > inn (swap = 0) or when inn > inp (swap = 1); q qb hold it until the next
+* rising clk (ctrl inverts a swapped decision itself). Levels: inp inn analog, 1.2-1.5 V; clk
+* (cmp_clk, up to 12.5 MHz), swap (static during a comparison), q qb: CMOS. No current while clk
+* is low (precharge) or at rest after a decision.
 * --- swap: local inverter and two pairs of transmission gates (static control) ---
 * inverter for swapb; minimum size, drives four switch gates
 XIswp swapb swap vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIswn swapb swap vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* straight path (on when swap = 0): inp -> gp, inn -> gn. PMOS W=4 (~1 kohm at Vsg 1.3 V), NMOS
-* W=2: low resistance, because the pair's common-mode kick at each clk rise (its source node t
-* falls by ~1 V under ~0.3 pF of Cgs) relaxes through these switches while the core decides,
-* and a difference between the two switches' resistances becomes an offset that swapping does
-* not cancel (each input path goes through other switches when swapped; docs/failures.md)
+* straight path (on when swap = 0): inp -> gp, inn -> gn. Gates in front of the one core, so the
+* straight and swapped decisions see the same devices and their mean cancels the core's offset;
+* the PMOS half conducts at this common mode, the NMOS half helps near the bottom. PMOS W=4
+* (~1 kohm at Vsg 1.3 V), NMOS W=2: low resistance, because the pair's common-mode kick at each
+* clk rise (t falls by ~1 V under ~0.3 pF of Cgs) relaxes through these switches while the core
+* decides, and a difference between their resistances is an offset that swapping does not cancel
 XSp1 gp swap inp vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XSn1 gp swapb inp vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSp2 gn swap inn vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -63,14 +32,15 @@ XCgn vss gn vss vss sky130_fd_pr__nfet_01v8 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=
 * --- StrongARM core ---
 * clocked tail: W=8 L=0.15, a switch (Vgs = vdd) that leaves the pair's sources near vss
 XMt  t clk vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair: W=20 L=2 for offset (0.75 mV sigma from the pair alone) and a moderate Vov, so
-* its gm/I is high and the latch devices' offsets are divided by a gain of several; one
-* device each (no m=), so the kit's mismatch scales with the whole area
+* input pair: NMOS, since the inputs sit high (a PMOS pair with its source at vdd would see only
+* 0.3-0.5 V of Vsg against |Vtp| near 1 V). W=20 L=2 for offset (0.75 mV sigma from the pair
+* alone) and a moderate Vov, so its gm/I is high and the latch devices' offsets are divided by a
+* gain of several; one device each (no m=), so the kit's mismatch scales with the whole area.
+* strongarm_offset (50 samples) reads ~0.1 mV sigma after ctrl's straight-and-swapped mean
 XM1  xp gp t vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2  xn gn t vss sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * NMOS cross pair: W=8 L=0.5 (4 um2), large for matching: its offset reaches the input divided
-* by the pair's gain of a few (W=4 L=0.3 gave 1.9 mV rms over ten samples, this 1.55 mV);
-* decisions stay under 1 ns against a comparison time of tens of ns
+* by the pair's gain of a few; decisions stay under 1 ns against a comparison time of tens of ns
 XM3  a b xp vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM4  b a xn vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PMOS cross pair: W=8 L=0.5, as the NMOS pair; it acts last, when the outputs are already apart
@@ -83,9 +53,8 @@ XM8  b clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM9  xp clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM10 xn clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * --- output: two equal inverters, then a NOR SR latch ---
-* The inverters give a and b the same load whatever the latch holds: a NAND latch on a and b
-* directly loaded them through Miller capacitance that depends on the stored state, and the
-* core kept its last decision for inputs up to about 1 mV (docs/failures.md). Minimum size.
+* The inverters give a and b the same load whatever the latch holds (a load that follows the
+* stored state keeps the core at its last decision for small inputs). Minimum size.
 XIap an a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIan an a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIbp bn b vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,39 +1,16 @@
-* term_rep: termination replica, a 1/M copy of term_seg leg by leg (M = 8), against REXT.
-* Ports: rext (the reference resistor REXT = M x 50 = 400 ohm, off chip, from this pin to vdd),
-*   t0..t4 (tcode, as term_seg), en (rep_en: 1 during TERM), swap (ctrl's swap, as strongarm's),
-*   vrep (the replica's bottom node, to strongarm), nb (bias: the gate line of the two current
-*   sinks), vdd vss.
-*   nb and swap: the sinks are the project's unit
-*   tail devices and take their gate from a bias_mirror line (docs/design.md, "Bias"); swap
-*   exchanges the two sinks between the replica and REXT together with strongarm's inputs, so
-*   that TERM's mean of the straight and swapped trip codes cancels the sinks' mismatch as it
-*   cancels the comparator's offset (the sinks' 1 sigma, 0.7-1.0 % over the corners, would
-*   otherwise enter the pad's resistance one for one: 2-3 % at 3 sigma of the 5 % budget;
-*   the mean leaves 0.08-0.16 % at 3 sigma).
-* A copy leg by leg, so the switches see the pad's Vgs: every leg of term_seg (one unit res_high_po W=0.69 L=5.8 in series with a
-* PMOS switch W=8 L=0.15, source at vdd) becomes here M = 8 units in series (so the poly heads
-* scale with the body) and a switch 1/8 as strong with its source at vdd; the same 58 always-on legs
-* and binary bit legs (1, 2, 4, 8, 16), the same local inverters' logic. Each leg carries 1/8 of
-* the pad leg's current, so every switch sees the pad's Vgs and Vds and every unit resistor 1/8
-* of the pad resistor's drop: R_rep = 8 x R(pad) at the same drop.
-* The switch is drawn W=1.12, not 8/8 = 1: the kit's narrow-width effect leaves eight W=1
-* switches at 0.86-0.90 of one W=8's current at the pad's Vgs and Vds over the four corners
-* (a leg 1.1-1.5 % high in resistance, since the switch is ~11 % of a leg); W=1.12 brings them
-* to 0.98-1.02, so each replica switch carries 1/8 of a pad switch's current at the same Vds.
-* Current: the replica and REXT are each fed by a sink of 20 unit tail devices (1 mA at nb,
-* 0.96-0.99 mA measured): the replica sits ~8 x 50 ohm x 1 mA = 0.4 V below vdd, the pad's drop
-* (the pad carries about 8 mA through ~50 ohm). strongarm compares vrep with rext: the replica
-* reads higher than REXT (more legs needed) when vrep < v(rext).
-* Choice of M = 8 (against 16): 1 mA a side (2 mA during TERM only, none after) against 0.5 mA;
-* the switch stays near W=1 (W=0.5 is deeper in the kit's narrow-width range, where Vth and
-* mobility move further from the pad's W=8, and the switch's share of a leg, ~11 %, would copy
-* less well); the sinks are 20 units each (10 at M = 16), so their mismatch, which enters the
-* replica's error one for one, is sqrt(2) smaller; and 712 units of resistor instead of 1424.
-* en low turns all cascode switches off: no current after TERM, vrep rises to vdd.
-* m= on the multi-unit devices carries mult= as well, so that the kit's mismatch (area x mult)
-* is that of m independent units, not of one unit copied m times.
 .subckt term_rep rext t0 t1 t2 t3 t4 en swap vrep nb vdd vss
-* base legs: 58 always on (switch gate at vss), as term_seg; switch W=1.12 with its source at vdd, then 8 unit resistors
+* Termination replica: a 1/M copy of term_seg leg by leg (M = 8), against REXT. Ports: rext
+* (REXT = M x 50 = 400 ohm off chip, from this pin to vdd); t0..t4 as term_seg; en (rep_en, 1
+* during TERM; 0 turns every cascode off and vrep rises to vdd); swap (ctrl's swap, as
+* strongarm's: exchanges the two sinks); vrep (the replica's bottom node, ~0.4 V below vdd, to
+* strongarm; below v(rext) the replica reads higher than REXT); nb (a bias_mirror line).
+* Each leg of term_seg becomes M = 8 unit resistors in series (the heads scale with the body)
+* and a switch 1/8 as strong with its source at vdd: every leg carries 1/8 of the pad leg's
+* current, so every switch sees the pad's Vgs and Vds and R_rep = 8 x R(pad). The switch is
+* W=1.12, not 1: the kit's narrow-width effect leaves eight W=1 switches weaker than one W=8,
+* and W=1.12 brings them to 0.98-1.02 of it over the four corners. m= also carries mult=, so
+* that the kit's mismatch is that of m independent units.
+* base legs: 58 always on (switch gate at vss), as term_seg; switch W=1.12, then 8 unit resistors
 XPB sB0 vss vdd vdd sky130_fd_pr__pfet_01v8 W=1.12 L=0.15 ad=0.325 as=0.325 pd=2.82 ps=2.82 m=58 mult=58
 XRB0 sB1 sB0 vss sky130_fd_pr__res_high_po w=0.69 l=5.8 m=58 mult=58
 XRB1 sB2 sB1 vss sky130_fd_pr__res_high_po w=0.69 l=5.8 m=58 mult=58
@@ -104,8 +81,10 @@ XIP3 g3 t3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XIN3 g3 t3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XIP4 g4 t4 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIN4 g4 t4 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* sinks: 20 unit tail devices each (W=2 L=0.5, 50 uA at nb: 1 mA), side by side; one feeds the
-* replica and the other REXT, and swap exchanges them. Drains ~0.8 V under the cascodes.
+* sinks: 20 unit tail devices each (W=2 L=0.5, 50 uA at nb: 1 mA, so the replica drops
+* ~8 x 50 ohm x 1 mA = 0.4 V, the pad's drop), side by side; one feeds the replica and the
+* other REXT, and swap exchanges them, so TERM's mean of the straight and swapped codes cancels
+* their mismatch: term_rep_tb leaves 0.08-0.16 % at 3 sigma. Drains ~0.8 V under the cascodes.
 XMs1 d1 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20
 XMs2 d2 nb vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=20 mult=20
 * selection: ga = en and not swap (sink 1 to the replica, sink 2 to REXT), gb = en and swap
@@ -125,10 +104,10 @@ XNbp2 gb swb nbb vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 
 XNbn1 gb enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNbn2 gb swb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * cascode switches (gate ga or gb at vdd when on): each sits in saturation with its source near
-* 0.8 V, so both sinks see the same Vds whatever the small difference between vrep and rext,
-* and nothing is added to the sinks' Vgs (a switch at their sources would drop ~30 mV and cut
-* the current ~30 %). W=10 L=0.15: Vov ~0.3 V at 1 mA, leaving ~0.4 V of Vds at ss (vrep
-* ~1.3 V). All four off at en = 0.
+* 0.8 V, so both sinks see the same Vds whatever the small difference between vrep and rext, and
+* nothing is added to the sinks' Vgs (a switch at their sources would drop ~30 mV and cut the
+* current ~30 %). W=10 L=0.15: Vov ~0.3 V at 1 mA, leaving ~0.4 V of Vds at ss (vrep ~1.3 V).
+* All four off at en = 0.
 XMc1a vrep ga d1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMc2a rext ga d2 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMc1b rext gb d1 vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

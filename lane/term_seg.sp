@@ -1,15 +1,12 @@
-* term_seg: segmented termination from pad to vdd, 5-bit code t4..t0 (t0 the LSB).
-* Every leg is one unit resistor (res_high_po W=0.69 L=5.8, ~3.26 kohm at tt) in series
-* with its PMOS switch (W=8, ~0.42 kohm at tt) with its source at vdd: ~3.7 kohm a leg.
-* 58 legs are always on (switch gate at vss) and bit b adds 2^b legs (on when t_b is high,
-* through a local inverter): 58 to 89 legs, R(pad) from ~63 to ~41 ohm at tt, a step of
-* 1.1-1.7 %; the range covers res_high_po at res low/high and -40..105 C (see the bench).
-* Heads scale with the legs since every leg is the same unit (term_rep copies it).
 .subckt term_seg pad t0 t1 t2 t3 t4 vdd vss
-* base legs: 58 always on (the low end of the range at ff_cold, res low)
+* Segmented termination from pad to vdd, 5-bit code t4..t0 (CMOS, static; t0 the LSB). Every leg
+* is one unit resistor (res_high_po W=0.69 L=5.8, ~3.26 kohm at tt) in series with its PMOS switch
+* (W=8, ~0.42 kohm at tt, source at vdd): ~3.7 kohm a leg, the same unit everywhere so the heads
+* scale with the legs (term_rep copies it). 58 legs always on, bit b adds 2^b: 58 to 89 legs.
+* base legs: 58 always on (switch gate at vss): the low end of the range, for ff_cold at res low
 XRB pad nb vss sky130_fd_pr__res_high_po w=0.69 l=5.8 m=58
 XPB nb vss vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=58
-* bit 0: 1 leg
+* bit 0: 1 leg, a step of 1.1-1.7 % of R(pad)
 XR0 pad n0 vss sky130_fd_pr__res_high_po w=0.69 l=5.8 m=1
 XP0 n0 g0 vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=1
 * bit 1: 2 legs

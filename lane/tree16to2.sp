@@ -1,30 +1,12 @@
-* tree16to2: CMOS 16:2 serialiser tree and its divider chain (level: leaves and wire loads).
-* Dividers (cmos_div2, toggle on the rising edge): ck1g (1 GHz) -> c500 -> clk250 -> clk125.
-* clk250 and clk125 are outputs for the logic; the logic launches d0..d15 on the rising edge
-* of clk250, and the first stage captures them on the next rising edge of clk250: d must
-* settle >= 200 ps before that edge (ss; 160 ps at tt), and the next word must not arrive
-* earlier than 60 ps before it (a launch on that same edge always arrives later).
-* Stages (cmos_ddrmux: y = a while ck high, b while ck low, a and b captured at ck rising):
-*   16:8 on clk250: f1..f8      f(k) = ddrmux(a=d(k-1), b=d(k+7))
-*    8:4 on c500  : p q r s     p = (f1, f5), q = (f2, f6), r = (f3, f7), s = (f4, f8)
-*    4:2 on ck1g  : ev od       ev = (p, r), od = (q, s)
-* ev and od change together on every edge of ck1g (2 Gb/s each): ev is the first bit and od
-* the second of each 500 ps pair. Serial order (slot = 500 ps pair; ck1g high in even
-* slots, low in odd ones):
-*   slot    0   1   2   3   4    5    6    7
-*   ev     d0  d2  d4  d6  d8  d10  d12  d14
-*   od     d1  d3  d5  d7  d9  d11  d13  d15
-* so the stream ev, od, ev, od, ... is d0, d1, ..., d15 of each word, d0 first in time.
-* Latency: let ck1g rising edge t0 produce (through xdiv1, xdiv2) the clk250 rising edge that
-* launches a word. Stage 1 captures it at t0 + 4 ck1g periods, stage 2 takes its first half at
-* t0 + 6, stage 3 at t0 + 7: d0 is on ev from the ck1g rising edge t0 + 7 periods (plus the 4:2
-* cell's ck1g-to-ev delay). This holds for whatever phase the dividers power up in.
-* Wire loads (docs/design.md): 20 fF on each divided clock net (they run across the tree and
-* clk250/clk125 leave it), 5 fF on each data net between stages. ck1g/ck1gb, d and ev/od
-* get theirs in the level above.
 .subckt tree16to2 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g ck1gb ev od
 + clk250 clk125 vdd vss
-* divider chain (rst tied low: the dividers start from any power-up state)
+* CMOS 16:2 serialiser tree and its divider chain (a level: leaves and wire loads). Levels:
+* CMOS. ck1g ck1gb in (1 GHz); d0..d15 launched by the logic on clk250's rising edge and
+* captured by the first stage on the next one; ev od out, changing together on every ck1g edge
+* (2 Gb/s each; the stream ev, od, ev, od, ... is d0 ... d15, d0 first); clk250 clk125 the
+* logic's clocks.
+* divider chain ck1g -> c500 -> clk250 -> clk125 (cmos_div2, toggle on the rising edge; rst
+* tied low: the dividers start from any power-up state)
 xdiv1 ck1g ck1gb c500 c500b vss vdd vss cmos_div2
 xdiv2 c500 c500b clk250 clk250b vss vdd vss cmos_div2
 xdiv3 clk250 clk250b clk125 clk125b vss vdd vss cmos_div2
@@ -37,15 +19,19 @@ xf5 d4 d12 clk250 clk250b f5 vdd vss cmos_ddrmux
 xf6 d5 d13 clk250 clk250b f6 vdd vss cmos_ddrmux
 xf7 d6 d14 clk250 clk250b f7 vdd vss cmos_ddrmux
 xf8 d7 d15 clk250 clk250b f8 vdd vss cmos_ddrmux
-* 8:4 on c500
+* each stage a cmos_ddrmux (y = a while ck high, b while ck low): 16:8 above, f(k) = (d(k-1),
+* d(k+7)); 8:4 on c500: p = (f1, f5), q = (f2, f6), r = (f3, f7), s = (f4, f8)
 xp f1 f5 c500 c500b p vdd vss cmos_ddrmux
 xq f2 f6 c500 c500b q vdd vss cmos_ddrmux
 xr f3 f7 c500 c500b r vdd vss cmos_ddrmux
 xs f4 f8 c500 c500b s vdd vss cmos_ddrmux
-* 4:2 on ck1g
+* 4:2 on ck1g: ev = (p, r), od = (q, s). In the 500 ps slots of ck1g (high in even slots) ev
+* carries d0 d2 ... d14 and od d1 d3 ... d15: ev the first bit and od the second of each pair
 xev p r ck1g ck1gb ev vdd vss cmos_ddrmux
 xod q s ck1g ck1gb od vdd vss cmos_ddrmux
-* wire loads
+* wire loads (docs/design.md): 20 fF on each divided clock net (they run across the tree and
+* clk250/clk125 leave it), 5 fF on each data net between stages; ck1g/ck1gb, d and ev/od get
+* theirs in the level above
 cw_c500 c500 vss 20f
 cw_c500b c500b vss 20f
 cw_clk250 clk250 vss 20f

@@ -5,18 +5,22 @@
 * main = ev while ck high, od while ck low; post = main one UI (250 ps) later:
 *   post a (ck high) = od path through one more latch transparent while ck low,
 *   post b (ck low)  = ev path through one more latch transparent while ck high.
-* ck_p/ck_n: any CML level or the bench clock; cml_dly delays it by about 107 ps (tt; 82 ps
-* ff_cold to 129 ps ss_hot) and cml_buf turns it into the clock level (vdd-0.3 V .. vdd-0.7 V)
+* ck_p/ck_n: any CML level or the bench clock; cml_dly delays it by about 112 ps (tt; 85 ps
+* ff_cold to 135 ps ss_hot) and cml_buf turns it into the clock level (vdd-0.3 V .. vdd-0.7 V)
 * on ckm_p/ckm_n, the latch and mux clock pins (for dcc_rc).
 * Capture phase (a fixed centring, docs/design.md "Clock phases and edge_sel"): with edge_sel = 1 at every
 * corner, cml_dly puts the capture edge (ckm falling) inside the ev/od window: setup and hold
-* >= 105 ps at the four corners and three crossed ones, 96 ps at ss with res and cap low, where
-* fbdiv2 runs only with a stronger latch hold pair (benches/blocks/capture.py, schematic, 50 %
-* bench clock). Without cml_dly, edge_sel = 1 left 0.1 ps at ss_hot and edge_sel = 0 11.5 ps
-* at ff_cold.
+* >= 106 ps at the four corners and three crossed ones (hold at ff 1.89 V -40 C with res and
+* cap high the least), 100.6 ps (setup) at ss with res and cap low, where fbdiv2 runs only with
+* a stronger latch hold pair and tails that keep their headroom (with W=2 tail units it stalled
+* there) (benches/blocks/capture.py, schematic, 50 % bench clock). Without cml_dly, edge_sel = 1
+* left 0.1 ps at ss_hot and edge_sel = 0 11.5 ps at ff_cold.
 * main, post: CML data level (vdd high, about 0.43 V per side low).
 * Currents: cml_dly 1 mA, cml_buf 3 mA, 7 latches x 0.5 mA, 2 muxes x 1 mA, 2 cmos2cml x 0.8 mA
-* = 11.1 mA.
+* = 11.1 mA by design; txfinal_tails.sp reads 10.7 mA at tt (10.3-11.0 mA over the corners).
+* Tails: txfinal_tails.sp reads every tail's drain >= 84 mV above Vdsat over both clock phases
+* at ss_hot, the tightest corner (the latches and muxes; >= 148 ss_cold, 158 ss with res and cap
+* low, 337 ss 1.89 V -40 C); cml_dly's first stage >= 162 mV, cml_buf >= 335, cmos2cml >= 263.
 .subckt txfinal ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb vdd vss
 * CMOS to CML at the flip-flops' inputs
 xcev ev evc_p evc_n nb vdd vss cmos2cml

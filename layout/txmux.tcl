@@ -12,10 +12,26 @@
 #   muxes and both sides of each pair. Each column stacks, from the vss rail up: tail row(s),
 #   the switching pair(s), the loads (res_high_po), and in the muxes the feedback PMOS (MF)
 #   in their own n-well under the vdd rail: tails and loads next to their pair.
+#   The tails are drawn one finger a unit device (W=10 L=0.5, the bias mirror's own unit: split
+#   into fingers under 7 um wide they would fall in another of the kit's model bins and leave
+#   the mirror's ratio): a mux's 20 in one row, the buffer's 60 in two rows of 30 (one row
+#   would be 48 um wide); the buffer's column is the taller one (its level-shift
+#   resistors sit above its loads) and sets the block's height, the vdd rail lying over their
+#   vdd heads. The muxes' spare height goes between the clock pair and the first data pair.
+# Clock and data kept apart: the clock pair's upper gate buses (ckm_p, ckm_n) face the data
+#   pair's lower ones (a_p, a_n) across a vss shield bus, 2.8 um apart, so that ckm_p and
+#   ckm_n couple alike onto each data input (0.02 fF at most, either of them, in Magic's
+#   extraction); with the two buses 0.38 um apart, ckm_n alone put 1.57 fF onto a_n.
+# Clock balance: both clock pairs (the buffer's and each mux's) draw the same pattern, so
+#   that each side of the clock loads its driver alike (muxout reads the spine's skew 0.0 ps
+#   at ss_hot; ckm_p against ckm_n 50.6 against 50.4 fF of wiring): each gate net has one bus
+#   next to its row and one outside it, with a vss shield bus beyond; each gate's own drain
+#   bus is the row's bus next to that gate's inner bus; the spine runs between two vss runs
+#   of metal3 at the same spacing.
 # Wiring: device terminals are the generator's metal1 stripes; every horizontal bus is metal2,
 #   every vertical run metal3, the clock spine included. A ptap guard ring (vss) surrounds
-#   the whole block, with a tap band down each gap and one across the buffer between its pair
-#   and its loads (every n-diffusion within 15 um of a tap, LU.2).
+#   the whole block, with a tap band down each gap and one across the buffer between its tails
+#   and its pair (every n-diffusion within 15 um of a tap, LU.2).
 # Rails: vdd and vss on metal2, 3 um wide, for the block's 5 mA (3 mA buffer, 1 mA a mux):
 #   1.7 mA/um at most against metal2's 2.8 mA/um (average, 90 C, the kit's tech LEF). DC runs
 #   are 0.8 um of metal3 with two or four via2 cuts (vrun), busy stripes two via1 cuts (mosrow).
@@ -109,8 +125,9 @@ proc mos {inst kind w l nf x y g s d} {
 # the gate buses below (bottom contacts) and above (top contacts), one per gate net, metal1
 # stubs from each contact down or up to its bus. With bar = 1 the bottom contacts of one gate
 # net are joined by a metal1 bar and a single stub (the tails, whose every finger has both).
+# order: the in-row buses' nets from the bottom up (default: as their stripes come, left first).
 set GAP 0.3
-proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}}} {
+proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}}} {
     global GAP BUSES
     set x $x0
     set st {}; set pads {}; set ylo 1e9; set yhi -1e9; set htop 0
@@ -123,7 +140,7 @@ proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}}} {
         set x [expr {$x+$cw+$GAP}]
     }
     # in-row buses
-    set nets {}
+    set nets $order
     foreach s $st { if {[lsearch $nets [lindex $s 1]] < 0} {lappend nets [lindex $s 1]} }
     set n [llength $nets]
     # two via1 cuts a stripe where the buses are 0.75 um apart or more (each cut is good for
@@ -264,32 +281,40 @@ proc pin {name layer x y} {
 # ==== floorplan ==========================================================================
 # x: ring 0-0.8 | main mux 1.3-23.3 | gap 23.3-27.3 | cml_buf 27.3-57.3 | gap 57.3-61.3 |
 #    post mux 61.3-83.3 | ring 83.8-84.6; the axis of symmetry at x = 42.3
-set XW 84.6 ; set AX 42.3 ; set YH 42.4
+# y: vss rail 0-3.0, vdd rail 49.3-52.3, ring 52.7-53.5
+set XW 84.6 ; set AX 42.3 ; set YH 53.5
 proc mx {x} { global XW; return [expr {$XW - $x}] }   ;# mirror about the axis
 proc XF {f x} { if {$f} {return [mx $x]} else {return $x} }
 
 # --- rows: the main mux's columns and its mirror (post) ----------------------------------
-# tail 20 x (2/0.5) between dummies; the clock pair ABBA (A = ck_p side) between dummies;
-# each data pair ABBA (A = the p input's device) between dummies; the load pair (one
-# generator cell, nx = 2); MF PMOS pair between dummies in one n-well.
+# tail 20 x (10/0.5), one finger a unit, between dummies; the clock pair ABBA (A = ck_p side)
+# between dummies; each data pair ABBA (A = the p input's device) between dummies; the load
+# pair (one generator cell, nx = 2); MF PMOS pair between dummies in one n-well.
 foreach {m xm0 pre ip in} {main 1.3 mm m main post 61.3 mp p post} {
     set xm1 [expr {$xm0 + 22.0}]
     set xc  [expr {$xm0 + 11.0}]
     set yp ${in}_p; set yn ${in}_n
     set ap ${ip}a_p; set an ${ip}a_n; set bp ${ip}b_p; set bn ${ip}b_n
-    # tail (y 4.4-7.32): the gate bar down to the shared nb bus
-    mosrow [list [list ${pre}_dt1 n 2 0.5 2 vss dummy dummy] \
-                 [list ${pre}_tail n 2 0.5 20 nb vss ${pre}_t] \
-                 [list ${pre}_dt2 n 2 0.5 2 vss dummy dummy]] \
+    # tail (y 4.4-15.32): the gate bar down to the shared nb bus
+    mosrow [list [list ${pre}_dt1 n 10 0.5 2 vss dummy dummy] \
+                 [list ${pre}_tail n 10 0.5 20 nb vss ${pre}_t] \
+                 [list ${pre}_dt2 n 10 0.5 2 vss dummy dummy]] \
         [expr {$xc - 10.215}] 4.4 $xm0 $xm1 1 {3.55} {} {b}
-    # clock pair (y 9.0-12.92), W = 12 a side as 2 x (nf 2 x 3)
-    set A [list n 3 0.15 2 ckm_p ${pre}_t ${pre}_sa]
-    set B [list n 3 0.15 2 ckm_n ${pre}_t ${pre}_sb]
-    mosrow [list [list ${pre}_dc1 n 3 0.15 2 vss dummy dummy] [concat ${pre}_ca1 $A] [concat ${pre}_cb1 $B] \
-                 [concat ${pre}_cb2 $B] [concat ${pre}_ca2 $A] [list ${pre}_dc2 n 3 0.15 2 vss dummy dummy]] \
-        [expr {$xc - 4.5}] 9.0 $xm0 $xm1
-    # data pair a (y 15.7-19.12) and b (y 21.9-25.32), W = 10 a side as 2 x (nf 2 x 2.5)
-    foreach {row y0 p n s} [list a 15.7 $ap $an ${pre}_sa b 21.9 $bp $bn ${pre}_sb] {
+    # clock pair (y 17.5-21.92), W = 14 a side as 2 x (nf 2 x 3.5). Its gate buses, each side
+    # of the row a vss shield bus beyond them: below ckm_p next to the row and ckm_n outside,
+    # above the other way round, so that each clock net has one inner and one outer bus and
+    # both load the spine alike; in the row, sa's bus lowest (next to ckm_p's inner bus) and
+    # sb's highest (next to ckm_n's), so each gate couples alike onto its own drain
+    hrun vss $xm0 $xm1 15.85
+    set A [list n 3.5 0.15 2 ckm_p ${pre}_t ${pre}_sa]
+    set B [list n 3.5 0.15 2 ckm_n ${pre}_t ${pre}_sb]
+    mosrow [list [list ${pre}_dc1 n 3.5 0.15 2 vss dummy dummy] [concat ${pre}_ca1 $A] [concat ${pre}_cb1 $B] \
+                 [concat ${pre}_cb2 $B] [concat ${pre}_ca2 $A] [list ${pre}_dc2 n 3.5 0.15 2 vss dummy dummy]] \
+        [expr {$xc - 4.5}] 17.5 $xm0 $xm1 0 {} {22.97 22.37} {b t} [list ${pre}_sa ${pre}_t vss ${pre}_sb]
+    # the upper shield, between the clock's gate buses and data pair a's (a_n at 25.75)
+    hrun vss $xm0 $xm1 23.57
+    # data pair a (y 26.8-30.22) and b (y 33.0-36.42), W = 10 a side as 2 x (nf 2 x 2.5)
+    foreach {row y0 p n s} [list a 26.8 $ap $an ${pre}_sa b 33.0 $bp $bn ${pre}_sb] {
         set A [list n 2.5 0.15 2 $p $s $yn]
         set B [list n 2.5 0.15 2 $n $s $yp]
         mosrow [list [list ${pre}_d${row}1 n 2.5 0.15 2 vss dummy dummy] [concat ${pre}_${row}1 $A] \
@@ -297,104 +322,112 @@ foreach {m xm0 pre ip in} {main 1.3 mm m main post 61.3 mp p post} {
                      [list ${pre}_d${row}2 n 2.5 0.15 2 vss dummy dummy]] \
             [expr {$xc - 4.5}] $y0 $xm0 $xm1
     }
-    # loads (y 27.1-33.28): left head yp, right yn (mirrored in the post mux)
+    # loads (y 38.2-44.38): left head yp, right yn (mirrored in the post mux)
     if {$m eq "main"} {set l1 $yp; set l2 $yn} else {set l1 $yn; set l2 $yp}
-    respair ${pre}_rl 1p41 1.62 [expr {$xc - 1.65}] 27.1 $l1 $l2 vdd vdd
-    # MF PMOS (y 34.2-37.96), gates at vss through the bar below, in one n-well with its tap
+    respair ${pre}_rl 1p41 1.62 [expr {$xc - 1.65}] 38.2 $l1 $l2 vdd vdd
+    # MF PMOS (y 45.3-49.06), gates at vss through the bar below, in one n-well with its tap
     if {$m eq "main"} {set q1 $yp; set q2 $yn} else {set q1 $yn; set q2 $yp}
     mosrow [list [list ${pre}_dp1 p 2.75 0.3 2 vdd dummy dummy] [list ${pre}_mf1 p 2.75 0.3 2 vss vdd $q1] \
                  [list ${pre}_mf2 p 2.75 0.3 2 vss vdd $q2] [list ${pre}_dp2 p 2.75 0.3 2 vdd dummy dummy]] \
-        [expr {$xc - 4.11}] 34.2 $xm0 $xm1 1 {} {} {b}
-    R nwell [expr {$xc - 4.6}] 33.95 [expr {$xc + 4.6}] 39.4
-    ntap [expr {$xc - 4.0}] 38.3 [expr {$xc + 4.0}] 39.1
-    for {set vx [expr {$xc - 3.6}]} {$vx <= $xc + 3.61} {set vx [expr {$vx + 0.8}]} { V1 $vx 38.7 }
+        [expr {$xc - 4.11}] 45.3 $xm0 $xm1 1 {} {} {b}
+    R nwell [expr {$xc - 4.6}] 45.05 [expr {$xc + 4.6}] 50.5
+    ntap [expr {$xc - 4.0}] 49.4 [expr {$xc + 4.0}] 50.2
+    for {set vx [expr {$xc - 3.6}]} {$vx <= $xc + 3.61} {set vx [expr {$vx + 0.8}]} { V1 $vx 49.8 }
 }
 
 # --- cml_buf (x 27.3-57.3) ----------------------------------------------------------------
 set xb0 27.3 ; set xb1 57.3
-# tail 60 x (2/0.5) in two rows of 30 between dummies; the lower row's gate bar to the nb bus
-# below, the upper row's to its own nb bus above (y 11.17)
-mosrow [list [list cb_dt1 n 2 0.5 2 vss dummy dummy] [list cb_tail1 n 2 0.5 30 nb vss cb_t] \
-             [list cb_dt2 n 2 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 4.4 $xb0 $xb1 1 {3.55} {} {b}
-mosrow [list [list cb_dt3 n 2 0.5 2 vss dummy dummy] [list cb_tail2 n 2 0.5 30 nb vss cb_t] \
-             [list cb_dt4 n 2 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 7.8 $xb0 $xb1 1 {} {11.17} {t}
-# pair (y 12.9-18.82), W = 40 a side as 2 x (nf 4 x 5), ABBA; A = xm1 (gate ck_p, drain ckm_n)
-set A [list n 5 0.15 4 ck_p cb_t ckm_n]
-set B [list n 5 0.15 4 ck_n cb_t ckm_p]
-mosrow [list [list cb_dd1 n 5 0.15 2 vss dummy dummy] [concat cb_a1 $A] [concat cb_b1 $B] \
-             [concat cb_b2 $B] [concat cb_a2 $A] [list cb_dd2 n 5 0.15 2 vss dummy dummy]] \
-    [expr {$AX - 6.42}] 12.9 $xb0 $xb1
-# loads Rp | Rn (y 21.6-26.86): bottom heads ckm_p | ckm_n, top heads the shared node cb_x;
-# the level-shift pair RS (y 27.9-34.46): bottom heads cb_x, top vdd
-respair cb_rl 5p73 1.1 [expr {$AX - 5.97}] 21.6 ckm_p ckm_n cb_x cb_x
-respair cb_rs 5p73 2.4 [expr {$AX - 5.97}] 27.9 cb_x cb_x vdd vdd
+# tail 60 x (10/0.5), one finger a unit, in two rows of 30 between dummies; the lower row's
+# gate bar to the nb bus below, the upper row's to its own nb bus above (y 27.17), then a tap
+# band (y 27.6-28.4) for the upper row and the pair
+mosrow [list [list cb_dt1 n 10 0.5 2 vss dummy dummy] [list cb_tail1 n 10 0.5 30 nb vss cb_t] \
+             [list cb_dt2 n 10 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 4.4 $xb0 $xb1 1 {3.55} {} {b}
+mosrow [list [list cb_dt3 n 10 0.5 2 vss dummy dummy] [list cb_tail2 n 10 0.5 30 nb vss cb_t] \
+             [list cb_dt4 n 10 0.5 2 vss dummy dummy]] [expr {$AX - 14.165}] 15.8 $xb0 $xb1 1 {} {27.17} {t}
+# pair (y 29.9-36.82), W = 48 a side as 2 x (nf 4 x 6), ABBA; A = xm1 (gate ck_p, drain ckm_n).
+# Its gate buses as the muxes' clock pair: ck_p inner below and outer above, ck_n the other
+# way round, a vss shield bus beyond each side (over the tap band below, under the loads above);
+# in the row, ckm_n's bus lowest (next to ck_p's inner bus) and ckm_p's highest (next to
+# ck_n's), so each gate couples alike onto its own drain
+hrun vss $xb0 $xb1 28.25
+set A [list n 6 0.15 4 ck_p cb_t ckm_n]
+set B [list n 6 0.15 4 ck_n cb_t ckm_p]
+mosrow [list [list cb_dd1 n 6 0.15 2 vss dummy dummy] [concat cb_a1 $A] [concat cb_b1 $B] \
+             [concat cb_b2 $B] [concat cb_a2 $A] [list cb_dd2 n 6 0.15 2 vss dummy dummy]] \
+    [expr {$AX - 6.42}] 29.9 $xb0 $xb1 0 {} {37.87 37.27} {b t} {ckm_n vss cb_t ckm_p}
+hrun vss $xb0 $xb1 38.47
+# loads Rp | Rn (y 39.1-44.36): bottom heads ckm_p | ckm_n, top heads the shared node cb_x;
+# the level-shift pair RS (y 45.4-51.96): bottom heads cb_x, top vdd under the vdd rail
+respair cb_rl 5p73 1.1 [expr {$AX - 5.97}] 39.1 ckm_p ckm_n cb_x cb_x
+respair cb_rs 5p73 2.4 [expr {$AX - 5.97}] 45.4 cb_x cb_x vdd vdd
 
 # --- the clock spine: buffer drains out to both gaps, down to each mux's clock buses -------
 foreach b $BUSES {
     lassign $b net x1 x2 yc
     if {$net in {ckm_p ckm_n}} {
-        if {abs($x1 - $xb0) < 0.01 && abs($x2 - $xb1) < 0.01} { hrun $net 23.8 [mx 23.8] $yc } else {
+        if {abs($x1 - $xb0) < 0.01 && abs($x2 - $xb1) < 0.01} { hrun $net 23.95 [mx 23.95] $yc } else {
             if {$x1 < $AX} { hrun $net $x2 25.6 $yc } else { hrun $net [mx 25.6] $x1 $yc }
         }
     }
 }
 foreach x {24.3 25.1} net {ckm_p ckm_n} {
-    vrun $net $x 0.6 18.0
-    vrun $net [mx $x] 7.5 18.0
+    vrun $net $x 0.6 36.0
+    vrun $net [mx $x] 15.45 36.0
 }
+# the spine between two vss runs of metal3 at the same spacing (0.8 um): the mux's edge run on
+# ckm_p's side, and on ckm_n's side this one, joined to the buffer's edge run
+foreach f {0 1} { R metal3 [XF $f 26.1] 0.2 [XF $f 27.3] 36.5 }
 
 # --- rails, ring and gap taps ----------------------------------------------------------------
 R metal2 0 0 $XW 3.0            ;# vss rail
-R metal2 0.8 38.2 [mx 0.8] 41.2 ;# vdd rail
+R metal2 0.8 49.3 [mx 0.8] 52.3 ;# vdd rail, over the level shift's vdd heads
 hrun nb 1.3 [mx 1.3] 3.55       ;# bias, shared by the three tails
 foreach {x1 y1 x2 y2} [list 0 0 $XW 0.8  0 [expr {$YH-0.8}] $XW $YH  0 0 0.8 $YH  [mx 0.8] 0 $XW $YH \
-                           26.1 0 26.9 $YH  [mx 26.9] 0 [mx 26.1] $YH  26.9 20.3 [mx 26.9] 21.1] {
+                           26.1 0 26.9 $YH  [mx 26.9] 0 [mx 26.1] $YH  26.9 27.6 [mx 26.9] 28.4] {
     ptap $x1 $y1 $x2 $y2
 }
 for {set vx 1.0} {$vx < $XW - 0.9} {set vx [expr {$vx + 1.0}]} { V1 $vx 0.4 }
-lappend BUSES [list vss 0 $XW 0.4 3.0] [list vdd 0.8 [mx 0.8] 39.7 3.0]
+lappend BUSES [list vss 0 $XW 0.4 3.0] [list vdd 0.8 [mx 0.8] 50.8 3.0]
 
 # --- vertical runs (metal3): each mux, then its mirror ---------------------------------------
 # t: tail to clock pair; sa, sb: clock pair to data pairs; outputs from the data pairs through
 # the load heads and MF to the top edge; vdd from the load heads and MF to the rail; vss at
 # both column edges from the rail to every dummy and MF's gate bus; the data inputs at the
-# outer edge, joining each input's buses below and above its pair.
+# outer edge, joining each input's buses below and above its pair (above the shield).
 foreach {m f pre ip in} {main 0 mm m main post 1 mp p post} {
-    foreach x {7.8 16.8} { vrun ${pre}_t [XF $f $x] 5.0 12.3 0.8 }
-    vrun ${pre}_sa [XF $f 9.8] 11.0 17.3 0.8
-    vrun ${pre}_sb [XF $f 14.8] 12.0 23.5 0.8
-    vrun ${in}_p [XF $f 10.95] 17.5 $YH
-    vrun ${in}_n [XF $f 13.65] 17.5 $YH
-    foreach x {11.76 12.84} { vrun vdd [XF $f $x] 29.3 40.2 }
-    foreach x {1.7 22.9} { vrun vss [XF $f $x] 0.2 34.0 0.8 }
-    vrun ${ip}a_p [XF $f 2.8] 14.4 20.4
-    vrun ${ip}a_n [XF $f 3.6] 14.4 20.4
-    vrun ${ip}b_p [XF $f 4.4] 20.6 26.6
-    vrun ${ip}b_n [XF $f 5.2] 20.6 26.6
+    foreach x {7.8 16.8} { vrun ${pre}_t [XF $f $x] 12.0 19.7 0.8 }
+    vrun ${pre}_sa [XF $f 9.8] 18.0 28.5 0.8
+    vrun ${pre}_sb [XF $f 14.8] 20.7 34.7 0.8
+    vrun ${in}_p [XF $f 10.95] 28.6 $YH
+    vrun ${in}_n [XF $f 13.65] 28.6 $YH
+    foreach x {11.76 12.84} { vrun vdd [XF $f $x] 40.4 51.3 }
+    foreach x {1.7 22.9} { vrun vss [XF $f $x] 0.2 45.1 0.8 }
+    vrun ${ip}a_p [XF $f 2.8] 25.5 31.5
+    vrun ${ip}a_n [XF $f 3.6] 25.5 31.5
+    vrun ${ip}b_p [XF $f 4.4] 31.7 37.7
+    vrun ${ip}b_n [XF $f 5.2] 31.7 37.7
     pin ${in}_p metal3 [XF $f 10.95] [expr {$YH - 0.3}]
     pin ${in}_n metal3 [XF $f 13.65] [expr {$YH - 0.3}]
-    pin ${ip}a_p metal3 [XF $f 2.8] 17.4
-    pin ${ip}a_n metal3 [XF $f 3.6] 17.4
-    pin ${ip}b_p metal3 [XF $f 4.4] 23.6
-    pin ${ip}b_n metal3 [XF $f 5.2] 23.6
+    pin ${ip}a_p metal3 [XF $f 2.8] 28.5
+    pin ${ip}a_n metal3 [XF $f 3.6] 28.5
+    pin ${ip}b_p metal3 [XF $f 4.4] 34.7
+    pin ${ip}b_n metal3 [XF $f 5.2] 34.7
 }
-# cml_buf: inputs from the bottom edge on the axis; tail node, loads, level shift, rails
-vrun ck_p 41.8 0.5 20.0
-vrun ck_n 42.8 0.5 20.0
-foreach x {35.3 38.3} { vrun cb_t $x 5.0 15.7 0.8 ; vrun cb_t [mx $x] 5.0 15.7 0.8 }
-foreach x {37.3 39.3} { vrun ckm_p $x 17.4 23.2 0.8 ; vrun ckm_n [mx $x] 16.2 23.2 0.8 }
-foreach x {37.0 38.8 40.6} {
-    vrun cb_x $x 25.3 29.5 0.8 ; vrun cb_x [mx $x] 25.3 29.5 0.8
-    vrun vdd $x 32.0 40.2 0.8 ; vrun vdd [mx $x] 32.0 40.2 0.8
-}
-foreach x {27.7} { vrun vss $x 0.2 14.5 0.8 ; vrun vss [mx $x] 0.2 14.5 0.8 }
-foreach x {29.1} { vrun nb $x 3.3 11.5 ; vrun nb [mx $x] 3.3 11.5 }
+# cml_buf: inputs from the bottom edge on the axis; tail node, loads, level shift, vss (the
+# level shift's vdd heads lie under the vdd rail)
+vrun ck_p 41.8 0.5 38.1
+vrun ck_n 42.8 0.5 38.1
+foreach x {35.3 36.4} { vrun cb_t $x 12.0 34.4 0.8 ; vrun cb_t [mx $x] 12.0 34.4 0.8 }
+foreach x {37.6 38.8} { vrun ckm_p $x 30.8 40.9 0.8 ; vrun ckm_n [mx $x] 30.8 40.9 0.8 }
+foreach x {37.0 38.8 40.6} { vrun cb_x $x 42.9 46.9 0.8 ; vrun cb_x [mx $x] 42.9 46.9 0.8 }
+foreach x {27.7} { vrun vss $x 0.2 38.7 0.8 ; vrun vss [mx $x] 0.2 38.7 0.8 }
+foreach x {29.1} { vrun nb $x 3.3 27.4 ; vrun nb [mx $x] 3.3 27.4 }
 pin ck_p metal3 41.8 0.6
 pin ck_n metal3 42.8 0.6
 pin ckm_p metal3 24.3 0.8
 pin ckm_n metal3 25.1 0.8
 pin nb metal2 1.5 3.55
-pin vdd metal2 1.5 39.7
+pin vdd metal2 1.5 50.8
 pin vss metal2 1.5 0.4
 
 # --- write ---------------------------------------------------------------------------------

@@ -140,18 +140,19 @@ def train_on_plant(work, plant, duty_in, post=None, seed=1):
 
 
 # --- light paths: one code each, for the benches that need only that code --------------------
-def term_code(work, header, netlist, vdd, duty_in=DUTY_IN, seed=1):
+def term_code(work, header, netlist, vdd, duty_in=DUTY_IN, seed=1, rbias=None):
     """The logic's termination code at this corner, from only the runs TERM needs: the
     termination table (model/pulse.py) and strongarm's trip points (model/cal.py), then the
     logic's training on that plant. The DCC phase of the same training runs against a flat
     50 % duty table and the nominal set's detector poles (model/loops.py): its code is not
     used. A training that did not finish (train_done 0, a hang) or whose TERM phase ended in
-    error (an end code or the time-out) gives no code: RuntimeError.
+    error (an end code or the time-out) gives no code: RuntimeError. rbias: the bias source's
+    impedance in the termination table's run (default the lane bench's, pulse.RBIAS).
     Returns dict(tcode, trained, term, plant, os, cpu_s)."""
     from . import cal, pulse
     from .loops import PLANTS
     work = Path(work)
-    term, cpu_t = pulse.term_table(work, header, netlist, vdd)
+    term, cpu_t = pulse.term_table(work, header, netlist, vdd, rbias or pulse.RBIAS)
     os_ = cal.offset(work, header, netlist, vdd)
     det = {"tau_slow_ns": PLANTS["nominal"].tau_slow_ns,
            "tau_fast_ns": PLANTS["nominal"].tau_fast_ns, "dc_ratio": 1.0}

@@ -35,8 +35,8 @@ def clock_path(vdd, sel="0"):
     """The clock path's elements as the lane has them, from the bench clock to ckm: bias_mirror
     from 100 uA through 1 Mohm, the bench clock (duty set by .param th, the high time) through
     50 ohm a side, ckbuf_dcc at the code on nets c0..c6, ck_swap with its select on net sel
-    (held at `sel` unless None: then the deck drives it), fbdiv2, txfinal with ev and od held,
-    and caimux_lane's wire loads on these nets."""
+    (held at `sel` unless None: then the deck drives it), fbdiv2 (started from one state),
+    txfinal with ev and od held, and caimux_lane's wire loads on these nets."""
     hi, lo, tr = vdd - 0.05, vdd - 0.55, 30e-12
     L = [f"Vdd vdd 0 {vdd}",
          "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
@@ -54,7 +54,12 @@ def clock_path(vdd, sel="0"):
           "CW_ck_p ck_p 0 50f", "CW_ck_n ck_n 0 50f", "CW_ckd_p ckd_p 0 20f",
           "CW_ckd_n ckd_n 0 20f", "CW_c1g_p c1g_p 0 20f", "CW_c1g_n c1g_n 0 20f",
           "CW_main_p main_p 0 20f", "CW_main_n main_n 0 20f", "CW_post_p post_p 0 20f",
-          "CW_post_n post_n 0 20f"]
+          "CW_post_n post_n 0 20f",
+          # ngspice has no noise: fbdiv2's ring would sit at its symmetric operating point, so
+          # its two latches start apart, as noise starts them on silicon (its outputs are the
+          # nets c1g_p/c1g_n here; an .ic on a subcircuit's port is dropped)
+          f".ic v(c1g_p)={vdd} v(c1g_n)={vdd - 0.4:.2f} v(xdiv.m_p)={vdd} "
+          f"v(xdiv.m_n)={vdd - 0.4:.2f}"]
     return L
 
 

@@ -60,6 +60,7 @@ REXT_M = 8                 # term_rep is a 1/8 copy: REXT = 8 x 50 ohm
 C_FAR = 200e-15            # far end: 200 fF and 50 ohm a side to the common mode
 R_FAR = 50.0
 OUTSTAGE = ROOT / "lane" / "outstage.sp"   # the output stage, a level of the lane
+RBIAS = "1meg"             # the bias source's impedance in the lane bench (the datasheet: >= 1 Mohm)
 
 
 def _pwl(t0, hi, lo):
@@ -69,15 +70,15 @@ def _pwl(t0, hi, lo):
             f"{t0 + UI - e / 2:.4e} {hi} {t0 + UI + e / 2:.4e} {lo})")
 
 
-def _common(header, netlist, vdd, tcode, vpad, level=None):
-    """Deck lines shared by the runs: supplies, the lane's bias_mirror, the output stage (the
-    level lane/outstage.sp, as caimux_lane instantiates it), the pads held at vpad by sources
-    Vpp and Vpn, and the code sources."""
+def _common(header, netlist, vdd, tcode, vpad, level=None, rbias=RBIAS):
+    """Deck lines shared by the runs: supplies, the lane's bias_mirror (100 uA with rbias of
+    source impedance), the output stage (the level lane/outstage.sp, as caimux_lane
+    instantiates it), the pads held at vpad by sources Vpp and Vpn, and the code sources."""
     L = [f".include {header}", f".include {netlist}", f".include {level or OUTSTAGE}",
          ".option num_threads=1",
          f"Vdd vdd 0 {vdd}",
-         # bias as in the lane: 100 uA into bias_mirror through 1 Mohm
-         "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
+         # bias: 100 uA into bias_mirror with rbias of source impedance
+         "Ibias 0 ibias 100u", f"Rbias ibias 0 {rbias}",
          "Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror",
          "Vidle idle 0 0",
          "Xout mi_p mi_n pi_p pi_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn "
@@ -94,14 +95,14 @@ def _set_code(k, vdd):
     return [f"alter vk{i} dc = {vdd * b}" for i, b in enumerate(bits(k, 5))]
 
 
-def term_deck(header, netlist, vdd):
+def term_deck(header, netlist, vdd, rbias=RBIAS):
     """R(pad) against tcode 0-31: the pad's admittance at 10 MHz, drv_out steady (main = 1,
     post = 0, code 0), both pads, the mean of the two. In the same run, term_rep at each code
     against REXT = 8 x 50 ohm from its rext pin to vdd (rep_en high, swap low, its sinks biased
     from nb_drv as in the lane): the DC drops below vdd of the replica and of REXT."""
     vpad = vdd - 0.4
     L = ["* Caimux model: termination tables R(pad) and term_rep against tcode (model/pulse.py)"]
-    L += _common(header, netlist, vdd, 0, vpad)
+    L += _common(header, netlist, vdd, 0, vpad, rbias=rbias)
     L += [f"Vmp mi_p 0 {vdd}", f"Vmn mi_n 0 {vdd - SWING}",
           f"Vpsp pi_p 0 {vdd - SWING}", f"Vpsn pi_n 0 {vdd}",
           f"Ven ren 0 {vdd}", "Vswap rswap 0 0", f"Rext rext vdd {REXT_M * 50}",
@@ -120,12 +121,12 @@ def term_deck(header, netlist, vdd):
     return "\n".join(L) + "\n"
 
 
-def term_table(work, header, netlist, vdd):
+def term_table(work, header, netlist, vdd, rbias=RBIAS):
     """Termination tables against tcode 0-31 from one ngspice run: R(pad) (ohm, array of 32),
     term_rep's resistance referred to the pad, R_rep / M = 50 ohm x drop(rep) / drop(REXT)
     (the two sinks equal), and the comparator's input per ohm of that difference, the sink's
     current x M (mV/ohm); and ngspice's CPU seconds."""
-    cpu, log = run_ngspice(work, "term", term_deck(header, netlist, vdd))
+    cpu, log = run_ngspice(work, "term", term_deck(header, netlist, vdd, rbias))
     got = dict(ln.split(" = ") for ln in log.splitlines()
                if ln.startswith(("rpad_tcode", "rep_drop_tcode", "rext_drop_tcode")))
     r = np.array([float(got.get(f"rpad_tcode{c}", "nan")) for c in range(32)])

@@ -23,11 +23,14 @@ def test_check_deck_puts_dcc_rc_on_ckm():
     text = dcc.check_deck("h.spice", "n.spice", 1.8, [ROOT / "lane" / "txfinal.sp"], 23, 45.0)
     head, tail = text.split("\n.control\n", 1)
     assert "Xdrc ckm_p ckm_n fdc_p fdc_n vdd 0 dcc_rc" in head
-    ic = [ln for ln in head.splitlines() if ln.startswith(".ic")]
+    ic = [ln for ln in head.splitlines() if ln.startswith(".ic") and "xdrc" in ln]
     assert len(ic) == 1
     # internal nodes of dcc_rc by path, its output ports by the parent's nets
     assert "v(xdrc.m_p)=1.3000" in ic[0] and "v(fdc_n)=1.3000" in ic[0]
     assert "xdrc.f_p" not in ic[0]
+    # fbdiv2 started from one state, on the parent's nets (its q ports are c1g_p/c1g_n)
+    div = [ln for ln in head.splitlines() if ln.startswith(".ic") and "c1g_p" in ln]
+    assert len(div) == 1 and "v(xdiv.m_p)=1.8" in div[0] and "xdiv.q_p" not in div[0]
     # one code at one duty: a single transient
     assert tail.count("tran ") == 1 and "ckm_d45_c23.txt" in tail
 

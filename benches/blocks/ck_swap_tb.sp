@@ -9,6 +9,11 @@
 * of q: its rising crossing after the last fall of the input clock a. shift = phase1 -
 * phase0 is edge_sel's step (250 ps +- 10 ps); it equals the time from a fall of a to its
 * next rise, so the clock's duty error moves it (48 % duty at a_p gives 260 ps).
+* Tail headroom, the minimum over 4-12.6 ns (both phases, after fbdiv2's start) of a tail's
+* drain voltage less its device's Vdsat (BSIM4 vdsat), and the node's minimum: the enabled
+* tail of each setting (tail_margin_sel0_mv, _sel1_) and the two latches of the fbdiv2 that
+* sel = 0 clocks (tail_margin_div_l1_mv, _div_l2_), as the lane clocks fbdiv2; exits 1 when a
+* vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbdiv2.sp
@@ -22,7 +27,7 @@ vsel1 sel1 0 {vdd}
 vsel0 sel0 0 0
 * bias: 100 uA into two unit tail devices (stands in for bias_mirror's nb_div)
 ib vdd nb 100u
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * the clock at cml_buf's level; 40 ps 0-100 % ramps (24 ps 20-80 %, about cml_buf's edge)
 va_p a_p 0 dc {vdd-0.30} pulse({vdd-0.68} {vdd-0.30} 0 40p 40p 210p 500p)
 va_n a_n 0 dc {vdd-0.68} pulse({vdd-0.30} {vdd-0.68} 0 40p 40p 210p 500p)
@@ -50,6 +55,7 @@ let vg_off0 = v(xs0.g1)
 let vg_off1 = v(xs1.g0)
 let vnb = v(nb)
 print i0 i1 vt0 vt1 vg_off0 vg_off1 vnb
+save all @m.xs0.xmt0.msky130_fd_pr__nfet_01v8[vdsat] @m.xs1.xmt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xd0.xl1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xd0.xl2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 12.6n
 let ad = v(a_p)-v(a_n)
 let y0d = v(y0_p)-v(y0_n)
@@ -128,5 +134,87 @@ print qper0 qper1
 meas tran qin integ i(va_p) from=3.99n to=4.2n
 let cin_side = abs(qin)/(2*0.38)
 print cin_side
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.xs0.xmt0.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xs0.xmt0"
+  quit 1
+end
+let hm = v(xs0.t0) - hm_vdsat
+meas tran hm_min min hm from=4n to=12.6n
+meas tran hm_vt min v(xs0.t0) from=4n to=12.6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xs0.xmt0"
+  quit 1
+end
+let tail_margin_sel0_mv = hm_min*1e3
+let tail_vmin_sel0_mv = hm_vt*1e3
+print tail_margin_sel0_mv tail_vmin_sel0_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xs1.xmt1.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xs1.xmt1"
+  quit 1
+end
+let hm = v(xs1.t1) - hm_vdsat
+meas tran hm_min min hm from=4n to=12.6n
+meas tran hm_vt min v(xs1.t1) from=4n to=12.6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xs1.xmt1"
+  quit 1
+end
+let tail_margin_sel1_mv = hm_min*1e3
+let tail_vmin_sel1_mv = hm_vt*1e3
+print tail_margin_sel1_mv tail_vmin_sel1_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xd0.xl1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xd0.xl1.xmt"
+  quit 1
+end
+let hm = v(xd0.xl1.t) - hm_vdsat
+meas tran hm_min min hm from=4n to=12.6n
+meas tran hm_vt min v(xd0.xl1.t) from=4n to=12.6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xd0.xl1.xmt"
+  quit 1
+end
+let tail_margin_div_l1_mv = hm_min*1e3
+let tail_vmin_div_l1_mv = hm_vt*1e3
+print tail_margin_div_l1_mv tail_vmin_div_l1_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xd0.xl2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xd0.xl2.xmt"
+  quit 1
+end
+let hm = v(xd0.xl2.t) - hm_vdsat
+meas tran hm_min min hm from=4n to=12.6n
+meas tran hm_vt min v(xd0.xl2.t) from=4n to=12.6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xd0.xl2.xmt"
+  quit 1
+end
+let tail_margin_div_l2_mv = hm_min*1e3
+let tail_vmin_div_l2_mv = hm_vt*1e3
+print tail_margin_div_l2_mv tail_vmin_div_l2_mv
+unlet hm_min hm_vt
 .endc
 .end

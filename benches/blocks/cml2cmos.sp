@@ -4,7 +4,9 @@
 * Each output drives 80 fF (50 fF spine + the tree's clock pins). nb from 100 uA into two unit
 * tail devices (W=2 L=0.5). Prints duty of y and yb (mid-supply crossings, %), 20-80 % rise and
 * fall (ps), the delay from the a_p/a_n crossing to y (ps), the y/yb crossing skew and the
-* supply current of x1.
+* supply current of x1; tail_margin_mv (x1) and tail_margin_low_cm_mv (x2): the minimum over
+* 2-12 ns (both phases) of the tail's drain voltage less its device's Vdsat (BSIM4 vdsat), and
+* tail_vmin_mv, tail_vmin_low_cm_mv the nodes' minima; exits 1 when a vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/cml2cmos.sp
 .option num_threads=1
@@ -12,7 +14,7 @@ vdd vdd 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vss vss 0 0
 ib vdd nb 100u
-xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vap ap 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p 460p 1n)
 van an 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p 460p 1n)
 vlp lp 0 pulse(1.0 1.4 0.2n 40p 40p 460p 1n)
@@ -26,6 +28,7 @@ cyb2 yb2 0 80f
 .tran 1p 12n
 .control
 set num_threads=1
+save all @m.x1.xt.msky130_fd_pr__nfet_01v8[vdsat] @m.x2.xt.msky130_fd_pr__nfet_01v8[vdsat]
 run
 let vh = 0.5*maximum(v(vdd))
 let v20 = 0.4*vh
@@ -55,5 +58,47 @@ let duty_y_low_cm = 100*(sf1-sr1)/(sr2-sr1)
 meas tran i1 avg i(vdd1) from=4n to=12n
 let idd_ua = -i1*1e6
 print duty_y duty_yb rise_ps fall_ps dly_ps skew_y_yb_ps duty_y_low_cm idd_ua
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.x1.xt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for x1.xt"
+  quit 1
+end
+let hm = v(x1.tail) - hm_vdsat
+meas tran hm_min min hm from=2n to=12n
+meas tran hm_vt min v(x1.tail) from=2n to=12n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for x1.xt"
+  quit 1
+end
+let tail_margin_mv = hm_min*1e3
+let tail_vmin_mv = hm_vt*1e3
+print tail_margin_mv tail_vmin_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.x2.xt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for x2.xt"
+  quit 1
+end
+let hm = v(x2.tail) - hm_vdsat
+meas tran hm_min min hm from=2n to=12n
+meas tran hm_vt min v(x2.tail) from=2n to=12n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for x2.xt"
+  quit 1
+end
+let tail_margin_low_cm_mv = hm_min*1e3
+let tail_vmin_low_cm_mv = hm_vt*1e3
+print tail_margin_low_cm_mv tail_vmin_low_cm_mv
+unlet hm_min hm_vt
 .endc
 .end

@@ -2,7 +2,11 @@
 * clock pins of 7 fbmcml_latch + 2 fbmcml_mux2 (as in txfinal) and 50 fF spine per side;
 * a second cml_buf stage takes the clock level as its input, from its own copy of the DUT, so
 * that its W=40 pair does not load the measured node (txfinal's ckm carries no such pair).
-* Prints: current, output levels, 20-80 % edges (differential), delay, duty.
+* Prints: current, output levels, 20-80 % edges (differential), delay, duty; tail_margin_mv:
+* the minimum over 2-4 ns (both phases) of the DUT tail's drain voltage less its device's Vdsat
+* (BSIM4 vdsat), tail_vmin_mv its node's minimum, and the same for the second stage xb2, whose
+* input is at the clock level (as ckbuf_dcc's stage 2): tail_margin_cklevel_mv,
+* tail_vmin_cklevel_mv. The deck exits 1 when a vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -12,7 +16,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdd2 vdd2 0 {vdd}
 ib vdd nb 100u
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 * DUT on its own supply (vdd2) so its current reads alone
@@ -44,6 +48,7 @@ set num_threads=1
 op
 let ibuf = -i(vdd2)
 print ibuf
+save all @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xb2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5p 4n
 let ckd = v(ck_p)-v(ck_n)
 let c2d = v(c2_p)-v(c2_n)
@@ -63,5 +68,47 @@ print duty
 meas tran c2max max v(c2_p) from=2n to=4n
 meas tran c2min min v(c2_p) from=2n to=4n
 meas tran c2dmax max c2d from=2n to=4n
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xmt"
+  quit 1
+end
+let hm = v(xdut.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=4n
+meas tran hm_vt min v(xdut.t) from=2n to=4n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xmt"
+  quit 1
+end
+let tail_margin_mv = hm_min*1e3
+let tail_vmin_mv = hm_vt*1e3
+print tail_margin_mv tail_vmin_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xb2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xb2.xmt"
+  quit 1
+end
+let hm = v(xb2.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=4n
+meas tran hm_vt min v(xb2.t) from=2n to=4n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xb2.xmt"
+  quit 1
+end
+let tail_margin_cklevel_mv = hm_min*1e3
+let tail_vmin_cklevel_mv = hm_vt*1e3
+print tail_margin_cklevel_mv tail_vmin_cklevel_mv
+unlet hm_min hm_vt
 .endc
 .end

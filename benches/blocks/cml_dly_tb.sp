@@ -6,7 +6,10 @@
 * Prints: d_ref (ck -> ckm, cml_buf alone), d_new (ck -> ckm through cml_dly), d_add (the
 * added delay, falling ckm edge: the capture edge), d_addr (rising), d_st1 and d_st2 (each
 * stage of cml_dly), the swing a side of m (stage 1), y (stage 2), ckm with and without
-* cml_dly, and cml_dly's supply current.
+* cml_dly, and cml_dly's supply current; tail_margin_st1_mv, tail_margin_st2_mv: the minimum over
+* 2-6 ns (both phases) of each stage's tail drain voltage less its device's Vdsat (BSIM4
+* vdsat), tail_vmin_st1_mv, tail_vmin_st2_mv the nodes' minima; exits 1 when a vdsat vector is
+* not there.
 * Run: benches/blocks/run.sh benches/blocks/cml_dly_tb.sp CORNER
 .include header.spice
 .include ROOT/lane/cml_buf.sp
@@ -17,7 +20,7 @@
 vdd vdd 0 {vdd}
 vdly vddd 0 {vdd}
 ib vdd nb 100u
-xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vckp ck_p 0 pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
 vckn ck_n 0 pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
 vdp dp 0 {vdd}
@@ -46,6 +49,7 @@ xb y_p y_n kb_p kb_n nb vdd 0 cml_buf
 xlb kb_p kb_n dp dn nb vdd ckload
 .control
 set num_threads=1
+save all @m.xd.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xd.xt2.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 6n 0 2p
 let ck = v(ck_p)-v(ck_n)
 let ya = v(ka_p)-v(ka_n)
@@ -82,5 +86,47 @@ let sw_ckm_mv = (kbhi-kblo)*1e3
 let sw_ckm_ref_mv = (kahi-kalo)*1e3
 let i_dly_ma = -idly*1e3
 print sw_m_mv sw_y_mv sw_ckm_mv sw_ckm_ref_mv i_dly_ma
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.xd.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xd.xt1"
+  quit 1
+end
+let hm = v(xd.t1) - hm_vdsat
+meas tran hm_min min hm from=2n to=6n
+meas tran hm_vt min v(xd.t1) from=2n to=6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xd.xt1"
+  quit 1
+end
+let tail_margin_st1_mv = hm_min*1e3
+let tail_vmin_st1_mv = hm_vt*1e3
+print tail_margin_st1_mv tail_vmin_st1_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xd.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xd.xt2"
+  quit 1
+end
+let hm = v(xd.t2) - hm_vdsat
+meas tran hm_min min hm from=2n to=6n
+meas tran hm_vt min v(xd.t2) from=2n to=6n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xd.xt2"
+  quit 1
+end
+let tail_margin_st2_mv = hm_min*1e3
+let tail_vmin_st2_mv = hm_vt*1e3
+print tail_margin_st2_mv tail_vmin_st2_mv
+unlet hm_min hm_vt
 .endc
 .end

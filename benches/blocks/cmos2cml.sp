@@ -2,7 +2,10 @@
 * y_p/y_n each loaded by 40 fF (fbMCML latch input ~20 fF + 20 fF wire). nb from 100 uA into
 * two unit tail devices. Prints the swing per side (V), the output common mode at the crossing,
 * the 20-80 % differential rise and fall (ps, of the 0.8 V differential step), the delay from
-* a's mid-supply crossing to the differential zero crossing, and the supply current.
+* a's mid-supply crossing to the differential zero crossing, and the supply current;
+* tail_margin_mv: the minimum over 1-16 ns (every transition) of the tail's drain voltage less
+* its device's Vdsat (BSIM4 vdsat), tail_vmin_mv the node's minimum; exits 1 when the vdsat
+* vector is not there.
 .include header.spice
 .include ROOT/lane/cmos2cml.sp
 .option num_threads=1
@@ -10,7 +13,7 @@ vdd vdd 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vss vss 0 0
 ib vdd nb 100u
-xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 va a 0 pwl(0 0 0.800n 0 0.850n {vdd} 1.800n {vdd} 1.850n 0 2.300n 0 2.350n {vdd} 2.800n {vdd} 2.850n 0 3.800n 0 3.850n {vdd} 5.300n {vdd} 5.350n 0 6.800n 0 6.850n {vdd} 7.300n {vdd} 7.350n 0 7.800n 0 7.850n {vdd} 8.300n {vdd} 8.350n 0 8.800n 0 8.850n {vdd} 9.800n {vdd} 9.850n 0 10.300n 0 10.350n {vdd} 10.800n {vdd} 10.850n 0 11.800n 0 11.850n {vdd} 13.300n {vdd} 13.350n 0 14.800n 0 14.850n {vdd} 15.300n {vdd} 15.350n 0 15.800n 0 15.850n {vdd})
 x1 a y_p y_n nb vdd1 vss cmos2cml
 cp y_p 0 40f
@@ -18,6 +21,7 @@ cn y_n 0 40f
 .tran 1p 16.5n
 .control
 set num_threads=1
+save all @m.x1.xt.msky130_fd_pr__nfet_01v8[vdsat]
 run
 let vd = v(y_p) - v(y_n)
 meas tran vlow_p min v(y_p) from=9n to=16n
@@ -44,5 +48,27 @@ meas tran cmmax max v(y_p) from=tz-50p to=tz+50p
 meas tran i1 avg i(vdd1) from=0.3n to=16.3n
 let idd_ua = -i1*1e6
 print swing_p swing_n cmx drise_ps dfall_ps dly_ps idd_ua
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.x1.xt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for x1.xt"
+  quit 1
+end
+let hm = v(x1.tail) - hm_vdsat
+meas tran hm_min min hm from=1n to=16n
+meas tran hm_vt min v(x1.tail) from=1n to=16n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for x1.xt"
+  quit 1
+end
+let tail_margin_mv = hm_min*1e3
+let tail_vmin_mv = hm_vt*1e3
+print tail_margin_mv tail_vmin_mv
+unlet hm_min hm_vt
 .endc
 .end

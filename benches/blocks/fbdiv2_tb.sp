@@ -2,7 +2,10 @@
 * 50 fF spine) into fbdiv2; q into a cml2cmos input (10 fF assumed) plus 20 fF wire per side.
 * No .ic: the run starts from ngspice's operating point, which is the symmetric state
 * (q_p = q_n); the bench prints the differential q there, and when q first swings full.
-* Prints: current, q period and duty, swing, start time.
+* Prints: current, q period and duty, swing, start time; tail_margin_l1_mv, tail_margin_l2_mv:
+* the minimum over 6-10 ns (both clock phases, after the start) of each latch's tail drain
+* voltage less its device's Vdsat (BSIM4 vdsat), tail_vmin_l1_mv, tail_vmin_l2_mv the nodes'
+* minima; exits 1 when a vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -12,7 +15,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vdd2 vdd2 0 {vdd}
 ib vdd nb 100u
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 xbuf ckin_p ckin_n ck_p ck_n nb vdd vss cml_buf
@@ -27,6 +30,7 @@ op
 let idiv = -i(vdd2)
 let q_op = v(q_p)-v(q_n)
 print idiv q_op
+save all @m.xdut.xl1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xl2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 1p 10n
 let qd = v(q_p)-v(q_n)
 let aq = abs(qd)
@@ -43,5 +47,47 @@ let t1 = tr1
 meas tran tf1 when qd=0 fall=1 td=$&t1
 let duty = (tf1 - tr1)/period
 print duty
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.xdut.xl1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xl1.xmt"
+  quit 1
+end
+let hm = v(xdut.xl1.t) - hm_vdsat
+meas tran hm_min min hm from=6n to=10n
+meas tran hm_vt min v(xdut.xl1.t) from=6n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xl1.xmt"
+  quit 1
+end
+let tail_margin_l1_mv = hm_min*1e3
+let tail_vmin_l1_mv = hm_vt*1e3
+print tail_margin_l1_mv tail_vmin_l1_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xl2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xl2.xmt"
+  quit 1
+end
+let hm = v(xdut.xl2.t) - hm_vdsat
+meas tran hm_min min hm from=6n to=10n
+meas tran hm_vt min v(xdut.xl2.t) from=6n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xl2.xmt"
+  quit 1
+end
+let tail_margin_l2_mv = hm_min*1e3
+let tail_vmin_l2_mv = hm_vt*1e3
+print tail_margin_l2_mv tail_vmin_l2_mv
+unlet hm_min hm_vt
 .endc
 .end

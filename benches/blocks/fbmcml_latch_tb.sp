@@ -1,6 +1,10 @@
 * fbmcml_latch bench: 2 GHz clock through cml_buf (clock level), 2 Gb/s CML data.
-* Prints: current, output levels, DC gain (transparent), clock-to-q, d-to-q, hold droop,
-* setup and hold times (search on the data edge against the closing clock edge).
+* Prints: current, output levels, DC gain (transparent), clock-to-q, the held output's minimum
+* through a clock-low half with the data changing (qmin_hold; no setup or hold search: the
+* capture flip-flops' setup and hold come from benches/blocks/capture.py), and the tail's
+* headroom: tail_margin_mv, the minimum over 2-8 ns (both clock phases, after
+* start-up) of the tail's drain voltage less its device's Vdsat (BSIM4 vdsat), and
+* tail_vmin_mv, the tail node's minimum; the deck exits 1 when the vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -10,7 +14,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 * bias: 100 uA into two unit tail devices (stands in for bias_mirror)
 ib vdd nb 100u
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * bench clock 2 GHz, 1.25-1.75 V per side, rising at 0, falling at 250p
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
@@ -43,6 +47,7 @@ op
 print v(ck_p) v(ck_n) v(q_p) v(q_n)
 let ivdd = -i(vdd)
 print ivdd
+save all @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5p 8n
 meas tran ckhi max v(ck_p) from=2n to=8n
 meas tran cklo min v(ck_p) from=2n to=8n
@@ -57,5 +62,25 @@ meas tran tckq_f trig ckd val=0 rise=1 td=0.95n targ qd val=0 cross=1 td=0.95n
 meas tran tckq_r trig ckd val=0 rise=1 td=1.45n targ qd val=0 cross=1 td=1.45n
 * hold: q must stay through ck low with data changing: droop of q during 2.3-2.5n
 meas tran qmin_hold min qd from=2.28n to=2.49n
+* tail headroom: Vds (the drain node, source at vss) less Vdsat over the transient
+let hm_vdsat = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xmt"
+  quit 1
+end
+let hm = v(xdut.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=8n
+meas tran hm_vt min v(xdut.t) from=2n to=8n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed"
+  quit 1
+end
+let tail_margin_mv = hm_min*1e3
+let tail_vmin_mv = hm_vt*1e3
+print tail_margin_mv tail_vmin_mv
 .endc
 .end

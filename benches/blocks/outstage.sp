@@ -1,30 +1,41 @@
-* outstage: bench of the output stage, both sides of one lane:
-* predrv main (units=100) and post (units=40) -> drv_out -> term_seg + pad_esd on txp and txn
+* outstage: bench of the output stage, both sides of one lane, as lane/outstage.sp builds it
+* (main predriver 40 then 140 units, post 20 then 40, drv_out, term_seg and pad_esd on each pad,
+* the lane's wire loads), leaf by leaf so that each tap's predrivers and drv_out have their own
+* ground (an ammeter each), biased by bias_mirror from 100 uA with 100 Mohm of source
+* impedance (the top end of the datasheet's range: the most current, so the least headroom)
 * -> far end 50 ohm per side to vcm = vdd - 0.4 V (the output common mode) with 200 fF.
 * Inputs: ideal CML levels (high vdd, low vdd - 0.4 V), static for the DC part, a 40-bit
-* pattern at 4 Gb/s for the transient part (post = main delayed 250 ps). Prints:
-*  currents of each block; R(pad) vs term code (ac 10 MHz into each pad, far-end 50 ohm
-*  taken out: the driver's output impedance is included) and the code nearest 50 ohm; the
-*  pad's total capacitance and single-ended return loss at 2 GHz at that code;
-*  de-emphasis per post code from DC levels: 20 log10(Vdiff(main=1,post=0)/Vdiff(main=1,post=1));
-*  idle: differential output and common-mode shift against the active common mode;
-*  transient at post codes 0, 14, 28: near-end differential swing, de-emphasis from the
+* pattern at 4 Gb/s for the transient part (post = main delayed 250 ps). A design aid run by
+* hand (benches/blocks/run.sh outstage.sp CORNER); the rows run in the command benches deemph,
+* idle, tail at the logic's code. Prints:
+*  currents of each block; the tail nodes in DC; R(pad) vs term code (ac 10 MHz into each pad,
+*  far-end 50 ohm taken out: the driver's output impedance is included) and the code nearest
+*  50 ohm (kept for what follows); the pad's total capacitance and single-ended return loss at
+*  2 GHz at that code; de-emphasis per post code from DC levels; idle: differential output
+*  and common-mode shift against the active common mode;
+*  transient at post codes 0, 15, 28: near-end differential swing, de-emphasis from the
 *  waveform (transition bit over the 8th bit of a run, each sampled mid-bit after the
-*  driver's delay), the main predriver's 20-80 % edge at drv_out's main gates.
+*  driver's delay), the main predriver's 20-80 % edge at drv_out's main gates;
+*  tail headroom: for every tail of the stage (each predriver stage's tail, drv_out's fixed
+*  units and the main and post sets of its five steered groups, each while it is on) the least
+*  Vds - Vdsat over the three transients,
+*  tail_margin_mv_NAME (BSIM4's own vds and vdsat of the kit's inner device
+*  msky130_fd_pr__nfet_01v8), and the least of them, tail_margin_min_mv (goal >= 50 mV at the
+*  slow and crossed ss corners). A margin that cannot be read stops the run with an error;
+*  idle exit: idle_exit_99_ns, from idle falling to the pads' differential within 1 % of its
+*  active value (static data, code 0; not there 117 ns after idle stops the run).
 .include header.spice
+.include ROOT/lane/bias_mirror.sp
 .include ROOT/lane/predrv.sp
 .include ROOT/lane/drv_out.sp
 .include ROOT/lane/term_seg.sp
 .include ROOT/lane/pad_esd.sp
 .option num_threads=1 method=gear
 Vdd vdd 0 {vdd}
-* bias_mirror stand-ins: 100 uA into two unit devices, one per nb
-Ibm vdd nbm 100u
-XBM nbm nbm 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-Ibp vdd nbp 100u
-XBP nbp nbp 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
-Ibd vdd nbd 100u
-XBD nbd nbd 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+* bias: 100 uA with 100 Mohm of source impedance into bias_mirror
+Ibias 0 ibias 100u
+Rbias ibias 0 100meg
+Xbias ibias nb_ck nb_div nb_c2c nb_tx nbm nbp nbd vdd 0 bias_mirror
 * CML inputs: pattern sources on vdd, static offsets in series (0 = the pattern's first bit,
 * a one, on main and post; the DC part sets post to zero with -0.4/+0.4)
 * main pattern (bits, first first): 1111000011111111000000001010110011100010; post = main delayed 1 UI
@@ -49,7 +60,7 @@ Vmp mp mp0 0
 Vmn mn mn0 0
 Vpp pp pp0 0
 Vpn pn pn0 0
-Vidle idle 0 0
+Vidle idle 0 dc 0 PWL(0 0 1 0)
 * post code and term code (CMOS)
 Vk0 k0 0 0
 Vk1 k1 0 0
@@ -61,16 +72,28 @@ Vt1 t1 0 0
 Vt2 t2 0 0
 Vt3 t3 0 0
 Vt4 t4 0 0
-* blocks, each vss through its own 0 V source to read its current
+* blocks, each tap's predrivers and drv_out with vss through its own 0 V source
 Vsm sm 0 0
 Vsp sp 0 0
 Vsd sd 0 0
-XPM mp mn gmp gmn idle nbm vdd sm predrv units=100
-XPP pp pn gpp gpn idle nbp vdd sp predrv units=40
-CW1 gmp 0 50f
-CW2 gmn 0 50f
-CW3 gpp 0 50f
-CW4 gpn 0 50f
+XPM1 mp mn pm1p pm1n idle nbm vdd sm predrv units=40
+XPM2 pm1p pm1n gmp gmn idle nbm vdd sm predrv units=140
+XPP1 pp pn pp1p pp1n idle nbp vdd sp predrv units=20
+XPP2 pp1p pp1n gpp gpn idle nbp vdd sp predrv units=40
+* wire loads as in lane/outstage.sp: mux to predriver 20 fF, inside the predriver pair 5 fF,
+* predriver to driver 50 fF
+CW0 mp 0 20f
+CW1 mn 0 20f
+CW2 pp 0 20f
+CW3 pn 0 20f
+CW4 pm1p 0 5f
+CW5 pm1n 0 5f
+CW6 pp1p 0 5f
+CW7 pp1n 0 5f
+CW8 gmp 0 50f
+CW9 gmn 0 50f
+CW10 gpp 0 50f
+CW11 gpn 0 50f
 XD gmp gmn gpp gpn k0 k1 k2 k3 k4 txp txn nbd vdd sd drv_out
 XTP txp t0 t1 t2 t3 t4 vdd 0 term_seg
 XTN txn t0 t1 t2 t3 t4 vdd 0 term_seg
@@ -85,6 +108,23 @@ CFN txn 0 200f
 * test currents for R(pad)
 Iip 0 txp dc 0 ac 0
 Iin 0 txn dc 0 ac 0
+* every tail's own Vds and Vdsat (BSIM4 instance values of the kit's inner device)
+.save all
++ @m.xpm1.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpm1.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpm2.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpm2.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpp1.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpp1.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpp2.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpp2.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtf.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtf.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtm0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtm0.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtm1.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtm1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtm2.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtm2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtm3.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtm3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtm4.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtm4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtp0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp0.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtp1.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtp2.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtp3.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 op
@@ -105,8 +145,80 @@ echo "gate_high_v = $&gh"
 echo "gate_low_v = $&gl"
 let vtm = v(xd.tm)
 echo "drv_tail_node_v = $&vtm"
-let vcs = v(xpm.cs)
+let vcs = v(xpm2.cs)
 echo "predrv_main_tail_node_v = $&vcs"
+* ---- tail headroom at the operating point (k=0, steady one): Vds - Vdsat, mV, of the tails
+* that carry current at code 0 (the post sets are off); a failed read stops the run
+let h = 1e30
+let h = (@m.xpm1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpm1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail prm1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_prm1 = $&h"
+let h = 1e30
+let h = (@m.xpm2.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpm2.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail prm2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_prm2 = $&h"
+let h = 1e30
+let h = (@m.xpp1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpp1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail prp1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_prp1 = $&h"
+let h = 1e30
+let h = (@m.xpp2.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpp2.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail prp2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_prp2 = $&h"
+let h = 1e30
+let h = (@m.xd.xtf.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtf.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_fixed: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_fixed = $&h"
+let h = 1e30
+let h = (@m.xd.xtm0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_m0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_m0 = $&h"
+let h = 1e30
+let h = (@m.xd.xtm1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_m1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_m1 = $&h"
+let h = 1e30
+let h = (@m.xd.xtm2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_m2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_m2 = $&h"
+let h = 1e30
+let h = (@m.xd.xtm3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_m3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_m3 = $&h"
+let h = 1e30
+let h = (@m.xd.xtm4.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_m4: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_m4 = $&h"
 * ---- termination: R(pad) vs code (ac 10 MHz, far-end 50 ohm taken out)
 set best = 0
 set bestr = 1e9
@@ -224,6 +336,9 @@ op
 let vcma = (v(txp) + v(txn))/2
 set vcma = "$&vcma"
 echo "vcm_active_v = $&vcma"
+* the active differential (code 0, steady one), the idle exit's target
+let vda = v(txp) - v(txn)
+set vdact = "$&vda"
 alter vidle dc = $vdv
 op
 let vcmi = (v(txp) + v(txn))/2
@@ -233,17 +348,38 @@ echo "idle_vdiff_mv = $&vdi"
 echo "idle_vcm_v = $&vcmi"
 echo "idle_cm_shift_mv = $&dcm"
 let i_prm = i(vsm)*1e3
+let i_prp = i(vsp)*1e3
 let i_drv = i(vsd)*1e3
 echo "idle_i_predrv_main_ma = $&i_prm"
+echo "idle_i_predrv_post_ma = $&i_prp"
 echo "idle_i_drv_out_ma = $&i_drv"
 let gh = v(gmp)
 echo "idle_gate_v = $&gh"
 let vtm = v(xd.tm)
 echo "idle_drv_tail_node_v = $&vtm"
 alter vidle dc = 0
-* ---- transient at post codes 0, 14, 28 (bits: 8 = rising transition after 4 zeros,
+* ---- transient at post codes 0, 15, 28 (bits: 8 = rising transition after 4 zeros,
 * 15 = 8th one of the run, 16 = falling transition, 23 = 8th zero)
-foreach k 0 14 28
+* tail margins: the least over the three codes, kept in shell variables, each tail counted
+* in the transients where it carries current (a steered set of group n is on at codes whose
+* bit n sends it to its pair; codes 0, 15, 28 turn each set on once at least); a failed
+* read leaves the 1e30 sentinel and stops the run
+set h_prm1 = 1e30
+set h_prm2 = 1e30
+set h_prp1 = 1e30
+set h_prp2 = 1e30
+set h_drv_fixed = 1e30
+set h_drv_m0 = 1e30
+set h_drv_m1 = 1e30
+set h_drv_m2 = 1e30
+set h_drv_m3 = 1e30
+set h_drv_m4 = 1e30
+set h_drv_p0 = 1e30
+set h_drv_p1 = 1e30
+set h_drv_p2 = 1e30
+set h_drv_p3 = 1e30
+set h_drv_p4 = 1e30
+foreach k 0 15 28
   let x = ($k - 2*floor($k/2))*$vdv
   alter vk0 dc = $&x
   let x = (floor($k/2) - 2*floor($k/4))*$vdv
@@ -307,6 +443,282 @@ foreach k 0 14 28
   meas tran idrv avg i(vsd) from=1.5n to=6n
   let idm = idrv*1e3
   echo "tran_i_drv_out_ma_k$k = $&idm"
+  meas tran iprm avg i(vsm) from=1.5n to=6n
+  let ipm = iprm*1e3
+  echo "tran_i_predrv_main_ma_k$k = $&ipm"
+* tail headroom over this transient (whole run, from the operating point on)
+  let b0 = floor($k/1) - 2*floor($k/2)
+  let b1 = floor($k/2) - 2*floor($k/4)
+  let b2 = floor($k/4) - 2*floor($k/8)
+  let b3 = floor($k/8) - 2*floor($k/16)
+  let b4 = floor($k/16) - 2*floor($k/32)
+  let h = 1e30
+  let h = vecmin(@m.xpm1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpm1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  if h < $h_prm1
+    set h_prm1 = "$&h"
+  end
+  let h = 1e30
+  let h = vecmin(@m.xpm2.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpm2.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  if h < $h_prm2
+    set h_prm2 = "$&h"
+  end
+  let h = 1e30
+  let h = vecmin(@m.xpp1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpp1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  if h < $h_prp1
+    set h_prp1 = "$&h"
+  end
+  let h = 1e30
+  let h = vecmin(@m.xpp2.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpp2.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  if h < $h_prp2
+    set h_prp2 = "$&h"
+  end
+  let h = 1e30
+  let h = vecmin(@m.xd.xtf.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtf.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+  if h < $h_drv_fixed
+    set h_drv_fixed = "$&h"
+  end
+  if b0 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtm0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_m0
+      set h_drv_m0 = "$&h"
+    end
+  end
+  if b1 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtm1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_m1
+      set h_drv_m1 = "$&h"
+    end
+  end
+  if b2 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtm2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_m2
+      set h_drv_m2 = "$&h"
+    end
+  end
+  if b3 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtm3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_m3
+      set h_drv_m3 = "$&h"
+    end
+  end
+  if b4 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtm4.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtm4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_m4
+      set h_drv_m4 = "$&h"
+    end
+  end
+  if b0 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xtp0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_p0
+      set h_drv_p0 = "$&h"
+    end
+  end
+  if b1 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xtp1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_p1
+      set h_drv_p1 = "$&h"
+    end
+  end
+  if b2 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xtp2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_p2
+      set h_drv_p2 = "$&h"
+    end
+  end
+  if b3 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xtp3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_p3
+      set h_drv_p3 = "$&h"
+    end
+  end
+  if b4 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xtp4.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_p4
+      set h_drv_p4 = "$&h"
+    end
+  end
 end
+* every margin must have been read (a number below the sentinel), else stop with an error
+set hmin = 1e30
+if $h_prm1 > 1e29
+  echo "error: tail prm1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_prm1 < $hmin
+  set hmin = $h_prm1
+end
+if $h_prm2 > 1e29
+  echo "error: tail prm2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_prm2 < $hmin
+  set hmin = $h_prm2
+end
+if $h_prp1 > 1e29
+  echo "error: tail prp1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_prp1 < $hmin
+  set hmin = $h_prp1
+end
+if $h_prp2 > 1e29
+  echo "error: tail prp2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_prp2 < $hmin
+  set hmin = $h_prp2
+end
+if $h_drv_fixed > 1e29
+  echo "error: tail drv_fixed: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_fixed < $hmin
+  set hmin = $h_drv_fixed
+end
+if $h_drv_m0 > 1e29
+  echo "error: tail drv_m0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_m0 < $hmin
+  set hmin = $h_drv_m0
+end
+if $h_drv_m1 > 1e29
+  echo "error: tail drv_m1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_m1 < $hmin
+  set hmin = $h_drv_m1
+end
+if $h_drv_m2 > 1e29
+  echo "error: tail drv_m2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_m2 < $hmin
+  set hmin = $h_drv_m2
+end
+if $h_drv_m3 > 1e29
+  echo "error: tail drv_m3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_m3 < $hmin
+  set hmin = $h_drv_m3
+end
+if $h_drv_m4 > 1e29
+  echo "error: tail drv_m4: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_m4 < $hmin
+  set hmin = $h_drv_m4
+end
+if $h_drv_p0 > 1e29
+  echo "error: tail drv_p0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_p0 < $hmin
+  set hmin = $h_drv_p0
+end
+if $h_drv_p1 > 1e29
+  echo "error: tail drv_p1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_p1 < $hmin
+  set hmin = $h_drv_p1
+end
+if $h_drv_p2 > 1e29
+  echo "error: tail drv_p2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_p2 < $hmin
+  set hmin = $h_drv_p2
+end
+if $h_drv_p3 > 1e29
+  echo "error: tail drv_p3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_p3 < $hmin
+  set hmin = $h_drv_p3
+end
+if $h_drv_p4 > 1e29
+  echo "error: tail drv_p4: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_p4 < $hmin
+  set hmin = $h_drv_p4
+end
+echo "tail_margin_mv_prm1 = $h_prm1"
+echo "tail_margin_mv_prm2 = $h_prm2"
+echo "tail_margin_mv_prp1 = $h_prp1"
+echo "tail_margin_mv_prp2 = $h_prp2"
+echo "tail_margin_mv_drv_fixed = $h_drv_fixed"
+echo "tail_margin_mv_drv_m0 = $h_drv_m0"
+echo "tail_margin_mv_drv_m1 = $h_drv_m1"
+echo "tail_margin_mv_drv_m2 = $h_drv_m2"
+echo "tail_margin_mv_drv_m3 = $h_drv_m3"
+echo "tail_margin_mv_drv_m4 = $h_drv_m4"
+echo "tail_margin_mv_drv_p0 = $h_drv_p0"
+echo "tail_margin_mv_drv_p1 = $h_drv_p1"
+echo "tail_margin_mv_drv_p2 = $h_drv_p2"
+echo "tail_margin_mv_drv_p3 = $h_drv_p3"
+echo "tail_margin_mv_drv_p4 = $h_drv_p4"
+echo "tail_margin_min_mv = $hmin"
+* ---- idle exit: idle falls at 1 ns (code 0, data held at a steady one from the operating point
+* in idle); the time until the pads' differential is within 1 % of its active value (the
+* operating point above). The predriver's tails start from a gate at vss and recharge it from
+* nb. A run that has not settled within 1 % by 118 ns, or a failed read, stops the run
+alter vk0 dc = 0
+alter vk1 dc = 0
+alter vk2 dc = 0
+alter vk3 dc = 0
+alter vk4 dc = 0
+alter vmp dc = 0
+alter vmn dc = 0
+alter vpp dc = 0
+alter vpn dc = 0
+let pw = vector(4)
+let pw[0] = 0
+let pw[1] = 0
+let pw[2] = 1
+let pw[3] = 0
+alter @vmpt[pwl] = pw
+alter @vppt[pwl] = pw
+let pw[1] = -0.4
+let pw[3] = -0.4
+alter @vmnt[pwl] = pw
+alter @vpnt[pwl] = pw
+let pw = vector(6)
+let pw[0] = 0
+let pw[1] = $vdv
+let pw[2] = 1n
+let pw[3] = $vdv
+let pw[4] = 1.05n
+let pw[5] = 0
+alter @vidle[pwl] = pw
+tran 10p 120n 0 100p
+let vd = v(txp) - v(txn)
+meas tran x_vfin find vd at=118n
+let off = abs(x_vfin/$vdact - 1)
+if off > 0.01
+  echo "error: the pads are not within 1 % of their active differential 117 ns after idle"
+  quit 1
+end
+let v99 = 0.99*$vdact
+meas tran x_t99 when vd=$&v99 rise=1
+let ex = 1e30
+let ex = (x_t99 - 1.05n)*1e9
+if ex > 1e29
+  echo "error: the idle exit time could not be read"
+  quit 1
+end
+echo "idle_exit_99_ns = $&ex"
 .endc
 .end

@@ -3,7 +3,13 @@
 * vdd-0.55 V and vdd-0.05 V, 30 ps edges, through 50 ohm in series. Load on ck_p/ck_n: 50 fF
 * wire each plus two cml_buf inputs. nb: 100 uA into two unit devices (bias_mirror's stand-in).
 * Prints (name = number lines), per input duty and code: the duty at ck_p/ck_n (zero crossings of the difference,
-* mean of 4 periods after 2 ns), the 20-80 % differential edge at ck, the DUT's supply current.
+* mean of 4 periods after 2 ns), the 20-80 % differential edge at ck, the DUT's supply current,
+* and each stage's tail headroom: the minimum over 1.5-4.6 ns (both phases) of the tail's drain
+* voltage less its device's Vdsat (BSIM4 vdsat), per case (margin_s1_mv, margin_s2_mv) and over
+* all cases at the end (tail_margin_s1_mv, tail_margin_s2_mv, with the tail nodes' minima
+* tail_vmin_s1_mv, tail_vmin_s2_mv). The deck exits 1 when a vdsat vector is not there.
+* Codes -64 -48 -32 -16 -8 0 8 16 32 48 63: 16 codes apart at the ends, where the duty bends, so
+* the largest step between sampled codes sees the ends as well as code 0.
 * Run: run.sh tb_ckbuf_dcc.sp CORNER
 .include header.spice
 .include ROOT/lane/cml_buf.sp
@@ -19,7 +25,7 @@
 Vdut vdut 0 {vdd}
 Vdd vdd 0 {vdd}
 Ib vdd nb 100u
-XMb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * bench clock: mid-level crossing high time = pw + 30 ps = duty x 500 ps
 Vp sp 0 PULSE({vdd-0.55} {vdd-0.05} 100p 30p 30p {duty*500p-30p} 500p)
 Vn sn 0 PULSE({vdd-0.05} {vdd-0.55} 100p 30p 30p {duty*500p-30p} 500p)
@@ -43,11 +49,17 @@ Cl3 l2p 0 20f
 Cl4 l2n 0 20f
 .control
 set num_threads=1
+let hm_s1 = 10
+let hm_s2 = 10
+let hv_s1 = 10
+let hv_s2 = 10
 foreach dd 0.45 0.55
 alterparam duty=$dd
-foreach cc -64 -32 -16 -8 0 8 16 32 63
+foreach cc -64 -48 -32 -16 -8 0 8 16 32 48 63
 alterparam code=$cc
 reset
+* the save list goes with reset: given again for each run
+save all @m.x1.xs1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xs2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5p 4.6n 0 1p
 let vd = v(ck_p)-v(ck_n)
 meas tran r1 when vd=0 rise=5
@@ -79,7 +91,56 @@ echo "duty = $&dty"
 echo "edge2080_ps = $&ed"
 echo "vdiff_pp = $&vpp"
 echo "i_ma = $&ima"
+* tail headroom of both stages in this case
+let hm_a = @m.x1.xs1.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_b = @m.x1.xs2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_a)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for x1.xs1.xmt"
+  quit 1
+end
+let hm_len = 0
+let hm_len = length(hm_b)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for x1.xs2.xmt"
+  quit 1
+end
+let hma = v(x1.xs1.t) - hm_a
+let hmb = v(x1.xs2.t) - hm_b
+meas tran m1 min hma from=1.5n to=4.6n
+meas tran m2 min hmb from=1.5n to=4.6n
+meas tran n1 min v(x1.xs1.t) from=1.5n to=4.6n
+meas tran n2 min v(x1.xs2.t) from=1.5n to=4.6n
+let hm_ok = 0
+let hm_ok = length(m1) + length(m2) + length(n1) + length(n2)
+if hm_ok < 4
+  echo "tail headroom: measure failed"
+  quit 1
+end
+let mm1 = m1*1e3
+let mm2 = m2*1e3
+echo "margin_s1_mv = $&mm1"
+echo "margin_s2_mv = $&mm2"
+if m1 < hm_s1
+  let hm_s1 = m1
+end
+if m2 < hm_s2
+  let hm_s2 = m2
+end
+if n1 < hv_s1
+  let hv_s1 = n1
+end
+if n2 < hv_s2
+  let hv_s2 = n2
+end
+unlet m1 m2 n1 n2
 end
 end
+let tail_margin_s1_mv = hm_s1*1e3
+let tail_margin_s2_mv = hm_s2*1e3
+let tail_vmin_s1_mv = hv_s1*1e3
+let tail_vmin_s2_mv = hv_s2*1e3
+print tail_margin_s1_mv tail_margin_s2_mv tail_vmin_s1_mv tail_vmin_s2_mv
 .endc
 .end

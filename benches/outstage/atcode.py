@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
-"""The output stage's decks at the logic's termination code: command benches deemph and idle.
+"""The output stage's decks at the logic's termination code: command benches deemph, idle, tail.
 
     python3 benches/outstage/atcode.py deemph     benches/deemph.sp (rows deemph_*)
     python3 benches/outstage/atcode.py idle       benches/idle.sp (rows idle_diff, idle_cm)
+    python3 benches/outstage/atcode.py tail       benches/tail.sp (row drv_tail)
+
+Each runs at both ends of the bias source's impedance range that the datasheet states (RBIAS:
+1 Mohm, the lane bench's, and 100 Mohm), the whole bench once an end: the training, then the
+deck with `.param rbias`; every figure is printed once an end (two values under one name, each
+judged), after a comment line that names the end.
 
 Each gets the code the part runs at first, as benches/rl.py does: model.term_code (the
 termination table and strongarm's trip points from block runs at the corner, then the logic
@@ -45,18 +51,24 @@ BENCHES = {
                "table": len(deemph_plot.CODES)},          # one line a post code 0-28
     "idle": {"figures": ("diff_mv", "cm_shift_mv"),
              "table": 6},                                  # post codes 0, 14, 28 by data 1, 0
+    "tail": {"figures": ("i_tail_ma", "i_tail28_ma", "vtm_v"),
+             "table": 2},                                  # post codes 0, 28
 }
 
+# the bias source's impedance range (datasheet): its two ends, the lane bench's first
+RBIAS = ("1meg", "100meg")
 
-def deck_text(deck, header, netlist, tcode):
-    """The deck with the corner's header, the leaves and `.param tc=CODE` after its title. The
-    deck carries no code of its own (one that does is refused), so that it runs at no code
-    but the one given here."""
+
+def deck_text(deck, header, netlist, tcode, rbias):
+    """The deck with the corner's header, the leaves, `.param tc=CODE` and `.param rbias=R`
+    after its title. The deck carries neither of its own (one that does is refused), so that it
+    runs at no code and no source but the ones given here."""
     lines = Path(deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    own = [ln for ln in lines if re.match(r"\s*\.param\s+tc\s*=", ln, re.I)]
+    own = [ln for ln in lines if re.match(r"\s*\.param\s+(tc|rbias)\s*=", ln, re.I)]
     if own:
-        raise ValueError(f"{deck} sets the code itself ({own[0].strip()!r})")
-    out = [lines[0], f".include {header}", f".include {netlist}", f".param tc={int(tcode)}"]
+        raise ValueError(f"{deck} sets the code or the source itself ({own[0].strip()!r})")
+    out = [lines[0], f".include {header}", f".include {netlist}", f".param tc={int(tcode)}",
+           f".param rbias={rbias}"]
     return "\n".join(out + lines[1:]) + "\n"
 
 
@@ -91,42 +103,48 @@ def main():
         work = (ROOT / "build" / "outstage" / a.bench / a.corner).resolve()
     t0 = time.process_time()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    ends = []
     try:
         # every leaf by hand, as the model bench takes them; signoff's files otherwise
         header, netlist, vdd = model.corner_files(work, a.corner)
-        if a.tcode is None:
-            tcode = int(model.term_code(Path(work) / "term", header, netlist, vdd)["tcode"])
-            source = "the logic trained on the corner's termination plant"
-        else:
-            tcode, source = a.tcode, "the command line (a design aid, not the calibrated code)"
-        text = deck_text(ROOT / "benches" / f"{a.bench}.sp", header, netlist, tcode)
-        cpu, log = model.run_ngspice(work, a.bench, text)
-        got = figures(log, b["figures"])
-        table = [ln for ln in log.splitlines() if ln.startswith("table:")]
-        if len(table) != b["table"]:
-            raise ValueError(f"{len(table)} table lines, not {b['table']}")
-        post = None
-        if a.bench == "deemph":
-            post = deemph_plot.summary(
-                work / "deemph.log", work / "deemph.png",
-                f"deemph, {a.corner}, schematic (benches/deemph.sp), tcode {tcode}")
+        for rbias in RBIAS:
+            w = work / f"rbias_{rbias}"
+            if a.tcode is None:
+                tcode = int(model.term_code(w / "term", header, netlist, vdd,
+                                            rbias=rbias)["tcode"])
+                source = "the logic trained on the corner's termination plant"
+            else:
+                tcode, source = a.tcode, "the command line (a design aid, not the calibrated code)"
+            text = deck_text(ROOT / "benches" / f"{a.bench}.sp", header, netlist, tcode, rbias)
+            cpu, log = model.run_ngspice(w, a.bench, text)
+            got = figures(log, b["figures"])
+            table = [ln for ln in log.splitlines() if ln.startswith("table:")]
+            if len(table) != b["table"]:
+                raise ValueError(f"{len(table)} table lines, not {b['table']} (rbias {rbias})")
+            post = None
+            if a.bench == "deemph" and rbias == RBIAS[0]:
+                post = deemph_plot.summary(
+                    w / "deemph.log", work / "deemph.png",
+                    f"deemph, {a.corner}, schematic (benches/deemph.sp), tcode {tcode}, "
+                    f"bias source {rbias}ohm")
+            ends.append((rbias, tcode, source, got, table, post, cpu))
     except Exception as e:  # any failure is the bench's failure: no figure
         sys.exit(f"{a.bench}: {e}")
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_all = (time.process_time() - t0 + (r1.ru_utime - r0.ru_utime)
                + (r1.ru_stime - r0.ru_stime))
-    print(f"# {a.bench} at corner {a.corner}, schematic with wire loads (lane/outstage.sp); "
-          f"tcode from {source}")
-    for ln in table:
-        print(f"# {ln}")
-    if post:
-        print(f"# {post}")
-    print(f"tcode = {tcode}")
-    for name, val in got.items():
-        print(f"{name} = {val}")
-    print(f"cpu_s = {cpu:.2f}")
+    for rbias, tcode, source, got, table, post, cpu in ends:
+        print(f"# {a.bench} at corner {a.corner}, bias source {rbias}ohm, schematic with wire "
+              f"loads (lane/outstage.sp); tcode from {source}")
+        for ln in table:
+            print(f"# {ln}")
+        if post:
+            print(f"# {post}")
+        print(f"tcode = {tcode}")
+        for name, val in got.items():
+            print(f"{name} = {val}")
+        print(f"cpu_s = {cpu:.2f}")
     print(f"cpu_all_s = {cpu_all:.2f}")
-
 
 if __name__ == "__main__":
     main()

@@ -1,0 +1,341 @@
+* txfinal tails bench: txfinal as the lane clocks it, every CML tail's headroom and the current.
+* Clock: 2 GHz at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V low a side, 40 ps ramps,
+* as ckbuf_dcc's output), through 25 ohm a side; ev and od CMOS at 2 Gb/s, 50 ps edges, each
+* changing 130 ps after a rise of ck_p (250 ps from the capture edge, ckm falling, at tt), ev
+* toggling every bit and od every third bit, so every latch and both muxes switch. main and
+* post into a predriver input (30 fF) plus 20 fF wire a side. nb: 100 uA into two unit tail
+* devices (bias_mirror's stand-in).
+* Prints: itx_ma (txfinal's supply current, the operating point and the mean over 2-10 ns),
+* main's and post's swing a side, and for each CML tail the minimum over 2-10 ns (both clock
+* phases, after start-up) of its drain voltage less its device's Vdsat (BSIM4 vdsat),
+* tail_margin_<name>_mv, and the node's minimum, tail_vmin_<name>_mv: the two cmos2cml
+* (c2c_ev, c2c_od), cml_dly's stages (dly1, dly2), txmux's cml_buf (buf), the seven latches
+* (lem, les, lom, los, loh, lpa, lpb) and the two muxes (mux_main, mux_post). The deck exits 1
+* when a vdsat vector is not there.
+* Run: benches/blocks/run.sh benches/blocks/txfinal_tails.sp CORNER
+.include header.spice
+.include ROOT/lane/cml_buf.sp
+.include ROOT/lane/fbmcml_latch.sp
+.include ROOT/lane/fbmcml_mux2.sp
+.include ROOT/lane/cml_dly.sp
+.include ROOT/lane/cmos2cml.sp
+.include ROOT/lane/txmux.sp
+.include ROOT/lane/txfinal.sp
+.option num_threads=1
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdd2 vdd2 0 {vdd}
+ib vdd nb 100u
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+vckp cks_p 0 dc {vdd-0.3} pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
+vckn cks_n 0 dc {vdd-0.68} pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
+rckp cks_p ck_p 25
+rckn cks_n ck_n 25
+vev ev 0 dc 0 pulse(0 {vdd} 105p 50p 50p 450p 1n)
+vod od 0 dc 0 pulse(0 {vdd} 605p 50p 50p 1450p 3n)
+xdut ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb vdd2 vss txfinal
+cmp main_p 0 50f
+cmn main_n 0 50f
+cpp post_p 0 50f
+cpn post_n 0 50f
+.control
+set num_threads=1
+op
+let itx_op_ma = -i(vdd2)*1e3
+print itx_op_ma
+save all @m.xdut.xcev.xt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xcod.xt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdly.xt1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xdly.xt2.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmux.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xlem.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xles.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xlom.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xlos.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xloh.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xlpa.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xlpb.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmux.xmm.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmux.xmp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+tran 1p 10n
+meas tran itx avg i(vdd2) from=2n to=10n
+let itx_ma = -itx*1e3
+print itx_ma
+meas tran mhi max v(main_p) from=2n to=10n
+meas tran mlo min v(main_p) from=2n to=10n
+meas tran phi max v(post_p) from=2n to=10n
+meas tran plo min v(post_p) from=2n to=10n
+let swing_main = mhi - mlo
+let swing_post = phi - plo
+print swing_main swing_post
+* tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
+* transient after start-up; a vdsat vector that is not there or a failed measure exits 1
+let hm_vdsat = @m.xdut.xcev.xt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xcev.xt"
+  quit 1
+end
+let hm = v(xdut.xcev.tail) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xcev.tail) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xcev.xt"
+  quit 1
+end
+let tail_margin_c2c_ev_mv = hm_min*1e3
+let tail_vmin_c2c_ev_mv = hm_vt*1e3
+print tail_margin_c2c_ev_mv tail_vmin_c2c_ev_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xcod.xt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xcod.xt"
+  quit 1
+end
+let hm = v(xdut.xcod.tail) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xcod.tail) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xcod.xt"
+  quit 1
+end
+let tail_margin_c2c_od_mv = hm_min*1e3
+let tail_vmin_c2c_od_mv = hm_vt*1e3
+print tail_margin_c2c_od_mv tail_vmin_c2c_od_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xdly.xt1.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xdly.xt1"
+  quit 1
+end
+let hm = v(xdut.xdly.t1) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xdly.t1) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xdly.xt1"
+  quit 1
+end
+let tail_margin_dly1_mv = hm_min*1e3
+let tail_vmin_dly1_mv = hm_vt*1e3
+print tail_margin_dly1_mv tail_vmin_dly1_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xdly.xt2.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xdly.xt2"
+  quit 1
+end
+let hm = v(xdut.xdly.t2) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xdly.t2) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xdly.xt2"
+  quit 1
+end
+let tail_margin_dly2_mv = hm_min*1e3
+let tail_vmin_dly2_mv = hm_vt*1e3
+print tail_margin_dly2_mv tail_vmin_dly2_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xmux.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xmux.xbuf.xmt"
+  quit 1
+end
+let hm = v(xdut.xmux.xbuf.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xmux.xbuf.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xmux.xbuf.xmt"
+  quit 1
+end
+let tail_margin_buf_mv = hm_min*1e3
+let tail_vmin_buf_mv = hm_vt*1e3
+print tail_margin_buf_mv tail_vmin_buf_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xlem.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xlem.xmt"
+  quit 1
+end
+let hm = v(xdut.xlem.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xlem.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xlem.xmt"
+  quit 1
+end
+let tail_margin_lem_mv = hm_min*1e3
+let tail_vmin_lem_mv = hm_vt*1e3
+print tail_margin_lem_mv tail_vmin_lem_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xles.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xles.xmt"
+  quit 1
+end
+let hm = v(xdut.xles.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xles.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xles.xmt"
+  quit 1
+end
+let tail_margin_les_mv = hm_min*1e3
+let tail_vmin_les_mv = hm_vt*1e3
+print tail_margin_les_mv tail_vmin_les_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xlom.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xlom.xmt"
+  quit 1
+end
+let hm = v(xdut.xlom.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xlom.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xlom.xmt"
+  quit 1
+end
+let tail_margin_lom_mv = hm_min*1e3
+let tail_vmin_lom_mv = hm_vt*1e3
+print tail_margin_lom_mv tail_vmin_lom_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xlos.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xlos.xmt"
+  quit 1
+end
+let hm = v(xdut.xlos.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xlos.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xlos.xmt"
+  quit 1
+end
+let tail_margin_los_mv = hm_min*1e3
+let tail_vmin_los_mv = hm_vt*1e3
+print tail_margin_los_mv tail_vmin_los_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xloh.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xloh.xmt"
+  quit 1
+end
+let hm = v(xdut.xloh.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xloh.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xloh.xmt"
+  quit 1
+end
+let tail_margin_loh_mv = hm_min*1e3
+let tail_vmin_loh_mv = hm_vt*1e3
+print tail_margin_loh_mv tail_vmin_loh_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xlpa.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xlpa.xmt"
+  quit 1
+end
+let hm = v(xdut.xlpa.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xlpa.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xlpa.xmt"
+  quit 1
+end
+let tail_margin_lpa_mv = hm_min*1e3
+let tail_vmin_lpa_mv = hm_vt*1e3
+print tail_margin_lpa_mv tail_vmin_lpa_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xlpb.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xlpb.xmt"
+  quit 1
+end
+let hm = v(xdut.xlpb.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xlpb.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xlpb.xmt"
+  quit 1
+end
+let tail_margin_lpb_mv = hm_min*1e3
+let tail_vmin_lpb_mv = hm_vt*1e3
+print tail_margin_lpb_mv tail_vmin_lpb_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xmux.xmm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xmux.xmm.xmt"
+  quit 1
+end
+let hm = v(xdut.xmux.xmm.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xmux.xmm.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xmux.xmm.xmt"
+  quit 1
+end
+let tail_margin_mux_main_mv = hm_min*1e3
+let tail_vmin_mux_main_mv = hm_vt*1e3
+print tail_margin_mux_main_mv tail_vmin_mux_main_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xmux.xmp.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xmux.xmp.xmt"
+  quit 1
+end
+let hm = v(xdut.xmux.xmp.t) - hm_vdsat
+meas tran hm_min min hm from=2n to=10n
+meas tran hm_vt min v(xdut.xmux.xmp.t) from=2n to=10n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xmux.xmp.xmt"
+  quit 1
+end
+let tail_margin_mux_post_mv = hm_min*1e3
+let tail_vmin_mux_post_mv = hm_vt*1e3
+print tail_margin_mux_post_mv tail_vmin_mux_post_mv
+unlet hm_min hm_vt
+.endc
+.end

@@ -1,0 +1,102 @@
+#!/usr/bin/env python3
+"""The final mux over mismatch at the crossed slow corner: command bench muxmm_x (row
+mux_vmin_crossed).
+
+mux_vmin is locked at ss_hot and ss_cold. Slow transistors with res and cap low (ss, 1.71 V,
+105 C, the load resistors low, so the mux's swing low) is a crossing the specification's ranges
+allow and those two corners do not take; the extracted txmux once read 240.5 mV there for one
+mismatch sample, under the 250 mV of mux_vmin (docs/failures.md). This bench runs benches/muxmm.sp
+as it stands, with txmux from its extraction ($SIGNOFF_NETLIST: the bench's cells, txmux with
+its layout), the kit's mismatch on at signoff's fixed seed for the sample, and one change to the
+header signoff gives it: process, supply, temperature and res/cap are set to the crossing
+(ss, 1.71 V, 105 C, res and cap low). Every other header line (the mismatch switch, the seed,
+the model files) is kept as given. A header that lacks one of the lines this changes, or holds
+one twice, is refused: the bench fails rather than run at a corner it did not set.
+
+It prints every figure muxmm.sp prints (vmin_mv, vmax_mv, vmin_slot, tck_ps, tcq_a_ps,
+tcq_b_ps), each exactly once as a finite number, and cpu_s; it exits non-zero with no figure on
+any ngspice failure (model.run_ngspice: an error, a failed measure, a dropped initial condition).
+
+signoff runs it at ss_hot's 50 mismatch samples (the row's corners and samples), in
+$SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. By hand it needs those too.
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+import model  # noqa: E402
+
+# the crossing: process ss, 1.71 V, 105 C, res and cap low
+CROSSING = {"process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low"}
+FIGURES = ("vmin_mv", "vmax_mv", "vmin_slot", "tck_ps", "tcq_a_ps", "tcq_b_ps")
+
+
+def crossed_header(text, x=CROSSING):
+    """The header with process, supply, temperature and res/cap set to the crossing x; every
+    other line as given. Each line it changes must be there exactly once (ValueError)."""
+    p, rc = x["process"], f"res_{x['res']}__cap_{x['cap']}"
+    rules = [
+        (r"^\.include \S*/continuous/parameters_fet_\w+\.spice$",
+         lambda m: re.sub(r"parameters_fet_\w+", f"parameters_fet_{p}", m)),
+        (r"^\.include \S*/continuous/parameters_res_\w+\.spice$",
+         lambda m: re.sub(r"parameters_res_\w+", f"parameters_res_{x['res']}", m)),
+        (r"^\.include \S*/continuous/parameters_cap_\w+\.spice$",
+         lambda m: re.sub(r"parameters_cap_\w+", f"parameters_cap_{x['cap']}", m)),
+        (r"^\.include \S*/corners/\w+\.spice$",
+         lambda m: re.sub(r"corners/\w+\.spice", f"corners/{p}.spice", m)),
+        (r"^\.include \S*/corners/\w+/specialized_cells\.spice$",
+         lambda m: re.sub(r"corners/\w+/", f"corners/{p}/", m)),
+        (r"^\.include \S*/rescap/res_[a-z]+__cap_[a-z]+\.spice$",
+         lambda m: re.sub(r"res_[a-z]+__cap_[a-z]+", rc, m)),
+        (r"^\.include \S*/rescap/res_[a-z]+__cap_[a-z]+__lin\.spice$",
+         lambda m: re.sub(r"res_[a-z]+__cap_[a-z]+", rc, m)),
+        (r"^\.temp\s+\S+$", lambda m: f".temp {x['temp']}"),
+        (r"^\.param\s+vdd\s*=\s*\S+$", lambda m: f".param vdd={x['vdd']}"),
+    ]
+    lines = text.splitlines()
+    for pat, sub in rules:
+        hits = [i for i, ln in enumerate(lines) if re.match(pat, ln.strip())]
+        if len(hits) != 1:
+            raise ValueError(f"header line /{pat}/ found {len(hits)} times, not once")
+        lines[hits[0]] = sub(lines[hits[0]].strip())
+    for ln in lines:
+        if ln.startswith(".include") and not Path(ln.split(None, 1)[1]).is_file():
+            raise ValueError(f"the crossed header names a missing file: {ln}")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as e:
+        sys.exit(f"muxmm_x: {e} is not set (signoff runs this bench)")
+    try:
+        (work / "header_x.spice").write_text(crossed_header(header))
+        deck = (ROOT / "benches" / "muxmm.sp").read_text().splitlines()
+        text = "\n".join([deck[0] + " (crossed: ss, 1.71 V, 105 C, res and cap low)",
+                          f".include {work / 'header_x.spice'}", f".include {netlist}"]
+                         + deck[1:]) + "\n"
+        cpu, log = model.run_ngspice(work, "muxmm_x", text)
+        got = {}
+        for name in FIGURES:
+            m = re.findall(rf"^{name} = (\S+)\s*$", log, re.M)
+            if len(m) != 1 or not math.isfinite(float(m[0])):
+                raise ValueError(f"figure {name} printed {len(m)} times ({m})")
+            got[name] = m[0]
+    except Exception as e:  # any failure is the bench's: no figure
+        sys.exit(f"muxmm_x: {e}")
+    print("# muxmm at ss, 1.71 V, 105 C, res and cap low; txmux from $SIGNOFF_NETLIST; "
+          "mismatch and seed as signoff's header gives them")
+    for k, v in got.items():
+        print(f"{k} = {v}")
+    print(f"cpu_s = {cpu:.2f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,100 @@
+* tail: drv_out's tail current, fed by bias_mirror from a source of the datasheet's range
+*
+* Row: tail.i_tail_ma within 15.2-16.8 mA (16 mA design, +-5 %) at each corner and at both ends
+* of the bias source's impedance range (the row's parameter rbias: 1 Mohm and 100 Mohm).
+* The lane's output stage as lane/outstage.sp builds it (two predriver stages a tap, drv_out,
+* term_seg and pad_esd on each pad, the same wire loads), instantiated here leaf by leaf so that
+* drv_out's ground, and only its, runs through an ammeter (Vsd): its current is the sum of its 80
+* units' tail devices (the code inverters draw no static current). bias_mirror takes 100 uA in
+* parallel with rbias, as a reference of that output impedance would give it. The predrivers
+* feed drv_out's gates at their own levels, from ideal CML sources at the muxes' outputs (high
+* at vdd, 0.4 V per side). Termination at the code the part runs at:
+* benches/outstage/atcode.py (command bench tail) trains the logic on the corner's termination
+* plant and sets tc; the deck sets no code of its own.
+* Prints, for a steady one (main = post = 1), at post codes 0 and 28:
+*   i_tail_ma       drv_out's current at post code 0 (the row)
+*   i_tail28_ma     the same at code 28 (28 of the 80 units steered to the post pair)
+*   vtm_v           drv_out's main tail node at code 0
+* and the table line of each code.
+Vdd vdd 0 {vdd}
+* bias: 100 uA with rbias of source impedance into bias_mirror
+Ibias 0 ibias 100u
+Rbias ibias 0 {rbias}
+Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
+* final mux outputs as offsets on vdd: a steady one on main and post
+Vmp main_p vdd 0
+Vmn main_n vdd -0.4
+Vpp post_p vdd 0
+Vpn post_n vdd -0.4
+Vidle idle 0 0
+* post code bits (CMOS), set in the loop
+Vk0 k0 0 0
+Vk1 k1 0 0
+Vk2 k2 0 0
+Vk3 k3 0 0
+Vk4 k4 0 0
+* termination code tc, bit by bit
+Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
+Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
+Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
+Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
+Vt4 t4 0 {vdd*floor(tc/16)}
+* the output stage as lane/outstage.sp, leaf by leaf; drv_out's ground through Vsd
+Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd 0 predrv units=40
+Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd 0 predrv units=140
+Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd 0 predrv units=20
+Xprp2 pp1_p pp1_n pp_p pp_n idle nb_prp vdd 0 predrv units=40
+Vsd sd 0 0
+Xdrv pm_p pm_n pp_p pp_n k0 k1 k2 k3 k4 txp txn nb_drv vdd sd drv_out
+Xtp txp t0 t1 t2 t3 t4 vdd 0 term_seg
+Xtn txn t0 t1 t2 t3 t4 vdd 0 term_seg
+Xep txp vdd 0 pad_esd
+Xen txn vdd 0 pad_esd
+CW_main_p main_p 0 20f
+CW_main_n main_n 0 20f
+CW_post_p post_p 0 20f
+CW_post_n post_n 0 20f
+CW_pm1_p pm1_p 0 5f
+CW_pm1_n pm1_n 0 5f
+CW_pp1_p pp1_p 0 5f
+CW_pp1_n pp1_n 0 5f
+CW_pm_p pm_p 0 50f
+CW_pm_n pm_n 0 50f
+CW_pp_p pp_p 0 50f
+CW_pp_n pp_n 0 50f
+* far end without the channel
+Vcm vcm 0 {vdd-0.4}
+RFP txp vcm 50
+RFN txn vcm 50
+CFP txp 0 200f
+CFN txn 0 200f
+.control
+set num_threads=1
+op
+let vdv = v(vdd)
+set vdv = "$&vdv"
+foreach k 0 28
+  let x = ($k - 2*floor($k/2))*$vdv
+  alter vk0 dc = $&x
+  let x = (floor($k/2) - 2*floor($k/4))*$vdv
+  alter vk1 dc = $&x
+  let x = (floor($k/4) - 2*floor($k/8))*$vdv
+  alter vk2 dc = $&x
+  let x = (floor($k/8) - 2*floor($k/16))*$vdv
+  alter vk3 dc = $&x
+  let x = floor($k/16)*$vdv
+  alter vk4 dc = $&x
+  op
+  let it = i(vsd)*1e3
+  let vtm = v(xdrv.tm)
+  let vtp = v(xdrv.tp)
+  echo "table: code $k i_tail_ma $&it vtm_v $&vtm vtp_v $&vtp nb_drv_v $&v(nb_drv) v_ibias $&v(ibias)"
+  if $k = 0
+    echo "i_tail_ma = $&it"
+    echo "vtm_v = $&vtm"
+  else
+    echo "i_tail28_ma = $&it"
+  end
+end
+.endc
+.end

@@ -41,7 +41,7 @@ Codes are spelled out bit by bit in the netlist, LSB first (tcode0..tcode4).
 | pin | dir | clock / domain | level | function |
 |---|---|---|---|---|
 | ck2g_p, ck2g_n | in | 2 GHz | CML, differential | half-rate clock into ckbuf_dcc; the benches drive it at 45 % or 55 % duty, vdd - 0.55 V to vdd - 0.05 V a side through 50 ohm a side |
-| ibias | in | DC | analog current | 100 uA reference into bias_mirror, which biases every tail; the benches feed it through 1 Mohm (the tails follow the source's impedance: signoff/pending, budget.bias_source) |
+| ibias | in | DC | analog current | 100 uA into bias_mirror, which biases every tail. The source's output impedance: 1 Mohm or more (the pin sits at 0.64-0.71 V, so 1 Mohm takes 0.7 % of the current). Over 1-100 Mohm drv_out's tail stays within 15.2-16.8 mA at the four corners (row drv_tail, tail bench; the figures in the tables below) |
 | d0..d15 | in | clk250 | CMOS 1.8 V | the word from ctrl_top's d16, d0 sent first; the tree takes it on the clk250 rising edge after the one that launched it |
 | clk250, clk125 | out | divided from ck2g | CMOS 1.8 V | the logic's clocks from the lane's divider chain (fbdiv2 halves 2 GHz to 1 GHz; CMOS halvings give 500, 250 and 125 MHz), one source at a fixed phase; the dividers start from any state and have no reset |
 | tcode0..4 | in | static | CMOS 1.8 V | termination code 0-31: a higher code adds legs and lowers R(pad) |
@@ -98,7 +98,7 @@ write that starts training writes the other fields as they are to stay (0x0005: 
 
 | mode | set by | what the lane does |
 |---|---|---|
-| electrical idle | CTRL.idle = 1 (its reset value) | the predrivers' tails switch off and both gates of each drv_out pair go high: each pad carries 8 mA, the differential output is zero and the common mode stays where it is when active (rows idle_diff, idle_cm). The logic holds the line at the last bit sent and a running PRBS stops where it is, to resume from there |
+| electrical idle | CTRL.idle = 1 (its reset value) | the predrivers' tails switch off and both gates of each drv_out pair go high: each pad carries 8 mA, the differential output is zero and the common mode stays where it is when active (rows idle_diff, idle_cm). The logic holds the line at the last bit sent and a running PRBS stops where it is, to resume from there. Leaving idle, the predrivers' tail gates recharge from bias_mirror: the pads reach 99 % of their active swing 24-45 ns after idle falls (45 ns at ss_cold; benches/blocks/outstage.sp, schematic), so data sent in the first 45 ns after idle is not to be relied on |
 | mission | CTRL.src = 0 or 3, idle = 0 | word[31:0] every clk125 cycle, bit 0 first |
 | PRBS7 | CTRL.src = 1 | b[n] = b[n-6] xor b[n-7], 32 bits a clk125 cycle; seed SEEDL[6:0], seed bit 0 the oldest bit of the starting history |
 | PRBS31 | CTRL.src = 2 | b[n] = b[n-28] xor b[n-31]; seed {SEEDH[14:0], SEEDL}; a seed whose used bits are all zero is replaced by all ones; a change of src reseeds, and the new source goes out from the next word |

@@ -8,7 +8,9 @@ it, the reason is given here.
 ## Files and netlists
 
 - One block a file, `lane/NAME.sp`, holding `.subckt NAME ports... vdd vss` and nothing else
-  (no .include, no models, no sources). The supplies are always the last two ports, `vdd vss`.
+  (no .include, no models, no sources). The file opens at its `.subckt` line, with a few lines
+  on what the block does and its ports' levels; measured figures and history are kept in
+  "Blocks: measured figures and reasons" below. The supplies are always the last two ports, `vdd vss`.
 - Leaves (transistors only) are listed in signoff/caimux.toml, which puts them in
   $SIGNOFF_NETLIST. Levels (ckbuf_dcc, fbdiv2, tree16to2, txfinal, caimux_lane) instantiate
   leaves and lumped wire loads only, and are `.include`d by the benches; a level never
@@ -25,17 +27,76 @@ it, the reason is given here.
 
 ## Bias
 
-- The bench sources 100 uA into `ibias` of bias_mirror, through its own source impedance
-  (the lane bench: 1 Mohm; the block bench of bias_mirror: 100 kohm, the harder case). bias_mirror turns it into one output a consumer: `nb_ck` (ckbuf_dcc), `nb_div`
-  (fbdiv2), `nb_c2c` (cml2cmos), `nb_tx` (txfinal, shared by its leaves), `nb_prm` (main
-  predriver), `nb_prp` (post predriver), `nb_drv` (drv_out).
+- The bench sources 100 uA into `ibias` of bias_mirror, through its own source impedance: the
+  datasheet states a source of 1 Mohm or more; the lane bench uses 1 Mohm, and the benches
+  tail, deemph and idle run at both ends of 1-100 Mohm. bias_mirror's input mirror is 1:1: the
+  current lost into the source (V(ibias) 0.64-0.71 V over the corners, 0.7 % at 1 Mohm) is
+  not corrected for any one impedance. A 26/24 mirror that returned the loss at 100 kohm put
+  the tails 6.5 % high with the lane's 1 Mohm (drv_out 17.07 mA at tt, 17.62 mA at ff_cold).
+  The input device's drain sits 0.14 V under its gate (XRin), nearer the drain voltage of its
+  copy: that difference alone had the copy 2.0 % low at ss_cold. tb_bias_mirror (1 and
+  100 Mohm; a unit tail at 0.5 V of Vds, error against 100 uA): -0.74 / -0.14 % at tt,
+  -1.45 / -0.84 % at ss_hot, -2.73 / -2.07 % at ss_cold, +0.56 / +1.19 % at ff_cold,
+  +0.74 / +1.31 % at x_ss_rclow, -0.82 / -0.17 % at x_ss_cold_highv (these with the W=2 unit
+  on every line, before the CML lines took W=10). bias_mirror turns it into one output a
+  consumer: `nb_ck` (ckbuf_dcc), `nb_div` (ck_swap, fbdiv2), `nb_c2c` (cml2cmos), `nb_tx`
+  (txfinal, shared by its leaves), `nb_prm` (main predriver), `nb_prp` (post predriver),
+  `nb_drv` (drv_out, term_rep's sinks).
 - Each `nb` is a voltage: the gate of two **unit tail devices** inside bias_mirror that carry
   100 uA, their drains held near 0.5 V by a cascode so that they sit at the tails' own
   drain-source voltage (a plain diode at 0.95 V left every tail about 5 % low). A unit tail
-  device is `sky130_fd_pr__nfet_01v8 W=2 L=0.5` and carries 50 uA at `nb`. A tail of current I
-  is I/50 uA unit devices (m=...), L=0.5 always, so that every tail is a ratio of the same
-  device.
-- A block bench stands in for bias_mirror with 100 uA into two unit devices (diode).
+  device carries 50 uA at `nb`; a tail of current I is I/50 uA unit devices (m=...), L=0.5
+  always, so that every tail is a ratio of its line's reference. The unit is a line's choice,
+  set by the headroom its tails need (each Vds at least 50 mV above Vdsat through a transient at
+  ss_hot, ss_cold and the crossed ss corners):
+  - `sky130_fd_pr__nfet_01v8 W=10 L=0.5` on the CML lines nb_ck, nb_div, nb_c2c and nb_tx (the
+    fbMCML latches and muxes, cml_buf, cml_dly, ck_swap, cmos2cml, cml2cmos): Vdsat 0.16 V at
+    ss 105 C against 0.32 V at W=2, where a clock pair, a data pair and the tail stack on 1.71 V;
+  - `W=4 L=0.5` on nb_prm and nb_prp (predrv);
+  - `W=2 L=0.5` on nb_drv (drv_out, and term_rep's sinks, ratios of drv_out's unit): a wider
+    unit would put its drains back on drv_out's tail node, whose recharge sets code 0's
+    de-emphasis.
+  idac_dcc takes no current from nb: its unit current comes from a resistor of the loads' poly
+  (see idac_dcc below).
+- A block bench stands in for bias_mirror with 100 uA into two unit devices (diode) of the
+  line's unit.
+
+## Tail headroom at the slow corners
+
+Every CML tail keeps its Vds at least 50 mV above its Vdsat at the worst point of a transient,
+in both clock phases, at ss_hot, ss_cold and the crossed ss corners x_ss_rclow (ss, 1.71 V,
+105 C, res and cap low) and x_ss_cold_highv (ss, 1.89 V, -40 C). Each block bench prints it
+(`tail_margin*_mv`: the least over the transient of the tail's drain voltage less the BSIM4
+vdsat of its device, saved as a vector and refused when it is missing or short; `tail_vmin*_mv`
+the node's least voltage). Figures in mV, before (the sizes of commit 640f7b5, with bias_mirror
+repaired) / after, schematic block benches (`benches/blocks/run.sh DECK CORNER`; the output
+stage's with bias_mirror at 100 Mohm, the highest current):
+
+| bench: tail | ss_hot | ss_cold | x_ss_rclow | x_ss_cold_highv | tt | ff_cold |
+|---|---|---|---|---|---|---|
+| fbmcml_latch_tb: latch | -93 / 66 | 0 / 121 | 0 / 164 | 193 / 321 | 108 / 252 | 342 / 461 |
+| fbmcml_mux2_tb: mux | -92 / 63 | -3 / 116 | 1 / 161 | 191 / 316 | 104 / 246 | 338 / 453 |
+| cml_buf_tb: from the bench clock | 228 / 426 | 312 / 464 | 244 / 451 | 329 / 484 | 329 / 500 | 437 / 583 |
+| cml_buf_tb: from a clock-level input | -69 / 100 | 19 / 150 | 42 / 220 | 226 / 361 | 143 / 295 | 386 / 510 |
+| cml_dly_tb: stage 1, stage 2 | -6, 163 / 163, 319 | 71, 253 / 193, 364 | -4, 219 / 163, 378 | 224, 431 / 347, 544 | 160, 361 / 302, 493 | 349, 583 / 465, 689 |
+| ck_swap_tb: either setting | -27 / 126 | 51 / 162 | -22 / 133 | 201 / 316 | 128 / 262 | 317 / 427 |
+| ck_swap_tb: fbdiv2 behind it | -61 / 92 | 24 / 159 | 14 / 180 | 193 / 340 | 114 / 270 | 342 / 481 |
+| fbdiv2_tb: both latches | -80 / 90 | 18 / 158 | 5 / 173 | 210 / 351 | 123 / 280 | 356 / 489 |
+| cmos2cml | -12 / 263 | 65 / 321 | -11 / 268 | 184 / 476 | 135 / 421 | 316 / 607 |
+| cml2cmos: data level, low common mode | 210, 53 / 367, 223 | 212, 88 / 314, 198 | 210, 53 / 367, 223 | 376, 120 / 477, 244 | 353, 130 / 477, 275 | 501, 208 / 597, 326 |
+| tb_ckbuf_dcc: stage 1, stage 2 | 155, -77 / 363, 80 | 233, 2 / 395, 119 | 164, 25 / 375, 190 | 393, 192 / 554, 308 | 320, 120 / 497, 256 | 501, 350 / 649, 450 |
+| txfinal_tails: the 7 latches and 2 muxes (worst) | -88 / 84 | 2 / 148 | -5 / 158 | 185 / 338 | 102 / 264 | 332 / 470 |
+| outstage: predrv stages 1, 2 (main) | 118, -12.5 / 302, 136 | 238, 106 / 366, 217 | 115, 40.3 / 305, 210 | 391, 275 / 524, 396 | 311, 195 / 464, 332 | 526, 438 / 644, 545 |
+| outstage: predrv stages 1, 2 (post) | 119, -0.4 / 302, 149 | 239, 124 / 366, 234 | 116, 49.6 / 305, 219 | 393, 294 / 524, 412 | 312, 210 / 464, 344 | 528, 454 / 644, 558 |
+| outstage: drv_out fixed units | 81.7 / 65.8 | 189 / 184 | 120 / 111 | 353 / 351 | 268 / 265 | 490 / 490 |
+| outstage: drv_out steered units (least) | 19.9 / 61.9 | 144 / 171 | 51.5 / 111 | 304 / 343 | 215 / 262 | 442 / 483 |
+
+tb_ckbuf_dcc's "after" is with the DAC's reference at L=90 (L=80 now: stage 2 reads 80.0 mV at
+ss_hot, the DAC's end codes included). What bought it: the CML lines' W=10 unit (above, "Bias"),
+the latch's clock pair W=7 and the mux's W=14 (the tail node is the clock's crossing level less
+the pair's Vgs, lowest at each clock edge), cml_buf's pair W=48 (its Vgs under a clock-level
+input); in the output stage, no switch in any tail's path (predrv's idle switches the tail's
+gate; drv_out's steered groups are switched at their gates) and predrv's W=4 unit. No LVT.
 
 ## Signal levels
 
@@ -116,6 +177,327 @@ it, the reason is given here.
   and both strongarms in one transient, from the operating point (no initial condition). Its
   codes are compared with the logic's static search on the plant of the same corner (design
   review R16: within one code); figures in docs/review.md, R16.
+
+## Blocks: measured figures and reasons
+
+The block files under lane/ open at their `.subckt` line, say in a few lines what the block does
+and its ports' levels, and give the reason for each size beside its device. What they no longer
+carry is kept here, block by block: the measured figures (each with the bench that reads it and
+its source), the derivations, and the sizes tried before and why they were left. "Schematic
+block bench" is a deck or script under benches/blocks/ run by hand on lane/'s leaves
+(`benches/blocks/run.sh DECK CORNER`); "signoff bench" is one of signoff/caimux.toml's benches
+(`signoff sim signoff/caimux.toml BENCH --corner C`), also on the schematic leaves unless said.
+
+### bias_mirror
+
+- Structure: 100 uA into ibias, a 1:1 input mirror (XMin diode, XMn1 copy, W=8 L=4 m=24), a
+  PMOS mirror (L=2) to seven outputs of 100 uA, each into a cascode (m=4 of W=2 L=0.5) over two
+  unit tail devices (W=2 L=0.5; W=4 L=0.5 for nb_prm and nb_prp, predrv's own unit). The
+  consumers' tails are m unit devices at their nb, 50 uA each (docs/design.md, "Bias").
+- Why a cascode over the unit devices (tb_bias_mirror, schematic block bench): the unit device
+  has a short channel, and at nb its current moves about 10 %/V with Vds. A diode at
+  Vds = Vgs (~0.95 V) would leave every tail about 5 % low; the cascode holds the drains near
+  0.5 V, a consumer tail's Vds. The pair is still the node's own feedback device: the gate is
+  set by the drain current through the cascode, nb = Vgs of a unit device at 50 uA.
+- Loss into the source (tb_bias_mirror): the input loses V(ibias)/Rsource; V(ibias) sits at
+  0.64-0.71 V over the corners on the wide, long input diode. At 1 Mohm 0.7 % is lost, at
+  100 Mohm under 0.01 %. The datasheet states a source of 1 Mohm or more, and nothing in the
+  block corrects for one impedance: a mirror trimmed to return the loss at one impedance
+  over-corrects at another. The 26/24 input mirror trimmed for 100 kohm put drv_out's tail
+  6.7-10.1 % high with 1 Mohm (docs/design.md, "Bias": 17.07 mA at tt, 17.62 mA at ff_cold).
+- XRin (tb_bias_mirror): the input device's drain sits 0.14 V below its gate through XRin
+  (~1.4 kohm at 100 uA); its copy XMn1's drain pg is 0.07-0.33 V below V(ibias) (ss_cold the
+  worst). That difference of drain voltage alone left XMn1 2.0 % low at ss_cold without XRin;
+  with XRin it reads 0.9 % low at ss_cold and 0.6 % high at ss_hot.
+- PMOS and input lengths (tb_bias_mirror): the PMOS diode needs Vsg 1.14-1.33 V over the
+  corners, so the input mirror's drain pg sits at 0.38-0.57 V against the input's 0.64-0.71 V
+  (hence L=4 on the input mirror), and the PMOS outputs sit at Vsd 0.73-0.93 V against the
+  diode's 1.14-1.33 V (hence L=2 on the PMOS mirror).
+- XRb: 30.8 squares of res_high_po W=1, ~10 kohm, +-14 % at the res corners, sets the unit
+  devices' Vds at 0.5 V through the cascode replica XMbr.
+- Current from vdd: 100 uA mirror + 7 x 100 uA outputs + ~50 uA cascode bias = 0.85 mA at tt
+  (the design's currents); the 100 uA input comes from the source.
+
+### predrv
+
+- Instances (lane/outstage.sp): main predriver 40 then 140 units (2 + 7 mA: >= 4.5 mA at the
+  output pair switches its 0.3 pF of gate within a quarter UI), post predriver 20 then 40 units
+  (1 + 2 mA). Everything scales by slices of 10 units (0.5 mA).
+- Levels at drv_out's main gates (benches/blocks/outstage.sp, schematic block bench): the low
+  level 0.51 V below the high one at tt, 0.58 V at ss_hot (res high), 0.44 V at ff_cold (res
+  low). The output's high level is vdd - 0.08 V (vs drops the whole tail through rs), its low
+  0.5 V below by design (the loads drop one branch). A 0.5 V swing leaves drv_out's off device
+  about 0.5 V below its on device (< 1 % leakage at DC, full switching), while the low level
+  (vdd - 0.58 V) keeps this stage's on device out of triode with its gate at vdd; the 0.08 V
+  shift keeps drv_out's on device out of triode (drain at vdd - 0.6 V).
+- Tail headroom (benches/blocks/outstage.sp, 100 Mohm bias end, schematic block bench): nothing
+  but the pair stands above the tail (idle switches the tail's gate, not its current path) and
+  the tail unit runs at half the usual density (W=4 L=0.5 at 50 uA), so its Vdsat is lower. The
+  least Vds - Vdsat over a transient is 136 mV in the 140-unit stage at ss_hot, the tightest
+  corner. The second stage sits 0.08 V lower, on the first stage's shifted high level, and its
+  tail node dips ~95 mV as the inputs cross. With the idle switch in series (86 mV at 7 mA) and
+  W=2 units the same reading was -13 mV there: the tail in triode at each crossing.
+- Idle exit (benches/blocks/outstage.sp): idle is static; leaving it, ng recharges from nb, and
+  the pads reach 99 % of their active swing 45 ns after idle falls at ss_cold, the slowest
+  corner (29 ns at tt). It is set by bias_mirror's 100 uA recharging the main predriver's ~2 pF
+  of tail gate (est.) and the switch's resistance. nb_prm sits at 0.88 V at ss_cold, where an
+  NMOS pass with its gate at vdd has ~0.1 V of overdrive: with a lone NMOS pass of W=1
+  (0.24 Mohm) the exit took 277 ns there; hence NMOS W=10 with a PMOS W=20 beside it.
+- Sizes by estimate: input pair 6 um per 0.5 mA slice (83 uA/um fully on), about 90 fF of gate a
+  side per 100 units; loads ~0.35 pF (drv_out's main pair gate + 50 fF wire + own drains), tau
+  about 35 ps.
+
+### drv_out
+
+- Function: 80 units of 0.2 mA = 16 mA; post code k moves k units from the main pair's tail
+  (80-k units) to the post pair's (k units), so a repeated bit carries (80-2k) units and a
+  transition 80. Gates from predrv: high at vdd - 0.08 V, low ~0.47 V below at tt; both at vdd
+  is idle (each side 8 mA, zero differential).
+- Main pair: 160 um a side, 100 uA/um at 16 mA (Vgs ~1.13 V at tt); with the predriver's swing
+  the off side sits at Vgs ~0.66 V, so its leakage (DIBL at 1 V of Vds) stays under 1 %; 120 um
+  leaked 3 %. Tail node tm 0.58 V at tt, 0.45 V at ss_hot. Gate about 0.3 pF (est.).
+- Post pair: 60 um, 93 uA/um at its 5.6 mA maximum (k=28); with 120/40 um (main/post) the off
+  sides leaked ~3 % and code 28 lost 0.3 dB.
+- No switch in the tail's current path (deemph, signoff bench): series switches (5 um a unit,
+  65 mV drop) left the steered units 20 mV above Vdsat at ss_hot through a transition, and with
+  the units behind them put ~0.6 pF of the ~1.2 pF on tm; tm dips as the gates cross, and its
+  recharge through the pair at mid-bit is what code 0 reads as de-emphasis: 0.11 dB at ss_hot,
+  tcode 28, against 0.1. Now tm carries its 320 tail drains and the pair, ~0.75 pF, and code 0
+  reads 0.049 dB there (deemph). The main predriver's last stage went from 100 to 140 units in
+  the same change (lane/outstage.sp, docs/failures.md).
+- Headroom (benches/blocks/outstage.sp, 100 Mohm bias end, schematic block bench): the least
+  Vds - Vdsat over a transient is 66 mV for the fixed units and 62 mV for the post sets at
+  ss_hot, the tightest corner; tm dips ~55 mV below its DC level as the gates cross. Wider
+  units would lower Vdsat but put their drains back on tm.
+- Gate switches: nb_drv sits at 0.98 V at ss_cold, where an NMOS pass with its gate at vdd is off
+  (W=1: 6 Mohm) and the PMOS barely on. A lone NMOS pass let the main sets' gates keep the 12 mV
+  that tm's 0.2 V step on leaving idle coupled onto them (2.7 % of the current); hence the
+  transmission gate (NMOS W=4, PMOS W=8), ~50 kohm at ss_cold against the largest set's
+  ~0.37 pF of gate (estimates, no bench named in the block file).
+
+### idac_dcc
+
+- Function: 7-bit two's complement, code6 the sign bit. A positive code pulls more current out
+  of y_n than out of y_p, which raises y_p - y_n; stage 2 of ckbuf_dcc limits, so the duty of
+  ck_p at ckbuf_dcc's output rises. I(y_n) - I(y_p) = 2 x code x I, zero at code 0.
+- Weights (units of I): bits 0-5 pull 2^i from y_n when 1 and from y_p when 0; bit 6 pulls 64
+  from y_p when 1 and from y_n when 0; one more cell of 1 always pulls from y_p. Sum:
+  I(y_n) - I(y_p) = (2u - 63) + 64(1 - 2 code6) - 1 = 2 code. Every cell always steers its
+  current to one side, so 128 I is pulled at every code; two PMOS sources put 64 I back into
+  each side, so the pulled side's mean current, not the code, sets stage 1's common mode.
+- Full scale, derivation: an offset current dI moves stage 1's zero crossing by about
+  (dI / Itail) x R C (R its load, C its output node), so a DAC copied from nb as the tails are
+  gives a duty range that follows R C.
+- History (tb_ckbuf_dcc and ckpath_ends, schematic block benches): 12.5 uA from nb gave 10.6 %
+  (ck, up) at ff_cold (res low, -40 C) and 17.8 % at ss_hot, where code -64 from a 45 % clock
+  and +63 from 55 % stopped the clock at the mux clock pins (ckm): ck still ran, at 28.2 % and
+  71.4 %, pulses too short for txfinal's clock stages (cml_dly, cml_buf) at ss_hot. No one
+  scale from nb gave both >= 8 % at ff_cold (it needs >= 0.68 of 12.5 uA at ckm) and <= 0.35 % a
+  code near the ends at ss_hot (<= 0.6 of it).
+- The reference now: I = (vdd - Vgs(nbl)) / (4 R), R = res_high_po W=1 L=80 (~26 kohm at tt,
+  the loads' poly), about 10 uA at tt. The offset I x Rload no longer follows the poly's corner
+  and temperature, and vdd - Vgs gives the fast corner (1.89 V) a little more than the slow ones
+  (1.71 V).
+- First at L=90, with the CML tails' W=2 unit: tb_ckbuf_dcc read a range at ck of 8.1 % (ss_cold,
+  code 0 to 63, the tightest) to 10.2 % over the four corners and the four crossed ones, and a
+  largest step of 0.185 % a code (ff_cold, near -64); ckpath_ends read ckm and clk125 running
+  at both end codes from 45 % and 55 % at tt, ss_hot, ss_cold and ff_cold, ckm at 26.9 % duty at
+  code -64 from 45 % at ss_hot (it stopped with 12.5 uA from nb); the model's clock table at
+  ss_hot (model bench, txmux extracted) read ckm at 22.5 % there, a step of 0.24 % a code near
+  code 0 and 0.40 % at its cubic's ends (txfinal's stages steepen a short pulse further), over
+  the 0.35 % asked there. L=100 left ck's range up at 7.2 % at ff_cold.
+- With the CML tails' W=10 unit (ckbuf_dcc's stages, the buffer's W=48 pair), L=90's range fell
+  to 7.28 % up at ss_cold and 7.95 % at ff_cold; L=80 (+12 % current): 8.18-9.96 % up and
+  8.65-10.56 % down over tt, ss_hot, ss_cold, ff_cold, x_ss_rclow and x_ss_cold_highv, largest
+  sampled step 0.193 % a code (ff_cold) (tb_ckbuf_dcc); ckpath_ends at ss_hot: ckm 24.4 % at
+  code -64 from 45 %, 74.8 % at +63 from 55 %, ckm and clk125 running in all four cases.
+- Current: 128 I (cells) + 4 I (reference) + 4 I (PMOS diode) = 136 I: 1.13 mA at tt, 0.87 mA
+  at ss_cold to 1.40 mA at ff_cold at L=90; about 12 % more at L=80.
+- The PMOS sources' drains (~0.3 pF each side) slow stage 1's edge (tau ~ 50 ps, estimate), so
+  that an offset moves its zero crossing by a useful time; stage 2 then limits again.
+- Units: every current device is a multiple of the tails' unit device (W=2 L=0.5) or of the PMOS
+  unit (W=8 L=0.5). A new unit device is a mechanical change, with R checked again on
+  tb_ckbuf_dcc and ckpath_ends (Vgs at nbl enters I).
+
+### outstage
+
+- A level (leaves and wire loads only); its leaves come from the signoff netlist, or from
+  lane/*.sp by hand. Instantiated by caimux_lane, the benches deemph, idle, rl, the zout table
+  (benches/outstage/zout.py) and the model.
+- Ports: main_p main_n post_p post_n the final muxes' outputs (CML data level); idle electrical
+  idle (CMOS) to all four predriver stages; post0..post4 post-cursor units (CMOS, legal 0-28);
+  t0..t4 termination code (CMOS); txp txn the pads; nb_prm nb_prp nb_drv bias lines from
+  bias_mirror.
+- The main predriver's last stage is 140 units, not 100: a sharper edge at the pair keeps the
+  main tail node quiet through a transition, so code 0 reads under 0.1 dB of de-emphasis
+  (deemph, signoff bench: 0.049 dB at ss_hot; docs/failures.md).
+
+### term_seg
+
+- Each leg: one unit res_high_po W=0.69 L=5.8 (~3.26 kohm at tt) in series with its PMOS switch
+  W=8 (~0.42 kohm at tt): ~3.7 kohm a leg. 58 to 89 legs put R(pad) from ~63 to ~41 ohm at tt, a
+  step of 1.1-1.7 %; the range covers res_high_po at res low and high and -40..105 C (R(pad)
+  against tcode: benches/blocks/term_rep_tb.sp prints the range r_pad_c0, r_pad_c31, and
+  benches/blocks/outstage.sp R(pad) at every code, schematic block benches). The 58 base legs
+  are the low end of the range, for ff_cold at res low.
+
+### term_rep
+
+- M = 8: every leg of term_seg becomes 8 unit resistors in series (so the poly heads scale with
+  the body) and a switch 1/8 as strong with its source at vdd; the same 58 always-on legs and
+  binary bit legs (1, 2, 4, 8, 16), the same local inverters' logic. Each leg carries 1/8 of the
+  pad leg's current, so every switch sees the pad's Vgs and Vds and every unit resistor 1/8 of
+  the pad resistor's drop: R_rep = 8 x R(pad) at the same drop.
+- Switch width: the kit's narrow-width effect leaves eight W=1 switches at 0.86-0.90 of one
+  W=8's current at the pad's Vgs and Vds over the four corners (a leg 1.1-1.5 % high in
+  resistance, since the switch is ~11 % of a leg); W=1.12 brings them to 0.98-1.02 (measured on
+  the kit's models; the block file names no bench).
+- Sinks (benches/blocks/term_rep_tb.sp, schematic block bench, 50 mismatch samples): 20 unit
+  tail devices each, 1 mA at nb (0.96-0.99 mA measured); the replica sits ~8 x 50 ohm x 1 mA =
+  0.4 V below vdd, the pad's drop (the pad carries about 8 mA through ~50 ohm). The sinks'
+  1 sigma mismatch, 0.7-1.0 % over the corners, would otherwise enter the pad's resistance one
+  for one (2-3 % at 3 sigma of the 5 % budget); swap exchanges the two sinks together with
+  strongarm's inputs, and TERM's mean of the straight and swapped trip codes leaves 0.08-0.16 %
+  at 3 sigma.
+- Choice of M = 8 against 16: 1 mA a side (2 mA during TERM only, none after) against 0.5 mA;
+  the switch stays near W=1 (W=0.5 is deeper in the kit's narrow-width range, where Vth and
+  mobility move further from the pad's W=8, and the switch's share of a leg, ~11 %, would copy
+  less well); the sinks are 20 units each (10 at M = 16), so their mismatch, which enters the
+  replica's error one for one, is sqrt(2) smaller; and 712 units of resistor instead of 1424.
+- m= on the multi-unit devices carries mult= as well, so that the kit's mismatch (area x mult)
+  is that of m independent units, not of one unit copied m times.
+- Cascode switches: W=10 L=0.15, Vov ~0.3 V at 1 mA, ~0.4 V of Vds left at ss (vrep ~1.3 V); a
+  switch at the sinks' sources would drop ~30 mV and cut the current ~30 % (estimates).
+
+### pad_esd
+
+- The kit's _esd diode subcircuits (the junction with a 1.1 ohm series resistor outside it):
+  the plain junction models carry rs = 600 uohm inside, a node so stiff that the lane took about
+  9.5 Newton iterations a time point against 3.5 with the _esd subcircuits (benches/lane.py, tt,
+  8 ns; docs/failures.md). The _esd subcircuit scales area by 1.54 inside, so area=32.47 draws
+  the same 50 um2 junction.
+- Capacitance (benches/blocks/pad_esd_cv.sp prints C against bias): each 50 um2 diode about
+  39 fF at 1.4 V, the diodes' 77 fF with the pad metal's 123 fF: 200 fF at tt at the output
+  common mode.
+
+### strongarm
+
+- Input pair type: its inputs sit at the dcc_rc outputs (about vdd - 0.5 V) and at the
+  termination replica against REXT (about vdd - 0.4 V): 1.2-1.5 V over the corners. An NMOS
+  pair above a clocked tail has 1 V or more of Vgs there; a PMOS pair with its source at vdd
+  would see only 0.3-0.5 V of Vsg against a |Vtp| near 1 V (docs/design.md, fbMCML) and never
+  turn on.
+- Swap: a crossed second pair would carry its own offset and cancel nothing, hence
+  transmission gates in front of the one core. The gates carry no DC current, so at rest their
+  resistance adds no offset; during a decision it does, which sets their size.
+- Offset (benches/blocks/strongarm_offset.py, schematic block bench, 50 mismatch samples with
+  fixed seeds): the pair W=20 L=2 (40 um2 a device; the kit's NMOS mismatch of 3.36 mV um gives
+  0.75 mV sigma for the pair); the pair's common-mode kick at each clk rise, shared unevenly by
+  mismatched gates and reservoirs, adds about as much again: the raw offset is ~1.5 mV sigma,
+  above the aim of 2 mV at 3 sigma, and ctrl's mean of the straight and swapped trip points
+  cancels it to ~0.1 mV sigma (the bench prints both). NMOS cross pair: W=4 L=0.3 gave 1.9 mV
+  rms over ten samples, W=8 L=0.5 1.55 mV.
+- Kickback (benches/blocks/dcc_rc_tb.sp behind dcc_rc): at each decision the inputs take a
+  common-mode kick (the pair's source falling) and a differential one (its drains parting); the
+  sources' capacitors absorb them (dcc_rc's C2, REXT and the replica's low impedance) and the
+  charge returns at precharge: ~7-8 mV peak-to-peak right after a decision and < 0.11 mV by the
+  next one.
+- Current (benches/blocks/strongarm_tb.sp, schematic block bench, prints q_pc): none while clk is low and none at rest after a decision;
+  a comparison draws 0.55-0.85 pC from vdd (7-11 uA at 12.5 MHz).
+- Input load: ~0.45 pF a side (gate reservoirs and the pair's gate through the switches).
+- Switches and kick: the kick at each clk rise (source node t falling by ~1 V under ~0.3 pF of
+  Cgs) relaxes through the swap switches while the core decides, and a difference between the
+  switches' resistances is an offset that swapping does not cancel (each input path goes
+  through other switches when swapped; docs/failures.md).
+- Output latch: a NAND latch on a and b directly loaded them through Miller capacitance that
+  depends on the stored state, and the core kept its last decision for inputs up to about 1 mV
+  (docs/failures.md); two equal inverters now give a and b the same load.
+- Power-up: the NOR latch is bistable; with no comparison yet, a simulator leaves it at its
+  symmetric point (q = qb ~ vdd/2), so a bench that never clocks it sets q apart with .ic.
+
+### dcc_rc
+
+- Poles: R1 = R2 = 22 kohm, C1 = 0.2 pF, C2 = 1.18 pF + ~0.45 pF of strongarm's input (its two
+  gate reservoirs and the pair's gate through its swap switches, as the bench finds it); from
+  s^2 R1C1 R2C2 + s (R1C1 + R2C2 + R1C2) + 1 = 0, tau_slow ~ 77 ns and tau_fast ~ 2 ns at tt.
+  Unequal poles, so a search step settles in 5 slow tau.
+- Fitted on the step of benches/blocks/dcc_rc_tb.sp (schematic block bench): tau_slow 76 / 89 /
+  84 / 64.5 ns and tau_fast 2.0 / 2.3 / 1.8 / 1.8 ns at tt / ss_hot / ss_cold / ff_cold, the
+  fast one 37-47 times faster (five asked). tau_slow is set at tt so that it stays >= 60 ns at
+  ff_cold (res low, -40 C); the slow corners reach 89 ns, so ctrl's wait a DCC step is
+  5 x 89 = 445 ns or more. C2 as NMOS W=10 L=10 gave 61 ns at tt.
+- Ripple (dcc_rc_tb): the first pole leaves ~5 mV of the 2 GHz clock at m and the second ~10 uV
+  at f; what strongarm sees at cmp_clk's fixed phase is its own kickback, held by C2: 7-8 mV
+  right after a decision, under 0.11 mV (0.015 % of duty) at the next.
+- Load on ckm: R1 = 22 kohm from each clock pin into a node held at the clock's mean (+-5 mV):
+  +-0.2 V / 22 k = +-9 uA against cml_buf's 3 mA (0.3 %), i.e. 22 kohm beside its 133 ohm load
+  (0.6 % of swing), plus ~1.7 fF of the resistor's poly to substrate at the pin end (the kit's
+  model puts half of its 0.106 fF/um2 x 0.69 x 47.6 um at each end).
+- Capacitors: NMOS capacitors (gate on the node, source, drain and body at vss), in strong
+  inversion at 1.0-1.5 V, ~8.2 fF/um2: denser than the kit's MiM (sky130_fd_pr__cap_mim_m3_1,
+  2 fF/um2) and varying less over the corners (MiM +-11 %, the cap corners).
+
+### cmos_div2
+
+- Structure: master, a clocked NOR2 of (sb, rst), transparent while ck low -> m (= s while rst
+  low), mf = not m; slave, two clocked inverters transparent while ck high: s = not m,
+  sb = not mf, so s and sb switch together on the rising edge and q = not s, qb = not sb are
+  symmetric. The master has a clocked keeper and the slave a weak cross-coupled pair: every node
+  is static and the ring of m, s, sb admits one state per clock phase, so it toggles from any
+  power-up state (the benches start it from the ngspice operating point).
+- The master drives the slave directly (no logic between the clocked stages), which makes the
+  pair insensitive to ck/ckb overlap (C2MOS): ck and ckb may be skewed by an inverter delay.
+- Edge times beside the devices (m rising within ~100 ps at ss_cold of 500 ps available, the
+  slave in ~50 ps and the outputs near 100 ps at tt) are estimates for the loads named there.
+
+### cmos_ddrmux
+
+- Structure: a -> inverter -> La (clocked inverter, transparent while ck low) -> xa (= a);
+  b -> Lb1 (transparent while ck low) -> xb1 (= not b) -> Lb2 (transparent while ck high) ->
+  xb2 (= b); mux: tristate inverter of xa while ck high, of xb2 while ck low -> ym; y = not ym.
+  The pair captured at rising edge n comes out as a during the high half that follows edge n,
+  then b during the low half. xa, xb1 and xb2 are dynamic: each holds for at most half a period
+  (2 ns in the 250 MHz stage).
+- Timing against ck rising (benches/blocks/ddrmux_setup.sp, schematic block bench, 250 MHz,
+  100 ps clock edges): a must be at its new value 160 ps (tt) / 200 ps (ss) before the edge, b
+  100 / 140 ps; the capture keeps the old value for any change later than 60 ps (ff_cold)
+  before the edge, so a launch on the same rising edge has no hold constraint.
+- Clock to output (benches/blocks/tree16to2.sp, schematic block bench): one tristate and one
+  inverter, 80-175 ps over the corners in the 4:2 stage.
+
+### tree16to2
+
+- Timing of the word (benches/blocks/ddrmux_setup.sp, cmos_ddrmux above): d must settle
+  >= 200 ps before the capturing clk250 edge (ss; 160 ps at tt), and the next word must not
+  arrive earlier than 60 ps before it (a launch on that same edge always arrives later).
+- Serial order (checked by benches/blocks/tree16to2_check.py, run by the signoff bench `tree`):
+  slot = 500 ps pair, ck1g high in even slots, low in odd ones:
+
+      slot    0   1   2   3   4    5    6    7
+      ev     d0  d2  d4  d6  d8  d10  d12  d14
+      od     d1  d3  d5  d7  d9  d11  d13  d15
+
+  so the stream ev, od, ev, od, ... is d0, d1, ..., d15 of each word, d0 first in time.
+- Latency (derivation): let ck1g rising edge t0 produce (through xdiv1, xdiv2) the clk250 rising
+  edge that launches a word. Stage 1 captures it at t0 + 4 ck1g periods, stage 2 takes its
+  first half at t0 + 6, stage 3 at t0 + 7: d0 is on ev from the ck1g rising edge t0 + 7 periods
+  (plus the 4:2 cell's ck1g-to-ev delay). This holds for whatever phase the dividers power up
+  in.
+
+### caimux_lane
+
+- Bench clock: ck2g_p ck2g_n come from the bench at 45/55 % duty through 50 ohm a side.
+- edge_sel tied high (benches/blocks/capture.py, schematic block bench): the capture bench's
+  setup is 96.0 ps at ss 1.71 V 105 C with res and cap low, its tightest; with the select low
+  the setup at tt is 6.5 ps. A select that changed while the lane runs would droop nb_div,
+  which biases fbdiv2, for about 2 ns.
+
+### txmux
+
+- The drawn block, the specification's one layout: layout/txmux.tcl draws it and LVS compares
+  the flat layout against this level (signoff/txmux.toml). Currents: cml_buf 3 mA, two muxes of
+  1 mA, 5 mA from vdd; the sizes and their reasons are in lane/cml_buf.sp and
+  lane/fbmcml_mux2.sp.
 
 ## Logic (rtl/)
 

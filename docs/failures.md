@@ -102,6 +102,23 @@ lane bench, as each note says.
 - idac_dcc, NMOS-only steering: 1.6 mA always pulled would drop stage 1's common mode ~0.26 V and
   starve stage 2's tail at 1.71 V. Fix: two PMOS sources return 64 x I to each side, so the common
   mode does not move with the code.
+- bias_mirror followed its source's impedance: the 26/24 input mirror returned the 6.6 uA lost
+  into the block bench's 100 kohm, so with the lane's 1 Mohm every tail ran about 6.5 % high
+  (drv_out 17.07 mA at tt, 17.62 mA at ff_cold; outstage bench). Fix: a 1:1 input mirror (no
+  correction for any one source) and a stated source of 1 Mohm or more; the input device's drain
+  0.14 V under its gate (XRin) so that it sits nearer its copy's drain (that difference alone had
+  the copy 2.0 % low at ss_cold). drv_out's tail now 15.41-16.64 mA over the four corners and
+  1-100 Mohm (tail bench, row drv_tail, schematic).
+- idac_dcc copied from nb stopped the clock at ss_hot: codes -64 from a 45 % clock and +63 from
+  55 % left ck at 28.2 % and 71.4 % duty, pulses too short for txfinal's clock stages (cml_dly,
+  cml_buf), and ckm stopped (benches/blocks/ckpath_ends.sp). The duty range followed stage 1's
+  R C: 10.6 % (ff_cold) to 17.8 % (ss_hot) at ck; no one scale from nb gave >= 8 % at ff_cold
+  and <= 0.35 % a code near the ends at ss_hot. Fix: the DAC's unit current from a resistor of
+  the loads' own poly, I = (vdd - Vgs) / 4R (about 8.9 uA at tt), so the offset I x Rload does
+  not follow the poly's corner: range 8.1-10.2 % at ck over eight corners (tb_ckbuf_dcc), ckm
+  and clk125 running at both end codes from 45 % and 55 % at tt, ss_hot, ss_cold and ff_cold
+  (ckpath_ends). Open: the model's clock table at ss_hot (txmux extracted) reads 0.40 % a code at
+  its cubic's end near -64 against 0.35 % (signoff/pending, budget.idac_dcc_ends).
 
 ## cml_buf, fbMCML latch and mux, fbdiv2, txfinal
 
@@ -265,6 +282,28 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   termcal would have taken. Fix: model.term_code refuses a training that did not finish or
   whose TERM phase ended in error, for every bench that takes the code from it.
 
+- deemph_zero failed at ss_hot with drv_out's tail at its design current: once bias_mirror no
+  longer ran the tails 6.5 % high, code 0 read 0.110 / 0.112 dB at tcode 28 (bias source 1 /
+  100 Mohm) against 0.1. Cause: drv_out's tail node tm held about 1.2 pF, 0.6 pF of it the
+  steering switches and the tail devices behind them; tm follows the rising gate, and charging it
+  put about 1 % more current through the pair at mid-bit. Fix: no switch in a tail's path: each
+  steered group is two sets of unit tails, one with its drains on tm and one on tp, and a set is
+  turned on or off at its gate (a transmission gate from nb, or a pull-down). tm holds about
+  0.75 pF and code 0 reads 0.049 dB at ss_hot (deemph bench, schematic).
+- The output stage's tails ran in triode at ss_hot: the predriver's last stage read -12.5 mV of
+  Vds less Vdsat at its worst point of a transient and drv_out's steered units 20-23 mV
+  (benches/blocks/outstage.sp). Cause: the predriver's idle switch (86 mV at 7 mA) and
+  drv_out's steering switches (65 mV) in the tail stack. Removing the idle switch alone gave
+  41 mV, and raised code 0 to 0.127 dB (a larger gate swing, a deeper tm dip). Fix: idle
+  switches the predriver tail's gate; its tail unit at half density (W=4 L=0.5, the nb_prm and
+  nb_prp references the same); drv_out as above. The least margin is now 62 mV (ss_hot).
+- Gate-switched tails floated at ss_cold: an NMOS pass from nb with its gate at vdd is nearly off
+  there (nb_drv 0.98 V: about 6 Mohm at W=1); after idle drv_out's gates kept 12 mV of coupled
+  offset and its current stayed 2.7 % low, and the predriver's W=1 pass took 277 ns to leave
+  idle. The operating point puts such a gate at nb, so no DC bench sees it. Fix: transmission
+  gates, and an idle-exit transient in benches/blocks/outstage.sp judged against the active
+  operating point (24-45 ns to 99 % of the active swing).
+
 ## Logic (rtl/, bench benches/rtl.py)
 
 - PRBS31 did not start from its seed: on a change of source the seed was loaded in the old
@@ -345,6 +384,17 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   ss_hot went from 389.3 to 363.1 ps (the kit cell's 46/55 ps edges against the ideal 30 ps);
   txmux_ckm_skew from -0.18 to +0.60 ps at ss_hot: ck_n carries 1.5 fF more than ck_p in the
   extraction, which the ideal sources hid (with the clock resistors shorted it reads -0.06 ps).
+- mux_vmin at the crossed slow corner (ss, 1.71 V, 105 C, res and cap low) on the drawn block,
+  the new row mux_vmin_crossed (benches/muxmm_x.py: benches/muxmm.sp with txmux from its
+  extraction, the kit's mismatch at signoff's 50 seeds, the header's process, supply,
+  temperature and res/cap set to the crossing). First run, on the blocks of commit 640f7b5
+  (`signoff sim signoff/caimux.toml muxmm_x --corner ss_hot --samples 3`): 249.1 / 233.8 /
+  231.5 mV for samples 1-3, under 250: the row fails, as the review's case did (240.5 mV for
+  sample 2 on an earlier lane). With bias_mirror repaired (the tails at their design current,
+  6.5 % less than before): 199.4 mV worst (sample 43), 47 of 50 samples under 250 (same command,
+  50 samples). Cause: res low takes 14 % off the mux's load and the latches' that feed it, and
+  the tails below the clock and data pairs were in triode at ss 105 C (R27), so the mux neither
+  swings fully nor settles within the UI.
 
 ## Model (model/, benches/model.py)
 
