@@ -12,7 +12,7 @@ Xckb ck2g_p ck2g_n ck_p ck_n dcc_code0 dcc_code1 dcc_code2 dcc_code3 dcc_code4 d
 + dcc_code6 nb_ck vdd vss ckbuf_dcc
 * ck_swap's select is tied high (edge_sel = 1, its crossed pair on): fbdiv2 divides on the
 * other edge of the buffered clock and ev/od sit 250 ps later against txfinal's fixed capture
-* edge, the one setting with capture margin at every corner (capture bench: setup 96.0 ps at
+* edge, the one setting with capture margin at every corner (capture bench: setup 100.6 ps at
 * ss 1.71 V 105 C with res and cap low, the tightest). Tied, since a select that changed while
 * the lane runs would droop nb_div, which biases fbdiv2, and could send a runt down the dividers
 * that clock the logic.

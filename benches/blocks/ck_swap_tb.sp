@@ -2,10 +2,11 @@
 * low a side, 40 ps ramps) into two ck_swap, one with sel = 0 (xs0) and one with sel = 1
 * (xs1); each drives its own fbdiv2 (the lane's load) plus 20 fF wire a side; each q carries
 * 30 fF (a cml2cmos input and 20 fF wire). Each ck_swap runs on its own supply so that its
-* current reads alone. fbdiv2 starts from ngspice's operating point (its 2 fF asymmetry).
+* current reads alone. Each fbdiv2 is symmetric: .ic sets one state (q and m high), as noise
+* would on silicon.
 * Prints, for sel = 0 (suffix 0) and sel = 1 (suffix 1): current, y levels and swing a side,
 * 20-80 % edges of y (differential), delay a -> y (zero crossings; sel = 1 inverts), duty
-* of y, when q first swings 0.3 V, q's period, the input capacitance a side, and the phase
+* of y, q's period, the input capacitance a side, and the phase
 * of q: its rising crossing after the last fall of the input clock a. shift = phase1 -
 * phase0 is edge_sel's step (250 ps +- 10 ps); it equals the time from a fall of a to its
 * next rise, so the clock's duty error moves it (48 % duty at a_p gives 260 ps).
@@ -43,6 +44,8 @@ cq0p q0_p 0 30f
 cq0n q0_n 0 30f
 cq1p q1_p 0 30f
 cq1n q1_n 0 30f
+.ic v(q0_p)={vdd} v(q0_n)={vdd-0.4} v(xd0.m_p)={vdd} v(xd0.m_n)={vdd-0.4}
+.ic v(q1_p)={vdd} v(q1_n)={vdd-0.4} v(xd1.m_p)={vdd} v(xd1.m_n)={vdd-0.4}
 .control
 set num_threads=1
 op
@@ -64,8 +67,6 @@ let q0d = v(q0_p)-v(q0_n)
 let q1d = v(q1_p)-v(q1_n)
 let aq0 = abs(q0d)
 let aq1 = abs(q1d)
-meas tran t_start0 when aq0=0.2 cross=1
-meas tran t_start1 when aq1=0.2 cross=1
 * levels and swing a side (below vdd)
 meas tran y0hi max v(y0_p) from=4n to=6n
 meas tran y0lo min v(y0_p) from=4n to=6n
@@ -106,9 +107,8 @@ let duty0 = th0/500p
 let duty1 = th1/500p
 print duty0 duty1
 * phase of q against the input clock: q's rising crossing after 10.5 ns, less the last fall
-* of a before it (within 500 ps: the phase is taken modulo the 2 GHz period). Read late: at
-* ss 1.71 V 105 C with res and cap low fbdiv2 takes 6.4 ns to leave its start, and its full
-* |q| there (0.30 V) sits at the old 0.3 V start threshold (docs/crossed.md)
+* of a before it (within 500 ps: the phase is taken modulo the 2 GHz period), read late, after
+* the start
 meas tran tq0 when q0d=0 rise=1 td=10.5n
 meas tran tq1 when q1d=0 rise=1 td=10.5n
 let tb0 = tq0 - 500p

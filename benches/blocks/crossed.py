@@ -381,8 +381,7 @@ BLOCKS = [
   ("current, mA", g("idiv", 1e3), "-", None, "info"),
   ("q period, ps", g("period", 1e12), "1000 +- 10 (arch: 1 GHz out)", WITHIN(990, 1010), "work"),
   ("q duty, %", pct("duty"), "-", None, "info"),
-  ("q swing a side, V", g("swing_side"), "0.4 design", None, "info"),
-  ("first full swing, ns", g("t_start", 1e9), "-", None, "info")]),
+  ("q swing a side, V", g("swing_side"), "0.4 design", None, "info")]),
  ("fbdiv2 start (divstart)", "divstart", [
   ("1 GHz clock from state a, MHz", g("f_c1g_a_mhz"), "1000 +- 5 (arch: starts from any state)", WITHIN(995, 1005), "work"),
   ("1 GHz clock from state b, MHz", g("f_c1g_b_mhz"), "1000 +- 5", WITHIN(995, 1005), "work"),
@@ -591,10 +590,9 @@ NOTES = [
     "- The kit's diode model prints \"IKR too small - model effect disabled\" for pad_esd's ESD "
     "diodes at every corner; it is the kit's model card, not a dropped condition, and is not "
     "counted as a fault.",
-    "- ck_swap_tb starts its two fbdiv2 from ngspice's symmetric operating point; it reads q's "
-    "phase from 10.5 ns of a 12.6 ns run and its start at 0.2 V of |q|, after fbdiv2's slowest "
-    "start (6.4 ns at ss 1.71 V 105 C with res and cap low; docs/failures.md). divstart (both "
-    "states from .ic, the lane's path) is the start's own bench.",
+    "- ck_swap_tb and fbdiv2_tb start fbdiv2 from one state (.ic; the ring is symmetric and "
+    "ngspice has no noise); ck_swap_tb reads q's phase from 10.5 ns of a 12.6 ns run. divstart "
+    "(both states from .ic, the lane's path) is the start's own bench.",
     "- cml_buf_tb's second stage (xb2) takes a copy of the DUT's output as its input, so the "
     "measured node carries only what txfinal's ckm carries (its load stand-in), not a W=40 input "
     "pair (docs/failures.md).",

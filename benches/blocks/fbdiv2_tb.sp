@@ -1,8 +1,8 @@
 * fbdiv2 bench: 2 GHz bench clock (1.25-1.75 V per side) through cml_buf (clock level,
 * 50 fF spine) into fbdiv2; q into a cml2cmos input (10 fF assumed) plus 20 fF wire per side.
-* No .ic: the run starts from ngspice's operating point, which is the symmetric state
-* (q_p = q_n); the bench prints the differential q there, and when q first swings full.
-* Prints: current, q period and duty, swing, start time; tail_margin_l1_mv, tail_margin_l2_mv:
+* fbdiv2 is symmetric, so ngspice (no noise) would leave it at its metastable operating point:
+* .ic sets one state (q_p and m_p high); benches/blocks/divstart.py starts the lane's divider
+* chain from both. Prints: current, q period and duty, swing; tail_margin_l1_mv, tail_margin_l2_mv:
 * the minimum over 6-10 ns (both clock phases, after the start) of each latch's tail drain
 * voltage less its device's Vdsat (BSIM4 vdsat), tail_vmin_l1_mv, tail_vmin_l2_mv the nodes'
 * minima; exits 1 when a vdsat vector is not there.
@@ -24,6 +24,7 @@ cckn ck_n 0 50f
 xdut ck_p ck_n q_p q_n nb vdd2 vss fbdiv2
 cqp q_p 0 30f
 cqn q_n 0 30f
+.ic v(q_p)={vdd} v(q_n)={vdd-0.4} v(xdut.m_p)={vdd} v(xdut.m_n)={vdd-0.4}
 .control
 set num_threads=1
 op
@@ -34,7 +35,6 @@ save all @m.xdut.xl1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xl2.xmt.msky130
 tran 1p 10n
 let qd = v(q_p)-v(q_n)
 let aq = abs(qd)
-meas tran t_start when aq=0.3 cross=1
 meas tran qhi max v(q_p) from=6n to=10n
 meas tran qlo min v(q_p) from=6n to=10n
 let swing_side = qhi - qlo

@@ -190,8 +190,11 @@ docs/design.md.
   noise, the duty residual at the logic's code; every earlier bit the pulse's window holds and
   four pre-cursors) at every post code, the best preset, the codes, the training time, the
   plots model_scan.png and model_pulse.png in its run folder.
-- deemph, idle (benches/outstage/atcode.py: decks on lane/outstage.sp at the logic's
-  termination code, trained on the corner's termination plant as rl and termcal are), muxmm
+- deemph, idle, tail (benches/outstage/atcode.py: decks on lane/outstage.sp at the logic's
+  termination code, trained on the corner's termination plant as rl and termcal are, each at
+  both ends of the bias source's stated range, 1 and 100 Mohm; tail prints drv_out's tail
+  current for the project's row drv_tail), termcal (also the code trained at -40 C run at
+  105 C and the reverse, readings for the datasheet), muxmm
   (50 fixed-seed mismatch samples at the slow corners, txmux clocked through cml_dly as txfinal
   clocks it), tree (the serialiser tree against its documented bit order, its clock and words
   through kit inverters), rtl (the logic on Icarus through cocotb against the loops' plant: 23
@@ -203,6 +206,12 @@ docs/design.md.
 - divstart_x (benches/blocks/divstart.py at ss, 1.71 V, 105 C with res and cap low, a crossed
   corner the bench sets itself): the lane's divider chain from both initial states, for the
   project's row div_start_crossed (fbdiv2 once stalled there; docs/failures.md).
+- muxmm_x (benches/muxmm_x.py): benches/muxmm.sp with txmux from its extraction and the kit's
+  mismatch at signoff's 50 seeds, the header set to ss, 1.71 V, 105 C with res and cap low, for
+  the project's row mux_vmin_crossed.
+- Block benches (benches/blocks/run.sh DECK CORNER, by hand): each CML block's bench prints its
+  tails' headroom through a transient (docs/design.md, "Tail headroom at the slow corners");
+  ckpath_ends.sp runs the clock path to clk125 at dcc_code's end codes.
 
 ## Commands
 

@@ -125,14 +125,16 @@ gate; drv_out's steered groups are switched at their gates) and predrv's W=4 uni
   each post input), so post(t) = main(t - UI). With capture on the falling edge, every mux input
   is stable through the half-period that selects it.
 - Capture phase, way (a) of the architecture: the capture clock passes a fixed CML delay
-  (leaf cml_dly, two 0.5 mA stages, about 107 ps at tt, 82 ps at ff_cold, 129 ps at ss_hot)
+  (leaf cml_dly, two 0.5 mA stages, about 111.5 ps at tt, 84.9 ps at ff_cold, 135.3 ps at
+  ss_hot: cml_dly_tb)
   before txfinal's local cml_buf, and edge_sel = 1 (fixed in the logic) is the one setting
   at every corner: the ev/od path's delay moves 249 ps over the four corners (cml2cmos 111 ps of
   it, cmos2cml 65, the 4:2 cell 50), and the delay, which slows with the same corners, leaves
   207 ps of that against a ~466 ps valid window. Capture bench (benches/blocks/capture.py,
-  schematic, bench clock 50 %, dcc_code 0): setup / hold 256.5 / 209.7 ps at tt, 128.2 / 332.8
-  at ss_hot, 138.6 / 324.8 at ss_cold, 344.0 / 133.2 at ff_cold, and 96.0 / 365.7 ps at the
-  worst crossed corner (ss 1.71 V 105 C, res and cap low). edge_sel is fixed at 1 in the logic
+  schematic, bench clock 50 %, dcc_code 0, the CML tails' W=10 unit): setup / hold 252.8 /
+  216.5 ps at tt, 120.6 / 341.8 at ss_hot, 138.2 / 327.7 at ss_cold, 342.1 / 136.8 at ff_cold,
+  and 100.6 / 361.4 ps at the worst crossed corner (ss 1.71 V 105 C, res and cap low; with W=2
+  tail units and the bias at its design current fbdiv2 stalled there). edge_sel is fixed at 1 in the logic
   (ctrl_top ties its output to 1; CTRL's bit reads 1 and ignores writes) and caimux_lane ties
   ck_swap's select high, so nothing changes it while the logic runs: ck_swap shares nb_div
   with fbdiv2, and a switch would droop fbdiv2's bias and could glitch the divided clocks the
@@ -315,7 +317,7 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   at ss_cold to 1.40 mA at ff_cold at L=90; about 12 % more at L=80.
 - The PMOS sources' drains (~0.3 pF each side) slow stage 1's edge (tau ~ 50 ps, estimate), so
   that an offset moves its zero crossing by a useful time; stage 2 then limits again.
-- Units: every current device is a multiple of the tails' unit device (W=2 L=0.5) or of the PMOS
+- Units: every current device is a multiple of the W=2 L=0.5 unit device (drv_out's) or of the PMOS
   unit (W=8 L=0.5). A new unit device is a mechanical change, with R checked again on
   tb_ckbuf_dcc and ckpath_ends (Vgs at nbl enters I).
 
@@ -488,7 +490,7 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 
 - Bench clock: ck2g_p ck2g_n come from the bench at 45/55 % duty through 50 ohm a side.
 - edge_sel tied high (benches/blocks/capture.py, schematic block bench): the capture bench's
-  setup is 96.0 ps at ss 1.71 V 105 C with res and cap low, its tightest; with the select low
+  setup is 100.6 ps at ss 1.71 V 105 C with res and cap low, its tightest; with the select low
   the setup at tt is 6.5 ps. A select that changed while the lane runs would droop nb_div,
   which biases fbdiv2, for about 2 ns.
 
@@ -498,6 +500,151 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   the flat layout against this level (signoff/txmux.toml). Currents: cml_buf 3 mA, two muxes of
   1 mA, 5 mA from vdd; the sizes and their reasons are in lane/cml_buf.sp and
   lane/fbmcml_mux2.sp.
+
+### cml_dly
+
+- Why the cell (the block file's figures): ev/od reach txfinal 490 ps (ff_cold) to 750 ps
+  (ss_hot) after the ck edge that fbdiv2 divides, mostly through CMOS (cml2cmos, the 4:2 cell,
+  cmos2cml). With edge_sel = 1 and this cell before txfinal's cml_buf, the capture edge (ckm
+  falling) comes about 112 ps later (tt) than without it, which centres the ev/od window at
+  every corner with one edge_sel value.
+- Delay, derivation: each stage's delay is about 0.69 R C of its output node. R (res_high_po)
+  and C (a MIM cap, or cml_buf's input) are both larger at the slow corners (res and cap high,
+  and hot), when ev/od also come late, so the cell's delay follows the data path (85 ps ff_cold,
+  135 ps ss_hot) instead of widening the spread; the tail current (bias_mirror's nb, nearly
+  constant over the corners) only sets the swing.
+- Measured (benches/blocks/cml_dly_tb.sp, schematic block bench, ideal clock-level input,
+  txfinal's clock load): added delay at ckm 111.5 ps tt, 135.3 ss_hot, 124.9 ss_cold, 84.9
+  ff_cold; crossed corners 115.2 (ff 1.71 V 105 C), 108.4 (ss 1.89 V -40 C), 101.1 (ss, res and
+  cap low), 115.3 (ff, res and cap high); about 5 ps more than with cml_buf's former W=40 pair
+  (106.5 ps tt); rising and falling edges within 0.1 ps of each other (no duty change); ckm's
+  swing a side 345-510 mV, at or above cml_buf's alone at every corner; 0.93-0.98 mA.
+- Tails (cml_dly_tb.sp): the W=10 L=0.5 unit has Vdsat 0.16 V at ss 105 C against 0.32 V for a
+  W=2 unit, which left stage 1's tail in triode at ss_hot (-5.6 mV). Stage 1's drain now reads
+  >= 163 mV above Vdsat over both phases at ss_hot and at ss with res and cap low, the tightest
+  corners (193 ss_cold, 347 ss 1.89 V -40 C); stage 2, with its input at the data level, has
+  its tail's drain at 0.46 V or more, >= 319 mV above Vdsat at the slow corners.
+- Stage 1 pair W=6: under the clock level its Vgs leaves the tail's drain at 0.29 V at least
+  (ss_cold; 0.32 V ss_hot) (cml_dly_tb.sp). With the W=2 tail unit and the input's common mode
+  at vdd-0.5 V it left the tail device 0.27 V at ss_cold (0.31 V ss_hot, 0.54 V ff_cold).
+- Loads: res_high_po at w=2 measured as about 210 ohm of heads plus 139 ohm per um of length
+  (sizing runs; the block file names no bench), so l=5.0 gives about 900 ohm. At l=3.6 (710 ohm)
+  the swing at res low and 105 C fell to 0.27 V a side after stage 2 and cml_buf no longer
+  switched fully.
+- Load caps: 1 um more a side adds about 13 ps at tt (4.5 um: 92 ps, 5.5 um: 107 ps in all with
+  cml_buf's former W=40 pair, 112 ps with its W=48) (sizing runs at tt, cml_dly_tb.sp's
+  measure).
+
+### ck_swap
+
+- Function: sel low, y follows a; sel high, y follows a crossed, so fbdiv2 changes on the other
+  clock edge and the divided clock moves by one 2 GHz half period, 250 ps. The signal path is a
+  pair on a tail as in cml_buf (no switch in the stack, the same headroom at 1.71 V).
+- Levels: a shared resistor RS above both loads drops about 0.3 V; each side swings from
+  vdd-0.3 V (high) to vdd-0.7 V (low). RS: 185 ohm (head 71 + body 114 ohm at w=5.73): 0.28 V at
+  1.5 mA plus the off side's 0.015 V puts the high level at vdd-0.3 V (tt). Loads: 300 ohm each
+  (head 142 + body 158 ohm at w=2.865).
+- Measured (benches/blocks/ck_swap_tb.sp, schematic block bench, ideal clock at
+  vdd-0.30/vdd-0.68 V in): high vdd-0.24..-0.35 V, low vdd-0.65..-0.81 V, 0.41-0.48 V a side over
+  the four corners (0.36 V at ss with res and cap low); 1.46-1.56 mA (32 x 50 uA = 1.6 mA by
+  design); input 32 fF a side at tt. Swing 0.42 V a side at tt, 0.44 V at ss_hot.
+- Load in the bench and the lane: fbdiv2's clock pins (two fbmcml_latch a side) plus 20 fF wire
+  a side.
+- Tails (ck_swap_tb.sp): the W=10 L=0.5 unit's Vdsat is 0.16 V at ss 105 C against 0.32 V for a
+  W=2 unit, which left the tail in triode at ss_hot (-27 mV). The enabled tail's drain reads
+  >= 126 mV above Vdsat over both phases at ss_hot, the tightest corner (162 ss_cold, 134 ss with
+  res and cap low, 316 ss 1.89 V -40 C), and fbdiv2's latch tails behind it >= 92 mV.
+- nb in the bench: 0.79 V at ss_cold and 0.74 V at ss_hot (ck_swap_tb.sp, vnb, with its stand-in
+  of two W=10 L=0.5 unit devices; run of this pass:
+  `benches/blocks/run.sh benches/blocks/ck_swap_tb.sp ss_cold`, and `ss_hot`). The figure the
+  block file gave before, 0.93-0.98 V, was the W=2 unit's. The gate switch's W=1: the enabled
+  tail's gate sits within 6 mV of nb under the clock at ss_cold (sizing runs; ck_swap_tb.sp
+  prints the disabled gate, vg_off, not this one).
+- Straight pair W=16: the tail's drain stays at 0.28 V or more at ss_hot; at W=10 fbdiv2 stopped
+  dividing at ss_hot (0.36 V a side, tail at 0.25 V); with the W=2 tail unit the W=16 pair kept
+  the tail at 0.3 V at ss_hot. With the W=2 tail unit the block read 1.5 mA at tt with the
+  tail's drain at 0.41 V; high vdd-0.24..-0.33 V, low vdd-0.64..-0.77 V, 0.39-0.47 V a side over
+  the four corners, 1.39-1.54 mA (ck_swap_tb.sp).
+
+### cmos2cml
+
+- Levels (benches/blocks/cmos2cml.sp, schematic block bench): 0.8 mA x 500 ohm = 0.4 V a side by
+  design; 0.44 V a side at tt, 0.40-0.53 V at the slow and crossed corners.
+- Output pole, estimate: each output loaded by an fbMCML latch input (~20 fF) and 20 fF of wire:
+  tau ~ 500 ohm x 50 fF = 25 ps.
+- Gate drivers: with equal drivers the gates crossed at ~0.9 V, the tail collapsed and both
+  outputs jumped to ~1.7-1.8 V at every transition; hence the skewed drivers (PMOS 4 um, NMOS
+  0.75 um).
+- Tail (cmos2cml.sp): the W=10 L=0.5 unit's Vdsat is 0.16 V at ss 105 C (0.32 V for a W=2 unit,
+  whose drain dipped into triode at each crossing, -12 mV at ss_hot). The drain reads >= 264 mV
+  above Vdsat at ss_hot, the tightest corner (322 ss_cold, 268 ss with res and cap low, 476 ss
+  1.89 V -40 C); the tail node dips to 0.42 V at each crossing at ss_hot. The wide unit's drain
+  capacitance slows the crossing: 20-80 % edges 43-44 ps at tt, 30-36 ps with the W=2 unit.
+
+### cml2cmos
+
+- Stage 1, symmetric OTA (output common mode independent of the input's): an NMOS pair (tail 2
+  unit devices at nb = 100 uA) into two PMOS diodes; each diode is copied twice over (x2): once
+  straight to an output node, once through an NMOS mirror to the other output, so
+  o1 = 2 (I(a_p side) - I(a_n side)) and o2 the opposite, each swinging rail to rail.
+- Stage 2: inverters o1 -> i1, o2 -> i2 with a cross-coupled inverter pair across i1/i2; the
+  pair forces i1/i2 complementary and puts their crossings half-way between the two converters'
+  edges. Stage 3: y = two inverters after i2 (i2 is high while a_p > a_n), yb after i1, tapered
+  x4 so each output drives ~80 fF (50 fF spine plus the tree's clock pins).
+- Current: 100 uA tail + 2 x 100 uA into the NMOS mirrors = 300 uA static, plus the inverters'
+  switching; 0.82-0.95 mA in all at 1 GHz into 2 x 80 fF (benches/blocks/cml2cmos.sp, schematic
+  block bench).
+- Tail (cml2cmos.sp): the drain reads >= 314 mV above Vdsat at ss_cold with the data-level
+  input, the tightest slow corner, and >= 198 mV with the input at the 1.0-1.4 V clock level
+  (ss_cold).
+- Output buffers (cml2cmos.sp): with 12/6 the rise was the slow edge at ss_cold (79 ps), and
+  16/6 moved the duty by +1.6 %; 14/6 gives 38-70 ps 20-80 % edges into 80 fF over the four
+  corners.
+
+### fbdiv2
+
+- Current: 2 x 0.5 mA = 1 mA by design; benches/blocks/fbdiv2_tb.sp (schematic block bench)
+  reads 0.95 mA at tt.
+- Tails (fbmcml_latch.sp's sizes): fbdiv2_tb.sp reads each latch tail's drain >= 89.8 mV above
+  Vdsat over both clock phases at ss_hot, the tightest corner, clocked through cml_buf (158
+  ss_cold, 172 ss with res and cap low, 351 ss 1.89 V -40 C); >= 92 mV clocked by ck_swap as in
+  the lane (benches/blocks/ck_swap_tb.sp).
+
+### txfinal
+
+- Clock: cml_dly delays ck by about 112 ps (tt; 85 ps ff_cold to 135 ps ss_hot,
+  benches/blocks/cml_dly_tb.sp) and cml_buf turns it into the clock level.
+- Capture phase (a fixed centring, "Clock phases and edge_sel" above; benches/blocks/capture.py,
+  schematic, 50 % bench clock): with edge_sel = 1 at every corner, cml_dly puts the capture edge
+  (ckm falling) inside the ev/od window: setup and hold >= 106 ps at the four corners and three
+  crossed ones (hold at ff 1.89 V -40 C with res and cap high the least), 100.6 ps (setup) at ss
+  with res and cap low, where fbdiv2 runs only with a stronger latch hold pair and tails that
+  keep their headroom (with W=2 tail units it stalled there). Without cml_dly, edge_sel = 1
+  left 0.1 ps at ss_hot and edge_sel = 0 11.5 ps at ff_cold. At the crossing
+  (`python3 benches/blocks/capture.py --corners x_ss_rclow --edge-sel 1`): setup 100.6 ps, hold
+  362.5 ps, duty at ckm 50.1 %, 23 capture edges.
+- Currents: cml_dly 1 mA, cml_buf 3 mA, 7 latches x 0.5 mA, 2 muxes x 1 mA, 2 cmos2cml x 0.8 mA
+  = 11.1 mA by design; benches/blocks/txfinal_tails.sp (schematic block bench) reads 10.7 mA at
+  tt (10.3-11.0 mA over the corners).
+- Tails (txfinal_tails.sp): every latch and mux tail's drain >= 84 mV above Vdsat over both
+  clock phases at ss_hot, the tightest corner (>= 148 ss_cold, 158 ss with res and cap low, 337
+  ss 1.89 V -40 C); cml_dly's first stage >= 162 mV, cml_buf >= 335, cmos2cml >= 263.
+- Wire loads: the clock spine outside txmux is 25 fF a side; before txmux was drawn it was
+  50 fF for the whole spine.
+
+### ckbuf_dcc
+
+- Current: 2 x 3 mA (cml_buf) + idac_dcc (136 I, about 1.25 mA at tt from its own reference:
+  1.13 mA at L=90 and about 12 % more at L=80, "idac_dcc" above). benches/blocks/tb_ckbuf_dcc.sp
+  (schematic block bench) reads 7.09-7.20 mA at tt over the codes and both input duties, 7.13 at
+  code 0 (run of this pass: `benches/blocks/run.sh benches/blocks/tb_ckbuf_dcc.sp tt`, i_ma).
+  The block file gave 6.96-7.05 mA (7.00 at code 0), the reading with the DAC's reference at
+  L=90; before that it gave 2 x 2.5 mA (cml_buf) + 1.7 mA (idac_dcc).
+- Tails (tb_ckbuf_dcc.sp): the second stage's input sits at the clock level, shifted by the
+  DAC's current, so its tail is the lower one: it reads >= 80.0 mV above Vdsat over both phases
+  at ss_hot at code +63 (99 at code 0), the tightest corner (119 ss_cold, 190 ss with res and
+  cap low, 308 ss 1.89 V -40 C); the first stage >= 363. At tt this pass's run reads
+  stage 1 >= 496 mV and stage 2 >= 253 mV over the codes.
 
 ## Logic (rtl/)
 

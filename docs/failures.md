@@ -8,8 +8,8 @@ lane bench, as each note says.
 
 - The behavioural bring-up lane sat with the divided clock dead: the behavioural latch pair of
   fbdiv2 started at its symmetric operating point and, with no noise in ngspice, stayed there.
-  Fix: a 0.01 offset in the behavioural latch (a bench stand-in only); the transistor fbdiv2
-  has its own deliberate start asymmetry (lane/fbdiv2.sp).
+  Fix: a 0.01 offset in the behavioural latch (a bench stand-in only); the transistor fbdiv2's
+  benches set its start state (.ic).
 - The first eye-width measure aligned the PRBS7 afresh at every sampling phase, so phases on
   the far side of a crossing aligned one bit over and read as open: width 1.0 UI on a closed
   wave. Fix: the alignment of the best phase is held while the phase is swept.
@@ -138,8 +138,12 @@ lane bench, as each note says.
   while loop over runs broke. Fix: foreach over shell variables, linearize for sampling.
 - fbdiv2 did not start in ngspice: the operating point is the symmetric state (q_p = q_n to
   1e-13 V) and a noise-free, perfectly symmetric ring stays there (q moved only in common mode,
-  0.13 V). Fix: CW_m_n 7 fF against CW_m_p 5 fF; the clock's common-mode kick through the
-  unequal caps starts it (full swing at 2.4 ns tt, 0.9 ns ss_cold, 2.4 ns ss_hot, 2.2 ns ff_cold).
+  0.13 V). First fix: CW_m_n 7 fF against CW_m_p 5 fF; the clock's common-mode kick through the
+  unequal caps started it (full swing at 2.4 ns tt, 0.9 ns ss_cold, 2.4 ns ss_hot, 2.2 ns
+  ff_cold). That put a bench's start aid into the IP; now the ring is symmetric (5 fF both) and
+  every bench that holds fbdiv2 sets its start state by .ic on the parent's nets (the lane,
+  divstart and capture from both states or one, the model's clock run, dcc, ckpath_ends,
+  fbdiv2_tb and ck_swap_tb).
 - ck_swap (PMOS pass switches) fails at ss_cold: at the clock level (0.94-1.38 V at 1.71 V) the
   PMOS Vsg at the low level is below |Vtp| (~1 V cold), y swings 0.23 V per side and the divider
   phase does not move. Fix: ck_swap redrawn as a CML polarity selector with an nb port (see
