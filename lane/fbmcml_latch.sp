@@ -1,25 +1,13 @@
-* fbmcml_latch: feedback-MCML D latch (reference paper, Fig. 7(b)), 0.5 mA tail.
-* Transparent (q follows d) while ck_p > ck_n; holds while ck_p < ck_n.
-* d at CML data level (vdd high, 0.4 V per side); ck at cml_buf's clock level
-* (vdd-0.3 V high, vdd-0.7 V low); q at CML data level (vdd high, about 0.4 V per side).
-* Feedback devices MF: a PMOS across each load, drawn at L=0.3 (twice the pair's 0.15)
-* so its threshold scatter matters less (paper, section IV). Its gate is at vss: with
-* SKY130's PMOS threshold near 1 V and a 0.4 V load drop, a gate tied to either output
-* leaves it off, so it serves as the paper's resistive MF in parallel with the load and
-* sets the DC gain with it (the bench measures 1.5-2.5).
 .subckt fbmcml_latch d_p d_n ck_p ck_n q_p q_n nb vdd vss
-* tail: 0.5 mA = 10 unit devices of the clock and data family (W=10 L=0.5, 50 uA each at nb).
-* Three devices stack on 1.71 V with the clock high at vdd-0.35 V (ss, res high), so the tail
-* keeps headroom only with a low Vdsat: the wide unit's is 0.16 V at ss 105 C (0.10 V at -40 C)
-* against the W=2 unit's 0.32 V, which left the tail in triode (its drain 0.31 V, 434 uA of 500).
-* fbmcml_latch_tb.sp reads the tail's drain >= 65.6 mV above Vdsat through both clock phases at
-* ss_hot, the tightest corner (121 ss_cold, 164 ss with res and cap low, 321 ss 1.89 V -40 C);
-* the W=2 unit read -93 mV there
+* Feedback-MCML D latch (reference paper, Fig. 7(b)), 0.5 mA tail: transparent (q follows d)
+* while ck_p > ck_n, holds while ck_p < ck_n. d and q at the CML data level (vdd high, about
+* 0.4 V a side); ck at cml_buf's clock level (vdd-0.3 V high, vdd-0.7 V low).
+* tail: 0.5 mA = 10 units of the CML family (W=10 L=0.5, 50 uA each at nb): three devices stack
+* on 1.71 V, so the tail keeps headroom only with a low Vdsat; fbmcml_latch_tb reads its drain
+* 65.6 mV above Vdsat at ss_hot, the tightest
 xmt t nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* clock pair: W=7: the tail node is the clock's crossing level less the pair's Vgs at half the
-* current, lowest at each clock edge; W=7 lifts it about 20 mV over W=6 (tail margin at ss_hot
-* 48 mV with W=6 in the sizing runs); no larger, it loads cml_buf (7 latches and 2 muxes on ckm:
-* cml_buf_tb.sp reads its edge 37.1 ps at ss_hot against the 40 ps budget; 40.6 ps with W=8)
+* clock pair: W=7: the tail node is the clock's crossing level less this pair's Vgs, lowest at
+* each clock edge; no wider, it loads cml_buf (7 latches and 2 muxes on ckm, its edge budget)
 xmc1 st ck_p t vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmc2 sh ck_n t vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * track pair: W=6 gives gm for a DC gain near 2 with the load below
@@ -33,7 +21,9 @@ xmh2 q_p q_n sh vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 
 * loads: about 1.35 kohm each (head 409 + body 945 ohm at w=0.69)
 xrp vdd q_p vss sky130_fd_pr__res_high_po w=0.69 l=1.76
 xrn vdd q_n vss sky130_fd_pr__res_high_po w=0.69 l=1.76
-* MF: about 2.8 kohm in triode across each load; R || MF = 0.9 kohm gives 0.4 V at 0.45 mA
+* MF: the paper's feedback device as a PMOS across each load, gate at vss (a gate tied to an
+* output stays off), L=0.3 for less threshold scatter; about 2.8 kohm in triode, R || MF =
+* 0.9 kohm gives 0.4 V at 0.45 mA and, with the track pair, the DC gain (1.5-2.5)
 xmfp q_p vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmfn q_n vss vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends fbmcml_latch

@@ -28,6 +28,12 @@
 #   next to its row and one outside it, with a vss shield bus beyond; each gate's own drain
 #   bus is the row's bus next to that gate's inner bus; the spine runs between two vss runs
 #   of metal3 at the same spacing.
+# Fast nets' buses cover only their devices (mosrow's ext): the mux's sa/sb, its outputs in the
+#   data and feedback rows, the outer end of its ckm gate buses, and the buffer's ck_p/ck_n
+#   gate buses; full-width buses (22-30 um for devices 9-13 um wide) cost about 40 mV of
+#   muxmm_x's mean at ss 1.71 V 105 C with res and cap low. The buffer's inputs ck_p, ck_n come
+#   up 1.7 um either side of the axis, 3.4 um apart (1 um apart, their 8.7 fF between them
+#   loaded cml_dly).
 # Wiring: device terminals are the generator's metal1 stripes; every horizontal bus is metal2,
 #   every vertical run metal3, the clock spine included. A ptap guard ring (vss) surrounds
 #   the whole block, with a tap band down each gap and one across the buffer between its tails
@@ -126,8 +132,10 @@ proc mos {inst kind w l nf x y g s d} {
 # stubs from each contact down or up to its bus. With bar = 1 the bottom contacts of one gate
 # net are joined by a metal1 bar and a single stub (the tails, whose every finger has both).
 # order: the in-row buses' nets from the bottom up (default: as their stripes come, left first).
+# ext: {net x1 x2 ...}, a net's buses drawn over x1..x2 only, in place of xa..xb: a bus of a fast
+# net spans only the devices and the runs it meets (wire capacitance slows the clock and outputs).
 set GAP 0.3
-proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}}} {
+proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}} {ext {}}} {
     global GAP BUSES
     set x $x0
     set st {}; set pads {}; set ylo 1e9; set yhi -1e9; set htop 0
@@ -149,8 +157,9 @@ proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}
     set i 0
     foreach net $nets {
         set yc [expr {$ylo + ($yhi-$ylo)*($i+0.5)/$n}]
-        R metal2 $xa [expr {$yc-0.15}] $xb [expr {$yc+0.15}]
-        lappend BUSES [list $net $xa $xb $yc 0.3]
+        lassign [busx $ext $net $xa $xb] x1 x2
+        R metal2 $x1 [expr {$yc-0.15}] $x2 [expr {$yc+0.15}]
+        lappend BUSES [list $net $x1 $x2 $yc 0.3]
         foreach s $st { if {[lindex $s 1] eq $net} {V1 [lindex $s 0] $yc $cuts} }
         incr i
     }
@@ -165,8 +174,9 @@ proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}
             } else {
                 set yc [expr {$ygt ne {} ? [lindex $ygt $i] : $htop + 0.45 + 0.6*$i}]
             }
-            R metal2 $xa [expr {$yc-0.15}] $xb [expr {$yc+0.15}]
-            lappend BUSES [list $net $xa $xb $yc 0.3]
+            lassign [busx $ext $net $xa $xb] x1 x2
+            R metal2 $x1 [expr {$yc-0.15}] $x2 [expr {$yc+0.15}]
+            lappend BUSES [list $net $x1 $x2 $yc 0.3]
             set xs {}
             foreach p $pads {
                 if {[lindex $p 2] ne $side || [lindex $p 3] ne $net} continue
@@ -200,6 +210,12 @@ proc mosrow {units x0 y0 xa xb {bar 0} {ygb {}} {ygt {}} {sides {b t}} {order {}
         }
     }
     return [list $x $htop]
+}
+
+# a bus's extent: from ext if it names the net, else xa..xb
+proc busx {ext net xa xb} {
+    foreach {n x1 x2} $ext { if {$n eq $net} {return [list $x1 $x2]} }
+    return [list $xa $xb]
 }
 
 # A res_high_po pair (nx = 2, one generator cell) at lower-left (x, y): bottom heads on nets
@@ -308,19 +324,24 @@ foreach {m xm0 pre ip in} {main 1.3 mm m main post 61.3 mp p post} {
     hrun vss $xm0 $xm1 15.85
     set A [list n 3.5 0.15 2 ckm_p ${pre}_t ${pre}_sa]
     set B [list n 3.5 0.15 2 ckm_n ${pre}_t ${pre}_sb]
+    # the fast nets' buses span only the devices (and, for ckm, the way to the spine side)
+    set xd0 [expr {$xc - 4.6}]; set xd1 [expr {$xc + 4.6}]
+    if {$m eq "main"} {set k0 $xd0; set k1 $xm1} else {set k0 $xm0; set k1 $xd1}
     mosrow [list [list ${pre}_dc1 n 3.5 0.15 2 vss dummy dummy] [concat ${pre}_ca1 $A] [concat ${pre}_cb1 $B] \
                  [concat ${pre}_cb2 $B] [concat ${pre}_ca2 $A] [list ${pre}_dc2 n 3.5 0.15 2 vss dummy dummy]] \
-        [expr {$xc - 4.5}] 17.5 $xm0 $xm1 0 {} {22.97 22.37} {b t} [list ${pre}_sa ${pre}_t vss ${pre}_sb]
+        [expr {$xc - 4.5}] 17.5 $xm0 $xm1 0 {} {22.97 22.37} {b t} [list ${pre}_sa ${pre}_t vss ${pre}_sb] \
+        [list ckm_p $k0 $k1 ckm_n $k0 $k1 ${pre}_sa $xd0 $xd1 ${pre}_sb $xd0 $xd1]
     # the upper shield, between the clock's gate buses and data pair a's (a_n at 25.75)
     hrun vss $xm0 $xm1 23.57
-    # data pair a (y 26.8-30.22) and b (y 33.0-36.42), W = 10 a side as 2 x (nf 2 x 2.5)
+    # data pair a (y 26.8-30.22) and b (y 33.0-36.42), W = 20 a side as 2 x (nf 4 x 2.5), the devices over x = xc-6.4 .. xc+6.4
+    set xd0 [expr {$xc - 6.6}]; set xd1 [expr {$xc + 6.6}]
     foreach {row y0 p n s} [list a 26.8 $ap $an ${pre}_sa b 33.0 $bp $bn ${pre}_sb] {
-        set A [list n 2.5 0.15 2 $p $s $yn]
-        set B [list n 2.5 0.15 2 $n $s $yp]
+        set A [list n 2.5 0.15 4 $p $s $yn]
+        set B [list n 2.5 0.15 4 $n $s $yp]
         mosrow [list [list ${pre}_d${row}1 n 2.5 0.15 2 vss dummy dummy] [concat ${pre}_${row}1 $A] \
                      [concat ${pre}_${row}2 $B] [concat ${pre}_${row}3 $B] [concat ${pre}_${row}4 $A] \
                      [list ${pre}_d${row}2 n 2.5 0.15 2 vss dummy dummy]] \
-            [expr {$xc - 4.5}] $y0 $xm0 $xm1
+            [expr {$xc - 6.42}] $y0 $xm0 $xm1 0 {} {} {b t} {} [list $s $xd0 $xd1 $yp $xd0 $xd1 $yn $xd0 $xd1]
     }
     # loads (y 38.2-44.38): left head yp, right yn (mirrored in the post mux)
     if {$m eq "main"} {set l1 $yp; set l2 $yn} else {set l1 $yn; set l2 $yp}
@@ -329,7 +350,7 @@ foreach {m xm0 pre ip in} {main 1.3 mm m main post 61.3 mp p post} {
     if {$m eq "main"} {set q1 $yp; set q2 $yn} else {set q1 $yn; set q2 $yp}
     mosrow [list [list ${pre}_dp1 p 2.75 0.3 2 vdd dummy dummy] [list ${pre}_mf1 p 2.75 0.3 2 vss vdd $q1] \
                  [list ${pre}_mf2 p 2.75 0.3 2 vss vdd $q2] [list ${pre}_dp2 p 2.75 0.3 2 vdd dummy dummy]] \
-        [expr {$xc - 4.11}] 45.3 $xm0 $xm1 1 {} {} {b}
+        [expr {$xc - 4.11}] 45.3 $xm0 $xm1 1 {} {} {b} {} [list $q1 $xd0 $xd1 $q2 $xd0 $xd1]
     R nwell [expr {$xc - 4.6}] 45.05 [expr {$xc + 4.6}] 50.5
     ntap [expr {$xc - 4.0}] 49.4 [expr {$xc + 4.0}] 50.2
     for {set vx [expr {$xc - 3.6}]} {$vx <= $xc + 3.61} {set vx [expr {$vx + 0.8}]} { V1 $vx 49.8 }
@@ -354,7 +375,8 @@ set A [list n 6 0.15 4 ck_p cb_t ckm_n]
 set B [list n 6 0.15 4 ck_n cb_t ckm_p]
 mosrow [list [list cb_dd1 n 6 0.15 2 vss dummy dummy] [concat cb_a1 $A] [concat cb_b1 $B] \
              [concat cb_b2 $B] [concat cb_a2 $A] [list cb_dd2 n 6 0.15 2 vss dummy dummy]] \
-    [expr {$AX - 6.42}] 29.9 $xb0 $xb1 0 {} {37.87 37.27} {b t} {ckm_n vss cb_t ckm_p}
+    [expr {$AX - 6.42}] 29.9 $xb0 $xb1 0 {} {37.87 37.27} {b t} {ckm_n vss cb_t ckm_p} \
+    [list ck_p [expr {$AX - 6.5}] [expr {$AX + 6.5}] ck_n [expr {$AX - 6.5}] [expr {$AX + 6.5}]]
 hrun vss $xb0 $xb1 38.47
 # loads Rp | Rn (y 39.1-44.36): bottom heads ckm_p | ckm_n, top heads the shared node cb_x;
 # the level-shift pair RS (y 45.4-51.96): bottom heads cb_x, top vdd under the vdd rail
@@ -415,15 +437,16 @@ foreach {m f pre ip in} {main 0 mm m main post 1 mp p post} {
 }
 # cml_buf: inputs from the bottom edge on the axis; tail node, loads, level shift, vss (the
 # level shift's vdd heads lie under the vdd rail)
-vrun ck_p 41.8 0.5 38.1
-vrun ck_n 42.8 0.5 38.1
+# the inputs 3.4 um apart (at 1 um the two runs coupled 8.7 fF, a differential load on cml_dly)
+vrun ck_p 40.6 0.5 38.1
+vrun ck_n 44.0 0.5 38.1
 foreach x {35.3 36.4} { vrun cb_t $x 12.0 34.4 0.8 ; vrun cb_t [mx $x] 12.0 34.4 0.8 }
 foreach x {37.6 38.8} { vrun ckm_p $x 30.8 40.9 0.8 ; vrun ckm_n [mx $x] 30.8 40.9 0.8 }
 foreach x {37.0 38.8 40.6} { vrun cb_x $x 42.9 46.9 0.8 ; vrun cb_x [mx $x] 42.9 46.9 0.8 }
 foreach x {27.7} { vrun vss $x 0.2 38.7 0.8 ; vrun vss [mx $x] 0.2 38.7 0.8 }
 foreach x {29.1} { vrun nb $x 3.3 27.4 ; vrun nb [mx $x] 3.3 27.4 }
-pin ck_p metal3 41.8 0.6
-pin ck_n metal3 42.8 0.6
+pin ck_p metal3 40.6 0.6
+pin ck_n metal3 44.0 0.6
 pin ckm_p metal3 24.3 0.8
 pin ckm_n metal3 25.1 0.8
 pin nb metal2 1.5 3.55

@@ -646,6 +646,44 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   cap low, 308 ss 1.89 V -40 C); the first stage >= 363. At tt this pass's run reads
   stage 1 >= 496 mV and stage 2 >= 253 mV over the codes.
 
+### fbmcml_latch
+
+- Tail headroom (fbmcml_latch_tb, schematic block bench, least Vds - Vdsat over both clock
+  phases): 65.6 mV at ss_hot, 121 ss_cold, 164 x_ss_rclow, 321 x_ss_cold_highv. The W=2 unit
+  (Vdsat 0.32 V at ss 105 C against 0.16 V for W=10, 0.10 V at -40 C) read -93 mV at ss_hot: the
+  tail in triode, its drain at 0.31 V and 434 uA of 500. Clock pair W=7: W=6 read 48 mV at ss_hot
+  in the sizing runs; W=8 pushed cml_buf's edge to 40.6 ps at ss_hot (budget 40).
+- DC gain 1.60-1.94 at the four corners, 1.43-1.88 at the crossed ones (budget >= 1.4); the
+  hold pair at W=4 let the held output droop to 139 mV at ss 1.71 V 105 C with res and cap low
+  and fbdiv2 stalled (286 mV at W=6; benches/blocks/capture.py).
+
+### fbmcml_mux2
+
+- Tail headroom (fbmcml_mux2_tb): 69.6 mV at ss_hot, 121 ss_cold, 174 x_ss_rclow, 322
+  x_ss_cold_highv, 254 tt, 461 ff_cold with the data pairs at W=20; the W=2 unit read -92 mV at
+  ss_hot with 830 uA in the tail. The clock pair W=14 lifted the tail node about 20 mV over W=12
+  (at W=6 the off side conducted).
+- Swing a side (fbmcml_mux2_tb): 0.44 V at x_ss_rclow, 0.42 V at ff_cold, 0.49 V at tt, 0.55 V
+  at ss_hot and 0.56 V at ss_cold (budget >= 0.375 V everywhere); 20-80 % rise 94 ps at ss_hot,
+  58 ps at ff_cold.
+- Data pairs W=20: at ss 1.71 V 105 C with res and cap low the clock reaches the mux pins at
+  0.29 V a side with about 100 ps edges (cml_dly's output through txmux's cml_buf at about unity
+  gain), both pairs conduct through the crossing, and the output does not settle within the UI
+  at alternating bits. muxmm_x on the drawn block, 50 samples: 223.0 mV worst at W=10 (after the
+  drawing's buses were trimmed), 244.8 at W=15, 261.0 at W=20; the locked mux_vmin at ss_hot
+  357.2 mV at W=20.
+
+### cml_buf
+
+- Tail headroom (cml_buf_tb): from a clock-level input 99.8 mV at ss_hot (150 ss_cold, 220
+  x_ss_rclow, 361 x_ss_cold_highv), 426 mV from the bench clock; -69 mV with the W=2 unit and a
+  W=40 pair. At W=40 with the W=10 unit the clock-level input read 82.6 mV at ss_hot, and
+  ckbuf_dcc's second stage 50.0 mV at the former DAC's end codes; W=48 reads 99.8 and (tb_ckbuf_dcc,
+  the present DAC) 80.0 mV at code +63. cml_dly's delay grew 5 ps with the wider pair.
+- Swing 0.43 V a side at tt into txfinal's load, 0.37-0.49 V at the slow and crossed corners.
+- Edge 20-80 % into 7 latches, 2 muxes and the 50 fF spine (cml_buf_tb): 31.1 ps at tt (budget
+  35), 37.1 ps at ss_hot, the slowest (budget 40 at the slow and crossed corners).
+
 ## Logic (rtl/)
 
 ctrl_top (rtl/ctrl_top.sv) is the lane's logic: regs (register bank), train (sequencer), prbs

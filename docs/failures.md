@@ -396,9 +396,22 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   231.5 mV for samples 1-3, under 250: the row fails, as the review's case did (240.5 mV for
   sample 2 on an earlier lane). With bias_mirror repaired (the tails at their design current,
   6.5 % less than before): 199.4 mV worst (sample 43), 47 of 50 samples under 250 (same command,
-  50 samples). Cause: res low takes 14 % off the mux's load and the latches' that feed it, and
-  the tails below the clock and data pairs were in triode at ss 105 C (R27), so the mux neither
-  swings fully nor settles within the UI.
+  50 samples). Causes, in the order they were found and mended (each `signoff sim
+  signoff/caimux.toml muxmm_x --corner ss_hot --samples 50`, txmux extracted):
+  1. The tails below the clock and data pairs ran in triode at ss 105 C. Fix: the CML family's
+     W=10 tail unit, the clock pairs wider, txmux redrawn to them: 207.6 mV worst, 14 of 50
+     under 250 (the schematic 237.9 mV).
+  2. The loss fell at alternating bits: settling. The clock reaches the mux pins at 0.29 V a side
+     with about 100 ps edges (cml_dly's output through txmux's cml_buf at about unity gain), and
+     the drawing's full-width metal2 buses loaded the fast nets: deleting groups of the
+     extraction's wiring capacitors on the eight worst seeds gained 20 mV (ck at txmux's input),
+     17 (the outputs), 10 (sa/sb), 8 (the ckm spine), 1.5 (the 43 fF on the mux tail node). Fix:
+     the fast nets' buses cover only their devices and the clock inputs run 3.4 um apart:
+     223.0 mV worst, 4 under 250.
+  3. The data pairs at W=15: 244.8 mV worst, 1 under; at W=20: 261.0 mV worst of 50, met
+     (mux_vmin at ss_hot 357.2 mV, at ss_cold 370.0 mV; txmux SIGNOFF PASS). The deeper cause,
+     cml_dly's small and slow output at that crossing, is left (a cml_dly with more swing would
+     move the capture phase that it sets).
 
 ## Model (model/, benches/model.py)
 
