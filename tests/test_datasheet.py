@@ -157,3 +157,18 @@ def test_report_judging_otherwise_fails(run, capsys):
     rc, err = generate(run, capsys)
     assert rc == 1
     assert "deemph_zero" in err
+
+
+@pytest.mark.parametrize("key", ["tcode_m40c", "zout_105c_code_at_m40c_nosink_ohm"])
+def test_termcal_log_without_a_reading_fails(run, capsys, key):
+    """The table of termination across temperature takes termcal's readings at every corner:
+    a corner's log without one of them fails the generator and leaves the datasheet."""
+    fake_flow(run, FLOW)
+    before = (run / "datasheet.md").read_text()
+    log = run / "caimux" / "spec" / "termcal" / "ss_hot" / "command.log"
+    log.write_text("".join(ln for ln in log.read_text().splitlines(keepends=True)
+                           if not ln.startswith(f"{key} =")))
+    rc, err = generate(run, capsys)
+    assert rc == 1
+    assert f"no line '{key} = number'" in err
+    assert (run / "datasheet.md").read_text() == before

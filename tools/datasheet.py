@@ -332,6 +332,33 @@ class Run:
                    + f" | {msrc}: the logic on Icarus |")
         return out
 
+    def termination(self):
+        """termcal's readings at each corner: the code trained there and R(pad) at it, and a part
+        trained at -40 C and run at 105 C (and the reverse) at that corner's process, supply
+        and res/cap."""
+        keys = ("tcode", "zout_sink_ohm", "zout_nosink_ohm", "tcode_m40c", "tcode_105c",
+                "zout_m40c_code_at_105c_sink_ohm", "zout_m40c_code_at_105c_nosink_ohm",
+                "zout_105c_code_at_m40c_sink_ohm", "zout_105c_code_at_m40c_nosink_ohm")
+        got = {c: self.log("termcal", c, keys) for c in self.corners}
+        out = ["### Termination across temperature", "",
+               "termcal at each corner's process, supply and res/cap (schematic, the logic trained "
+               "on the termination plant): R(pad) in ohm, the pad sinking the main current and the "
+               "one not. Readings, not rows: zout_low and zout_high judge the code trained and run "
+               "at the corner's own temperature.", "",
+               "| reading | " + " | ".join(self.corners) + " |",
+               "|---" * (len(self.corners) + 1) + "|"]
+        lines = (("code trained at the corner", ("tcode",)),
+                 ("R(pad) at it", ("zout_sink_ohm", "zout_nosink_ohm")),
+                 ("code trained at -40 C / at 105 C", ("tcode_m40c", "tcode_105c")),
+                 ("R(pad) at 105 C, code trained at -40 C",
+                  ("zout_m40c_code_at_105c_sink_ohm", "zout_m40c_code_at_105c_nosink_ohm")),
+                 ("R(pad) at -40 C, code trained at 105 C",
+                  ("zout_105c_code_at_m40c_sink_ohm", "zout_105c_code_at_m40c_nosink_ohm")))
+        for what, ks in lines:
+            out.append(f"| {what} | " + " | ".join(" / ".join(fmt(got[c][k]) for k in ks)
+                                                   for c in self.corners) + " |")
+        return out
+
     def txmux_block(self):
         rep = json.loads((self.txmux / "report.json").read_text())
         figs = rep.get("figures", {})
@@ -401,7 +428,8 @@ def build(name, caimux, txmux):
            + (f"rows not passed: {', '.join(failed)}; " if failed else "every row passed; ")
            + f"planted faults {caught} of {len(faults)} caught). Every figure below is that "
            "run's.", ""]
-    for part in (run.electrical, run.model, run.energy, run.txmux_block, run.flow):
+    for part in (run.electrical, run.termination, run.model, run.energy, run.txmux_block,
+                 run.flow):
         out += part() + [""]
     return out + [END]
 

@@ -151,6 +151,23 @@ lane bench, as each note says.
 - txfinal bench: a script patch put the sampling lines in the setup loop only, so the first
   hold sweep never sampled and printed hold_margin = -320 ps at tt and ss_cold. Fixed; rerun.
 
+- The CML tails ran in triode at the slow corners: the W=2 L=0.5 unit at 50 uA has a Vdsat of
+  0.32 V at ss 105 C, and the fbMCML stack on 1.71 V (the clock high at vdd - 0.35 V) left the
+  tail drains at 0.22-0.31 V: the least Vds - Vdsat through a transient at ss_hot read latch -93,
+  mux -92, cml_buf under a clock-level input -69, ckbuf_dcc's second stage -77, ck_swap -27,
+  cmos2cml -12, cml_dly -6 mV; the latch tails carried 434 of 500 uA (block benches,
+  schematic). Fix: the CML lines' W=10 L=0.5 unit (bias_mirror's references to match), the clock
+  pairs W=7 (latch) and W=14 (mux), cml_buf's pair W=48: every tail >= 62 mV at ss_hot, ss_cold,
+  x_ss_rclow and x_ss_cold_highv.
+- With the bias at its design current, fbdiv2 stalled at ss 1.71 V 105 C with res and cap low
+  in the lane's clock path (divstart: f_c1g_err 82.9 %; capture.py found no capture edges): its
+  latch tails behind ck_swap had 14 mV of headroom there. The same fix: both start states divide
+  (0.001 %), capture setup 100.6 ps there.
+- A headroom figure read from an unsaved vector: without a `save` of @m...[vdsat], ngspice
+  returns the device's last value as one number after a transient, so a minimum over it is
+  silently wrong. Fix: each block bench saves the vector and exits 1 when it is shorter than
+  the time vector.
+
 ## CMOS tree and level converters
 
 - cmos_div2, first cut: q = not s and qb = not sb with sb a small inverter of s left qb 87 ps
@@ -535,6 +552,15 @@ order they were met on 2026-12-20.
   the block on metal4, about 160 um more wire) reads +3.94 to +4.71 ps in that CI run
   (tt / ss_hot / ss_cold / ff_cold 4.48 / 4.71 / 4.43 / 3.94 ps) and is caught. The block
   keeps capacitance-only extraction, as "Known here" asks (section ngspice).
+
+- txmux redrawn to the W=10 tail unit: the first redraw, with ckm_n's coupling onto the data
+  inputs removed, read txmux_ckm_skew 1.02-1.56 ps, out of +-1 ps (`signoff run
+  signoff/txmux.toml`): the old 1.57 fF from ckm_n onto ma_n and pa_n had hidden other
+  opposite-phase couplings (ckm_p 2.04 fF onto ck_n against 1.11 fF from ckm_n onto ck_p; each
+  clock gate onto its own pair's drain 0.36 against 1.17 fF). Fix: every clock pair drawn alike
+  (each gate net one bus inside and one outside its row, in opposite order above and below, a
+  vss shield beyond; each gate's own drain bus next to its inner bus) and the spine between
+  equal vss runs: -0.25 to -0.19 ps over the four corners.
 
 ## The logic's build (flow/, `make flow`)
 

@@ -58,7 +58,8 @@ that holds it, the lane 200 PRBS7 bits a corner at the codes the logic found on 
 figures are in the README's table. "Before" is the CI run of commit c025ef6, the run that review
 read. Test runs name the test; each new check was also run once on a scratch copy with its
 guarded term broken, and failed, as its row says. R26-R28, R31 and R34-R36 are circuit repairs
-and belong to the issue "The circuits at the slow corners"; they are open here.
+of the issue "The circuits at the slow corners"; their figures are from the CI run of commit
+dc00939 (2026-12-20, empty HOME, 1740 s) unless the row says otherwise.
 
 | finding | what it asks | answered by | state |
 |---|---|---|---|
@@ -67,14 +68,14 @@ and belong to the issue "The circuits at the slow corners"; they are open here.
 | R23 the lane passes with its output inverted | an inverted alignment counts as errors; the lane prints its polarity | benches/lanebench/prbs.py align matches in the sequence's own polarity only; the lane prints `polarity`: 1 at the four corners, 0 errors in 200 bits (CI run of 1e394a4). tests/test_lanebench.py: the synthetic far-end waveform with txp and txn exchanged reads 69 errors of 160 and polarity -1, an inverted sequence 80 or more errors; both read 0 errors and fail with the old comparison | answered |
 | R24 the training time is not checked against the bench's own count | the rtl bench holds the counter to its count of clk125 edges from go to train_done, within 2 | benches/rtl/harness.py counts clk125 edges from the go write to train_done; every training scenario (13 of 23) holds TCYC within 2 of it (nominal: TCYC 993, the bench's count 994; training_us 7.944 at tt, unchanged). On a copy whose counter runs only in TERM, 13 scenarios fail ("TCYC reads 40 cycles (0.320 us) against 994 clk125 edges") | answered |
 | R25 de-emphasis and idle at a code the part never uses | both benches at the logic's code at each corner | deemph and idle are command benches (benches/outstage/atcode.py) at the logic's termination code, trained on the corner's termination plant as rl and termcal are: tcode 16 / 28 / 23 / 5. deemph_zero 0.0657 / 0.0486 / 0.0637 / 0.0262 dB at tcode 16 before, 0.0657 / 0.0932 / 0.0760 / 0.0188 dB after; deemph_range 10.23 / 9.94 / 10.21 / 10.29 before, 10.23 / 9.97 / 10.22 / 10.28 dB after; steps within 0.002 dB; idle_diff 0 mV; idle_cm 4.69 / 10.68 / 5.76 / 2.67 before, 4.69 / 9.72 / 5.47 / 2.98 mV after (CI run of 1e394a4). model.term_code now refuses a training that did not finish or whose TERM ended in error, for every bench that takes its code. Code 0 at ss_hot keeps 0.007 dB of margin with today's over-corrected tail; at the design current it is R31's | answered; R31 open |
-| R26 the tails follow the bias source | a bias input whose loss into the source does not matter; tails within 5 % over the stated range | - | open (issue "The circuits at the slow corners") |
-| R27 the tails run out of headroom at the slow corners | restore it; each block bench prints Vds less Vdsat over a transient | - | open (same issue) |
-| R28 mux_vmin fails at a crossed corner on the drawn block | the crossed case as a row on the extraction | - (muxmm now clocks through cml_dly, R29, so that row's bench can follow it) | open (same issue) |
+| R26 the tails follow the bias source | a bias input whose loss into the source does not matter; tails within 5 % over the stated range | bias_mirror's input mirror 1:1 (no correction for any one source), the input device's drain 0.14 V under its gate (XRin) so it sits nearer its copy's; the datasheet states a source of 1 Mohm or more. New command bench tail (benches/tail.sp through benches/outstage/atcode.py, the logic's termination code, both ends 1 and 100 Mohm) and project row drv_tail (15.2-16.8 mA): 16.09 / 16.18 mA at tt, 15.61 / 15.70 at ss_hot, 15.47 / 15.57 at ss_cold, 16.57 / 16.67 at ff_cold (1 / 100 Mohm; CI run of dc00939, schematic), where the 26/24 mirror gave 17.07 mA at tt and 17.62 at ff_cold with 1 Mohm. deemph and idle run at both ends too. Broken copy: the 26/24 mirror back in a scratch copy reads 17.26-17.90 mA, over 16.8 (`signoff sim signoff/caimux.toml tail --corner ff_cold,tt`) | answered |
+| R27 the tails run out of headroom at the slow corners | restore it; each block bench prints Vds less Vdsat over a transient | Every CML block bench prints tail_margin*_mv, the least over a transient (both clock phases) of each tail's drain voltage less its device's BSIM4 vdsat (the vector saved, refused when missing or short: a copy with the save dropped exits 1 in all ten decks, a copy with the sign flipped moves every figure by about twice Vdsat). Before / after at ss_hot (schematic): latch -93 / 66 mV, mux -92 / 70, cml_buf from a clock-level input -69 / 100, cml_dly -6 / 163, ck_swap -27 / 126, fbdiv2 -80 / 90, cmos2cml -12 / 263, ckbuf_dcc stage 2 -77 / 80, predrv's last stage -12.5 / 136, drv_out's steered units 20 / 62; every tail >= 62 mV at ss_hot, ss_cold, x_ss_rclow and x_ss_cold_highv (docs/design.md, "Tail headroom at the slow corners", the full table). Bought by: the CML lines' W=10 L=0.5 tail unit with bias_mirror's references to match, the clock pairs W=7 (latch) and W=14 (mux), cml_buf's pair W=48, predrv's idle switch out of the tail's path (the tail's gate switched) and its W=4 unit, drv_out's groups steered at their tail gates. No LVT | answered |
+| R28 mux_vmin fails at a crossed corner on the drawn block | the crossed case as a row on the extraction | project row mux_vmin_crossed (bench muxmm_x, below R34): 261.0 mV worst of 50 (sample 42) at ss 1.71 V 105 C with res and cap low, txmux extracted (CI run of dc00939); mux_vmin 357.2 / 370.0 mV at ss_hot / ss_cold (306.4 / 385.3 before). Three steps, each recorded in docs/failures.md: the tails' headroom (207.6 mV), txmux's fast nets' buses trimmed to their devices (223.0), the mux data pairs W=20 (261.0) | answered |
 | R29 muxmm clocks the muxes without the delay cell | muxmm clocks txmux through cml_dly, its data timed from ckm | benches/muxmm.sp: ck through cml_dly (5 fF a side) into txmux as txfinal does, ck_swap's select tied; the mux data from real fbmcml_latch stages whose inputs change 125 ps after the ckm edge that closes them. mux_vmin 342.7 mV (sample 2) before, 306.4 mV (sample 3) after at ss_hot; 395.5 before, 385.3 mV after at ss_cold (sample 2), worst of 50, txmux extracted (CI run of 1e394a4) | answered |
 | R30 benches drive the IP from ideal sources | each input through the impedance of the stage that drives it on chip | lane: d[15:0] through the kit's sky130_fd_sc_hd__inv_1 (the output stage of dfxtp_1, the logic's flops) with 20 fF of wire a bit: eye 182.8 / 172.5 / 187.3 / 193.4 mV before, 183.1 / 175.3 / 187.2 / 193.4 mV after (ss_hot also moved preset, R21), capture setup / hold unchanged within 0.01 ps. tree: the 1 GHz clock through clkinv_16 (the drive nearest cml2cmos's output inverter) and the words through inv_1: tree_order 0 errors; tree_valid 410.1 / 389.3 / 386.0 / 425.5 ps before (`signoff sim signoff/caimux.toml tree` on a copy of commit b4276e2, schematic), 411.4 / 363.1 / 397.0 / 430.1 ps after. muxout: clock and data through the output resistance of cml_dly's load (1.19 kohm) and of fbmcml_latch's load with its feedback device (1.06 kohm), the ss_hot values (the highest) at every corner, with txfinal's wire and latch loads: txmux_vmin 386.1 / 334.1 / 418.8 / 365.4 mV before, 380.2 / 331.1 / 419.0 / 362.7 after; txmux_ckm_skew -0.22 / -0.18 / -0.16 / -0.22 ps before, +0.41 / +0.60 / +0.54 / +0.27 ps after (ck_n carries 1.5 fF more than ck_p in the extraction; the ideal sources hid it). Figures: CI run of 1e394a4 | answered |
-| R31 the repairs' order makes deemph_zero fail at ss_hot | bias first, then deemph at the trained code and design current | - | open (issue "The circuits at the slow corners") |
+| R31 the repairs' order makes deemph_zero fail at ss_hot | bias first, then deemph at the trained code and design current | with the bias repaired code 0 read 0.110 / 0.112 dB at ss_hot, tcode 28 (1 / 100 Mohm), over 0.1. Bought at the cause: drv_out's tail node carried about 1.2 pF, 0.6 pF of it steering switches and the tails behind them; now each steered group is two sets of unit tails switched at their gates, so no switch sits in a current path (about 0.75 pF). deemph_zero 0.0087 / 0.0087, 0.0494 / 0.0489, 0.0151 / 0.0148, -0.0073 / -0.0073 dB at tt / ss_hot / ss_cold / ff_cold (1 / 100 Mohm; CI run of dc00939); range 10.33-10.35 dB, steps <= 0.677 dB, monotonic >= 0.210 dB. No tail widened | answered |
 | R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch. The routed logic (flow bench, CI run of 6d14a0e): setup slack 0.251 ns at ss 100 C 1.60 V, its worst path addr through the read's decode into rdata's flops with half a clk125 period outside | answered |
 | R33 edge_sel is a writable register | fixed at 1: the bit reads 1 and ignores writes, ck_swap's select tied, the bench writes 0 and reads 1 | rtl: CTRL's bit 5 reads 1 and ignores writes, ctrl_top's edge_sel output is tied to 1; lane/caimux_lane.sp ties ck_swap's select to vdd (the port is gone). rtl bench edge_sel_fixed: writes of 0 read back 1 and the output is 1 on every clk250 edge, in training and in register mode; it fails on the old logic. The lane prints the logic's edge_sel: 1 at the four corners | answered |
-| R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | - | open (issue "The circuits at the slow corners") |
-| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | `signoff run --release` of signoff/caimux.toml and signoff/txmux.toml on the CI clone of 6d14a0e: both SIGNOFF PASS (caimux 29 of 29 rows, 8 of 8 faults, 706 + 405 s; txmux 3 of 3 rows, 1 of 1 fault). The ten budget rows of signoff/pending are the project's own and not judged by it; the repairs' new rows do not exist yet | open for the repairs (the budget rows, the new rows) |
-| R36 a duty code can stop the clock the logic runs on | no code stops the clock | - | open (same issue) |
+| R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | benches/muxmm_x.py runs benches/muxmm.sp with txmux from $SIGNOFF_NETLIST (its extraction), the header signoff gives it (mismatch and seed kept) with only process, supply, temperature and res/cap set to the crossing (a header without one of those lines is refused); row mux_vmin_crossed, 50 samples under ss_hot's name. First run on the blocks of commit 640f7b5: 249.1 / 233.8 / 231.5 mV for samples 1-3, under 250: it fails; 199.4 mV worst of 50 with the bias repaired (docs/failures.md). Now 261.0 mV (R28) | answered |
+| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | the new rows drv_tail and mux_vmin_crossed are met, with no goal (their own bounds suffice); nine of the ten budget rows closed against the architecture's restated budgets (cml_buf's edge 31.1 ps at tt, 37.1 at ss_hot; ckbuf_dcc 7.13 mA at tt, steps <= 0.193 % a code at ck; the mux's swing >= 0.42 V a side everywhere; txfinal 10.7 mA as one block; cmos2cml's tail 607 mV above Vdsat at ff_cold; the predrivers 9.16 + 3.06 mA at tt, within the bias's 5 %; bias_mirror R26; training 7.9-9.7 us; the latch's gain >= 1.43 at the crossed corners); budget.idac_dcc_ends stays with its figure. `signoff run --release` on the CI clone of dc00939: RELEASE_X | RELSTATE_X |
+| R36 a duty code can stop the clock the logic runs on | no code stops the clock | idac_dcc's unit current from a resistor of the loads' own poly, I = (vdd - Vgs) / 4R, so its offset no longer follows the poly (from nb, the range at ck ran 10.6 % at ff_cold to 17.8 % at ss_hot and the end codes stopped ckm there). New block deck benches/blocks/ckpath_ends.sp (the clock path to clk125 and ckm, schematic): at codes -64 and +63 from 45 % and 55 % ckm and clk125 run at tt, ss_hot, ss_cold and ff_cold (ckm 24.4 % at -64 from 45 % at ss_hot, the shortest pulse); a copy with a divider's clock tied off reads clk125 stopped, all_run 0. With dcc_sign planted the search ends at an end code and ckm keeps running (dcc bench, ss_hot). Range at ck 8.18-9.96 % over six corners (tb_ckbuf_dcc). The step at the mux clock pins near the ends stays over 0.35 % (signoff/pending) | answered |
