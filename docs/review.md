@@ -77,5 +77,5 @@ dc00939 (2026-12-20, empty HOME, 1740 s) unless the row says otherwise.
 | R32 the register read path has no time | rdata registered | rtl/regs.sv: rdata is a flop (a read returns on the clk125 edge after addr); rtl/Makefile's synthesis check fails on any path from an input port to an output port that no flop cuts. rtl bench scenarios read_one_cycle (rdata holds the old value until the edge) and outputs_registered (1,200 input changes between edges move no output); both fail on a copy with the combinational read, as does `make -C rtl synth`. 23 scenarios, 0 failures (CI run of 1e394a4); 1,708 cells after synthesis, no latch. The routed logic (flow bench, CI run of 6d14a0e): setup slack 0.251 ns at ss 100 C 1.60 V, its worst path addr through the read's decode into rdata's flops with half a clk125 period outside | answered |
 | R33 edge_sel is a writable register | fixed at 1: the bit reads 1 and ignores writes, ck_swap's select tied, the bench writes 0 and reads 1 | rtl: CTRL's bit 5 reads 1 and ignores writes, ctrl_top's edge_sel output is tied to 1; lane/caimux_lane.sp ties ck_swap's select to vdd (the port is gone). rtl bench edge_sel_fixed: writes of 0 read back 1 and the output is 1 on every clk250 edge, in training and in register mode; it fails on the old logic. The lane prints the logic's edge_sel: 1 at the four corners | answered |
 | R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | benches/muxmm_x.py runs benches/muxmm.sp with txmux from $SIGNOFF_NETLIST (its extraction), the header signoff gives it (mismatch and seed kept) with only process, supply, temperature and res/cap set to the crossing (a header without one of those lines is refused); row mux_vmin_crossed, 50 samples under ss_hot's name. First run on the blocks of commit 640f7b5: 249.1 / 233.8 / 231.5 mV for samples 1-3, under 250: it fails; 199.4 mV worst of 50 with the bias repaired (docs/failures.md). Now 261.0 mV (R28) | answered |
-| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | the new rows drv_tail and mux_vmin_crossed are met, with no goal (their own bounds suffice); nine of the ten budget rows closed against the architecture's restated budgets (cml_buf's edge 31.1 ps at tt, 37.1 at ss_hot; ckbuf_dcc 7.13 mA at tt, steps <= 0.193 % a code at ck; the mux's swing >= 0.42 V a side everywhere; txfinal 10.7 mA as one block; cmos2cml's tail 607 mV above Vdsat at ff_cold; the predrivers 9.16 + 3.06 mA at tt, within the bias's 5 %; bias_mirror R26; training 7.9-9.7 us; the latch's gain >= 1.43 at the crossed corners); budget.idac_dcc_ends stays with its figure. `signoff run --release` on the CI clone of dc00939: RELEASE_X | RELSTATE_X |
+| R35 the release has no route past a pending project row | new rows met, budget rows met or closed | the new rows drv_tail and mux_vmin_crossed are met, with no goal (their own bounds suffice); nine of the ten budget rows closed against the architecture's restated budgets (cml_buf's edge 31.1 ps at tt, 37.1 at ss_hot; ckbuf_dcc 7.13 mA at tt, steps <= 0.193 % a code at ck; the mux's swing >= 0.42 V a side everywhere; txfinal 10.7 mA as one block; cmos2cml's tail 607 mV above Vdsat at ff_cold; the predrivers 9.16 + 3.06 mA at tt, within the bias's 5 %; bias_mirror R26; training 7.9-9.7 us; the latch's gain >= 1.43 at the crossed corners); budget.idac_dcc_ends stays with its figure. `signoff run --release` of signoff/caimux.toml and signoff/txmux.toml on the CI clone of dc00939: both SIGNOFF PASS (caimux 31 of 31 rows, goals 2 of 2, 8 of 8 faults, 1195 + 782 s; txmux 3 of 3 rows, 1 of 1 fault) | answered |
 | R36 a duty code can stop the clock the logic runs on | no code stops the clock | idac_dcc's unit current from a resistor of the loads' own poly, I = (vdd - Vgs) / 4R, so its offset no longer follows the poly (from nb, the range at ck ran 10.6 % at ff_cold to 17.8 % at ss_hot and the end codes stopped ckm there). New block deck benches/blocks/ckpath_ends.sp (the clock path to clk125 and ckm, schematic): at codes -64 and +63 from 45 % and 55 % ckm and clk125 run at tt, ss_hot, ss_cold and ff_cold (ckm 24.4 % at -64 from 45 % at ss_hot, the shortest pulse); a copy with a divider's clock tied off reads clk125 stopped, all_run 0. With dcc_sign planted the search ends at an end code and ckm keeps running (dcc bench, ss_hot). Range at ck 8.18-9.96 % over six corners (tb_ckbuf_dcc). The step at the mux clock pins near the ends stays over 0.35 % (signoff/pending) | answered |
