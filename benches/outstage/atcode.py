@@ -134,8 +134,8 @@ def main():
     cpu_all = (time.process_time() - t0 + (r1.ru_utime - r0.ru_utime)
                + (r1.ru_stime - r0.ru_stime))
     for rbias, tcode, source, got, table, post, cpu in ends:
-        print(f"# {a.bench} at corner {a.corner}, bias source {rbias}ohm, schematic with wire "
-              f"loads (lane/outstage.sp); tcode from {source}")
+        print(f"# {a.bench} at corner {a.corner}, bias source {rbias}ohm, schematic with the "
+              f"lane's output stage and wire loads; tcode from {source}")
         for ln in table:
             print(f"# {ln}")
         if post:
