@@ -508,6 +508,19 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   from 10.5 ns, a 0.2 V start threshold: 250.0 ps at tt and at that crossing (benches/blocks/
   run.sh benches/blocks/ck_swap_tb.sp tt / x_ss_rclow). docs/crossed.md keeps the run before it.
 
+- `make crossed` on commit dc00939 marked deemph, idle, muxmm and its 50-sample run as faults at
+  every corner. Causes: deemph and idle now run at both ends of the bias source's range and
+  write one ngspice log an end (rbias_*/), where crossed.py looked for one log; and its scratch
+  configuration listed cml_buf as a cell beside txmux's schematic, which brings cml_buf with it,
+  so ngspice warned of a redefinition at every muxmm sample (a warning with "ignored" voids a
+  run). Fix: crossed.py reads both ends' logs (the page takes the 1 Mohm end's figures) and gives
+  txmux's cell its cml_buf and fbmcml_mux2 as signoff/txmux.toml does; those benches were rerun
+  at the eight corners with 0 faults.
+- The output stage's idle-exit check first compared the pads against their value at the end of
+  its run; a copy whose predriver pass was made too weak to recharge in time (W=0.42 L=4)
+  passed it, and so did drv_out's floating gates. Fix: the check compares against the active
+  operating point (benches/blocks/outstage.sp), and that copy now fails it.
+
 ## Drawn block txmux (layout/txmux.tcl, `make layout`)
 
 Each note is a run of `make layout` (Magic's own DRC count in build/layout/magic.log) and of
