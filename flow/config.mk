@@ -35,6 +35,6 @@ export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 # inv_1's, which the lane bench drives the tree's d inputs with)
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
-# about 1,700 cells: 40 % utilisation leaves the resizer and the router room
+# about 1,850 cells: 40 % utilisation leaves the resizer and the router room
 export CORE_UTILIZATION = 40
 export PLACE_DENSITY = 0.6

@@ -61,7 +61,7 @@ set_false_path -from [get_ports {term_hi dcc_hi}]
 # does the switch's logic train_done and train_err: quasi-static, no clock takes them.
 # cmp_clk clocks the StrongARMs, whose decisions come back through sync2: it is a clock of
 # its own for them and no register of the logic's takes it.
-set static_out [get_ports {tcode[*] dcc_code[*] post[*] idle edge_sel swap rep_en cmp_clk \
-  train_done train_err[*]}]
+set static_out [get_ports {tcode[*] dcc_code[*] post[*] pre[*] idle edge_sel swap rep_en \
+  cmp_clk train_done train_err[*]}]
 set_load 0.02 $static_out
 set_false_path -to $static_out

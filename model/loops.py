@@ -35,8 +35,9 @@ by -15..+20 %), offset_plus and offset_minus (the StrongARM's offset at +-3 sigm
 comparator's own figure exists), rext_high and rext_low (REXT above and below every code's
 replica resistance). The model bench fills a Plant from block runs at its corner instead.
 
-train(plant, duty_in, seed=..., work=...) runs ctrl_top on Icarus through cocotb, its
-comparators answered by this plant, and returns the codes it found and its training time.
+train(plant, duty_in, seed=..., work=..., post=26, pre=0) runs ctrl_top on Icarus through
+cocotb, its comparators answered by this plant, with the preset (POST, PRE) in its registers, and
+returns the codes it found, the preset PRESET loaded and its training time.
 """
 from __future__ import annotations
 
@@ -262,14 +263,18 @@ def run_tests(runner, work, module, env=None, testcase=None):
     return out
 
 
-def train(plant, duty_in, seed=1, work=None, post=26, edge_sel=None, dcc_wait=None,
+def train(plant, duty_in, seed=1, work=None, post=26, pre=0, edge_sel=None, dcc_wait=None,
           term_wait=None, tmo=None, runner=None):
     """Train ctrl_top on `plant` with input duty `duty_in` (%): the RTL on Icarus through cocotb.
 
+    post, pre: the preset written to POST and PRE before go. The logic keeps pre + post <= 40
+    (and post <= 28, pre <= 15): post and pre come back as ctrl_top's pins hold them after
+    PRESET, so a pair beyond those bounds returns as the logic clamped it.
     work: a folder for the build and the run (default: a new temporary folder). Returns
-    dict(tcode, dcc_code, post, edge_sel, train_done, train_err, term_trips, dcc_trips, cycles,
-    training_us, trace, ideal_tcode, ideal_dcc_code); cycles are clk125 cycles from go to DONE
-    (the TCYC register), training_us = cycles x 8 ns. Raises RTLError when it cannot run."""
+    dict(tcode, dcc_code, post, pre, edge_sel, train_done, train_err, term_trips, dcc_trips,
+    cycles, training_us, trace, ideal_tcode, ideal_dcc_code); cycles are clk125 cycles from go
+    to DONE (the TCYC register), training_us = cycles x 8 ns. Raises RTLError when it cannot
+    run."""
     work = Path(work).resolve() if work else Path(tempfile.mkdtemp(prefix="caimux-rtl-"))
     work.mkdir(parents=True, exist_ok=True)
     runner = runner or build(work)
@@ -277,8 +282,8 @@ def train(plant, duty_in, seed=1, work=None, post=26, edge_sel=None, dcc_wait=No
     res = work / "job_result.json"
     res.unlink(missing_ok=True)
     job.write_text(json.dumps(dict(plant=plant.to_dict(), duty_in=duty_in, seed=seed, post=post,
-                                   edge_sel=edge_sel, dcc_wait=dcc_wait, term_wait=term_wait,
-                                   tmo=tmo, out=str(res))))
+                                   pre=pre, edge_sel=edge_sel, dcc_wait=dcc_wait,
+                                   term_wait=term_wait, tmo=tmo, out=str(res))))
     results = run_tests(runner, work, "job_train", env={"CAIMUX_RTL_JOB": str(job)})
     if not results or not res.is_file():
         raise RTLError(f"the training run wrote no result; see {work / 'job_train.log'}")
@@ -295,6 +300,6 @@ if __name__ == "__main__":
     name = sys.argv[1] if len(sys.argv) > 1 else "nominal"
     duty = float(sys.argv[2]) if len(sys.argv) > 2 else 45.0
     r = train(PLANTS[name], duty, work=os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "rtl" / "train")
-    for k in ("tcode", "ideal_tcode", "dcc_code", "ideal_dcc_code", "post", "train_err",
+    for k in ("tcode", "ideal_tcode", "dcc_code", "ideal_dcc_code", "post", "pre", "train_err",
               "cycles", "training_us"):
         print(f"{k} = {r[k]}")

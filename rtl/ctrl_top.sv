@@ -15,6 +15,7 @@ module ctrl_top (
   output logic [4:0]  tcode,
   output logic [6:0]  dcc_code,
   output logic [4:0]  post,
+  output logic [3:0]  pre,
   output logic        idle,
   output logic        edge_sel,
   output logic        swap,
@@ -39,6 +40,7 @@ module ctrl_top (
   logic        go, reg_mode;
   logic [1:0]  src;
   logic [4:0]  tcode_reg, post_reg;
+  logic [3:0]  pre_reg;
   logic [6:0]  dcode_reg;
   logic [7:0]  dcc_wait, tmo;
   logic [3:0]  term_wait;
@@ -48,7 +50,7 @@ module ctrl_top (
   regs u_regs (
     .clk(clk125), .rst_n(rst125_n), .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .go(go), .reg_mode(reg_mode), .idle(idle), .src(src),
-    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg),
+    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg), .pre_reg(pre_reg),
     .dcc_wait(dcc_wait), .term_wait(term_wait), .tmo(tmo), .seed(seed),
     .status(status), .codes({1'b0, dcc_code, 3'd0, tcode}), .ttrip(ttrip), .dtrip(dtrip),
     .tcyc(tcyc)
@@ -56,10 +58,10 @@ module ctrl_top (
 
   train u_train (
     .clk(clk125), .rst_n(rst125_n), .go(go), .reg_mode(reg_mode),
-    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg),
+    .tcode_reg(tcode_reg), .dcode_reg(dcode_reg), .post_reg(post_reg), .pre_reg(pre_reg),
     .dcc_wait(dcc_wait), .term_wait(term_wait), .tmo(tmo),
     .term_s(term_s), .dcc_s(dcc_s),
-    .tcode(tcode), .dcc_code(dcc_code), .post(post), .swap(swap),
+    .tcode(tcode), .dcc_code(dcc_code), .post(post), .pre(pre), .swap(swap),
     .rep_en(rep_en), .cmp_clk(cmp_clk), .train_done(train_done), .train_err(train_err),
     .status(status), .ttrip(ttrip), .dtrip(dtrip), .tcyc(tcyc)
   );

@@ -15,6 +15,7 @@ module regs (
   output logic [4:0]  tcode_reg,
   output logic [6:0]  dcode_reg,
   output logic [4:0]  post_reg,
+  output logic [3:0]  pre_reg,
   output logic [7:0]  dcc_wait,
   output logic [3:0]  term_wait,
   output logic [7:0]  tmo,
@@ -29,8 +30,22 @@ module regs (
   localparam logic [3:0] A_CTRL = 4'h0, A_TCODE = 4'h1, A_DCODE = 4'h2, A_POST = 4'h3,
                          A_WAIT = 4'h4, A_TMO = 4'h5, A_SEEDL = 4'h6, A_SEEDH = 4'h7,
                          A_STATUS = 4'h8, A_CODES = 4'h9, A_TTRIP = 4'hA, A_DTRIP = 4'hB,
-                         A_TCYC = 4'hC;
+                         A_TCYC = 4'hC, A_PRE = 4'hD;
   localparam logic [4:0] POST_MAX = 5'd28;   // drv_out's post units
+  localparam logic [3:0] PRE_MAX  = 4'd15;   // drv_out's pre units (binary sets 1, 2, 4, 8)
+  localparam logic [5:0] TAP_SUM  = 6'd40;   // pre + post <= 40: main keeps >= 40 of 80 units
+
+  // what a write stores: the value, saturated at the tap's own units and at what the other tap
+  // leaves of TAP_SUM (40 - post >= 12 and 40 - pre >= 25, so each limit fits its field)
+  logic [5:0] pre_room, post_room;
+  logic [4:0] post_sat, post_wr;
+  logic [3:0] pre_sat, pre_wr;
+  assign pre_room  = TAP_SUM - {1'b0, post_reg};
+  assign post_room = TAP_SUM - {2'b0, pre_reg};
+  assign post_sat  = (wdata > 16'(POST_MAX)) ? POST_MAX : wdata[4:0];
+  assign post_wr   = ({1'b0, post_sat} > post_room) ? post_room[4:0] : post_sat;
+  assign pre_sat   = (wdata > 16'(PRE_MAX)) ? PRE_MAX : wdata[3:0];
+  assign pre_wr    = ({2'b0, pre_sat} > pre_room) ? pre_room[3:0] : pre_sat;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -41,6 +56,7 @@ module regs (
       tcode_reg <= 5'd16;
       dcode_reg <= 7'd0;
       post_reg  <= 5'd0;
+      pre_reg   <= 4'd0;
       dcc_wait  <= 8'd64;
       term_wait <= 4'd6;
       tmo       <= 8'd255;
@@ -59,8 +75,10 @@ module regs (
           end
           A_TCODE: tcode_reg <= wdata[4:0];
           A_DCODE: dcode_reg <= wdata[6:0];
-          // drv_out has 28 post units: any write above 28 (to 65535) stores 28
-          A_POST:  post_reg  <= (wdata > 16'(POST_MAX)) ? POST_MAX : wdata[4:0];
+          // drv_out has 28 post units and 15 pre units: a write stores min(wdata, 28, 40 - pre)
+          // to POST, min(wdata, 15, 40 - post) to PRE
+          A_POST:  post_reg  <= post_wr;
+          A_PRE:   pre_reg   <= pre_wr;
           A_WAIT: begin
             dcc_wait  <= wdata[7:0];
             term_wait <= wdata[11:8];
@@ -96,6 +114,7 @@ module regs (
       A_TTRIP:  rmux = ttrip;
       A_DTRIP:  rmux = dtrip;
       A_TCYC:   rmux = tcyc;
+      A_PRE:    rmux = {12'd0, pre_reg};
       default:  rmux = 16'd0;
     endcase
   end

@@ -9,6 +9,7 @@ module train (
   input  logic [4:0]  tcode_reg,
   input  logic [6:0]  dcode_reg,
   input  logic [4:0]  post_reg,
+  input  logic [3:0]  pre_reg,
   input  logic [7:0]  dcc_wait,
   input  logic [3:0]  term_wait,
   input  logic [7:0]  tmo,
@@ -19,6 +20,7 @@ module train (
   output logic [4:0]  tcode,
   output logic [6:0]  dcc_code,
   output logic [4:0]  post,
+  output logic [3:0]  pre,
   output logic        swap,
   output logic        rep_en,
   output logic        cmp_clk,
@@ -100,6 +102,7 @@ module train (
       tcode      <= T_START;
       dcc_code   <= 7'd0;
       post       <= 5'd0;
+      pre        <= 4'd0;
       swap       <= 1'b0;
       rep_en     <= 1'b0;
       cmp_clk    <= 1'b0;
@@ -134,6 +137,7 @@ module train (
         tcode      <= tcode_reg;
         dcc_code   <= dcode_reg;
         post       <= post_reg;
+        pre        <= pre_reg;
         swap       <= 1'b0;
         rep_en     <= 1'b0;
         cmp_clk    <= 1'b0;
@@ -262,6 +266,7 @@ module train (
 
           S_PRESET: begin
             post       <= post_reg;
+            pre        <= pre_reg;
             train_done <= 1'b1;
             state      <= S_DONE;
           end

@@ -72,7 +72,24 @@ def test_train_runs_from_any_folder(tmp_path, monkeypatch):
     assert r["train_done"] == 1 and r["train_err"] == 0
     assert abs(r["cycles"] - r["bench_cycles"]) <= 2, (r["cycles"], r["bench_cycles"])
     assert r["edge_sel"] == 1
+    assert (r["post"], r["pre"]) == (26, 0), "the default preset: post 26, pre 0"
     assert abs(r["tcode"] - r["ideal_tcode"]) <= 1
     assert abs(r["dcc_code"] - r["ideal_dcc_code"]) <= 1
     assert r["training_us"] == pytest.approx(r["cycles"] * 8e-3)
     assert r["trace"] and (tmp_path / "w" / "sim_build").is_dir()
+
+
+def test_train_loads_pre(tmp_path):
+    """train(pre=...) writes PRE beside POST and returns both as PRESET loaded them on the pins:
+    a pair within pre + post <= 40 as given; a pair above 40 as the logic clamped it (POST is
+    written first: post 28, pre 15 -> 28, 12)."""
+    work = tmp_path / "w"
+    runner = loops.build(work)
+    got = {}
+    for post, pre in ((22, 6), (28, 12), (25, 15), (28, 15), (0, 15)):
+        r = loops.train(PLANTS["nominal"], 45.0, seed=2, work=work, post=post, pre=pre,
+                        runner=runner)
+        assert r["train_done"] == 1 and r["train_err"] == 0, (post, pre)
+        got[(post, pre)] = (r["post"], r["pre"])
+    assert got == {(22, 6): (22, 6), (28, 12): (28, 12), (25, 15): (25, 15),
+                   (28, 15): (28, 12), (0, 15): (0, 15)}, got

@@ -38,13 +38,14 @@ module dccloop_top (
   reg         we    = 1'b0;
   wire [15:0] rdata, d16;
   wire [4:0]  post;
+  wire [3:0]  pre;
   wire        idle;
 
   ctrl_top u_ctrl (
     .clk125(clk125), .clk250(clk250), .rst_n(rst_n), .word(32'd0),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .term_hi(term_hi), .dcc_hi(dcc_hi),
-    .d16(d16), .tcode(tcode), .dcc_code(dcc_code), .post(post), .idle(idle),
+    .d16(d16), .tcode(tcode), .dcc_code(dcc_code), .post(post), .pre(pre), .idle(idle),
     .edge_sel(edge_sel), .swap(swap), .rep_en(rep_en), .cmp_clk(cmp_clk),
     .train_done(train_done), .train_err(train_err)
   );
@@ -57,7 +58,7 @@ module dccloop_top (
     repeat (4) @(negedge clk125);
     addr = 4'h0; wdata = 16'h0025; we = 1'b1;
     @(negedge clk125);
-    we = 1'b0; addr = 4'hB;                 // DTRIP: the DCC trip codes, read at the end
+    we = 1'b0;
   end
 
   // one line a comparison: time, phase (STATUS[5:3]), swap, the codes it judged, the decision
@@ -67,9 +68,15 @@ module dccloop_top (
     $display("dccloop step %0d t_ns %0.1f state %0d swap %0d tcode %0d dcc_code %0d", n, $realtime,
              u_ctrl.status[5:3], swap, tcode, $signed(dcc_code));
   end
+  // at train_done, DTRIP (the DCC trip codes) is addressed; rdata is registered, so the read is
+  // taken on the next rising clk125 edge, 1 ns after it (train_done + 9 ns, before meas_end)
+  realtime t_done;
   always @(posedge train_done) begin
+    t_done = $realtime;
+    #1 addr = 4'hB;
+    @(posedge clk125) #1;
     $display("dccloop done t_ns %0.1f tcode %0d dcc_code %0d trip_straight %0d trip_swapped %0d flags %0d",
-             $realtime, tcode, $signed(dcc_code), $signed(rdata[6:0]), $signed(rdata[14:8]),
+             t_done, tcode, $signed(dcc_code), $signed(rdata[6:0]), $signed(rdata[14:8]),
              train_err);
   end
 endmodule

@@ -19,12 +19,12 @@ from model.loops import CLK125_NS, DetectorFilter
 
 # register map (rtl/regs.sv)
 CTRL, TCODE, DCODE, POST, WAIT, TMO, SEEDL, SEEDH = range(8)
-STATUS, CODES, TTRIP, DTRIP, TCYC = 0x8, 0x9, 0xA, 0xB, 0xC
+STATUS, CODES, TTRIP, DTRIP, TCYC, PRE = 0x8, 0x9, 0xA, 0xB, 0xC, 0xD
 STATE_NAMES = {0: "RESET", 1: "TERM", 2: "DCC", 3: "PRESET", 4: "DONE", 5: "REG"}
 DCC_WAIT_RESET, TERM_WAIT_RESET, TMO_RESET = 64, 6, 255
 
-OUTPUTS = ("rdata", "d16", "tcode", "dcc_code", "post", "idle", "edge_sel", "swap", "rep_en",
-           "cmp_clk", "train_done", "train_err")
+OUTPUTS = ("rdata", "d16", "tcode", "dcc_code", "post", "pre", "idle", "edge_sel", "swap",
+           "rep_en", "cmp_clk", "train_done", "train_err")
 
 
 def value(sig):
@@ -194,9 +194,12 @@ class Bench:
         await ClockCycles(self.dut.clk125, n)
 
 
-async def train(b, plant, duty_in, seed=1, post=26, edge_sel=None, dcc_wait=None, term_wait=None,
-                tmo=None, limit=20000, trace=False):
-    """One training run of ctrl_top on `plant`; returns what the logic found, read back."""
+async def train(b, plant, duty_in, seed=1, post=26, pre=0, edge_sel=None, dcc_wait=None,
+                term_wait=None, tmo=None, limit=20000, trace=False):
+    """One training run of ctrl_top on `plant`; returns what the logic found, read back.
+
+    The preset goes in as PRE 0, POST, PRE, so that a pre left from before does not clamp the
+    post written (pre + post <= 40); a pair above 40 comes back as the logic stored it."""
     dut = b.dut
     b.loop.attach(plant, duty_in, seed, trace)
     if dcc_wait is not None or term_wait is not None:
@@ -205,7 +208,9 @@ async def train(b, plant, duty_in, seed=1, post=26, edge_sel=None, dcc_wait=None
         await b.write(WAIT, (tw << 8) | dw)
     if tmo is not None:
         await b.write(TMO, tmo)
+    await b.write(PRE, 0)
     await b.write(POST, post)
+    await b.write(PRE, pre)
     await b.set_ctrl(go=1, reg_mode=0, edge_sel=edge_sel)
     # n: clk125 rising edges after the edge that took the go write, up to and including the
     # edge at which train_done rises (it falls when the sequencer takes go)
@@ -226,7 +231,7 @@ async def train(b, plant, duty_in, seed=1, post=26, edge_sel=None, dcc_wait=None
     tcyc = await b.read(TCYC)
     out = dict(plant=plant.name, duty_in=duty_in, hang=hang, bench_cycles=n,
                tcode=codes & 0x1F, dcc_code=signed7((codes >> 8) & 0x7F),
-               post=value(dut.post), edge_sel=value(dut.edge_sel),
+               post=value(dut.post), pre=value(dut.pre), edge_sel=value(dut.edge_sel),
                train_done=st["train_done"], train_err=st["train_err"], state=st["state"],
                term_end=st["term_end"], term_tmo=st["term_tmo"], dcc_end=st["dcc_end"],
                dcc_tmo=st["dcc_tmo"],

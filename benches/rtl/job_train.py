@@ -17,7 +17,8 @@ async def train_job(dut):
     await b.init()
     await b.reset()
     r = await harness.train(b, Plant.from_dict(job["plant"]), job["duty_in"], seed=job["seed"],
-                            post=job["post"], edge_sel=job["edge_sel"], dcc_wait=job["dcc_wait"],
-                            term_wait=job["term_wait"], tmo=job["tmo"], trace=True)
+                            post=job["post"], pre=job["pre"], edge_sel=job["edge_sel"],
+                            dcc_wait=job["dcc_wait"], term_wait=job["term_wait"], tmo=job["tmo"],
+                            trace=True)
     Path(job["out"]).write_text(json.dumps(r))
     assert not r["hang"], "training did not reach DONE within the cycle limit"

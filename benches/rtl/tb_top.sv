@@ -22,6 +22,7 @@ module tb_top;
   logic [15:0] wdata;
   wire  [15:0] rdata, d16;
   wire  [4:0]  tcode, post;
+  wire  [3:0]  pre;
   wire  [6:0]  dcc_code;
   wire         idle, edge_sel, swap, rep_en, cmp_clk, train_done;
   wire  [1:0]  train_err;
@@ -30,7 +31,7 @@ module tb_top;
     .clk125(clk125), .clk250(clk250), .rst_n(rst_n), .word(word),
     .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
     .term_hi(term_hi), .dcc_hi(dcc_hi),
-    .d16(d16), .tcode(tcode), .dcc_code(dcc_code), .post(post), .idle(idle),
+    .d16(d16), .tcode(tcode), .dcc_code(dcc_code), .post(post), .pre(pre), .idle(idle),
     .edge_sel(edge_sel), .swap(swap), .rep_en(rep_en), .cmp_clk(cmp_clk),
     .train_done(train_done), .train_err(train_err)
   );

@@ -16,8 +16,8 @@ import cocotb
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 import harness
-from harness import (CODES, CTRL, DCODE, DTRIP, OUTPUTS, POST, SEEDH, SEEDL, STATUS, TCODE,
-                     TCYC, TMO, TTRIP, WAIT, Bench, Capture, prbs_bits, capture, resolved,
+from harness import (CODES, CTRL, DCODE, DTRIP, OUTPUTS, POST, PRE, SEEDH, SEEDL, STATUS,
+                     TCODE, TCYC, TMO, TTRIP, WAIT, Bench, Capture, prbs_bits, capture, resolved,
                      signed7, value, words_to_bits)
 from model.loops import PLANTS
 
@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
 import prbs as lane_prbs  # noqa: E402  (the lane bench's PRBS7 reference)
 
 POST_PRESET = 26               # the preset register value the trained runs load
+POST_MAX, PRE_MAX, TAP_SUM = 28, 15, 40   # drv_out's post and pre units; pre + post <= 40
 TCYC_TOL = 2                   # TCYC against the bench's count of clk125 edges, go to train_done
 
 
@@ -80,6 +81,7 @@ async def trained_ok(dut, name, plant_name, duty_in, trace_file=None):
     assert r["train_done"] == 1 and r["train_err"] == 0, f"done {r['train_done']} err {r['train_err']}"
     assert ok, f"codes off the ideal by more than one LSB: {summary(r, plant, duty_in)}"
     assert r["post"] == POST_PRESET, f"PRESET loaded post {r['post']}, not {POST_PRESET}"
+    assert r["pre"] == 0, f"PRESET loaded pre {r['pre']}, not 0"
     return r
 
 
@@ -105,7 +107,7 @@ async def reset_no_x(dut):
                 bad.append(f"{o}={getattr(dut, o).value} at {harness.get_sim_time(unit='ns')} ns")
         if len(bad) > 10:
             break
-    want = dict(d16=0, tcode=16, dcc_code=0, post=0, idle=1, edge_sel=1, swap=0, rep_en=0,
+    want = dict(d16=0, tcode=16, dcc_code=0, post=0, pre=0, idle=1, edge_sel=1, swap=0, rep_en=0,
                 cmp_clk=0, train_done=0, train_err=0)
     got = {k: value(getattr(dut, k)) for k in want}
     note("reset_no_x", f"outputs checked on 400 clk250 edges; X/Z seen: {len(bad)}; after reset {got}")
@@ -130,13 +132,14 @@ async def reset_mid_training(dut):
         dut.rst_n.value = 0
         await Timer(2, unit="ns")
         await ReadOnly()
-        after = {k: value(getattr(dut, k)) for k in ("tcode", "dcc_code", "post", "swap", "rep_en",
-                                                     "cmp_clk", "train_done", "train_err")}
+        after = {k: value(getattr(dut, k)) for k in ("tcode", "dcc_code", "post", "pre", "swap",
+                                                     "rep_en", "cmp_clk", "train_done",
+                                                     "train_err")}
         xs = [o for o in OUTPUTS if o != "rdata" and not resolved(getattr(dut, o))]
         seen.append(f"reset in {st}: {after}")
         assert st in ("TERM", "DCC"), f"the reset came in {st}, not mid-training"
         assert not xs, f"X/Z after reset: {xs}"
-        assert after == dict(tcode=16, dcc_code=0, post=0, swap=0, rep_en=0, cmp_clk=0,
+        assert after == dict(tcode=16, dcc_code=0, post=0, pre=0, swap=0, rep_en=0, cmp_clk=0,
                              train_done=0, train_err=0), f"not at reset values: {after}"
         await ClockCycles(dut.clk125, 3)
         await Timer(1, unit="ns")
@@ -309,14 +312,155 @@ async def post_saturates(dut):
     assert out == 28
 
 
+def tap_store(w, cap, other):
+    """What a write of w stores to POST (cap 28) or PRE (cap 15) beside the other tap's code."""
+    return min(w, cap, TAP_SUM - other)
+
+
+@cocotb.test()
+async def pre_reset_readback(dut):
+    """PRE reads 0 after reset and the pre output is 0; with post 0 each code 0-15 written reads
+    back as written; a PRE write leaves POST as it was, and a POST write PRE."""
+    b = await start(dut)
+    at_reset, pin_reset = await b.read(PRE), value(dut.pre)
+    got = {}
+    for w in (0, 1, 2, 4, 8, 15, 7, 9, 3, 12, 5, 10, 6, 11, 13, 14):
+        await b.write(PRE, w)
+        got[w] = await b.read(PRE)
+    await b.write(POST, 17)
+    await b.write(PRE, 9)
+    post_after_pre = await b.read(POST)
+    await b.write(POST, 3)
+    pre_after_post = await b.read(PRE)
+    bad = {w: r for w, r in got.items() if r != w}
+    note("pre_reset_readback", f"PRE at reset {at_reset}, pre output {pin_reset}; 16 codes written "
+         f"and read back, {16 - len(bad)} as written; POST 17 after a PRE write reads "
+         f"{post_after_pre}, PRE 9 after a POST write reads {pre_after_post}")
+    assert at_reset == 0 and pin_reset == 0, f"reset: PRE {at_reset}, pre output {pin_reset}"
+    assert not bad, f"written: read {bad}"
+    assert (post_after_pre, pre_after_post) == (17, 9), (post_after_pre, pre_after_post)
+
+
+@cocotb.test()
+async def pre_saturates(dut):
+    """PRE stores 0-15 (post 0); a write of 16 or more (to 0xFFFF) reads back 15, never its low
+    four bits; the pre output in register mode after 0xFFFF is 15."""
+    b = await start(dut)
+    got = {}
+    for w in (0, 14, 15, 16, 17, 0x1F, 0x20, 0x8003, 0xFFFF, 4):
+        await b.write(PRE, w)
+        got[w] = await b.read(PRE)
+    want = {w: min(w, PRE_MAX) for w in got}
+    await b.write(PRE, 0xFFFF)
+    await b.set_ctrl(reg_mode=1)
+    await ClockCycles(dut.clk125, 3)
+    out = value(dut.pre)
+    note("pre_saturates", f"written -> read: {got}; pre output in register mode after 0xffff: {out}")
+    assert got == want, f"{got}, expected {want}"
+    assert out == PRE_MAX, f"pre output {out}"
+
+
+@cocotb.test()
+async def pre_post_sum_clamp(dut):
+    """pre + post <= 40 from either side: POST 28 then PRE 15 reads 12; PRE 15 then POST 28 reads
+    25. Then 400 seeded writes to one tap or the other (0-45, or any 16-bit word), each read back
+    beside the other tap against min(w, 28 or 15, 40 - the other); the sum never above 40, the
+    pins in register mode equal to the registers."""
+    b = await start(dut)
+    await b.write(POST, 28)
+    await b.write(PRE, 15)
+    post_first = (await b.read(POST), await b.read(PRE))
+    await b.write(POST, 0)
+    await b.write(PRE, 15)
+    await b.write(POST, 28)
+    pre_first = (await b.read(POST), await b.read(PRE))
+    rng = random.Random(13)
+    post, pre = pre_first                       # the reference's state (checked just below)
+    bad, at_sum, clamped = [], 0, 0
+    for i in range(400):
+        tgt = rng.choice((POST, PRE))
+        w = rng.choice((rng.randrange(46), rng.randrange(46), rng.getrandbits(16)))
+        await b.write(tgt, w)
+        if tgt == POST:
+            post = tap_store(w, POST_MAX, pre)
+            clamped += TAP_SUM - pre < min(w, POST_MAX)
+        else:
+            pre = tap_store(w, PRE_MAX, post)
+            clamped += TAP_SUM - post < min(w, PRE_MAX)
+        got = (await b.read(POST), await b.read(PRE))
+        at_sum += sum(got) == TAP_SUM
+        if got != (post, pre) or sum(got) > TAP_SUM:
+            bad.append(f"write {i} {'POST' if tgt == POST else 'PRE'} {w}: read (post, pre) "
+                       f"{got}, expected {(post, pre)}")
+    await b.set_ctrl(reg_mode=1)
+    await ClockCycles(dut.clk125, 3)
+    pins = (value(dut.post), value(dut.pre))
+    note("pre_post_sum_clamp", f"POST 28 then PRE 15 reads (post, pre) {post_first}; PRE 15 then "
+         f"POST 28 reads {pre_first}; 400 random writes: {400 - len(bad)} read back as the "
+         f"reference, {clamped} clamped against the other tap, {at_sum} at a sum of 40; pins in "
+         f"register mode {pins} against the reference {(post, pre)}")
+    assert post_first == (28, 12), f"POST 28 then PRE 15: (post, pre) {post_first}"
+    assert pre_first == (25, 15), f"PRE 15 then POST 28: (post, pre) {pre_first}"
+    assert not bad, "; ".join(bad[:5])
+    assert clamped >= 20 and at_sum >= 20, f"too few writes at the bound: {clamped}, {at_sum}"
+    assert pins == (post, pre), f"pins {pins}, reference {(post, pre)}"
+
+
+@cocotb.test()
+async def preset_loads_pre(dut):
+    """PRESET loads pre with post: the pre output holds its code through training and takes PRE
+    on the edge that raises train_done, post with it; a PRE written after DONE waits for the
+    next PRESET. The second preset, post 28 and pre 9, goes in over PRE 15 (the harness writes
+    PRE 0 first, or POST would store 25)."""
+    b = await start(dut)
+    plant = PLANTS["nominal"]
+    seen = []
+
+    async def watch():
+        while True:
+            await RisingEdge(dut.clk125)
+            await ReadOnly()
+            seen.append((value(dut.train_done), value(dut.pre), value(dut.post)))
+
+    def load_edge(rows):
+        """(pins through training, pins on the edge where train_done rises) of the last run."""
+        i = max(k for k in range(1, len(rows)) if rows[k][0] == 1 and rows[k - 1][0] == 0)
+        j = max(k for k in range(i) if rows[k][0] == 1) + 1 if any(
+            r[0] == 1 for r in rows[:i]) else 0
+        return sorted(set(r[1:] for r in rows[j:i])), rows[i][1:]
+
+    task = cocotb.start_soon(watch())
+    r1 = await train(b, plant, 45.0, seed=11, post=22, pre=6)
+    during1, at1 = load_edge(seen)
+    await b.write(PRE, 15)
+    await ClockCycles(dut.clk125, 20)
+    held = value(dut.pre)
+    reg = await b.read(PRE)
+    seen.clear()
+    r2 = await train(b, plant, 45.0, seed=11, post=28, pre=9)
+    during2, at2 = load_edge(seen)
+    task.cancel()
+    note("preset_loads_pre", f"first run (post 22, pre 6): (pre, post) through training "
+         f"{during1}, at train_done {at1}; PRE 15 written after DONE: register {reg}, pre "
+         f"output {held} 20 cycles on; second run (post 28, pre 9): through training "
+         f"{during2}, at train_done {at2}; " + summary(r2, plant, 45.0))
+    assert r1["train_done"] == 1 and r1["train_err"] == 0, summary(r1, plant, 45.0)
+    assert during1 == [(0, 0)], f"pins moved before PRESET: {during1}"
+    assert at1 == (6, 22) and (r1["pre"], r1["post"]) == (6, 22), f"PRESET loaded {at1}"
+    assert reg == 15 and held == 6, f"PRE {reg}, pre output {held}: the pin followed PRE"
+    assert during2 == [(6, 22)], f"pins moved before the second PRESET: {during2}"
+    assert at2 == (9, 28) and (r2["pre"], r2["post"]) == (9, 28), f"second PRESET loaded {at2}"
+
+
 @cocotb.test()
 async def register_mode(dut):
-    """Register mode drives tcode, dcc_code and post from the registers (edge_sel stays 1), with
-    no training: no cmp_clk, no rep_en, train_done at once."""
+    """Register mode drives tcode, dcc_code, post and pre from the registers (edge_sel stays 1),
+    with no training: no cmp_clk, no rep_en, train_done at once."""
     b = await start(dut)
     await b.write(TCODE, 7)
     await b.write(DCODE, (-20) & 0x7F)
     await b.write(POST, 12)
+    await b.write(PRE, 5)
     await b.set_ctrl(reg_mode=1)
     pulses = rep = 0
     for _ in range(200):
@@ -325,14 +469,15 @@ async def register_mode(dut):
         pulses += value(dut.cmp_clk)
         rep += value(dut.rep_en)
     got = dict(tcode=value(dut.tcode), dcc_code=signed7(value(dut.dcc_code)), post=value(dut.post),
-               edge_sel=value(dut.edge_sel), train_done=value(dut.train_done))
+               pre=value(dut.pre), edge_sel=value(dut.edge_sel),
+               train_done=value(dut.train_done))
     await b.write(TCODE, 30)
     await ClockCycles(dut.clk125, 3)
     live = value(dut.tcode)
     st = await b.status()
     note("register_mode", f"outputs {got}; cmp_clk pulses {pulses}, rep_en cycles {rep}; TCODE 30 "
          f"written -> tcode {live}; state {st['state']}")
-    assert got == dict(tcode=7, dcc_code=-20, post=12, edge_sel=1, train_done=1), f"{got}"
+    assert got == dict(tcode=7, dcc_code=-20, post=12, pre=5, edge_sel=1, train_done=1), f"{got}"
     assert pulses == 0 and rep == 0 and live == 30 and st["state"] == "REG"
 
 
@@ -343,7 +488,7 @@ async def read_one_cycle(dut):
     it lands; one read an edge, every address in turn, each one edge after its addr."""
     b = await start(dut)
     vals = {TCODE: 5, DCODE: 0x55, POST: 19, WAIT: 0x0A33, TMO: 0x77, SEEDL: 0xBEEF,
-            SEEDH: 0x1234}
+            SEEDH: 0x1234, PRE: 11}
     for a, v in vals.items():
         await b.write(a, v)
     # addr TCODE through an edge, then POST between edges
