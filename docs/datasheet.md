@@ -75,11 +75,11 @@ input to an output. All ports are CMOS at the standard cells' supply (sky130_fd_
 | rdata[15:0] | out | clk125 | registered read: the register at addr returns on the clk125 edge after addr (Registers) |
 | term_hi, dcc_hi | in | asynchronous | the lane's comparator decisions, through two-flop synchronisers |
 | d16[15:0] | out | clk250 | to the lane's d0..d15: word[15:0] on the clk250 edge after the word is taken, word[31:16] on the next |
-| tcode[4:0], dcc_code[6:0], post[4:0] | out | clk125, static while used | codes to the lane |
+| tcode[4:0], dcc_code[6:0], post[4:0], pre[3:0] | out | clk125, static while used | codes to the lane |
 | idle | out | clk125 | CTRL.idle to the lane |
 | swap, rep_en, cmp_clk | out | clk125 | calibration controls to the lane (low outside training) |
 | edge_sel | out | constant | tied to 1; the lane has no pin for it (ck_swap's select is tied inside) |
-| train_done | out | clk125 | 1 once PRESET has loaded post, and in register mode |
+| train_done | out | clk125 | 1 once PRESET has loaded post and pre, and in register mode |
 | train_err[1:0] | out | clk125 | [0] TERM ended in error, [1] DCC ended in error (Training) |
 
 Interface timing, as the flow builds and times ctrl_top (flow/ctrl_top.sdc; slack in the logic's
@@ -103,10 +103,12 @@ write that starts training writes the other fields as they are to stay (0x0005: 
 | PRBS7 | CTRL.src = 1 | b[n] = b[n-6] xor b[n-7], 32 bits a clk125 cycle; seed SEEDL[6:0], seed bit 0 the oldest bit of the starting history |
 | PRBS31 | CTRL.src = 2 | b[n] = b[n-28] xor b[n-31]; seed {SEEDH[14:0], SEEDL}; a seed whose used bits are all zero is replaced by all ones; a change of src reseeds, and the new source goes out from the next word |
 | training | CTRL.go = 1 (a strobe) | TERM, DCC, PRESET (Training); ignored while TERM or DCC runs |
-| register mode | CTRL.reg_mode = 1 | tcode, dcc_code and post follow TCODE, DCODE and POST, with no training; swap, rep_en and cmp_clk stay low, so the calibration blocks draw nothing; train_done reads 1. Leaving it keeps the codes; training starts at the next go |
+| register mode | CTRL.reg_mode = 1 | tcode, dcc_code, post and pre follow TCODE, DCODE, POST and PRE, with no training; swap, rep_en and cmp_clk stay low, so the calibration blocks draw nothing; train_done reads 1. Leaving it keeps the codes; training starts at the next go |
 
-Bring-up as the logic's bench runs it: release rst_n (the lane idles); write POST with the
-preset (the model's best for the specified channel is in its corner tables below), WAIT and TMO
+Bring-up as the logic's bench runs it: release rst_n (the lane idles); write POST and PRE with
+the preset (the model's best for the specified channel is in its corner tables below; PRE 0
+first when the new POST would exceed 40 less the PRE now stored: a write is clamped against the
+other tap as it stands), WAIT and TMO
 if not at their reset values; write CTRL = 0x0005; wait for train_done (STATUS[0]); read
 train_err (STATUS[2:1]) and the codes (CODES); write CTRL with idle = 0 and the source.
 
@@ -127,7 +129,7 @@ writes; unlisted bits read 0.
 | | | | [5] | 1 | edge_sel: fixed; reads 1, writes ignored |
 | 0x1 | TCODE | rw | [4:0] | 16 | termination code for register mode |
 | 0x2 | DCODE | rw | [6:0] | 0 | duty code for register mode, two's complement |
-| 0x3 | POST | rw | [4:0] | 0 | post-cursor code; a write above 28 (to 0xFFFF) stores 28 |
+| 0x3 | POST | rw | [4:0] | 0 | post-cursor code; a write stores min(wdata, 28, 40 - PRE): above 28 (to 0xFFFF) 28, and pre + post never above 40 |
 | 0x4 | WAIT | rw | [7:0] | 64 | DCC wait W: the comparison comes W + 1 cycles after the code is applied |
 | | | | [11:8] | 6 | TERM wait, the same way |
 | 0x5 | TMO | rw | [7:0] | 255 | phase time-out in units of 16 clk125 cycles (0: time-out in the phase's first cycle) |
@@ -142,6 +144,7 @@ writes; unlisted bits read 0.
 | 0xA | TTRIP | ro | [4:0] [12:8] | 0 | TERM trip code of the straight run and of the swapped run |
 | 0xB | DTRIP | ro | [6:0] [14:8] | 0 | DCC trip code of the straight run and of the swapped run (two's complement) |
 | 0xC | TCYC | ro | [15:0] | 0 | training cycles (Training); saturates at 0xFFFF |
+| 0xD | PRE | rw | [3:0] | 0 | pre-cursor code; a write stores min(wdata, 15, 40 - POST): above 15 (to 0xFFFF) 15, and pre + post never above 40 (main keeps at least 40 of drv_out's 80 units) |
 
 ## Training (rtl/train.sv)
 
@@ -156,7 +159,7 @@ trip codes, so the comparator's offset (and in TERM the replica sinks' mismatch)
 |---|---|---|---|---|
 | TERM | term_rep at tcode (rep_en on) against REXT | from tcode 16, one code a step in the direction of the first decision until the decision flips; trip = the code on the low-resistance side; mean rounded down | 6 + 4 = 10 cycles (80 ns); cmp_clk at most 12.5 MHz | [0]: tcode reached 0 or 31 with no flip (STATUS[6]), or time-out (STATUS[7]) |
 | DCC | dcc_rc's two outputs at the mux clock pins (the duty the muxes see) | binary, 7 steps over dcc_code -64..63; a run's result is the highest code judged at or below 50 %; mean rounded up | 64 + 4 = 68 cycles (544 ns): 520 ns of wait, at least 5 slow time constants of dcc_rc; the phase is 14 steps, 952 cycles | [1]: seven decisions alike, the end code -64 or 63 kept (STATUS[8]), or time-out (STATUS[9]) |
-| PRESET | - | post <- POST, train_done <- 1 | 1 cycle | - |
+| PRESET | - | post <- POST, pre <- PRE, train_done <- 1 | 1 cycle | - |
 
 - Time-outs: each phase ends after TMO x 16 clk125 cycles (4080 cycles, 32.64 us, at the reset
   value). A phase that ends at an end code or by time-out sets its error bit, keeps its last

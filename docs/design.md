@@ -722,13 +722,13 @@ unlisted bits read 0.
 | addr | name | access | bits | reset | meaning |
 |---|---|---|---|---|---|
 | 0x0 | CTRL | rw | [0] | 0 | go: write 1 to start training (a one-cycle strobe, reads 0); ignored while TERM or DCC runs |
-| | | | [1] | 0 | reg_mode: tcode, dcc_code and post follow TCODE, DCODE and POST; no training |
+| | | | [1] | 0 | reg_mode: tcode, dcc_code, post and pre follow TCODE, DCODE, POST and PRE; no training |
 | | | | [2] | 1 | idle: electrical idle (below) |
 | | | | [4:3] | 0 | src: 0 mission word, 1 PRBS7, 2 PRBS31, 3 mission word |
 | | | | [5] | 1 | edge_sel: reads 1, writes ignored (fixed capture phase) |
 | 0x1 | TCODE | rw | [4:0] | 16 | termination code for register mode |
 | 0x2 | DCODE | rw | [6:0] | 0 | duty code for register mode, two's complement |
-| 0x3 | POST | rw | [4:0] | 0 | de-emphasis code; a write above 28 (to 0xFFFF) stores 28: drv_out has 28 post units |
+| 0x3 | POST | rw | [4:0] | 0 | de-emphasis code; a write stores min(wdata, 28, 40 - PRE): drv_out has 28 post units, and pre + post never above 40 |
 | 0x4 | WAIT | rw | [7:0] | 64 | DCC wait W: the comparison comes W+1 clk125 cycles after the code, >= 5 slow tau of dcc_rc: 64 gives 520 ns, 5 tau of a slow tau up to 104 ns (dcc_rc's: 65-89 ns over the corners) |
 | | | | [11:8] | 6 | TERM wait, the same way (the replica settles in ns); 6 keeps cmp_clk at or below 12.5 MHz, strongarm's rate |
 | 0x5 | TMO | rw | [7:0] | 255 | phase time-out, in units of 16 clk125 cycles (0: time-out in the phase's first cycle) |
@@ -743,6 +743,7 @@ unlisted bits read 0.
 | 0xA | TTRIP | ro | [4:0] [12:8] | | TERM trip code, straight run and swapped run |
 | 0xB | DTRIP | ro | [6:0] [14:8] | | DCC trip code, straight run and swapped run (two's complement) |
 | 0xC | TCYC | ro | [15:0] | | training cycles (below); saturates at 0xFFFF |
+| 0xD | PRE | rw | [3:0] | 0 | pre-cursor code; a write stores min(wdata, 15, 40 - POST): drv_out has 15 pre units, and main keeps at least 40 of its 80 |
 
 ### Sequencer (train.sv)
 
@@ -765,8 +766,8 @@ any state.
   cycles sets that phase's error bit, keeps the last code and goes on to the next phase without
   the phase's remaining run. A wrapping tcode would never flip and only the time-out would stop
   it, so the rtl bench's unreachable REXT must end TERM at its end code.
-- PRESET loads post from POST and raises train_done.
-- REG: tcode, dcc_code and post follow their registers; swap, rep_en and cmp_clk stay low;
+- PRESET loads post from POST and pre from PRE and raises train_done.
+- REG: tcode, dcc_code, post and pre follow their registers; swap, rep_en and cmp_clk stay low;
   train_done is 1. Leaving REG returns to RESET with the codes kept: training starts at the next
   go.
 - TCYC counts the cycles in TERM, DCC and PRESET: the write of go lands on one clk125 edge, the

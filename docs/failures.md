@@ -337,6 +337,13 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   counter never flips against an unreachable REXT and runs to the time-out, which sets the bit
   too. Fix: the bench asserts the end-code cause, the end code and at most 17 comparisons; the
   planted term_wrap then fails 2 scenarios.
+- The PRE clamp warned in Icarus: an always_comb that saturated a write and then clamped the same
+  variable against the other tap (part-selects) printed "sorry: constant selects in always_*
+  processes are not fully supported" under -Wall. Fix: the saturation and the clamp as continuous
+  assigns, one net each; lint clean.
+- A preset written POST then PRE was clamped by the PRE already stored: POST 28 over a stored
+  PRE 15 stored 25 (pre + post <= 40 holds on both writes). Fix: the harness and loops.train write
+  PRE 0, then POST, then PRE; rtl bench scenario preset_loads_pre loads (28, 9) over PRE 15.
 - The DCC wait of 50 cycles (408 ns) covered a slow pole up to 80 ns, but dcc_rc's slow pole is
   up to 89 ns (ss_hot). Fix: 64 cycles (520 ns, 5 tau up to 104 ns); nominal training went from
   6.3 to 7.9 us.
