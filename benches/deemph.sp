@@ -3,11 +3,12 @@
 * Rows: deemph.max_db >= 9, deemph.first_db <= 0.1, deemph.step_max_db <= 1.0,
 * deemph.step_min_db >= 0.1 (every code raises the de-emphasis).
 * The output stage of the lane (lane/outstage.sp: main predriver 40 then 140 units,
-* post 20 then 40, drv_out, term_seg and pad_esd on each pad, the lane's wire loads), biased by
+* post and pre 20 then 40 each, drv_out, term_seg and pad_esd on each pad, the lane's wire
+* loads), at pre code 0 (de-emphasis rows stay at pre 0: the pre chain idles), biased by
 * bias_mirror from 100 uA with 1 Mohm, then 100 Mohm, of source impedance (the ends of the
 * datasheet's range; atcode.py runs the deck at each). The final muxes are ideal CML sources
-* (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main and the
-* same one UI later on post, from the operating point of a steady zero. Near-end load: the far
+* (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main, the same
+* one UI later on post and one UI earlier on pre, from the operating point of a steady zero. Near-end load: the far
 * end without the channel, 50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
 * De-emphasis of code k = 20 log10(transition level / steady level) of the differential pad
 * voltage, both taken peak to peak (rising less falling transition bit, 4th one less 4th zero),
@@ -34,7 +35,15 @@ Vmn main_n vdd PWL(0 0 485p 0 515p -0.4 1485p -0.4 1515p 0)
 * post = main one UI (250 ps) later
 Vpp post_p vdd PWL(0 -0.4 735p -0.4 765p 0 1735p 0 1765p -0.4)
 Vpn post_n vdd PWL(0 0 735p 0 765p -0.4 1735p -0.4 1765p 0)
+* pre = main one UI earlier
+Vep pre_p vdd PWL(0 -0.4 235p -0.4 265p 0 1235p 0 1265p -0.4)
+Ven pre_n vdd PWL(0 0 235p 0 265p -0.4 1235p -0.4 1265p 0)
 Vidle idle 0 0
+* pre code 0 (pre tap off)
+Ve0 e0 0 0
+Ve1 e1 0 0
+Ve2 e2 0 0
+Ve3 e3 0 0
 * post code bits (CMOS), set per code in the loop below
 Vk0 k0 0 0
 Vk1 k1 0 0
@@ -49,8 +58,8 @@ Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt4 t4 0 {vdd*floor(tc/16)}
 * the stage's current (predrivers and drv_out) read through its own ground
 Vsd sd 0 0
-Xos main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn nb_prm nb_prp
-+ nb_drv vdd sd outstage
+Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
++ txp txn pre_on nb_prm nb_prp nb_drv vdd sd outstage
 * far end without the channel
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50

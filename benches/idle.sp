@@ -11,11 +11,13 @@
 * and sets it as the parameter tc, with the corner's models and leaves; the deck sets no code
 * of its own, so it runs at no other.
 * Active: static data from ideal CML sources (high at vdd, 0.4 V per side), a steady one and a
-* steady zero (main = post), at post codes 0, 14 and 28; its common mode is the mean of txp and
-* txn. Idle: idle = 1 on all four predriver stages, so both gates of each drv_out pair go high
-* and each pad carries half of the 16 mA. Operating points only: idle is a static state.
+* steady zero (pre = main = post), at the presets (post, pre) (0, 0), (14, 0), (28, 0) and
+* (25, 15), the last with the pre tap on (its predriver's idle comes through drv_out's decode);
+* its common mode is the mean of txp and txn. Idle: idle = 1 on all six predriver stages, so
+* both gates of each drv_out pair go high and each pad carries half of the 16 mA. Operating
+* points only: idle is a static state.
 * Prints diff_mv, the largest |txp - txn| in idle, and cm_shift_mv, the largest |common mode in
-* idle - common mode active| over the codes and data states; a table line per case.
+* idle - common mode active| over the presets and data states; a table line per case.
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
@@ -27,7 +29,14 @@ Vmp main_p vdd 0
 Vmn main_n vdd -0.4
 Vpp post_p vdd 0
 Vpn post_n vdd -0.4
+Vep pre_p vdd 0
+Ven pre_n vdd -0.4
 Vidle idle 0 0
+* pre code bits (CMOS), set in the loop
+Ve0 e0 0 0
+Ve1 e1 0 0
+Ve2 e2 0 0
+Ve3 e3 0 0
 * post code bits (CMOS), set in the loop
 Vk0 k0 0 0
 Vk1 k1 0 0
@@ -40,8 +49,8 @@ Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
 Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt4 t4 0 {vdd*floor(tc/16)}
-Xos main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn nb_prm nb_prp
-+ nb_drv vdd 0 outstage
+Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
++ txp txn pre_on nb_prm nb_prp nb_drv vdd 0 outstage
 * far end without the channel
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
@@ -55,7 +64,20 @@ let vdv = v(vdd)
 set vdv = "$&vdv"
 set dmax = 0
 set cmax = 0
-foreach k 0 14 28
+* preset c = post + 32 pre: (0, 0), (14, 0), (28, 0), (25, 15)
+foreach c 0 14 28 505
+  let x = $c - 32*floor($c/32)
+  set k = "$&x"
+  let x = floor($c/32)
+  set j = "$&x"
+  let x = ($j - 2*floor($j/2))*$vdv
+  alter ve0 dc = $&x
+  let x = (floor($j/2) - 2*floor($j/4))*$vdv
+  alter ve1 dc = $&x
+  let x = (floor($j/4) - 2*floor($j/8))*$vdv
+  alter ve2 dc = $&x
+  let x = floor($j/8)*$vdv
+  alter ve3 dc = $&x
   let x = ($k - 2*floor($k/2))*$vdv
   alter vk0 dc = $&x
   let x = (floor($k/2) - 2*floor($k/4))*$vdv
@@ -83,22 +105,26 @@ foreach k 0 14 28
     let xn = -$b*0.4
     alter vmp dc = $&xp
     alter vpp dc = $&xp
+    alter vep dc = $&xp
     alter vmn dc = $&xn
     alter vpn dc = $&xn
+    alter ven dc = $&xn
     op
     let vcma = (v(txp) + v(txn))/2
     let vda = (v(txp) - v(txn))*1e3
     let sh = ($vcmi - vcma)*1e3
     let ash = abs(sh)
-    echo "table: code $k data $b active_cm_v $&vcma active_diff_mv $&vda idle_cm_v $vcmi idle_diff_mv $vdi shift_mv $&sh"
+    echo "table: post $k pre $j data $b active_cm_v $&vcma active_diff_mv $&vda idle_cm_v $vcmi idle_diff_mv $vdi shift_mv $&sh"
     if ash > $cmax
       set cmax = "$&ash"
     end
   end
   alter vmp dc = 0
   alter vpp dc = 0
+  alter vep dc = 0
   alter vmn dc = -0.4
   alter vpn dc = -0.4
+  alter ven dc = -0.4
 end
 echo "diff_mv = $dmax"
 echo "cm_shift_mv = $cmax"

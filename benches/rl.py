@@ -12,7 +12,7 @@ signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_
 $SIGNOFF_DIR set. By hand: python3 benches/rl.py --corner tt [--tcode N] (then it writes the
 corner's header itself and takes the leaves from lane/; --tcode runs one given code instead of
 the trained one, as a design aid, and says so). It prints tcode (the code used), rl_min_db
-(least over 100 MHz-2 GHz and post codes 0 and 28), the deck's table lines, cpu_s (the
+(least over 100 MHz-2 GHz and the presets (post, pre) (0, 0), (28, 0), (25, 15)), the deck's table lines, cpu_s (the
 return-loss run) and cpu_all_s (with the model's runs that give the code).
 Exits non-zero when the code cannot be had or a simulation fails.
 """

@@ -3,7 +3,8 @@
 * Row: rl.rl_min_db >= 10 (pad included, schematic with wire loads, at the calibrated code).
 * The output stage of the lane (lane/outstage.sp: predrivers with their wire loads,
 * drv_out, term_seg and pad_esd on each pad), biased by bias_mirror from 100 uA through 1 Mohm
-* as in the lane, active in a static data state (a steady one from ideal CML sources), at the
+* as in the lane, active in a static data state (a steady one on pre, main and post from ideal
+* CML sources), at the
 * termination code tc (bits t0..t4; benches/rl.py sets the calibrated code, 16 by hand).
 * The pads' operating point is that of a matched line: 50 ohm a side to vdd - 0.4 V through
 * 1 H (a bias tee: open at the frequencies measured, so the reference impedance below is the
@@ -15,8 +16,9 @@
 * and the mixed-mode reflection against 100 ohm differential, 25 ohm common-mode reference
 * (50 ohm a side) is
 *   Sdd11 = ((Zdd - 100)(Zcc + 25) - Zdc Zcd) / ((Zdd + 100)(Zcc + 25) - Zdc Zcd)
-* RL = -20 log10 |Sdd11|; rl_min_db is its least value over 100 MHz to 2 GHz and over post
-* codes 0 and 28 (the two ends of the post tap: which devices of drv_out are on).
+* RL = -20 log10 |Sdd11|; rl_min_db is its least value over 100 MHz to 2 GHz and over the
+* presets (post, pre) (0, 0), (28, 0) and (25, 15) (the ends of the post tap and the pre tap at
+* its most: which devices of drv_out are on).
 .param tc=16
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
@@ -26,6 +28,11 @@ Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
 Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt4 t4 0 {vdd*floor(tc/16)}
+* pre code bits (CMOS), set in the loop
+Ve0 e0 0 0
+Ve1 e1 0 0
+Ve2 e2 0 0
+Ve3 e3 0 0
 * post code bits (CMOS), set in the loop
 Vk0 k0 0 0
 Vk1 k1 0 0
@@ -37,14 +44,16 @@ Vmp main_p vdd 0
 Vmn main_n vdd -0.4
 Vpp post_p vdd 0
 Vpn post_n vdd -0.4
+Vep pre_p vdd 0
+Ven pre_n vdd -0.4
 Vidle idle 0 0
 Vcm vcm 0 {vdd-0.4}
 * copy a: differential test current
 Iba 0 iba 100u
 Rba iba 0 1meg
 Xba iba nca1 nca2 nca3 nca4 nb_prma nb_prpa nb_drva vdd 0 bias_mirror
-Xosa main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 dpa dna nb_prma nb_prpa
-+ nb_drva vdd 0 outstage
+Xosa pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
++ dpa dna pre_ona nb_prma nb_prpa nb_drva vdd 0 outstage
 LFPa dpa fpa 1
 RFPa fpa vcm 50
 LFNa dna fna 1
@@ -55,8 +64,8 @@ Ina dna 0 dc 0 ac 1
 Ibb 0 ibb 100u
 Rbb ibb 0 1meg
 Xbb ibb ncb1 ncb2 ncb3 ncb4 nb_prmb nb_prpb nb_drvb vdd 0 bias_mirror
-Xosb main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 cpa cna nb_prmb nb_prpb
-+ nb_drvb vdd 0 outstage
+Xosb pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
++ cpa cna pre_onb nb_prmb nb_prpb nb_drvb vdd 0 outstage
 LFPb cpa fpb 1
 RFPb fpb vcm 50
 LFNb cna fnb 1
@@ -69,7 +78,20 @@ op
 let vdv = v(vdd)
 set vdv = "$&vdv"
 set rmin = 1000
-foreach k 0 28
+* preset c = post + 32 pre: (0, 0), (28, 0), (25, 15)
+foreach c 0 28 505
+  let x = $c - 32*floor($c/32)
+  set k = "$&x"
+  let x = floor($c/32)
+  set j = "$&x"
+  let x = ($j - 2*floor($j/2))*$vdv
+  alter ve0 dc = $&x
+  let x = (floor($j/2) - 2*floor($j/4))*$vdv
+  alter ve1 dc = $&x
+  let x = (floor($j/4) - 2*floor($j/8))*$vdv
+  alter ve2 dc = $&x
+  let x = floor($j/8)*$vdv
+  alter ve3 dc = $&x
   let x = ($k - 2*floor($k/2))*$vdv
   alter vk0 dc = $&x
   let x = (floor($k/2) - 2*floor($k/4))*$vdv
@@ -94,7 +116,7 @@ foreach k 0 28
   let zd1 = real(zdd[0])
   let zdt = real(zdd[n])
   let zdi = imag(zdd[n])
-  echo "table: post code $k rl_min_db $&rlk rl_2ghz_db $&rtop zdiff_100mhz_ohm $&zd1 zdiff_2ghz_ohm $&zdt j $&zdi"
+  echo "table: post $k pre $j rl_min_db $&rlk rl_2ghz_db $&rtop zdiff_100mhz_ohm $&zd1 zdiff_2ghz_ohm $&zdt j $&zdi"
   if rlk < $rmin
     set rmin = "$&rlk"
   end

@@ -5,28 +5,39 @@
 * The lane's output stage as lane/outstage.sp builds it (two predriver stages a tap, drv_out,
 * term_seg and pad_esd on each pad, the same wire loads), instantiated here leaf by leaf so that
 * drv_out's ground, and only its, runs through an ammeter (Vsd): its current is the sum of its 80
-* units' tail devices (the code inverters draw no static current). bias_mirror takes 100 uA in
+* units' tail devices (the code inverters and the pre code's decode draw no static current).
+* The leaf lines below are outstage's own, its ports named as here and vss as 0 (drv_out's as
+* sd): tests/test_tail_deck.py holds the two equal. bias_mirror takes 100 uA in
 * parallel with rbias, as a reference of that output impedance would give it. The predrivers
 * feed drv_out's gates at their own levels, from ideal CML sources at the muxes' outputs (high
 * at vdd, 0.4 V per side). Termination at the code the part runs at:
 * benches/outstage/atcode.py (command bench tail) trains the logic on the corner's termination
 * plant and sets tc; the deck sets no code of its own.
-* Prints, for a steady one (main = post = 1), at post codes 0 and 28:
-*   i_tail_ma       drv_out's current at post code 0 (the row)
-*   i_tail28_ma     the same at code 28 (28 of the 80 units steered to the post pair)
-*   vtm_v           drv_out's main tail node at code 0
-* and the table line of each code.
+* Prints, for a steady one (pre = main = post = 1), at the presets (post, pre) (0, 0), (28, 0)
+* and (28, 12) (the most the logic steers from main: pre + post = 40):
+*   i_tail_ma       drv_out's current at (0, 0) (the row)
+*   i_tail28_ma     the same at (28, 0) (28 of the 80 units steered to the post pair)
+*   i_tail_pre_ma   the same at (28, 12) (12 more to the pre pair)
+*   vtm_v           drv_out's main tail node at (0, 0)
+* and the table line of each preset.
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance into bias_mirror
 Ibias 0 ibias 100u
 Rbias ibias 0 {rbias}
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
-* final mux outputs as offsets on vdd: a steady one on main and post
+* final mux outputs as offsets on vdd: a steady one on pre, main and post
 Vmp main_p vdd 0
 Vmn main_n vdd -0.4
 Vpp post_p vdd 0
 Vpn post_n vdd -0.4
+Vep pre_p vdd 0
+Ven pre_n vdd -0.4
 Vidle idle 0 0
+* pre code bits (CMOS), set in the loop
+Ve0 e0 0 0
+Ve1 e1 0 0
+Ve2 e2 0 0
+Ve3 e3 0 0
 * post code bits (CMOS), set in the loop
 Vk0 k0 0 0
 Vk1 k1 0 0
@@ -44,8 +55,11 @@ Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd 0 predrv units=40
 Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd 0 predrv units=140
 Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd 0 predrv units=20
 Xprp2 pp1_p pp1_n pp_p pp_n idle nb_prp vdd 0 predrv units=40
+Xpre1 pre_p pre_n pe1_p pe1_n pidle nb_prp vdd 0 predrv units=20
+Xpre2 pe1_p pe1_n pe_p pe_n pidle nb_prp vdd 0 predrv units=40
 Vsd sd 0 0
-Xdrv pm_p pm_n pp_p pp_n k0 k1 k2 k3 k4 txp txn nb_drv vdd sd drv_out
+Xdrv pm_p pm_n pp_p pp_n pe_p pe_n k0 k1 k2 k3 k4 e0 e1 e2 e3 idle
++ txp txn pre_on pidle nb_drv vdd sd drv_out
 Xtp txp t0 t1 t2 t3 t4 vdd 0 term_seg
 Xtn txn t0 t1 t2 t3 t4 vdd 0 term_seg
 Xep txp vdd 0 pad_esd
@@ -54,14 +68,20 @@ CW_main_p main_p 0 20f
 CW_main_n main_n 0 20f
 CW_post_p post_p 0 20f
 CW_post_n post_n 0 20f
+CW_pre_p pre_p 0 20f
+CW_pre_n pre_n 0 20f
 CW_pm1_p pm1_p 0 5f
 CW_pm1_n pm1_n 0 5f
 CW_pp1_p pp1_p 0 5f
 CW_pp1_n pp1_n 0 5f
+CW_pe1_p pe1_p 0 5f
+CW_pe1_n pe1_n 0 5f
 CW_pm_p pm_p 0 50f
 CW_pm_n pm_n 0 50f
 CW_pp_p pp_p 0 50f
 CW_pp_n pp_n 0 50f
+CW_pe_p pe_p 0 50f
+CW_pe_n pe_n 0 50f
 * far end without the channel
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
@@ -73,7 +93,20 @@ set num_threads=1
 op
 let vdv = v(vdd)
 set vdv = "$&vdv"
-foreach k 0 28
+* preset c = post + 32 pre: (0, 0), (28, 0), (28, 12)
+foreach c 0 28 412
+  let x = $c - 32*floor($c/32)
+  set k = "$&x"
+  let x = floor($c/32)
+  set j = "$&x"
+  let x = ($j - 2*floor($j/2))*$vdv
+  alter ve0 dc = $&x
+  let x = (floor($j/2) - 2*floor($j/4))*$vdv
+  alter ve1 dc = $&x
+  let x = (floor($j/4) - 2*floor($j/8))*$vdv
+  alter ve2 dc = $&x
+  let x = floor($j/8)*$vdv
+  alter ve3 dc = $&x
   let x = ($k - 2*floor($k/2))*$vdv
   alter vk0 dc = $&x
   let x = (floor($k/2) - 2*floor($k/4))*$vdv
@@ -88,12 +121,17 @@ foreach k 0 28
   let it = i(vsd)*1e3
   let vtm = v(xdrv.tm)
   let vtp = v(xdrv.tp)
-  echo "table: code $k i_tail_ma $&it vtm_v $&vtm vtp_v $&vtp nb_drv_v $&v(nb_drv) v_ibias $&v(ibias)"
-  if $k = 0
+  let vte = v(xdrv.te)
+  echo "table: post $k pre $j i_tail_ma $&it vtm_v $&vtm vtp_v $&vtp vte_v $&vte nb_drv_v $&v(nb_drv) v_ibias $&v(ibias)"
+  if $c = 0
     echo "i_tail_ma = $&it"
     echo "vtm_v = $&vtm"
-  else
+  end
+  if $c = 28
     echo "i_tail28_ma = $&it"
+  end
+  if $c = 412
+    echo "i_tail_pre_ma = $&it"
   end
 end
 .endc

@@ -25,11 +25,11 @@ XMN y_p a_n cs vss sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 p
 XT cs ng vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m={units}
 * idle: the tail's gate ng is switched, not its current path: active, ng takes nb through a
 * transmission gate (no DC current, so no drop); idle, XGZ pulls ng to vss and the tail is off.
-* Leaving idle, the pads reach 99 % of their swing 45 ns after idle falls at ss_cold, the
-* slowest (benches/blocks/outstage.sp), set by nb's 100 uA into the tail's gate and the
-* switch's resistance. nb_prm sits at 0.88 V at ss_cold, where an NMOS pass with its gate at
-* vdd has ~0.1 V of overdrive (W=1: 0.24 Mohm, and the exit took 277 ns there): the pass is
-* W=10 with a PMOS W=20 beside it
+* Leaving idle, the pads reach 99 % of their swing 46 ns after idle falls at ss_cold, the
+* slowest (47 ns with the pre tap on; benches/blocks/outstage.sp), set by nb's 100 uA into the
+* tail's gate and the switch's resistance. nb_prm sits at 0.88 V at ss_cold, where an NMOS pass
+* with its gate at vdd has ~0.1 V of overdrive (W=1: 0.24 Mohm, and the exit took 277 ns
+* there): the pass is W=10 with a PMOS W=20 beside it
 XGP ng idb nb vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XHP ng idle nb vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XGZ ng idle vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

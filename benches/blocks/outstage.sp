@@ -1,11 +1,12 @@
 * outstage: bench of the output stage, both sides of one lane, as lane/outstage.sp builds it
-* (main predriver 40 then 140 units, post 20 then 40, drv_out, term_seg and pad_esd on each pad,
-* the lane's wire loads), leaf by leaf so that each tap's predrivers and drv_out have their own
-* ground (an ammeter each), biased by bias_mirror from 100 uA with 100 Mohm of source
+* (main predriver 40 then 140 units, post and pre 20 then 40 each, drv_out, term_seg and pad_esd
+* on each pad, the lane's wire loads), leaf by leaf so that each tap's predrivers and drv_out
+* have their own ground (an ammeter each), biased by bias_mirror from 100 uA with 100 Mohm of source
 * impedance (the top end of the datasheet's range: the most current, so the least headroom)
 * -> far end 50 ohm per side to vcm = vdd - 0.4 V (the output common mode) with 200 fF.
 * Inputs: ideal CML levels (high vdd, low vdd - 0.4 V), static for the DC part, a 40-bit
-* pattern at 4 Gb/s for the transient part (post = main delayed 250 ps). A design aid run by
+* pattern at 4 Gb/s for the transient part (post = main delayed 250 ps, pre = main 250 ps
+* earlier); pre code 0 except in the transients named below. A design aid run by
 * hand (benches/blocks/run.sh outstage.sp CORNER); the rows run in the command benches deemph,
 * idle, tail at the logic's code. Prints:
 *  currents of each block; the tail nodes in DC; R(pad) vs term code (ac 10 MHz into each pad,
@@ -13,17 +14,22 @@
 *  50 ohm (kept for what follows); the pad's total capacitance and single-ended return loss at
 *  2 GHz at that code; de-emphasis per post code from DC levels; idle: differential output
 *  and common-mode shift against the active common mode;
-*  transient at post codes 0, 15, 28: near-end differential swing, de-emphasis from the
-*  waveform (transition bit over the 8th bit of a run, each sampled mid-bit after the
-*  driver's delay), the main predriver's 20-80 % edge at drv_out's main gates;
+*  transient at the presets (post, pre) (0, 0), (15, 0), (28, 0), (15, 15), (28, 12), each
+*  figure named _kPOST_jPRE: near-end differential swing, de-emphasis from the waveform
+*  (transition bit over the 8th bit of a run, each sampled mid-bit after the driver's delay; a
+*  de-emphasis only at pre 0), the main predriver's 20-80 % edge at drv_out's main gates, each
+*  tap's delay from its input's crossing to its pair's gate crossing (tran_dly_*_ps; the pre
+*  tap's at pre codes other than 0, where its chain runs) and the pre tap's less the main's;
 *  tail headroom: for every tail of the stage (each predriver stage's tail, drv_out's fixed
-*  units and the main and post sets of its five steered groups, each while it is on) the least
-*  Vds - Vdsat over the three transients,
+*  units and the two sets of each steered group, post and pre, each while it is on) the least
+*  Vds - Vdsat over the five transients,
 *  tail_margin_mv_NAME (BSIM4's own vds and vdsat of the kit's inner device
 *  msky130_fd_pr__nfet_01v8), and the least of them, tail_margin_min_mv (goal >= 50 mV at the
 *  slow and crossed ss corners). A margin that cannot be read stops the run with an error;
 *  idle exit: idle_exit_99_ns, from idle falling to the pads' differential within 1 % of its
-*  active value (static data, code 0; not there 117 ns after idle stops the run).
+*  active value (static data, code 0; not there 117 ns after idle stops the run), and
+*  idle_exit_pre15_ns, the same at post 0, pre 15 (the three chains leaving idle, post and pre
+*  recharging from the one line nb_prp), until the differential stays within +-1 %.
 .include header.spice
 .include ROOT/lane/bias_mirror.sp
 .include ROOT/lane/predrv.sp
@@ -56,12 +62,27 @@ Vpnt pn0 vdd PWL(0p -0.4 1235p -0.4 1265p 0 2235p 0 2265p -0.4 4235p -0.4 4265p 
 + 6265p -0.4 6485p -0.4 6515p 0 6735p 0 6765p -0.4 6985p -0.4 7015p 0 7235p 0
 + 7265p -0.4 7735p -0.4 7765p 0 8235p 0 8265p -0.4 8985p -0.4 9015p 0 9735p 0
 + 9765p -0.4)
+* pre = main 250 ps earlier
+Vept ep0 vdd PWL(0p 0 735p 0 765p -0.4 1735p -0.4 1765p 0 3735p 0 3765p -0.4 5735p -0.4
++ 5765p 0 5985p 0 6015p -0.4 6235p -0.4 6265p 0 6485p 0 6515p -0.4 6735p -0.4 6765p 0
++ 7235p 0 7265p -0.4 7735p -0.4 7765p 0 8485p 0 8515p -0.4 9235p -0.4 9265p 0 9485p 0
++ 9515p -0.4)
+Vent en0 vdd PWL(0p -0.4 735p -0.4 765p 0 1735p 0 1765p -0.4 3735p -0.4 3765p 0 5735p 0
++ 5765p -0.4 5985p -0.4 6015p 0 6235p 0 6265p -0.4 6485p -0.4 6515p 0 6735p 0 6765p -0.4
++ 7235p -0.4 7265p 0 7735p 0 7765p -0.4 8485p -0.4 8515p 0 9235p 0 9265p -0.4 9485p -0.4
++ 9515p 0)
 Vmp mp mp0 0
 Vmn mn mn0 0
 Vpp pp pp0 0
 Vpn pn pn0 0
+Vep ep ep0 0
+Ven en en0 0
 Vidle idle 0 dc 0 PWL(0 0 1 0)
-* post code and term code (CMOS)
+* pre, post and term codes (CMOS)
+Ve0 e0 0 0
+Ve1 e1 0 0
+Ve2 e2 0 0
+Ve3 e3 0 0
 Vk0 k0 0 0
 Vk1 k1 0 0
 Vk2 k2 0 0
@@ -75,11 +96,14 @@ Vt4 t4 0 0
 * blocks, each tap's predrivers and drv_out with vss through its own 0 V source
 Vsm sm 0 0
 Vsp sp 0 0
+Vse se 0 0
 Vsd sd 0 0
 XPM1 mp mn pm1p pm1n idle nbm vdd sm predrv units=40
 XPM2 pm1p pm1n gmp gmn idle nbm vdd sm predrv units=140
 XPP1 pp pn pp1p pp1n idle nbp vdd sp predrv units=20
 XPP2 pp1p pp1n gpp gpn idle nbp vdd sp predrv units=40
+XPE1 ep en pe1p pe1n pidle nbp vdd se predrv units=20
+XPE2 pe1p pe1n gep gen pidle nbp vdd se predrv units=40
 * wire loads as in lane/outstage.sp: mux to predriver 20 fF, inside the predriver pair 5 fF,
 * predriver to driver 50 fF
 CW0 mp 0 20f
@@ -94,7 +118,14 @@ CW8 gmp 0 50f
 CW9 gmn 0 50f
 CW10 gpp 0 50f
 CW11 gpn 0 50f
-XD gmp gmn gpp gpn k0 k1 k2 k3 k4 txp txn nbd vdd sd drv_out
+CW12 ep 0 20f
+CW13 en 0 20f
+CW14 pe1p 0 5f
+CW15 pe1n 0 5f
+CW16 gep 0 50f
+CW17 gen 0 50f
+XD gmp gmn gpp gpn gep gen k0 k1 k2 k3 k4 e0 e1 e2 e3 idle txp txn pre_on pidle nbd vdd sd
++ drv_out
 XTP txp t0 t1 t2 t3 t4 vdd 0 term_seg
 XTN txn t0 t1 t2 t3 t4 vdd 0 term_seg
 XEP txp vdd 0 pad_esd
@@ -125,6 +156,16 @@ Iin 0 txn dc 0 ac 0
 + @m.xd.xtp2.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xd.xtp3.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp3.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpe1.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpe1.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xpe2.xt.msky130_fd_pr__nfet_01v8[vds] @m.xpe2.xt.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtn0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtn0.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtn1.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtn1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtn2.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtn2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xtn3.msky130_fd_pr__nfet_01v8[vds] @m.xd.xtn3.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xte0.msky130_fd_pr__nfet_01v8[vds] @m.xd.xte0.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xte1.msky130_fd_pr__nfet_01v8[vds] @m.xd.xte1.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xte2.msky130_fd_pr__nfet_01v8[vds] @m.xd.xte2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xd.xte3.msky130_fd_pr__nfet_01v8[vds] @m.xd.xte3.msky130_fd_pr__nfet_01v8[vdsat]
 .control
 set num_threads=1
 op
@@ -135,9 +176,11 @@ set vlo = "$&vlo"
 * ---- currents (k=0, steady state main=post=1)
 let i_prm = i(vsm)*1e3
 let i_prp = i(vsp)*1e3
+let i_pre = i(vse)*1e3
 let i_drv = i(vsd)*1e3
 echo "i_predrv_main_ma = $&i_prm"
 echo "i_predrv_post_ma = $&i_prp"
+echo "i_predrv_pre_ma = $&i_pre"
 echo "i_drv_out_ma = $&i_drv"
 let gh = v(gmp)
 let gl = v(gmn)
@@ -147,8 +190,9 @@ let vtm = v(xd.tm)
 echo "drv_tail_node_v = $&vtm"
 let vcs = v(xpm2.cs)
 echo "predrv_main_tail_node_v = $&vcs"
-* ---- tail headroom at the operating point (k=0, steady one): Vds - Vdsat, mV, of the tails
-* that carry current at code 0 (the post sets are off); a failed read stops the run
+* ---- tail headroom at the operating point (k=0, pre 0, steady one): Vds - Vdsat, mV, of the
+* tails that carry current there (the post and pre sets and the pre chain are off); a failed
+* read stops the run
 let h = 1e30
 let h = (@m.xpm1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpm1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
 if h > 1e29
@@ -219,6 +263,34 @@ if h > 1e29
   quit 1
 end
 echo "dc_margin_mv_drv_m4 = $&h"
+let h = 1e30
+let h = (@m.xd.xtn0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_n0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_n0 = $&h"
+let h = 1e30
+let h = (@m.xd.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_n1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_n1 = $&h"
+let h = 1e30
+let h = (@m.xd.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_n2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_n2 = $&h"
+let h = 1e30
+let h = (@m.xd.xtn3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+if h > 1e29
+  echo "error: tail drv_n3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+echo "dc_margin_mv_drv_n3 = $&h"
 * ---- termination: R(pad) vs code (ac 10 MHz, far-end 50 ohm taken out)
 set best = 0
 set bestr = 1e9
@@ -352,18 +424,22 @@ let i_prp = i(vsp)*1e3
 let i_drv = i(vsd)*1e3
 echo "idle_i_predrv_main_ma = $&i_prm"
 echo "idle_i_predrv_post_ma = $&i_prp"
+let i_pre = i(vse)*1e3
+echo "idle_i_predrv_pre_ma = $&i_pre"
 echo "idle_i_drv_out_ma = $&i_drv"
 let gh = v(gmp)
 echo "idle_gate_v = $&gh"
 let vtm = v(xd.tm)
 echo "idle_drv_tail_node_v = $&vtm"
 alter vidle dc = 0
-* ---- transient at post codes 0, 15, 28 (bits: 8 = rising transition after 4 zeros,
-* 15 = 8th one of the run, 16 = falling transition, 23 = 8th zero)
-* tail margins: the least over the three codes, kept in shell variables, each tail counted
+* ---- transient at the presets (post, pre) (0, 0), (15, 0), (28, 0), (15, 15), (28, 12) (bits:
+* 8 = rising transition after 4 zeros, 15 = 8th one of the run, 16 = falling transition,
+* 23 = 8th zero)
+* tail margins: the least over the five presets, kept in shell variables, each tail counted
 * in the transients where it carries current (a steered set of group n is on at codes whose
-* bit n sends it to its pair; codes 0, 15, 28 turn each set on once at least); a failed
-* read leaves the 1e30 sentinel and stops the run
+* bit n sends it to its pair; the five presets turn each set on once at least, and the pre
+* chain runs at pre codes other than 0); a failed read leaves the 1e30 sentinel and stops
+* the run
 set h_prm1 = 1e30
 set h_prm2 = 1e30
 set h_prp1 = 1e30
@@ -379,7 +455,30 @@ set h_drv_p1 = 1e30
 set h_drv_p2 = 1e30
 set h_drv_p3 = 1e30
 set h_drv_p4 = 1e30
-foreach k 0 15 28
+set h_pre1 = 1e30
+set h_pre2 = 1e30
+set h_drv_n0 = 1e30
+set h_drv_n1 = 1e30
+set h_drv_n2 = 1e30
+set h_drv_n3 = 1e30
+set h_drv_e0 = 1e30
+set h_drv_e1 = 1e30
+set h_drv_e2 = 1e30
+set h_drv_e3 = 1e30
+* preset c = post + 32 pre
+foreach c 0 15 28 495 412
+  let x = $c - 32*floor($c/32)
+  set k = "$&x"
+  let x = floor($c/32)
+  set j = "$&x"
+  let x = ($j - 2*floor($j/2))*$vdv
+  alter ve0 dc = $&x
+  let x = (floor($j/2) - 2*floor($j/4))*$vdv
+  alter ve1 dc = $&x
+  let x = (floor($j/4) - 2*floor($j/8))*$vdv
+  alter ve2 dc = $&x
+  let x = floor($j/8)*$vdv
+  alter ve3 dc = $&x
   let x = ($k - 2*floor($k/2))*$vdv
   alter vk0 dc = $&x
   let x = (floor($k/2) - 2*floor($k/4))*$vdv
@@ -407,19 +506,19 @@ foreach k 0 15 28
   meas tran v23 find vd at=$&t23
   let det = 20*log10((v8 - v16)/(v15 - v23))
   let dlyp = dly*1e12
-  echo "tran_delay_ps_k$k = $&dlyp"
-  echo "tran_deemph_db_k$k = $&det"
+  echo "tran_delay_ps_k{$k}_j{$j} = $&dlyp"
+  echo "tran_deemph_db_k{$k}_j{$j} = $&det"
   let vpp = (v8 - v16)*1e3
   let vss = (v15 - v23)*1e3
-  echo "tran_vdiff_pp_transition_mv_k$k = $&vpp"
-  echo "tran_vdiff_pp_steady_mv_k$k = $&vss"
+  echo "tran_vdiff_pp_transition_mv_k{$k}_j{$j} = $&vpp"
+  echo "tran_vdiff_pp_steady_mv_k{$k}_j{$j} = $&vss"
   meas tran vmax max vd from=1.5n to=6n
   meas tran vmin min vd from=1.5n to=6n
   let vpk = (vmax - vmin)*1e3
-  echo "tran_vdiff_peak_peak_mv_k$k = $&vpk"
+  echo "tran_vdiff_peak_peak_mv_k{$k}_j{$j} = $&vpk"
   let vc = (v(txp) + v(txn))/2
   meas tran cmv avg vc from=1.5n to=6n
-  echo "tran_vcm_v_k$k = $&cmv"
+  echo "tran_vcm_v_k{$k}_j{$j} = $&cmv"
   meas tran ghi find vg at=3.9n
   meas tran glo find vg at=5.9n
   let g20 = glo + 0.2*(ghi - glo)
@@ -430,22 +529,47 @@ foreach k 0 15 28
   meas tran tf20 when vg=$&g20 fall=2
   let trp = (tr80 - tr20)*1e12
   let tfp = (tf20 - tf80)*1e12
-  echo "tran_predrv_main_rise_20_80_ps_k$k = $&trp"
-  echo "tran_predrv_main_fall_20_80_ps_k$k = $&tfp"
+  echo "tran_predrv_main_rise_20_80_ps_k{$k}_j{$j} = $&trp"
+  echo "tran_predrv_main_fall_20_80_ps_k{$k}_j{$j} = $&tfp"
   let gsw = (ghi - glo)*1e3
-  echo "tran_predrv_main_vdiff_pp_mv_k$k = $&gsw"
+  echo "tran_predrv_main_vdiff_pp_mv_k{$k}_j{$j} = $&gsw"
   let o20 = v23 + 0.2*(v15 - v23)
   let o80 = v23 + 0.8*(v15 - v23)
   meas tran to20 when vd=$&o20 rise=2
   meas tran to80 when vd=$&o80 rise=2
   let top = (to80 - to20)*1e12
-  echo "tran_pad_rise_20_80_ps_k$k = $&top"
+  echo "tran_pad_rise_20_80_ps_k{$k}_j{$j} = $&top"
   meas tran idrv avg i(vsd) from=1.5n to=6n
   let idm = idrv*1e3
-  echo "tran_i_drv_out_ma_k$k = $&idm"
+  echo "tran_i_drv_out_ma_k{$k}_j{$j} = $&idm"
   meas tran iprm avg i(vsm) from=1.5n to=6n
   let ipm = iprm*1e3
-  echo "tran_i_predrv_main_ma_k$k = $&ipm"
+  echo "tran_i_predrv_main_ma_k{$k}_j{$j} = $&ipm"
+  meas tran ipre avg i(vse) from=1.5n to=6n
+  let ipe = ipre*1e3
+  echo "tran_i_predrv_pre_ma_k{$k}_j{$j} = $&ipe"
+* each tap's delay: its input's first rising crossing to its pair's gate's (the bit at 2 ns
+* on main, 2.25 ns on post, 1.75 ns on pre)
+  meas tran tmin when vi=0 rise=1
+  meas tran tmg when vg=0 rise=1
+  let vpi = v(pp) - v(pn)
+  let vpg = v(gpp) - v(gpn)
+  meas tran tpin when vpi=0 rise=1
+  meas tran tpg when vpg=0 rise=1
+  let dm = (tmg - tmin)*1e12
+  let dp = (tpg - tpin)*1e12
+  echo "tran_dly_main_ps_k{$k}_j{$j} = $&dm"
+  echo "tran_dly_post_ps_k{$k}_j{$j} = $&dp"
+  if $j > 0
+    let vei = v(ep) - v(en)
+    let veg = v(gep) - v(gen)
+    meas tran tein when vei=0 rise=1
+    meas tran teg when veg=0 rise=1
+    let dpe = (teg - tein)*1e12
+    let dpm = dpe - dm
+    echo "tran_dly_pre_ps_k{$k}_j{$j} = $&dpe"
+    echo "tran_dly_pre_minus_main_ps_k{$k}_j{$j} = $&dpm"
+  end
 * tail headroom over this transient (whole run, from the operating point on)
   let b0 = floor($k/1) - 2*floor($k/2)
   let b1 = floor($k/2) - 2*floor($k/4)
@@ -545,6 +669,78 @@ foreach k 0 15 28
     let h = vecmin(@m.xd.xtp4.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtp4.msky130_fd_pr__nfet_01v8[vdsat])*1e3
     if h < $h_drv_p4
       set h_drv_p4 = "$&h"
+    end
+  end
+  let a0 = floor($j/1) - 2*floor($j/2)
+  let a1 = floor($j/2) - 2*floor($j/4)
+  let a2 = floor($j/4) - 2*floor($j/8)
+  let a3 = floor($j/8) - 2*floor($j/16)
+  if $j > 0
+    let h = 1e30
+    let h = vecmin(@m.xpe1.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpe1.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_pre1
+      set h_pre1 = "$&h"
+    end
+    let h = 1e30
+    let h = vecmin(@m.xpe2.xt.msky130_fd_pr__nfet_01v8[vds] - @m.xpe2.xt.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_pre2
+      set h_pre2 = "$&h"
+    end
+  end
+  if a0 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtn0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_n0
+      set h_drv_n0 = "$&h"
+    end
+  end
+  if a0 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xte0.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xte0.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_e0
+      set h_drv_e0 = "$&h"
+    end
+  end
+  if a1 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtn1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_n1
+      set h_drv_n1 = "$&h"
+    end
+  end
+  if a1 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xte1.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xte1.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_e1
+      set h_drv_e1 = "$&h"
+    end
+  end
+  if a2 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtn2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_n2
+      set h_drv_n2 = "$&h"
+    end
+  end
+  if a2 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xte2.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xte2.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_e2
+      set h_drv_e2 = "$&h"
+    end
+  end
+  if a3 = 0
+    let h = 1e30
+    let h = vecmin(@m.xd.xtn3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xtn3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_n3
+      set h_drv_n3 = "$&h"
+    end
+  end
+  if a3 = 1
+    let h = 1e30
+    let h = vecmin(@m.xd.xte3.msky130_fd_pr__nfet_01v8[vds] - @m.xd.xte3.msky130_fd_pr__nfet_01v8[vdsat])*1e3
+    if h < $h_drv_e3
+      set h_drv_e3 = "$&h"
     end
   end
 end
@@ -655,6 +851,76 @@ end
 if $h_drv_p4 < $hmin
   set hmin = $h_drv_p4
 end
+if $h_pre1 > 1e29
+  echo "error: tail pre1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_pre1 < $hmin
+  set hmin = $h_pre1
+end
+if $h_pre2 > 1e29
+  echo "error: tail pre2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_pre2 < $hmin
+  set hmin = $h_pre2
+end
+if $h_drv_n0 > 1e29
+  echo "error: tail drv_n0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_n0 < $hmin
+  set hmin = $h_drv_n0
+end
+if $h_drv_n1 > 1e29
+  echo "error: tail drv_n1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_n1 < $hmin
+  set hmin = $h_drv_n1
+end
+if $h_drv_n2 > 1e29
+  echo "error: tail drv_n2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_n2 < $hmin
+  set hmin = $h_drv_n2
+end
+if $h_drv_n3 > 1e29
+  echo "error: tail drv_n3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_n3 < $hmin
+  set hmin = $h_drv_n3
+end
+if $h_drv_e0 > 1e29
+  echo "error: tail drv_e0: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_e0 < $hmin
+  set hmin = $h_drv_e0
+end
+if $h_drv_e1 > 1e29
+  echo "error: tail drv_e1: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_e1 < $hmin
+  set hmin = $h_drv_e1
+end
+if $h_drv_e2 > 1e29
+  echo "error: tail drv_e2: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_e2 < $hmin
+  set hmin = $h_drv_e2
+end
+if $h_drv_e3 > 1e29
+  echo "error: tail drv_e3: its Vds or Vdsat could not be read (no margin)"
+  quit 1
+end
+if $h_drv_e3 < $hmin
+  set hmin = $h_drv_e3
+end
 echo "tail_margin_mv_prm1 = $h_prm1"
 echo "tail_margin_mv_prm2 = $h_prm2"
 echo "tail_margin_mv_prp1 = $h_prp1"
@@ -670,6 +936,16 @@ echo "tail_margin_mv_drv_p1 = $h_drv_p1"
 echo "tail_margin_mv_drv_p2 = $h_drv_p2"
 echo "tail_margin_mv_drv_p3 = $h_drv_p3"
 echo "tail_margin_mv_drv_p4 = $h_drv_p4"
+echo "tail_margin_mv_pre1 = $h_pre1"
+echo "tail_margin_mv_pre2 = $h_pre2"
+echo "tail_margin_mv_drv_n0 = $h_drv_n0"
+echo "tail_margin_mv_drv_n1 = $h_drv_n1"
+echo "tail_margin_mv_drv_n2 = $h_drv_n2"
+echo "tail_margin_mv_drv_n3 = $h_drv_n3"
+echo "tail_margin_mv_drv_e0 = $h_drv_e0"
+echo "tail_margin_mv_drv_e1 = $h_drv_e1"
+echo "tail_margin_mv_drv_e2 = $h_drv_e2"
+echo "tail_margin_mv_drv_e3 = $h_drv_e3"
 echo "tail_margin_min_mv = $hmin"
 * ---- idle exit: idle falls at 1 ns (code 0, data held at a steady one from the operating point
 * in idle); the time until the pads' differential is within 1 % of its active value (the
@@ -680,10 +956,16 @@ alter vk1 dc = 0
 alter vk2 dc = 0
 alter vk3 dc = 0
 alter vk4 dc = 0
+alter ve0 dc = 0
+alter ve1 dc = 0
+alter ve2 dc = 0
+alter ve3 dc = 0
 alter vmp dc = 0
 alter vmn dc = 0
 alter vpp dc = 0
 alter vpn dc = 0
+alter vep dc = 0
+alter ven dc = 0
 let pw = vector(4)
 let pw[0] = 0
 let pw[1] = 0
@@ -691,10 +973,12 @@ let pw[2] = 1
 let pw[3] = 0
 alter @vmpt[pwl] = pw
 alter @vppt[pwl] = pw
+alter @vept[pwl] = pw
 let pw[1] = -0.4
 let pw[3] = -0.4
 alter @vmnt[pwl] = pw
 alter @vpnt[pwl] = pw
+alter @vent[pwl] = pw
 let pw = vector(6)
 let pw[0] = 0
 let pw[1] = $vdv
@@ -720,5 +1004,40 @@ if ex > 1e29
   quit 1
 end
 echo "idle_exit_99_ns = $&ex"
+* ---- idle exit at post 0, pre 15: the active target from its own operating point, then the
+* same idle pulse; the last time the differential leaves the +-1 % band (it may overshoot while
+* the pre chain lags the main one)
+alter ve0 dc = $vdv
+alter ve1 dc = $vdv
+alter ve2 dc = $vdv
+alter ve3 dc = $vdv
+op
+let vda = v(txp) - v(txn)
+set vdact = "$&vda"
+tran 10p 120n 0 100p
+let vd = v(txp) - v(txn)
+meas tran x_vfin find vd at=118n
+let off = abs(x_vfin/$vdact - 1)
+if off > 0.01
+  echo "error: at pre 15 the pads are not within 1 % of their active differential 117 ns after idle"
+  quit 1
+end
+let vlo = 0.99*$vdact
+let vhi = 1.01*$vdact
+meas tran x_tlo when vd=$&vlo cross=last
+let tu = 0
+meas tran x_thi when vd=$&vhi cross=last
+let tu = x_thi
+let ex = 1e30
+let ex = (x_tlo - 1.05n)*1e9
+if ex > 1e29
+  echo "error: the idle exit time at pre 15 could not be read"
+  quit 1
+end
+let exu = (tu - 1.05n)*1e9
+if exu > ex
+  let ex = exu
+end
+echo "idle_exit_pre15_ns = $&ex"
 .endc
 .end

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""The output stage's decks at the logic's termination code: command benches deemph, idle, tail.
+"""The output stage's decks at the logic's termination code: command benches deemph, preshoot,
+idle, tail.
 
     python3 benches/outstage/atcode.py deemph     benches/deemph.sp (rows deemph_*)
+    python3 benches/outstage/atcode.py preshoot   benches/preshoot.sp (rows preshoot_*)
     python3 benches/outstage/atcode.py idle       benches/idle.sp (rows idle_diff, idle_cm)
     python3 benches/outstage/atcode.py tail       benches/tail.sp (row drv_tail)
 
@@ -20,7 +22,8 @@ compatibility mode, and a log line with an error, a failed measure or a dropped 
 condition voids the run), and prints tcode, every figure the deck prints (each exactly once,
 a finite number), the deck's table lines as comments, cpu_s (the deck's ngspice run) and
 cpu_all_s (the whole bench: the training's ngspice and Icarus runs and this script). deemph
-also writes deemph.png (benches/outstage/deemph_plot.py) and prints its line.
+and preshoot also write deemph.png and preshoot.png at the first end (benches/outstage/
+deemph_plot.py, preshoot_plot.py) and print its line.
 Exits non-zero, with no figure, when the code cannot be had, ngspice fails, a figure is
 missing or unparsed, or the table is incomplete.
 
@@ -43,17 +46,23 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches" / "outstage"))
 import model  # noqa: E402
 import deemph_plot  # noqa: E402
+import preshoot_plot  # noqa: E402
 
 # bench: the figures its deck prints (each once) and its count of table lines
 BENCHES = {
     "deemph": {"figures": ("i_stage_ma", "delay_ps", "first_db", "max_db", "step_max_db",
                            "step_min_db"),
                "table": len(deemph_plot.CODES)},          # one line a post code 0-28
+    "preshoot": {"figures": ("i_stage_ma", "i_stage15_ma", "delay_ps", "first_db", "max_db",
+                             "step_max_db", "step_min_db"),
+                 "table": len(preshoot_plot.CODES)},      # one line a pre code 0-15
     "idle": {"figures": ("diff_mv", "cm_shift_mv"),
-             "table": 6},                                  # post codes 0, 14, 28 by data 1, 0
-    "tail": {"figures": ("i_tail_ma", "i_tail28_ma", "vtm_v"),
-             "table": 2},                                  # post codes 0, 28
+             "table": 8},                                  # (post, pre) 4 presets by data 1, 0
+    "tail": {"figures": ("i_tail_ma", "i_tail28_ma", "i_tail_pre_ma", "vtm_v"),
+             "table": 3},                                  # (post, pre) (0, 0), (28, 0), (28, 12)
 }
+# the plot of each bench that draws one: (module, picture's name)
+PLOTS = {"deemph": (deemph_plot, "deemph.png"), "preshoot": (preshoot_plot, "preshoot.png")}
 
 # the bias source's impedance range (datasheet): its two ends, the lane bench's first
 RBIAS = ("1meg", "100meg")
@@ -122,10 +131,11 @@ def main():
             if len(table) != b["table"]:
                 raise ValueError(f"{len(table)} table lines, not {b['table']} (rbias {rbias})")
             post = None
-            if a.bench == "deemph" and rbias == RBIAS[0]:
-                post = deemph_plot.summary(
-                    w / "deemph.log", work / "deemph.png",
-                    f"deemph, {a.corner}, schematic (benches/deemph.sp), tcode {tcode}, "
+            if a.bench in PLOTS and rbias == RBIAS[0]:
+                mod, png = PLOTS[a.bench]
+                post = mod.summary(
+                    w / f"{a.bench}.log", work / png,
+                    f"{a.bench}, {a.corner}, schematic (benches/{a.bench}.sp), tcode {tcode}, "
                     f"bias source {rbias}ohm")
             ends.append((rbias, tcode, source, got, table, post, cpu))
     except Exception as e:  # any failure is the bench's failure: no figure

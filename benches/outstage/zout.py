@@ -4,8 +4,9 @@
 table(work, header, netlist, vdd) builds one ngspice deck from the corner's model header
 ($SIGNOFF_HEADER) and the leaves ($SIGNOFF_NETLIST): the lane's output stage
 (lane/outstage.sp: predrivers, drv_out, term_seg and pad_esd on each pad), biased by
-bias_mirror from 100 uA through 1 Mohm, static data (a steady one: main = post = 1, post code
-`post`, 0 by default, the code the logic holds while it trains TERM), into the far end without
+bias_mirror from 100 uA through 1 Mohm, static data (a steady one: pre = main = post = 1, post
+code `post` and pre code `pre`, 0 by default, the codes the logic holds while it trains TERM:
+both registers' reset values), into the far end without
 the channel (50 ohm a side to vdd - 0.4 V, the driver's common mode). One nested DC sweep, one
 run: the code c = 0..31 (its bits from a swept source) inside, and a selector s = 0, 1, 2 outside
 that puts a test current dI = 100 uA into neither pad, txp, or txn. For each pad
@@ -52,27 +53,30 @@ def code_bit(b):
     return f"(floor({c}/{2**b}) - 2*floor({c}/{2**(b + 1)}))"
 
 
-def deck(header, netlist, vdd, post=0):
+def deck(header, netlist, vdd, post=0, pre=0):
     """The deck of one run: the nested DC sweep of code and test current."""
     pbits = [(post >> b) & 1 for b in range(5)]
+    ebits = [(pre >> b) & 1 for b in range(4)]
     L = ["* zout: R(pad) against tcode, both output states (benches/outstage/zout.py)",
          f".include {header}", f".include {netlist}", f".include {STAGE}",
          ".option num_threads=1",
          f"Vdd vdd 0 {vdd}",
          "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
          "Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror",
-         # a steady one on both taps: _p at vdd, _n 0.4 V below (ideal CML)
+         # a steady one on the three taps: _p at vdd, _n 0.4 V below (ideal CML)
          f"Vmp main_p 0 {vdd}", f"Vmn main_n 0 {vdd - 0.4}",
          f"Vpp post_p 0 {vdd}", f"Vpn post_n 0 {vdd - 0.4}",
+         f"Vep pre_p 0 {vdd}", f"Ven pre_n 0 {vdd - 0.4}",
          "Vidle idle 0 0"]
     L += [f"Vk{b} k{b} 0 {vdd if pbits[b] else 0}" for b in range(5)]
+    L += [f"Ve{b} e{b} 0 {vdd if ebits[b] else 0}" for b in range(4)]
     # the swept code xc and selector xs; code bits and test currents follow them
     L += ["Vxc xc 0 0", "Vxs xs 0 0"]
     L += [f"Bt{b} t{b} 0 V = {vdd}*{code_bit(b)}" for b in range(5)]
     L += [f"Bip 0 txp I = {DI}*v(xs)*(2-v(xs))",
           f"Bin 0 txn I = {DI}*v(xs)*(v(xs)-1)/2",
-          "Xos main_p main_n post_p post_n idle k0 k1 k2 k3 k4 t0 t1 t2 t3 t4 txp txn nb_prm nb_prp",
-          "+ nb_drv vdd 0 outstage",
+          "Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3",
+          "+ t4 txp txn pre_on nb_prm nb_prp nb_drv vdd 0 outstage",
           f"Vcm vcm 0 {vdd - 0.4}", f"RFP txp vcm {R_FAR}", f"RFN txn vcm {R_FAR}",
           ".control", "set num_threads=1",
           f"dc vxc 0 {N_CODES - 1} 1 vxs 0 2 1",
