@@ -91,6 +91,17 @@ stage's with bias_mirror at 100 Mohm, the highest current):
 | outstage: drv_out fixed units | 81.7 / 65.8 | 189 / 184 | 120 / 111 | 353 / 351 | 268 / 265 | 490 / 490 |
 | outstage: drv_out steered units (least) | 19.9 / 61.9 | 144 / 171 | 51.5 / 111 | 304 / 343 | 215 / 262 | 442 / 483 |
 
+With the pre-cursor tap (the same block bench with the pre chain and drv_out's pre groups,
+schematic, 100 Mohm; the crossed corners not run for these rows):
+
+| outstage tail | ss_hot | ss_cold | tt | ff_cold |
+|---|---|---|---|---|
+| predrv pre stages 1, 2 | 302.1, 148.2 | 366.2, 233.9 | 463.6, 343.8 | 643.7, 557.7 |
+| drv_out fixed units (34) | 65.3 | 183.2 | 264.4 | 489.3 |
+| drv_out post sets (least) | 61.0 | 169.9 | 260.9 | 481.8 |
+| drv_out pre groups' main sets (least) | 65.0 | 183.1 | 264.2 | 489.3 |
+| drv_out pre sets (least) | 60.8 | 175.7 | 260.1 | 481.0 |
+
 tb_ckbuf_dcc's "after" is with the DAC's reference at L=90 (L=80 now: stage 2 reads 80.0 mV at
 ss_hot, the DAC's end codes included). What bought it: the CML lines' W=10 unit (above, "Bias"),
 the latch's clock pair W=7 and the mux's W=14 (the tail node is the clock's crossing level less
@@ -148,10 +159,12 @@ gate; drv_out's steered groups are switched at their gates) and predrv's W=4 uni
 ## Output path
 
 - The output stage is one level, lane/outstage.sp, that caimux_lane, the row benches (deemph,
-  idle, rl, the zout table) and the model all instantiate, so there is one netlist of it.
+  preshoot, idle, rl, the zout table) and the model all instantiate, so there is one netlist of
+  it; benches/tail.sp holds its leaves line by line (tests/test_tail_deck.py keeps them equal).
 - The final muxes (1 mA) drive two tapered predriver stages a tap: main 40 then 140 units
-  (2 + 7 mA), post 20 then 40 units (1 + 2 mA), so that each mux sees a small input and the
-  two taps see matched delays at drv_out's gates (post = main one UI later). The main
+  (2 + 7 mA), post 20 then 40 units (1 + 2 mA), pre as post, so that each mux sees a small
+  input and the taps see matched delays at drv_out's gates (pre = main one UI earlier, post
+  one UI later). The main
   predriver's last stage went from 100 to 140 units, and drv_out's 49 fixed units lost their
   series switch, to bring de-emphasis code 0 under 0.1 dB (docs/failures.md).
 - Pads: pad_esd uses the kit's ESD diode subcircuits (sky130_fd_pr__diode_pw2nd_05v5_esd,
@@ -245,6 +258,15 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   of tail gate (est.) and the switch's resistance. nb_prm sits at 0.88 V at ss_cold, where an
   NMOS pass with its gate at vdd has ~0.1 V of overdrive: with a lone NMOS pass of W=1
   (0.24 Mohm) the exit took 277 ns there; hence NMOS W=10 with a PMOS W=20 beside it.
+- Pre chain (the three-tap FFE): 20 then 40 units on nb_prp (a gate line: sharing it with the
+  post chain costs nothing; bias_mirror unchanged). Its idle pins take drv_out's pidle = idle OR
+  (pre = 0), so at pre 0 its tails are off by their gates and the stage draws what the two-tap
+  stage drew: 28.23 / 28.40 mA at tt (1 / 100 Mohm) before and after; 31.35 / 31.53 mA at pre 15
+  (preshoot bench, i_stage15_ma, schematic).
+- Delay at the pair, input crossing to the pair's gate crossing (benches/blocks/outstage.sp,
+  100 Mohm): pre less main -5.05 ps at tt, -5.72 at ss_hot, -5.07 at ss_cold, -4.07 at ff_cold
+  at (post, pre) (15, 15) (-4.82, -5.50, -4.88, -3.85 at (28, 12)): within 10 ps at every
+  corner with no padding (the pre pair's gate is half the post pair's, so its chain leads).
 - Sizes by estimate: input pair 6 um per 0.5 mA slice (83 uA/um fully on), about 90 fF of gate a
   side per 100 units; loads ~0.35 pF (drv_out's main pair gate + 50 fF wire + own drains), tau
   about 35 ps.
@@ -252,8 +274,25 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 ### drv_out
 
 - Function: 80 units of 0.2 mA = 16 mA; post code k moves k units from the main pair's tail
-  (80-k units) to the post pair's (k units), so a repeated bit carries (80-2k) units and a
-  transition 80. Gates from predrv: high at vdd - 0.08 V, low ~0.47 V below at tt; both at vdd
+  to the post pair's, pre code j moves j units to the pre pair's, main keeps 80 - j - k (the
+  logic keeps j + k <= 40). The post pair subtracts the previous bit and the pre pair the next
+  one, so with post alone a repeated bit carries (80-2k) units and a transition 80; with pre
+  alone the bit before a change carries 80 and a run (80-2j): preshoot 20 log10(80 / (80 - 2j)),
+  0 to 4.08 dB ideal, steps 0.22 (j = 1) to 0.34 dB (j = 15).
+- Units: 34 fixed on tm; post groups 1, 2, 4, 8, 16 (31 units) and pre groups 1, 2, 4, 8 (15),
+  each group two sets of unit tails (W=2 L=0.5, four a unit), one on tm and one on its tap's
+  node (tp, te), switched at their gates; tm carries 136 fixed + 124 + 60 = 320 drains, as with
+  two taps, so code 0's de-emphasis stays (0.051 dB at ss_hot against 0.049, deemph).
+- Pre pair: 30 um a side (W=10 m=3), 100 uA/um at its 3 mA maximum, the main pair's density;
+  its drains add about 25 fF a pad (c_pad_total_ff at ss_cold 438.4 fF before, 463.6 after),
+  0.3-0.4 dB of return loss (rl: 15.91 dB at tt against 16.30).
+- Decode (static, small devices): z = NOR4(pre0..pre3); pre_on = not z, to txfinal's pre mux
+  tail switch; pidle = idle OR z to the pre chain's idle pins.
+- The pre groups' main-side gate switches are 4x the post groups' (NMOS W=16, PMOS W=32): with
+  60 more units of tm's current behind switches, tm's step on leaving idle coupled onto those
+  gates and the exit took 49.5 ns at ss_cold against 45.0; 4x reads 45.9 ns (47.5 at pre 15).
+  The pre side's switches stay W=4/8: wider, nb took more of the disturbance and pre 15 read
+  51.1 ns (docs/failures.md). Gates from predrv: high at vdd - 0.08 V, low ~0.47 V below at tt; both at vdd
   is idle (each side 8 mA, zero differential).
 - Main pair: 160 um a side, 100 uA/um at 16 mA (Vgs ~1.13 V at tt); with the predriver's swing
   the off side sits at Vgs ~0.66 V, so its leakage (DIBL at 1 V of Vds) stays under 1 %; 120 um
@@ -324,10 +363,11 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 ### outstage
 
 - A level (leaves and wire loads only); its leaves come from the signoff netlist, or from
-  lane/*.sp by hand. Instantiated by caimux_lane, the benches deemph, idle, rl, the zout table
-  (benches/outstage/zout.py) and the model.
-- Ports: main_p main_n post_p post_n the final muxes' outputs (CML data level); idle electrical
-  idle (CMOS) to all four predriver stages; post0..post4 post-cursor units (CMOS, legal 0-28);
+  lane/*.sp by hand. Instantiated by caimux_lane, the benches deemph, preshoot, idle, rl, the zout table
+  (benches/outstage/zout.py) and the model; benches/tail.sp copies it leaf by leaf.
+- Ports: pre_p pre_n main_p main_n post_p post_n the final muxes' outputs (CML data level);
+  idle electrical idle (CMOS) to all six predriver stages; pre0..pre3 pre-cursor units (CMOS,
+  0-15); post0..post4 post-cursor units (CMOS, legal 0-28); pre_on (CMOS out, pre != 0);
   t0..t4 termination code (CMOS); txp txn the pads; nb_prm nb_prp nb_drv bias lines from
   bias_mirror.
 - The main predriver's last stage is 140 units, not 100: a sharper edge at the pair keeps the

@@ -325,6 +325,19 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   gates, and an idle-exit transient in benches/blocks/outstage.sp judged against the active
   operating point (24-45 ns to 99 % of the active swing).
 
+- **Idle exit slowed by the pre groups.** With drv_out's pre groups' main-side sets behind
+  switches of the post groups' size (NMOS W=4, PMOS W=8) the pads took 49.5 ns to reach 99 % of
+  their swing after idle at ss_cold, against 45.0 ns with two taps (benches/blocks/outstage.sp,
+  schematic, 100 Mohm). Cause: tm's step on leaving idle couples onto the switched main sets'
+  gates, which recover through their switches, and 60 more units of tm's current now sit behind
+  switches (184 of 320 devices against 124); with those 60 units' gates tied to nb the exit read
+  45.06 ns. Fix: those switches 4x wider (W=16/32): 45.9 ns; widening the pre side's as well read
+  51.1 ns at pre 15 (nb took more of the disturbance), so they stay W=4/8 (47.5 ns at pre 15).
+  deemph_zero at ss_hot moved from 0.047-0.048 to 0.050-0.051 dB with it.
+- **A delay measure past the run's end.** The block bench's first per-tap delay read the post
+  tap at its second rising crossing, 6.25 ns into a 6.2 ns run: the measure failed ("out of
+  interval" in the log, the figure empty). Fix: every tap's delay from its first rising crossing.
+
 ## Logic (rtl/, bench benches/rtl.py)
 
 - PRBS31 did not start from its seed: on a change of source the seed was loaded in the old
