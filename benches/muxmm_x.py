@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The final mux over mismatch at the crossed slow corner: command bench muxmm_x (row
+"""The final muxes over mismatch at the crossed slow corner: command bench muxmm_x (row
 mux_vmin_crossed).
 
 mux_vmin is locked at ss_hot and ss_cold. Slow transistors with res and cap low (ss, 1.71 V,
@@ -13,8 +13,9 @@ header signoff gives it: process, supply, temperature and res/cap are set to the
 the model files) is kept as given. A header that lacks one of the lines this changes, or holds
 one twice, is refused: the bench fails rather than run at a corner it did not set.
 
-It prints every figure muxmm.sp prints (vmin_mv, vmax_mv, vmin_slot, tck_ps, tcq_a_ps,
-tcq_b_ps), each exactly once as a finite number, and cpu_s; it exits non-zero with no figure on
+It prints every figure muxmm.sp prints (vmin_mv, the worst of the three muxes, vmax_mv,
+vmin_slot, vmin_mux, each mux's vmin, tck_ps and the muxes' clock-to-output delays), each
+exactly once as a finite number, and cpu_s; it exits non-zero with no figure on
 any ngspice failure (model.run_ngspice: an error, a failed measure, a dropped initial condition).
 
 signoff runs it at ss_hot's 50 mismatch samples (the row's corners and samples), in
@@ -32,7 +33,9 @@ import model  # noqa: E402
 
 # the crossing: process ss, 1.71 V, 105 C, res and cap low
 CROSSING = {"process": "ss", "vdd": 1.71, "temp": 105, "res": "low", "cap": "low"}
-FIGURES = ("vmin_mv", "vmax_mv", "vmin_slot", "tck_ps", "tcq_a_ps", "tcq_b_ps")
+FIGURES = ("vmin_mv", "vmax_mv", "vmin_slot", "vmin_mux", "vmin_pre_mv", "vmin_main_mv",
+           "vmin_post_mv", "tck_ps", "tcq_a_ps", "tcq_b_ps", "tcq_main_a_ps", "tcq_main_b_ps",
+           "tcq_post_a_ps", "tcq_post_b_ps")
 
 
 def crossed_header(text, x=CROSSING):

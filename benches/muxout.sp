@@ -1,4 +1,4 @@
-* muxout: the drawn block txmux alone (row txmux_vmin): both final muxes, main and post, at 4 Gb/s
+* muxout: the drawn block txmux alone (row txmux_vmin): the three final muxes, pre, main and post, at 4 Gb/s
 *
 * Run by signoff at each corner of signoff/txmux.toml: signoff supplies the models, the corner's
 * {vdd} and temperature, and txmux (its schematic, or the extracted layout). The leaves around
@@ -6,8 +6,9 @@
 * test. No trim of any kind.
 *
 * What is simulated, as txfinal and caimux_lane connect the block:
-* - bias: 100 uA through 1 Mohm into bias_mirror, as the lane bench; txmux and the seven latches
-*   on nb_tx, the predrivers on nb_prm (main) and nb_prp (post).
+* - bias: 100 uA through 1 Mohm into bias_mirror, as the lane bench; txmux and the nine latches
+*   on nb_tx (the pre mux's tail gate nbr too: txfinal's switch passes nb_tx with the pre tap
+*   on), the predrivers on nb_prm (main) and nb_prp (post and pre).
 * - supply: txmux alone on its own source Vddm (its current is printed), all else on Vdd.
 * - Each input is fed as on chip, from the open-circuit voltage of the stage that drives it
 *   through that stage's output resistance, so the block's own input capacitance (its
@@ -19,52 +20,51 @@
 *   1.19 kohm at ss_hot (1.01 tt, 1.12 ss_cold, 0.85 ff_cold; the pair in saturation adds
 *   little). Source: cml_dly's open-circuit output at ss_hot, high at vdd, low at vdd-0.6 V a
 *   side, 82 ps 20-80 % (0.48-0.60 V and 44-82 ps at the four corners), as a linear ramp of
-*   138 ps; rising crossings at k x 500 ps (k >= 1); 5 fF of wire a side as txfinal has it. At
-*   the pins, ss_hot, this reads 405 mV a side and 107 ps 20-80 % against 397 mV and 117 ps
-*   with cml_dly itself driving the extracted block (tt: 408 mV, 109 ps against 419 mV,
-*   113 ps).
-* - data into ma, mb, pa, pb: on chip fbmcml_latch outputs (ma from the ev flip-flop's slave,
-*   mb from od's half-cycle latch, pa and pb from the post latches). A latch's output
-*   resistance is its load resistor (res_high_po w=0.69 l=1.76) in parallel with its
-*   feedback PMOS (w=3 l=0.3, gate at vss, in triode): 1.56 kohm || 3.25 kohm = 1.06 kohm at
-*   ss_hot (0.91 tt, 1.04 ss_cold, 0.76 ff_cold). Source: vdd high, vdd-0.4 V low, the
-*   latch's level while it tracks (holding, it sits about 50 mV lower at ss_hot, so the bench
-*   has the smaller swing), with the open-circuit latch's 20-80 % edge at ss_hot (76 ps) as a
-*   linear ramp of 124 ps; 2 Gb/s a side; 5 fF of wire a side as txfinal has it, and ma and mb
-*   also carry the d inputs of the post latches (xlpb, xlpa) as in txfinal. As the latches in
-*   txfinal do, an a input (ma, pa) changes after ckm falls, while the mux has b selected, and a
-*   b input (mb, pb) after ckm rises: each source is half-way 125 ps after the clock source's
-*   crossing, so that at ss_hot ckm's crossing to the data's at the pin reads 65-68 ps against
-*   64-65 ps from a real latch (extracted block, cml_dly clock); at the other corners ckm
-*   comes earlier here and the data later against it (tt 69-72 ps against 53-55 ps, ss_cold
-*   66-69 against 59-61 ps, ff_cold 73-76 against 43-44 ps), so each input settles no earlier
-*   than in the lane.
+*   138 ps; rising crossings at k x 500 ps (k >= 1); 5 fF of wire a side as txfinal has it.
+* - data into ra, rb (pre), ma, mb (main), pa, pb (post): on chip fbmcml_latch outputs (ra from
+*   the ev flip-flop's slave, rb from od's half-cycle latch, ma mb and pa pb from the latches one
+*   and two further on). A latch's output resistance is its load resistor (res_high_po w=0.69
+*   l=1.76) in parallel with its feedback PMOS (w=3 l=0.3, gate at vss, in triode): 1.56 kohm ||
+*   3.25 kohm = 1.06 kohm at ss_hot (0.91 tt, 1.04 ss_cold, 0.76 ff_cold). Source: vdd high,
+*   vdd-0.4 V low, the latch's level while it tracks (holding, it sits about 50 mV lower at
+*   ss_hot, so the bench has the smaller swing), with the open-circuit latch's 20-80 % edge at
+*   ss_hot (76 ps) as a linear ramp of 124 ps; 2 Gb/s a side; 5 fF of wire a side as txfinal has
+*   it, and ra, rb, ma and mb also carry the d inputs of the latches that take them in txfinal
+*   (xlpb, xlpa, xlqb, xlqa). As the latches in txfinal do, an a input changes after ckm falls,
+*   while the mux has b selected, and a b input after ckm rises: each source is half-way 125 ps
+*   after the clock source's crossing, so that at ss_hot ckm's crossing to the data's at the pin
+*   reads 65-68 ps against 64-65 ps from a real latch (extracted block, cml_dly clock; set with
+*   the former one-stage buffer: the two-stage ckm_buf, its input pair smaller, reaches ckm
+*   2.8 ps later here at ss_hot, 112.6 against 109.8 ps, extracted); at the other corners ckm
+*   comes earlier here and the data later against it, so each input settles no earlier than
+*   in the lane.
+* - load on pre and post: each its predriver's two stages as outstage has them (units=20, then
+*   40), 20 fF of wire a side before them, 5 fF between the stages, and behind them drv_out's
+*   pair gates (60 um x 0.15 um a side, about 0.1 pF est.) plus 50 fF.
 * - load on main: the main predriver's two stages (outstage Xprm1 units=40, Xprm2 units=140),
 *   20 fF of wire a side before it, 5 fF between the stages, and behind them drv_out's main pair
 *   gates (160 um x 0.15 um a side, about 0.25 pF est.) plus 50 fF.
-* - load on post: the post predriver's two stages as outstage has them (Xprp1 units=20, Xprp2
-*   units=40), the same wires, and drv_out's post pair gates (60 um x 0.15 um a side, about
-*   0.1 pF est.) plus 50 fF.
-* - load on ckm_p/ckm_n: the clock pins of txfinal's seven fbmcml_latch (each with its clock
-*   pins as txfinal turns them; static inputs but for xlpa and xlpb) and 25 fF a side, which
-*   stands for the run from txmux to those latches outside the drawn block (the wire inside it
-*   is the extraction's).
+* - load on ckm_p/ckm_n: the clock pins of txfinal's nine fbmcml_latch (each with its clock
+*   pins as txfinal turns them; static inputs but for the four whose d inputs hang on the
+*   muxes' inputs) and 30 fF a side, which stands for the run from txmux to those latches
+*   outside the drawn block (the wire inside it is the extraction's).
 *   dcc_rc's 22 kohm input (about 2 fF a side) is left out.
 *
 * Patterns (each mux output, one slot per UI; even slots a, odd slots b):
-*   main: slot 0..3: 0000 (start-up, not judged)
+*   pre:  slot 0..3: 0000 (start-up, not judged)
 *         slot 4..35: 0101 1100 0011 1010 0110 1111 0001 0010 (judged), slot 36: 0
-*   post: slot 0..3: 1111 (start-up, not judged)
+*   main: slot 0..3: 1111 (start-up, not judged)
 *         slot 4..35: 1010 1100 0101 1000 1111 0100 0110 0011 (judged), slot 36: 0
-* In the 32 judged slots of either mux each value stands in a and in b slots after a
+*   post: pre's complement (its sources are pre's, exchanged)
+* In the 32 judged slots of each mux each value stands in a and in b slots after a
 * transition, after the same value, as an isolated bit and as the first bit after a run of
-* three or more; main and post agree in 16 of the 32.
+* three or more; pre and main agree in 16 of the 32.
 *
 * Prints:
-*   vmin_mv        smallest differential output at mid-UI over slots 4..35 of either mux,
+*   vmin_mv        smallest differential output at mid-UI over slots 4..35 of the three muxes,
 *                  signed so that a wrong bit is negative: y x (2 bit - 1), bit the expected value
-*   vmin_main_mv, vmin_post_mv   the same for each mux; vmin_main_slot, vmin_post_slot: where
-*   vmax_mv        largest such value of either mux (the settled level)
+*   vmin_pre_mv, vmin_main_mv, vmin_post_mv   the same for each mux; vmin_pre_slot ...: where
+*   vmax_mv        largest such value of any mux (the settled level)
 *   tck_ps         clock source's crossing to ckm crossing (the input's RC and txmux's local
 *                  buffer)
 *   ckm_skew_ps    the clock spine's balance at the mux clock pins: each side's crossing of
@@ -72,11 +72,9 @@
 *                  less ckm_n's, the mean of the two edges of the period after 5 ns (a
 *                  side's extra capacitance moves it about 0.25 ps a fF at ss_hot); ckm_sk1_ps
 *                  (ckm_p rising) and ckm_sk2_ps (ckm_p falling) are the two edges. Fed
-*                  through cml_dly's resistance, the block's own clock inputs show too: ck_n
-*                  carries 1.5 fF more than ck_p in the extraction (2.7 fF to nb against
-*                  0.5 fF), +0.6 ps at ss_hot (-0.06 ps with the clock resistors shorted)
-*   tcq_main_a_ps, tcq_main_b_ps, tcq_post_a_ps, tcq_post_b_ps   ckm edge to output crossing,
-*                  a slots (ckm rising) and b slots (falling)
+*                  through cml_dly's resistance, the block's own clock inputs show too
+*   tcq_pre_a_ps, tcq_pre_b_ps, tcq_main_a_ps, tcq_main_b_ps, tcq_post_a_ps, tcq_post_b_ps
+*                  ckm edge to output crossing, a slots (ckm rising) and b slots (falling)
 *   i_txmux_ma     txmux's mean supply current over 16 clock periods (1 ns to 9 ns)
 * Mid-UI of slot j: half-way between the output's expected crossings that bound it (the ckm
 * edge that starts the slot plus that mux's clock-to-output delay for it, and the same for the
@@ -105,27 +103,34 @@ Rckn cks_n ck_n 1.19k
 CW_ck_p ck_p 0 5f
 CW_ck_n ck_n 0 5f
 
-* data bits (0/1): main a and b (ma, mb), post a and b (pa, pb)
-Vbma bma 0 pwl(0p 0 1813p 0 1937p 1 2313p 1 2437p 0 3313p 0 3437p 1 4813p 1 4937p 0 5313p 0
+* data bits (0/1): pre a and b (ra, rb), main a and b (ma, mb); post's are pre's complement
+Vbra bra 0 pwl(0p 0 1813p 0 1937p 1 2313p 1 2437p 0 3313p 0 3437p 1 4813p 1 4937p 0 5313p 0
 + 5437p 1 6813p 1 6937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
-Vbmb bmb 0 pwl(0p 0 1063p 0 1187p 1 2563p 1 2687p 0 3563p 0 3687p 1 4063p 1 4187p 0 5063p 0
+Vbrb brb 0 pwl(0p 0 1063p 0 1187p 1 2563p 1 2687p 0 3563p 0 3687p 1 4063p 1 4187p 0 5063p 0
 + 5187p 1 5563p 1 5687p 0 6063p 0 6187p 1 7063p 1 7187p 0 7563p 0 7687p 1 8063p 1 8187p 0)
-Vbpa bpa 0 pwl(0p 1 2313p 1 2437p 0 3813p 0 3937p 1 4313p 1 4437p 0 4813p 0 4937p 1 5813p 1
+Vbma bma 0 pwl(0p 1 2313p 1 2437p 0 3813p 0 3937p 1 4313p 1 4437p 0 4813p 0 4937p 1 5813p 1
 + 5937p 0 7313p 0 7437p 1 7813p 1 7937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
-Vbpb bpb 0 pwl(0p 1 1063p 1 1187p 0 2063p 0 2187p 1 2563p 1 2687p 0 3063p 0 3187p 1 4063p 1
+Vbmb bmb 0 pwl(0p 1 1063p 1 1187p 0 2063p 0 2187p 1 2563p 1 2687p 0 3063p 0 3187p 1 4063p 1
 + 4187p 0 5063p 0 5187p 1 6563p 1 6687p 0 7063p 0 7187p 1 7563p 1 7687p 0 8563p 0 8687p 1)
-* the latches' output: vdd high, vdd-0.4 V low, ramps half-way 125 ps after the clock
-* source's crossing
+* the latches' output: vdd high, vdd-0.4 V low
+Bra_p ras_p 0 v={vdd}-0.4*(1-v(bra))
+Bra_n ras_n 0 v={vdd}-0.4*v(bra)
+Brb_p rbs_p 0 v={vdd}-0.4*(1-v(brb))
+Brb_n rbs_n 0 v={vdd}-0.4*v(brb)
 Bma_p mas_p 0 v={vdd}-0.4*(1-v(bma))
 Bma_n mas_n 0 v={vdd}-0.4*v(bma)
 Bmb_p mbs_p 0 v={vdd}-0.4*(1-v(bmb))
 Bmb_n mbs_n 0 v={vdd}-0.4*v(bmb)
-Bpa_p pas_p 0 v={vdd}-0.4*(1-v(bpa))
-Bpa_n pas_n 0 v={vdd}-0.4*v(bpa)
-Bpb_p pbs_p 0 v={vdd}-0.4*(1-v(bpb))
-Bpb_n pbs_n 0 v={vdd}-0.4*v(bpb)
+Bpa_p pas_p 0 v={vdd}-0.4*v(bra)
+Bpa_n pas_n 0 v={vdd}-0.4*(1-v(bra))
+Bpb_p pbs_p 0 v={vdd}-0.4*v(brb)
+Bpb_n pbs_n 0 v={vdd}-0.4*(1-v(brb))
 * through the latches' output resistance (load resistor with its feedback PMOS, 1.06 kohm at
 * ss_hot)
+Rra_p ras_p ra_p 1.06k
+Rra_n ras_n ra_n 1.06k
+Rrb_p rbs_p rb_p 1.06k
+Rrb_n rbs_n rb_n 1.06k
 Rma_p mas_p ma_p 1.06k
 Rma_n mas_n ma_n 1.06k
 Rmb_p mbs_p mb_p 1.06k
@@ -134,8 +139,12 @@ Rpa_p pas_p pa_p 1.06k
 Rpa_n pas_n pa_n 1.06k
 Rpb_p pbs_p pb_p 1.06k
 Rpb_n pbs_n pb_n 1.06k
-* txfinal's wire on those nets outside txmux (5 fF a side); ma and mb also feed the post
-* latches' d inputs (xlpb, xlpa below)
+* txfinal's wire on those nets outside txmux (5 fF a side); ra, rb, ma and mb also feed the
+* d inputs of the latches after them (xlpb, xlpa, xlqb, xlqa below)
+CW_ra_p ra_p 0 5f
+CW_ra_n ra_n 0 5f
+CW_rb_p rb_p 0 5f
+CW_rb_n rb_n 0 5f
 CW_ma_p ma_p 0 5f
 CW_ma_n ma_n 0 5f
 CW_mb_p mb_p 0 5f
@@ -145,26 +154,38 @@ CW_pa_n pa_n 0 5f
 CW_pb_p pb_p 0 5f
 CW_pb_n pb_n 0 5f
 
-* the device under test: the drawn block
-Xmux ma_p ma_n mb_p mb_n pa_p pa_n pb_p pb_n ck_p ck_n main_p main_n post_p post_n
-+ ckm_p ckm_n nb_tx vddm 0 txmux
+* the device under test: the drawn block, the pre mux's tail on (nbr on nb_tx)
+Xmux ra_p ra_n rb_p rb_n ma_p ma_n mb_p mb_n pa_p pa_n pb_p pb_n ck_p ck_n pre_p pre_n
++ main_p main_n post_p post_n ckm_p ckm_n nb_tx nb_tx vddm 0 txmux
 
-* ckm's load outside the block: txfinal's seven latches (clock pins as txfinal turns them:
-* xlem, xles, xlom, xlos, xloh, xlpa, xlpb) and the run out to them; static inputs, but for
-* xlpa and xlpb, whose d inputs hang on mb and ma as in txfinal
+* ckm's load outside the block: txfinal's nine latches (clock pins as txfinal turns them:
+* xlem, xles, xlom, xlos, xloh, xlpa, xlpb, xlqa, xlqb) and the run out to them; static
+* inputs, but for xlpa, xlpb, xlqa and xlqb, whose d inputs hang on rb, ra, mb and ma as in
+* txfinal
 Vlo lo 0 {vdd-0.4}
 Xlem vdd lo ckm_p ckm_n em_p em_n nb_tx vdd 0 fbmcml_latch
 Xles vdd lo ckm_n ckm_p es_p es_n nb_tx vdd 0 fbmcml_latch
 Xlom vdd lo ckm_p ckm_n om_p om_n nb_tx vdd 0 fbmcml_latch
 Xlos vdd lo ckm_n ckm_p os_p os_n nb_tx vdd 0 fbmcml_latch
 Xloh vdd lo ckm_p ckm_n oh_p oh_n nb_tx vdd 0 fbmcml_latch
-Xlpa mb_p mb_n ckm_n ckm_p lpa_p lpa_n nb_tx vdd 0 fbmcml_latch
-Xlpb ma_p ma_n ckm_p ckm_n lpb_p lpb_n nb_tx vdd 0 fbmcml_latch
-CW_ckm_p ckm_p 0 25f
-CW_ckm_n ckm_n 0 25f
+Xlpa rb_p rb_n ckm_n ckm_p lpa_p lpa_n nb_tx vdd 0 fbmcml_latch
+Xlpb ra_p ra_n ckm_p ckm_n lpb_p lpb_n nb_tx vdd 0 fbmcml_latch
+Xlqa mb_p mb_n ckm_n ckm_p lqa_p lqa_n nb_tx vdd 0 fbmcml_latch
+Xlqb ma_p ma_n ckm_p ckm_n lqb_p lqb_n nb_tx vdd 0 fbmcml_latch
+CW_ckm_p ckm_p 0 30f
+CW_ckm_n ckm_n 0 30f
 
-* load on main: the main predriver's two stages (outstage Xprm1, Xprm2), idle low
+* loads: each mux's predriver's two stages (outstage), idle low
 Vidle idle 0 0
+CW_pre_p pre_p 0 20f
+CW_pre_n pre_n 0 20f
+Xpre1 pre_p pre_n pe1_p pe1_n idle nb_prp vdd 0 predrv units=20
+CW_pe1_p pe1_p 0 5f
+CW_pe1_n pe1_n 0 5f
+Xpre2 pe1_p pe1_n pe_p pe_n idle nb_prp vdd 0 predrv units=40
+* drv_out's pre pair gates (60 um x 0.15 um a side, about 0.1 pF est.) and 50 fF wire
+CL_pe_p pe_p 0 150f
+CL_pe_n pe_n 0 150f
 CW_main_p main_p 0 20f
 CW_main_n main_n 0 20f
 Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd 0 predrv units=40
@@ -174,8 +195,6 @@ Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd 0 predrv units=140
 * drv_out's main pair gates (160 um x 0.15 um a side, about 0.25 pF est.) and 50 fF wire
 CL_pm_p pm_p 0 300f
 CL_pm_n pm_n 0 300f
-
-* load on post: the post predriver's two stages (outstage Xprp1, Xprp2)
 CW_post_p post_p 0 20f
 CW_post_n post_n 0 20f
 Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd 0 predrv units=20
@@ -190,13 +209,14 @@ CL_pp_n pp_n 0 150f
 set num_threads=1
 tran 1p 9.4n 0 5p
 * a 1 ps grid, so that each sample below is an index (meas would print every one)
-linearize v(main_p) v(main_n) v(post_p) v(post_n) v(ckm_p) v(ckm_n) v(bma) v(bmb) v(bpa) v(bpb) vddm#branch
+linearize v(pre_p) v(pre_n) v(main_p) v(main_n) v(post_p) v(post_n) v(ckm_p) v(ckm_n) v(bra) v(brb) v(bma) v(bmb) vddm#branch
 * txmux's supply current over 16 clock periods
 meas tran iavg avg vddm#branch from=1n to=9n
 let i_txmux_ma = -iavg*1e3
 print i_txmux_ma
-let ym = v(main_p) - v(main_n)
-let yp = v(post_p) - v(post_n)
+let y0 = v(pre_p) - v(pre_n)
+let y1 = v(main_p) - v(main_n)
+let y2 = v(post_p) - v(post_n)
 let ckd = v(ckm_p) - v(ckm_n)
 * ckm's first rising and falling crossings after the ideal clock's rise at 500 ps
 meas tran tr1 when ckd=0 rise=1 td=0.5n
@@ -217,78 +237,109 @@ let ckm_sk1_ps = (tpr - tnf)*1e12
 let ckm_sk2_ps = (tpf - tnr)*1e12
 let ckm_skew_ps = (ckm_sk1_ps + ckm_sk2_ps)/2
 print ckm_skew_ps ckm_sk1_ps ckm_sk2_ps
-* clock-to-output delays, from the first transitions of each mux: slot 5 (b; main 0 -> 1,
-* post 1 -> 0) starts at the ckm fall tf1 + 500 ps, slot 6 (a; main 1 -> 0, post 0 -> 1) at
-* the ckm rise tr1 + 1 ns
+* clock-to-output delays, from the first transitions of each mux: slot 5 (b; pre 0 -> 1,
+* main and post 1 -> 0) starts at the ckm fall tf1 + 500 ps, slot 6 (a; pre 1 -> 0, main and
+* post 0 -> 1) at the ckm rise tr1 + 1 ns
 let t5 = tf1 + 500p
 let t6 = tr1 + 1n
 let w5 = t5 - 20p
 let w6 = t6 - 20p
-meas tran tmb when ym=0 cross=1 td=$&w5
-meas tran tma when ym=0 cross=1 td=$&w6
-meas tran tpb when yp=0 cross=1 td=$&w5
-meas tran tpa when yp=0 cross=1 td=$&w6
-let tcq_ma = tma - t6
-let tcq_mb = tmb - t5
-let tcq_pa = tpa - t6
-let tcq_pb = tpb - t5
-let tcq_main_a_ps = tcq_ma*1e12
-let tcq_main_b_ps = tcq_mb*1e12
-let tcq_post_a_ps = tcq_pa*1e12
-let tcq_post_b_ps = tcq_pb*1e12
-print tcq_main_a_ps tcq_main_b_ps tcq_post_a_ps tcq_post_b_ps
+meas tran tb0 when y0=0 cross=1 td=$&w5
+meas tran ta0 when y0=0 cross=1 td=$&w6
+meas tran tb1 when y1=0 cross=1 td=$&w5
+meas tran ta1 when y1=0 cross=1 td=$&w6
+meas tran tb2 when y2=0 cross=1 td=$&w5
+meas tran ta2 when y2=0 cross=1 td=$&w6
+* tcqa[k], tcqb[k]: mux k = 0 pre, 1 main, 2 post
+let tcqa = vector(3)
+let tcqb = vector(3)
+let tcqa[0] = ta0 - t6
+let tcqb[0] = tb0 - t5
+let tcqa[1] = ta1 - t6
+let tcqb[1] = tb1 - t5
+let tcqa[2] = ta2 - t6
+let tcqb[2] = tb2 - t5
+let tcq_pre_a_ps = tcqa[0]*1e12
+let tcq_pre_b_ps = tcqb[0]*1e12
+let tcq_main_a_ps = tcqa[1]*1e12
+let tcq_main_b_ps = tcqb[1]*1e12
+let tcq_post_a_ps = tcqa[2]*1e12
+let tcq_post_b_ps = tcqb[2]*1e12
+print tcq_pre_a_ps tcq_pre_b_ps tcq_main_a_ps tcq_main_b_ps tcq_post_a_ps tcq_post_b_ps
 * slots 4..35: slot 2m starts at tr1 + 500p (m - 1), slot 2m+1 at tf1 + 500p (m - 1)
-let vmin_m = 10
-let vmin_p = 10
+let vmn = vector(3)
+let vmn[0] = 10
+let vmn[1] = 10
+let vmn[2] = 10
+let vsl = vector(3)
+let vsl[0] = -1
+let vsl[1] = -1
+let vsl[2] = -1
 let vmax = -10
-let vmin_main_slot = -1
-let vmin_post_slot = -1
 let j = 4
 while j < 36
   let m = floor(j/2)
   let odd = j - 2*m
   if odd
     let ts = tf1 + 500p*(m - 1)
-    let tmm = (ts + tcq_mb + tr1 + 500p*m + tcq_ma)/2
-    let tmp = (ts + tcq_pb + tr1 + 500p*m + tcq_pa)/2
+    let tn = tr1 + 500p*m
     let ib = floor(ts/1p + 0.5)
-    let bitm = v(bmb)[ib]
-    let bitp = v(bpb)[ib]
+    let bits = vector(3)
+    let bits[0] = v(brb)[ib]
+    let bits[1] = v(bmb)[ib]
+    let bits[2] = 1 - v(brb)[ib]
   else
     let ts = tr1 + 500p*(m - 1)
-    let tmm = (ts + tcq_ma + tf1 + 500p*(m - 1) + tcq_mb)/2
-    let tmp = (ts + tcq_pa + tf1 + 500p*(m - 1) + tcq_pb)/2
+    let tn = tf1 + 500p*(m - 1)
     let ib = floor(ts/1p + 0.5)
-    let bitm = v(bma)[ib]
-    let bitp = v(bpa)[ib]
+    let bits = vector(3)
+    let bits[0] = v(bra)[ib]
+    let bits[1] = v(bma)[ib]
+    let bits[2] = 1 - v(bra)[ib]
   end
-  let im = floor(tmm/1p + 0.5)
-  let svm = ym[im]*(2*bitm - 1)
-  let ip = floor(tmp/1p + 0.5)
-  let svp = yp[ip]*(2*bitp - 1)
-  if svm < vmin_m
-    let vmin_m = svm
-    let vmin_main_slot = j
-  end
-  if svp < vmin_p
-    let vmin_p = svp
-    let vmin_post_slot = j
-  end
-  if svm > vmax
-    let vmax = svm
-  end
-  if svp > vmax
-    let vmax = svp
+  let k = 0
+  while k < 3
+    if odd
+      let tm = (ts + tcqb[k] + tn + tcqa[k])/2
+    else
+      let tm = (ts + tcqa[k] + tn + tcqb[k])/2
+    end
+    let im = floor(tm/1p + 0.5)
+    if k = 0
+      let ys = y0[im]
+    end
+    if k = 1
+      let ys = y1[im]
+    end
+    if k = 2
+      let ys = y2[im]
+    end
+    let sv = ys*(2*bits[k] - 1)
+    if sv < vmn[k]
+      let vmn[k] = sv
+      let vsl[k] = j
+    end
+    if sv > vmax
+      let vmax = sv
+    end
+    let k = k + 1
   end
   let j = j + 1
 end
-let vmin_main_mv = vmin_m*1e3
-let vmin_post_mv = vmin_p*1e3
-let vmin_mv = vmin_main_mv
-if vmin_post_mv < vmin_main_mv
+let vmin_pre_mv = vmn[0]*1e3
+let vmin_main_mv = vmn[1]*1e3
+let vmin_post_mv = vmn[2]*1e3
+let vmin_pre_slot = vsl[0]
+let vmin_main_slot = vsl[1]
+let vmin_post_slot = vsl[2]
+let vmin_mv = vmin_pre_mv
+if vmin_main_mv < vmin_mv
+  let vmin_mv = vmin_main_mv
+end
+if vmin_post_mv < vmin_mv
   let vmin_mv = vmin_post_mv
 end
 let vmax_mv = vmax*1e3
-print vmin_mv vmin_main_mv vmin_post_mv vmax_mv vmin_main_slot vmin_post_slot
+print vmin_mv vmin_pre_mv vmin_main_mv vmin_post_mv vmax_mv vmin_pre_slot vmin_main_slot vmin_post_slot
 .endc
 .end

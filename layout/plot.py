@@ -16,7 +16,7 @@ OUT = ROOT / "docs" / "txmux_layout.png"
 
 
 def main():
-    gds, out, size = GDS, OUT, (1600, 820)
+    gds, out, size = GDS, OUT, (1600, 1080)
     if len(sys.argv) == 5:
         gds, out, size = Path(sys.argv[1]).resolve(), Path(sys.argv[2]).resolve(), (int(sys.argv[3]), int(sys.argv[4]))
     elif len(sys.argv) != 1:

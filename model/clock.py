@@ -3,8 +3,8 @@
 The clock path is the lane's: the bench clock (2 GHz, 50 ohm a side, each side between
 vdd - 0.55 V and vdd - 0.05 V, 30 ps edges, as benches/lane.py makes it) into ckbuf_dcc (its
 first cml_buf, idac_dcc at the code, the limiting second cml_buf), the clock spine (50 fF a
-side) loaded by ck_swap and fbdiv2 and by txfinal, whose local cml_buf drives the clock pins of
-its seven fbMCML latches and two muxes (ckm, 50 fF of spine a side). ev and od are held still
+side) loaded by ck_swap and fbdiv2 and by txfinal, whose local ckm_buf drives the clock pins of
+its nine fbMCML latches and three muxes (ckm, 50 fF of spine a side). ev and od are held still
 (the pins' load is that of the cells at rest). The duty D is the share of the period for which
 ckm_p is above ckm_n, from the zero crossings of the differential over the last N_PERIODS.
 
@@ -36,7 +36,7 @@ def clock_path(vdd, sel="0"):
     from 100 uA through 1 Mohm, the bench clock (duty set by .param th, the high time) through
     50 ohm a side, ckbuf_dcc at the code on nets c0..c6, ck_swap with its select on net sel
     (held at `sel` unless None: then the deck drives it), fbdiv2 (started from one state),
-    txfinal with ev and od held, and caimux_lane's wire loads on these nets."""
+    txfinal with ev and od held and pre_on low, and caimux_lane's wire loads on these nets."""
     hi, lo, tr = vdd - 0.05, vdd - 0.55, 30e-12
     L = [f"Vdd vdd 0 {vdd}",
          "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
@@ -49,10 +49,15 @@ def clock_path(vdd, sel="0"):
     L += ["Xsw ck_p ck_n sel ckd_p ckd_n nb_div vdd 0 ck_swap",
           "Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd 0 fbdiv2",
           f"Vev ev 0 {vdd}", "Vod od 0 0",
-          "Xtx ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb_tx vdd 0 txfinal",
+          # pre_on low: the logic's state while it trains DCC (pre resets to 0; PRESET loads
+          # it after DCC)
+          "Vpre_on pre_on 0 0",
+          "Xtx ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb_tx "
+          "vdd 0 txfinal",
           # caimux_lane's wire loads on these nets
           "CW_ck_p ck_p 0 50f", "CW_ck_n ck_n 0 50f", "CW_ckd_p ckd_p 0 20f",
           "CW_ckd_n ckd_n 0 20f", "CW_c1g_p c1g_p 0 20f", "CW_c1g_n c1g_n 0 20f",
+          "CW_pre_p pre_p 0 20f", "CW_pre_n pre_n 0 20f",
           "CW_main_p main_p 0 20f", "CW_main_n main_n 0 20f", "CW_post_p post_p 0 20f",
           "CW_post_n post_n 0 20f",
           # ngspice has no noise: fbdiv2's ring would sit at its symmetric operating point, so

@@ -33,6 +33,12 @@ def test_check_deck_puts_dcc_rc_on_ckm():
     assert len(div) == 1 and "v(xdiv.m_p)=1.8" in div[0] and "xdiv.q_p" not in div[0]
     # one code at one duty: a single transient
     assert tail.count("tran ") == 1 and "ckm_d45_c23.txt" in tail
+    # txfinal by its port list, pre_on tied low: the logic's state while it trains DCC (pre
+    # resets to 0; PRESET loads it after DCC)
+    tx = [ln for ln in head.splitlines() if ln.split()[:1] == ["Xtx"]]
+    assert tx == ["Xtx ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on "
+                  "nb_tx vdd 0 txfinal"]
+    assert "Vpre_on pre_on 0 0" in head.splitlines()
 
 
 def test_dcc_without_an_input_duty_fails():

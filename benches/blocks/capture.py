@@ -5,9 +5,10 @@ Architecture, section "Data path and its timing" (capture phase); design review 
 One ngspice deck a corner and edge_sel: the bench clock (2 GHz, 50 ohm a side, duty --duty),
 bias_mirror from 100 uA through 1 Mohm (as the lane), ckbuf_dcc at a fixed dcc_code, ck_swap
 with edge_sel, fbdiv2, cml2cmos, tree16to2 with a PRBS7 word from the lane's XSPICE source
-clocked by the lane's own clk250 (benches/lanebench/prbs.py), and txfinal. No output stage and
-no channel: main and post see the 20 fF wire of the lane's nets. The blocks and their wire
-loads are instantiated as lane/caimux_lane.sp does.
+clocked by the lane's own clk250 (benches/lanebench/prbs.py), and txfinal with pre_on low (the
+logic's state while it trains DCC). No output stage and no channel: pre, main and post see the
+20 fF wire of the lane's nets. The blocks and their wire loads are instantiated as
+lane/caimux_lane.sp does.
 
 fbdiv2 gets its start from .ic on the nets that exist at this level (c1g_p, c1g_n are its q
 ports; xdiv.m_p, xdiv.m_n its inner nets); ngspice has no noise. The log is read: a dropped
@@ -57,7 +58,7 @@ import prbs  # noqa: E402
 CROSSED = hdr.CROSSED
 CORNERS = hdr.ALL
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",
-          "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "cml_dly", "txmux"]
+          "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "cml_dly", "ckm_buf", "txmux"]
 LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2"]
 PER = 500e-12
 
@@ -98,11 +99,15 @@ def deck(corner, edge_sel, duty, dcc_code, tstop, txfinal, extra_leaves, tmax, x
           "Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd 0 fbdiv2",
           "Xc2c c1g_p c1g_n ck1g ck1gb nb_c2c vdd 0 cml2cmos",
           f"Xtree {d} ck1g ck1gb ev od clk250 clk125 vdd 0 tree16to2",
-          "Xtx ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb_tx vdd 0 txfinal",
+          # pre_on low, the logic's state while it trains DCC (pre resets to 0)
+          "Vpre_on pre_on 0 0",
+          "Xtx ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb_tx vdd 0 "
+          "txfinal",
           # the lane's wire loads on these nets (lane/caimux_lane.sp)
           "CW_ck_p ck_p 0 50f", "CW_ck_n ck_n 0 50f", "CW_ckd_p ckd_p 0 20f",
           "CW_ckd_n ckd_n 0 20f", "CW_c1g_p c1g_p 0 20f", "CW_c1g_n c1g_n 0 20f",
           "CW_ck1g ck1g 0 20f", "CW_ck1gb ck1gb 0 20f", "CW_ev ev 0 20f", "CW_od od 0 20f",
+          "CW_pre_p pre_p 0 20f", "CW_pre_n pre_n 0 20f",
           "CW_main_p main_p 0 20f", "CW_main_n main_n 0 20f",
           "CW_post_p post_p 0 20f", "CW_post_n post_n 0 20f",
           # fbdiv2's start: its q ports are this level's c1g nets; m is inside it. l1 would
@@ -164,7 +169,7 @@ def delays(t, c, vdd, t_start):
     stage_c2c       c1g -> ck1g (cml2cmos out)
     stage_mux       ck1g -> ev/od (the 4:2 cell's clock to output), transitions only
     stage_c2cml     ev/od -> evc/odc (cmos2cml in txfinal)
-    stage_ckm       ck -> ckm (txfinal's clock path: any delay cell and cml_buf)
+    stage_ckm       ck -> ckm (txfinal's clock path: any delay cell and ckm_buf)
     path_data       the sum ck -> ckd -> c1g -> ck1g -> ev/od -> evc/odc (unwrapped)
     """
     m = t > t_start

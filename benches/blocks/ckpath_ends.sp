@@ -4,7 +4,8 @@
 * bias_mirror from 100 uA through 1 Mohm, ckbuf_dcc at dcc_code, ck_swap with its select tied
 * high, fbdiv2, cml2cmos, tree16to2 (its cmos_div2 chain makes clk250 and clk125, the logic's
 * clocks; the word d0..d15 held at 0x5555, so ev and od rest), txfinal (cml_dly into txmux's
-* cml_buf: ckm, the mux clock pins) and dcc_rc at ckm, with the lane's wire loads.
+* ckm_buf: ckm, the mux clock pins; pre_on low, as while the logic trains DCC) and dcc_rc at
+* ckm, with the lane's wire loads.
 * fbdiv2 starts from .ic on this level's nets (c1g_p/c1g_n are its q ports, xdiv.m_p/m_n its
 * inner nets; never a subcircuit's port); the CMOS dividers start from the operating point.
 * The log must show no dropped initial condition (grep -i warning run.log).
@@ -33,6 +34,7 @@
 .include ROOT/lane/tree16to2.sp
 .include ROOT/lane/cmos2cml.sp
 .include ROOT/lane/cml_dly.sp
+.include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/txmux.sp
 .include ROOT/lane/txfinal.sp
 .include ROOT/lane/dcc_rc.sp
@@ -71,9 +73,11 @@ Xdiv ckd_p ckd_n c1g_p c1g_n nb_div vdd 0 fbdiv2
 Xc2c c1g_p c1g_n ck1g ck1gb nb_c2c vdd 0 cml2cmos
 Xtree dh dl dh dl dh dl dh dl dh dl dh dl dh dl dh dl ck1g ck1gb ev od clk250 clk125 vdd 0
 + tree16to2
-Xtx ev od ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb_tx vdd 0 txfinal
+* pre_on low: pre resets to 0 and PRESET loads it after DCC
+Vpre_on pre_on 0 0
+Xtx ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb_tx vdd 0 txfinal
 Xdrc ckm_p ckm_n fdc_p fdc_n vdd 0 dcc_rc
-* caimux_lane's wire loads on these nets (main/post: 20 fF each, their outstage left out)
+* caimux_lane's wire loads on these nets (pre/main/post: 20 fF each, their outstage left out)
 CW_ck_p ck_p 0 50f
 CW_ck_n ck_n 0 50f
 CW_ckd_p ckd_p 0 20f
@@ -86,6 +90,8 @@ CW_ev ev 0 20f
 CW_od od 0 20f
 CW_ckm_p ckm_p 0 5f
 CW_ckm_n ckm_n 0 5f
+CW_pre_p pre_p 0 20f
+CW_pre_n pre_n 0 20f
 CW_main_p main_p 0 20f
 CW_main_n main_n 0 20f
 CW_post_p post_p 0 20f

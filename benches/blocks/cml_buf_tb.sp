@@ -1,14 +1,19 @@
-* cml_buf bench: 2 GHz bench clock (1.25-1.75 V per side) into cml_buf, loaded by the
-* clock pins of 7 fbmcml_latch + 2 fbmcml_mux2 (as in txfinal) and 50 fF spine per side;
-* a second cml_buf stage takes the clock level as its input, from its own copy of the DUT, so
-* that its W=40 pair does not load the measured node (txfinal's ckm carries no such pair).
+* clock buffer bench: 2 GHz bench clock (1.25-1.75 V per side) into ckm_buf, txfinal's local
+* clock buffer, loaded by the clock pins of 9 fbmcml_latch + 3 fbmcml_mux2 (as in txfinal) and
+* the spine: the drawn txmux's own ckm wiring as its extraction has it (40 fF a side to vss and
+* the buffer's quiet nodes, 16 fF from ckm_p to ckm_n) and txfinal's 30 fF a side out to the
+* latches; a second stage, cml_buf as ckbuf_dcc's stage 2, takes
+* the clock level as its input from a cml_buf copy of ckbuf_dcc's first stage, so that its pair
+* does not load the measured node (txfinal's ckm carries no such pair).
 * Prints: current, output levels, 20-80 % edges (differential), delay, duty; tail_margin_mv:
-* the minimum over 2-4 ns (both phases) of the DUT tail's drain voltage less its device's Vdsat
-* (BSIM4 vdsat), tail_vmin_mv its node's minimum, and the same for the second stage xb2, whose
+* the minimum over 2-4 ns (both phases) of the DUT driver tail's drain voltage less its device's
+* Vdsat (BSIM4 vdsat), tail_vmin_mv its node's minimum, the same for the DUT's gain stage
+* (tail_margin_gain_mv, tail_vmin_gain_mv) and for the second stage xb2, whose
 * input is at the clock level (as ckbuf_dcc's stage 2): tail_margin_cklevel_mv,
 * tail_vmin_cklevel_mv. The deck exits 1 when a vdsat vector is not there.
 .include header.spice
 .include ROOT/lane/cml_buf.sp
+.include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbmcml_mux2.sp
 .option num_threads=1
@@ -20,9 +25,10 @@ xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 * DUT on its own supply (vdd2) so its current reads alone
-xdut ckin_p ckin_n ck_p ck_n nb vdd2 vss cml_buf
-cspp ck_p 0 50f
-cspn ck_n 0 50f
+xdut ckin_p ckin_n ck_p ck_n nb vdd2 vss ckm_buf
+cspp ck_p 0 70f
+cspn ck_n 0 70f
+cspm ck_p ck_n 16f
 * data inputs of the loads held at CML data level
 vdh dh 0 {vdd}
 vdl dl 0 {vdd-0.4}
@@ -33,10 +39,14 @@ xl4 dh dl ck_n ck_p q4p q4n nb vdd vss fbmcml_latch
 xl5 dh dl ck_n ck_p q5p q5n nb vdd vss fbmcml_latch
 xl6 dh dl ck_p ck_n q6p q6n nb vdd vss fbmcml_latch
 xl7 dh dl ck_n ck_p q7p q7n nb vdd vss fbmcml_latch
+xl8 dh dl ck_n ck_p q8p q8n nb vdd vss fbmcml_latch
+xl9 dh dl ck_p ck_n q9p q9n nb vdd vss fbmcml_latch
 xm1 dh dl dl dh ck_p ck_n y1p y1n nb vdd vss fbmcml_mux2
 xm2 dh dl dl dh ck_p ck_n y2p y2n nb vdd vss fbmcml_mux2
-* second stage: clock level in, from a copy of the DUT with the spine's 50 fF (the measured
-* node ck_p/ck_n carries txfinal's load alone), its own output with a cell's pins (60 fF)
+xm3 dh dl dl dh ck_p ck_n y3p y3n nb vdd vss fbmcml_mux2
+* second stage: clock level in, from cml_buf as ckbuf_dcc's first stage with 50 fF of spine
+* (the measured node ck_p/ck_n carries txfinal's load alone), its own output with a cell's
+* pins (60 fF)
 xdut2 ckin_p ckin_n k_p k_n nb vdd vss cml_buf
 ckp k_p 0 50f
 ckn k_n 0 50f
@@ -48,7 +58,7 @@ set num_threads=1
 op
 let ibuf = -i(vdd2)
 print ibuf
-save all @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xb2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
+save all @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xgt.msky130_fd_pr__nfet_01v8[vdsat] @m.xb2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5p 4n
 let ckd = v(ck_p)-v(ck_n)
 let c2d = v(c2_p)-v(c2_n)
@@ -89,6 +99,26 @@ end
 let tail_margin_mv = hm_min*1e3
 let tail_vmin_mv = hm_vt*1e3
 print tail_margin_mv tail_vmin_mv
+unlet hm_min hm_vt
+let hm_vdsat = @m.xdut.xgt.msky130_fd_pr__nfet_01v8[vdsat]
+let hm_len = 0
+let hm_len = length(hm_vdsat)
+if hm_len < length(time)
+  echo "tail headroom: no vdsat vector for xdut.xgt"
+  quit 1
+end
+let hm = v(xdut.g) - hm_vdsat
+meas tran hm_min min hm from=2n to=4n
+meas tran hm_vt min v(xdut.g) from=2n to=4n
+let hm_ok = 0
+let hm_ok = length(hm_min) + length(hm_vt)
+if hm_ok < 2
+  echo "tail headroom: measure failed for xdut.xgt"
+  quit 1
+end
+let tail_margin_gain_mv = hm_min*1e3
+let tail_vmin_gain_mv = hm_vt*1e3
+print tail_margin_gain_mv tail_vmin_gain_mv
 unlet hm_min hm_vt
 let hm_vdsat = @m.xb2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let hm_len = 0

@@ -1,9 +1,10 @@
 * cml_dly bench: an ideal 2 GHz clock at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V
-* low a side, 40 ps ramps) drives (a) txfinal's clock path as it was, cml_buf alone (xa), and
-* (b) cml_dly then cml_buf (xd, xb), as txfinal now has it. Each cml_buf carries txfinal's
-* clock load: the clock pins of 7 fbmcml_latch and 2 fbmcml_mux2 (fixed data) and the 50 fF
-* spine. cml_dly's output carries 5 fF of wire a side.
-* Prints: d_ref (ck -> ckm, cml_buf alone), d_new (ck -> ckm through cml_dly), d_add (the
+* low a side, 40 ps ramps) drives (a) txfinal's local clock buffer alone, ckm_buf (xa), and
+* (b) cml_dly then ckm_buf (xd, xb), as txfinal has it. Each ckm_buf carries txfinal's clock
+* load: the clock pins of 9 fbmcml_latch and 3 fbmcml_mux2 (fixed data) and the spine as
+* cml_buf_tb has it (70 fF a side, 16 fF between the sides). cml_dly's output carries 5 fF of
+* wire a side.
+* Prints: d_ref (ck -> ckm, ckm_buf alone), d_new (ck -> ckm through cml_dly), d_add (the
 * added delay, falling ckm edge: the capture edge), d_addr (rising), d_st1 and d_st2 (each
 * stage of cml_dly), the swing a side of m (stage 1), y (stage 2), ckm with and without
 * cml_dly, and cml_dly's supply current; tail_margin_st1_mv, tail_margin_st2_mv: the minimum over
@@ -12,7 +13,7 @@
 * not there.
 * Run: benches/blocks/run.sh benches/blocks/cml_dly_tb.sp CORNER
 .include header.spice
-.include ROOT/lane/cml_buf.sp
+.include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbmcml_mux2.sp
 .include ROOT/lane/cml_dly.sp
@@ -25,8 +26,8 @@ vckp ck_p 0 pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
 vckn ck_n 0 pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
 vdp dp 0 {vdd}
 vdn dn 0 {vdd-0.4}
-* (a) cml_buf alone and its load
-xa ck_p ck_n ka_p ka_n nb vdd 0 cml_buf
+* (a) ckm_buf alone and its load
+xa ck_p ck_n ka_p ka_n nb vdd 0 ckm_buf
 .subckt ckload k_p k_n dp dn nb vdd
 xl1 dp dn k_p k_n q1p q1n nb vdd 0 fbmcml_latch
 xl2 dp dn k_n k_p q2p q2n nb vdd 0 fbmcml_latch
@@ -35,17 +36,21 @@ xl4 dp dn k_n k_p q4p q4n nb vdd 0 fbmcml_latch
 xl5 dp dn k_p k_n q5p q5n nb vdd 0 fbmcml_latch
 xl6 dp dn k_n k_p q6p q6n nb vdd 0 fbmcml_latch
 xl7 dp dn k_p k_n q7p q7n nb vdd 0 fbmcml_latch
+xl8 dp dn k_n k_p q8p q8n nb vdd 0 fbmcml_latch
+xl9 dp dn k_p k_n q9p q9n nb vdd 0 fbmcml_latch
 xm1 dp dn dn dp k_p k_n y1p y1n nb vdd 0 fbmcml_mux2
 xm2 dp dn dn dp k_p k_n y2p y2n nb vdd 0 fbmcml_mux2
-cs1 k_p 0 50f
-cs2 k_n 0 50f
+xm3 dp dn dn dp k_p k_n y3p y3n nb vdd 0 fbmcml_mux2
+cs1 k_p 0 70f
+cs2 k_n 0 70f
+cs3 k_p k_n 16f
 .ends ckload
 xla ka_p ka_n dp dn nb vdd ckload
-* (b) cml_dly, then cml_buf and the same load
+* (b) cml_dly, then ckm_buf and the same load
 xd ck_p ck_n y_p y_n nb vddd 0 cml_dly
 cwy1 y_p 0 5f
 cwy2 y_n 0 5f
-xb y_p y_n kb_p kb_n nb vdd 0 cml_buf
+xb y_p y_n kb_p kb_n nb vdd 0 ckm_buf
 xlb kb_p kb_n dp dn nb vdd ckload
 .control
 set num_threads=1

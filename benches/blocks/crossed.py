@@ -63,11 +63,11 @@ OUTDECKS = {"deemph": (OUTSTAGE, ['command = "python3 benches/outstage/atcode.py
                                   'as_printed = ["first_db"]']),
             "idle": (OUTSTAGE, ['command = "python3 benches/outstage/atcode.py idle"',
                                 'as_printed = ["diff_mv", "cm_shift_mv"]']),
-            # txmux from its schematic here, with cml_buf and fbmcml_mux2 in its cell (as
-            # signoff/txmux.toml gives them): listed as cells of their own as well, cml_buf was
-            # defined twice and ngspice warned at every sample
-            "muxmm": (["bias_mirror", "ck_swap", "cml_dly", "fbmcml_latch", "predrv", "txmux"],
-                      [])}
+            # txmux from its schematic here, with ckm_buf and fbmcml_mux2 in its cell (as
+            # signoff/txmux.toml gives them): a leaf listed as a cell of its own as well would
+            # be defined twice (ngspice warned at every sample); cml_buf is the bench's own
+            "muxmm": (["bias_mirror", "cml_buf", "ck_swap", "cml_dly", "fbmcml_latch", "predrv",
+                       "txmux"], [])}
 SCRIPTS = ["divstart", "capture", "muxmm_mm"]
 # "name = number", and a measure's "name = number at= ..." or "... targ= ... trig= ..."
 NUM = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)(\s|$)", re.I)
@@ -149,7 +149,7 @@ def scratch_config():
     for c in sorted({c for v in OUTDECKS.values() for c in v[0]}):
         if c == "txmux":
             L += ["[[cell]]", 'name = "txmux"', 'schematic = ["lane/txmux.sp", '
-                  '"lane/cml_buf.sp", "lane/fbmcml_mux2.sp"]']
+                  '"lane/ckm_buf.sp", "lane/fbmcml_mux2.sp"]']
         else:
             L += ["[[cell]]", f'name = "{c}"', f'schematic = "lane/{c}.sp"']
     for b, (cells, keys) in OUTDECKS.items():
@@ -360,7 +360,7 @@ BLOCKS = [
   ("2-unit tails, worst error %, 1 Mohm source", g("tail2_worst_err_pct_1m"), "within +-5 (arch)", ABSLE(5), "budget"),
   ("2-unit tails, worst error %, 100 Mohm source", g("tail2_worst_err_pct_100m"), "within +-5 (arch)", ABSLE(5), "budget"),
   ("supply current, mA, 1 Mohm source", g("i_vdd_ma_1m"), "-", None, "info")]),
- ("cml_buf", "cml_buf_tb", [
+ ("ckm_buf", "cml_buf_tb", [
   ("current, mA", g("ibuf", 1e3), "-", None, "info"),
   ("ck swing a side, V", both(lambda a, b: a - b, "ymax", "ymin"), ">= 0.35 (fbmcml_latch: its clock pair switches fully at 0.35 V a side)", GE(0.35), "work"),
   ("20-80 % rise, ps", g("t_rise", 1e12), "<= 35 (arch)", LE(35), "budget"),
@@ -434,7 +434,7 @@ BLOCKS = [
  ("cml_dly", "cml_dly_tb", [
   ("added delay (falling ckm), ps", g("d_add"), "- (follows the data path; row: capture margin below)", None, "info"),
   ("rise less fall added delay, ps", both(lambda a, b: b - a, "d_add", "d_addr"), "within +-2 (no duty change, block comment)", ABSLE(2), "budget"),
-  ("ckm swing a side with cml_dly less without, mV", both(lambda a, b: a - b, "sw_ckm_mv", "sw_ckm_ref_mv"), ">= 0 (at or above cml_buf's alone, block comment)", GE(0), "budget"),
+  ("ckm swing a side with cml_dly less without, mV", both(lambda a, b: a - b, "sw_ckm_mv", "sw_ckm_ref_mv"), ">= 0 (at or above ckm_buf's alone, block comment)", GE(0), "budget"),
   ("current, mA", g("i_dly_ma"), "1 (block comment)", None, "info")]),
  ("strongarm", "strongarm_tb", [
   ("wrong decisions, vdd-0.6 V", g("wrong_lo"), "0 of 8 at +-0.5 mV", LE(0), "work"),
@@ -462,10 +462,10 @@ BLOCKS = [
   ("pad capacitance at 1.4 V, fF", g("cpad_ff_1v4"), "200 (arch, design value; row return_loss judges it)", None, "info"),
   ("at 0 V, fF", g("c_dv0"), "-", None, "info"),
   ("at 1.8 V, fF", g("c_dv18"), "-", None, "info")]),
- ("final mux over mismatch, nominal sample (muxmm)", "muxmm", [
+ ("final muxes over mismatch, nominal sample (muxmm, the worst of pre, main, post)", "muxmm", [
   ("least mid-UI differential, mV", g("vmin_mv"), ">= 250 over 50 mismatch samples (row mux_vmin); nominal here", GE(250), "budget"),
   ("largest, mV", g("vmax_mv"), "-", None, "info")]),
- ("final mux over 50 mismatch samples (muxmm, row mux_vmin)", "muxmm_mm", [
+ ("final muxes over 50 mismatch samples (muxmm, row mux_vmin)", "muxmm_mm", [
   ("samples read", g("samples"), "50", WITHIN(50, 50), "work"),
   ("least vmin over the samples, mV", g("vmin_least_mv"), ">= 250 (row mux_vmin, every sample)", GE(250), "budget"),
   ("samples under 250 mV", g("under_250"), "0", LE(0), "budget"),
@@ -609,9 +609,10 @@ NOTES = [
     "- ck_swap_tb and fbdiv2_tb start fbdiv2 from one state (.ic; the ring is symmetric and "
     "ngspice has no noise); ck_swap_tb reads q's phase from 10.5 ns of a 12.6 ns run. divstart "
     "(both states from .ic, the lane's path) is the start's own bench.",
-    "- cml_buf_tb's second stage (xb2) takes a copy of the DUT's output as its input, so the "
-    "measured node carries only what txfinal's ckm carries (its load stand-in), not its own input "
-    "pair (docs/failures.md).",
+    "- cml_buf_tb's DUT is ckm_buf; its second stage (xb2, cml_buf as ckbuf_dcc's stage 2) takes "
+    "the output of a cml_buf copy of ckbuf_dcc's first stage as its input, so the measured node "
+    "carries only what txfinal's ckm carries (its load stand-in), not another input pair "
+    "(docs/failures.md).",
     "- fbmcml_latch_tb prints no setup or hold time: the architecture's "
     "hold >= 60 ps is read at the lane level as the capture bench's hold.",
 ]

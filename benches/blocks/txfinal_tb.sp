@@ -1,36 +1,62 @@
-* txfinal bench: bench clock 2 GHz (1.25-1.75 V per side) into ck_p/ck_n; ev, od ideal CML
-* (data level) at 2 Gb/s each, changing together mid-way between capture edges (the capture
-* is the ck fall at k*500p+250p; ev/od change at k*500p, plus 18 ps for cml_buf's delay, plus
-* tsh; the pattern starts 500 ps late so that tsh may be negative). main and post into a predriver input (30 fF) plus 20 fF wire per side.
-* Checks main = ev0,od0,ev1,od1,... and post = main one UI later, sampled at each UI centre.
-* Prints: current, errors, eye-centre minimum (differential), post-to-main delay skew,
-* and the setup and hold margins: how far the ev/od transitions may move later (setup) or
-* earlier (hold) from their nominal place before any bit is wrong (10 ps steps near the
-* edge; the nominal place is 250 ps from each capture edge).
+* txfinal bench: the three-tap retimer's function, eye and clock-to-output delays.
+* Clock: bench clock 2 GHz (1.25-1.75 V per side, 25 ps ramps) into ck_p/ck_n. ev and od are
+* CMOS, as tree16to2 drives them: two taps of a 5-bit LFSR (x^5 + x^3 + 1, period 31) clocked
+* by ckm's falling edge, the capture edge, each changing 250 ps after it (mid-way between
+* capture edges, wherever cml_dly and ckm_buf put that edge at the corner), through a
+* dac_bridge with 50 ps ramps and 20 fF of wire. pre_on high (the three muxes run). pre, main
+* and post into a predriver input (30 fF) plus 20 fF wire a side. nb: 100 uA into two unit tail
+* devices (bias_mirror's stand-in).
+* Expected: captured at ckm fall k, ev_k and od_k (ev and od 5 ps before that fall); pre shows
+* ev_k while ckm is high after that fall and od_k while low after it; main the same one UI
+* (one slot) later, post two: pre(t) = main(t + UI), post(t) = main(t - UI).
+* Prints: itx_ma (operating point), per output the mean clock-to-output delay over its
+* transitions (ckm edge that starts the slot to the output's crossing), a slots (ckm rising)
+* and b slots (falling): tcq_<out>_a_ps, tcq_<out>_b_ps; skew_main_pre_ps and
+* skew_post_main_ps (differences of the mean delays: the taps' alignment); and over 18 capture
+* edges (36 slots an output), sampled at each slot's mid-UI (half-way between the expected
+* crossings that bound it): errors_<out> (wrong sign, or under 50 mV), errors (all three),
+* eye_min_mv (least |differential| at mid-UI over the three). A failed measure leaves a
+* figure unprinted and the deck exits 1. Setup and hold at the capture flip-flops are the
+* capture bench's (benches/blocks/capture.py, the lane's own clock and data paths).
+* Run: benches/blocks/run.sh benches/blocks/txfinal_tb.sp CORNER
 .include header.spice
-.include ROOT/lane/cml_buf.sp
+.include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbmcml_mux2.sp
+.include ROOT/lane/cml_dly.sp
+.include ROOT/lane/cmos2cml.sp
 .include ROOT/lane/txmux.sp
 .include ROOT/lane/txfinal.sp
-.option num_threads=1
-.param tsh=0
+* XSPICE devices make ngspice cut trtol to 1; xtrtol=7 gives it back
+.option num_threads=1 xtrtol=7
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdd2 vdd2 0 {vdd}
 ib vdd nb 100u
-xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 vckp ck_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ck_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
-* ev bits 1 0 0 1 1 1 0 1 0 0 0 1 1 0 1 0 1
-vbe be 0 pwl(0 1 485p 1 515p 0 1485p 0 1515p 1 2985p 1 3015p 0 3485p 0 3515p 1 3985p 1 4015p 0 5485p 0 5515p 1 6485p 1 6515p 0 6985p 0 7015p 1 7485p 1 7515p 0 7985p 0 8015p 1) td={518p+tsh}
-* od bits 0 0 1 1 0 1 0 0 1 1 1 0 1 1 0 0 1
-vbo bo 0 pwl(0 0 985p 0 1015p 1 1985p 1 2015p 0 2485p 0 2515p 1 2985p 1 3015p 0 3985p 0 4015p 1 5485p 1 5515p 0 5985p 0 6015p 1 6985p 1 7015p 0 7985p 0 8015p 1) td={518p+tsh}
-bep ev_p 0 v={vdd}-0.4+0.4*v(be)
-ben ev_n 0 v={vdd}-0.4*v(be)
-bop od_p 0 v={vdd}-0.4+0.4*v(bo)
-bon od_n 0 v={vdd}-0.4*v(bo)
-xdut ev_p ev_n od_p od_n ck_p ck_n main_p main_n post_p post_n ckm_p ckm_n nb vdd2 vss txfinal
+von pre_on 0 {vdd}
+* the LFSR on ckm's falling crossings (ckmnd rises when ckm_n passes ckm_p)
+Bckdn ckdn 0 v=v(ckm_n)-v(ckm_p)
+abck [ckdn] [ckmnd] abr
+.model abr adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
+af0 fb ckmnd null null q0 q0n dff1
+af1 q0 ckmnd null null q1 q1n dff0
+af2 q1 ckmnd null null q2 q2n dff0
+af3 q2 ckmnd null null q3 q3n dff1
+af4 q3 ckmnd null null q4 q4n dff0
+axr [q4 q2] fb xr
+.model dff0 d_dff(clk_delay=250p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)
+.model dff1 d_dff(clk_delay=250p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)
+.model xr d_xor(rise_delay=1p fall_delay=1p)
+adq [q0 q3] [ev od] dbr
+.model dbr dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+cwev ev 0 20f
+cwod od 0 20f
+xdut ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb vdd2 vss txfinal
+crp pre_p 0 50f
+crn pre_n 0 50f
 cmp main_p 0 50f
 cmn main_n 0 50f
 cpp post_p 0 50f
@@ -38,135 +64,149 @@ cpn post_n 0 50f
 .control
 set num_threads=1
 op
-let itx = -i(vdd2)
-print itx
-destroy all
-* nominal run: levels, eye, post-to-main skew
-tran 1p 9.5n
-compose sexp values 1 0 0 0 0 1 1 1 1 0 1 1 0 0 1 0 0 1 0 1 0 1 1 0 1 1 0 1 1 0 0 0 1 1
-let nwin = length(sexp)
-let md = v(main_p)-v(main_n)
-let pd = v(post_p)-v(post_n)
-meas tran mhi max v(main_p) from=2n to=9n
-meas tran mlo min v(main_p) from=2n to=9n
-meas tran phi max v(post_p) from=2n to=9n
-meas tran plo min v(post_p) from=2n to=9n
-meas tran ckmhi max v(ckm_p) from=2n to=9n
-meas tran ckmlo min v(ckm_p) from=2n to=9n
-* post(t) = main(t - UI): crossing times of post against main's one UI earlier
+let itx_ma = -i(vdd2)*1e3
+print itx_ma
+tran 1p 14n 0 5p
+linearize v(ckm_p) v(ckm_n) v(pre_p) v(pre_n) v(main_p) v(main_n) v(post_p) v(post_n) v(ev) v(od)
+let ckd = v(ckm_p) - v(ckm_n)
+let y0 = v(pre_p) - v(pre_n)
+let y1 = v(main_p) - v(main_n)
+let y2 = v(post_p) - v(post_n)
+let vh = vecmax(v(ev))/2
+* ckm's falling (tf) and rising (tr) crossings after 2 ns: 22 of each; tr[k] is the first rise
+* after tf[k]
+let nk = 22
+let tf = vector(22)
+let tr = vector(22)
+let tt0 = 2n
 let k = 0
-let skew_max = 0
-let skew_min = 0
-while k < 8
-  let tt0 = 2.5n + k*500p
-  meas tran tmx when md=0 cross=1 td=$&tt0
-  let tt1 = tmx + 125p
-  meas tran tpx when pd=0 cross=1 td=$&tt1
-  let sk = tpx - tmx - 250p
-  if sk > skew_max
-    let skew_max = sk
+while k < nk
+  meas tran tfx when ckd=0 fall=1 td=$&tt0
+  let ok = 0
+  let ok = length(tfx)
+  if ok < 1
+    echo "txfinal_tb: ckm fall not found"
+    quit 1
   end
-  if sk < skew_min
-    let skew_min = sk
+  let tf[k] = tfx
+  let tt0 = tfx + 20p
+  meas tran trx when ckd=0 rise=1 td=$&tt0
+  let ok = 0
+  let ok = length(trx)
+  if ok < 1
+    echo "txfinal_tb: ckm rise not found"
+    quit 1
   end
+  let tr[k] = trx
+  let tt0 = trx + 20p
+  unlet tfx trx
   let k = k + 1
 end
-print skew_min skew_max
-destroy all
-* margins: move the ev/od transitions later (setup) and earlier (hold)
-set setup_margin = 0
-set hold_margin = 0
-set ok = 1
-foreach ts 0 100p 160p 200p 220p 240p 250p 260p 270p 280p 290p 300p 320p
-  if $ok = 1
-    alterparam tsh = $ts
-    reset
-    tran 1p 9.5n
-    let md = v(main_p)-v(main_n)
-    let pd = v(post_p)-v(post_n)
-    linearize md pd
-    compose sexp values 1 0 0 0 0 1 1 1 1 0 1 1 0 0 1 0 0 1 0 1 0 1 1 0 1 1 0 1 1 0 0 0 1 1
-    let nwin = length(sexp)
-    let errs = 0
-    let emin = 10
-    let m = 6
-    while m < nwin + 3
-      let sm = md[floor((m*250p + 190p)/1p)]
-      let sp = pd[floor((m*250p + 440p)/1p)]
-      let bexp = sexp[m-4]*2-1
-      if sm*bexp < 0.05
-        let errs = errs + 1
-      end
-      if sp*bexp < 0.05
-        let errs = errs + 1
-      end
-      if abs(sm) < emin
-        let emin = abs(sm)
-      end
-      if abs(sp) < emin
-        let emin = abs(sp)
-      end
-      let m = m + 1
-    end
-    echo tsh $ts errors $&errs eye_min $&emin
-    if $ts = 0
-      echo errors_nominal = $&errs
-      echo eye_min_nominal = $&emin
-    end
-    if errs > 0
-      set ok = 0
-    else
-      set setup_margin = $ts
-    end
-    destroy all
-  end
+* slots: slot 2k starts at tr[k] (a, ckm high), slot 2k+1 at tf[k+1] (b); pre's slot 2k holds
+* ev captured at tf[k], its slot 2k+1 od captured at tf[k]
+let ns = 2*nk - 2
+let tsl = vector(42)
+let bex = vector(42)
+let k = 0
+while k < nk - 1
+  let tsl[2*k] = tr[k]
+  let tsl[2*k+1] = tf[k+1]
+  let ib = floor((tf[k] - 5p)/1p + 0.5)
+  let bex[2*k] = v(ev)[ib] gt vh
+  let bex[2*k+1] = v(od)[ib] gt vh
+  let k = k + 1
 end
-set ok = 1
-foreach ts -100p -160p -200p -220p -240p -250p -260p -270p -280p -290p -300p -320p
-  if $ok = 1
-    alterparam tsh = $ts
-    reset
-    tran 1p 9.5n
-    let md = v(main_p)-v(main_n)
-    let pd = v(post_p)-v(post_n)
-    linearize md pd
-    compose sexp values 1 0 0 0 0 1 1 1 1 0 1 1 0 0 1 0 0 1 0 1 0 1 1 0 1 1 0 1 1 0 0 0 1 1
-    let nwin = length(sexp)
-    let errs = 0
-    let emin = 10
-    let m = 6
-    while m < nwin + 3
-      let sm = md[floor((m*250p + 190p)/1p)]
-      let sp = pd[floor((m*250p + 440p)/1p)]
-      let bexp = sexp[m-4]*2-1
-      if sm*bexp < 0.05
-        let errs = errs + 1
+* per output o (shift s = o slots): expected bit of slot j is pre's of slot j - s. Delays from
+* the transitions of slots 4..ns-3, then errors and eye over slots 4..ns-3
+let ta = vector(3)
+let tb = vector(3)
+let errs = vector(3)
+let emin = 10
+let o = 0
+while o < 3
+  let na = 0
+  let nb = 0
+  let sa = 0
+  let sb = 0
+  let j = 4
+  while j < ns - 2
+    if bex[j - o] ne bex[j - o - 1]
+      let w = tsl[j] - 20p
+      if o = 0
+        meas tran tx when y0=0 cross=1 td=$&w
       end
-      if sp*bexp < 0.05
-        let errs = errs + 1
+      if o = 1
+        meas tran tx when y1=0 cross=1 td=$&w
       end
-      if abs(sm) < emin
-        let emin = abs(sm)
+      if o = 2
+        meas tran tx when y2=0 cross=1 td=$&w
       end
-      if abs(sp) < emin
-        let emin = abs(sp)
+      let ok = 0
+      let ok = length(tx)
+      if ok < 1
+        echo "txfinal_tb: an output transition not found"
+        quit 1
       end
-      let m = m + 1
+      let jj = floor(j/2)
+      if j - 2*jj
+        let sb = sb + tx - tsl[j]
+        let nb = nb + 1
+      else
+        let sa = sa + tx - tsl[j]
+        let na = na + 1
+      end
+      unlet tx
     end
-    echo tsh $ts errors $&errs eye_min $&emin
-    if $ts = 0
-      echo errors_nominal = $&errs
-      echo eye_min_nominal = $&emin
-    end
-    if errs > 0
-      set ok = 0
-    else
-      set hold_margin = $ts
-    end
-    destroy all
+    let j = j + 1
   end
+  let ta[o] = sa/na
+  let tb[o] = sb/nb
+  let e = 0
+  let j = 4
+  while j < ns - 2
+    let jj = floor(j/2)
+    if j - 2*jj
+      let tm = (tsl[j] + tb[o] + tsl[j+1] + ta[o])/2
+    else
+      let tm = (tsl[j] + ta[o] + tsl[j+1] + tb[o])/2
+    end
+    let im = floor(tm/1p + 0.5)
+    if o = 0
+      let ys = y0[im]
+    end
+    if o = 1
+      let ys = y1[im]
+    end
+    if o = 2
+      let ys = y2[im]
+    end
+    let sv = ys*(2*bex[j - o] - 1)
+    if sv < 0.05
+      let e = e + 1
+    end
+    if abs(ys) < emin
+      let emin = abs(ys)
+    end
+    let j = j + 1
+  end
+  let errs[o] = e
+  let o = o + 1
 end
-echo setup_margin = $setup_margin
-echo hold_margin = $hold_margin
+let tcq_pre_a_ps = ta[0]*1e12
+let tcq_pre_b_ps = tb[0]*1e12
+let tcq_main_a_ps = ta[1]*1e12
+let tcq_main_b_ps = tb[1]*1e12
+let tcq_post_a_ps = ta[2]*1e12
+let tcq_post_b_ps = tb[2]*1e12
+let skew_main_pre_ps = ((ta[1] + tb[1]) - (ta[0] + tb[0]))/2*1e12
+let skew_post_main_ps = ((ta[2] + tb[2]) - (ta[1] + tb[1]))/2*1e12
+print tcq_pre_a_ps tcq_pre_b_ps tcq_main_a_ps tcq_main_b_ps tcq_post_a_ps tcq_post_b_ps
+print skew_main_pre_ps skew_post_main_ps
+let errors_pre = errs[0]
+let errors_main = errs[1]
+let errors_post = errs[2]
+let errors = errs[0] + errs[1] + errs[2]
+let eye_min_mv = emin*1e3
+print errors_pre errors_main errors_post errors eye_min_mv
 .endc
 .end
