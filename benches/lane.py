@@ -5,7 +5,7 @@ Run by signoff as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNOF
 works in $SIGNOFF_DIR), or by hand: `python3 benches/lane.py --corner tt` (then it writes the
 corner's header itself and takes the leaves from lane/). The model bench's script comes first:
 the block runs at the corner, the logic (rtl/) trained on that plant and the statistical eye
-(model/, as benches/model.py runs it) give tcode, dcc_code and the best preset post
+(model/, as benches/model.py runs it) give tcode, dcc_code and the best preset (pre, post)
 (design review R11: no code comes from the corner's name). Then it writes one ngspice deck:
 the bench clock (2 GHz, 45/55 duty, 50 ohm a side), the bias (100 uA through 1 Mohm), the
 logic's word from a PRBS7 source clocked by the lane's own clk250 and driven onto d[15:0]
@@ -28,10 +28,15 @@ far-end differential voltage it finds the best sampling phase and prints:
   predrv_edge_ps          20-80 % edge of the main predriver at the output pair's gates (R9)
   cpu_s, cpu_s_per_bit    ngspice's CPU time of the lane run, and the time points and Newton
                           iterations it took (R10); cpu_model_s the model's part
-  tcode dcc_code post edge_sel   the codes the logic found on the model (edge_sel is the
-                          logic's register, fixed at 1; the lane takes no edge_sel)
+  tcode dcc_code pre post edge_sel   the codes the logic found on the model and the preset it
+                          read back (edge_sel is the logic's register, fixed at 1; the lane
+                          takes no edge_sel)
   model_prbs7_eye_mv, model_error_pct   the model's noise-free PRBS7 eye at the same codes and
-                          its difference from the lane's eye height, in % (row model_agreement)
+                          preset and its difference from the lane's eye height, in % (row
+                          model_agreement; not computed when --pre or --post overrides the
+                          preset)
+Main's latency through txfinal is one UI longer than with two taps (its third rank); the
+analysis finds the PRBS7 alignment itself, in the sequence's own polarity.
 Each figure is the schematic's (wire loads included) with the drawn block txmux from its
 extraction where signoff gives it (the netlist says so, and the eye's title with it); the bits
 simulated are printed.
@@ -40,6 +45,7 @@ computed.
 """
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -110,7 +116,7 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
     L.append(prbs.kit_cell(DRIVER))
     L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic", inverts=False))
     for name, value, n in (("tcode", codes["tcode"], 5), ("dcc_code", codes["dcc_code"] & 0x7F, 7),
-                           ("post", codes["post"], 5)):
+                           ("post", codes["post"], 5), ("pre", codes["pre"], 4)):
         for i, b in enumerate(bits_of(value, n)):
             L.append(f"V{name}{i} {name}{i} 0 {vdd if b else 0}")
     for name, val in (("idle", 0), ("swap", 0), ("rep_en", 0), ("cmp_clk", 0)):
@@ -121,7 +127,8 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           f"Xl ck2g_p ck2g_n ibias {d} clk250 clk125 "
           + " ".join(f"tcode{i}" for i in range(5)) + " "
           + " ".join(f"dcc_code{i}" for i in range(7)) + " "
-          + " ".join(f"post{i}" for i in range(5))
+          + " ".join(f"post{i}" for i in range(5)) + " "
+          + " ".join(f"pre{i}" for i in range(4))
           + " idle swap rep_en term_hi dcc_hi cmp_clk rext txp txn vdd 0 caimux_lane",
           # the board and the far end
           "Xchp txp fp chan_se", "Xchn txn fn chan_se",
@@ -305,6 +312,7 @@ def main():
     ap.add_argument("--txmux", help="the drawn block's extracted netlist in place of lane/txmux.sp "
                     "(outside signoff: `make lane` gives build/extracted/txmux.spice)")
     ap.add_argument("--post", type=int, help="override the corner's post code")
+    ap.add_argument("--pre", type=int, help="override the corner's pre code")
     ap.add_argument("--work", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
     ap.add_argument("--levels", nargs="*", help="level files in place of lane/'s (bring-up)")
     ap.add_argument("--channel", help="channel subcircuit file in place of channel/ladder.sp")
@@ -340,7 +348,7 @@ def main():
         Path(netlist).write_text("".join(f.read_text() for f in files))
     # the codes: the logic trained on the model at this corner (the same block runs, plant and
     # training as the model bench), then the model's best preset; nothing is read from the
-    # corner's name (design review R11). --post overrides the preset by hand only. The lane
+    # corner's name (design review R11). --pre and --post override the preset by hand only. The lane
     # takes no edge_sel: ck_swap's select is tied high inside it.
     t_model = time.process_time()
     c_model = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -350,12 +358,15 @@ def main():
         sys.exit(f"lane: the model at this corner failed: {e}")
     if m.get("edge_sel") is None or m.get("training_us") is None:
         sys.exit("lane: the logic gave no codes (no training on the model)")
-    codes = {k: int(m[k]) for k in ("tcode", "dcc_code", "post", "edge_sel")}
+    codes = {k: int(m[k]) for k in ("tcode", "dcc_code", "pre", "post", "edge_sel")}
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_model = (time.process_time() - t_model + c1.ru_utime - c_model.ru_utime
                  + c1.ru_stime - c_model.ru_stime)
     if args.post is not None:
         codes["post"] = args.post
+    if args.pre is not None:
+        codes["pre"] = args.pre
+    override = args.post is not None or args.pre is not None
     text, tstop = deck(args.corner, vdd, header, netlist, codes, args.bits, args.duty,
                       args.levels, args.channel, args.tmax, args.xtrtol, args.t_start)
     (work / "lane.sp").write_text(text)
@@ -383,7 +394,7 @@ def main():
     out["cpu_s"] = cpu
     out["cpu_s_per_bit"] = cpu / ((tstop) / UI)
     out.update(rusage(p.stdout))
-    for k in ("tcode", "dcc_code", "post", "edge_sel"):
+    for k in ("tcode", "dcc_code", "pre", "post", "edge_sel"):
         out[k] = codes[k]
     # the model beside the transistor lane: its noise-free PRBS7 eye at the same codes and
     # preset, against the lane's eye height (row model_agreement)
@@ -391,7 +402,7 @@ def main():
     out["model_vopen_mv"] = m["vopen_mv"]
     out["model_training_us"] = m["training_us"]
     closed = out["eye_height_mv"] <= 0
-    if args.post is None and not closed:
+    if not override and not closed:
         out["model_error_pct"] = 100 * abs(m["prbs7_eye_mv"] - out["eye_height_mv"]) / out["eye_height_mv"]
     out["cpu_model_s"] = cpu_model
     # every figure is printed, a closed eye's too (errors and polarity say why), before the
@@ -399,12 +410,13 @@ def main():
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
     # the far-end eye, in the run folder (and where --eye says)
-    drawn = "extracted by Magic" in Path(netlist).read_text()
+    drawn = bool(re.search(r"^\* txmux, extracted by (Magic|the project)",
+                           Path(netlist).read_text(), re.M))
     source = ("schematic with wire loads, txmux extracted from its layout" if drawn
               else "schematic with wire loads")
     title = (f"far-end eye, {args.corner}, {args.bits} bits PRBS7\n{source}\n"
              f"logic's codes on the model: tcode={codes['tcode']} dcc_code={codes['dcc_code']} "
-             f"post={codes['post']} edge_sel={codes['edge_sel']}")
+             f"pre={codes['pre']} post={codes['post']} edge_sel={codes['edge_sel']}")
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):
         path.parent.mkdir(parents=True, exist_ok=True)
         eye_plot(path, *eye, args.bits, title)
@@ -415,7 +427,7 @@ def main():
 
 LEAVES = ["bias_mirror", "cml_buf", "idac_dcc", "fbmcml_latch", "fbmcml_mux2", "ck_swap",
           "cml2cmos", "cmos_div2", "cmos_ddrmux", "cmos2cml", "predrv", "drv_out",
-          "term_seg", "pad_esd", "term_rep", "strongarm", "dcc_rc", "cml_dly", "txmux"]
+          "term_seg", "pad_esd", "term_rep", "strongarm", "dcc_rc", "cml_dly", "ckm_buf", "txmux"]
 
 if __name__ == "__main__":
     main()

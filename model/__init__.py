@@ -2,7 +2,7 @@
 parameters come from block runs at the corner.
 
     model.pulse    output-stage Norton pulse per tap and pad admittance (ngspice), joined to the
-                   channel's scikit-rf network: far-end pulse response at each post code
+                   channel's scikit-rf network: far-end pulse response at each preset (pre, post)
     model.eye      statistical eye (ISI, noise, random jitter, duty residual) and the PRBS7
                    noise-free eye
     model.clock    duty at the mux clock pins against dcc_code (ngspice, fitted)
@@ -12,13 +12,16 @@ parameters come from block runs at the corner.
 Every table is rebuilt by the bench that uses it, from as few runs as its form needs: nothing
 here caches.
 This file holds the one way the model runs ngspice, and model_at_corner: the block runs, the
-logic's training on the plant, the statistical eye at every preset and the best one (the model
-bench prints it; the lane bench imports it: `from model import model_at_corner`).
+logic's training on the plant, the preset search (search: every legal (pre, post) ranked by its
+peak-distortion opening, the statistical eye on the best five and on the 29 two-tap presets)
+and the best preset (the model bench prints it; the lane bench imports it:
+`from model import model_at_corner`).
 """
 import os
 import resource
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +105,22 @@ def corner_files(work, corner=None):
 LEVELS = ("caimux_lane", "ckbuf_dcc", "fbdiv2", "outstage", "tree16to2", "txfinal")
 
 
+def extracted_cells(netlist):
+    """The cells of a leaves' netlist that came from a layout's extraction (signoff writes
+    '* NAME, extracted by Magic' above each, or '* NAME, extracted by the project' where the
+    configuration gives the extraction with its fingers joined: layout/merge_fingers.py)."""
+    import re
+    return re.findall(r"^\* (\S+), extracted by (?:Magic|the project)",
+                      Path(netlist).read_text(errors="replace"), re.M)
+
+
+def blocks_source(netlist):
+    """What the block runs simulated: 'schematic blocks', and the cells taken from their
+    extraction."""
+    cells = extracted_cells(netlist)
+    return "schematic blocks" + (f", {', '.join(cells)} extracted" if cells else "")
+
+
 def bits(value, n):
     """The n bits of value, LSB first (the lane's buses: post0..post4, tcode0..4, code0..6)."""
     return [(int(value) >> i) & 1 for i in range(n)]
@@ -112,7 +131,8 @@ DUTY_IN = 45.0                 # the bench clock's duty (benches/lane.py's defau
 SIGMA_N = 1e-3                 # 1 mV RMS Gaussian noise
 SIGMA_J = 2e-12                # 2 ps RMS random jitter
 BER = 1e-12
-POSTS = range(0, 29)
+POSTS = range(0, 29)           # the two-tap presets (pre 0) the search scans whole
+N_RANKED = 5                   # the ranked presets the search scans (design review R41)
 CLOCK_LEVELS = ("ckbuf_dcc", "fbdiv2", "txfinal")   # the levels the clock run .includes
 
 
@@ -129,13 +149,16 @@ def plant_at_corner(term, duty, det, os_, sense_):
                      notes="model bench: every table and figure from block runs at the corner")
 
 
-def train_on_plant(work, plant, duty_in, post=None, seed=1):
+def train_on_plant(work, plant, duty_in, post=None, seed=1, pre=None):
     """The logic's training on the plant (model/loops.py, the calibration loops' own file):
-    the RTL on Icarus, its post register loaded with `post` (the logic's default when None);
-    edge_sel is the logic's own (its register's reset value). A missing logic or simulator
-    fails (ImportError, loops.RTLError): no code is ever picked from the tables instead."""
+    the RTL on Icarus, its post and pre registers loaded with `post` and `pre` (the logic's
+    defaults when None); edge_sel is the logic's own (its register's reset value). A missing
+    logic or simulator fails (ImportError, loops.RTLError): no code is ever picked from the
+    tables instead."""
     from model import loops
     kw = {} if post is None else {"post": int(post)}
+    if pre is not None:
+        kw["pre"] = int(pre)
     return loops.train(plant, duty_in, seed=seed, work=Path(work) / "train", **kw)
 
 
@@ -196,11 +219,65 @@ def duty_code(work, header, netlist, vdd, duty_in, levels=None, seed=1):
             "cpu_s": duty.cpu_s + det["cpu_s"] + os_["cpu_s"]}
 
 
-def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, log=print):
-    """The model at one corner: the block runs, the logic's codes, the statistical eye at every
-    post code and the best preset. Returns a dict: tcode, dcc_code, post, edge_sel,
-    training_us, the plant's detector and comparator figures (model/cal.py), vopen_mv,
-    prbs7_eye_mv, the figures below, and the run's arrays (key 'arrays') for plots."""
+def search(far, duty_pct, n_ranked=N_RANKED, scan=None):
+    """The preset search (design review R41). Every legal (pre, post) (model/pulse.py, presets:
+    458 pairs) is ranked by its noise-free peak-distortion opening at the pulse's peak phase
+    (model/eye.py, pd_opening); the statistical scan (eye.scan) runs on the best n_ranked of
+    them and on the 29 two-tap presets (pre 0, post 0-28, which the datasheet's table shows);
+    the best preset is the scanned one with the largest opening at the eye centre. scan: the
+    statistical scan of a Pulse, (phases, vopen, centre, vopen at the centre) (eye.scan at the
+    model's noise, jitter and BER when None).
+
+    Returns dict(best, best_ranked, best_two_tap: (pre, post); pd: the ranking's opening of
+    every pair (V); order: the pairs from the best rank down; scans: (pulse, phases, vopen,
+    centre, vopen at the centre) of each scanned pair)."""
+    from . import eye, pulse
+    if scan is None:
+        def scan(p):
+            return eye.scan(p, duty_pct, SIGMA_N, SIGMA_J, BER)
+
+    def pulse_of(jk):
+        t, v = far.pulse(*jk)
+        return eye.Pulse(t, v, pulse.T_BIT)
+
+    pd = {jk: eye.pd_opening(pulse_of(jk), duty_pct) for jk in pulse.presets()}
+    order = sorted(pd, key=lambda jk: (-pd[jk], jk))
+    ranked = order[:n_ranked]
+    two_tap = [(0, k) for k in POSTS]
+    scans = {}
+    for jk in ranked + two_tap:
+        if jk not in scans:
+            p = pulse_of(jk)
+            scans[jk] = (p, *scan(p))
+
+    def best_of(keys):
+        return max(keys, key=lambda jk: (scans[jk][4], -jk[0], -jk[1]))
+
+    b3, b2 = best_of(ranked), best_of(two_tap)
+    return {"best": best_of([b3, b2]), "best_ranked": b3, "best_two_tap": b2, "pd": pd,
+            "order": order, "scans": scans}
+
+
+def full_search(far, duty_pct, scan=None):
+    """The statistical scan of every legal preset (outside CI: 458 scans): dict of each pair's
+    opening at its eye centre (V)."""
+    from . import eye, pulse
+    out = {}
+    for jk in pulse.presets():
+        t, v = far.pulse(*jk)
+        p = eye.Pulse(t, v, pulse.T_BIT)
+        out[jk] = (scan(p) if scan else eye.scan(p, duty_pct, SIGMA_N, SIGMA_J, BER))[3]
+    return out
+
+
+def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, log=print,
+                    full=False):
+    """The model at one corner: the block runs, the logic's codes, the preset search (search)
+    and the logic trained again with the best preset loaded. Returns a dict: tcode, dcc_code,
+    pre, post, edge_sel, training_us, the plant's detector and comparator figures
+    (model/cal.py), vopen_mv, prbs7_eye_mv, the two-tap best (post_two_tap, vopen_two_tap_mv),
+    the figures below, and the run's arrays (key 'arrays') for plots. full: also the statistical
+    scan of every legal preset (outside CI), its best preset and opening (full_*)."""
     from . import cal, clock, eye, pulse
     sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
     import prbs
@@ -229,24 +306,34 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
 
     stage = pulse.Stage(work, header, netlist, vdd, tcode)
     out["cpu_stage_s"] = stage.cpu_s
-    pm, pp = stage.proportionality()
+    pm, pp, pe = stage.proportionality()
     far = pulse.FarEnd(stage)
-    best, scans = None, {}
+    s0 = time.process_time()
+    found = search(far, duty_pct)
+    out["cpu_search_s"] = time.process_time() - s0
+    scans = found["scans"]
     for k in POSTS:
-        t, v = far.pulse(k)
-        p = eye.Pulse(t, v, pulse.EDGE)
-        ph, vo, centre, vc = eye.scan(p, duty_pct, SIGMA_N, SIGMA_J, BER)
-        scans[k] = (p, ph, vo, centre, vc)
-        out[f"vopen_mv_post{k}"] = vc * 1e3
-        if best is None or vc > scans[best][4]:
-            best = k
-    # the logic again, its post register loaded with the best preset: the codes it reports
-    again = train_on_plant(work, plant, duty_in, post=best)
+        out[f"vopen_mv_post{k}"] = scans[0, k][4] * 1e3
+    for j, k in found["order"][:N_RANKED]:
+        out[f"vopen_mv_pre{j}_post{k}"] = scans[j, k][4] * 1e3
+    best = found["best"]
+    pre, post = best
+    if full:
+        s0 = time.process_time()
+        every = full_search(far, duty_pct)
+        out["cpu_full_search_s"] = time.process_time() - s0
+        fb = max(every, key=lambda jk: (every[jk], -jk[0], -jk[1]))
+        out.update({"full_pre": fb[0], "full_post": fb[1], "full_vopen_mv": every[fb] * 1e3,
+                    "full_rank_of_best": found["order"].index(fb) + 1,
+                    "full_vopen_mv_at_search": every[best] * 1e3})
+    # the logic again, its registers loaded with the best preset: the codes it reports
+    again = train_on_plant(work, plant, duty_in, post=post, pre=pre)
     if (again["tcode"], again["dcc_code"]) != (tcode, dcc_code):
         raise RuntimeError(f"the logic's codes moved with the preset: {tcode}, {dcc_code} "
                            f"then {again['tcode']}, {again['dcc_code']}")
-    if int(again["post"]) != best:
-        raise RuntimeError(f"the logic read back post {again['post']}, loaded {best}")
+    if (int(again["pre"]), int(again["post"])) != (pre, post):
+        raise RuntimeError(f"the logic read back pre {again['pre']}, post {again['post']}; "
+                           f"loaded {pre}, {post}")
     if int(again["train_err"]):
         log(f"the logic's training ended with error bits {again['train_err']}")
     c1 = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -259,17 +346,26 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
     step = ph[1] - ph[0]
     b = np.tile(prbs.prbs7(127), 2)           # 254 bits: each bit once even, once odd
     h, _ = eye.eye_height(p, b, duty_pct)
+    b2 = found["best_two_tap"]
     out.update({
         "vopen_mv": vc * 1e3, "prbs7_eye_mv": h * 1e3,
         "hopen_ui": float((vo > 0).sum() * step / pulse.UI),
-        "tcode": tcode, "dcc_code": dcc_code, "post": best, "edge_sel": edge_sel,
+        "tcode": tcode, "dcc_code": dcc_code, "pre": pre, "post": post, "edge_sel": edge_sel,
+        "post_two_tap": b2[1], "vopen_two_tap_mv": scans[b2][4] * 1e3,
+        "pre_ranked": found["best_ranked"][0], "post_ranked": found["best_ranked"][1],
+        "vopen_ranked_mv": scans[found["best_ranked"]][4] * 1e3,
+        "pd_mv": found["pd"][best] * 1e3, "search_rank": found["order"].index(best) + 1,
+        "presets_ranked": len(found["pd"]), "presets_scanned": len(scans),
         "duty_pct": duty_pct, "rpad_ohm": float(r_pad[tcode]),
         "rrep_ohm": float(term["r_rep"][tcode]),
         "per_unit_spread_main_pct": pm, "per_unit_spread_post_pct": pp,
+        "per_unit_spread_pre_pct": pe,
         "arrays": {"trace": again.get("trace", []),
                    "r_pad": r_pad, "scan": (ph - centre, vo), "pulse": (p.t, p.p),
                    "centre": centre, "t_bit": p.t_bit, "duty": duty,
-                   "ber": [ber_mid(p, x, duty_pct) for x in ph], "phase": ph - centre},
+                   "ber": [ber_mid(p, x, duty_pct) for x in ph], "phase": ph - centre,
+                   "pd": found["pd"], "stage": stage, "far": far,
+                   "full": every if full else None},
     })
     return out
 

@@ -36,7 +36,8 @@ Its distribution is built on a voltage grid (bins of DV, wide enough to hold it)
 cursor and its two neighbours are taken exactly at each delta on a grid of DELTA_STEP sigma_j to
 +-DELTA_SPAN sigma_j (weights of the normal density), over their four patterns; the other
 cursors' ISI is the convolution of the two-point distributions {+-c_n/2} (each split between
-neighbouring bins) for those of at least DV/4, and a normal term for the smaller ones
+neighbouring bins, so each moves mass up to ceil(|c_n| / 2 DV) bins: the ISI grid holds the sum of
+those ceilings and two bins more) for those of at least DV/4, and a normal term for the smaller ones
 (variance sum c_n^2/4); their jitter enters to first order (variance sigma_j^2 sum c_n'^2/4).
 Splitting a cursor between two bins adds a known spread, a (1 - a) DV^2 for the fraction a of
 a bin; over the tail's two hundred cursors that is 0.2-0.3 mV^2, so it is taken off the normal
@@ -161,12 +162,26 @@ def _split_add(pmf, idx_float, weight, out):
     return a * (1 - a)
 
 
-def isi_pmf(c, nbins):
+def isi_bins(c):
+    """The bins that hold sum_n b_n c_n / 2 whole: 2 H + 1, centred, with
+
+        H = sum_n ceil(|c_n| / (2 DV)) + 2.
+
+    A cursor of h = c_n / (2 DV) bins is split between bins floor(h) and floor(h) + 1, so it
+    moves mass up to ceil(|h|) bins either way, not |h|: half the sum of the cursors (the grid
+    before this form) falls short by up to a bin a cursor, and a pulse with many far cursors
+    of a fraction of a bin lost mass off its bins (design review R37)."""
+    h = np.abs(np.asarray(c, float)) / 2 / DV
+    return 2 * (int(np.ceil(h[h >= 1e-6]).sum()) + 2) + 1
+
+
+def isi_pmf(c, nbins=None):
     """Distribution of sum_n b_n c_n / 2 (b_n = +-1 equally likely, independent) on bins of DV
-    centred on index nbins // 2, and the variance (V^2) that the bins added: each cursor's
-    linear split between two bins adds a (1 - a) DV^2, a its fraction of a bin, a known zero-mean
-    spread that the caller takes off its Gaussian term. Raises ValueError if the bins do not
-    hold the whole distribution."""
+    centred on index nbins // 2 (nbins None: isi_bins(c), which holds it whole), and the
+    variance (V^2) that the bins added: each cursor's linear split between two bins adds
+    a (1 - a) DV^2, a its fraction of a bin, a known zero-mean spread that the caller takes off
+    its Gaussian term. Raises ValueError if the bins do not hold the whole distribution."""
+    nbins = isi_bins(c) if nbins is None else nbins
     pmf = np.zeros(nbins)
     pmf[nbins // 2] = 1.0
     var_bins = 0.0
@@ -217,9 +232,8 @@ def ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half=None):
     bits, need = [], 0.0
     for tau, w0, w1 in ((tau_even, we, wo), (tau_even - (we - pulse.ui), wo, we)):
         cn, far_c, var = _bit_terms(pulse, tau, w0, w1, sigma_j, dgrid)
-        span = 0.5 * np.abs(far_c).sum() + 2 * DV
-        nf = 2 * int(span / DV) + 1
-        far, var_bins = isi_pmf(far_c, nf)
+        far, var_bins = isi_pmf(far_c)
+        nf = len(far)
         # the bins' own spread comes off the Gaussian term (not below zero)
         sd = np.sqrt(max(sigma_n ** 2 + var - var_bins, 0.0))
         bits.append((cn, far, sd))
@@ -287,6 +301,26 @@ def scan(pulse, duty_pct, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12, n_phase=50):
         return ph, v, centre, vopen(pulse, centre, duty_pct, sigma_n, sigma_j, ber)
     i = int(np.argmax(v))
     return ph, v, ph[i], v[i]
+
+
+def pd_opening(pulse, duty_pct):
+    """Noise-free peak-distortion opening at the pulse's peak phase (V): with the cursors c_n of
+    a bit sampled at tau0 = peak_time - t_bit (the even bit; the odd bit at tau0 - (w_even -
+    UI), as the statistical eye samples it), the worst pattern's eye height
+
+        h = c_0 - sum_{n != 0} |c_n|,
+
+    the smaller of the even and the odd bits'. It ranks the presets before the statistical scan
+    (design review R41): one cursor set a preset in place of a scan's hundred statistical
+    sums."""
+    we = 2 * pulse.ui * duty_pct / 100
+    wo = 2 * pulse.ui - we
+    tau0 = pulse.peak_time() - pulse.t_bit
+    h = np.inf
+    for tau, w0, w1 in ((tau0, we, wo), (tau0 - (we - pulse.ui), wo, we)):
+        c, n = pulse.cursors(tau, w0, w1)
+        h = min(h, c[n == 0][0] - np.abs(c[n != 0]).sum())
+    return float(h)
 
 
 def waveform(pulse, b, duty_pct):

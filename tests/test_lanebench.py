@@ -91,3 +91,30 @@ def test_eye_analysis_with_the_pads_exchanged():
     assert out["errors"] >= nbits // 4
     assert out["polarity"] == -1
     assert out["eye_height_mv"] == 0
+
+
+def subckt_ports(path, name):
+    """The port list of .subckt name in a SPICE file (continuation lines joined)."""
+    text = path.read_text().replace("\n+", " ")
+    for line in text.splitlines():
+        w = line.split()
+        if len(w) > 1 and w[0].lower() == ".subckt" and w[1] == name:
+            return [x for x in w[2:] if "=" not in x]
+    raise AssertionError(f"no .subckt {name} in {path}")
+
+
+def test_deck_drives_every_lane_port_in_order_with_the_preset():
+    """The lane's instance names caimux_lane's ports in their order (the preset's pre bits right
+    after post4), and each code bit's source sits at the code's value."""
+    codes = {"tcode": 17, "dcc_code": -5, "pre": 6, "post": 20, "edge_sel": 1}
+    text, _ = lane.deck("tt", 1.8, "h.spice", "n.spice", codes, 16, 45.0)
+    inst = next(ln for ln in text.splitlines() if ln.startswith("Xl "))
+    nets = inst.split()[1:-1]
+    ports = subckt_ports(ROOT / "lane" / "caimux_lane.sp", "caimux_lane")
+    assert nets[:-1] == ports[:-1] and nets[-1] == "0" and ports[-1] == "vss"
+    src = {w[0]: float(w[3]) for w in (ln.split() for ln in text.splitlines())
+           if len(w) == 4 and w[0].startswith(("Vpre", "Vpost", "Vtcode", "Vdcc_code"))}
+    for name, value, n in (("pre", 6, 4), ("post", 20, 5), ("tcode", 17, 5),
+                           ("dcc_code", -5 & 0x7F, 7)):
+        got = sum((src[f"V{name}{i}"] > 0.9) << i for i in range(n))
+        assert got == value, (name, got, value)

@@ -231,3 +231,45 @@ def test_duty_of_a_square_wave():
     t = np.arange(0, 5e-9, 0.5e-12)
     v = np.where((t % 500e-12) < 0.45 * 500e-12, 1.0, -1.0) + 1e-3
     assert abs(clock.duty_of(t, v, 1e-9) - 45.0) < 0.05
+
+
+def lattice_q(cur, sigma_n, ber, quantum=5e-6):
+    """q with P(v_one < q) = ber for v_one = c_0 / 2 + sum_{n != 0} b_n c_n / 2 + N(0, sigma_n),
+    every cursor a whole number of 2 quantum: the ISI's exact distribution on the quantum's
+    lattice (the bits' two-point distributions convolved), against the noise's normal,
+    bisected on q."""
+    k = np.abs(np.rint([c / 2 / quantum for n, c in cur.items() if n != 0]).astype(int))
+    pmf = np.ones(1)
+    for kk in k:
+        nxt = np.zeros(len(pmf) + 2 * kk)
+        nxt[:len(pmf)] += 0.5 * pmf
+        nxt[2 * kk:] += 0.5 * pmf
+        pmf = nxt
+    x = cur[0] / 2 + (np.arange(len(pmf)) - k.sum()) * quantum
+    lo, hi = x[0] - 20 * sigma_n, cur[0] / 2
+    for _ in range(200):
+        mid = 0.5 * (lo + hi)
+        if (pmf * ndtr((mid - x) / sigma_n)).sum() < ber:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+def test_many_far_cursors_of_a_fraction_of_a_bin():
+    """Design review R37: forty far cursors of 60 uV (each 0.3 of a bin at c_n / 2) move mass a
+    whole bin each way when split, so half their sum (12 bins) plus two cannot hold their
+    distribution (it reaches 40 bins). The grid holds it whole, and the opening matches the
+    exact lattice distribution."""
+    cur = {0: 0.3, 1: 0.05, **{n: 0.06e-3 for n in range(3, 43)}}
+    p = cursor_pulse(cur)
+    got = eye.vopen(p, 0.5 * UI, 50.0, sigma_n=1e-3, sigma_j=2e-12, ber=1e-12)
+    want = 2 * lattice_q(cur, 1e-3, 1e-12)
+    assert abs(got - want) < 0.1e-3, (got, want)
+    far = np.array([cur[n] for n in range(3, 43)])
+    assert eye.isi_bins(far) >= 2 * (len(far) + 2) + 1
+    pmf, _ = eye.isi_pmf(far)
+    assert abs(pmf.sum() - 1) < 1e-12
+    # the check stays: the grid before R37's fix loses mass and says so
+    with pytest.raises(ValueError, match="lost"):
+        eye.isi_pmf(far, 2 * int((0.5 * far.sum() + 2 * eye.DV) / eye.DV) + 1)

@@ -129,12 +129,19 @@ Rnb nb vss 1meg
 .ends predrv
 
 
-.subckt drv_out m_p m_n p_p p_n post0 post1 post2 post3 post4 txp txn nb vdd vss
-* 80 units of 0.2 mA; post code k takes k units; m_p > m_n pulls current from txn
+.subckt drv_out m_p m_n p_p p_n e_p e_n post0 post1 post2 post3 post4 pre0 pre1 pre2 pre3
++ idle txp txn pre_on pidle nb vdd vss
+* 80 units of 0.2 mA; post code k takes k units, pre code j takes j units; m_p > m_n pulls
+* current from txn, the post and pre pairs the other way; pre_on high at j > 0, pidle = idle or
+* j = 0
 Bk k vss V = (v(post0) + 2*v(post1) + 4*v(post2) + 8*v(post3) + 16*v(post4))/v(vdd)
 Rk k vss 1meg
-Bp txp vss I = 0.2e-3*((80-v(k))*0.5*(1-tanh(8*(v(m_p)-v(m_n)))) + v(k)*0.5*(1+tanh(8*(v(p_p)-v(p_n)))))
-Bn txn vss I = 0.2e-3*((80-v(k))*0.5*(1+tanh(8*(v(m_p)-v(m_n)))) + v(k)*0.5*(1-tanh(8*(v(p_p)-v(p_n)))))
+Bj j vss V = (v(pre0) + 2*v(pre1) + 4*v(pre2) + 8*v(pre3))/v(vdd)
+Rj j vss 1meg
+Bon pre_on vss V = v(j) > 0.5 ? v(vdd) : 0
+Bpi pidle vss V = (v(j) < 0.5 || v(idle) > v(vdd)/2) ? v(vdd) : 0
+Bp txp vss I = 0.2e-3*((80-v(k)-v(j))*0.5*(1-tanh(8*(v(m_p)-v(m_n)))) + v(k)*0.5*(1+tanh(8*(v(p_p)-v(p_n)))) + v(j)*0.5*(1+tanh(8*(v(e_p)-v(e_n)))))
+Bn txn vss I = 0.2e-3*((80-v(k)-v(j))*0.5*(1+tanh(8*(v(m_p)-v(m_n)))) + v(k)*0.5*(1-tanh(8*(v(p_p)-v(p_n)))) + v(j)*0.5*(1-tanh(8*(v(e_p)-v(e_n)))))
 Rnb nb vss 1meg
 .ends drv_out
 
