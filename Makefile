@@ -8,15 +8,14 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model capture divstart crossed dccloop
+.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model model-check capture divstart crossed dccloop
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 lane: setup layout
-	signoff extract signoff/caimux.toml txmux
 	$(PYTHON) benches/lane.py --corner $(CORNER) --bits $(BITS) --eye build/lane/eye_$(CORNER).png \
-	  --txmux build/extracted/txmux.spice
+	  --txmux build/extracted/txmux_joined.spice
 
 # the channel ladder is generated from channel/params.toml (committed with its generator)
 ladder:
@@ -37,6 +36,17 @@ layout:
 	@grep "^txmux:" build/layout/magic.log
 	@grep -q "^txmux: written" build/layout/magic.log && test -s build/layout/txmux.gds || \
 	  { echo "layout: build/layout/txmux.gds was not written (build/layout/magic.log)"; exit 1; }
+	@# Magic's extraction through signoff's own extract command (build/layout/magic.toml names
+	@# the block with no extracted netlist of the project's, so the command runs Magic), then the
+	@# fingers of each device joined (layout/merge_fingers.py): the netlist signoff/txmux.toml and
+	@# signoff/caimux.toml simulate (extracted = build/extracted/txmux_joined.spice)
+	@printf '%s\n' 'include = "signoff/txmux.limits.toml"' '[[cell]]' 'name = "txmux"' \
+	  'schematic = ["lane/txmux.sp", "lane/ckm_buf.sp", "lane/fbmcml_mux2.sp"]' \
+	  'layout = "build/layout/txmux.gds"' > build/layout/magic.toml
+	@rm -f build/extracted/txmux.spice build/extracted/txmux_joined.spice
+	signoff extract build/layout/magic.toml txmux > build/layout/extract.log 2>&1 || \
+	  { cat build/layout/extract.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/txmux.spice build/extracted/txmux_joined.spice
 
 # docs/txmux_layout.png from that GDS, in the kit's KLayout colours (layout/plot.py)
 PYTHON_EXE ?= python3
@@ -69,6 +79,14 @@ rtl: setup
 # the statistical model at one corner (block runs, the logic's training, the eye)
 model: setup
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# outside CI, once at tt: the model bench (txmux extracted, as in CI) with the output stage run
+# directly at three presets against the model's combination of its four (--linearity) and the
+# statistical scan of all 458 legal presets against the search's choice (--full-search; design
+# review R41); about 15 CPU minutes, one thread
+model-check: setup layout
+	$(PYTHON) benches/model.py --corner $(CORNER) --linearity --full-search \
+	  --txmux build/extracted/txmux_joined.spice --work build/model-check/$(CORNER)
 
 # design runs outside CI, results recorded in docs/: the capture margin at the four corners and
 # the crossed ones (way (a), edge_sel = 1), fbdiv2's start from both states, and each block's

@@ -36,17 +36,18 @@ SPEC_DIRS = []   # the run folders' spec directories, for the cells each run sim
 
 def drawn_in(bench, where):
     """Whether the run of bench at where (a corner, maybe with its setting or sample) simulated
-    txmux from its extraction: its run folder's cells.spice says "extracted by Magic"."""
+    txmux from its extraction: its run folder's cells.spice says "extracted by Magic" (or "by
+    the project": Magic's extraction with its fingers joined, layout/merge_fingers.py)."""
     corner = where.split()[0]
     for d in SPEC_DIRS:
         for f in sorted(Path(d).glob(f"{bench}/{corner}*/cells.spice")):
-            if "extracted by Magic" in f.read_text():
+            if re.search(r"^\* txmux, extracted by (Magic|the project)", f.read_text(), re.M):
                 return True
     return False
 LANE_KEYS = ("errors", "bits", "polarity", "eye_height_mv", "eye_width_ui", "energy_pj_bit",
              "capture_setup_ps", "capture_hold_ps", "f_ck1g_mhz", "f_clk125_mhz",
              "predrv_edge_ps", "model_prbs7_eye_mv", "model_error_pct", "iterations_per_point",
-             "cpu_s_per_bit", "cpu_model_s", "tcode", "dcc_code", "post", "edge_sel")
+             "cpu_s_per_bit", "cpu_model_s", "tcode", "dcc_code", "pre", "post", "edge_sel")
 
 
 def values(spec_dirs):

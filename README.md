@@ -31,7 +31,7 @@ IP's datasheet, its tables from the CI run named in it.
 ```
  word[31:0] @125M --> ctrl_top (rtl/: regs, train, prbs7/31, idle, gear32to16) --> d[15:0] @250M
    (the lane bench drives d[15:0] from a PRBS7 source clocked by the lane's clk250, each bit
-   through the kit's inv_1 as the logic's output flops drive it; ctrl_top
+   through the kit's buf_2 as the logic's port buffers drive it; ctrl_top
    runs in the rtl bench and on the model)
    --> tree16to2: CMOS DDR 2:1 cells 16:8 @250M, 8:4 @500M, 4:2 @1G --> ev, od @2 Gb/s (CMOS)
    --> txfinal: cmos2cml, fbMCML flip-flops capturing on the falling mux-clock edge,
