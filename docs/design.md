@@ -537,9 +537,24 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 ### txmux
 
 - The drawn block, the specification's one layout: layout/txmux.tcl draws it and LVS compares
-  the flat layout against this level (signoff/txmux.toml). Currents: cml_buf 3 mA, two muxes of
-  1 mA, 5 mA from vdd; the sizes and their reasons are in lane/cml_buf.sp and
+  the flat layout against this level (signoff/txmux.toml). Since the pre-cursor tap: ckm_buf and
+  three muxes (pre, main, post) on one spine; the pre mux's tail gate is a pin of its own (nbr),
+  switched in txfinal. Currents by design: ckm_buf 11.5 mA, three muxes of 1 mA, 14.5 mA from
+  vdd (5 mA with cml_buf and two muxes before); muxout reads 14.11 mA at tt (13.40-14.69 over
+  the corners, extracted). The sizes and their reasons are in lane/ckm_buf.sp and
   lane/fbmcml_mux2.sp.
+- Simulated netlist: Magic's extraction through `signoff extract`, each device's drawn fingers
+  joined into one instance of m fingers (layout/merge_fingers.py, run by `make layout`;
+  extracted = build/extracted/txmux_joined.spice in both configurations). The kit's transistor
+  subcircuit takes m as a multiplier and every capacitor, net and port is copied as Magic wrote
+  it; fingers whose diffusion differs (an end finger's unshared drain) stay apart: 554 extracted
+  instances become 135. Checked at tt: muxout read txmux_vmin 411.7262 mV and txmux_ckm_skew
+  -0.061 ps on the joined netlist against 411.7264 mV and -0.061 ps on Magic's; model/clock.py's
+  clock run took 108 CPU s against 307 and read the duty at ckm within 0.13-0.56 % of it over
+  its ten code and duty points (the clock run's time points differ with the device count: the
+  crossings moved 3-6 ps). The lane's transient at tt on Magic's netlist took 905.9 CPU s
+  (3.19 a bit) against 400 before the redraw (1.41 a bit), which would have put CI past its
+  30 minutes.
 
 ### cml_dly
 
@@ -652,8 +667,24 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 
 ### txfinal
 
-- Clock: cml_dly delays ck by about 112 ps (tt; 85 ps ff_cold to 135 ps ss_hot,
-  benches/blocks/cml_dly_tb.sp) and cml_buf turns it into the clock level.
+- Three taps (the pre-cursor tap): pre takes the ev flip-flop's ef while ckm is high and the od
+  half-cycle latch's oh while low; main takes pa and pb (ef and oh one latch later); post takes
+  qa (pb through a latch transparent while ck low, selected while ck high) and qb (pa through a
+  latch transparent while ck high, selected while ck low): pre(t) = main(t + UI), post(t) =
+  main(t - UI); main's latency grows by a UI. Two more fbMCML latches (xlqa, xlqb), always on;
+  the pre mux's tail is off by its gate while pre_on is low (a transmission gate NMOS W=10,
+  PMOS W=20 from nb, NMOS W=1 to vss: predrv's idle switch; nothing in a current path). pre_on
+  rising at tt dips nb_tx 18.6 mV and the tail gate settles within 1 % in 11.3 ns; with pre_on
+  high the duty at ckm moves -0.0014 % (model/clock.py's run at tt, txmux extracted), so the
+  clock-path benches tie it low, the logic's state while DCC trains (pre resets to 0).
+- txfinal_tb (schematic, CMOS ev/od from an LFSR, 36 slots an output): 0 errors at tt, ss_hot,
+  ss_cold, ff_cold and x_ss_rclow; clock to output 48.6 / 58.9 / 54.3 / 37.2 / 50.9 ps, the three
+  taps within 0.62 ps of each other.
+- Clock: cml_dly delays ck by about 105 ps (tt; 129 ps ss_hot, benches/blocks/cml_dly_tb.sp,
+  ckm_buf as its load) and ckm_buf turns it into the clock level (0.5 V a side, vdd-0.25 V to
+  vdd-0.75 V); ckm in place from cml_dly, 20-80 %: 69.3 ps tt, 78.9 ss_hot, 57.6 ss_cold, 48.2
+  ff_cold, 79.8 x_ss_rclow (txfinal_tails; 86.7, 97.0, 86.5 at tt, ss_hot, ss_cold with
+  cml_buf).
 - Capture phase (a fixed centring, "Clock phases and edge_sel" above; benches/blocks/capture.py,
   schematic, 50 % bench clock): with edge_sel = 1 at every corner, cml_dly puts the capture edge
   (ckm falling) inside the ev/od window: setup and hold >= 106 ps at the four corners and three
@@ -663,14 +694,18 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   left 0.1 ps at ss_hot and edge_sel = 0 11.5 ps at ff_cold. At the crossing
   (`python3 benches/blocks/capture.py --corners x_ss_rclow --edge-sel 1`): setup 100.6 ps, hold
   362.5 ps, duty at ckm 50.1 %, 23 capture edges.
-- Currents: cml_dly 1 mA, cml_buf 3 mA, 7 latches x 0.5 mA, 2 muxes x 1 mA, 2 cmos2cml x 0.8 mA
-  = 11.1 mA by design; benches/blocks/txfinal_tails.sp (schematic block bench) reads 10.7 mA at
-  tt (10.3-11.0 mA over the corners).
-- Tails (txfinal_tails.sp): every latch and mux tail's drain >= 84 mV above Vdsat over both
-  clock phases at ss_hot, the tightest corner (>= 148 ss_cold, 158 ss with res and cap low, 337
-  ss 1.89 V -40 C); cml_dly's first stage >= 162 mV, cml_buf >= 335, cmos2cml >= 263.
-- Wire loads: the clock spine outside txmux is 25 fF a side; before txmux was drawn it was
-  50 fF for the whole spine.
+- Currents: cml_dly 1 mA, ckm_buf 11.5 mA, 9 latches x 0.5 mA, 3 muxes x 1 mA, 2 cmos2cml x
+  0.8 mA = 21.6 mA by design with the pre tap on (20.6 off); benches/blocks/txfinal_tails.sp
+  (schematic block bench) reads 20.7 mA at tt, 20.1 at ss_hot (10.7 mA at tt with two taps).
+- Capture margin (benches/blocks/capture.py --edge-sel 1, schematic, 50 % clock, dcc_code 0),
+  the lesser of setup and hold, with three taps: 226.8 ps tt, 121.1 ss_hot, 139.5 ss_cold, 139.6
+  ff_cold (216.6, 120.4, 137.9, 136.9 with two taps).
+- Tails (txfinal_tails.sp): every latch and mux tail's drain >= 105 mV above Vdsat over both
+  clock phases at ss_hot, the tightest corner (>= 193 ss_cold, 186 ss with res and cap low, 348
+  ss 1.89 V -40 C; 84 mV at ss_hot with two taps); ckm_buf's driver >= 225 mV and gain stage
+  >= 262 at ss_hot (cml_buf 335 before).
+- Wire loads: the clock spine outside txmux is 30 fF a side to the nine latches (25 fF to seven
+  before); 5 fF on each net between cells outside it.
 
 ### ckbuf_dcc
 
@@ -696,6 +731,11 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
 - DC gain 1.60-1.94 at the four corners, 1.43-1.88 at the crossed ones (budget >= 1.4); the
   hold pair at W=4 let the held output droop to 139 mV at ss 1.71 V 105 C with res and cap low
   and fbdiv2 stalled (286 mV at W=6; benches/blocks/capture.py).
+- Hold pair W=8 (W=6 before), from muxmm_x with three muxes: over 50 samples at the crossed slow
+  corner, txmux extracted, the worst went 236.0 to 270.7 mV (the latches that feed main and post
+  leak less through their hold phase). fbmcml_latch_tb at W=8: DC gain 1.69 ss_hot, 1.94
+  ss_cold, 1.64 x_ss_rclow, 1.68 x_ss_cold_highv, 1.60 tt, 1.66 ff_cold; tail headroom 67.3 mV
+  at ss_hot; fbdiv2_tb's latches 91.3 mV there; div_start_crossed 0 %.
 
 ### fbmcml_mux2
 
@@ -712,6 +752,23 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   at alternating bits. muxmm_x on the drawn block, 50 samples: 223.0 mV worst at W=10 (after the
   drawing's buses were trimmed), 244.8 at W=15, 261.0 at W=20; the locked mux_vmin at ss_hot
   357.2 mV at W=20.
+
+### ckm_buf
+
+- txfinal's local clock buffer (in txmux) for nine latch and three mux clock pairs, about 105 um
+  of gate a side with the drawn spine (62 fF of wiring a side, 16 fF between the sides): a gain
+  stage (4.5 mA, pair W=36, PMOS in triode beside a res_high_po leg as loads) and a driver
+  (7 mA, pair W=52, one resistor unit throughout: 71 ohm loads, 36 ohm shared level shift),
+  0.5 V a side about vdd-0.5 V. cml_buf stays as ckbuf_dcc uses it.
+- Edge 20-80 % at the mux pins from the bench clock (cml_buf_tb, schematic): 32.8 ps tt (budget
+  35), 37.8 ss_hot, 35.3 ss_cold, 27.4 ff_cold, 33.0 x_ss_rclow, 32.0 x_ss_cold_highv (budget 40
+  at the slow and crossed corners). cml_buf into the same twelve pairs and drawn spine read 47.4
+  / 55.3 / 52.4 ps at tt / ss_hot / ss_cold (R39; the estimate of 39 / 46 ps left out the
+  spine's mutual capacitance and the block's own wiring).
+- Why two stages and 0.5 V: with three muxes judged at the crossed slow corner (muxmm_x), one
+  pair of cml_buf's kind left main and post at 222 / 108 mV nominal (docs/failures.md); the gain
+  stage, the 0.5 V clock and the latch's W=8 hold pair brought the worst of 50 samples to 270.7
+  mV on the drawn block.
 
 ### cml_buf
 
@@ -904,10 +961,56 @@ between blocks, 50 fF for the clock spine and the predriver-to-driver nets. The 
 txmux (below) brings its own wiring from its extraction; txfinal keeps 25 fF a side of clock
 spine from txmux out to its seven latches (50 fF stood for the whole spine before).
 
+## The model's three taps and preset search
+
+model/pulse.py's stage run measures the output stage at four presets, (pre, post) = (0, 4),
+(0, 28), (1, 4) and (15, 4): main then post at the first two, main then pre at the last two,
+each tap's pulse in its own window of one transient, the pad admittance by an AC sweep at each.
+Each tap's Norton pulse, and main's and Y_s's change with the codes, are taken affine in the
+codes between them; pre code 0 is a point of its own (the pre chain is idle there, so the pre
+tap carries neither units nor its pair's feed-through). One bit on all three taps, as the muxes
+give it, is i_N(t) = e(t + UI) + m(t) + p(t - UI), joined to the channel's scikit-rf network as
+before. Left out, and measured on a run that pulsed every tap at all four presets (tt): the pre
+tap at pre 0 (0.07 % of its pulse at pre 15) and post's change with the pre code (0.06 %); they
+moved the far-end pulse by at most 0.057 % of its peak.
+
+Checked against the output stage run directly at three presets, one bit on pre one UI before
+main and post one UI after (`make model-check`, tt, tcode 16, schematic blocks): far-end pulse
+error 0.40 % of its peak at (0, 0), 0.50 % at (6, 20), 1.30 % at (15, 25); openings model /
+direct -97.1 / -98.3, 108.2 / 107.7, -3.5 / -6.0 mV. With txmux extracted the same errors read
+0.40, 0.50 and 1.30 %.
+
+The search (model/__init__.py, design review R41) ranks all 458 legal presets (pre 0-15, post
+0-28, pre + post <= 40) by their noise-free peak-distortion opening at the pulse's peak phase,
+h = c_0 - sum |c_n| (the worse of the even and odd bits), then scans the statistical eye on the
+best five and on the 29 two-tap presets (the datasheet's table of openings against post reads
+all 29, so the two-tap best is exact) and keeps the best: 44-57 CPU s a corner. Against a full
+statistical scan of the 458 (`make model-check`, tt): with txmux extracted both chose (0, 26) at
+149.37 mV (the search 50 CPU s, the full scan 601 s; the full scan's best stood fourth in the
+ranking); on the schematic both chose (1, 26) at 149.47 mV (57 against 673 s; first in the
+ranking). The statistical and peak-distortion openings of the 458 correlate at 0.995. On the
+specification's board the pre tap buys 0 to 1.6 mV (the three best presets lie within about
+1.5 mV of each other at each corner), as the architecture expects.
+
 ## The drawn block txmux
 
-txmux (lane/txmux.sp) is txfinal's local clock buffer (cml_buf) and its two final fbMCML muxes,
-main and post: the one block the specification asks drawn. layout/txmux.tcl draws it in Magic
+Since the pre-cursor tap, txmux is ckm_buf and three muxes, drawn as pre mux | gap | main mux |
+gap | ckm_buf's driver | gap | post mux from the vss rail to the vdd rail, with ckm_buf's gain
+stage above the vdd rail (PMOS loads | pair | resistor loads, its 90-unit tail row over the gaps
+beside the driver) under a top vss rail: 142.6 x 88.1 um with its ring, txmux.area_um2 12,621
+(4,560.7 with two muxes). Main and post mirror each other about the driver's axis as before; the
+pre mux is the main mux's drawing one column to the left, its four clock gate buses carried
+across the gap to main's, every clock net in the same inner/outer pattern. The inner and outer
+clock gate buses of each mux are 0.55 um apart (0.3 um before): with pre's buses carried across,
+ckm_p and ckm_n coupled 18.9 fF, 16.0 fF now. Extraction: ckm_p 61.98 fF and ckm_n 61.88 fF of
+wiring (46.07 / 45.88 before), txmux.wiring_fF 1,265.5 (570.6). Rails 5.8 (vss) and 5.7 um (vdd)
+for the block's 14.5 mA; a second tap band under the driver's lower tail row (LU.2: its 60 um
+rows were more than 15 um from the gaps' bands at mid-row). The paragraphs below describe the
+two-mux drawing the three-mux one grew from; its rules (pairs in ABBA between dummies, metal2
+buses and metal3 runs, DC runs' cut counts, the balance row) carry over.
+
+txmux (lane/txmux.sp) is txfinal's local clock buffer and its final fbMCML muxes: the one block
+the specification asks drawn. layout/txmux.tcl draws it in Magic
 (`make layout`, build/layout/txmux.gds, never committed; docs/txmux_layout.png by
 `make layout-plot`). signoff/caimux.toml gives the lane, muxmm, model and dcc benches its
 extraction (capacitance only); signoff/txmux.toml judges the block alone (bench muxout).

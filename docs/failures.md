@@ -450,6 +450,36 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
      cml_dly's small and slow output at that crossing, is left (a cml_dly with more swing would
      move the capture phase that it sets).
 
+- **The post and main muxes at the crossed corner, with three taps.** muxmm now judges the three
+  muxes; the first three-mux txmux with a one-stage buffer of cml_buf's kind (4.5 mA, 89 ohm,
+  W=48) read pre / main / post 312 / 222 / 108 mV at ss 1.71 V 105 C with res and cap low
+  (muxmm_x nominal, schematic). Cause: at that crossing cml_dly's output is slow and small, one
+  pair switched it only in part (ckm 0.31 V a side, 95 ps 20-80 %), and the latches that feed
+  main and post, each opened on the edge that closes the one after it, leaked through their
+  hold. cml_buf's own sizes with twelve pairs: 339 / 274 / 244 mV. Fix in three steps (muxmm_x,
+  50 samples, txmux extracted): a gain stage before the driver, 205.0 mV worst (post, sample
+  47; 5 of 50 under 250); the clock at 0.5 V a side, 236.0 mV (3 under); fbmcml_latch's hold
+  pair W=8, 270.7 mV (main, sample 42; none under).
+- **A gain stage of res_high_po alone could not hold both ends.** Its loads are slowest at ss_hot
+  (res high), where the edge budget is tightest, and smallest at res low, where the clock needs
+  the gain: 1.5 mA into 485 ohm read 59 ps at ss_hot (cml_buf_tb, budget 40); 4.5 mA into 144
+  ohm 39.8 ps but 338 / 268 / 233 mV at the crossing. Fix: a PMOS in triode (gate at vss), as
+  strong at ss 105 C with res low as at ss_hot, beside a res_high_po leg that keeps it out of
+  saturation (alone it swung 1.16 V a side at ss_cold and the edge read 45.8 ps): 37.8 ps.
+- **LVS on the three-mux redraw.** signoff's extraction split five nets: the spine's top via
+  (the driver pair's drain bus moved up with W=6.5 fingers and the gap runs stopped short), the
+  driver's tail node (runs to 34.4 um, its bus at 34.406), the shared level-shift node (each
+  side's heads joined only that side's loads, and netgen merged each side into one series
+  resistor: 11 resistor groups against 10), the gain stage's PMOS at L=0.15 (odd fingers' gate
+  contacts at the top, on a bar with no bus), and ck_p/ck_n's first pins below their runs.
+  Fix: each joined in the script; LVS matches.
+- **A latch-up band.** The first signoff run of the redraw failed LU.2 at 43 places: the driver's
+  60 um tail rows ran more than 15 um from the gaps' tap bands at mid-row. Fix: a tap band
+  under the driver's lower tail row.
+- **`>` in an ngspice `let` is output redirection.** txfinal_tb's expected bits
+  (`let b = v(ev)[i] > vh`) wrote a file named vh, and the delays read 193 ps for half the slots.
+  Fix: `gt`; each `meas` in its loop checked for a value, the deck exits 1 when one is missing.
+
 ## Model (model/, benches/model.py)
 
 - The taps were not proportional to their units: per-unit pulses at post codes 4 and 28
@@ -488,6 +518,27 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   is held to its closed form within 0.5 mV at 2 ps (1 ps and 4 ps miss it by 11.6 and 26.6 mV),
   and the test pulse's edges sit on the UI bounds. Run: with sigma_j forced to 0 the test is
   off by 17.4 mV and fails.
+
+- **A direct check's deck that stopped at its last time point.** The output stage run directly
+  at three presets stopped with "Timestep too small; time = 3.295e-09 ... trouble with node
+  xout.pidle" at tt, at each preset. The failure followed the stop time alone (3.2-3.8 ns
+  stopped, 3.9-5.0 ns ran through); the print step changed nothing. A first reading that a
+  1 ps print step cured it was wrong: ngspice writes its progress and that line on one line
+  with carriage returns, and a filter that dropped the progress dropped the failure with it
+  (run_ngspice looks for the words anywhere in a line, so it caught it). Fix: the direct deck
+  stops at the stage deck's 4.4 ns.
+- **A lane run on a GDS being written.** The first lane run at tt under signoff stopped in the
+  model: "the clock at ckm toggles at only 0 of the codes", the clock deck's log "singular
+  matrix: check node ckm_p": signoff had extracted build/layout/txmux.gds while the redrawn
+  block's GDS was being written. No design change; rerun on the settled GDS, all rows met.
+- **The lane's CPU doubled with the drawn block's fingers.** The lane's transient at tt took
+  905.9 CPU s (3.19 a bit) against 400 (1.41) with two muxes, at the same 3.68 Newton iterations
+  a point, and the model's clock run 384-449 s against 264: Magic extracts each drawn finger as
+  its own transistor, and the redrawn txmux held 554 (ckm_buf's 230 tail units one finger
+  each). CI would have run past its 30 minutes. Fix: layout/merge_fingers.py joins identical
+  parallel fingers into one instance of m fingers (135 instances), which the configurations
+  simulate; muxout at tt read the same figures to 5 digits, and the clock run took 108 CPU s
+  against 307.
 
 ## Calibration benches (termcal, dcc; model/cal.py)
 
