@@ -55,9 +55,10 @@ FLOW_WHAT = {"setup_slack_ns": ("worst setup slack, slow and fast corners", "ns"
              "die_width_um": ("die width", "um"), "die_height_um": ("die height", "um")}
 FLOW_MORE = ("setup_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_slow_ns",
              "hold_slack_fast_ns", "die_width_um", "die_height_um")   # shown when printed
-MODEL_KEYS = ("vopen_mv", "hopen_ui", "post", "tcode", "dcc_code", "edge_sel", "duty_pct",
-              "training_us", "train_err", "rpad_ohm", "prbs7_eye_mv")
-LANE_CODES = ("tcode", "dcc_code", "post")
+MODEL_KEYS = ("vopen_mv", "hopen_ui", "pre", "post", "vopen_two_tap_mv", "post_two_tap", "tcode",
+              "dcc_code", "edge_sel", "duty_pct", "training_us", "train_err", "rpad_ohm",
+              "prbs7_eye_mv")
+LANE_CODES = ("tcode", "dcc_code", "pre", "post")
 
 
 class Missing(Exception):
@@ -258,10 +259,11 @@ class Run:
         out = ["### The model's corner tables", "",
                "| corner | vertical opening at 1e-12, 0.5 UI (mV) "
                "| horizontal opening at 1e-12 (UI) "
-               "| best post | tcode | dcc_code | edge_sel | duty at the mux clock pins (%) "
+               "| best preset (pre, post) | best two-tap (post): opening (mV) "
+               "| tcode | dcc_code | edge_sel | duty at the mux clock pins (%) "
                "| duty residual (%) | training (us) | train_err | R(pad) at tcode (ohm) "
-               "| PRBS7 eye, noise-free (mV) | lane ran at tcode, dcc_code, post | source |",
-               "|---" * 15 + "|"]
+               "| PRBS7 eye, noise-free (mV) | lane ran at tcode, dcc_code, pre, post | source |",
+               "|---" * 16 + "|"]
         scans = {}
         for c in self.corners:
             m = self.log("model", c, MODEL_KEYS)
@@ -270,7 +272,9 @@ class Run:
             if any(int(ln[k]) != int(m[k]) for k in LANE_CODES):
                 lane += " (differs from the model bench's run)"
             src = SOURCE["model"] + ("; txmux extracted" if results.drawn_in("model", c) else "")
-            out.append(f"| {c} | {fmt(m['vopen_mv'])} | {fmt(m['hopen_ui'])} | {int(m['post'])} "
+            out.append(f"| {c} | {fmt(m['vopen_mv'])} | {fmt(m['hopen_ui'])} "
+                       f"| ({int(m['pre'])}, {int(m['post'])}) "
+                       f"| ({int(m['post_two_tap'])}) {fmt(m['vopen_two_tap_mv'])} "
                        f"| {int(m['tcode'])} | {int(m['dcc_code'])} | {int(m['edge_sel'])} "
                        f"| {m['duty_pct']:.2f} | {m['duty_pct'] - 50:+.2f} "
                        f"| {fmt(m['training_us'])} | {int(m['train_err'])} "
@@ -281,16 +285,16 @@ class Run:
                 raise Missing(f"{self.spec / 'model' / c / 'command.log'}: the lines "
                               "'vopen_mv_postK = number' do not run from post code 0 up")
             scans[c] = ({k: number(m[v], f"model {c}: {v}") for k, v in scan.items()},
-                        int(m["post"]))
+                        int(m["post_two_tap"]))
         codes = {tuple(sorted(s)) for s, _ in scans.values()}
         if len(codes) != 1:
             raise Missing("the model bench's post codes differ between corners")
         out += ["", "The duty is the model's at the logic's dcc_code from the 45 % bench clock; "
                 "the residual is its distance from 50 %, which the opening takes as the even and "
                 "odd UI's widths. The opening takes 2 ps RMS random jitter and 1 mV RMS noise.",
-                "", "Vertical opening at 1e-12 and 0.5 UI against the post-cursor code, at the "
-                "logic's tcode and dcc_code (mV; the best preset in bold; below zero the eye is "
-                "closed):", "", "| post | " + " | ".join(self.corners) + " |",
+                "", "Vertical opening at 1e-12 and 0.5 UI against the post-cursor code with the "
+                "pre-cursor tap off (pre 0), at the logic's tcode and dcc_code (mV; the best "
+                "two-tap preset in bold; below zero the eye is closed):", "", "| post | " + " | ".join(self.corners) + " |",
                 "|---" * (len(self.corners) + 1) + "|"]
         for k in next(iter(codes)):
             cells = []

@@ -79,3 +79,23 @@ dc00939 (2026-12-20, empty HOME, 1740 s) unless the row says otherwise.
 | R34 the crossed-corner mux_vmin row built like div_start_crossed cannot fail | the row on txmux's extraction with mismatch | benches/muxmm_x.py runs benches/muxmm.sp with txmux from $SIGNOFF_NETLIST (its extraction), the header signoff gives it (mismatch and seed kept) with only process, supply, temperature and res/cap set to the crossing (a header without one of those lines is refused); row mux_vmin_crossed, 50 samples under ss_hot's name. First run on the blocks of commit 640f7b5: 249.1 / 233.8 / 231.5 mV for samples 1-3, under 250: it fails; 199.4 mV worst of 50 with the bias repaired (docs/failures.md). Now 261.0 mV (R28) | answered |
 | R35 the release has no route past a pending project row | new rows met, budget rows met or closed | the new rows drv_tail and mux_vmin_crossed are met, with no goal (their own bounds suffice); nine of the ten budget rows closed against the architecture's restated budgets (cml_buf's edge 31.1 ps at tt, 37.1 at ss_hot; ckbuf_dcc 7.13 mA at tt, steps <= 0.193 % a code at ck; the mux's swing >= 0.42 V a side everywhere; txfinal 10.7 mA as one block; cmos2cml's tail 607 mV above Vdsat at ff_cold; the predrivers 9.16 + 3.06 mA at tt, within the bias's 5 %; bias_mirror R26; training 7.9-9.7 us; the latch's gain >= 1.43 at the crossed corners); budget.idac_dcc_ends stays with its figure. `signoff run --release` of signoff/caimux.toml and signoff/txmux.toml on the CI clone of dc00939: both SIGNOFF PASS (caimux 31 of 31 rows, goals 2 of 2, 8 of 8 faults, 1195 + 782 s; txmux 3 of 3 rows, 1 of 1 fault) | answered |
 | R36 a duty code can stop the clock the logic runs on | no code stops the clock | idac_dcc's unit current from a resistor of the loads' own poly, I = (vdd - Vgs) / 4R, so its offset no longer follows the poly (from nb, the range at ck ran 10.6 % at ff_cold to 17.8 % at ss_hot and the end codes stopped ckm there). New block deck benches/blocks/ckpath_ends.sp (the clock path to clk125 and ckm, schematic): at codes -64 and +63 from 45 % and 55 % ckm and clk125 run at tt, ss_hot, ss_cold and ff_cold (ckm 24.4 % at -64 from 45 % at ss_hot, the shortest pulse); a copy with a divider's clock tied off reads clk125 stopped, all_run 0. With dcc_sign planted the search ends at an end code and ckm keeps running (dcc bench, ss_hot). Range at ck 8.18-9.96 % over six corners (tb_ckbuf_dcc). The step at the mux clock pins near the ends stays over 0.35 % (signoff/pending) | answered |
+
+## Review of the first release and of the plan beyond it (R37-R43)
+
+The findings of the review of commit 5331534 and of the plan for the three-tap FFE, the long
+board and the drawn output stage. The issue "The pre-cursor tap" answers R37, R39 and R41 and
+starts on R38; R40 and R42 belong to the output stage drawn, R43 to the long board. Runs are
+named by what ran: `signoff sim signoff/caimux.toml BENCH --corner C` on the working tree of
+that issue, a block bench (`benches/blocks/run.sh DECK CORNER`), or the CI run named in the
+README's results. Each new test or bench was run once on a scratch copy with its guarded term
+broken, as its row says.
+
+| finding | what it asks | answered by | state |
+|---|---|---|---|
+| R37 the model's ISI grid can refuse a valid pulse | the grid sized so that no mass leaves it; a test on many far cursors of a fraction of a bin | model/eye.py: isi_bins = 2 H + 1, H = sum of ceil(|c_n| / 2 DV) over the cursors + 2 (a cursor split between two bins moves mass up to its ceiling in bins); the check that raises on lost mass stays. tests/test_model_eye.py test_many_far_cursors_of_a_fraction_of_a_bin: forty far cursors of 60 uV beside 0.3 V and 50 mV; the opening within 0.1 mV of the exact lattice distribution. On the previous model/eye.py (a copy): 1 failed, "ISI distribution lost 3.65e-05 of its mass off its bins"; on the fix it passes | answered |
+| R38 CI at the edge of its 30 minutes | each new bench's CPU a corner; faults on the shortest bench; the search ranked first | the planted fault post_polarity no longer reruns the model bench (its patch stays caught on deemph); the new fault pre_polarity reruns the preshoot bench (0.7-1.0 CPU minute a bias end); the search ranks before it scans (R41); txmux's extraction simulated with its fingers joined (layout/merge_fingers.py: 554 instances become 135; the lane's transient on Magic's netlist had doubled, 905.9 against 400 CPU s at tt). CI's wall time and each bench's CPU are in the issue's closing note and the README's run | see the closing note |
+| R39 a third mux and two latches overload cml_buf | the buffer resized for twelve pairs; edge, headroom, capture margin and mux_vmin_crossed rerun | ckm_buf (lane/ckm_buf.sp), a gain stage and a 7 mA driver, 0.5 V a side; cml_buf stays in ckbuf_dcc. cml_buf_tb (schematic, the drawn spine's load): 32.8 ps tt, 37.8 ss_hot, 35.3 ss_cold (cml_buf into the same load: 47.4, 55.3, 52.4); tails >= 105 mV at ss_hot (txfinal_tails); capture margin 226.8 / 121.1 / 139.5 / 139.6 ps (capture.py); mux_vmin_crossed 270.7 mV worst of 50, txmux extracted (muxmm_x, worst of the three muxes) | answered |
+| R40 a drawn pad under the specified 200 fF | pad and ESD sized together to 200 fF +-10 % on the extraction; a row | the issue "The output stage drawn" | open (that issue) |
+| R41 a search over every (pre, post) breaks CI | rank by peak distortion, scan the best five; compare once with a full scan | model/__init__.py search: 458 legal pairs ranked by c_0 - sum |c_n| at the pulse's peak phase, the statistical scan on the best five and the 29 two-tap presets: 44-57 CPU s a corner. `make model-check` at tt, txmux extracted: the search's (0, 26) at 149.37 mV in 50 CPU s, the full scan's the same preset at the same opening in 601 s (fourth in the ranking); on the schematic both (1, 26) at 149.47 mV (57 against 673 s). tests/test_model_search.py fails on copies that drop the ranking's abs (2 failed) or scan only the first (1 failed) | answered |
+| R42 a layout fault a return-loss row cannot catch | txout's zout rows on the extraction, the fault on bit 4's legs | the issue "The output stage drawn" | open (that issue) |
+| R43 the tap's reach overstated | the gain at equal opening; a reach table at 50, 65, 70, 80 cm | the issue "The long board" (its reach table); on the specification's board the model's best presets lie within 1.6 mV of the best two-tap one at every corner (model bench) | open (that issue) |
