@@ -6,14 +6,15 @@ retimer. It takes a 32-bit word at 125 MHz and drives a 100 ohm differential pad
 (Tanabe et al., "0.18-um CMOS 10-Gb/s multiplexer/demultiplexer ICs using current mode logic
 with tolerance to threshold voltage fluctuation", IEEE JSSC 2001, section IV) runs where the
 2 GHz half-rate clock runs: the first divide-by-two and the final 2:1 muxes; every slower stage
-is CMOS. The output is a two-tap current-mode driver (16 mA, post-cursor de-emphasis 0 to
-10.5 dB ideal) with segmented res_high_po termination, calibrated against an external
+is CMOS. The output is a three-tap current-mode driver (16 mA, post-cursor de-emphasis 0 to
+10.5 dB ideal, pre-cursor preshoot 0 to 4.1 dB) with segmented res_high_po termination, calibrated against an external
 reference through a replica, and a duty-cycle corrector on the 2 GHz clock.
 
 State: every block is a transistor circuit on the schematic with lumped wire loads, except the
-drawn block txmux (the two final muxes and their local clock buffer), which is drawn in Magic
-(layout/txmux.tcl), DRC-clean and LVS-matched, and simulated from its extraction in every bench
-that holds it; the logic (SystemVerilog, rtl/) trains termination and duty on the statistical
+drawn block txmux (the three final muxes, pre, main and post, and their local clock buffer
+ckm_buf), which is drawn in Magic (layout/txmux.tcl), DRC-clean and LVS-matched, and simulated
+from its extraction (each device's fingers joined, layout/merge_fingers.py) in every bench that
+holds it; the logic (SystemVerilog, rtl/) trains termination and duty on the statistical
 model of the lane at each corner (model/), and the whole transistor lane carries PRBS7 through
 the channel at each corner with the codes the logic found. Outside CI, the logic's TERM and DCC
 searches also close on the transistor blocks in one run (`make dccloop`; docs/review.md, R16).
@@ -22,8 +23,12 @@ the kit's slow and fast Liberty, Magic's DRC, LVS in netgen, antenna). Every CML
 least 50 mV above Vdsat through a transient at the slow and crossed ss corners (docs/design.md,
 "Tail headroom at the slow corners"); the tails hold within 5 % of design for a bias source of
 1 Mohm or more (row drv_tail); the final mux holds 250 mV at the crossed corner ss 1.71 V 105 C
-with res and cap low on the drawn block (row mux_vmin_crossed). signoff/pending holds one of the
-architecture's budgets (idac_dcc's step at the mux clock pins). docs/datasheet.md is the
+with res and cap low on the drawn block (row mux_vmin_crossed, the worst of the three muxes).
+The model searches the 458 legal (pre, post) presets, ranked by peak distortion and the best
+five scanned (docs/design.md, "The model's three taps and preset search"); on the
+specification's board the pre tap buys at most 1.6 mV. signoff/pending holds one of the
+architecture's budgets (idac_dcc's step at the mux clock pins), the long board's six rows and
+the drawn output stage (txout), which later issues build. docs/datasheet.md is the
 IP's datasheet, its tables from the CI run named in it.
 
 ## Block diagram
@@ -35,10 +40,12 @@ IP's datasheet, its tables from the CI run named in it.
    runs in the rtl bench and on the model)
    --> tree16to2: CMOS DDR 2:1 cells 16:8 @250M, 8:4 @500M, 4:2 @1G --> ev, od @2 Gb/s (CMOS)
    --> txfinal: cmos2cml, fbMCML flip-flops capturing on the falling mux-clock edge,
-       od half-cycle latch, main mux + post mux (fbMCML), cml_dly (fixed capture delay,
-       way (a)) + local clock buffer (cml_buf) --> ckm
-   --> main, post @4 Gb/s --> outstage: predrv x2 a tap (main 2 + 7 mA, post 1 + 2 mA)
-       --> drv_out (80 x 0.2 mA, post 0-28) --> term_seg P/N (res_high_po, tcode) + pad_esd
+       od half-cycle latch, two latch ranks more, pre + main + post muxes (fbMCML; pre(t) =
+       main(t + UI), post(t) = main(t - UI); the pre mux's tail off at pre 0), cml_dly (fixed
+       capture delay, way (a)) + local clock buffer (ckm_buf, 9 latch + 3 mux clock pairs) --> ckm
+   --> pre, main, post @4 Gb/s --> outstage: predrv x2 a tap (main 2 + 7 mA, post and pre
+       1 + 2 mA each; pre's off at pre 0) --> drv_out (80 x 0.2 mA: post 0-28, pre 0-15,
+       pre + post <= 40) --> term_seg P/N (res_high_po, tcode) + pad_esd
    --> channel (14.14 dB at 2 GHz: channel bench) --> far end (200 fF, 50 ohm a side)
  ck2g_p/n (bench, 45/55, 50 ohm a side) --> ckbuf_dcc: cml_buf + idac_dcc (7-bit, dcc_code)
    + cml_buf --> txfinal's clock; --> ck_swap (select tied: edge_sel fixed at 1) --> fbdiv2 (fbMCML /2) --> cml2cmos
@@ -183,7 +190,7 @@ docs/design.md.
 
 - lane (benches/lane.py): first the model bench's script at the corner (block runs, the logic
   trained on that plant, the statistical eye), which gives tcode, dcc_code, the best preset
-  post and edge_sel (fixed at 1); then the whole transistor lane in register mode with those
+  (pre, post) and edge_sel (fixed at 1); then the whole transistor lane in register mode with those
   codes, 200 PRBS7 bits compared after 20 ns of start-up in the sequence's own polarity (an
   inverted output counts as errors; the lane prints its polarity): errors, bits, eye height
   and width at the far-end pad, energy per bit from the lane's supply, the capture margin at
@@ -192,17 +199,21 @@ docs/design.md.
   CPU seconds (R8, R10), and the model's PRBS7 eye beside the lane's (model_error_pct).
 - model (benches/model.py): the vertical opening at 1e-12 (2 ps RMS random jitter, 1 mV RMS
   noise, the duty residual at the logic's code; every earlier bit the pulse's window holds and
-  four pre-cursors) at every post code, the best preset, the codes, the training time, the
-  plots model_scan.png and model_pulse.png in its run folder.
-- deemph, idle, tail (benches/outstage/atcode.py: decks on lane/outstage.sp at the logic's
+  four pre-cursors) at every two-tap preset and at the five best of the 458 legal (pre, post)
+  ranked by peak distortion, the best preset and the best two-tap one, the codes, the training
+  time, the plots model_scan.png, model_pulse.png and model_presets.png in its run folder.
+  `make model-check` (outside CI) runs the stage directly at three presets against the model's
+  combination and the full statistical scan of the 458 against the search.
+- deemph, preshoot, idle, tail (benches/outstage/atcode.py: decks on lane/outstage.sp at the logic's
   termination code, trained on the corner's termination plant as rl and termcal are, each at
   both ends of the bias source's stated range, 1 and 100 Mohm; tail prints drv_out's tail
-  current for the project's row drv_tail), termcal (also the code trained at -40 C run at
+  current for the project's row drv_tail; preshoot runs pre codes 0-15 with the post tap off;
+  idle and rl also run the preset (post 25, pre 15)), termcal (also the code trained at -40 C run at
   105 C and the reverse, readings for the datasheet), muxmm
   (50 fixed-seed mismatch samples at the slow corners, txmux clocked through cml_dly as txfinal
-  clocks it), tree (the serialiser tree against its documented bit order, its clock and words
-  through kit inverters), rtl (the logic on Icarus through cocotb against the loops' plant: 23
-  scenarios, the training-cycle counter held to the bench's own count of clk125 edges), channel,
+  clocks it, the worst of the three muxes), tree (the serialiser tree against its documented bit order, its clock and words
+  through kit inverters), rtl (the logic on Icarus through cocotb against the loops' plant: 27
+  scenarios, PRE's clamp and PRESET among them, the training-cycle counter held to the bench's own count of clk125 edges), channel,
   and the calibration benches named in signoff/caimux.toml.
 - flow (flow/run.sh): ctrl_top through the stock OpenROAD flow, then its setup and hold slack
   (worst over the slow and fast Liberty, and each), Magic's DRC errors, netgen's LVS mismatches,
@@ -225,8 +236,8 @@ PDK_ROOT, Magic, netgen, Icarus Verilog, Yosys, and OpenROAD with its stock flow
 off; SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending),
 which `make test` prints.
 
-- `make lane` sets up the Python packages, draws txmux (`make layout`) and extracts it
-  (`signoff extract`), and runs the whole transistor lane at tt: the model and the logic's
+- `make lane` sets up the Python packages, draws txmux (`make layout`, which also extracts it
+  through `signoff extract` and joins its fingers), and runs the whole transistor lane at tt: the model and the logic's
   training at the corner, then 200 bits of PRBS7 through the channel with the logic's codes and
   txmux from its extraction, printing its figures and writing the far-end eye to
   build/lane/eye_tt.png (`make lane CORNER=ss_hot` for another corner).
