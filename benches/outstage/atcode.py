@@ -23,7 +23,7 @@ condition voids the run), and prints tcode, every figure the deck prints (each e
 a finite number), the deck's table lines as comments, cpu_s (the deck's ngspice run) and
 cpu_all_s (the whole bench: the training's ngspice and Icarus runs and this script). deemph
 and preshoot also write deemph.png and preshoot.png at the first end (benches/outstage/
-deemph_plot.py, preshoot_plot.py) and print its line.
+tap_plot.py) and print its line.
 Exits non-zero, with no figure, when the code cannot be had, ngspice fails, a figure is
 missing or unparsed, or the table is incomplete.
 
@@ -45,24 +45,23 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(1, str(ROOT / "benches" / "outstage"))
 import model  # noqa: E402
-import deemph_plot  # noqa: E402
-import preshoot_plot  # noqa: E402
+import tap_plot  # noqa: E402
 
 # bench: the figures its deck prints (each once) and its count of table lines
 BENCHES = {
     "deemph": {"figures": ("i_stage_ma", "delay_ps", "first_db", "max_db", "step_max_db",
                            "step_min_db"),
-               "table": len(deemph_plot.CODES)},          # one line a post code 0-28
+               "table": len(tap_plot.TAPS["deemph"]["codes"])},          # one line a post code 0-28
     "preshoot": {"figures": ("i_stage_ma", "i_stage15_ma", "delay_ps", "first_db", "max_db",
                              "step_max_db", "step_min_db"),
-                 "table": len(preshoot_plot.CODES)},      # one line a pre code 0-15
+                 "table": len(tap_plot.TAPS["preshoot"]["codes"])},      # one line a pre code 0-15
     "idle": {"figures": ("diff_mv", "cm_shift_mv"),
              "table": 8},                                  # (post, pre) 4 presets by data 1, 0
     "tail": {"figures": ("i_tail_ma", "i_tail28_ma", "i_tail_pre_ma", "vtm_v"),
              "table": 3},                                  # (post, pre) (0, 0), (28, 0), (28, 12)
 }
 # the plot of each bench that draws one: (module, picture's name)
-PLOTS = {"deemph": (deemph_plot, "deemph.png"), "preshoot": (preshoot_plot, "preshoot.png")}
+PLOTS = {"deemph": "deemph.png", "preshoot": "preshoot.png"}
 
 # the bias source's impedance range (datasheet): its two ends, the lane bench's first
 RBIAS = ("1meg", "100meg")
@@ -132,9 +131,9 @@ def main():
                 raise ValueError(f"{len(table)} table lines, not {b['table']} (rbias {rbias})")
             post = None
             if a.bench in PLOTS and rbias == RBIAS[0]:
-                mod, png = PLOTS[a.bench]
-                post = mod.summary(
-                    w / f"{a.bench}.log", work / png,
+                png = PLOTS[a.bench]
+                post = tap_plot.summary(
+                    a.bench, w / f"{a.bench}.log", work / png,
                     f"{a.bench}, {a.corner}, schematic (benches/{a.bench}.sp), tcode {tcode}, "
                     f"bias source {rbias}ohm")
             ends.append((rbias, tcode, source, got, table, post, cpu))
