@@ -141,12 +141,12 @@ def main():
         sys.exit(f"dcc: {e}")
     plot(work / "dcc_trace.png", tr["trace"],
          f"dcc bench, {a.corner}, duty_in {duty_in:g} %: the logic (rtl/) on the plant of "
-         f"schematic block runs; dcc_code {code}, D {d:.2f} % at ckm")
+         f"block runs ({model.blocks_source(netlist)});\ndcc_code {code}, D {d:.2f} % at ckm")
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = time.process_time() - t0 + ch.ru_utime + ch.ru_stime
-    print(f"# dcc at corner {a.corner}, duty_in {duty_in:g} %: schematic (lane/ckbuf_dcc.sp, "
-          "idac_dcc.sp, txfinal.sp, dcc_rc.sp, strongarm.sp), the logic (rtl/) trained on the "
-          "plant of these runs")
+    print(f"# dcc at corner {a.corner}, duty_in {duty_in:g} %: {model.blocks_source(netlist)} "
+          "(lane/ckbuf_dcc.sp, idac_dcc.sp, txfinal.sp, dcc_rc.sp, strongarm.sp), the logic "
+          "(rtl/) trained on the plant of these runs")
     if stopped:
         print(f"# the clock at ckm has stopped at dcc_code {code}: duty {d:g} %")
     vals = {
