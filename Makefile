@@ -17,9 +17,11 @@ lane: setup layout
 	$(PYTHON) benches/lane.py --corner $(CORNER) --bits $(BITS) --eye build/lane/eye_$(CORNER).png \
 	  --txmux build/extracted/txmux_joined.spice
 
-# the channel ladder is generated from channel/params.toml (committed with its generator)
+# the channel ladders are generated from their parameter files (committed with their
+# generator): the specification's 50 cm board and the 80 cm long board
 ladder:
 	$(PYTHON) channel/channel.py ladder
+	$(PYTHON) channel/channel.py ladder --params channel/params_long.toml --out channel/ladder_long.sp
 
 channel: setup
 	$(PYTHON) benches/channel.py --plot

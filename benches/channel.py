@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""Channel bench: the ngspice ladder (channel/ladder.sp) against the scikit-rf network, both
-from channel/params.toml.
-
-Run from the repo root: python3 benches/channel.py [--plot] [--cost]
-It works in $SIGNOFF_DIR, or build/channel/ when that is unset, and prints `name = number`:
-
-  loss_db          differential insertion loss at 2 GHz, pads excluded (ladder, ngspice AC;
-                   SDD21 of the pair = S21 of one side, 50 ohm reference)
-  pulse_error_pct  largest |ladder pulse - FFT pulse| over the transient, in % of the FFT
-                   pulse's peak
-
-and, for information, the network's loss, the ladder's largest deviation from the network up
-to 6 GHz, and the pulse's peak, delay and cursors. The pulse: a 1 V, 250 ps source pulse
-(10 ps edges, 250 ps between the 50 % points) behind 50 ohm, a 50 ohm load; the FFT pulse is
-S21/2 times the same trapezoid's spectrum. Cursors are the ladder pulse at the peak and at
-250 ps steps around it, as a fraction of the launched amplitude (0.5 V).
-
---plot writes docs/channel_loss.png (SDD21 0-6 GHz, network and ladder).
---cost also runs a 120 ns transient with a 1 ps maximum step (PRBS7 at 4 Gb/s into the
-ladder) and prints its CPU time.
-Exits non-zero if ngspice fails or a figure cannot be computed.
-"""
+"""Channel bench: each board's ngspice ladder against its scikit-rf network (loss, pulse)."""
 import math
 import os
 import subprocess
@@ -37,8 +16,11 @@ UI = 250e-12
 TR = 10e-12            # source edges
 PW = 240e-12           # flat top: 250 ps between the 50 % points
 TD = 100e-12           # source delay
-T_STOP = 20e-9         # pulse transient: the line's 3.6 ns and the tail
 F_AC = (10e6, 6e9, 600)  # AC: 10 MHz steps, 2 GHz is a point
+# prefix of the figures, parameters, ladder, pulse transient's stop (the line's delay and its
+# tail down to under 0.1 % of the peak: 3.6 ns and 20 ns; 5.5 ns and 30 ns)
+BOARDS = (("", "params.toml", "ladder.sp", 20e-9),
+          ("long_", "params_long.toml", "ladder_long.sp", 30e-9))
 
 
 def fail(msg):
@@ -73,7 +55,7 @@ def run_ngspice(work, name, body, outputs=()):
     return cpu
 
 
-def deck_pulse(ladder):
+def deck_pulse(ladder, sfx, t_stop):
     return f"""* channel bench: ladder AC and pulse (50 ohm source, 50 ohm load)
 .include {ladder}
 .option num_threads=1
@@ -87,9 +69,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 ac lin {F_AC[2]} {F_AC[0]:g} {F_AC[1]:g}
-wrdata ac.txt v(out)
-tran 1p {T_STOP:g} 0 1p
-wrdata tran.txt v(out)
+wrdata ac{sfx}.txt v(out)
+tran 1p {t_stop:g} 0 1p
+wrdata tran{sfx}.txt v(out)
 quit
 .endc
 .end
@@ -159,24 +141,24 @@ def fft_pulse(p):
     return t, v
 
 
-def main(argv):
-    plot = "--plot" in argv
-    cost = "--cost" in argv
-    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel")
-    work.mkdir(parents=True, exist_ok=True)
-    p = channel.load()
-    ladder = ROOT / "channel" / "ladder.sp"
+def board(work, tag, params, ladder, t_stop):
+    """One board's figures (names prefixed by tag), its AC and its network for the plot."""
+    p = channel.load(ROOT / "channel" / params)
+    ladder = ROOT / "channel" / ladder
     if not ladder.is_file():
-        fail(f"{ladder} missing: run python3 channel/channel.py ladder")
-
-    run_ngspice(work, "pulse", deck_pulse(ladder), ("ac.txt", "tran.txt"))
-    ac = read_cols(work / "ac.txt", 3)
+        fail(f"{ladder} missing (channel/channel.py ladder generates it)")
+    sfx = f"_{tag.rstrip('_')}" if tag else ""
+    name = "pulse" + sfx
+    cpu = run_ngspice(work, name, deck_pulse(ladder, sfx, t_stop),
+                      (f"ac{sfx}.txt", f"tran{sfx}.txt"))
+    ac = read_cols(work / f"ac{sfx}.txt", 3)
     f_ac, s21_lad = ac[:, 0], 2 * (ac[:, 1] + 1j * ac[:, 2])
-    tr = read_cols(work / "tran.txt", 2)
+    tr = read_cols(work / f"tran{sfx}.txt", 2)
     t_lad, v_lad = tr[:, 0], tr[:, 1]
+    if t_lad[-1] < t_stop * (1 - 1e-6):
+        fail(f"{name}: the transient stopped at {t_lad[-1]:g} s, before {t_stop:g} s")
 
-    ntw = channel.network(p, f_ac)
-    s21_net = ntw.s[:, 1, 0]
+    s21_net = channel.network(p, f_ac).s[:, 1, 0]
     i2 = int(np.argmin(abs(f_ac - 2e9)))
     if abs(f_ac[i2] - 2e9) > 1e3:
         fail("2 GHz is not an AC point")
@@ -184,13 +166,14 @@ def main(argv):
     loss_net_db = -20 * math.log10(abs(s21_net[i2]))
     dev_db = np.max(np.abs(20 * np.log10(np.abs(s21_lad) / np.abs(s21_net))))
 
+    # largest error over the transient, in % of the FFT pulse's peak
     t_fft, v_fft = fft_pulse(p)
     keep = t_fft <= t_lad[-1]
     v_on = np.interp(t_fft[keep], t_lad, v_lad)
     peak_fft = v_fft[keep].max()
     err_pct = 100 * np.max(np.abs(v_on - v_fft[keep])) / peak_fft
 
-    # the ladder's pulse: peak, delay (peak against the source pulse's centre), cursors
+    # peak, delay (against the source pulse's centre), cursors (of the launched 0.5 V)
     t_fine = np.arange(0, t_lad[-1], 1e-12)
     v_fine = np.interp(t_fine, t_lad, v_lad)
     ipk = int(np.argmax(v_fine))
@@ -206,11 +189,48 @@ def main(argv):
         "pulse_delay_ns": 1e9 * (t_pk - (TD + TR + PW / 2)),
     }
     for k in (-1, 0, 1, 2, 3, 4):
-        name = "cursor_main" if k == 0 else (f"cursor_pre{-k}" if k < 0 else f"cursor_post{k}")
-        figs[name] = float(np.interp(t_pk + k * UI, t_lad, v_lad)) / launched
+        cur = "cursor_main" if k == 0 else (f"cursor_pre{-k}" if k < 0 else f"cursor_post{k}")
+        figs[cur] = float(np.interp(t_pk + k * UI, t_lad, v_lad)) / launched
+    figs["pulse_cpu_s"] = cpu
+    return {tag + k: v for k, v in figs.items()}, (p, f_ac, s21_lad, loss_db, loss_net_db)
 
-    if cost:
-        figs["ladder_cpu_120ns_s"] = run_ngspice(work, "cost", deck_cost(ladder))
+
+def plot(curves):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    f_net = np.linspace(10e6, 6e9, 600)
+    for (label, colour), (p, f_ac, s21_lad, loss_db, loss_net_db) in curves:
+        ax.plot(f_net / 1e9, 20 * np.log10(np.abs(channel.network(p, f_net).s[:, 1, 0])),
+                color=colour, lw=2, label=f"{label}: network (scikit-rf), {-loss_net_db:.2f} dB")
+        ax.plot(f_ac / 1e9, 20 * np.log10(np.abs(s21_lad)), "--", color="k", lw=1,
+                label=f"{label}: ladder (ngspice AC), {-loss_db:.2f} dB")
+        ax.plot([2], [-loss_db], "o", color="k", ms=4)
+    ax.set_xlim(0, 6)
+    ax.set_xlabel("frequency (GHz)")
+    ax.set_ylabel("SDD21 (dB)")
+    ax.set_title("Caimux channel, pads excluded (legend: SDD21 at 2 GHz)")
+    ax.grid(True, alpha=0.4)
+    ax.legend(fontsize=8, loc="lower left")
+    fig.tight_layout()
+    fig.savefig(ROOT / "docs" / "channel_loss.png")
+
+
+def main(argv):
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "channel")
+    work.mkdir(parents=True, exist_ok=True)
+    figs, curves = {}, []
+    for tag, params, ladder, t_stop in BOARDS:
+        f, c = board(work, tag, params, ladder, t_stop)
+        figs.update(f)
+        curves.append(c)
+
+    if "--cost" in argv:
+        figs["ladder_cpu_120ns_s"] = run_ngspice(work, "cost",
+                                                 deck_cost(ROOT / "channel" / "ladder.sp"))
+    t = os.times()
+    figs["cpu_s"] = t.user + t.system + t.children_user + t.children_system
 
     for k, v in figs.items():
         if not np.isfinite(v):
@@ -218,26 +238,8 @@ def main(argv):
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
 
-    if plot:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-        fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-        f_net = np.linspace(10e6, 6e9, 600)
-        ax.plot(f_net / 1e9, 20 * np.log10(np.abs(channel.network(p, f_net).s[:, 1, 0])),
-                label="network (scikit-rf)", lw=2)
-        ax.plot(f_ac / 1e9, 20 * np.log10(np.abs(s21_lad)), "--", label="ladder (ngspice AC)")
-        ax.plot([2], [-loss_db], "o", color="k")
-        ax.annotate(f"2 GHz: ladder {-loss_db:.2f} dB, network {-loss_net_db:.2f} dB",
-                    (2, -loss_db), (2.15, -loss_db + 3))
-        ax.set_xlim(0, 6)
-        ax.set_xlabel("frequency (GHz)")
-        ax.set_ylabel("SDD21 (dB)")
-        ax.set_title("Caimux channel, pads excluded")
-        ax.grid(True, alpha=0.4)
-        ax.legend()
-        fig.tight_layout()
-        fig.savefig(ROOT / "docs" / "channel_loss.png")
+    if "--plot" in argv:
+        plot(zip((("50 cm", "tab:blue"), ("80 cm", "tab:orange")), curves))
     return 0
 
 
