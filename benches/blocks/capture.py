@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""Capture bench: the lane's clock path and data path up to txfinal's capture flip-flops.
-
-Architecture, section "Data path and its timing" (capture phase); design review R2, R11, R17.
-One ngspice deck a corner and edge_sel: the bench clock (2 GHz, 50 ohm a side, duty --duty),
-bias_mirror from 100 uA through 1 Mohm (as the lane), ckbuf_dcc at a fixed dcc_code, ck_swap
-with edge_sel, fbdiv2, cml2cmos, tree16to2 with a PRBS7 word from the lane's XSPICE source
-clocked by the lane's own clk250 (benches/lanebench/prbs.py), and txfinal with pre_on low (the
-logic's state while it trains DCC). No output stage and no channel: pre, main and post see the
-20 fF wire of the lane's nets. The blocks and their wire loads are instantiated as
-lane/caimux_lane.sp does.
-
-fbdiv2 gets its start from .ic on the nets that exist at this level (c1g_p, c1g_n are its q
-ports; xdiv.m_p, xdiv.m_n its inner nets); ngspice has no noise. The log is read: a dropped
-initial condition, a warning about one, or a failed run stops the bench.
-
-Printed, as benches/lane.py measures them (its analyse()): capture_setup_ps (smallest time
-from the last ev/od transition at txfinal's flip-flop inputs evc, odc to a falling edge of the
-mux clock ckm), capture_hold_ps (smallest time from that edge to the next transition),
-capture_margin_ps (the smaller of the two); and for the analysis, duty_ckm_pct (duty of
-ckm_p above ckm_n) and the delays of each stage along the data path and the clock path, each
-the median over the run after start-up (stage_* in ps, see delays()).
-
-The bench clock defaults to 50 % duty with dcc_code 0: the duty loop trims the duty at ckm to
-50 % (+-1.5 %) before data flows, and with edge_sel = 1 fbdiv2 divides on the other edge from
-the capture, so the duty moves the capture by (duty - 50 %) x 500 ps; --duty 45 or 55 shows the
-untrimmed extremes. Every setting is the same at every corner: nothing is chosen from the
-corner's name.
-
-Usage: python3 benches/blocks/capture.py [--corners tt ss_hot ...] [--edge-sel 0 1]
-       [--duty 50] [--dcc-code 0] [--txfinal FILE] [--replace LEAF=FILE ...] [--ns 20]
-       [--tag NAME]
-       python3 benches/blocks/capture.py --edge-sel 1 --plot OUT.png LABEL=TABLE ... [--note TEXT]
-Corners: the four of the specification and the four crossed ones (benches/blocks/header.py).
-Runs one ngspice at a time, one thread, in build/capture/<tag>/<corner>_e<edge_sel>/; about
-70-140 CPU s a run. Exits non-zero when a run fails. --txfinal and --replace take a proposed
-level or leaf in place of lane/'s, for before-and-after tables.
-"""
+"""Capture bench: the lane's clock path and data path up to txfinal's capture flip-flops."""
 import argparse
 import os
 import re
@@ -303,6 +267,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--corners", nargs="*", default=list(hdr.CORNERS) + list(CROSSED))
     ap.add_argument("--edge-sel", nargs="*", type=int, default=[0, 1])
+    # 50 % and code 0 by default: the duty loop trims ckm to 50 % (+-1.5 %) before data flows;
+    # --duty 45 or 55 shows the untrimmed extremes, which move the capture by (duty - 50 %) x 500 ps
     ap.add_argument("--duty", type=float, default=50.0, help="bench clock duty, %%")
     ap.add_argument("--dcc-code", type=int, default=0, help="ckbuf_dcc's code (two's complement)")
     ap.add_argument("--txfinal", default=str(ROOT / "lane" / "txfinal.sp"))

@@ -1,20 +1,4 @@
-* ck_swap bench: an ideal 2 GHz clock at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V
-* low a side, 40 ps ramps) into two ck_swap, one with sel = 0 (xs0) and one with sel = 1
-* (xs1); each drives its own fbdiv2 (the lane's load) plus 20 fF wire a side; each q carries
-* 30 fF (a cml2cmos input and 20 fF wire). Each ck_swap runs on its own supply so that its
-* current reads alone. Each fbdiv2 is symmetric: .ic sets one state (q and m high), as noise
-* would on silicon.
-* Prints, for sel = 0 (suffix 0) and sel = 1 (suffix 1): current, y levels and swing a side,
-* 20-80 % edges of y (differential), delay a -> y (zero crossings; sel = 1 inverts), duty
-* of y, q's period, the input capacitance a side, and the phase
-* of q: its rising crossing after the last fall of the input clock a. shift = phase1 -
-* phase0 is edge_sel's step (250 ps +- 10 ps); it equals the time from a fall of a to its
-* next rise, so the clock's duty error moves it (48 % duty at a_p gives 260 ps).
-* Tail headroom, the minimum over 4-12.6 ns (both phases, after fbdiv2's start) of a tail's
-* drain voltage less its device's Vdsat (BSIM4 vdsat), and the node's minimum: the enabled
-* tail of each setting (tail_margin_sel0_mv, _sel1_) and the two latches of the fbdiv2 that
-* sel = 0 clocks (tail_margin_div_l1_mv, _div_l2_), as the lane clocks fbdiv2; exits 1 when a
-* vdsat vector is not there.
+* ck_swap bench: both settings of edge_sel, each clocking its own fbdiv2 as the lane does
 .include header.spice
 .include ROOT/lane/fbmcml_latch.sp
 .include ROOT/lane/fbdiv2.sp
@@ -22,6 +6,7 @@
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* each ck_swap on its own supply, so that its current reads alone
 vs0 vdds0 0 {vdd}
 vs1 vdds1 0 {vdd}
 vsel1 sel1 0 {vdd}
@@ -34,16 +19,19 @@ va_p a_p 0 dc {vdd-0.30} pulse({vdd-0.68} {vdd-0.30} 0 40p 40p 210p 500p)
 va_n a_n 0 dc {vdd-0.68} pulse({vdd-0.30} {vdd-0.68} 0 40p 40p 210p 500p)
 xs0 a_p a_n sel0 y0_p y0_n nb vdds0 vss ck_swap
 xs1 a_p a_n sel1 y1_p y1_n nb vdds1 vss ck_swap
+* 20 fF of wire a side, then the fbdiv2 each setting clocks
 cw0p y0_p 0 20f
 cw0n y0_n 0 20f
 cw1p y1_p 0 20f
 cw1n y1_n 0 20f
 xd0 y0_p y0_n q0_p q0_n nb vdd vss fbdiv2
 xd1 y1_p y1_n q1_p q1_n nb vdd vss fbdiv2
+* q: a cml2cmos input and 20 fF of wire
 cq0p q0_p 0 30f
 cq0n q0_n 0 30f
 cq1p q1_p 0 30f
 cq1n q1_n 0 30f
+* fbdiv2 is symmetric and ngspice has no noise: .ic sets one state (q and m high)
 .ic v(q0_p)={vdd} v(q0_n)={vdd-0.4} v(xd0.m_p)={vdd} v(xd0.m_n)={vdd-0.4}
 .ic v(q1_p)={vdd} v(q1_n)={vdd-0.4} v(xd1.m_p)={vdd} v(xd1.m_n)={vdd-0.4}
 .control

@@ -1,24 +1,4 @@
 * ckpath_ends: does the lane's clock keep running at idac_dcc's end codes?
-* The clock path as lane/caimux_lane.sp wires it: the bench clock (2 GHz, each side between
-* vdd-0.55 V and vdd-0.05 V, 30 ps edges, 50 ohm a side, as benches/lane.py drives ck2g),
-* bias_mirror from 100 uA through 1 Mohm, ckbuf_dcc at dcc_code, ck_swap with its select tied
-* high, fbdiv2, cml2cmos, tree16to2 (its cmos_div2 chain makes clk250 and clk125, the logic's
-* clocks; the word d0..d15 held at 0x5555, so ev and od rest), txfinal (cml_dly into txmux's
-* ckm_buf: ckm, the mux clock pins; pre_on low, as while the logic trains DCC) and dcc_rc at
-* ckm, with the lane's wire loads.
-* fbdiv2 starts from .ic on this level's nets (c1g_p/c1g_n are its q ports, xdiv.m_p/m_n its
-* inner nets; never a subcircuit's port); the CMOS dividers start from the operating point.
-* The log must show no dropped initial condition (grep -i warning run.log).
-* Cases: dcc_code -64 and +63, each from a 45 % and a 55 % bench clock; the same settings at
-* every corner. Window: 4 ns to 20 ns (two clk125 periods, 32 of the 2 GHz clock), on a
-* uniform 1 ps grid. Prints per case (tag dDD_cCODE, code as written):
-*   edges_<net>_<tag>   crossings of the window by ckm (differential, zero), ck (ckbuf_dcc's
-*                       output), ck1g, clk250, clk125 (vdd/2); expected 64, 64, 32, 8, 4
-*   duty_ckm_<tag>      % of the window with ckm_p above ckm_n (32 whole periods); duty_ck_ too
-*   runs_<tag>          1 when every count equals its expected value, else 0
-* and all_run = 1 when every case runs. A case whose run or figures can't be read prints
-* runs_<tag> = 0 (no count defaults to a pass).
-* Run: benches/blocks/run.sh ckpath_ends.sp CORNER (about 4 transients of 20 ns, one thread)
 .include header.spice
 .include ROOT/lane/bias_mirror.sp
 .include ROOT/lane/cml_buf.sp
@@ -96,7 +76,9 @@ CW_main_p main_p 0 20f
 CW_main_n main_n 0 20f
 CW_post_p post_p 0 20f
 CW_post_n post_n 0 20f
-* fbdiv2's start: q (c1g) apart and m = not q, a state its ring holds
+* fbdiv2's start: q (c1g) apart and m = not q, a state its ring holds; nets of this level,
+* since a condition on a subcircuit's port is dropped (run.log must show no such warning).
+* The CMOS dividers start from the operating point.
 .ic v(c1g_p)={vdd} v(c1g_n)={vdd-0.4} v(xdiv.m_p)={vdd-0.4} v(xdiv.m_n)={vdd}
 .control
 set num_threads=1
@@ -108,6 +90,7 @@ let exp_ck = 64
 let exp_ck1g = 32
 let exp_clk250 = 8
 let exp_clk125 = 4
+* cases: dcc_code -64 and +63, each from a 45 % and a 55 % bench clock; tag dDD_cCODE
 foreach dd 45 55
 foreach cc -64 63
 if $cc lt 0

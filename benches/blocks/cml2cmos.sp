@@ -1,26 +1,22 @@
-* cml2cmos bench: 1 GHz CML clock, 50 % duty, 40 ps edges, into two instances:
-*   x1 at the CML data level (high at vdd, low 0.4 V below, per side),
-*   x2 at a lower clock level (1.0 V to 1.4 V per side).
-* Each output drives 80 fF (50 fF spine + the tree's clock pins). nb from 100 uA into two unit
-* tail devices (W=2 L=0.5). Prints duty of y and yb (mid-supply crossings, %), 20-80 % rise and
-* fall (ps), the delay from the a_p/a_n crossing to y (ps), the y/yb crossing skew and the
-* supply current of x1; tail_margin_mv (x1) and tail_margin_low_cm_mv (x2): the minimum over
-* 2-12 ns (both phases) of the tail's drain voltage less its device's Vdsat (BSIM4 vdsat), and
-* tail_vmin_mv, tail_vmin_low_cm_mv the nodes' minima; exits 1 when a vdsat vector is not there.
+* cml2cmos bench: a 1 GHz CML clock at the data level and at a lower clock level, into 80 fF
 .include header.spice
 .include ROOT/lane/cml2cmos.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
 vdd1 vdd1 0 {vdd}
 vss vss 0 0
+* nb: 100 uA into two unit tail devices of the CML lines (W=10 L=0.5)
 ib vdd nb 100u
 xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* a at the data level (vdd, vdd-0.4 V), l at a clock level (1.0-1.4 V); 50 % duty, 40 ps edges
 vap ap 0 pulse({vdd-0.4} {vdd} 0.2n 40p 40p 460p 1n)
 van an 0 pulse({vdd} {vdd-0.4} 0.2n 40p 40p 460p 1n)
 vlp lp 0 pulse(1.0 1.4 0.2n 40p 40p 460p 1n)
 vln ln 0 pulse(1.4 1.0 0.2n 40p 40p 460p 1n)
+* x1 on its own supply, so that its current reads alone
 x1 ap an y yb nb vdd1 vss cml2cmos
 x2 lp ln y2 yb2 nb vdd vss cml2cmos
+* each output: 50 fF of spine and the tree's clock pins
 cy y 0 80f
 cyb yb 0 80f
 cy2 y2 0 80f

@@ -1,16 +1,4 @@
-* clock buffer bench: 2 GHz bench clock (1.25-1.75 V per side) into ckm_buf, txfinal's local
-* clock buffer, loaded by the clock pins of 9 fbmcml_latch + 3 fbmcml_mux2 (as in txfinal) and
-* the spine: the drawn txmux's own ckm wiring as its extraction has it (40 fF a side to vss and
-* the buffer's quiet nodes, 16 fF from ckm_p to ckm_n) and txfinal's 30 fF a side out to the
-* latches; a second stage, cml_buf as ckbuf_dcc's stage 2, takes
-* the clock level as its input from a cml_buf copy of ckbuf_dcc's first stage, so that its pair
-* does not load the measured node (txfinal's ckm carries no such pair).
-* Prints: current, output levels, 20-80 % edges (differential), delay, duty; tail_margin_mv:
-* the minimum over 2-4 ns (both phases) of the DUT driver tail's drain voltage less its device's
-* Vdsat (BSIM4 vdsat), tail_vmin_mv its node's minimum, the same for the DUT's gain stage
-* (tail_margin_gain_mv, tail_vmin_gain_mv) and for the second stage xb2, whose
-* input is at the clock level (as ckbuf_dcc's stage 2): tail_margin_cklevel_mv,
-* tail_vmin_cklevel_mv. The deck exits 1 when a vdsat vector is not there.
+* clock buffer bench: the bench clock into ckm_buf, txfinal's local clock buffer, with its load
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/ckm_buf.sp
@@ -20,16 +8,20 @@
 vdd vdd 0 {vdd}
 vss vss 0 0
 vdd2 vdd2 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bench clock 2 GHz, 1.25-1.75 V a side
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 * DUT on its own supply (vdd2) so its current reads alone
 xdut ckin_p ckin_n ck_p ck_n nb vdd2 vss ckm_buf
+* spine: the drawn txmux's ckm wiring as extracted (40 fF a side, 16 fF between the sides)
+* and txfinal's 30 fF a side out to the latches
 cspp ck_p 0 70f
 cspn ck_n 0 70f
 cspm ck_p ck_n 16f
-* data inputs of the loads held at CML data level
+* txfinal's clock load: 9 fbmcml_latch and 3 fbmcml_mux2, data held at CML data level
 vdh dh 0 {vdd}
 vdl dl 0 {vdd-0.4}
 xl1 dh dl ck_p ck_n q1p q1n nb vdd vss fbmcml_latch

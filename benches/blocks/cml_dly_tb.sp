@@ -1,17 +1,4 @@
-* cml_dly bench: an ideal 2 GHz clock at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V
-* low a side, 40 ps ramps) drives (a) txfinal's local clock buffer alone, ckm_buf (xa), and
-* (b) cml_dly then ckm_buf (xd, xb), as txfinal has it. Each ckm_buf carries txfinal's clock
-* load: the clock pins of 9 fbmcml_latch and 3 fbmcml_mux2 (fixed data) and the spine as
-* cml_buf_tb has it (70 fF a side, 16 fF between the sides). cml_dly's output carries 5 fF of
-* wire a side.
-* Prints: d_ref (ck -> ckm, ckm_buf alone), d_new (ck -> ckm through cml_dly), d_add (the
-* added delay, falling ckm edge: the capture edge), d_addr (rising), d_st1 and d_st2 (each
-* stage of cml_dly), the swing a side of m (stage 1), y (stage 2), ckm with and without
-* cml_dly, and cml_dly's supply current; tail_margin_st1_mv, tail_margin_st2_mv: the minimum over
-* 2-6 ns (both phases) of each stage's tail drain voltage less its device's Vdsat (BSIM4
-* vdsat), tail_vmin_st1_mv, tail_vmin_st2_mv the nodes' minima; exits 1 when a vdsat vector is
-* not there.
-* Run: benches/blocks/run.sh benches/blocks/cml_dly_tb.sp CORNER
+* cml_dly bench: the delay cml_dly adds ahead of ckm_buf, each ckm_buf with txfinal's clock load
 .include header.spice
 .include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -19,15 +6,19 @@
 .include ROOT/lane/cml_dly.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
+* cml_dly on its own supply, so that its current reads alone
 vdly vddd 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 GHz at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V low a side), 40 ps ramps
 vckp ck_p 0 pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
 vckn ck_n 0 pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
 vdp dp 0 {vdd}
 vdn dn 0 {vdd-0.4}
 * (a) ckm_buf alone and its load
 xa ck_p ck_n ka_p ka_n nb vdd 0 ckm_buf
+* txfinal's clock load: 9 latches and 3 muxes (data held) and the spine as cml_buf_tb has it
 .subckt ckload k_p k_n dp dn nb vdd
 xl1 dp dn k_p k_n q1p q1n nb vdd 0 fbmcml_latch
 xl2 dp dn k_n k_p q2p q2n nb vdd 0 fbmcml_latch
@@ -48,6 +39,7 @@ cs3 k_p k_n 16f
 xla ka_p ka_n dp dn nb vdd ckload
 * (b) cml_dly, then ckm_buf and the same load
 xd ck_p ck_n y_p y_n nb vddd 0 cml_dly
+* 5 fF of wire a side
 cwy1 y_p 0 5f
 cwy2 y_n 0 5f
 xb y_p y_n kb_p kb_n nb vdd 0 ckm_buf

@@ -1,21 +1,18 @@
-* cmos2cml bench: 2 Gb/s CMOS pattern 0110100111000101 (twice, 50 ps edges) into a;
-* y_p/y_n each loaded by 40 fF (fbMCML latch input ~20 fF + 20 fF wire). nb from 100 uA into
-* two unit tail devices. Prints the swing per side (V), the output common mode at the crossing,
-* the 20-80 % differential rise and fall (ps, of the 0.8 V differential step), the delay from
-* a's mid-supply crossing to the differential zero crossing, and the supply current;
-* tail_margin_mv: the minimum over 1-16 ns (every transition) of the tail's drain voltage less
-* its device's Vdsat (BSIM4 vdsat), tail_vmin_mv the node's minimum; exits 1 when the vdsat
-* vector is not there.
+* cmos2cml bench: a 2 Gb/s CMOS pattern into cmos2cml, loaded as an fbMCML latch input
 .include header.spice
 .include ROOT/lane/cmos2cml.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
+* the DUT on its own supply, so that its current reads alone
 vdd1 vdd1 0 {vdd}
 vss vss 0 0
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xbias nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 0110100111000101 twice at 2 Gb/s, 50 ps edges
 va a 0 pwl(0 0 0.800n 0 0.850n {vdd} 1.800n {vdd} 1.850n 0 2.300n 0 2.350n {vdd} 2.800n {vdd} 2.850n 0 3.800n 0 3.850n {vdd} 5.300n {vdd} 5.350n 0 6.800n 0 6.850n {vdd} 7.300n {vdd} 7.350n 0 7.800n 0 7.850n {vdd} 8.300n {vdd} 8.350n 0 8.800n 0 8.850n {vdd} 9.800n {vdd} 9.850n 0 10.300n 0 10.350n {vdd} 10.800n {vdd} 10.850n 0 11.800n 0 11.850n {vdd} 13.300n {vdd} 13.350n 0 14.800n 0 14.850n {vdd} 15.300n {vdd} 15.350n 0 15.800n 0 15.850n {vdd})
 x1 a y_p y_n nb vdd1 vss cmos2cml
+* an fbMCML latch input (~20 fF) and 20 fF of wire a side
 cp y_p 0 40f
 cn y_n 0 40f
 .tran 1p 16.5n

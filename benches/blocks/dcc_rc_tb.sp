@@ -1,31 +1,4 @@
-* dcc_rc bench: gain, ripple at cmp_clk's phase, and the step response with both taus.
-* Clock: 2 GHz at cml_buf's clock level (vdd-0.3 V high, vdd-0.7 V low, 40 ps 0-100 % ramps)
-* through 150 ohm a side (cml_buf's load as a source), ck_n the complement of ck_p. The duty D
-* is ck_p's high time at mid-level over the period. A B-source picks the clock of duty da
-* before tstep and of duty db after it; tstep falls where both clocks are low, so the switch
-* is clean. The filter's outputs drive a strongarm (the lane's load), swap = 0, q/qb 20 fF.
-* The filter nodes start from .ic at the ideal mean of the clock before the step
-* (vdd - 0.7 + 0.4 x da, and + 0.4 x (1 - da) on the n side).
-* Run 1: D = 50 %, cmp_clk at 12.5 MHz (rising at 40 + 80k ns), 640 ns. Prints
-*   d50_mv      (f_p - f_n) averaged over the last cmp_clk period (ideal 0)
-*   ripple_pp_mv  peak-to-peak of f_p - f_n over that period (kickback and 2 GHz ripple)
-*   phase_spread_mv  spread of f_p - f_n 0.1 ns before the last three rising cmp_clk edges
-*   phase_offset_mv  their mean: what the comparator reads against the period average
-*   ripple_pp_pct  ripple_pp_mv / gain, in % of duty (the kickback right after each decision,
-*                gone before the next one)
-*   phase_ripple_pct  (phase_spread_mv + |phase_offset_mv|) / gain: the ripple the comparator
-*                sees at its fixed phase, in % of duty (R6 and the architecture: <= 0.1 %)
-* Run 2: D = 45 % then 55 % from tstep = 100.4 ns, cmp_clk held low, to 900 ns. Prints
-*   d45_mv, d55_mv  the settled f_p - f_n before the step and over the last 40 ns
-*   gain_mv_pct  (d55 - d45) / 10  (8 mV per % ideal, at 0.4 V a side)
-*   tau_slow_ns  from the tail: the times at which the remaining error is 10 % and 1 %
-*   tau_fast_ns  from the time at which the error is 95 %, solving the two-pole step
-*                e(t) = (ts exp(-t/ts) - tf exp(-t/tf)) / (ts - tf) for tf by bisection
-*   ratio        tau_slow / tau_fast (R16: >= 5)
-*   settle_ns    time after the step to within 1 % of the step (R16: about 5 tau_slow,
-*                the error of 8 mV x 10 % of step is then 0.8 mV)
-*   wait_ns      5 x tau_slow: the DCC step's wait this corner needs
-* Run: benches/blocks/run.sh benches/blocks/dcc_rc_tb.sp CORNER
+* dcc_rc bench: gain, ripple at cmp_clk's phase, and the step response with both taus
 .include header.spice
 .include ROOT/lane/dcc_rc.sp
 .include ROOT/lane/strongarm.sp
@@ -35,19 +8,24 @@
 .param da=0.5 db=0.5 clkon=1 tstep=100.4n
 .param vl={vdd-0.7}
 Vdd vdd 0 {vdd}
-* the two clocks of duty da and db (ck_p side; the n side is their complement)
+* 2 GHz at the clock level (vdd-0.7 V to vdd-0.3 V); duty da before tstep, db after it (ck_p;
+* ck_n the complement). tstep falls where both clocks are low, so the switch is clean.
 Va pa 0 PULSE({vl} {vl+0.4} 0 40p 40p {da*500p-40p} 500p)
 Vb pb 0 PULSE({vl} {vl+0.4} 0 40p 40p {db*500p-40p} 500p)
 Bp sp 0 V = time < tstep ? v(pa) : v(pb)
 Bn sn 0 V = 2*vl + 0.4 - v(sp)
+* 150 ohm a side: cml_buf's load as a source
 Rsp sp ckp 150
 Rsn sn ckn 150
 X1 ckp ckn fp fn vdd 0 dcc_rc
+* cmp_clk 12.5 MHz, rising at 40 + 80k ns; held low in run 2
 Vclk cclk 0 PULSE(0 {vdd*clkon} 40n 0.2n 0.2n 39.8n 80n)
+* strongarm, the lane's load on the filter, swap = 0
 Vsw swap 0 0
 X2 fp fn cclk swap q qb vdd 0 strongarm
 Cq q 0 20f
 Cqb qb 0 20f
+* the filter starts at the ideal mean of the clock before the step
 .ic v(fp)={vl+0.4*da} v(fn)={vl+0.4*(1-da)} v(x1.m_p)={vl+0.4*da} v(x1.m_n)={vl+0.4*(1-da)}
 * strongarm's SR latch starts set apart (q low): ngspice has no noise to move it off its
 * symmetric operating point, and with cmp_clk held low it would sit there and, at these
@@ -97,7 +75,7 @@ echo "phase_offset_mv = $&poff"
 set srpp = "$&rpp"
 let pr = pspread + abs(poff)
 set spr = "$&pr"
-* ---- run 2: 45 % -> 55 % step, comparator idle ----
+* ---- run 2: 45 % -> 55 % step at 100.4 ns, comparator idle ----
 alterparam da=0.45
 alterparam db=0.55
 alterparam clkon=0
@@ -151,6 +129,7 @@ if t01 < 0
   echo "dcc_rc_tb: the step did not settle to 1 % in 800 ns"
   quit 1
 end
+* the slow tau from the tail (10 % to 1 %)
 let ts = (t01 - t10)/ln(10)
 * tf by bisection: e(t95) = 0.95 with ts known (e falls as tf rises)
 let lo = 1e-12

@@ -1,41 +1,5 @@
 #!/usr/bin/env python3
-"""The closed calibration run: the logic's TERM and DCC searches on transistors, in one run.
-
-Design review R16 and the second review's case 3. The rtl bench and the model close the
-logic's loops around tables made from block runs (model/loops.py); this run closes them on the
-blocks themselves. One ngspice transient holds:
-
-  - the logic, ctrl_top as built (rtl/), in ngspice's d_cosim on Icarus, with its clocks, reset
-    and one CTRL write (go) made by benches/blocks/dccloop_top.sv; its codes and controls reach
-    the deck through dac_bridge (0 / vdd, 50 ps edges), the two decisions come back through
-    adc_bridge (threshold vdd / 2);
-  - the clock path as model/clock.py builds it (bench clock at --duty-in through 50 ohm a side,
-    ckbuf_dcc at the logic's dcc_code, ck_swap at the logic's edge_sel, fbdiv2, txfinal with
-    ev/od held, the lane's wire loads), so the run and the static search see the same path;
-  - the calibration blocks as caimux_lane wires them: term_rep against REXT (400 ohm to vdd,
-    20 fF of wire) with its strongarm, dcc_rc on ckm (5 fF of wire a side) with its strongarm,
-    both clocked by the logic's cmp_clk and swapped by its swap.
-
-Nothing starts from an initial condition: dcc_rc settles from the operating point during TERM
-and the first DCC wait, as at power-up. The run stops 12 ns after train_done. The static search
-is the logic's DCC search on the plant of the same corner (model.duty_code: the clock table,
-dcc_rc's step, strongarm's trip points), as the dcc bench runs it.
-
-Printed (`name = number`), and written to build/dccloop/CORNER_dDUTY/result.txt:
-  loop_dcc_code, loop_trip_straight, loop_trip_swapped, loop_tcode, loop_err (the closed run)
-  static_dcc_code, static_trip_straight, static_trip_swapped (the search on the plant)
-  code_diff (loop - static; design review R16 asks |code_diff| <= 1)
-  duty_end_pct (duty at ckm over the last 10 ns, at the loop's code), loop_done_us (train_done
-  from the run's start: reset for 21 ns, go written four cycles later), static_training_us,
-  cpu_s_loop (ngspice with the logic), cpu_s_static, steps (comparisons in the log)
-Exits non-zero when a run fails, the log shows a dropped condition or no end, or the logic
-does not finish.
-
-Usage: python3 benches/blocks/dccloop.py [--corner tt] [--duty-in 45] [--ns N]
-(--ns: stop after N ns instead of at the end of training: a cost measurement, no result.)
-One ngspice, one thread. The corner's header is benches/blocks/header.py's; every setting is
-the same at every corner.
-"""
+"""The closed calibration run: the logic's TERM and DCC searches on transistors, in one run."""
 import argparse
 import re
 import subprocess
@@ -88,6 +52,8 @@ def deck(header, netlist, vdd, levels, duty_in, vvp, ns=None):
           ".save v(ckm_p) v(ckm_n) v(fdc_p) v(fdc_n) v(done) v(end)",
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=10"]
+    # no initial condition anywhere: dcc_rc settles from the operating point during TERM and the
+    # first DCC wait, as at power-up; the run stops at end, 12 ns after train_done
     if ns is None:
         L += [f"stop when v(end) > {vdd / 2}"]
         tstop = T_MAX_US * 1e-6
@@ -199,6 +165,7 @@ def main():
         if t[-1] < t_done + T_TAIL:
             raise RuntimeError("the run ended before the duty window after training")
         res["duty_end_pct"] = clock.duty_of(t, v, t[-1] - T_TAIL)
+        # the closed run against the static search on the same corner's plant: within one code
         if "static_dcc_code" in res:
             res["code_diff"] = res["loop_dcc_code"] - res["static_dcc_code"]
     lines = [f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}" for k, v in res.items()]

@@ -1,18 +1,14 @@
-* cmos_ddrmux setup/hold bench at 250 MHz (the first tree stage, clocked by clk250).
-* ck rises at 1 ns + k*4 ns (100 ps edges, ckb complementary). a and b (b = not a) toggle once
-* per cycle, at ck rising edge k plus an offset that slides from -500 ps to +480 ps in 20 ps
-* steps (a crosses mid-supply at 0.5 ns + k*4.02 ns; 30 ps RC edges). Edge k must take the new value
-* when the data changed early enough (setup) and the old one when it changed late enough
-* (hold). y is sampled 1 ns after edge k (a) and 3 ns after (b). Prints, for a and b, the last
-* offset (ps) that still gives the new value and the first that gives the old one: data that
-* changes before the first must be stable, and the capture aperture lies between them.
+* cmos_ddrmux setup/hold bench at 250 MHz (the first tree stage, clocked by clk250)
 .include header.spice
 .include ROOT/lane/cmos_ddrmux.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* ck rises at 1 ns + k x 4 ns, 100 ps edges
 vck ck 0 pulse(0 {vdd} 0.95n 100p 100p 1.9n 4n)
 vckb ckb 0 pulse({vdd} 0 0.95n 100p 100p 1.9n 4n)
+* a toggles once a cycle, crossing mid-supply at 0.5 ns + k x 4.02 ns: against ck's edge k it
+* slides from -500 ps to +480 ps in 20 ps steps (30 ps RC edges); b = not a
 bsrc araw 0 v = {vdd} * (floor((time - 0.479n)/4.02n) + 1 - 2*floor((floor((time - 0.479n)/4.02n) + 1)/2)) * (time > 0.479n ? 1 : 0)
 ra araw a 1k
 ca a 0 30f
@@ -30,6 +26,8 @@ let last_new_a = -999
 let last_new_b = -999
 let first_old_a = 999
 let first_old_b = 999
+* edge k takes the new value when a changed early enough (setup), the old one when late
+* enough (hold); y read 1 ns after edge k (a) and 3 ns after it (b)
 let k = 1
 while k < 49
   let ta = 1n + k*4n + 1n

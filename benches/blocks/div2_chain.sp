@@ -1,18 +1,19 @@
-* cmos_div2 chain bench: ideal 1 GHz CMOS clock (30 ps edges) -> 500 -> 250 -> 125 MHz.
-* Starts from the ngspice operating point (rst low, no initial conditions) and prints each
-* output's period after 6 ns; rst pulses high from 40 to 44 ns on the first divider and the
-* bench prints q there (expected low). Loads: 60 fF on each q/qb (a few mux clock pins).
+* cmos_div2 chain bench: an ideal 1 GHz CMOS clock halved to 500, 250 and 125 MHz
 .include header.spice
 .include ROOT/lane/cmos_div2.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* 1 GHz, 30 ps edges
 vck ck 0 pulse(0 {vdd} 0.5n 30p 30p 470p 1n)
 vckb ckb 0 pulse({vdd} 0 0.5n 30p 30p 470p 1n)
+* rst high from 40 to 44 ns on the first divider (q_rst reads q there: low expected)
 vrst rst 0 pwl(0 0 40n 0 40.03n {vdd} 44n {vdd} 44.03n 0)
+* no initial condition: the chain starts from the operating point
 x1 ck ckb c500 c500b rst vdd vss cmos_div2
 x2 c500 c500b c250 c250b vss vdd vss cmos_div2
 x3 c250 c250b c125 c125b vss vdd vss cmos_div2
+* 60 fF on each output: a few mux clock pins
 c1 c500 0 60f
 c2 c500b 0 60f
 c3 c250 0 60f

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""fbdiv2's start from power-up, both initial states, one corner (design review R3, R12).
-
-The lane's clock path from the bench clock to clk125: the bench clock (2 GHz, 45/55, 50 ohm a
-side), bias_mirror (100 uA through 1 Mohm), ckbuf_dcc at code 0, ck_swap (edge_sel 0), fbdiv2,
-cml2cmos and the tree's three CMOS halvings, with the lane's wire loads. ngspice has no noise,
-so fbdiv2's ring would sit at its symmetric operating point: the deck sets its two latches apart
-at t = 0, as the lane bench does, naming nets that exist at this level (fbdiv2's outputs are the
-nets c1g_p/c1g_n here; its inner nets m_p/m_n are xdiv.m_p/m_n). State a: c1g_p and m_p high;
-state b: the opposite. It prints, for each state, the frequencies of the 1 GHz clock and the
-divided clocks from 4 ns on, and fails on an ngspice warning about an initial condition.
-
-It also prints f_c1g_err_pct, the larger error of fbdiv2's output against 1 GHz over the two
-states (100 % when it stalls, or follows the 2 GHz clock undivided), and f_clk125_min_mhz, the
-slower clk125 of the two: signoff's
-command bench divstart_x runs it at the crossing where fbdiv2 once stalled (ss, 1.71 V, 105 C,
-res and cap low: docs/failures.md, "Capture phase") and keeps that case as the project's row
-div_start_crossed (issue "Crossed corners").
-
-Usage: python3 benches/blocks/divstart.py CORNER   (writes $SIGNOFF_DIR/STATE when signoff runs
-it, else build/blocks/divstart/CORNER/STATE)
-"""
+"""fbdiv2's start from power-up, both initial states, one corner."""
 import os
 import subprocess
 import sys
@@ -62,6 +42,8 @@ def deck(vdd, state):
           "Cw5 c1g_p 0 20f", "Cw6 c1g_n 0 20f", "Cw7 ck1g 0 20f", "Cw8 ck1gb 0 20f",
           "Cw9 c500 0 20f", "Cw10 c500b 0 20f", "Cw11 clk250 0 20f", "Cw12 clk250b 0 20f",
           "Cw13 clk125 0 20f", "Cw14 clk125b 0 20f",
+          # ngspice has no noise: the two latches set apart at t = 0 on nets of this level (fbdiv2's
+          # q is c1g here, m is xdiv.m); state a: c1g_p and m_p high, state b the opposite
           f".ic v(c1g_p)={a} v(c1g_n)={b} v(xdiv.m_p)={a} v(xdiv.m_n)={b}",
           ".control", "set num_threads=1", "set wr_singlescale", "option numdgt=7",
           f"tran 1p {T_STOP} 0 10p",
@@ -79,6 +61,7 @@ def freq_mhz(t, x, level, t0):
 
 
 def main():
+    # divstart.py CORNER: $SIGNOFF_DIR/STATE under signoff, else build/blocks/divstart/CORNER/STATE
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     vdd = hdr.ALL[corner][1]
     if corner not in hdr.ALL:
@@ -110,6 +93,7 @@ def main():
             print(f"{name}_{state}_mhz = {v:.2f}")
         f_c1g.append(f[0])
         f_125.append(f[4])
+    # 100 % when fbdiv2 stalls or follows the 2 GHz clock undivided
     print(f"f_c1g_err_pct = {max(abs(x - 1000.0) / 10.0 for x in f_c1g):.3f}")
     print(f"f_clk125_min_mhz = {min(f_125):.2f}")
     print(f"ic_warnings = {bad}")

@@ -1,11 +1,4 @@
-* fbdiv2 bench: 2 GHz bench clock (1.25-1.75 V per side) through cml_buf (clock level,
-* 50 fF spine) into fbdiv2; q into a cml2cmos input (10 fF assumed) plus 20 fF wire per side.
-* fbdiv2 is symmetric, so ngspice (no noise) would leave it at its metastable operating point:
-* .ic sets one state (q_p and m_p high); benches/blocks/divstart.py starts the lane's divider
-* chain from both. Prints: current, q period and duty, swing; tail_margin_l1_mv, tail_margin_l2_mv:
-* the minimum over 6-10 ns (both clock phases, after the start) of each latch's tail drain
-* voltage less its device's Vdsat (BSIM4 vdsat), tail_vmin_l1_mv, tail_vmin_l2_mv the nodes'
-* minima; exits 1 when a vdsat vector is not there.
+* fbdiv2 bench: the bench clock through cml_buf into fbdiv2
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -13,17 +6,23 @@
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the DUT on its own supply, so that its current reads alone
 vdd2 vdd2 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bench clock 2 GHz, 1.25-1.75 V a side, through cml_buf (the clock level) with 50 fF of spine
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 xbuf ckin_p ckin_n ck_p ck_n nb vdd vss cml_buf
 cckp ck_p 0 50f
 cckn ck_n 0 50f
 xdut ck_p ck_n q_p q_n nb vdd2 vss fbdiv2
+* q: a cml2cmos input (10 fF assumed) and 20 fF of wire a side
 cqp q_p 0 30f
 cqn q_n 0 30f
+* fbdiv2 is symmetric and ngspice has no noise: .ic sets one state (q_p and m_p high);
+* benches/blocks/divstart.py starts the lane's chain from both
 .ic v(q_p)={vdd} v(q_n)={vdd-0.4} v(xdut.m_p)={vdd} v(xdut.m_n)={vdd-0.4}
 .control
 set num_threads=1

@@ -1,10 +1,4 @@
-* fbmcml_latch bench: 2 GHz clock through cml_buf (clock level), 2 Gb/s CML data.
-* Prints: current, output levels, DC gain (transparent), clock-to-q, the held output's minimum
-* through a clock-low half with the data changing (qmin_hold; no setup or hold search: the
-* capture flip-flops' setup and hold come from benches/blocks/capture.py), and the tail's
-* headroom: tail_margin_mv, the minimum over 2-8 ns (both clock phases, after
-* start-up) of the tail's drain voltage less its device's Vdsat (BSIM4 vdsat), and
-* tail_vmin_mv, the tail node's minimum; the deck exits 1 when the vdsat vector is not there.
+* fbmcml_latch bench: 2 GHz clock through cml_buf (clock level), 2 Gb/s CML data
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_latch.sp

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Write the SKY130 model header of one corner for a block bench.
-
-The lane benches get their header from signoff ($SIGNOFF_HEADER); the block benches
-under benches/blocks/ are design aids run by hand, and take this one instead. The corners
-are the four of the specification (tt, ss_hot, ss_cold, ff_cold), as in
-signoff/caimux.limits.toml.
-"""
+"""Write the SKY130 model header of one corner for a block bench."""
 import os
 import sys
 
@@ -31,7 +25,7 @@ FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
 
 
 def kit():
-    """sky130A under $PDK_ROOT (design review R13): no fixed path, and a clear stop without it."""
+    """sky130A under $PDK_ROOT: no fixed path, and a clear stop without it."""
     root = os.environ.get("PDK_ROOT")
     if not root:
         sys.exit("header.py: PDK_ROOT is not set (the SKY130 kit sky130A lies under it)")

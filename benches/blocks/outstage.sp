@@ -1,35 +1,4 @@
 * outstage: bench of the output stage, both sides of one lane, as lane/outstage.sp builds it
-* (main predriver 40 then 140 units, post and pre 20 then 40 each, drv_out, term_seg and pad_esd
-* on each pad, the lane's wire loads), leaf by leaf so that each tap's predrivers and drv_out
-* have their own ground (an ammeter each), biased by bias_mirror from 100 uA with 100 Mohm of source
-* impedance (the top end of the datasheet's range: the most current, so the least headroom)
-* -> far end 50 ohm per side to vcm = vdd - 0.4 V (the output common mode) with 200 fF.
-* Inputs: ideal CML levels (high vdd, low vdd - 0.4 V), static for the DC part, a 40-bit
-* pattern at 4 Gb/s for the transient part (post = main delayed 250 ps, pre = main 250 ps
-* earlier); pre code 0 except in the transients named below. A design aid run by
-* hand (benches/blocks/run.sh outstage.sp CORNER); the rows run in the command benches deemph,
-* idle, tail at the logic's code. Prints:
-*  currents of each block; the tail nodes in DC; R(pad) vs term code (ac 10 MHz into each pad,
-*  far-end 50 ohm taken out: the driver's output impedance is included) and the code nearest
-*  50 ohm (kept for what follows); the pad's total capacitance and single-ended return loss at
-*  2 GHz at that code; de-emphasis per post code from DC levels; idle: differential output
-*  and common-mode shift against the active common mode;
-*  transient at the presets (post, pre) (0, 0), (15, 0), (28, 0), (15, 15), (28, 12), each
-*  figure named _kPOST_jPRE: near-end differential swing, de-emphasis from the waveform
-*  (transition bit over the 8th bit of a run, each sampled mid-bit after the driver's delay; a
-*  de-emphasis only at pre 0), the main predriver's 20-80 % edge at drv_out's main gates, each
-*  tap's delay from its input's crossing to its pair's gate crossing (tran_dly_*_ps; the pre
-*  tap's at pre codes other than 0, where its chain runs) and the pre tap's less the main's;
-*  tail headroom: for every tail of the stage (each predriver stage's tail, drv_out's fixed
-*  units and the two sets of each steered group, post and pre, each while it is on) the least
-*  Vds - Vdsat over the five transients,
-*  tail_margin_mv_NAME (BSIM4's own vds and vdsat of the kit's inner device
-*  msky130_fd_pr__nfet_01v8), and the least of them, tail_margin_min_mv (goal >= 50 mV at the
-*  slow and crossed ss corners). A margin that cannot be read stops the run with an error;
-*  idle exit: idle_exit_99_ns, from idle falling to the pads' differential within 1 % of its
-*  active value (static data, code 0; not there 117 ns after idle stops the run), and
-*  idle_exit_pre15_ns, the same at post 0, pre 15 (the three chains leaving idle, post and pre
-*  recharging from the one line nb_prp), until the differential stays within +-1 %.
 .include header.spice
 .include ROOT/lane/bias_mirror.sp
 .include ROOT/lane/predrv.sp
@@ -38,7 +7,8 @@
 .include ROOT/lane/pad_esd.sp
 .option num_threads=1 method=gear
 Vdd vdd 0 {vdd}
-* bias: 100 uA with 100 Mohm of source impedance into bias_mirror
+* bias: 100 uA with 100 Mohm of source impedance into bias_mirror (the top of the datasheet's
+* range: the most current, so the least headroom)
 Ibias 0 ibias 100u
 Rbias ibias 0 100meg
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nbm nbp nbd vdd 0 bias_mirror
@@ -130,7 +100,7 @@ XTP txp t0 t1 t2 t3 t4 vdd 0 term_seg
 XTN txn t0 t1 t2 t3 t4 vdd 0 term_seg
 XEP txp vdd 0 pad_esd
 XEN txn vdd 0 pad_esd
-* far end, no channel
+* far end, no channel: 50 ohm a side to the output common mode, vdd - 0.4 V, and 200 fF
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
 RFN txn vcm 50
@@ -1025,6 +995,7 @@ end
 let vlo = 0.99*$vdact
 let vhi = 1.01*$vdact
 meas tran x_tlo when vd=$&vlo cross=last
+* with no overshoot x_thi fails (the log shows its error) and tu stays 0
 let tu = 0
 meas tran x_thi when vd=$&vhi cross=last
 let tu = x_thi

@@ -1,13 +1,12 @@
 #!/bin/bash
 # Run one block bench at one corner: benches/blocks/run.sh DECK.sp CORNER
-# The deck includes "header.spice" (the corner's models, written here) and the block
-# files as ROOT/lane/NAME.sp (the kit's files as KIT/...); it runs in build/blocks/DECK/CORNER with one ngspice thread.
 set -euo pipefail
 deck=$1; corner=${2:-tt}
 root=$(cd "$(dirname "$0")/../.." && pwd)
 name=$(basename "$deck" .sp)
 dir=$root/build/blocks/$name/$corner
 mkdir -p "$dir"
+# header.spice, which the deck includes: the corner's models
 python3 "$root/benches/blocks/header.py" "$corner" > "$dir/header.spice"
 # the kit's ngspice start-up file (ngbehavior=hsa, as signoff's deck runs take it)
 python3 -c "import sys; sys.path.insert(0, '$root/benches/blocks'); import header; header.spiceinit('$dir')"

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""strongarm offset over the kit's mismatch: 50 samples with fixed seeds.
-
-Usage: benches/blocks/strongarm_offset.py [CORNER] [SAMPLES]   (defaults: tt, 50)
-
-Each sample is one ngspice run with the kit's mismatch switched on (MC_MM_SWITCH=1 in the
-corner's header) and the seed N (N = 1..SAMPLES) set before the comparator is read, so every
-device draws its own threshold (and resistor, capacitor) offset, the same for the same N on
-every run. The seed is set with `setseed N`: `set rndseed=N` in the control section, after
-ngspice has started, left the kit's AGAUSS draws different from run to run (ngspice-45,
-measured here), so the run sets both and the bench checks that a repeated seed repeats. In each run a binary search (14 single comparisons, 12.5 MHz clock, common mode
-vdd - 0.45 V) finds the trip point: the differential input dv = v(inp) - v(inn) above which
-q = 1. It does so with swap = 0 (trip_s) and again with swap = 1 and the decision inverted
-(trip_w), as ctrl does. Seed 1 runs twice, and the two runs must agree to the search's step;
-the samples must differ from each other.
-
-Prints name = number lines: samples, trip_mean_mv, trip_sigma_mv, trip_3sigma_mv (the
-offset of one decision, |mean| + 3 sigma also as trip_worst_mv), the same for the mean of the
-straight and swapped trip points (res_*: what ctrl's mean leaves), and the largest of the
-samples. Exits non-zero when a run fails, a search does not close, or the samples are all
-equal. Runs in build/blocks/strongarm_offset/CORNER, one ngspice at a time, one thread.
-"""
+"""strongarm offset over the kit's mismatch: 50 samples with fixed seeds."""
 import os
 import re
 import statistics
@@ -52,6 +32,9 @@ Cqb qb 0 20f
 .end
 """
 
+# One sample: the seed set by both `set rndseed` and `setseed` (rndseed alone, set after ngspice
+# has started, left the kit's AGAUSS draws different from run to run, ngspice-45), then a
+# binary search of the trip point dv, straight and swapped (the decision inverted), as ctrl does.
 RUN = """* strongarm offset: seed {seed}
 .control
 set num_threads=1
@@ -103,6 +86,7 @@ end
 
 
 def main():
+    # strongarm_offset.py [CORNER] [SAMPLES], defaults tt and 50
     corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
     n = int(sys.argv[2]) if len(sys.argv) > 2 else 50
     run = os.path.join(ROOT, "build", "blocks", "strongarm_offset", corner)
@@ -136,6 +120,7 @@ def main():
         return ts, tw
 
     res = [sample(s) for s in range(1, n + 1)]
+    # seed 1 again: a repeated seed must repeat, and the samples must differ
     again = sample(1)
     step = 2 * SPAN / 2 ** STEPS
     if abs(again[0] - res[0][0]) > step or abs(again[1] - res[0][1]) > step:

@@ -1,17 +1,4 @@
-* strongarm bench: decisions for +-0.5 mV inputs, straight and swapped, at three common modes.
-* The comparator runs on its own supply (vdut) so its charge per comparison reads alone. The
-* inputs come from ideal sources through 2 kohm and 1 pF a side (a stand-in for dcc_rc's
-* output and the replica's node, so kickback has somewhere to go), at a common mode cm and a
-* differential dv = v(inp) - v(inn). cmp_clk is 12.5 MHz (the fastest the logic gives), 0.2 ns
-* edges; q and qb carry 20 fF each (wire and a synchroniser input).
-* Eight comparisons a common mode, one per clock period: (dv, swap) =
-*   (+0.5m,0) (-0.5m,0) (+0.5m,1) (-0.5m,1) (-0.5m,0) (+0.5m,0) (-0.5m,1) (+0.5m,1)
-* inputs and swap change 20 ns before each rising edge. A decision is right when
-* q = (dv > 0) xor swap, read 30 ns after the rising edge.
-* Prints, per common mode (suffix _lo, _mid, _hi for vdd-0.6, vdd-0.45, vdd-0.3 V):
-*   dec_<cm>k (q after comparison k, k = 0..7), wrong (decisions that are not right), tdec_ns (slowest clk
-*   rise to q or qb crossing vdd/2 over the eight), q_pc (charge from vdd per comparison, pC).
-* Run: benches/blocks/run.sh benches/blocks/strongarm_tb.sp CORNER
+* strongarm bench: decisions for +-0.5 mV inputs, straight and swapped, at three common modes
 .include header.spice
 .include ROOT/lane/strongarm.sp
 * tight tolerances: at the default reltol (1e-3) the solver's own error is about the current
@@ -20,10 +7,12 @@
 .param dcm=0.45 vsig=0.5m
 .param cm={vdd-dcm}
 Vdd vdd 0 {vdd}
+* the comparator on its own supply, so that its charge a comparison reads alone
 Vdut vdut 0 {vdd}
-* cmp_clk: rising at 40, 120, ... ns; high 40 ns
+* cmp_clk 12.5 MHz (the fastest the logic gives): rising at 40, 120, ... ns; high 40 ns
 Vclk clk 0 PULSE(0 {vdd} 40n 0.2n 0.2n 39.8n 80n)
-* differential steps at 20 + 80k ns (the middle of clk low)
+* dv = +-0.5 mV, changing at 20 + 80k ns (the middle of clk low); with swap below, the eight
+* comparisons are (dv, swap) = (+,0) (-,0) (+,1) (-,1) (-,0) (+,0) (-,1) (+,1)
 Vdp sp cmx PWL(0 {vsig} 100n {vsig} 100.5n {-vsig} 180n {-vsig} 180.5n {vsig} 260n {vsig}
 + 260.5n {-vsig} 340n {-vsig} 340.5n {-vsig} 420n {-vsig} 420.5n {vsig} 500n {vsig}
 + 500.5n {-vsig} 580n {-vsig} 580.5n {vsig})
@@ -31,6 +20,7 @@ Vcm cmx 0 {cm}
 * inn side held at cm - dv/2, inp at cm + dv/2 (Vdp carries dv; the halves by a divider)
 Ep inp0 0 VOL='v(cmx)+0.5*(v(sp)-v(cmx))'
 En inn0 0 VOL='v(cmx)-0.5*(v(sp)-v(cmx))'
+* 2 kohm and 1 pF a side: dcc_rc's output and the replica's node, where the kickback goes
 Rsp inp0 inp 2k
 Rsn inn0 inn 2k
 Csp inp 0 1p
@@ -38,10 +28,12 @@ Csn inn 0 1p
 * swap: 0, 0, 1, 1, 0, 0, 1, 1 (changes at 180.5 and 340.5 and 500.5 ns)
 Vsw swap 0 PWL(0 0 180n 0 180.5n {vdd} 340n {vdd} 340.5n 0 500n 0 500.5n {vdd})
 X1 inp inn clk swap q qb vdut 0 strongarm
+* wire and a synchroniser input
 Cq q 0 20f
 Cqb qb 0 20f
 .control
 set num_threads=1
+* common modes vdd-0.6, vdd-0.45, vdd-0.3 V: suffixes _lo, _mid, _hi
 let dcms = vector(3)
 let dcms[0] = 0.6
 let dcms[1] = 0.45
@@ -78,6 +70,7 @@ foreach side lo mid hi
   let k = 0
   while k < 8
     let ir = floor((40n + 80n*k)/0.05n + 0.5)
+    * q read 30 ns after the rising edge
     let qk = v(q)[ir + 600]
     let dk = 0
     if qk > vh

@@ -1,8 +1,4 @@
-* tb_bias_mirror: bias_mirror from 100 uA with 1 Mohm and 100 Mohm of source impedance (the
-* ends of the datasheet's range). Prints at each end (suffix _1m, _100m) each nb, a 40-unit
-* tail (2 mA design) at Vds 0.5 V on nb_ck, 2-unit tails (100 uA) at Vds 0.5 V on the other
-* outputs, each of its line's unit (W=10 L=0.5 on nb_ck, nb_div, nb_c2c, nb_tx; W=4 on nb_prm,
-* nb_prp; W=2 on nb_drv), and the supply current. Run: run.sh tb_bias_mirror.sp CORNER
+* tb_bias_mirror: bias_mirror from 100 uA with 1 Mohm and 100 Mohm of source impedance
 .include header.spice
 .include ROOT/lane/bias_mirror.sp
 .option num_threads=1
@@ -11,7 +7,8 @@ Vdd vdd 0 {vdd}
 Iib 0 ibias 100u
 Rib ibias 0 1meg
 X1 ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
-* tails: drains at 0.5 V through 0 V sources that read their current
+* tails: drains at 0.5 V through 0 V sources that read their current; a 40-unit tail (2 mA) on
+* nb_ck, 2-unit tails (100 uA) on the others, each of its line's unit
 Vt40 t40 0 0.5
 XT40 t40 nb_ck 0 0 sky130_fd_pr__nfet_01v8 W=10 L=0.5 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vtd td 0 0.5

@@ -1,16 +1,4 @@
-* tb_ckbuf_dcc: ckbuf_dcc (cml_buf x2 + idac_dcc) from the lane's bench clock.
-* Clock: ck2g_p/ck2g_n, 2 GHz, duty 45 % or 55 % (ck_p above ck_n), each side between
-* vdd-0.55 V and vdd-0.05 V, 30 ps edges, through 50 ohm in series. Load on ck_p/ck_n: 50 fF
-* wire each plus two cml_buf inputs. nb: 100 uA into two unit devices (bias_mirror's stand-in).
-* Prints (name = number lines), per input duty and code: the duty at ck_p/ck_n (zero crossings of the difference,
-* mean of 4 periods after 2 ns), the 20-80 % differential edge at ck, the DUT's supply current,
-* and each stage's tail headroom: the minimum over 1.5-4.6 ns (both phases) of the tail's drain
-* voltage less its device's Vdsat (BSIM4 vdsat), per case (margin_s1_mv, margin_s2_mv) and over
-* all cases at the end (tail_margin_s1_mv, tail_margin_s2_mv, with the tail nodes' minima
-* tail_vmin_s1_mv, tail_vmin_s2_mv). The deck exits 1 when a vdsat vector is not there.
-* Codes -64 -48 -32 -16 -8 0 8 16 32 48 63: 16 codes apart at the ends, where the duty bends, so
-* the largest step between sampled codes sees the ends as well as code 0.
-* Run: run.sh tb_ckbuf_dcc.sp CORNER
+* tb_ckbuf_dcc: ckbuf_dcc (cml_buf x2 + idac_dcc) from the lane's bench clock, over dcc_code
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/idac_dcc.sp
@@ -22,15 +10,19 @@
 .param b2={floor(cu/4)-2*floor(cu/8)}   b3={floor(cu/8)-2*floor(cu/16)}
 .param b4={floor(cu/16)-2*floor(cu/32)} b5={floor(cu/32)-2*floor(cu/64)}
 .param b6={floor(cu/64)-2*floor(cu/128)}
+* the DUT on its own supply, so that its current reads alone
 Vdut vdut 0 {vdd}
 Vdd vdd 0 {vdd}
+* nb: 100 uA into two unit devices (bias_mirror's stand-in)
 Ib vdd nb 100u
 XMb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* bench clock: mid-level crossing high time = pw + 30 ps = duty x 500 ps
+* bench clock 2 GHz, vdd-0.55 V to vdd-0.05 V a side, 30 ps edges, 50 ohm a side; mid-level
+* crossing high time = pw + 30 ps = duty x 500 ps
 Vp sp 0 PULSE({vdd-0.55} {vdd-0.05} 100p 30p 30p {duty*500p-30p} 500p)
 Vn sn 0 PULSE({vdd-0.05} {vdd-0.55} 100p 30p 30p {duty*500p-30p} 500p)
 Rp sp ck2g_p 50
 Rn sn ck2g_n 50
+* dcc_code, two's complement on CMOS levels
 Vc0 c0 0 {vdd*b0}
 Vc1 c1 0 {vdd*b1}
 Vc2 c2 0 {vdd*b2}
@@ -39,6 +31,7 @@ Vc4 c4 0 {vdd*b4}
 Vc5 c5 0 {vdd*b5}
 Vc6 c6 0 {vdd*b6}
 X1 ck2g_p ck2g_n ck_p ck_n c0 c1 c2 c3 c4 c5 c6 nb vdut 0 ckbuf_dcc
+* load: 50 fF of wire a side and two cml_buf inputs
 Cwp ck_p 0 50f
 Cwn ck_n 0 50f
 Xl1 ck_p ck_n l1p l1n nb vdd 0 cml_buf
@@ -55,12 +48,15 @@ let hv_s1 = 10
 let hv_s2 = 10
 foreach dd 0.45 0.55
 alterparam duty=$dd
+* codes 16 apart at the ends, where the duty bends, so that the largest step between
+* sampled codes sees the ends as well as code 0
 foreach cc -64 -48 -32 -16 -8 0 8 16 32 48 63
 alterparam code=$cc
 reset
 * the save list goes with reset: given again for each run
 save all @m.x1.xs1.xmt.msky130_fd_pr__nfet_01v8[vdsat] @m.x1.xs2.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 tran 0.5p 4.6n 0 1p
+* duty: zero crossings of ck_p - ck_n, the mean of 4 periods after 2 ns
 let vd = v(ck_p)-v(ck_n)
 meas tran r1 when vd=0 rise=5
 meas tran f1 when vd=0 fall=5

@@ -1,33 +1,21 @@
-* term_rep bench: the replica's resistance / 8 against the pad's (term_seg) at every tcode, and
-* the two sinks' mismatch.
-* term_rep (M = 8) with en = vdd, swap = 0 (the code sweep), nb from 100 uA into two unit tail devices (bias_mirror's
-* stand-in), REXT = 400 ohm from rext to vdd. The replica's legs take their current from their
-* own supply (Vrs), so R_rep = (vdd - v(vrep)) / I(Vrs). term_seg's pad is held by a source at
-* v(vrep) (the pad's drop set the same as the replica's), R_pad = (vdd - v(pad)) / I(pad).
-* err = (R_rep/8 - R_pad) / R_pad: after calibration the pad sits at 50 ohm / (1 + err).
-* The codes come from one DC sweep of vc (code + 0.25, 0..31): B-sources give its bits on
-* t0..t4 at vdd or 0, so each point of the sweep is one code.
-* Prints: r_pad_c0, r_pad_c31 (the range), drop_c0_mv, drop_c31_mv (vdd - vrep), err_min_pct,
-*   err_max_pct (over the 32 codes), i_sink_ma (the replica's sink at code 16), the code at
-*   which the replica crosses REXT (trip_code: the first code with R_rep < 400 ohm) with
-*   r_pad_trip (the pad there), and, over 50 mismatch samples (MC_MM_SWITCH=1, setseed 1..50,
-*   code 16), the ratio of the replica's current to REXT's with swap = 0: sink_mean_pct,
-*   sink_sigma_pct, sink_3sigma_pct, sink_spread_pct (its error enters the replica's
-*   resistance one for one), and the mean of the straight and swapped ratios, which TERM's
-*   mean code leaves: sink_swapmean_mean_pct, _sigma_pct, _3sigma_pct.
-* Run: benches/blocks/run.sh benches/blocks/term_rep_tb.sp CORNER
+* term_rep bench: the replica / 8 against the pad at every tcode, and the sinks' mismatch
 .include header.spice
 .include ROOT/lane/term_rep.sp
 .include ROOT/lane/term_seg.sp
 .option num_threads=1
 Vdd vdd 0 {vdd}
+* the replica's legs on their own supply: R_rep = (vdd - v(vrep)) / I(Vrs)
 Vrs vrs 0 {vdd}
+* en = vdd, swap = 0 for the code sweep
 Ven en 0 {vdd}
+* nb: 100 uA into two of nb_drv's unit devices (bias_mirror's stand-in)
 Ib vdd nb 100u
 XMb nb nb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * REXT = 8 x 50 ohm, ideal (the bench's reference), from rext to vdd through an ammeter
 Vre vdd vre 0
 Rext vre rext 400
+* tcode = floor(vc): one DC sweep of vc (code + 0.25) steps through the 32 codes, the
+* B-sources putting its bits on t0..t4 at vdd or 0
 Vc vc 0 16.25
 Bt0 t0 0 V = v(vdd)*(floor(v(vc)) - 2*floor(v(vc)/2))
 Bt1 t1 0 V = v(vdd)*(floor(v(vc)/2) - 2*floor(v(vc)/4))
@@ -36,7 +24,7 @@ Bt3 t3 0 V = v(vdd)*(floor(v(vc)/8) - 2*floor(v(vc)/16))
 Bt4 t4 0 V = v(vdd)*(floor(v(vc)/16) - 2*floor(v(vc)/32))
 Vsw swap 0 0
 X1 rext t0 t1 t2 t3 t4 en swap vrep nb vrs 0 term_rep
-* the pad at the replica's voltage
+* the pad held at the replica's voltage (the same drop): R_pad = (vdd - v(pad)) / I(pad)
 Ep pad0 0 vrep 0 1
 Vpad pad0 pad 0
 X2 pad t0 t1 t2 t3 t4 vdd 0 term_seg
@@ -50,6 +38,7 @@ end
 let irep = -i(Vrs)
 let rrep = (v(vdd) - v(vrep))/irep
 let rpad = (v(vdd) - v(pad))/(-i(Vpad))
+* after calibration the pad sits at 50 ohm / (1 + err)
 let err = (rrep/8 - rpad)/rpad*100
 let drop = (v(vdd) - v(vrep))*1e3
 let emin = vecmin(err)

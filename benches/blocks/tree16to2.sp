@@ -1,13 +1,4 @@
-* tree16to2 bench: divider chain + 16:2 tree from an ideal 1 GHz CMOS clock (ck1g, ck1gb
-* complementary, 50 ps edges, 50 fF spine each). The words of tests/cases/tree16to2_words.in are launched
-* on d0..d15 by a d_state clocked on the rising edge of clk250 (clk_delay 150 ps, 50 ps edges,
-* the logic's clock-to-output). ev and od each drive a cmos2cml-sized input (10 fF) plus
-* 20 fF of wire. No initial conditions: the dividers start from the operating point.
-* tree16to2_check.py (run from .control) checks the serial order ev, od, ev, od, ... against
-* d0..d15 of each word, d0 on ev in a slot that starts at a ck1g rising edge (errors), and
-* prints the ck1g-to-ev/od delays, the ev/od valid window and the latency; the bench prints the
-* supply current of the tree. The signoff bench `tree` (benches/tree.sp) is this bench made
-* short: five words, 32 ns, the same checker.
+* tree16to2 bench: divider chain and 16:2 tree from an ideal 1 GHz CMOS clock, twelve words
 .include header.spice
 .include ROOT/lane/cmos_div2.sp
 .include ROOT/lane/cmos_ddrmux.sp
@@ -15,17 +6,21 @@
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* ck1g, ck1gb complementary, 50 ps edges, 50 fF of spine each
 vck ck1g 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 vckb ck1gb 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
 cspine ck1g 0 50f
 cspineb ck1gb 0 50f
+* no initial condition: the dividers start from the operating point
 xt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g ck1gb ev od clk250 clk125 vdd vss
 + tree16to2
+* ev, od: a cmos2cml-sized input (10 fF) and 20 fF of wire
 cev ev 0 30f
 cod od 0 30f
 c250 clk250 0 10f
 c125 clk125 0 10f
-* word source: d_state on clk250 (the logic's launch)
+* word source: tests/cases/tree16to2_words.in by a d_state on clk250's rising edge, 150 ps
+* clock-to-output and 50 ps edges (the logic's launch)
 aclk [clk250] [clkd] adcb
 .model adcb adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
 azero zero pd
@@ -46,6 +41,7 @@ print idd_tree_ua
 set wr_singlescale
 set wr_vecnames
 wrdata tree.dat v(ck1g) v(ev) v(od) v(clk250) v(clk125) v(vdd)
+* the checker: serial order against d0..d15 of each word, delays, valid window, latency
 shell python3 ROOT/benches/blocks/tree16to2_check.py tree.dat ROOT/tests/cases/tree16to2_words.in
 .endc
 .end

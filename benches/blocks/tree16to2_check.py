@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""Check a tree16to2 run against the documented bit order; print its timing.
-
-Usage: tree16to2_check.py TABLE WORDS. Two callers:
-  - the signoff bench `tree` (benches/tree.sp) runs it as its post script from the project's
-    root (a planted copy's own under a fault): $SIGNOFF_DIR/tree.dat tests/cases/tree_words.in;
-  - the design aid benches/blocks/tree16to2.sp, from its .control, with the 12-word file.
-
-The table (wrdata) holds time, ck1g, ev, od, clk250, clk125, vdd. Prints 'name = number':
-  errors        bits of the stream ev, od, ev, od, ... that differ from d0..d15 of each word.
-                The order is the one lane/tree16to2.sp documents: d0 on ev in a slot that
-                starts at a ck1g rising edge, then d1 on od, d2 on ev in the next slot, ...
-                Only the word phase (which word comes first) is searched, since the dividers
-                and the word source start in any phase.
-  bits          bits compared
-  valid_ps      500 ps less the spread of all ev/od 20-80 % transition bands, each taken
-                against the ck1g edge before it (valid_mid_ps: the same with mid-supply
-                crossings); the architecture budgets >= 350 ps
-  dly_ck{rise,fall}_{ev,od}_{min,max}_ps   ck1g edge to ev/od mid-supply crossing
-  latency_ns    the clk250 rising edge that launches a word to the start of its d0 slot
-  period_clk250_ns, period_clk125_ns
-  clk125_dly_{min,max}_ps   clk250 rising edge to the clk125 rising edge it makes (mid-supply,
-                every one after start-up): the divider's delay, the logic's clk125 source
-                latency against clk250 (flow/ctrl_top.sdc)
-Exits non-zero when the table is missing or a figure cannot be computed.
-"""
+"""Check a tree16to2 run against the documented bit order; print its timing."""
 import os
 import sys
 
@@ -116,6 +92,7 @@ def main():
     obs = np.array(obs)
     exp = np.array(sum(words, []))
     n = len(exp)
+    # only the word phase is searched: the dividers and the word source start in any phase
     # obs[2k], obs[2k+1] are ev, od of the slot that starts at edges[k]; with the stream
     # aligned so that obs[i] is exp[(s + i) % n], a word starts at obs index i = (-s) % 16 (mod 16):
     # the documented order needs i even (d0 on ev) and edges[i / 2] a rising edge
@@ -131,6 +108,7 @@ def main():
     err, s = best
     print(f'bits = {len(obs)}')
     print(f'errors = {err}')
+    # valid window: a slot less the spread of all 20-80 % bands (valid_mid_ps: mid-supply crossings)
     print(f'valid_ps = {(SLOT - (band.max() - band.min()))*1e12:.1f}')
     print(f'valid_mid_ps = {(SLOT - (spread50.max() - spread50.min()))*1e12:.1f}')
     for (name, kind), d in res.items():

@@ -1,19 +1,4 @@
-* txfinal tails bench: txfinal as the lane clocks it, every CML tail's headroom and the current.
-* Clock: 2 GHz at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V low a side, 40 ps ramps,
-* as ckbuf_dcc's output), through 25 ohm a side; ev and od CMOS at 2 Gb/s, 50 ps edges, each
-* changing 130 ps after a rise of ck_p (250 ps from the capture edge, ckm falling, at tt), ev
-* toggling every bit and od every third bit, so every latch and the three muxes switch; pre_on
-* high (the pre mux's tail on). pre, main and post into a predriver input (30 fF) plus 20 fF
-* wire a side. nb: 100 uA into two unit tail devices (bias_mirror's stand-in).
-* Prints: itx_ma (txfinal's supply current, the operating point and the mean over 2-10 ns),
-* itx_off_ma (the operating point with pre_on low), the swing a side of pre, main and post,
-* ckm's 20-80 % rise and fall at the mux pins (differential, from cml_dly through ckm_buf), and
-* for each CML tail the minimum over 2-10 ns (both clock phases, after start-up) of its drain
-* voltage less its device's Vdsat (BSIM4 vdsat), tail_margin_<name>_mv, and the node's minimum,
-* tail_vmin_<name>_mv: the two cmos2cml (c2c_ev, c2c_od), cml_dly's stages (dly1, dly2),
-* txmux's ckm_buf (its driver buf and its gain stage buf_gain), the nine latches (lem, les, lom, los, loh, lpa, lpb, lqa, lqb) and the
-* three muxes (mux_pre, mux_main, mux_post). The deck exits 1 when a vdsat vector is not there.
-* Run: benches/blocks/run.sh benches/blocks/txfinal_tails.sp CORNER
+* txfinal tails bench: txfinal as the lane clocks it, every CML tail's headroom and the current
 .include header.spice
 .include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -25,19 +10,26 @@
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the DUT on its own supply, so that its current reads alone
 vdd2 vdd2 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 2 GHz at cml_buf's clock level (vdd-0.3 V high, vdd-0.68 V low a side, 40 ps ramps), as
+* ckbuf_dcc's output, through 25 ohm a side
 vckp cks_p 0 dc {vdd-0.3} pulse({vdd-0.68} {vdd-0.3} 0 40p 40p 210p 500p)
 vckn cks_n 0 dc {vdd-0.68} pulse({vdd-0.3} {vdd-0.68} 0 40p 40p 210p 500p)
 rckp cks_p ck_p 25
 rckn cks_n ck_n 25
+* ev and od CMOS at 2 Gb/s, 50 ps edges, changing 130 ps after a rise of ck_p (250 ps from the
+* capture edge at tt); ev toggles every bit, od every third, so every latch and mux switches
 vev ev 0 dc 0 pulse(0 {vdd} 105p 50p 50p 450p 1n)
 vod od 0 dc 0 pulse(0 {vdd} 605p 50p 50p 1450p 3n)
 * pre_on: high (pon = 1) but for the operating point itx_off_ma
 .param pon=1
 von pre_on 0 {pon*vdd}
 xdut ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb vdd2 vss txfinal
+* pre, main, post: a predriver input (30 fF) and 20 fF of wire a side
 crp pre_p 0 50f
 crn pre_n 0 50f
 cmp main_p 0 50f

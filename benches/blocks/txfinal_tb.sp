@@ -1,24 +1,4 @@
-* txfinal bench: the three-tap retimer's function, eye and clock-to-output delays.
-* Clock: bench clock 2 GHz (1.25-1.75 V per side, 25 ps ramps) into ck_p/ck_n. ev and od are
-* CMOS, as tree16to2 drives them: two taps of a 5-bit LFSR (x^5 + x^3 + 1, period 31) clocked
-* by ckm's falling edge, the capture edge, each changing 250 ps after it (mid-way between
-* capture edges, wherever cml_dly and ckm_buf put that edge at the corner), through a
-* dac_bridge with 50 ps ramps and 20 fF of wire. pre_on high (the three muxes run). pre, main
-* and post into a predriver input (30 fF) plus 20 fF wire a side. nb: 100 uA into two unit tail
-* devices (bias_mirror's stand-in).
-* Expected: captured at ckm fall k, ev_k and od_k (ev and od 5 ps before that fall); pre shows
-* ev_k while ckm is high after that fall and od_k while low after it; main the same one UI
-* (one slot) later, post two: pre(t) = main(t + UI), post(t) = main(t - UI).
-* Prints: itx_ma (operating point), per output the mean clock-to-output delay over its
-* transitions (ckm edge that starts the slot to the output's crossing), a slots (ckm rising)
-* and b slots (falling): tcq_<out>_a_ps, tcq_<out>_b_ps; skew_main_pre_ps and
-* skew_post_main_ps (differences of the mean delays: the taps' alignment); and over 18 capture
-* edges (36 slots an output), sampled at each slot's mid-UI (half-way between the expected
-* crossings that bound it): errors_<out> (wrong sign, or under 50 mV), errors (all three),
-* eye_min_mv (least |differential| at mid-UI over the three). A failed measure leaves a
-* figure unprinted and the deck exits 1. Setup and hold at the capture flip-flops are the
-* capture bench's (benches/blocks/capture.py, the lane's own clock and data paths).
-* Run: benches/blocks/run.sh benches/blocks/txfinal_tb.sp CORNER
+* txfinal bench: the three-tap retimer's function, eye and clock-to-output delays
 .include header.spice
 .include ROOT/lane/ckm_buf.sp
 .include ROOT/lane/fbmcml_latch.sp
@@ -31,13 +11,19 @@
 .option num_threads=1 xtrtol=7
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the DUT on its own supply, so that its current reads alone
 vdd2 vdd2 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bench clock 2 GHz, 1.25-1.75 V a side, 25 ps ramps
 vckp ck_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ck_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
+* pre_on high: the three muxes run
 von pre_on 0 {vdd}
-* the LFSR on ckm's falling crossings (ckmnd rises when ckm_n passes ckm_p)
+* ev and od as tree16to2 drives them: two taps of a 5-bit LFSR (x^5 + x^3 + 1, period 31) on
+* ckm's falling crossings, the capture edge (ckmnd rises when ckm_n passes ckm_p), each
+* changing 250 ps after it, mid-way between capture edges wherever the corner puts that edge
 Bckdn ckdn 0 v=v(ckm_n)-v(ckm_p)
 abck [ckdn] [ckmnd] abr
 .model abr adc_bridge(in_low=-0.01 in_high=0.01 rise_delay=1p fall_delay=1p)
@@ -52,9 +38,11 @@ axr [q4 q2] fb xr
 .model xr d_xor(rise_delay=1p fall_delay=1p)
 adq [q0 q3] [ev od] dbr
 .model dbr dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+* 50 ps ramps and 20 fF of wire
 cwev ev 0 20f
 cwod od 0 20f
 xdut ev od ck_p ck_n pre_p pre_n main_p main_n post_p post_n ckm_p ckm_n pre_on nb vdd2 vss txfinal
+* pre, main, post: a predriver input (30 fF) and 20 fF of wire a side
 crp pre_p 0 50f
 crn pre_n 0 50f
 cmp main_p 0 50f
@@ -163,6 +151,8 @@ while o < 3
   let tb[o] = sb/nb
   let e = 0
   let j = 4
+  * sampled mid-UI, half-way between the expected crossings that bound the slot; an error is
+  * the wrong sign or under 50 mV
   while j < ns - 2
     let jj = floor(j/2)
     if j - 2*jj
