@@ -1,45 +1,5 @@
 #!/usr/bin/env python3
-"""Duty-cycle correction bench (command bench `dcc`): the logic's DCC search on the plant of
-this corner's block runs, then the clock path on transistors at the code it found (row
-dcc_error, at duty_in = 45 and 55 %; design review R1, R5, R6, R16).
-
-  1. The clock path's duty at the mux clock pins against dcc_code at the input duty (one
-     ngspice run of five codes, fitted: model/clock.py), dcc_rc's two poles from its step with
-     strongarm's load, its gain and the reading at 50 % from the clock run's ckm waveforms, and
-     strongarm's trip points at the nominal models (model/cal.py): the DCC loop's plant.
-  2. The logic (rtl/, ctrl_top on Icarus) trains on it: its comparator reads dcc_rc's step
-     response, code after code (model/loops.py); dcc_code is the mean of its straight and
-     swapped trip codes.
-  3. One transistor transient of the clock path as model/clock.py builds it (bench clock at
-     duty_in through 50 ohm a side, ckbuf_dcc at dcc_code, the spine, ck_swap, fbdiv2, txfinal
-     loading ckm) with dcc_rc on ckm as in the lane: the duty D at the mux clock pins ckm by
-     threshold crossings of ckm_p against ckm_n over the last periods.
-
-The input duty comes from signoff's `at` parameter as $SIGNOFF_DUTY_IN (or --duty-in by hand).
-Prints `name = number`:
-  duty_error_pct      |D - 50| (row dcc_error)
-  duty_pct            D, at the mux clock pins, by threshold crossings (0 or 100 when the
-                      clock there has stopped low or high: ckm_stopped = 1)
-  sense_duty_pct      the duty as dcc_rc reads it from the same run: 50 + mean(ckm_p - ckm_n) /
-                      gain (its settled output; dcc_rc sits on the ckm pins, design review R1)
-  model_duty_pct      the fitted duty at the mux clock pins at dcc_code (the plant's row less
-                      dcc_rc's v0), against which D checks the fit
-  dcc_code            the logic's code; codes_to_low, codes_to_high: codes left to -64 and 63
-                      (design review R5); ideal_dcc_code: the plant's code nearest 50 %
-  trip_straight trip_swapped   the logic's two trip codes; dcc_end, dcc_tmo (the search ended
-                      at an end code / by time-out: R6 wants neither), dcc_err (its error bit)
-  training_us         the logic's training time on this plant
-  dcc_code_os_plus dcc_code_os_minus   the logic's code with +-4 mV (strongarm's 3 sigma offset,
-                      design review R6) in the plant, their trip codes, os_code_shift (the larger
-                      distance from dcc_code) and model_duty_error_os_pct (the fitted duty's
-                      error at those codes)
-  tau_slow_ns tau_fast_ns det_gain_mv_pct det_v0_pct cmp_offset_mv ...   the plant's figures
-  cpu_s               CPU seconds of the whole bench (ngspice and Icarus)
-Exits non-zero when a run fails or a figure cannot be had.
-
-By hand: python3 benches/dcc.py --corner tt --duty-in 45 [--work DIR] (writes the corner's
-header, takes the leaves from lane/; run folder build/dcc/CORNER_dDUTY by default).
-"""
+"""Duty-cycle bench `dcc`: the logic's DCC code on the corner's plant, then the duty at ckm."""
 import argparse
 import dataclasses
 import os
@@ -56,7 +16,7 @@ import model  # noqa: E402
 from model import cal, clock, loops  # noqa: E402
 
 # strongarm's offset for one decision, |mean| + 3 sigma: 4.03 mV (its offset bench, tt, 50
-# mismatch samples), taken as 4 mV either way (design review R6)
+# mismatch samples), taken as 4 mV either way
 OS_3SIGMA_MV = 4.0
 
 

@@ -1,26 +1,4 @@
 * deemph: post-cursor de-emphasis of the transistor output stage, codes 0-28, dynamic
-*
-* Rows: deemph.max_db >= 9, deemph.first_db <= 0.1, deemph.step_max_db <= 1.0,
-* deemph.step_min_db >= 0.1 (every code raises the de-emphasis).
-* The output stage of the lane (lane/outstage.sp: main predriver 40 then 140 units,
-* post and pre 20 then 40 each, drv_out, term_seg and pad_esd on each pad, the lane's wire
-* loads), at pre code 0 (de-emphasis rows stay at pre 0: the pre chain idles), biased by
-* bias_mirror from 100 uA with 1 Mohm, then 100 Mohm, of source impedance (the ends of the
-* datasheet's range; atcode.py runs the deck at each). The final muxes are ideal CML sources
-* (high at vdd, 0.4 V per side, 30 ps edges) playing 0011110000 at 4 Gb/s on main, the same
-* one UI later on post and one UI earlier on pre, from the operating point of a steady zero. Near-end load: the far
-* end without the channel, 50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
-* De-emphasis of code k = 20 log10(transition level / steady level) of the differential pad
-* voltage, both taken peak to peak (rising less falling transition bit, 4th one less 4th zero),
-* each sampled mid-bit after the driver's delay (input crossing to pad crossing, measured at
-* code 0 and held for every code, so that every code is read at the same instant). Dynamic, so
-* the main pair's incomplete switching shows (design review R9).
-* Termination at the code the part runs at: benches/outstage/atcode.py (command bench deemph)
-* trains the logic (rtl/) on the corner's termination plant (model.term_code, as the rl bench
-* does) and sets it as the parameter tc, with the corner's models and leaves; the deck sets no
-* code of its own, so it runs at no other. The code matters: at tt, tcode 0 against 31 (63
-* against 41 ohm) moved every code's figure by 0.06 to 0.11 dB alike (the transition bit's
-* excess current at code 0 grows with the lower pad resistance), the steps by under 0.003 dB.
 .include $ROOT/lane/outstage.sp
 .option method=gear noinit
 Vdd vdd 0 {vdd}
@@ -50,7 +28,8 @@ Vk1 k1 0 0
 Vk2 k2 0 0
 Vk3 k3 0 0
 Vk4 k4 0 0
-* termination code tc, bit by bit
+* termination code tc, bit by bit: atcode.py's, the logic's code trained at the corner (the
+* deck sets none)
 Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
 Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
@@ -60,7 +39,7 @@ Vt4 t4 0 {vdd*floor(tc/16)}
 Vsd sd 0 0
 Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
 + txp txn pre_on nb_prm nb_prp nb_drv vdd sd outstage
-* far end without the channel
+* far end without the channel: 50 ohm a side to the driver's common mode, 200 fF
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
 RFN txn vcm 50
@@ -93,7 +72,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   tran 1p 2.6n 0 5p
   let vd = v(txp) - v(txn)
   if $k = 0
-*   the driver's delay: main input crossing (0.5 ns) to the pad's crossing
+*   the driver's delay: main input crossing (0.5 ns) to the pad's crossing, code 0's, held
+*   for every code so that every code is read at the same instant
     meas tran m_tcross when vd=0 rise=1
     let dl = m_tcross - 0.5n
     set dly = "$&dl"

@@ -1,23 +1,4 @@
 * idle: electrical idle of the transistor output stage
-*
-* Rows: idle.diff_mv <= 20 (differential output in idle), idle.cm_shift_mv <= 100 (common-mode
-* shift between active and idle).
-* The output stage of the lane (lane/outstage.sp), biased by bias_mirror from 100 uA
-* with 1 Mohm, then 100 Mohm, of source impedance (the ends of the datasheet's range;
-* atcode.py runs the deck at each), into the far end without the channel (50 ohm a side to
-* vdd - 0.4 V, 200 fF). Termination at the code the part runs at, the same in both states, so
-* that the shift is the driver's alone: benches/outstage/atcode.py (command bench idle) trains
-* the logic (rtl/) on the corner's termination plant (model.term_code, as the rl bench does)
-* and sets it as the parameter tc, with the corner's models and leaves; the deck sets no code
-* of its own, so it runs at no other.
-* Active: static data from ideal CML sources (high at vdd, 0.4 V per side), a steady one and a
-* steady zero (pre = main = post), at the presets (post, pre) (0, 0), (14, 0), (28, 0) and
-* (25, 15), the last with the pre tap on (its predriver's idle comes through drv_out's decode);
-* its common mode is the mean of txp and txn. Idle: idle = 1 on all six predriver stages, so
-* both gates of each drv_out pair go high and each pad carries half of the 16 mA. Operating
-* points only: idle is a static state.
-* Prints diff_mv, the largest |txp - txn| in idle, and cm_shift_mv, the largest |common mode in
-* idle - common mode active| over the presets and data states; a table line per case.
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
@@ -43,7 +24,8 @@ Vk1 k1 0 0
 Vk2 k2 0 0
 Vk3 k3 0 0
 Vk4 k4 0 0
-* termination code tc, bit by bit
+* termination code tc, bit by bit: atcode.py's, the logic's code trained at the corner (the
+* deck sets none), the same in both states so that the shift is the driver's alone
 Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
 Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
@@ -51,7 +33,7 @@ Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt4 t4 0 {vdd*floor(tc/16)}
 Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
 + txp txn pre_on nb_prm nb_prp nb_drv vdd 0 outstage
-* far end without the channel
+* far end without the channel: 50 ohm a side to the driver's common mode, 200 fF
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
 RFN txn vcm 50
@@ -88,7 +70,8 @@ foreach c 0 14 28 505
   alter vk3 dc = $&x
   let x = floor($k/16)*$vdv
   alter vk4 dc = $&x
-* idle first (data held at a one), then active with a one and with a zero
+* idle first (data held at a one), then active with a one and with a zero; operating points
+* only, idle being a static state
   alter vidle dc = $vdv
   op
   let vcmi = (v(txp) + v(txn))/2

@@ -1,75 +1,4 @@
 * muxmm: the three final fbmcml_mux2 (pre, main, post) in their lane surroundings, over mismatch (row mux_vmin)
-*
-* Run by signoff once per mismatch sample (the kit's mismatch on, fixed seeds): signoff
-* supplies the models, the corner's {vdd} and temperature, and the cells (bias_mirror,
-* cml_buf, ck_swap, cml_dly, fbmcml_latch, predrv, and txmux, the drawn block, from its
-* extraction).
-* No trim of any kind: the muxes are judged as built.
-*
-* The device under test is the drawn block txmux (lane/txmux.sp), as txfinal instantiates it:
-* its three muxes are judged, each from the latches that feed it in txfinal, and its local
-* clock buffer turns the delayed clock ckl_p/ckl_n into ckm_p/ckm_n for the muxes and for the
-* latches outside it. The pre mux's tail gate nbr is on nb_tx, as txfinal's switch passes it
-* with the pre tap on.
-*
-* What is simulated, as txfinal and caimux_lane connect it:
-* - bias: 100 uA through 1 Mohm into bias_mirror; nb_ck, nb_div, nb_tx, nb_prm, nb_prp as in
-*   the lane.
-* - clock: an ideal 2 GHz clock at the level of ckbuf_dcc's first stage (vdd-0.7 .. vdd-0.3 V,
-*   100 ps ramps: that stage is slowed on purpose for the duty range) into a cml_buf that is
-*   ckbuf_dcc's limiting second stage, so ck_p/ck_n carry ckbuf_dcc's output level and edge at
-*   the corner; ck_p/ck_n load: 50 fF spine, ck_swap's input (select tied high, edge_sel = 1,
-*   as the lane ties it; its output into 20 fF wire plus fbdiv2's clock pins, 20 fF est.), and
-*   txfinal's cml_dly, the fixed capture delay, whose output ckl_p/ckl_n (at the data level,
-*   5 fF wire a side) feeds txmux's local clock buffer (ckm_buf); its output ckm_p/ckm_n
-*   drives the clock pins of the three muxes inside txmux and of the nine latches outside it,
-*   plus 30 fF a side for the run from txmux to those latches. So the mux clock pins sit at the
-*   level and edge they have in the lane.
-* - data: every mux input comes from the fbmcml_latch that drives it in txfinal: pre's a from
-*   the ev flip-flop's slave latch (transparent while ck low) and b from od's half-cycle latch
-*   (transparent while ck high); main's a and b one latch further (pa: b's latch output through
-*   a latch transparent while ck low; pb: a's through one transparent while ck high); post's a
-*   and b one latch further again (qa from pb, transparent while ck low; qb from pa, while
-*   high). So the data are launched by latches on the ckm edges, with the latches' own
-*   clock-to-output delay, edges and output impedance, at the corner and with their mismatch
-*   sample. The first two latches' d inputs are CML sources at the data level (vdd high,
-*   vdd-0.4 V low, 30 ps ramps) timed from ckm itself: a flip-flop (XSPICE d_dff, clocked from
-*   ckm's differential crossing through an adc_bridge) changes each 125 ps after the ckm edge
-*   that closes its latch, in the middle of its opaque half period, wherever cml_dly puts that
-*   edge at the corner; 2 Gb/s a side. The bit sequences (ba, bb) change at the ideal clock's
-*   own crossings, at least 150 ps away from the ckm edge that samples them. The three other
-*   latches of txfinal (the flip-flops' masters, od's slave) are there as clock load with
-*   static inputs.
-* - load: on each mux output 20 fF of wire a side and its predriver's two stages as
-*   lane/outstage.sp has them: main units=40 then 140 into drv_out's main pair gates (0.25 pF
-*   est.) and 50 fF; post and pre units=20 then 40 into their pair gates (0.1 pF est.) and
-*   50 fF.
-* Reads (txmux extracted, 50 samples): vmin_mv 410.2 mV at ss_hot, 399.5 mV at ss_cold (the
-* main mux, sample 42 at both; pre and post 437-442 and 420-422 mV); at the crossing ss 1.71 V
-* 105 C with res and cap low (muxmm_x) 270.7 mV (main, sample 42).
-*
-* Pattern (the pre mux's output, one slot per UI; even slots a, odd slots b):
-*   slot  0..3: 0000 (start-up, not judged)
-*   slot 4..19: 0101 1100 0011 1010  (judged), slot 20, 21: 0 (follow slot 19)
-* main carries pre's slot j in its slot j + 1 and post in its slot j + 2: main is judged over
-* slots 5..20 and post over 6..21, the same sixteen bits. They hold each data value in an a
-* and in a b slot: after a transition, after the same value, as an isolated bit, and as the
-* first bit after a run of three.
-*
-* Prints:
-*   vmin_mv     smallest differential output at mid-UI over the judged slots of the three
-*               muxes, signed so that a wrong bit is negative: yd x (2 bit - 1), bit the
-*               expected value; vmin_pre_mv, vmin_main_mv, vmin_post_mv each mux's
-*   vmax_mv     largest such value (the settled level)
-*   vmin_slot   the pre slot whose bit gave vmin (in whichever mux), vmin_mux 0/1/2 (pre, main,
-*               post) the mux
-*   tck_ps      ideal clock edge to ckm crossing (ckbuf stage 2, cml_dly, local buffer)
-*   tcq_a_ps, tcq_b_ps   ckm edge to the pre mux's output crossing, a slots (ckm rising) and b
-*               slots (falling); tcq_main_a_ps ... tcq_post_b_ps the same for main and post
-* Mid-UI of slot j: half-way between the output's expected crossings that bound it (the ckm
-* edge that starts the slot plus that mux's clock-to-output delay for it, and the same for the
-* next slot). The expected bit of pre's slot j is read from its latch's d source 125 ps before
-* the slot's ckm edge, where that source holds the value the latch captured for the slot.
 * XSPICE devices make ngspice cut trtol to 1; xtrtol=7 gives it back
 .option num_threads=1 xtrtol=7
 Vdd vdd 0 {vdd}
@@ -78,7 +7,8 @@ Ibias 0 ibias 100u
 Rbias ibias 0 1meg
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
 
-* 2 GHz clock at ckbuf_dcc's first-stage level; rising crossings at k x 500 ps (k >= 1)
+* 2 GHz clock at ckbuf_dcc's first-stage level, 100 ps ramps (that stage is slowed on purpose
+* for the duty range); rising crossings at k x 500 ps (k >= 1)
 Vsp sp 0 pulse({vdd-0.7} {vdd-0.3} 450p 100p 100p 150p 500p)
 Vsn sn 0 pulse({vdd-0.3} {vdd-0.7} 450p 100p 100p 150p 500p)
 * ckbuf_dcc's limiting stage 2
@@ -227,7 +157,8 @@ let tcq_post_a_ps = tcqa[2]*1e12
 let tcq_post_b_ps = tcqb[2]*1e12
 print tcq_a_ps tcq_b_ps tcq_main_a_ps tcq_main_b_ps tcq_post_a_ps tcq_post_b_ps
 * pre's slots 4..19 and the same bits in main (slot + 1) and post (slot + 2): slot 2m starts
-* at tr1 + 500p (m - 1), slot 2m+1 at tf1 + 500p (m - 1)
+* at tr1 + 500p (m - 1), slot 2m+1 at tf1 + 500p (m - 1); the expected bit is the latch's d
+* source 125 ps before the slot's ckm edge, mid-UI half-way between the bounding crossings
 let vmn = vector(3)
 let vmn[0] = 10
 let vmn[1] = 10

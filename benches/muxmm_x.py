@@ -1,26 +1,5 @@
 #!/usr/bin/env python3
-"""The final muxes over mismatch at the crossed slow corner: command bench muxmm_x (row
-mux_vmin_crossed).
-
-mux_vmin is locked at ss_hot and ss_cold. Slow transistors with res and cap low (ss, 1.71 V,
-105 C, the load resistors low, so the mux's swing low) is a crossing the specification's ranges
-allow and those two corners do not take; the extracted txmux once read 240.5 mV there for one
-mismatch sample, under the 250 mV of mux_vmin (docs/failures.md). This bench runs benches/muxmm.sp
-as it stands, with txmux from its extraction ($SIGNOFF_NETLIST: the bench's cells, txmux with
-its layout), the kit's mismatch on at signoff's fixed seed for the sample, and one change to the
-header signoff gives it: process, supply, temperature and res/cap are set to the crossing
-(ss, 1.71 V, 105 C, res and cap low). Every other header line (the mismatch switch, the seed,
-the model files) is kept as given. A header that lacks one of the lines this changes, or holds
-one twice, is refused: the bench fails rather than run at a corner it did not set.
-
-It prints every figure muxmm.sp prints (vmin_mv, the worst of the three muxes, vmax_mv,
-vmin_slot, vmin_mux, each mux's vmin, tck_ps and the muxes' clock-to-output delays), each
-exactly once as a finite number, and cpu_s; it exits non-zero with no figure on
-any ngspice failure (model.run_ngspice: an error, a failed measure, a dropped initial condition).
-
-signoff runs it at ss_hot's 50 mismatch samples (the row's corners and samples), in
-$SIGNOFF_DIR with $SIGNOFF_HEADER and $SIGNOFF_NETLIST set. By hand it needs those too.
-"""
+"""The final muxes over mismatch at ss, 1.71 V, 105 C with res and cap low (bench muxmm_x)."""
 import math
 import os
 import re

@@ -1,86 +1,4 @@
 * muxout: the drawn block txmux alone (row txmux_vmin): the three final muxes, pre, main and post, at 4 Gb/s
-*
-* Run by signoff at each corner of signoff/txmux.toml: signoff supplies the models, the corner's
-* {vdd} and temperature, and txmux (its schematic, or the extracted layout). The leaves around
-* the block come from lane/*.sp (.include below): they are the block's surroundings, not under
-* test. No trim of any kind.
-*
-* What is simulated, as txfinal and caimux_lane connect the block:
-* - bias: 100 uA through 1 Mohm into bias_mirror, as the lane bench; txmux and the nine latches
-*   on nb_tx (the pre mux's tail gate nbr too: txfinal's switch passes nb_tx with the pre tap
-*   on), the predrivers on nb_prm (main) and nb_prp (post and pre).
-* - supply: txmux alone on its own source Vddm (its current is printed), all else on Vdd.
-* - Each input is fed as on chip, from the open-circuit voltage of the stage that drives it
-*   through that stage's output resistance, so the block's own input capacitance (its
-*   extraction's) sets the edges at its pins. Both resistances are largest at ss_hot (res high,
-*   105 C), where txmux_vmin is lowest: the bench takes those values at every corner, which is
-*   the slower input at the others (one waveform and one resistance at every corner).
-* - clock into ck_p/ck_n: on chip cml_dly's second stage, a pair switching 0.5 mA into
-*   res_high_po loads (w=2, l=5.0; lane/cml_dly.sp). Its output resistance is that load:
-*   1.19 kohm at ss_hot (1.01 tt, 1.12 ss_cold, 0.85 ff_cold; the pair in saturation adds
-*   little). Source: cml_dly's open-circuit output at ss_hot, high at vdd, low at vdd-0.6 V a
-*   side, 82 ps 20-80 % (0.48-0.60 V and 44-82 ps at the four corners), as a linear ramp of
-*   138 ps; rising crossings at k x 500 ps (k >= 1); 5 fF of wire a side as txfinal has it.
-* - data into ra, rb (pre), ma, mb (main), pa, pb (post): on chip fbmcml_latch outputs (ra from
-*   the ev flip-flop's slave, rb from od's half-cycle latch, ma mb and pa pb from the latches one
-*   and two further on). A latch's output resistance is its load resistor (res_high_po w=0.69
-*   l=1.76) in parallel with its feedback PMOS (w=3 l=0.3, gate at vss, in triode): 1.56 kohm ||
-*   3.25 kohm = 1.06 kohm at ss_hot (0.91 tt, 1.04 ss_cold, 0.76 ff_cold). Source: vdd high,
-*   vdd-0.4 V low, the latch's level while it tracks (holding, it sits about 50 mV lower at
-*   ss_hot, so the bench has the smaller swing), with the open-circuit latch's 20-80 % edge at
-*   ss_hot (76 ps) as a linear ramp of 124 ps; 2 Gb/s a side; 5 fF of wire a side as txfinal has
-*   it, and ra, rb, ma and mb also carry the d inputs of the latches that take them in txfinal
-*   (xlpb, xlpa, xlqb, xlqa). As the latches in txfinal do, an a input changes after ckm falls,
-*   while the mux has b selected, and a b input after ckm rises: each source is half-way 125 ps
-*   after the clock source's crossing, so that at ss_hot ckm's crossing to the data's at the pin
-*   reads 65-68 ps against 64-65 ps from a real latch (extracted block, cml_dly clock; set with
-*   the former one-stage buffer: the two-stage ckm_buf, its input pair smaller, reaches ckm
-*   2.8 ps later here at ss_hot, 112.6 against 109.8 ps, extracted); at the other corners ckm
-*   comes earlier here and the data later against it, so each input settles no earlier than
-*   in the lane.
-* - load on pre and post: each its predriver's two stages as outstage has them (units=20, then
-*   40), 20 fF of wire a side before them, 5 fF between the stages, and behind them drv_out's
-*   pair gates (60 um x 0.15 um a side, about 0.1 pF est.) plus 50 fF.
-* - load on main: the main predriver's two stages (outstage Xprm1 units=40, Xprm2 units=140),
-*   20 fF of wire a side before it, 5 fF between the stages, and behind them drv_out's main pair
-*   gates (160 um x 0.15 um a side, about 0.25 pF est.) plus 50 fF.
-* - load on ckm_p/ckm_n: the clock pins of txfinal's nine fbmcml_latch (each with its clock
-*   pins as txfinal turns them; static inputs but for the four whose d inputs hang on the
-*   muxes' inputs) and 30 fF a side, which stands for the run from txmux to those latches
-*   outside the drawn block (the wire inside it is the extraction's).
-*   dcc_rc's 22 kohm input (about 2 fF a side) is left out.
-*
-* Patterns (each mux output, one slot per UI; even slots a, odd slots b):
-*   pre:  slot 0..3: 0000 (start-up, not judged)
-*         slot 4..35: 0101 1100 0011 1010 0110 1111 0001 0010 (judged), slot 36: 0
-*   main: slot 0..3: 1111 (start-up, not judged)
-*         slot 4..35: 1010 1100 0101 1000 1111 0100 0110 0011 (judged), slot 36: 0
-*   post: pre's complement (its sources are pre's, exchanged)
-* In the 32 judged slots of each mux each value stands in a and in b slots after a
-* transition, after the same value, as an isolated bit and as the first bit after a run of
-* three or more; pre and main agree in 16 of the 32.
-*
-* Prints:
-*   vmin_mv        smallest differential output at mid-UI over slots 4..35 of the three muxes,
-*                  signed so that a wrong bit is negative: y x (2 bit - 1), bit the expected value
-*   vmin_pre_mv, vmin_main_mv, vmin_post_mv   the same for each mux; vmin_pre_slot ...: where
-*   vmax_mv        largest such value of any mux (the settled level)
-*   tck_ps         clock source's crossing to ckm crossing (the input's RC and txmux's local
-*                  buffer)
-*   ckm_skew_ps    the clock spine's balance at the mux clock pins: each side's crossing of
-*                  its own mid level (half-way between its high and low, 4-6 ns), ckm_p's
-*                  less ckm_n's, the mean of the two edges of the period after 5 ns (a
-*                  side's extra capacitance moves it about 0.25 ps a fF at ss_hot); ckm_sk1_ps
-*                  (ckm_p rising) and ckm_sk2_ps (ckm_p falling) are the two edges. Fed
-*                  through cml_dly's resistance, the block's own clock inputs show too
-*   tcq_pre_a_ps, tcq_pre_b_ps, tcq_main_a_ps, tcq_main_b_ps, tcq_post_a_ps, tcq_post_b_ps
-*                  ckm edge to output crossing, a slots (ckm rising) and b slots (falling)
-*   i_txmux_ma     txmux's mean supply current over 16 clock periods (1 ns to 9 ns)
-* Mid-UI of slot j: half-way between the output's expected crossings that bound it (the ckm
-* edge that starts the slot plus that mux's clock-to-output delay for it, and the same for the
-* next slot). The expected bit of slot j is read from its data source at that ckm edge, where
-* the source holds the value for the slot (its ramp ended 150 ps or more before and the next
-* starts 200 ps or more after).
 .option num_threads=1
 .include $ROOT/lane/bias_mirror.sp
 .include $ROOT/lane/fbmcml_latch.sp
@@ -93,8 +11,9 @@ Ibias 0 ibias 100u
 Rbias ibias 0 1meg
 Xbias ibias nb_ck nb_div nb_c2c nb_tx nb_prm nb_prp nb_drv vdd 0 bias_mirror
 
-* 2 GHz clock: cml_dly's open-circuit output (ss_hot) through its output resistance (its
-* load, 1.19 kohm at ss_hot); rising crossings of the source at k x 500 ps (k >= 1)
+* 2 GHz clock: cml_dly's open-circuit output at ss_hot (0.6 V a side, 82 ps 20-80 % as a
+* 138 ps ramp) through its load, 1.19 kohm at ss_hot; the ss_hot source and resistance at every
+* corner, the slower input at the others. Rising crossings at k x 500 ps (k >= 1)
 Vckp cks_p 0 pulse({vdd-0.6} {vdd} 431p 138p 138p 112p 500p)
 Vckn cks_n 0 pulse({vdd} {vdd-0.6} 431p 138p 138p 112p 500p)
 Rckp cks_p ck_p 1.19k
@@ -103,7 +22,10 @@ Rckn cks_n ck_n 1.19k
 CW_ck_p ck_p 0 5f
 CW_ck_n ck_n 0 5f
 
-* data bits (0/1): pre a and b (ra, rb), main a and b (ma, mb); post's are pre's complement
+* data bits (0/1): pre a and b (ra, rb), main a and b (ma, mb); post's are pre's complement.
+* As in txfinal, an a input changes while the mux has b selected (after ckm falls) and a b
+* input after ckm rises: each is half-way 125 ps after the clock source's crossing. 124 ps
+* ramps: the open-circuit latch's 76 ps 20-80 % at ss_hot
 Vbra bra 0 pwl(0p 0 1813p 0 1937p 1 2313p 1 2437p 0 3313p 0 3437p 1 4813p 1 4937p 0 5313p 0
 + 5437p 1 6813p 1 6937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
 Vbrb brb 0 pwl(0p 0 1063p 0 1187p 1 2563p 1 2687p 0 3563p 0 3687p 1 4063p 1 4187p 0 5063p 0
@@ -112,7 +34,8 @@ Vbma bma 0 pwl(0p 1 2313p 1 2437p 0 3813p 0 3937p 1 4313p 1 4437p 0 4813p 0 4937
 + 5937p 0 7313p 0 7437p 1 7813p 1 7937p 0 8313p 0 8437p 1 8813p 1 8937p 0)
 Vbmb bmb 0 pwl(0p 1 1063p 1 1187p 0 2063p 0 2187p 1 2563p 1 2687p 0 3063p 0 3187p 1 4063p 1
 + 4187p 0 5063p 0 5187p 1 6563p 1 6687p 0 7063p 0 7187p 1 7563p 1 7687p 0 8563p 0 8687p 1)
-* the latches' output: vdd high, vdd-0.4 V low
+* the latches' output: vdd high, vdd-0.4 V low (their level while tracking: holding, they sit
+* about 50 mV lower at ss_hot)
 Bra_p ras_p 0 v={vdd}-0.4*(1-v(bra))
 Bra_n ras_n 0 v={vdd}-0.4*v(bra)
 Brb_p rbs_p 0 v={vdd}-0.4*(1-v(brb))
@@ -158,10 +81,9 @@ CW_pb_n pb_n 0 5f
 Xmux ra_p ra_n rb_p rb_n ma_p ma_n mb_p mb_n pa_p pa_n pb_p pb_n ck_p ck_n pre_p pre_n
 + main_p main_n post_p post_n ckm_p ckm_n nb_tx nb_tx vddm 0 txmux
 
-* ckm's load outside the block: txfinal's nine latches (clock pins as txfinal turns them:
-* xlem, xles, xlom, xlos, xloh, xlpa, xlpb, xlqa, xlqb) and the run out to them; static
-* inputs, but for xlpa, xlpb, xlqa and xlqb, whose d inputs hang on rb, ra, mb and ma as in
-* txfinal
+* ckm's load outside the block: txfinal's nine latches (clock pins as txfinal turns them) and
+* the run out to them; static inputs, but for xlpa, xlpb, xlqa and xlqb, whose d inputs hang on
+* rb, ra, mb and ma as in txfinal. dcc_rc's 22 kohm input (about 2 fF a side) is left out
 Vlo lo 0 {vdd-0.4}
 Xlem vdd lo ckm_p ckm_n em_p em_n nb_tx vdd 0 fbmcml_latch
 Xles vdd lo ckm_n ckm_p es_p es_n nb_tx vdd 0 fbmcml_latch
@@ -223,6 +145,7 @@ meas tran tr1 when ckd=0 rise=1 td=0.5n
 meas tran tf1 when ckd=0 fall=1 td=0.5n
 let tck_ps = (tr1 - 500p)*1e12
 print tck_ps
+* ckm_skew: each side's crossing of its own mid level, ckm_p's less ckm_n's, both edges
 meas tran ckp_hi max v(ckm_p) from=4n to=6n
 meas tran ckp_lo min v(ckm_p) from=4n to=6n
 meas tran ckn_hi max v(ckm_n) from=4n to=6n
@@ -266,7 +189,9 @@ let tcq_main_b_ps = tcqb[1]*1e12
 let tcq_post_a_ps = tcqa[2]*1e12
 let tcq_post_b_ps = tcqb[2]*1e12
 print tcq_pre_a_ps tcq_pre_b_ps tcq_main_a_ps tcq_main_b_ps tcq_post_a_ps tcq_post_b_ps
-* slots 4..35: slot 2m starts at tr1 + 500p (m - 1), slot 2m+1 at tf1 + 500p (m - 1)
+* slots 4..35: slot 2m starts at tr1 + 500p (m - 1), slot 2m+1 at tf1 + 500p (m - 1); the
+* expected bit is its source at the slot's ckm edge, mid-UI half-way between the bounding
+* expected crossings
 let vmn = vector(3)
 let vmn[0] = 10
 let vmn[1] = 10

@@ -1,28 +1,4 @@
 * preshoot: pre-cursor preshoot of the transistor output stage, pre codes 0-15, post 0, dynamic
-*
-* Rows: preshoot.max_db >= 3.5, preshoot.first_db <= 0.1, preshoot.step_max_db <= 1.0,
-* preshoot.step_min_db >= 0.1 (every code raises the preshoot).
-* The output stage of the lane (lane/outstage.sp: main predriver 40 then 140 units, post and
-* pre 20 then 40 each, drv_out, term_seg and pad_esd on each pad, the lane's wire loads), biased
-* by bias_mirror from 100 uA with 1 Mohm, then 100 Mohm, of source impedance (the ends of the
-* datasheet's range; atcode.py runs the deck at each). The final muxes are ideal CML sources
-* (high at vdd, 0.4 V per side, 30 ps edges) playing 0000111111000000 at 4 Gb/s on main, the
-* same one UI earlier on pre and one UI later on post (post code 0: the post pair carries
-* nothing), from the operating point of a steady zero. Near-end load: the far end without the
-* channel, 50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
-* Pre code j moves j of drv_out's 80 units to the pre pair, which subtracts the next bit: a bit
-* whose next bit differs carries all 80 units, a repeated one 80 - 2j. Preshoot of code j =
-* 20 log10(pre-bit level / steady level) of the differential pad voltage, both taken peak to
-* peak (pre bits: the last one before the fall less the last zero before the rise; steady: the
-* 5th one less the 5th zero of a run, each followed by a bit of its own value), each sampled
-* mid-bit after the driver's delay (main input crossing to pad crossing, measured at code 0 and
-* held for every code, so that every code is read at the same instant). Ideal:
-* 20 log10(80 / (80 - 2j)), 0 to 4.08 dB.
-* Termination at the code the part runs at: benches/outstage/atcode.py (command bench
-* preshoot) trains the logic (rtl/) on the corner's termination plant (model.term_code) and
-* sets it as the parameter tc; the deck sets no code of its own, so it runs at no other.
-* Prints i_stage_ma (the stage's supply current at pre 0) and i_stage15_ma (at pre 15), both
-* at the operating point of a steady zero.
 .include $ROOT/lane/outstage.sp
 .option method=gear noinit
 Vdd vdd 0 {vdd}
@@ -52,7 +28,8 @@ Vk1 k1 0 0
 Vk2 k2 0 0
 Vk3 k3 0 0
 Vk4 k4 0 0
-* termination code tc, bit by bit
+* termination code tc, bit by bit: atcode.py's, the logic's code trained at the corner (the
+* deck sets none)
 Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
 Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
@@ -62,7 +39,7 @@ Vt4 t4 0 {vdd*floor(tc/16)}
 Vsd sd 0 0
 Xos pre_p pre_n main_p main_n post_p post_n idle e0 e1 e2 e3 k0 k1 k2 k3 k4 t0 t1 t2 t3 t4
 + txp txn pre_on nb_prm nb_prp nb_drv vdd sd outstage
-* far end without the channel
+* far end without the channel: 50 ohm a side to the driver's common mode, 200 fF
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
 RFN txn vcm 50
@@ -98,7 +75,8 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   tran 1p 3.8n 0 5p
   let vd = v(txp) - v(txn)
   if $k = 0
-*   the driver's delay: main input crossing (1 ns) to the pad's crossing
+*   the driver's delay: main input crossing (1 ns) to the pad's crossing, code 0's, held
+*   for every code so that every code is read at the same instant
     meas tran m_tcross when vd=0 rise=1
     let dl = m_tcross - 1n
     set dly = "$&dl"

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Return-loss bench (command bench `rl`): benches/rl.sp at the calibrated termination code.
-
-Row return_loss: rl.rl_min_db >= 10, differential return loss 100 MHz to 2 GHz at the pad pair,
-pad included, schematic with wire loads, at the calibrated code. The calibrated code is the one
-the logic finds when it is trained on this corner's termination plant: model.term_code (the
-termination table and strongarm's trip points from block runs at the corner, then
-model/loops.py's training of the RTL; no eye, no clock table). Nothing here chooses a code from
-the corner's name.
-
-signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and
-$SIGNOFF_DIR set. By hand: python3 benches/rl.py --corner tt [--tcode N] (then it writes the
-corner's header itself and takes the leaves from lane/; --tcode runs one given code instead of
-the trained one, as a design aid, and says so). It prints tcode (the code used), rl_min_db
-(least over 100 MHz-2 GHz and the presets (post, pre) (0, 0), (28, 0), (25, 15)), the deck's table lines, cpu_s (the
-return-loss run) and cpu_all_s (with the model's runs that give the code).
-Exits non-zero when the code cannot be had or a simulation fails.
-"""
+"""Return-loss bench (command bench `rl`): benches/rl.sp at the calibrated termination code."""
 import argparse
 import os
 import re

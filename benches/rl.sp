@@ -1,24 +1,5 @@
 * rl: differential return loss at the pad pair, 100 MHz to 2 GHz
-*
-* Row: rl.rl_min_db >= 10 (pad included, schematic with wire loads, at the calibrated code).
-* The output stage of the lane (lane/outstage.sp: predrivers with their wire loads,
-* drv_out, term_seg and pad_esd on each pad), biased by bias_mirror from 100 uA through 1 Mohm
-* as in the lane, active in a static data state (a steady one on pre, main and post from ideal
-* CML sources), at the
-* termination code tc (bits t0..t4; benches/rl.py sets the calibrated code, 16 by hand).
-* The pads' operating point is that of a matched line: 50 ohm a side to vdd - 0.4 V through
-* 1 H (a bias tee: open at the frequencies measured, so the reference impedance below is the
-* only port load).
-* Two copies of the stage in one AC run: copy a gets a differential test current (+1 A into
-* txp, -1 A into txn), copy b a common-mode one (0.5 A into each), so that
-*   Vd = v(p) - v(n), Vc = (v(p) + v(n))/2, Id = (Ip - In)/2, Ic = Ip + In
-*   copy a: Zdd = Vd, Zcd = Vc;  copy b: Zdc = Vd, Zcc = Vc
-* and the mixed-mode reflection against 100 ohm differential, 25 ohm common-mode reference
-* (50 ohm a side) is
-*   Sdd11 = ((Zdd - 100)(Zcc + 25) - Zdc Zcd) / ((Zdd + 100)(Zcc + 25) - Zdc Zcd)
-* RL = -20 log10 |Sdd11|; rl_min_db is its least value over 100 MHz to 2 GHz and over the
-* presets (post, pre) (0, 0), (28, 0) and (25, 15) (the ends of the post tap and the pre tap at
-* its most: which devices of drv_out are on).
+* termination code: rl.py puts the calibrated code here; 16 by hand
 .param tc=16
 .include $ROOT/lane/outstage.sp
 Vdd vdd 0 {vdd}
@@ -48,6 +29,8 @@ Vep pre_p vdd 0
 Ven pre_n vdd -0.4
 Vidle idle 0 0
 Vcm vcm 0 {vdd-0.4}
+* two copies of the stage in one AC run, each with its own bias; the pads see 50 ohm a side to
+* the driver's common mode through 1 H, a bias tee open at the frequencies measured
 * copy a: differential test current
 Iba 0 iba 100u
 Rba iba 0 1meg
@@ -108,6 +91,7 @@ foreach c 0 28 505
   let zcd = (v(dpa) + v(dna))/2
   let zdc = v(cpa) - v(cna)
   let zcc = (v(cpa) + v(cna))/2
+* mixed-mode reflection against 100 ohm differential, 25 ohm common-mode
   let sdd = ((zdd - 100)*(zcc + 25) - zdc*zcd)/((zdd + 100)*(zcc + 25) - zdc*zcd)
   let rl = -20*log10(abs(sdd))
   let rlk = vecmin(rl)

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""rtl bench: ctrl_top (rtl/*.sv) on Icarus through cocotb, its loops closed around the plant
-of model/loops.py.
-
-Run from the repo root: python3 benches/rtl.py
-Works in $SIGNOFF_DIR, or build/rtl/ when that is unset; builds the simulation afresh there.
-Prints one line a scenario (benches/rtl/test_scenarios.py) with its verdict and figures, then
-
-  tests         scenarios run
-  failures      scenarios that failed (a failing scenario stays listed and counted)
-  training_us   training time of the nominal plant from a 45 % input clock (TCYC x 8 ns)
-                (every scenario that trains holds TCYC within 2 of the bench's own count of
-                clk125 edges from go to train_done)
-
-and writes there train_trace_nominal.csv (codes against time, nominal plant, 45 %) and its
-plot train_trace.png. Exits non-zero only when the simulation cannot run (no Icarus, no
-cocotb, a build error, a crash or a scenario missing from the results).
-"""
+"""rtl bench: ctrl_top on Icarus through cocotb, its loops closed around model/loops.py's plant."""
 import ast
 import csv
 import json

@@ -1,25 +1,4 @@
 * tail: drv_out's tail current, fed by bias_mirror from a source of the datasheet's range
-*
-* Row: tail.i_tail_ma within 15.2-16.8 mA (16 mA design, +-5 %) at each corner and at both ends
-* of the bias source's impedance range (the row's parameter rbias: 1 Mohm and 100 Mohm).
-* The lane's output stage as lane/outstage.sp builds it (two predriver stages a tap, drv_out,
-* term_seg and pad_esd on each pad, the same wire loads), instantiated here leaf by leaf so that
-* drv_out's ground, and only its, runs through an ammeter (Vsd): its current is the sum of its 80
-* units' tail devices (the code inverters and the pre code's decode draw no static current).
-* The leaf lines below are outstage's own, its ports named as here and vss as 0 (drv_out's as
-* sd): tests/test_tail_deck.py holds the two equal. bias_mirror takes 100 uA in
-* parallel with rbias, as a reference of that output impedance would give it. The predrivers
-* feed drv_out's gates at their own levels, from ideal CML sources at the muxes' outputs (high
-* at vdd, 0.4 V per side). Termination at the code the part runs at:
-* benches/outstage/atcode.py (command bench tail) trains the logic on the corner's termination
-* plant and sets tc; the deck sets no code of its own.
-* Prints, for a steady one (pre = main = post = 1), at the presets (post, pre) (0, 0), (28, 0)
-* and (28, 12) (the most the logic steers from main: pre + post = 40):
-*   i_tail_ma       drv_out's current at (0, 0) (the row)
-*   i_tail28_ma     the same at (28, 0) (28 of the 80 units steered to the post pair)
-*   i_tail_pre_ma   the same at (28, 12) (12 more to the pre pair)
-*   vtm_v           drv_out's main tail node at (0, 0)
-* and the table line of each preset.
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance into bias_mirror
 Ibias 0 ibias 100u
@@ -44,13 +23,15 @@ Vk1 k1 0 0
 Vk2 k2 0 0
 Vk3 k3 0 0
 Vk4 k4 0 0
-* termination code tc, bit by bit
+* termination code tc, bit by bit: atcode.py's, the logic's code trained at the corner (the
+* deck sets none)
 Vt0 t0 0 {vdd*(tc - 2*floor(tc/2))}
 Vt1 t1 0 {vdd*(floor(tc/2) - 2*floor(tc/4))}
 Vt2 t2 0 {vdd*(floor(tc/4) - 2*floor(tc/8))}
 Vt3 t3 0 {vdd*(floor(tc/8) - 2*floor(tc/16))}
 Vt4 t4 0 {vdd*floor(tc/16)}
-* the output stage as lane/outstage.sp, leaf by leaf; drv_out's ground through Vsd
+* the output stage as lane/outstage.sp, leaf by leaf, so that drv_out's ground, and only its,
+* runs through Vsd; tests/test_tail_deck.py holds these lines equal to outstage's
 Xprm1 main_p main_n pm1_p pm1_n idle nb_prm vdd 0 predrv units=40
 Xprm2 pm1_p pm1_n pm_p pm_n idle nb_prm vdd 0 predrv units=140
 Xprp1 post_p post_n pp1_p pp1_n idle nb_prp vdd 0 predrv units=20
@@ -82,7 +63,7 @@ CW_pp_p pp_p 0 50f
 CW_pp_n pp_n 0 50f
 CW_pe_p pe_p 0 50f
 CW_pe_n pe_n 0 50f
-* far end without the channel
+* far end without the channel: 50 ohm a side to the driver's common mode, 200 fF
 Vcm vcm 0 {vdd-0.4}
 RFP txp vcm 50
 RFN txn vcm 50

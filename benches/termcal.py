@@ -1,43 +1,5 @@
 #!/usr/bin/env python3
-"""Termination calibration bench (command bench `termcal`): the logic's TERM through the replica,
-then the pad measured at the code it found (design review R4; rows zout_low and zout_high).
-
-  1. term_rep and term_seg against tcode 0-31 (one ngspice run, model/pulse.py's term table)
-     and strongarm's trip points at the corner's nominal models (one run, model/cal.py): the
-     plant of the logic's TERM loop (model/loops.py). The logic (rtl/, ctrl_top on Icarus)
-     trains on it: tcode is the mean of its straight and swapped trip codes.
-  2. R(pad) on the transistor output stage at that tcode, each pad in both output states
-     (benches/outstage/zout.py, one DC run: the pad sinking the main current and the one not).
-  3. The same plant with the comparator's 3 sigma offset inserted, straight, +-OS_3SIGMA_MV
-     (strongarm's offset bench over 50 mismatch samples: about 4 mV for one decision; the
-     second review's case 4): the logic's mean code must stay within one LSB of step 1's.
-
-Prints `name = number`:
-  zout_ohm            each of the two states' R(pad) at tcode, one line each (rows zout_low,
-                      zout_high: every value printed under the name is judged)
-  zout_sink_ohm zout_nosink_ohm   the same, named by state
-  tcode               the logic's code; ideal_tcode: the code whose replica is nearest REXT
-  code_nearest_50     the code whose mean R(pad) over the two states is nearest 50 ohm
-  trip_straight trip_swapped      the logic's two trip codes (swap = 0, 1)
-  term_err            the logic's TERM error bit (1: the search ended at an end code)
-  rep_err_pct         (R_rep / M - R(pad)) / R(pad) at tcode, R(pad) the two states' mean
-  rpad_ohm rrep_ohm   the term table's R(pad) (10 MHz, pads at the common mode) and R_rep / M
-  cmp_offset_mv       strongarm's offset at the nominal models (the plant's); cmp_residual_mv
-  tcode_os_plus tcode_os_minus   the logic's code with +-OS_3SIGMA_MV in the plant, their
-                      trip codes, and os_code_shift (the larger distance from tcode, LSB)
-  zout_os_worst_ohm   the R(pad) farthest from 50 ohm over both states at those codes
-  tcode_m40c tcode_105c          the logic's code trained at this corner's process, supply and
-                      res/cap but at -40 C, and at 105 C (readings for the datasheet: a part
-                      trained cold and run hot, and the reverse; nothing is judged)
-  zout_m40c_code_at_105c_sink_ohm, _nosink_ohm   R(pad) at 105 C with the code trained at -40 C
-  zout_105c_code_at_m40c_sink_ohm, _nosink_ohm   R(pad) at -40 C with the code trained at 105 C
-  cpu_s               CPU seconds of the whole bench (ngspice and Icarus)
-Exits non-zero when a run fails or a figure cannot be had.
-
-signoff runs it with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_DIR set. By hand:
-python3 benches/termcal.py --corner tt (writes the corner's header, takes the leaves from lane/;
-run folder build/termcal/CORNER).
-"""
+"""Termination bench `termcal`: the logic's TERM code on the replica, then R(pad) at that code."""
 import argparse
 import dataclasses
 import os

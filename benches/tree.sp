@@ -1,55 +1,28 @@
 * tree: the serialiser tree16to2 and its divider chain against the documented bit order
-* (design review R15: the short bench that carries the planted fault tree_swap).
-*
-* Each input is driven as on chip, through a kit standard cell (sky130_fd_sc_hd, its SPICE as
-* the kit ships it) with that cell's own output impedance and edges:
-* - ck1g, ck1gb: on chip cml2cmos's output inverters (PMOS 14 um, NMOS 6 um). Here each comes
-*   from a sky130_fd_sc_hd__clkinv_16 (PMOS 24 um hvt, NMOS 6.7 um), the kit cell nearest that
-*   drive: into 80 fF from the same 50 ps input edge it gives 20-80 % edges of 37.8 ps fall and
-*   39.5 ps rise at tt against cml2cmos's 37.2 and 50.3 ps, 58.3 and 47.5 ps at ss_hot against
-*   48.0 and 58.4 ps (inv_12: 30.7/75.8 ps at tt, inv_16: 24.0/58.4 ps). An ideal 1 GHz clock
-*   (50 ps edges) of the opposite phase drives each inverter, so ck1g and ck1gb keep their
-*   polarity; 50 fF of spine on each.
-* - d0..d15: on chip the port buffers the logic's flow puts on d16, sky130_fd_sc_hd__buf_2
-*   (flow/config.mk), each driven by the word bit: the five words of tests/cases/tree_words.in
-*   are launched by a d_state clocked on the rising edge of the tree's own clk250 (150 ps to
-*   the buffer's input, 50 ps edges; buf_2 adds its own delay and edge into the tree's input).
-* The tree (lane/tree16to2.sp, a level: included here; signoff supplies its leaves cmos_div2
-* and cmos_ddrmux). ev and od each drive a cmos2cml-sized input (10 fF) plus 20 fF of wire.
-* No initial conditions: the dividers start from the operating point. 32 ns: 10 ns of
-* start-up (the dividers, then the first launched word through the tree), one pass of the
-* five words (20 ns) and two slots to spare. A 20 ps step ceiling: at tt the valid window came
-* within 1.4 ps of a 5 ps-ceiling run, for 0.7 of its cost.
-* The run writes tree.dat; the post script, benches/blocks/tree16to2_check.py with the table
-* and the word file as arguments, prints
-*   errors      bits of ev, od, ev, od, ... that differ from d0..d15 of each word, d0 on ev in
-*               a slot that starts at a ck1g rising edge (the order tree16to2 documents)
-*   bits        bits compared
-*   valid_ps    ev/od valid window: 500 ps less the spread of all 20-80 % transition bands
-*               against their ck1g edge (valid_mid_ps: the same with mid-supply crossings);
-*               tightest at ss_hot, 363.1 ps (389.3 ps from ideal sources: the kit cell's
-*               slower clock edges, 46 and 55 ps 20-80 % there, widen the 4:2 cell's spread)
-*   latency_ns  clk250 launch edge to the start of the word's d0 slot
-* It exits non-zero when the table is missing or a figure cannot be computed.
 .include $ROOT/lane/tree16to2.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 * XSPICE devices make ngspice cut trtol to 1; xtrtol=7 gives it back
 .option num_threads=1 xtrtol=7
 Vdd vdd 0 {vdd}
-* the ideal clock, each phase into the inverter that drives the opposite one
+* the ideal clock, each phase into the inverter that drives the opposite one; clkinv_16 is the
+* kit cell nearest cml2cmos's output inverters (PMOS 14 um, NMOS 6 um) in drive
 vck cki 0 pulse(0 {vdd} 0.5n 50p 50p 450p 1n)
 vckb ckib 0 pulse({vdd} 0 0.5n 50p 50p 450p 1n)
 xcki ckib 0 0 vdd vdd ck1g sky130_fd_sc_hd__clkinv_16
 xckib cki 0 0 vdd vdd ck1gb sky130_fd_sc_hd__clkinv_16
+* 50 fF of spine on each clock
 cspine ck1g 0 50f
 cspineb ck1gb 0 50f
+* the tree with no initial condition: its dividers start from the operating point
 xt d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 ck1g ck1gb ev od clk250 clk125 vdd 0
 + tree16to2
+* ev and od each into a cmos2cml input (10 fF) and 20 fF of wire
 cev ev 0 30f
 cod od 0 30f
 c250 clk250 0 10f
 c125 clk125 0 10f
-* word source: d_state on clk250 (the logic's launch)
+* word source: the words file on a d_state clocked by the tree's own clk250 (the logic's
+* launch), 150 ps to the buffers' inputs
 aclk [clk250] [clkd] adcb
 .model adcb adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p)
 azero zero pd
@@ -61,7 +34,7 @@ awords [zero] clkd zero [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15] 
 adac [w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15]
 + [dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13 dn14 dn15] dacb
 .model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
-* the port buffers
+* the port buffers the logic's flow puts on d16
 xq0 dn0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_2
 xq1 dn1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_2
 xq2 dn2 0 0 vdd vdd d2 sky130_fd_sc_hd__buf_2
@@ -80,6 +53,8 @@ xq14 dn14 0 0 vdd vdd d14 sky130_fd_sc_hd__buf_2
 xq15 dn15 0 0 vdd vdd d15 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
+* 10 ns of start-up, the five words (20 ns) and two slots; a 20 ps ceiling: at tt the valid
+* window came within 1.4 ps of a 5 ps-ceiling run's, for 0.7 of its cost
 tran 5p 32n 0 20p
 set wr_singlescale
 set wr_vecnames

@@ -1,37 +1,5 @@
 #!/usr/bin/env python3
-"""The output stage's decks at the logic's termination code: command benches deemph, preshoot,
-idle, tail.
-
-    python3 benches/outstage/atcode.py deemph     benches/deemph.sp (rows deemph_*)
-    python3 benches/outstage/atcode.py preshoot   benches/preshoot.sp (rows preshoot_*)
-    python3 benches/outstage/atcode.py idle       benches/idle.sp (rows idle_diff, idle_cm)
-    python3 benches/outstage/atcode.py tail       benches/tail.sp (row drv_tail)
-
-Each runs at both ends of the bias source's impedance range that the datasheet states (RBIAS:
-1 Mohm, the lane bench's, and 100 Mohm), the whole bench once an end: the training, then the
-deck with `.param rbias`; every figure is printed once an end (two values under one name, each
-judged), after a comment line that names the end.
-
-Each gets the code the part runs at first, as benches/rl.py does: model.term_code (the
-termination table and strongarm's trip points from block runs at the corner, then the logic
-(rtl/) trained on that plant); nothing here chooses a code from the corner's name. A training
-that the logic did not finish (train_done 0, a hang) or whose TERM phase ended in error (its
-error bit: an end code or the time-out) gives no code, and the bench fails. Then
-it runs the deck with that code as its parameter tc, through model.run_ngspice (the kit's
-compatibility mode, and a log line with an error, a failed measure or a dropped initial
-condition voids the run), and prints tcode, every figure the deck prints (each exactly once,
-a finite number), the deck's table lines as comments, cpu_s (the deck's ngspice run) and
-cpu_all_s (the whole bench: the training's ngspice and Icarus runs and this script). deemph
-and preshoot also write deemph.png and preshoot.png at the first end (benches/outstage/
-tap_plot.py) and print its line.
-Exits non-zero, with no figure, when the code cannot be had, ngspice fails, a figure is
-missing or unparsed, or the table is incomplete.
-
-signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and
-$SIGNOFF_DIR set. By hand: python3 benches/outstage/atcode.py deemph --corner tt [--tcode N]
-(run folder build/outstage/BENCH/CORNER; the corner's header is written there and the leaves
-taken from lane/; --tcode runs a given code, not the trained one, as a design aid, and says so).
-"""
+"""The output stage's decks (deemph, preshoot, idle, tail) at the logic's termination code."""
 import argparse
 import math
 import os

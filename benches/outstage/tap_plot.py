@@ -1,16 +1,5 @@
 #!/usr/bin/env python3
-"""A tap's level against its code: the deemph or preshoot bench's table beside ideal steering.
-
-The benches (benches/outstage/atcode.py deemph, preshoot) call summary() on their deck's log and
-write deemph.png or preshoot.png in their run folder; by hand, on such a log:
-    python3 benches/outstage/tap_plot.py deemph|preshoot LOG OUT.PNG [TITLE]
-Ideal steering of drv_out's 80 units of 0.2 mA (architecture, "Data path and its timing" and
-"Three-tap FFE"): de-emphasis 20 log10(80 / (80 - 2 k)) dB with k units on the post tap, which
-subtracts the previous bit; preshoot 20 log10(80 / (80 - 2 j)) dB with j units on the pre tap,
-which subtracts the next bit, the post tap off. summary() returns the largest departure from the
-ideal as a line without a figure, and raises ValueError (by hand: exits non-zero) when the table
-is missing or incomplete.
-"""
+"""Tap level against code beside ideal steering: tap_plot.py deemph|preshoot LOG OUT.PNG [TITLE]"""
 import math
 import re
 import sys

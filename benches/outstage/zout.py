@@ -1,30 +1,5 @@
 #!/usr/bin/env python3
-"""R(pad) against the termination code: the model's table for calibration and the termcal row.
-
-table(work, header, netlist, vdd) builds one ngspice deck from the corner's model header
-($SIGNOFF_HEADER) and the leaves ($SIGNOFF_NETLIST): the lane's output stage
-(lane/outstage.sp: predrivers, drv_out, term_seg and pad_esd on each pad), biased by
-bias_mirror from 100 uA through 1 Mohm, static data (a steady one: pre = main = post = 1, post
-code `post` and pre code `pre`, 0 by default, the codes the logic holds while it trains TERM:
-both registers' reset values), into the far end without
-the channel (50 ohm a side to vdd - 0.4 V, the driver's common mode). One nested DC sweep, one
-run: the code c = 0..31 (its bits from a swept source) inside, and a selector s = 0, 1, 2 outside
-that puts a test current dI = 100 uA into neither pad, txp, or txn. For each pad
-
-    R_meas(c) = (V_pad(c, s = its own) - V_pad(c, s = 0)) / dI
-    R_pad(c)  = 1 / (1 / R_meas(c) - 1 / 50)
-
-which takes the far end's own 50 ohm out, so R_pad is the pad's single-ended resistance:
-term_seg in parallel with the driver's output, at the pad's operating point. With a one on
-main, the main current flows from txn: txn is the pad sinking the main current (r_sink), txp
-the one not sinking it (r_nosink); by the stage's symmetry these are the two output states of
-either pad. A 100 uA step moves a pad by about 2.5 mV; the table moved by under 0.005 ohm
-against a 10 uA step (tt), so the secant is the slope.
-
-By hand: python3 benches/outstage/zout.py --corner tt   (writes the corner's header itself and
-takes the leaves from lane/; run folder build/outstage/zout/CORNER). It prints the table, the
-code nearest 50 ohm and ngspice's CPU seconds.
-"""
+"""R(pad) against the termination code: the model's table for calibration and the termcal row."""
 import argparse
 import os
 import resource
@@ -37,8 +12,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[2]
 STAGE = ROOT / "lane" / "outstage.sp"
 LEAVES = ("bias_mirror", "predrv", "drv_out", "term_seg", "pad_esd")
-DI = 100e-6          # test current (A)
-R_FAR = 50.0         # far-end resistance a side (ohm), taken out of the reading
+# test current (A): about 2.5 mV at a pad; the table moved by under 0.005 ohm against 10 uA
+# (tt), so the secant is the slope
+DI = 100e-6
+R_FAR = 50.0         # far-end resistance a side (ohm), taken out: R_pad = 1/(1/R_meas - 1/R_FAR)
 N_CODES = 32
 
 

@@ -1,15 +1,4 @@
-"""The rtl bench's harness: drives tb_top (ctrl_top) from cocotb and answers its comparators
-from the loops' plant (model/loops.py).
-
-Bench       reset, the register bus, the CTRL shadow
-PlantLoop   on every rising clk125 edge: steps dcc_rc's filter over the cycle just ended with
-            the duty of the code that held in it, and on a rising cmp_clk edge answers both
-            StrongARMs (term_hi, dcc_hi) 1 ns later, from tcode, swap, rep_en and the filter
-train()     one training run: registers, go, wait for train_done (a cycle limit, never a time),
-            and the result read back through the register bus, with the bench's own count of
-            clk125 edges from go to train_done
-Inputs change 1 ns after a rising clk125 edge, away from every clock edge.
-"""
+"""The rtl bench's harness: drives ctrl_top from cocotb, answers its comparators from the plant."""
 import random
 
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer

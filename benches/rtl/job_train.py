@@ -1,5 +1,4 @@
-"""One training run for model.loops.train(): reads the job from $CAIMUX_RTL_JOB, trains ctrl_top
-on that plant and writes the result (codes, cycles, trace) as JSON where the job says."""
+"""One training run for model.loops.train(): the job from $CAIMUX_RTL_JOB, the result as JSON."""
 import json
 import os
 from pathlib import Path

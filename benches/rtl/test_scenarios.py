@@ -1,11 +1,4 @@
-"""The rtl bench's scenarios (cocotb on Icarus; benches/rtl.py runs them and counts).
-
-Each scenario starts from a reset, judges by assertions, and leaves one line of figures in
-scenarios.jsonl in the work folder. A scenario whose failure is the point (the short DCC wait)
-asserts that it goes wrong. The plants are model/loops.py's named sets. Every training run is
-held to the bench's own clock: TCYC (training_us = TCYC x 8 ns) within 2 of the clk125 edges
-the bench counts from go to train_done.
-"""
+"""The rtl bench's scenarios (cocotb on Icarus; benches/rtl.py runs them and counts)."""
 import json
 import os
 import random
@@ -699,8 +692,8 @@ async def dcc_unreachable(dut):
 @cocotb.test()
 async def dcc_wait_short_goes_wrong(dut):
     """With the DCC wait at 10 cycles (88 ns to the comparison, 1.1 slow tau, against 5 tau) the
-    comparator reads dcc_rc before it settles and the search ends more than a code off
-    (design review R16). This case is expected to go wrong; it asserts that it does."""
+    comparator reads dcc_rc before it settles and the search ends more than a code off. This
+    case is expected to go wrong; it asserts that it does."""
     b = await start(dut)
     plant = PLANTS["nominal"]
     r = await train(b, plant, 45.0, seed=11, post=POST_PRESET, dcc_wait=10)
