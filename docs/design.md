@@ -1054,3 +1054,903 @@ tt (1.80 V, 27 C), ss_hot (1.71 V, 105 C, res and cap high), ss_cold (1.71 V, -4
 high), ff_cold (1.89 V, -40 C, res and cap low). `benches/blocks/run.sh DECK CORNER` runs a block
 bench (one ngspice thread, its own folder under build/blocks/); the lane benches run under
 signoff (`signoff sim signoff/caimux.toml BENCH --corner tt`).
+
+## Benches
+
+A deck opens with its title line and a Python bench with its shebang and a one-line docstring;
+what each bench drives, what it reads, how its figures are formed and why are kept here. signoff
+gives every deck the corner's models, {vdd} and temperature and the cells listed under its bench
+(the schematic, or txmux's extraction); a command bench reads the same through $SIGNOFF_HEADER
+and $SIGNOFF_NETLIST and works in $SIGNOFF_DIR, and by hand writes the corner's header itself
+and takes the leaves from lane/. No bench trims anything, and none chooses a code or a setting
+from the corner's name: a code comes from the logic trained on the corner's plant. One ngspice
+thread a run; the scripts start ngspice as "ngspice runs" says. The bias, where a bench has
+bias_mirror, is 100 uA through 1 Mohm as in the lane, or both ends of the stated range ("Bias").
+An R number is a row of the design review (Design review: the findings and the runs that answer
+them).
+
+### muxout (signoff/txmux.toml: rows txmux_vmin and txmux_ckm_skew)
+
+The drawn block txmux alone: ckm_buf and the three final muxes at 4 Gb/s, from its extraction
+(or its schematic with --schematic). The leaves around it (bias_mirror, fbmcml_latch, predrv,
+.included from lane/) are its surroundings, not under test.
+
+- Bias and supply: txmux and the nine latches on nb_tx (the pre mux's tail gate nbr too: txfinal's
+  switch passes nb_tx with the pre tap on), the predrivers on nb_prm (main) and nb_prp (pre,
+  post). txmux alone is on its own source Vddm, whose current is printed; all else on Vdd.
+- Inputs as on chip: each from the open-circuit voltage of the stage that drives it, through that
+  stage's output resistance, so that the block's own input capacitance (its extraction's) sets
+  the edges at its pins. Both resistances are largest at ss_hot (res high, 105 C), where
+  txmux_vmin is lowest; the bench takes the ss_hot waveform and resistance at every corner, the
+  slower input at the others (design review, R30).
+- Clock ck_p/ck_n: on chip cml_dly's second stage, a pair switching 0.5 mA into res_high_po
+  loads (w=2, l=5.0). Its output resistance is that load: 1.19 kohm at ss_hot (1.01 tt, 1.12
+  ss_cold, 0.85 ff_cold; the pair in saturation adds little). The source is cml_dly's
+  open-circuit output at ss_hot: vdd high, vdd - 0.6 V low a side, 82 ps 20-80 % (0.48-0.60 V and
+  44-82 ps over the four corners) as a linear ramp of 138 ps, rising crossings at k x 500 ps;
+  5 fF of wire a side, as txfinal has it.
+- Data ra, rb (pre), ma, mb (main), pa, pb (post): on chip fbmcml_latch outputs (ra from the ev
+  flip-flop's slave, rb from od's half-cycle latch, ma mb and pa pb from the latches one and two
+  further on). A latch's output resistance is its load (res_high_po w=0.69 l=1.76) beside its
+  feedback PMOS (w=3 l=0.3, gate at vss, in triode): 1.56 kohm || 3.25 kohm = 1.06 kohm at ss_hot
+  (0.91 tt, 1.04 ss_cold, 0.76 ff_cold). The source: vdd high, vdd - 0.4 V low, the latch's
+  level while it tracks (holding, it sits about 50 mV lower at ss_hot, so the bench has the
+  smaller swing), the open-circuit latch's 76 ps 20-80 % at ss_hot as a linear ramp of 124 ps,
+  2 Gb/s a side, 5 fF of wire a side; ra, rb, ma and mb also carry the d inputs of the latches
+  that take them in txfinal (xlpb, xlpa, xlqb, xlqa). Post's sources are pre's, exchanged.
+- Data timing: as in txfinal, an a input changes after ckm falls, while the mux has b selected,
+  and a b input after ckm rises; each source is half-way 125 ps after the clock source's
+  crossing. At ss_hot ckm's crossing to the data's at the pin then reads 65-68 ps, against
+  64-65 ps from a real latch (extracted block, cml_dly's clock; set with the former one-stage
+  buffer: the two-stage ckm_buf, its input pair smaller, reaches ckm 2.8 ps later at ss_hot,
+  112.6 against 109.8 ps, extracted). At the other corners ckm comes earlier here and the data
+  later against it, so each input settles no earlier than in the lane.
+- Loads: pre and post each into its predriver's two stages as outstage has them (20 then 40
+  units), main into 40 then 140 units; 20 fF of wire a side before them, 5 fF between the
+  stages, and behind them drv_out's pair gates (60 um x 0.15 um a side, about 0.1 pF est., for
+  pre and post; 160 um, about 0.25 pF est., for main) with 50 fF of wire; idle low.
+- ckm_p/ckm_n: the clock pins of txfinal's nine fbmcml_latch, each as txfinal turns them, with
+  static inputs but for the four whose d inputs hang on the muxes' inputs, and 30 fF a side for
+  the run from txmux to them (the wire inside the block is the extraction's). dcc_rc's 22 kohm
+  input (about 2 fF a side) is left out.
+
+Patterns, one slot a UI, even slots a, odd slots b: pre 0000 in slots 0-3 (start-up, not
+judged), 0101 1100 0011 1010 0110 1111 0001 0010 in slots 4-35 (judged), 0 in slot 36; main 1111,
+then 1010 1100 0101 1000 1111 0100 0110 0011, then 0; post pre's complement. In the 32 judged
+slots of each mux each value stands in a and in b slots after a transition, after the same
+value, as an isolated bit and as the first bit after a run of three or more; pre and main agree
+in 16 of the 32.
+
+A 9.4 ns transient with a 5 ps step ceiling, resampled on a 1 ps grid so that each sample is an
+index. It prints:
+- vmin_mv: the least differential output at mid-UI over slots 4-35 of the three muxes, signed so
+  that a wrong bit is negative, y (2 bit - 1) with bit the expected value; vmin_pre_mv,
+  vmin_main_mv, vmin_post_mv and vmin_pre_slot ... each mux's and where; vmax_mv the largest such
+  value (the settled level). Mid-UI of slot j is half-way between the output's expected
+  crossings that bound it: the ckm edge that starts the slot plus that mux's clock-to-output
+  delay for it, and the same for the next slot. The expected bit is the data source at the
+  slot's ckm edge, where it holds the slot's value (its ramp ended 150 ps or more before and
+  the next starts 200 ps or more after).
+- tck_ps: the clock source's crossing to ckm's (the input's RC and ckm_buf).
+- ckm_skew_ps: each side's crossing of its own mid level (half-way between its high and low over
+  4-6 ns), ckm_p's less ckm_n's, the mean of the two edges of the period after 5 ns; ckm_sk1_ps
+  (ckm_p rising) and ckm_sk2_ps (falling) are the two edges. A side's extra capacitance moves it
+  about 0.25 ps a fF at ss_hot; fed through cml_dly's resistance, the block's own clock inputs
+  show in it too. Why a row of its own: "The drawn block txmux".
+- tcq_pre_a_ps ... tcq_post_b_ps: ckm edge to the output's crossing, a slots (ckm rising) and b
+  slots (falling), from each mux's first transitions (slot 5 from ckm's fall, slot 6 from its
+  rise).
+- i_txmux_ma: Vddm's mean current over 16 clock periods (1-9 ns).
+
+### muxmm (row mux_vmin) and muxmm_x (row mux_vmin_crossed)
+
+The three final muxes of the drawn block txmux (extracted), as txfinal instantiates it, in their
+lane surroundings, one run a mismatch sample (the kit's mismatch on, signoff's fixed seeds);
+cells bias_mirror, cml_buf, ck_swap, cml_dly, fbmcml_latch, predrv and txmux.
+
+- Clock: an ideal 2 GHz clock at the level of ckbuf_dcc's first stage (vdd - 0.7 to vdd - 0.3 V,
+  100 ps ramps: that stage is slowed on purpose for the duty range) into a cml_buf that is
+  ckbuf_dcc's limiting second stage, so that ck_p/ck_n carry ckbuf_dcc's output level and edge
+  at the corner. On ck: 50 fF of spine, ck_swap's input (select tied high, edge_sel = 1, as the
+  lane ties it; its output into 40 fF, fbdiv2's clock pins (20 fF est.) and 20 fF of wire), and
+  cml_dly, whose output ckl (5 fF a side) feeds txmux's ckm_buf; ckm drives the three muxes
+  inside txmux and txfinal's nine latches outside it, with 30 fF a side for the run out to them.
+  So the mux clock pins sit at the level and edge they have in the lane.
+- Data: every mux input comes from the fbmcml_latch that drives it in txfinal. Pre's a from the
+  ev flip-flop's slave latch (transparent while ckm low), b from od's half-cycle latch
+  (transparent while ckm high); main's a and b one latch further (pa: b's latch output through a
+  latch transparent while ckm low; pb: a's through one transparent while ckm high); post's one
+  further again (qa from pb, qb from pa). So the data are launched on the ckm edges with the
+  latches' own clock-to-output delay, edges, output impedance and mismatch sample. The first two
+  latches' d inputs are CML sources at the data level (vdd, vdd - 0.4 V, 30 ps ramps) timed from
+  ckm itself: an XSPICE d_dff clocked from ckm's differential crossing through an adc_bridge
+  changes each 125 ps after the ckm edge that closes its latch, in the middle of its opaque
+  half period, wherever cml_dly puts that edge at the corner; 2 Gb/s a side. The bit sequences
+  change at the ideal clock's crossings, 150 ps or more from the ckm edge that samples them. The
+  other three latches of txfinal (the flip-flops' masters, od's slave) are clock load with
+  static inputs.
+- Loads: as muxout's (predrivers, drv_out's gates and wire).
+- The XSPICE devices make ngspice cut trtol to 1; xtrtol=7 gives it back.
+
+Pattern (pre's output): 0000 in slots 0-3 (start-up), 0101 1100 0011 1010 in slots 4-19 (judged),
+0 in slots 20 and 21. Main carries pre's slot j in its slot j + 1 and post in j + 2, so main is
+judged over slots 5-20 and post over 6-21, the same sixteen bits: each value in an a and in a b
+slot after a transition, after the same value, as an isolated bit and as the first bit after a
+run of three.
+
+A 6.1 ns transient, 5 ps ceiling, 1 ps grid. It prints vmin_mv (the row: the least signed
+mid-UI value over the judged slots of the three muxes, formed as in muxout), vmax_mv,
+vmin_slot (the pre slot whose bit gave it) and vmin_mux (0 pre, 1 main, 2 post), vmin_pre_mv,
+vmin_main_mv, vmin_post_mv, tck_ps (the ideal clock's edge to ckm's crossing: ckbuf_dcc's second
+stage, cml_dly and ckm_buf), tcq_a_ps and tcq_b_ps (pre's clock to output, a and b slots) and
+tcq_main_a_ps ... tcq_post_b_ps. The expected bit of pre's slot j is read from its latch's d
+source 125 ps before the slot's ckm edge, where that source holds the value the latch captured.
+
+muxmm_x (benches/muxmm_x.py) runs benches/muxmm.sp as it stands at ss_hot's 50 samples, with one
+change to signoff's header: process, supply, temperature and res/cap set to ss, 1.71 V, 105 C with
+res and cap low. mux_vmin is locked at ss_hot and ss_cold; this crossing lies inside the
+specification's ranges and neither corner takes it, and the extracted txmux once read 240.5 mV
+there for one sample (Design failures). It rewrites only the fet, corner, specialized-cell,
+res and cap includes, .temp and .param vdd, each of which must stand in the header exactly once,
+and keeps every other line (the mismatch switch, the seed, the model files); a header that lacks
+one, holds one twice or names a missing file is refused, so the bench never runs at a corner it
+did not set. It prints every figure muxmm prints, each once as a finite number, and cpu_s, and
+no figure on any ngspice failure (an error, a failed measure, a dropped initial condition).
+
+### tree (rows tree_order and tree_valid)
+
+The serialiser tree16to2 and its divider chain against the bit order that "tree16to2" gives; the
+short bench that carries the planted fault tree_swap (design review, R15). Each input is driven through a kit
+standard cell (sky130_fd_sc_hd, its SPICE as the kit ships it), with that cell's output
+impedance and edges (design review, R30):
+- ck1g, ck1gb: on chip cml2cmos's output inverters (PMOS 14 um, NMOS 6 um); here each comes from
+  a sky130_fd_sc_hd__clkinv_16 (PMOS 24 um hvt, NMOS 6.7 um), the kit cell nearest that drive:
+  into 80 fF from the same 50 ps input edge it gives 20-80 % edges of 37.8 ps fall and 39.5 ps
+  rise at tt against cml2cmos's 37.2 and 50.3 ps, 58.3 and 47.5 ps at ss_hot against 48.0 and
+  58.4 ps (inv_12: 30.7 / 75.8 ps at tt; inv_16: 24.0 / 58.4 ps). An ideal 1 GHz clock (50 ps
+  edges) of the opposite phase drives each inverter, so ck1g and ck1gb keep their polarity; 50 fF
+  of spine on each.
+- d0..d15: the port buffers the logic's flow puts on d16 (sky130_fd_sc_hd__buf_2, "Logic's
+  build"), each driven by its word bit: the five words of tests/cases/tree_words.in from an
+  XSPICE d_state clocked on the rising edge of the tree's own clk250, 150 ps to the buffer's input
+  with 50 ps edges.
+- ev and od each into a cmos2cml-sized input (10 fF) and 20 fF of wire; clk250, clk125 10 fF.
+- No initial conditions: the dividers start from the operating point (cmos_div2 toggles from any
+  power-up state, "cmos_div2").
+- 32 ns: 10 ns of start-up (the dividers, then the first launched word through the tree), one
+  pass of the five words (20 ns) and two slots to spare. A 20 ps step ceiling: at tt the valid
+  window came within 1.4 ps of a 5 ps-ceiling run's, for 0.7 of its cost.
+
+The run writes tree.dat; benches/blocks/tree16to2_check.py (signoff's post script, with the
+table and the word file) prints errors (bits of ev, od, ev, od, ... that differ from d0..d15 of
+each word, d0 on ev in a slot that starts at a ck1g rising edge), bits (bits compared), valid_ps
+(500 ps less the spread of all 20-80 % transition bands against their ck1g edge; valid_mid_ps the
+same with mid-supply crossings) and latency_ns (clk250's launch edge to the start of the word's
+d0 slot), and exits non-zero when the table is missing or a figure cannot be computed. valid_ps
+is tightest at ss_hot: 363.1 ps through the kit cells (CI run of 1e394a4, schematic) against
+389.3 ps from ideal sources (`signoff sim` on a copy of commit b4276e2, schematic): the kit cell's
+slower clock edges, 46 and 55 ps 20-80 % there, widen the 4:2 cell's spread (design review,
+R30).
+
+### The output stage's decks: deemph, preshoot, idle, tail (benches/outstage/atcode.py)
+
+Each deck holds the output stage of the lane (lane/outstage.sp, "Output path"), biased by
+bias_mirror from 100 uA with rbias of source impedance, its final muxes as ideal CML sources
+(high at vdd, 0.4 V a side, written as offsets on vdd), into the far end without the channel:
+50 ohm a side to vdd - 0.4 V (the driver's common mode) and 200 fF.
+
+atcode.py runs a deck as the command bench of its name, at both ends of the bias source's
+stated range (1 Mohm, the lane's, and 100 Mohm), the whole bench once an end: the training, then
+the deck. The code is the one the part runs at, as rl takes it: model.term_code (the
+termination table and strongarm's trip points from block runs at the corner, then the logic
+trained on that plant). A training the logic did not finish (train_done 0, a hang), or whose TERM
+phase ended in error (an end code, the time-out), gives no code, and the bench fails. The deck
+gets the corner's header and leaves, `.param tc` and `.param rbias` after its title; a deck that
+sets either itself is refused, so that it runs at no code and no source but these. The run goes
+through model.run_ngspice (the kit's compatibility mode; an error, a failed measure or a dropped
+initial condition voids it). Printed: tcode, every figure the deck prints (each exactly once, a
+finite number), the table lines as comments, cpu_s (the deck's run), once an end after a line
+naming it (two values under one name, each judged), then cpu_all_s (the whole bench). deemph
+and preshoot also write deemph.png and preshoot.png at the first end (benches/outstage/
+tap_plot.py: the table beside ideal steering, 20 log10(80 / (80 - 2 k)) dB, and a line with the
+largest departure from it). No figure, and a non-zero exit, when the code cannot be had,
+ngspice fails, a figure is missing or unparsed, or the table is incomplete. By hand:
+`python3 benches/outstage/atcode.py deemph --corner tt [--tcode N]` (run folder
+build/outstage/BENCH/CORNER; --tcode runs a given code as a design aid, and says so).
+
+#### deemph (rows deemph_*)
+
+Post codes 0-28 at pre 0 (the de-emphasis rows stay at pre 0: the pre chain idles). Main plays
+0011110000 at 4 Gb/s with 30 ps edges, post the same one UI later, pre one UI earlier, from the
+operating point of a steady zero. De-emphasis of code k = 20 log10(transition level / steady
+level) of the differential pad voltage, both taken peak to peak: the rising less the falling
+transition bit (bits 2 and 6), the 4th one less the 4th zero (bits 5 and 9), each sampled
+mid-bit after the driver's delay (main input crossing to pad crossing), measured at code 0 and
+held for every code so that every code is read at the same instant. Dynamic, so that the main
+pair's incomplete switching shows (design review, R9). A 5 ps ceiling: against 2 ps it moved
+codes 0 and 28 by 0.013 and 0.020 dB (tt). Prints i_stage_ma (the stage's current at the
+operating point, through its own ground), delay_ps, first_db, max_db, step_max_db, step_min_db
+and a table line a code. The code matters: at tt, tcode 0 against 31 (63 against 41 ohm) moved
+every code's figure by 0.06 to 0.11 dB alike (the transition bit's excess current at code 0 grows
+with the lower pad resistance), the steps by under 0.003 dB.
+
+#### preshoot (rows preshoot_*)
+
+Pre codes 0-15 with post 0 (the post pair carries nothing). Main plays 0000111111000000, pre the
+same one UI earlier, post one UI later. Pre code j moves j of drv_out's 80 units to the pre pair,
+which subtracts the next bit: a bit whose next bit differs carries all 80 units, a repeated one
+80 - 2j. Preshoot of code j = 20 log10(pre-bit level / steady level), both peak to peak: the last
+one before the fall (bit 9) less the last zero before the rise (bit 3); the 5th one (bit 8) less
+the 5th zero (bit 14), each followed by a bit of its own value; sampled mid-bit after code 0's
+driver delay, as deemph. Ideal 0 to 4.08 dB. Prints i_stage_ma (pre 0) and i_stage15_ma (pre 15),
+both at the operating point of a steady zero, delay_ps, first_db, max_db, step_max_db,
+step_min_db and a table line a code.
+
+#### tail (row drv_tail)
+
+drv_out's tail current, 16 mA by design, within 5 %. The deck builds the output stage leaf by leaf
+so that drv_out's ground, and only its, runs through an ammeter (Vsd): the current is the sum of
+its 80 units' tail devices (the code inverters and the pre code's decode draw no static current);
+tests/test_tail_deck.py holds those lines equal to outstage's ("Output path"). bias_mirror takes
+100 uA in parallel with rbias, as a reference of that output impedance would give it. Operating
+points for a steady one (pre = main = post = 1) at the presets (post, pre) (0, 0), (28, 0) and
+(28, 12), the most the logic steers from main (pre + post = 40). Prints i_tail_ma at (0, 0) (the
+row), i_tail28_ma, i_tail_pre_ma, vtm_v (drv_out's main tail node at (0, 0)) and a table line a
+preset (tail nodes tm, tp, te, nb_drv and ibias).
+
+#### idle (rows idle_diff, idle_cm)
+
+Active: a steady one and a steady zero (pre = main = post) at the presets (post, pre) (0, 0),
+(14, 0), (28, 0) and (25, 15), the last with the pre tap on (its predriver's idle comes through
+drv_out's decode); its common mode is the mean of txp and txn. Idle: idle = 1 on all six
+predriver stages, so both gates of each drv_out pair go high and each pad carries half of the
+16 mA. The termination code is the same in both states, so that the shift is the driver's alone.
+Operating points only: idle is a static state. Prints diff_mv, the largest |txp - txn| in idle
+(rounded to 1 uV, ngspice's vntol: below it the figure is noise), cm_shift_mv, the largest
+|common mode in idle - common mode active| over the presets and data states, and a table line a
+case.
+
+### rl (row return_loss; benches/rl.py and benches/rl.sp)
+
+Differential return loss at the pad pair, 100 MHz to 2 GHz, pad included, schematic with wire
+loads, at the calibrated code: rl.py trains the logic on the corner's termination plant
+(model.term_code, as atcode.py) and puts its code in `.param tc` (the deck's own 16 is for runs
+by hand). It starts ngspice with the kit's start-up file and fails on a log line with an error,
+a failure or no convergence, a missing compatibility mode or a missing rl_min_db. Prints tcode,
+rl_min_db, the deck's table lines, cpu_s (the return-loss run) and cpu_all_s (with the training).
+By hand: `python3 benches/rl.py --corner tt [--tcode N]`.
+
+The deck: the output stage biased from 100 uA through 1 Mohm, active in a static data state (a
+steady one on pre, main and post from ideal CML sources). The pads' operating point is that of a
+matched line: 50 ohm a side to vdd - 0.4 V through 1 H, a bias tee, open at the frequencies
+measured, so that the reference impedance below is the only port load. Two copies of the stage in
+one AC run, each with its own bias_mirror: copy a gets a differential test current (+1 A into
+txp, -1 A into txn), copy b a common-mode one (0.5 A into each), so that with Vd = v(p) - v(n),
+Vc = (v(p) + v(n))/2, Id = (Ip - In)/2 and Ic = Ip + In, copy a gives Zdd = Vd and Zcd = Vc, copy b
+Zdc = Vd and Zcc = Vc, and the mixed-mode reflection against 100 ohm differential and 25 ohm
+common-mode reference (50 ohm a side) is
+
+    Sdd11 = ((Zdd - 100)(Zcc + 25) - Zdc Zcd) / ((Zdd + 100)(Zcc + 25) - Zdc Zcd)
+
+RL = -20 log10 |Sdd11|; rl_min_db is its least over 100 MHz to 2 GHz (20 MHz steps, both ends)
+and over the presets (post, pre) (0, 0), (28, 0) and (25, 15): the ends of the post tap and the
+pre tap at its most, which set the devices of drv_out that are on. A table line a preset gives
+its least RL, RL at 2 GHz and the differential impedance at 100 MHz and 2 GHz.
+
+### termcal (rows zout_low, zout_high; benches/termcal.py, benches/outstage/zout.py)
+
+1. term_rep and term_seg against tcode 0-31 (one ngspice run, model/pulse.py's term table) and
+   strongarm's trip points at the corner's nominal models (model/cal.py): the plant of the
+   logic's TERM loop (model/loops.py). The logic (rtl/, ctrl_top on Icarus) trains on it; tcode
+   is the mean of its straight and swapped trip codes ("Calibration", "Sequencer").
+2. R(pad) on the transistor output stage at that tcode, each pad in both output states (zout.py,
+   below).
+3. The same plant with the comparator's offset, +-4 mV (strongarm's offset bench: |mean| +
+   3 sigma for one decision, 4.03 mV at tt over 50 mismatch samples, sigma 1.33 mV): the
+   logic's mean code must stay within one code of step 1's (design review, R4).
+4. The code trained at this corner's process, supply and res/cap but at -40 C and at 105 C (the
+   header's one .temp line rewritten; a header without exactly one is refused), and R(pad) at the
+   other temperature with that code: a part trained cold and run hot, and the reverse, readings
+   for the datasheet; nothing is judged.
+
+Prints zout_ohm twice, once a state (every value under the name is judged), zout_sink_ohm and
+zout_nosink_ohm, tcode, ideal_tcode (the code whose replica is nearest REXT), code_nearest_50
+(the code whose mean R(pad) over the two states is nearest 50 ohm), trip_straight and
+trip_swapped, term_err (1: the search ended at an end code), rep_err_pct = (R_rep / M - R(pad)) /
+R(pad) at tcode (R(pad) the two states' mean), rpad_ohm and rrep_ohm (the term table's, at
+10 MHz with the pads at the common mode), term_mv_per_ohm, cmp_offset_mv and cmp_residual_mv,
+tcode_os_plus and tcode_os_minus with their trip codes, os_code_shift (the larger distance from
+tcode), zout_os_worst_ohm (the R(pad) farthest from 50 ohm over both states at those codes),
+tcode_m40c, tcode_105c, zout_m40c_code_at_105c_sink_ohm and _nosink_ohm,
+zout_105c_code_at_m40c_sink_ohm and _nosink_ohm, and cpu_s; it writes termcal.png. By hand:
+`python3 benches/termcal.py --corner tt` (run folder build/termcal/CORNER).
+
+zout.py builds one deck: the output stage biased from 100 uA through 1 Mohm, a steady one on the
+three taps, post and pre code 0 by default (the codes the logic holds while it trains TERM: both
+registers' reset values), into 50 ohm a side to vdd - 0.4 V. One nested DC sweep: the code
+c = 0..31 (its bits from a swept source, rounded) inside, and a selector s = 0, 1, 2 outside that
+puts a test current dI = 100 uA into neither pad, txp or txn. For each pad
+
+    R_meas(c) = (V_pad(c, s = its own) - V_pad(c, s = 0)) / dI
+    R_pad(c)  = 1 / (1 / R_meas(c) - 1 / 50)
+
+which takes the far end's own 50 ohm out, so that R_pad is the pad's single-ended resistance:
+term_seg beside the driver's output, at the pad's operating point. With a one on main the main
+current flows from txn, so txn is the pad sinking it (r_sink) and txp the one not sinking it
+(r_nosink); by the stage's symmetry these are the two output states of either pad. A 100 uA step
+moves a pad by about 2.5 mV; the table moved by under 0.005 ohm against a 10 uA step (tt), so
+the secant is the slope. By hand (`python3 benches/outstage/zout.py --corner tt`) it prints the
+table, the code nearest 50 ohm and ngspice's CPU seconds.
+
+### dcc (row dcc_error, at duty_in 45 and 55 %; benches/dcc.py)
+
+1. The plant of the DCC loop: the clock path's duty at the mux clock pins against dcc_code at
+   the input duty (one ngspice run of five codes, fitted: model/clock.py), dcc_rc's two poles
+   from its step with strongarm's load, its gain and its reading at 50 % from the clock run's
+   ckm waveforms, and strongarm's trip points at the nominal models (model/cal.py).
+2. The logic (ctrl_top on Icarus) trains on it: its comparator reads dcc_rc's step response code
+   after code (model/loops.py); dcc_code is the mean of its straight and swapped trip codes.
+3. One transistor transient of the clock path as model/clock.py builds it (the bench clock at
+   duty_in through 50 ohm a side, ckbuf_dcc at dcc_code, the spine, ck_swap, fbdiv2, txfinal
+   loading ckm) with dcc_rc on ckm as caimux_lane places it (5 fF of wire a side): the duty D at
+   the mux clock pins ckm by threshold crossings of ckm_p against ckm_n over the last periods.
+   dcc_rc's nodes start by .ic at the clock's mean at 50 % (vdd - 0.5 V a side), where the loop
+   leaves them: from the operating point's static clock levels the filter would carry +-9 uA into
+   ckm for the whole run (its slow pole is about 80 ns).
+4. The same plant with strongarm's 3 sigma offset, +-4 mV (4.03 mV, as termcal): the mean of the
+   straight and swapped trip codes must stay put; the fitted duty at those codes, no more runs
+   (design review, R6).
+
+The input duty comes from signoff's `at` parameter as $SIGNOFF_DUTY_IN (or --duty-in). Prints
+duty_error_pct, |D - 50| (the row); duty_pct, D (0 or 100 when the clock at ckm has stopped low or
+high: ckm_stopped = 1, and the row judges it); sense_duty_pct, the duty as dcc_rc reads it from
+the same run, 50 + mean(ckm_p - ckm_n) / gain (its settled output; dcc_rc sits on the ckm pins,
+design review, R1); model_duty_pct, the fitted duty at dcc_code (the plant's row less dcc_rc's
+v0), against which D checks the fit; dcc_code, codes_to_low and codes_to_high (codes left to -64
+and 63, design review, R5), ideal_dcc_code (the plant's code nearest 50 %); trip_straight,
+trip_swapped, dcc_end and dcc_tmo (the search ended at an end code, by time-out: neither is
+wanted), dcc_err; training_us; dcc_code_os_plus, dcc_code_os_minus and their trip codes,
+os_code_shift, model_duty_error_os_pct (the fitted duty's error at those codes); the plant's
+figures (tau_slow_ns, tau_fast_ns, det_gain_mv_pct, det_v0_pct, cmp_offset_mv, ...), cpu_plant_s
+and cpu_s (ngspice and Icarus). It writes dcc_trace.png (dcc_code and dcc_rc's output against
+time) and exits non-zero when a run fails or a figure cannot be had. By hand:
+`python3 benches/dcc.py --corner tt --duty-in 45 [--work DIR]` (run folder build/dcc/CORNER_dDUTY).
+
+### rtl (benches/rtl.py, benches/rtl/)
+
+ctrl_top (rtl/*.sv) on Icarus through cocotb, its loops closed around model/loops.py's plant,
+built afresh in $SIGNOFF_DIR (build/rtl/ by hand). tb_top.sv holds ctrl_top, the bench's PRBS
+checker and the lane's two clocks from one process, every rising clk125 edge with a rising
+clk250 edge in the same time step. harness.py drives everything else: Bench (reset, the register
+bus, a shadow of CTRL); PlantLoop, which on every rising clk125 edge steps dcc_rc's filter over
+the cycle just ended with the duty of the code that held in it and, on a rising cmp_clk edge,
+answers both StrongARMs (term_hi, dcc_hi) 1 ns later from tcode, swap, rep_en and the filter;
+train(), one training run (the registers, go, a wait for train_done under a cycle limit, never a
+time) read back through the register bus, with the bench's own count of clk125 edges from go to
+train_done. Inputs change 1 ns after a rising clk125 edge, away from every clock edge.
+test_scenarios.py's scenarios each start from a reset, judge by assertions and leave a line of
+figures in scenarios.jsonl; one whose failure is the point (the short DCC wait) asserts that it
+goes wrong. The plants are model/loops.py's named sets, and every training run holds TCYC within
+2 of the bench's count ("Sequencer"). job_train.py is one training run for model.loops.train(),
+its job and its result as JSON files.
+
+rtl.py prints a line a scenario with its verdict and figures, then tests (scenarios run),
+failures (a failing scenario stays listed and counted) and training_us (the nominal plant from a
+45 % input clock, TCYC x 8 ns), and writes train_trace_nominal.csv and its plot train_trace.png.
+It exits non-zero only when the simulation cannot run: no Icarus, no cocotb, a build error, a
+crash or a scenario missing from the results.
+
+### channel (rows channel_loss, channel_pulse, channel_long_loss, channel_long_pulse; benches/channel.py)
+
+- **What it compares.** For each board, the generated ngspice ladder is set against the
+  scikit-rf network of the same parameter file:
+  - the specification's board: channel/params.toml and channel/ladder.sp;
+  - the long board: channel/params_long.toml and channel/ladder_long.sp, whose figures carry
+    the prefix long_.
+- **The long board.** channel/params_long.toml is params.toml with 0.800 m of board (tests/test_channel.py
+  holds that no other value differs). Its ladder, channel/ladder_long.sp, comes from the same
+  generator (`channel.py ladder --params channel/params_long.toml --out channel/ladder_long.sp`,
+  `make ladder` writes both), with 36 board cells of 149.8 ps in place of 23 of 146.5 ps, and
+  defines the same subcircuit chan_se: a deck includes one board or the other.
+- **How to run it.** From the repository root: `python3 benches/channel.py [--plot] [--cost]`.
+  It works in $SIGNOFF_DIR, or in build/channel/ when that is unset. It exits non-zero if
+  ngspice fails, an output is missing, a transient stops early or a figure is not a number.
+- **loss_db.** The differential insertion loss at 2 GHz with the pads excluded, from the
+  ladder's ngspice AC run. SDD21 of the pair equals S21 of one side against a 50 ohm
+  reference.
+- **pulse_error_pct.** The largest |ladder pulse - FFT pulse| over the transient, in % of the
+  FFT pulse's peak.
+  - The pulse: a 1 V, 250 ps source pulse (10 ps edges, 250 ps between the 50 % points) behind
+    50 ohm, into a 50 ohm load.
+  - The FFT pulse: S21/2 times the same trapezoid's spectrum, over a 100 ns window up to
+    100 GHz.
+  - The transient runs with a 1 ps step ceiling to 20 ns on the 50 cm board and 30 ns on the
+    80 cm board. Each stop covers the line's delay (3.5 and 5.5 ns) and the tail until it is
+    under 0.1 % of the peak.
+- **Printed for information.**
+  - The network's loss at 2 GHz.
+  - The ladder's largest deviation from the network up to 6 GHz. It sits at the lumps' first
+    stopband, about 3.3 GHz.
+  - The pulse's peak (ladder and FFT) and its delay: the peak against the source pulse's
+    centre.
+  - The cursors: the ladder pulse at the peak and at 250 ps steps around it, as a fraction of
+    the launched 0.5 V.
+  - The CPU seconds of each board's deck and of the whole bench.
+- **--plot** writes docs/channel_loss.png: SDD21 from 0 to 6 GHz for both boards, network and
+  ladder.
+- **--cost** also runs a 120 ns transient of PRBS7 at 4 Gb/s into ladder.sp with a 1 ps step
+  ceiling, and prints its CPU time.
+
+<!-- model and lane benches -->
+
+### Block benches (benches/blocks/)
+
+The block benches are design aids run by hand on lane/'s schematic leaves, outside CI:
+`benches/blocks/run.sh DECK CORNER` writes the corner's model header (benches/blocks/header.py:
+the four signoff corners and the four crossed ones, "Corners and runs" below), puts the kit's
+spinit in the run folder ("ngspice runs"), substitutes ROOT/ (the project) and KIT/ (sky130A
+under PDK_ROOT) in the deck, runs ngspice with one thread in build/blocks/DECK/CORNER and prints
+the log's `name = number` lines. The Python benches in the folder (capture, dccloop, divstart,
+strongarm_offset) build their decks themselves from the same header and run one ngspice at a
+time. Every setting is the same at every corner; nothing is chosen from the corner's name.
+
+What the decks share:
+- Bias: where bias_mirror is not in the deck, the stand-in of "Bias" (100 uA into two unit
+  devices of the line's unit). Where it is (ckpath_ends, capture, divstart, dccloop, outstage,
+  tb_bias_mirror), its 100 uA comes through 1 Mohm, as in the lane bench, or through 100 Mohm
+  where the most current is the worst case (outstage).
+- The block measured (the DUT) runs on a supply of its own wherever its current is printed, so
+  that its current reads alone.
+- Clocks: "the bench clock" is the lane's ck2g source, 2 GHz, each side between vdd-0.55 V and
+  vdd-0.05 V with 30 ps edges through 50 ohm a side (ckpath_ends, tb_ckbuf_dcc, capture,
+  divstart), or the older ideal 1.25-1.75 V a side with 25 ps ramps (cml_buf_tb, fbdiv2_tb,
+  fbmcml_latch_tb, txfinal_tb). "cml_buf's clock level" is an ideal clock at vdd-0.3 V high and
+  vdd-0.68 V low a side with 40 ps ramps (24 ps 20-80 %, about cml_buf's edge).
+- Tail headroom: the figures tail_margin*_mv and tail_vmin*_mv are formed as "Tail headroom at
+  the slow corners" says (the least over the transient, after start-up and through both clock
+  phases, of the tail's drain voltage less BSIM4's vdsat of its device, and the node's least
+  voltage). Each deck saves the vdsat vector of every tail it reads and exits 1 when one is
+  missing or shorter than the run, or when a measure fails.
+- fbMCML dividers (fbdiv2) are symmetric, and ngspice has no noise: left alone they sit at
+  their metastable operating point. Every deck that holds one sets it apart with .ic (q and m
+  high), on nets of the deck's own level: a condition on a subcircuit's port is dropped with a
+  warning (a port is the parent's net), so a bench that runs a level reads its log for one. The
+  CMOS dividers (cmos_div2) need no condition and start from the operating point.
+
+#### ck_swap_tb
+
+Drives two ck_swap from one ideal clock at cml_buf's clock level, one with sel = 0 (xs0) and
+one with sel = 1 (xs1), each on its own supply. Each ck_swap drives the fbdiv2 it clocks in the
+lane and 20 fF of wire a side; each divider's q carries 30 fF (a cml2cmos input and 20 fF of
+wire). It prints, for each setting (suffix 0 and 1): the current, y's high and low level below
+vdd and its swing a side, the 20-80 % edges of y (differential), the delay a -> y at zero
+crossings (sel = 1 inverts), the duty of y, q's period, the input capacitance a side (the charge
+of a rising edge of va_p over twice its 0.38 V; va_p drives one on and one off pair device in
+each ck_swap), and the phase of q: its rising crossing after 10.5 ns less the last fall of a
+before it. shift = phase1 - phase0 is edge_sel's step, 250 ps +- 10 ps; it equals the time from
+a fall of a to its next rise, so the clock's duty error moves it (48 % duty at a_p gives
+260 ps). Tail headroom over 4-12.6 ns (after fbdiv2's start): the enabled tail of each setting
+(tail_margin_sel0_mv, _sel1_mv) and the two latches of the fbdiv2 that sel = 0 clocks
+(tail_margin_div_l1_mv, _div_l2_mv), as the lane clocks it. At the operating point it prints
+the enabled tail's drain, the disabled tail's gate (vg_off) and nb. Figures: "ck_swap".
+
+#### ckpath_ends
+
+Asks whether the lane's clock keeps running at idac_dcc's end codes. The clock path as
+lane/caimux_lane.sp wires it, with the lane's wire loads: the bench clock, bias_mirror from
+100 uA through 1 Mohm, ckbuf_dcc at dcc_code, ck_swap with its select tied high, fbdiv2,
+cml2cmos, tree16to2 (its cmos_div2 chain makes clk250 and clk125, the logic's clocks; the word
+held at 0x5555, so ev and od rest), txfinal (cml_dly into txmux's ckm_buf: ckm, the mux clock
+pins; pre_on low, as while the logic trains DCC) and dcc_rc at ckm. Four cases: dcc_code -64
+and +63, each from a 45 % and a 55 % bench clock (tag dDD_cCODE, the code as written, e.g.
+d45_cm64). Each case is a 20 ns transient, read from 4 ns to 20 ns (two clk125 periods, 32 of
+the 2 GHz clock) on a uniform 1 ps grid, crossings counted by sign change:
+edges_<net>_<tag> for ckm (differential, at zero), ck (ckbuf_dcc's output), ck1g, clk250 and
+clk125 (at vdd/2), expected 64, 64, 32, 8 and 4; duty_ckm_<tag> and duty_ck_<tag>, the share
+of the window with the p side above the n side (32 whole periods); runs_<tag> = 1 when every
+count equals its expected value; all_run = 1 when every case runs. A case whose run is too
+short or whose figures can't be read prints runs_<tag> = 0: no count defaults to a pass. Four
+transients of 20 ns. Figures: "idac_dcc".
+
+#### cml2cmos
+
+A 1 GHz CML clock, 50 % duty, 40 ps edges, into two cml2cmos: x1 at the CML data level (vdd
+and vdd-0.4 V a side, on its own supply) and x2 at a lower clock level (1.0 V to 1.4 V a side).
+Each output drives 80 fF (50 fF of spine and the tree's clock pins). It prints the duty of y
+and yb (mid-supply crossings), the 20-80 % rise and fall of y, the delay from the a_p/a_n
+crossing to y, the y/yb crossing skew and x1's supply current, and the tail headroom over
+2-12 ns of x1 (tail_margin_mv) and x2 (tail_margin_low_cm_mv). Figures: "cml2cmos".
+
+#### cml_buf_tb (ckm_buf)
+
+The bench clock (ideal, 1.25-1.75 V a side) into ckm_buf, txfinal's local clock buffer, on its
+own supply, loaded as in txfinal: the clock pins of 9 fbmcml_latch and 3 fbmcml_mux2 (data held
+at the CML data level) and the spine, the drawn txmux's own ckm wiring as its extraction has it
+(40 fF a side to vss and the buffer's quiet nodes, 16 fF from ckm_p to ckm_n) and txfinal's
+30 fF a side out to the latches. A second path reads a cml_buf with its input at the clock
+level, as ckbuf_dcc's stage 2: its input comes from a cml_buf copy of ckbuf_dcc's first stage
+(50 fF of spine), so that its pair does not load the measured node (txfinal's ckm carries no
+such pair), and its output carries a cell's pins (60 fF). It prints the current, the output
+levels, the 20-80 % edges (differential), the delay and the duty, and the tail headroom over
+2-4 ns of ckm_buf's driver (tail_margin_mv) and gain stage (tail_margin_gain_mv) and of the
+clock-level stage (tail_margin_cklevel_mv). Figures: "ckm_buf", "cml_buf".
+
+#### cml_dly_tb
+
+An ideal clock at cml_buf's clock level drives (a) ckm_buf alone (xa) and (b) cml_dly then
+ckm_buf (xd, xb), as txfinal has it. Each ckm_buf carries txfinal's clock load: the clock pins
+of 9 fbmcml_latch and 3 fbmcml_mux2 (data fixed) and the spine as cml_buf_tb has it (70 fF a
+side, 16 fF between the sides); cml_dly's output carries 5 fF of wire a side and cml_dly runs
+on its own supply. It prints d_ref (ck -> ckm, ckm_buf alone), d_new (ck -> ckm through
+cml_dly), d_add, the delay cml_dly adds at the falling ckm edge (the capture edge), d_addr the
+same at the rising one, d_st1 and d_st2 (each stage of cml_dly), the swing a side of m (stage
+1), y (stage 2) and ckm with and without cml_dly, cml_dly's current, and each stage's tail
+headroom over 2-6 ns (tail_margin_st1_mv, tail_margin_st2_mv). Figures: "cml_dly", "txfinal".
+
+#### cmos2cml
+
+A 2 Gb/s CMOS pattern, 0110100111000101 twice with 50 ps edges, into cmos2cml on its own
+supply; y_p and y_n each carry 40 fF (an fbMCML latch input, ~20 fF, and 20 fF of wire). It
+prints the swing a side, the output common mode at the crossing, the 20-80 % differential rise
+and fall (of the 0.8 V differential step), the delay from a's mid-supply crossing to the
+differential zero crossing, the supply current, and the tail headroom over 1-16 ns, every
+transition (tail_margin_mv). Figures: "cmos2cml".
+
+#### d_driver
+
+The stage that drives the tree's d inputs, as the lane bench takes it: the logic's flow puts
+sky130_fd_sc_hd__buf_2 on each d16 output port (flow/config.mk), and the logic's flops
+themselves end in inv_1's devices. Each, from an 80 ps input edge, drives 20 fF of wire and one
+tree input (cmos_ddrmux's a and b, holding); the deck prints their 20-80 % edges (buf_rise,
+buf_fall, inv_rise, inv_fall). It includes the standard cells' SPICE from the kit (KIT/).
+
+#### dcc_rc_tb
+
+dcc_rc between a clock and the strongarm that reads it, as in the lane. Clock: 2 GHz at the
+clock level (vdd-0.7 V to vdd-0.3 V a side, 40 ps 0-100 % ramps) through 150 ohm a side
+(cml_buf's load as a source), ck_n the complement of ck_p; the duty D is ck_p's high time at
+mid-level over the period. A B-source picks the clock of duty da before tstep and of duty db
+after it; tstep falls where both clocks are low, so the switch is clean. The filter's outputs
+drive a strongarm (swap = 0, q and qb 20 fF). The filter nodes start from .ic at the ideal mean
+of the clock before the step (vdd - 0.7 + 0.4 da, and + 0.4 (1 - da) on the n side); the
+strongarm's SR latch starts set apart (q low), since without noise it would sit at its
+symmetric point and, with cmp_clk held low at these tolerances, stop the run. reltol 1e-5 and
+vntol 1e-8 for the 0.1 mV figures; abstol stays at its default (1e-15 stopped a run on the
+comparator's idle inverter nodes with "timestep too small").
+- Run 1: D = 50 %, cmp_clk at 12.5 MHz (rising at 40 + 80k ns), 640 ns. d50_mv is f_p - f_n
+  averaged over the last cmp_clk period (ideal 0); ripple_pp_mv its peak-to-peak over that
+  period (kickback and the 2 GHz ripple); phase_spread_mv the spread of f_p - f_n 0.1 ns before
+  the last three rising cmp_clk edges and phase_offset_mv their mean less the period's average:
+  what the comparator reads at its fixed phase. ripple_pp_pct = ripple_pp_mv / gain, in % of
+  duty (the kickback right after each decision, gone before the next one), and
+  phase_ripple_pct = (phase_spread_mv + |phase_offset_mv|) / gain, the ripple the comparator
+  sees at its phase, in % of duty; the architecture asks at most 0.1 %.
+- Run 2: D = 45 % then 55 % from tstep = 100.4 ns, cmp_clk held low, to 900 ns. d45_mv and
+  d55_mv are the settled f_p - f_n before the step (60-100 ns) and over the last 40 ns;
+  gain_mv_pct = (d55 - d45) / 10 (8 mV per % ideal, at 0.4 V a side). From the remaining error
+  e(t) = (d55 - d) / (d55 - d45): tau_slow_ns from the times at which e is 10 % and 1 %;
+  tau_fast_ns by bisection on the two-pole step e(t) = (ts exp(-t/ts) - tf exp(-t/tf)) /
+  (ts - tf) at the time at which e is 95 %; ratio = tau_slow / tau_fast (at least 5 asked);
+  settle_ns, the time after the step to within 1 % of it (about 5 tau_slow: the error of 8 mV x
+  10 % of step is then 0.8 mV); wait_ns = 5 tau_slow, the DCC step's wait this corner needs.
+Figures: "dcc_rc", "strongarm" (kickback).
+
+#### ddrmux_setup
+
+cmos_ddrmux as the tree's first stage at 250 MHz: ck rises at 1 ns + k x 4 ns with 100 ps edges
+(ckb complementary). a and b (b = not a) toggle once a cycle, a crossing mid-supply at
+0.5 ns + k x 4.02 ns, so that against ck's edge k the change slides from -500 ps to +480 ps in
+20 ps steps (30 ps RC edges). Edge k must take the new value when the data changed early
+enough (setup) and the old one when it changed late enough (hold); y is sampled 1 ns after edge
+k for a and 3 ns after it for b. It prints, for a and b, the last offset that still gives the
+new value (last_new_*) and the first that gives the old one (first_old_*), in ps from the
+rising edge: data that changes before the first must be stable, and the capture aperture lies
+between them (a clean switch has first_old = last_new + 20). Figures: "cmos_ddrmux",
+"tree16to2".
+
+#### div2_chain
+
+Three cmos_div2 from an ideal 1 GHz CMOS clock (30 ps edges) to 500, 250 and 125 MHz, 60 fF on
+each output (a few mux clock pins). It starts from the operating point (rst low, no initial
+condition) and prints each output's period after 6 ns, the first divider's clock-to-q and q/qb
+skew, and its supply current; rst pulses high from 40 to 44 ns on the first divider and q_rst
+reads q there (low expected). Figures: "cmos_div2".
+
+#### fbdiv2_tb
+
+The bench clock (ideal, 1.25-1.75 V a side) through cml_buf (the clock level, 50 fF of spine)
+into fbdiv2 on its own supply; q carries a cml2cmos input (10 fF assumed) and 20 fF of wire a
+side. .ic sets one state (q_p and m_p high); benches/blocks/divstart.py starts the lane's
+divider chain from both. It prints the current, q's period, duty and swing, and each latch's
+tail headroom over 6-10 ns (tail_margin_l1_mv, tail_margin_l2_mv). Figures: "fbdiv2".
+
+#### fbmcml_latch_tb
+
+A 2 GHz bench clock through cml_buf (the clock level; 60 fF for the clock pins of eight more
+cells and 50 fF of spine), 2 Gb/s CML data (30 ps edges, placed mid clock-low) into the latch,
+which drives the next latch's data pair and 5 fF of wire a side. It prints the current, the
+output levels, the DC gain (transparent, the clock held high: the slope of q at the crossing of
+a DC sweep with the pattern off), clock-to-q, the held output's least value through a clock-low
+half with the data changing (qmin_hold), and the tail headroom over 2-8 ns (tail_margin_mv).
+There is no setup or hold search: the capture flip-flops' setup and hold are the capture
+bench's. Figures: "fbmcml_latch".
+
+#### outstage
+
+The output stage, both sides of one lane, as lane/outstage.sp builds it (main predriver 40
+then 140 units, post and pre 20 then 40 each, drv_out, term_seg and pad_esd on each pad, the
+lane's wire loads), leaf by leaf so that each tap's predrivers and drv_out have their own
+ground (a 0 V source each, to read their currents). bias_mirror takes 100 uA with 100 Mohm of
+source impedance: the top of the datasheet's range, the most current and so the least
+headroom. The far end is 50 ohm a side to vcm = vdd - 0.4 V (the output common mode) with
+200 fF, no channel. Inputs are ideal CML levels (high vdd, low vdd - 0.4 V, 30 ps edges): static
+for the DC part, a 40-bit pattern at 4 Gb/s for the transients (post = main delayed 250 ps, pre
+= main 250 ps earlier); pre code 0 except in the transients named below. The rows themselves
+run in the command benches deemph, idle and tail at the logic's code; this deck is the design
+aid behind them. It prints:
+- the currents of each block; the tail nodes at DC; R(pad) against the term code (ac at
+  10 MHz into each pad, the far-end 50 ohm taken out, so the driver's output impedance is
+  included) and the code nearest 50 ohm, kept for what follows; the pad's total capacitance
+  and single-ended return loss at 2 GHz at that code; de-emphasis for each post code from DC
+  levels; idle: the differential output and the common-mode shift against the active common
+  mode;
+- transients at the presets (post, pre) (0, 0), (15, 0), (28, 0), (15, 15), (28, 12), each
+  figure named _kPOST_jPRE: near-end differential swing; de-emphasis from the waveform (the
+  transition bit over the 8th bit of a run, each sampled mid-bit after the driver's delay; only
+  at pre 0); the main predriver's 20-80 % edge at drv_out's main gates; each tap's delay from
+  its input's crossing to its pair's gate crossing (tran_dly_*_ps; the pre tap's at pre codes
+  other than 0, where its chain runs) and the pre tap's less the main's;
+- tail headroom for every tail of the stage (each predriver stage's tail, drv_out's fixed units
+  and the two sets of each steered group, post and pre, each while it is on): the least
+  Vds - Vdsat over the five transients, tail_margin_mv_NAME, from BSIM4's own vds and vdsat of
+  the kit's inner device msky130_fd_pr__nfet_01v8, and the least of them, tail_margin_min_mv
+  (the goal of 50 mV at the slow and crossed ss corners, "Tail headroom at the slow corners").
+  A margin that can't be read stops the run with an error;
+- idle exit: idle_exit_99_ns, from idle falling to the pads' differential within 1 % of its
+  active value (static data, code 0; not there 117 ns after idle stops the run), and
+  idle_exit_pre15_ns, the same at post 0, pre 15 (the three chains leaving idle, post and pre
+  recharging from the one line nb_prp), to the last time the differential leaves the +-1 %
+  band (it may overshoot while the pre chain lags the main one).
+Figures: "predrv", "drv_out", "term_seg", "Tail headroom at the slow corners".
+
+#### pad_esd_cv
+
+The pad's capacitance against its bias, from an ac run at 1 GHz (C = Im(I) / (2 pi f)) at
+0 to 1.8 V, and at the output common mode (1.4 V, cpad_ff_1v4) with its leakage. Figures:
+"pad_esd".
+
+#### strongarm_tb
+
+Decisions for +-0.5 mV inputs, straight and swapped, at three common modes (vdd-0.6, vdd-0.45
+and vdd-0.3 V: suffixes _lo, _mid, _hi). The comparator runs on its own supply, so that its
+charge a comparison reads alone. The inputs come from ideal sources through 2 kohm and 1 pF a
+side (a stand-in for dcc_rc's output and the replica's node, so that kickback has somewhere to
+go), at a common mode and a differential dv = v(inp) - v(inn). cmp_clk is 12.5 MHz, the fastest
+the logic gives, with 0.2 ns edges; q and qb carry 20 fF each (wire and a synchroniser input).
+Eight comparisons a common mode, one a clock period: (dv, swap) = (+0.5m, 0) (-0.5m, 0)
+(+0.5m, 1) (-0.5m, 1) (-0.5m, 0) (+0.5m, 0) (-0.5m, 1) (+0.5m, 1); inputs and swap change
+20 ns before each rising edge. A decision is right when q = (dv > 0) xor swap, read 30 ns after
+the rising edge. It prints dec_<cm>k (q after comparison k), wrong (decisions that are not
+right), tdec_ns (the slowest clk rise to q or qb crossing vdd/2 over the eight) and q_pc (charge
+from vdd a comparison). Tolerances are tight (reltol 1e-5): at the default 1e-3 the solver's
+own error is about the current imbalance that 0.5 mV makes in the pair (0.3 %), and decisions
+came out at random. Figures: "strongarm".
+
+#### strongarm_offset
+
+The strongarm's offset over the kit's mismatch (`python3 benches/blocks/strongarm_offset.py
+[CORNER] [SAMPLES]`, defaults tt and 50). Each sample is one ngspice run with the kit's
+mismatch switched on (MC_MM_SWITCH=1 in the corner's header) and the seed N (1..SAMPLES) set
+before the comparator is read, so every device draws its own threshold (and resistor,
+capacitor) offset, the same for the same N on every run. The seed is set with `setseed N`:
+`set rndseed=N` in the control section, after ngspice has started, left the kit's AGAUSS draws
+different from run to run (ngspice-45, measured here), so the run sets both, and the bench
+checks that a repeated seed repeats: seed 1 runs twice and must agree to the search's step, and
+the samples must differ from each other. In each run a binary search (14 single comparisons,
++-16 mV to 2 uV, 12.5 MHz clock, common mode vdd - 0.45 V) finds the trip point, the dv above
+which q = 1, with swap = 0 (trip_s) and again with swap = 1 and the decision inverted (trip_w),
+as the logic does. It prints samples, trip_mean_mv, trip_sigma_mv, trip_3sigma_mv, trip_worst_mv
+(|mean| + 3 sigma) and trip_max_abs_mv, the same for the mean of the straight and swapped trip
+points (res_*: what the logic's mean leaves), and exits non-zero when a run fails, a search
+does not close or reaches its end, or the samples are all equal. Runs in
+build/blocks/strongarm_offset/CORNER. Figures: "strongarm".
+
+#### tb_bias_mirror
+
+bias_mirror from 100 uA with 1 Mohm and then 100 Mohm of source impedance (the ends of the
+datasheet's range; suffixes _1m, _100m). Its loads are a 40-unit tail (2 mA by design) at
+Vds 0.5 V on nb_ck and 2-unit tails (100 uA) at Vds 0.5 V on the other outputs, each of its
+line's unit (W=10 L=0.5 on nb_ck, nb_div, nb_c2c, nb_tx; W=4 on nb_prm, nb_prp; W=2 on nb_drv),
+their drains held by 0 V sources that read the currents. At each end it prints nb_ck, nb_drv,
+V(ibias), the unit devices' drain (vd_unit) and the cascode's gate (vc), the 40-unit tail's
+current and its error against 2 mA (tail40_err_pct), the worst error of the 2-unit tails
+against 100 uA (tail2_worst_err_pct), and the supply current. Figures: "Bias", "bias_mirror".
+
+#### tb_ckbuf_dcc
+
+ckbuf_dcc (cml_buf x2 and idac_dcc) on its own supply from the bench clock, duty 45 % or 55 %
+(ck_p above ck_n). Load on ck_p/ck_n: 50 fF of wire each and two cml_buf inputs. dcc_code is
+driven as the logic drives it, two's complement on CMOS levels. For each input duty and code it
+prints the duty at ck (zero crossings of ck_p - ck_n, the mean of 4 periods after 2 ns), the
+20-80 % differential edge, the DUT's supply current and each stage's tail headroom over
+1.5-4.6 ns (margin_s1_mv, margin_s2_mv), and at the end the least over all cases
+(tail_margin_s1_mv, tail_margin_s2_mv, with the tail nodes' minima). Codes -64 -48 -32 -16 -8 0
+8 16 32 48 63: 16 codes apart at the ends, where the duty bends, so that the largest step
+between sampled codes sees the ends as well as code 0. Figures: "idac_dcc", "ckbuf_dcc".
+
+#### term_rep_tb
+
+The replica's resistance / 8 against the pad's (term_seg) at every tcode, and the two sinks'
+mismatch. term_rep (M = 8) with en = vdd and swap = 0 for the code sweep, nb from 100 uA into
+two of nb_drv's unit devices, REXT = 400 ohm (ideal, the bench's reference) from rext to vdd
+through an ammeter. The replica's legs take their current from their own supply (Vrs), so
+R_rep = (vdd - v(vrep)) / I(Vrs). term_seg's pad is held by a source at v(vrep) (the pad's drop
+set the same as the replica's), R_pad = (vdd - v(pad)) / I(pad), and err = (R_rep / 8 - R_pad) /
+R_pad: after calibration the pad sits at 50 ohm / (1 + err). The codes come from one DC sweep
+of vc (code + 0.25, 0..31): B-sources put its bits on t0..t4 at vdd or 0, so each point of the
+sweep is one code. It prints r_pad_c0 and r_pad_c31 (the range), drop_c0_mv and drop_c31_mv
+(vdd - vrep), err_min_pct and err_max_pct over the 32 codes, i_sink_ma (the replica's sink at
+code 16), trip_code (the first code with R_rep < 400 ohm: the logic's trip with a straight
+comparator) with r_pad_trip, the pad there; and over 50 mismatch samples at code 16
+(MC_MM_SWITCH=1, setseed 1..50, then reset to redraw), the ratio of the replica's current to
+REXT's with swap = 0 (sink_mean_pct, sink_sigma_pct, sink_3sigma_pct, sink_spread_pct: its
+error enters the replica's resistance one for one) and the mean of the straight and swapped
+ratios, which TERM's mean code leaves (sink_swapmean_mean_pct, _sigma_pct, _3sigma_pct). The
+sums are kept in shell variables, since every operating point opens a new plot. Figures:
+"term_seg", "term_rep".
+
+#### tree16to2 (and tree16to2_check.py)
+
+The divider chain and the 16:2 tree from an ideal 1 GHz CMOS clock (ck1g and ck1gb
+complementary, 50 ps edges, 50 fF of spine each), with no initial conditions: the dividers
+start from the operating point. The twelve words of tests/cases/tree16to2_words.in go onto
+d0..d15 from a d_state clocked on clk250's rising edge (150 ps clock-to-output, 50 ps edges:
+the logic's launch). ev and od each drive a cmos2cml-sized input (10 fF) and 20 fF of wire. The
+deck prints the tree's supply current and runs benches/blocks/tree16to2_check.py on its table;
+the signoff bench `tree` (benches/tree.sp) is this bench made short (five words, 32 ns, the
+same checker as its post script).
+
+tree16to2_check.py reads the table (time, ck1g, ev, od, clk250, clk125, vdd) and prints:
+errors, the bits of the stream ev, od, ev, od, ... that differ from d0..d15 of each word, in the
+order "tree16to2" documents (d0 on ev in a slot that starts at a ck1g rising edge, then d1 on
+od, d2 on ev in the next slot, ...), with only the word phase searched, since the dividers and
+the word source start in any phase; bits, the bits compared; valid_ps, 500 ps less the spread
+of all ev/od 20-80 % transition bands, each taken against the ck1g edge before it (valid_mid_ps
+the same with mid-supply crossings; the architecture budgets at least 350 ps);
+dly_ck{rise,fall}_{ev,od}_{min,max}_ps, ck1g edge to the ev/od mid-supply crossing; latency_ns,
+from the clk250 rising edge that launches a word to the start of its d0 slot;
+period_clk250_ns and period_clk125_ns; and clk125_dly_{min,max}_ps, from a clk250 rising edge
+to the clk125 rising edge it makes (every one after start-up): the divider's delay, which the
+logic's SDC takes as clk125's source latency against clk250 ("Logic's build"). It exits
+non-zero when the table is missing or a figure can't be computed. Figures: "tree16to2",
+"cmos_ddrmux".
+
+#### txfinal_tails
+
+txfinal as the lane clocks it, on its own supply, for every CML tail's headroom and the
+current. Clock: 2 GHz at cml_buf's clock level (as ckbuf_dcc's output) through 25 ohm a side.
+ev and od are CMOS at 2 Gb/s with 50 ps edges, each changing 130 ps after a rise of ck_p (250 ps
+from the capture edge, ckm falling, at tt); ev toggles every bit and od every third, so every
+latch and the three muxes switch; pre_on is high (the pre mux's tail on). pre, main and post
+each carry a predriver input (30 fF) and 20 fF of wire a side. It prints itx_ma (txfinal's
+supply current at the operating point and its mean over 2-10 ns), itx_off_ma (the operating
+point with pre_on low), the swing a side of pre, main and post, ckm's 20-80 % rise and fall at
+the mux pins (differential, from cml_dly through ckm_buf), and for each CML tail the headroom
+over 2-10 ns, tail_margin_<name>_mv and tail_vmin_<name>_mv: the two cmos2cml (c2c_ev,
+c2c_od), cml_dly's stages (dly1, dly2), txmux's ckm_buf (its driver buf and its gain stage
+buf_gain), the nine latches (lem, les, lom, los, loh, lpa, lpb, lqa, lqb) and the three muxes
+(mux_pre, mux_main, mux_post). Figures: "txfinal", "Tail headroom at the slow corners".
+
+#### txfinal_tb
+
+The three-tap retimer's function, eye and clock-to-output delays. The bench clock (ideal,
+1.25-1.75 V a side, 25 ps ramps) into ck_p/ck_n; txfinal on its own supply with pre_on high
+(the three muxes run). ev and od are CMOS, as tree16to2 drives them: two taps of a 5-bit LFSR
+(x^5 + x^3 + 1, period 31) clocked by ckm's falling edge, the capture edge, each changing 250 ps
+after it (mid-way between capture edges, wherever cml_dly and ckm_buf put that edge at the
+corner), through a dac_bridge with 50 ps ramps and 20 fF of wire. pre, main and post each
+carry a predriver input (30 fF) and 20 fF of wire a side. The XSPICE devices would cut trtol to
+1; xtrtol=7 gives it back, as in the lane ("ngspice runs").
+
+Expected: captured at ckm fall k, ev_k and od_k (ev and od 5 ps before that fall); pre shows
+ev_k while ckm is high after that fall and od_k while it is low; main the same one UI (one
+slot) later, post two: pre(t) = main(t + UI), post(t) = main(t - UI). It prints itx_ma (at
+the operating point); for each output the mean clock-to-output delay over its transitions (from
+the ckm edge that starts the slot to the output's crossing) in a slots (ckm rising) and b slots
+(falling), tcq_<out>_a_ps and tcq_<out>_b_ps; skew_main_pre_ps and skew_post_main_ps, the
+differences of the mean delays (the taps' alignment); and over 18 capture edges (36 slots an
+output), sampled at each slot's mid-UI (half-way between the expected crossings that bound it):
+errors_<out> (the wrong sign, or under 50 mV), errors (all three), and eye_min_mv (the least
+|differential| at mid-UI over the three). A failed measure leaves a figure unprinted and the
+deck exits 1. Setup and hold at the capture flip-flops are the capture bench's (the lane's own
+clock and data paths). Figures: "txfinal".
+
+#### capture.py
+
+The lane's clock path and data path up to txfinal's capture flip-flops, one ngspice deck a
+corner and edge_sel (`python3 benches/blocks/capture.py [--corners tt ss_hot ...] [--edge-sel
+0 1] [--duty 50] [--dcc-code 0] [--txfinal FILE] [--replace LEAF=FILE ...] [--ns 20] [--tag
+NAME]`; `--edge-sel 1 --plot OUT.png LABEL=TABLE ... [--note TEXT]` plots earlier tables). The
+deck: the bench clock (duty --duty), bias_mirror from 100 uA through 1 Mohm (as the lane),
+ckbuf_dcc at a fixed dcc_code, ck_swap with edge_sel, fbdiv2, cml2cmos, tree16to2 with a PRBS7
+word from the lane's XSPICE source clocked by the lane's own clk250
+(benches/lanebench/prbs.py), and txfinal with pre_on low (the logic's state while it trains
+DCC). No output stage and no channel: pre, main and post see the 20 fF of wire of the lane's
+nets. The blocks and their wire loads are instantiated as lane/caimux_lane.sp does. fbdiv2
+starts from .ic on nets of this level (c1g_p, c1g_n are its q ports; xdiv.m_p, xdiv.m_n its
+inner nets); a dropped initial condition, a warning about one, or a failed run stops the bench.
+
+It prints, as benches/lane.py measures them (its analyse()): capture_setup_ps (the smallest
+time from the last ev/od transition at txfinal's flip-flop inputs evc, odc to a falling edge of
+the mux clock ckm), capture_hold_ps (the smallest time from that edge to the next transition),
+capture_margin_ps (the smaller); and for the analysis duty_ckm_pct (ckm_p above ckm_n) and the
+delays of each stage along the data path and the clock path, each the median over the run
+after start-up (stage_* in ps). The bench clock defaults to 50 % with dcc_code 0: the duty loop
+trims the duty at ckm to 50 % (+-1.5 %) before data flows, and with edge_sel = 1 fbdiv2 divides
+on the other edge from the capture, so the duty moves the capture by (duty - 50 %) x 500 ps;
+--duty 45 or 55 shows the untrimmed extremes. Corners: the four of the specification and the
+four crossed ones. One ngspice at a time, one thread, in build/capture/<tag>/<corner>_e<edge_sel>/;
+about 70-140 CPU s a run; it exits non-zero when a run fails. --txfinal and --replace take a
+proposed level or leaf in place of lane/'s, for before-and-after tables. Why the capture phase
+is fixed, and the figures: "Clock phases and edge_sel", "txfinal", "caimux_lane".
+
+#### dccloop.py (and dccloop_top.sv)
+
+The closed calibration run (`make dccloop CORNER=.. DUTY=..`, or `python3
+benches/blocks/dccloop.py [--corner tt] [--duty-in 45] [--ns N]`): the logic's TERM and DCC
+searches on transistors in one ngspice transient. The rtl bench and the model close the logic's
+loops around tables made from block runs (model/loops.py); this run closes them on the blocks
+themselves. The transient holds:
+- the logic, ctrl_top as built (rtl/), in ngspice's d_cosim on Icarus, with its clocks, reset
+  and one CTRL write (go) made by benches/blocks/dccloop_top.sv; its codes and controls reach
+  the deck through dac_bridge (0 / vdd, 50 ps edges), the two decisions come back through
+  adc_bridge (threshold vdd / 2);
+- the clock path as model/clock.py builds it (the bench clock at --duty-in, ckbuf_dcc at the
+  logic's dcc_code, ck_swap at the logic's edge_sel, fbdiv2, txfinal with ev/od held, the
+  lane's wire loads), so that the run and the static search see the same path;
+- the calibration blocks as caimux_lane wires them: term_rep against REXT (400 ohm to vdd, 20 fF
+  of wire) with its strongarm, dcc_rc on ckm (5 fF of wire a side) with its strongarm, both
+  clocked by the logic's cmp_clk and swapped by its swap.
+Nothing starts from an initial condition: dcc_rc settles from the operating point during TERM
+and the first DCC wait, as at power-up. The run stops 12 ns after train_done (dccloop_top's
+meas_end). The static search is the logic's DCC search on the plant of the same corner
+(model.duty_code: the clock table, dcc_rc's step, strongarm's trip points), as the dcc bench
+runs it. Printed as `name = number` and written to build/dccloop/CORNER_dDUTY/result.txt:
+loop_dcc_code, loop_trip_straight, loop_trip_swapped, loop_tcode, loop_err (the closed run);
+static_dcc_code, static_trip_straight, static_trip_swapped (the search on the plant);
+code_diff (loop less static; within one code is asked); duty_end_pct (the duty at ckm over the
+last 10 ns, at the loop's code); loop_done_us (train_done from the run's start: reset for 21 ns,
+go written four cycles later); static_training_us; cpu_s_loop, cpu_s_static; steps (the
+comparisons in the log). It exits non-zero when a run fails, the log shows a dropped condition
+or no end, or the logic does not finish.
+--ns stops after N ns instead of at the end of training: a cost measurement, no result. One
+ngspice, one thread. The result is in "Calibration".
+
+#### divstart.py
+
+fbdiv2's start from power-up, both initial states, at one corner (`python3
+benches/blocks/divstart.py CORNER`; under signoff it writes $SIGNOFF_DIR/STATE, else
+build/blocks/divstart/CORNER/STATE). The lane's clock path from the bench clock to clk125: the
+bench clock (45/55), bias_mirror (100 uA through 1 Mohm), ckbuf_dcc at code 0, ck_swap
+(edge_sel 0), fbdiv2, cml2cmos and the tree's three CMOS halvings, with the lane's wire loads.
+ngspice has no noise, so fbdiv2's ring would sit at its symmetric operating point: the deck sets
+its two latches apart at t = 0, as the lane bench does, naming nets of this level (fbdiv2's
+outputs are c1g_p/c1g_n here; its inner nets m_p/m_n are xdiv.m_p/m_n). State a: c1g_p and m_p
+high; state b: the opposite. It prints, for each state, the frequencies of the 1 GHz clock and
+the divided clocks from 4 ns on, and fails on an ngspice warning about an initial condition
+(ic_warnings). f_c1g_err_pct is the larger error of fbdiv2's output against 1 GHz over the two
+states (100 % when it stalls, or follows the 2 GHz clock undivided), and f_clk125_min_mhz the
+slower clk125 of the two. signoff's command bench divstart_x runs it at the crossing where
+fbdiv2 once stalled (ss, 1.71 V, 105 C, res and cap low: docs/failures.md, "Capture phase") and
+keeps that case as the row div_start_crossed (issue "Crossed corners").
+
+#### header.py and run.sh
+
+header.py writes the SKY130 model header of one corner for a block bench (the lane benches get
+theirs from signoff, $SIGNOFF_HEADER): the four corners of the specification (tt, ss_hot,
+ss_cold, ff_cold, as signoff/caimux.limits.toml has them) and the four crossings the
+specification's ranges allow (issue "Crossed corners"; fast and hot at the low supply, slow and
+cold at the high supply, slow transistors with res and cap low, fast transistors with res and
+cap high), run outside CI by `make crossed`. It finds sky130A under PDK_ROOT and stops with a
+clear message without it, and writes the kit's spinit as .spiceinit ("ngspice runs"). run.sh:
+"Corners and runs".
