@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model model-check capture divstart crossed dccloop
+.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model model-check capture divstart crossed dccloop mf-study
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -64,11 +64,15 @@ flow-plot:
 	$(PYTHON_EXE) layout/plot.py build/flow/flow/results/sky130hd/ctrl_top/base/6_final.gds \
 	  docs/ctrl_top_layout.png 700 700
 
+# txmux's run (a few minutes, two jobs at a time) goes beside caimux's, whose last minutes run
+# one bench on one core; its log is printed after caimux's
 test: setup layout
 	@mkdir -p build
 	@rc=0; \
+	signoff run signoff/txmux.toml -j 2 > build/signoff_txmux.log 2>&1 & txmux=$$!; \
 	signoff run signoff/caimux.toml 2>&1 | tee build/signoff.log || rc=1; \
-	signoff run signoff/txmux.toml 2>&1 | tee build/signoff_txmux.log || rc=1; \
+	wait $$txmux || rc=1; \
+	cat build/signoff_txmux.log; \
 	$(PYTHON) -m pytest -q tests || rc=1; \
 	echo "---- signoff/pending: what is not met or not built yet ----"; \
 	cat signoff/pending; \
@@ -102,6 +106,12 @@ divstart:
 
 crossed: setup
 	$(PYTHON) benches/blocks/crossed.py --ref
+
+# outside CI: what the feedback device MF buys where a stage is bandwidth-limited: fbdiv2's
+# highest working clock against an offset on one track device, with MF as built, a plain load
+# of equal drop and the load alone (docs/mf_study.png); about 10 CPU minutes
+mf-study: setup
+	$(PYTHON) benches/blocks/mf_study.py --corners tt ss_hot
 
 # the logic's TERM and DCC searches closed on the transistor clock path, term_rep, dcc_rc and
 # both strongarms in one run, against the static search on the plant (design review R16);

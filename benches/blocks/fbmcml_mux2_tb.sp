@@ -1,19 +1,16 @@
-* fbmcml_mux2 bench: 2 GHz clock through cml_buf (clock level), a and b ideal CML at
-* 2 Gb/s each (a changes mid ck-low, b mid ck-high), y at 4 Gb/s into a predriver input
-* (30 fF) plus 20 fF wire per side.
-* Prints: current, y levels and swing per side, eye-centre minimum, 20-80 % edge, DC gain,
-* clock-to-y delay; tail_margin_mv: the minimum over 1.5-5 ns (both clock phases, after
-* start-up) of the tail's drain voltage less its device's Vdsat (BSIM4 vdsat), and tail_vmin_mv,
-* the tail node's minimum; the deck exits 1 when the vdsat vector is not there.
+* fbmcml_mux2 bench: 2 GHz clock through cml_buf (clock level), 2 Gb/s ideal CML on a and b
 .include header.spice
 .include ROOT/lane/cml_buf.sp
 .include ROOT/lane/fbmcml_mux2.sp
 .option num_threads=1
 vdd vdd 0 {vdd}
 vss vss 0 0
+* the DUT on its own supply, so that its current reads alone
 vdd2 vdd2 0 {vdd}
+* nb: 100 uA into two unit tail devices (bias_mirror's stand-in)
 ib vdd nb 100u
 xmb nb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* bench clock 2 GHz, 1.25-1.75 V a side, rising crossings at k x 500 ps
 vckp ckin_p 0 dc 1.75 pulse(1.25 1.75 -12.5p 25p 25p 225p 500p)
 vckn ckin_n 0 dc 1.25 pulse(1.75 1.25 -12.5p 25p 25p 225p 500p)
 xbuf ckin_p ckin_n ck_p ck_n nb vdd vss cml_buf
@@ -31,6 +28,7 @@ ban a_n 0 v={vdd}-0.2-0.4*(v(ba)-0.5)*v(en)-v(dv)/2
 bbp b_p 0 v={vdd}-0.2+0.4*(v(bb)-0.5)
 bbn b_n 0 v={vdd}-0.2-0.4*(v(bb)-0.5)
 xdut a_p a_n b_p b_n ck_p ck_n y_p y_n nb vdd2 vss fbmcml_mux2
+* y: a predriver input (30 fF) and 20 fF of wire a side
 cyp y_p 0 50f
 cyn y_n 0 50f
 .control
@@ -51,26 +49,37 @@ meas tran yhi max v(y_p) from=1.5n to=5n
 meas tran ylo min v(y_p) from=1.5n to=5n
 let swing_side = yhi - ylo
 print swing_side
-* eye centres: the middle of each half period (ck edges at k*250p), 1.625n .. 4.875n
-let k = 0
-let emin = 10
-while k < 14
-  let ts = 1.625n + k*250p
-  meas tran ys find yd at=$&ts
-  if abs(ys) < emin
-    let emin = abs(ys)
-  end
-  let k = k + 1
-end
-print emin
 meas tran ydmax max yd from=1.5n to=5n
 meas tran ydmin min yd from=1.5n to=5n
 let v20 = ydmin + 0.2*(ydmax-ydmin)
 let v80 = ydmin + 0.8*(ydmax-ydmin)
 meas tran t_rise trig yd val=$&v20 rise=1 td=1.5n targ yd val=$&v80 rise=1 td=1.5n
 meas tran t_fall trig yd val=$&v80 fall=1 td=1.5n targ yd val=$&v20 fall=1 td=1.5n
-* clock to y: a=0 -> b=1 at the ck fall at 1.25n? use the first y rise after 1.5n
-meas tran tcky trig ckd val=0 fall=1 td=1.9n targ yd val=0 cross=1 td=1.9n
+* clock edges at the mux pins: the rise after 1.5 ns starts an a slot, the fall after 1.75 ns
+* a b slot
+meas tran tr1 when ckd=0 rise=1 td=1.5n
+meas tran tf1 when ckd=0 fall=1 td=1.75n
+let ck_ok = 0
+let ck_ok = length(tr1) + length(tf1)
+if ck_ok < 2
+  echo "clock edges: measure failed"
+  quit 1
+end
+* clock to y, each edge with the crossing it causes: y falls after tf1 (b = 0 after a = 1),
+* rises after tr1 + 500p (a = 1 after b = 0)
+let wf = tf1 - 20p
+let wr = tr1 + 500p - 20p
+meas tran tyf when yd=0 fall=1 td=$&wf
+meas tran tyr when yd=0 rise=1 td=$&wr
+let ty_ok = 0
+let ty_ok = length(tyf) + length(tyr)
+if ty_ok < 2
+  echo "clock to y: measure failed"
+  quit 1
+end
+let tcky_f = tyf - tf1
+let tcky_r = tyr - (tr1 + 500p)
+print tcky_r tcky_f
 * tail headroom: Vds (the drain node, source at vss) less the device's Vdsat over the
 * transient after start-up; a vdsat vector that is not there or a failed measure exits 1
 let hm_vdsat = @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
@@ -93,5 +102,36 @@ let tail_margin_mv = hm_min*1e3
 let tail_vmin_mv = hm_vt*1e3
 print tail_margin_mv tail_vmin_mv
 unlet hm_min hm_vt
+* emin: y at its own mid-UI (half-way between the crossings that bound the slot), signed by the
+* selected source's bit at the slot's edge; slot j (0..12) starts at tr1 + 500p j/2 (a) or
+* tf1 + 500p (j-1)/2 (b)
+* a 0.5 ps grid (the step), so that each read below is an index; linearize starts a new
+* plot, so the edges go across as variables
+set e1 = "$&tr1" e2 = "$&tf1" e3 = "$&tcky_r" e4 = "$&tcky_f"
+linearize yd v(ba) v(bb)
+let tr1 = $e1
+let tf1 = $e2
+let tcky_r = $e3
+let tcky_f = $e4
+let emin = 10
+let j = 0
+while j < 13
+  let m = floor(j/2)
+  if j - 2*m
+    let ts = tf1 + 500p*m
+    let tm = (ts + tcky_f + tr1 + 500p*(m + 1) + tcky_r)/2
+    let bit = v(bb)[floor(ts/0.5p + 0.5)]
+  else
+    let ts = tr1 + 500p*m
+    let tm = (ts + tcky_r + tf1 + 500p*m + tcky_f)/2
+    let bit = v(ba)[floor(ts/0.5p + 0.5)]
+  end
+  let sv = yd[floor(tm/0.5p + 0.5)]*(2*bit - 1)
+  if sv < emin
+    let emin = sv
+  end
+  let j = j + 1
+end
+print emin
 .endc
 .end

@@ -87,11 +87,13 @@ Source: the schematics under lane/ (SKY130 sky130A from PDK_ROOT, ngspice, one t
 |---|---|---|---|---|---|---|---|---|---|
 | current, mA | - | 0.947 | 0.954 | 0.942 | 0.967 | 0.953 | 0.923 | 0.914 | 0.978 |
 | swing a side, V (B) | >= 0.4 design (arch; pending budget.mux_swing_ff) | 0.493 | 0.479 | 0.444 | 0.525 | 0.494 | 0.554 | 0.565 | 0.424 |
-| eye-centre minimum, diff, V (B) | >= 0.25 (row mux_vmin's limit; here ideal inputs, no mismatch: muxmm below is the row's bench) | 0.309 | 0.322 | 0.27 | 0.372 | 0.323 | 0.302 | 0.338 | 0.316 |
+| eye-centre minimum, diff, V (B) | >= 0.25 (row mux_vmin's limit; here ideal inputs, no mismatch: muxmm below is the row's bench) | 0.402 | 0.406 | 0.355 | 0.439 | 0.413 | 0.462 | 0.473 | 0.359 |
 | DC gain | - | 1.62 | 2.09 | 1.61 | 2.46 | 1.88 | 1.99 | 2.45 | 2.11 |
 | 20-80 % rise, ps | - | 80.9 | 69.4 | 87.5 | 64.7 | 72.7 | 94.3 | 85.0 | 57.7 |
 | verdict | | works | works | works | works | works | works | works | works |
-| CPU s | | 1 | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| CPU s | | 2 | 2 | 2 | 2 | 3 | 3 | 3 | 3 |
+
+Rows rerun alone on 2026-12-21 08:04 UTC: `python3 benches/blocks/crossed.py --only fbmcml_mux2_tb --ref --section --work build/hC/crossed` (run folders build/hC/crossed/fbmcml_mux2_tb/CORNER/).
 
 ## fbdiv2 (fbdiv2_tb)
 

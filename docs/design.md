@@ -120,13 +120,29 @@ gate; drv_out's steered groups are switched at their gates) and predrv's W=4 uni
   clock at the data level leaves it no drain-source voltage at 1.71 V; cml_buf therefore drives
   a level shifted down (its file states the level). Every single-pair input (cml_buf, cml2cmos,
   predrv) takes either level.
-- Feedback MCML (the reference paper, section IV): a small feedback transistor, drawn longer
-  than the pair (L=0.3 against the pair's 0.15), sits across each load, in parallel with it,
-  lowering DC gain and widening bandwidth; it is used in the fbMCML cells only (fbmcml_latch,
-  fbmcml_mux2 and so fbdiv2), the cells where the 2 GHz clock runs. In SKY130 a feedback
-  device with its gate on an output never conducts at a 0.4 V load drop (|Vtp| is near 1 V:
-  a diode-connected PMOS passed 43 pA at tt), so the feedback device is a PMOS in triode with
-  its gate at vss: the resistive feedback element of the paper's gain equations.
+- Feedback MCML (the reference paper, section IV): in the paper the feedback transistor MF sits
+  across each load with its gate on the other output, so it conducts harder as the swing grows:
+  lower DC gain, wider bandwidth, and more tolerance of threshold scatter near the highest
+  clock.
+  - In SKY130 a gate on an output never conducts at a 0.4 V load drop (|Vtp| is near 1 V: a
+    diode-connected PMOS passed 43 pA at tt). The fbMCML cells (fbmcml_latch, fbmcml_mux2, and
+    so fbdiv2) therefore put MF's gate at vss. MF is then a PMOS in deep triode (Vsg the
+    supply, Vsd the drop): a fixed resistance of about 1.5 kohm (mux) or 2.8 kohm (latch) in
+    parallel with the res_high_po load, drawn at L=0.3 for less scatter. It senses nothing, and
+    the cells are conventional MCML with a load of R || MF.
+  - What it buys is the load's lower resistance, that is the designed drop (0.45 V mux, 0.43 V
+    latch at tt) and DC gain (1.9, 1.6). A plain res_high_po of equal drop gives the same.
+  - Measured (schematic, no mismatch): muxmm at ss_hot reads 502.3 mV at mid-UI as built,
+    494.8 / 505.5 mV with a plain load of equal drop at tt / at ss_hot, and 651.1 mV with MF
+    removed. A 100 mV offset on one data device costs 17.9, 17.9, 14.8 and 26.4 mV. These are
+    muxmm's nominal sample at ss_hot with txmux from its schematic and a variant of
+    lane/fbmcml_mux2.sp in its place, made by mf_study.py's substitution.
+  - fbdiv2 (`make mf-study`, docs/mf_study.png): with a plain load of equal drop the divider
+    runs 0.5-1 GHz faster than with MF at every offset up to 300 mV, with about the same offset
+    tolerance. With the load alone it is slower at small offsets at ss_hot (7.5 against 8 GHz)
+    and keeps working to 400 mV.
+  - So the paper's advantage does not appear here. MF stays as built: replacing it changes the
+    drawn txmux for gains of 0.5-1 GHz in fbdiv2 and a few mV in the mux.
 
 ## Clock phases and edge_sel
 
@@ -752,6 +768,12 @@ block bench" is a deck or script under benches/blocks/ run by hand on lane/'s le
   at alternating bits. muxmm_x on the drawn block, 50 samples: 223.0 mV worst at W=10 (after the
   drawing's buses were trimmed), 244.8 at W=15, 261.0 at W=20; the locked mux_vmin at ss_hot
   357.2 mV at W=20.
+
+- Eye at mid-UI (fbmcml_mux2_tb, ideal 0.4 V inputs, no mismatch): 462.3 mV at ss_hot, 473.3
+  ss_cold, 413.4 tt, 358.9 ff_cold; 355.4 at x_ss_rclow, 402.2 x_ff_hot_lowv, 406.4
+  x_ss_cold_highv, 438.6 x_ff_rchigh. Clock to y is 56 ps at ss_hot and 35 ps at ff_cold, the
+  same within 0.3 ps for both edges. Before the fix the bench read a quarter UI early: 301.7 mV
+  at ss_hot.
 
 ### ckm_buf
 
@@ -1954,3 +1976,71 @@ cold at the high supply, slow transistors with res and cap low, fast transistors
 cap high), run outside CI by `make crossed`. It finds sky130A under PDK_ROOT and stops with a
 clear message without it, and writes the kit's spinit as .spiceinit ("ngspice runs"). run.sh:
 "Corners and runs".
+
+#### fbmcml_mux2_tb (benches/blocks/fbmcml_mux2_tb.sp; schematic block bench)
+- What it drives:
+  - The DUT is on its own supply (vdd2) so that its current reads alone. nb comes from 100 uA
+    into two unit tail devices.
+  - A 2 GHz bench clock at 1.25-1.75 V a side (rising crossings at k x 500 ps) passes through a
+    cml_buf to the clock level, with 110 fF a side of spine.
+  - a and b are ideal CML, 0.4 V a side, 30 ps ramps, 2 Gb/s each. a changes at 375 ps + k x
+    500 ps (mid clock-low) and b at 125 ps + k x 500 ps (mid clock-high), so each is steady
+    through the half period in which the mux passes it.
+  - y drives 50 fF a side (a predriver input and 20 fF of wire).
+- What it reads:
+  - **dcgain:** a DC sweep with the pattern off (en = 0) and the clock at its DC (high) value:
+    dv moves a, and dcgain is d(y)/d(dv) at 0.
+  - **imux:** the operating-point current.
+  - **Over a 5 ns transient:**
+    - swing_side: y_p's range over 1.5-5 ns;
+    - t_rise / t_fall: 20-80 % of the differential;
+    - tail_margin_mv / tail_vmin_mv: the tail's drain less its BSIM4 vdsat, and the node's
+      minimum, over 1.5-5 ns (both clock phases).
+  - **tr1, tf1:** the clock's differential crossings at the mux pins, the rise after 1.5 ns and
+    the fall after 1.75 ns, with the clock periodic at 500 ps.
+  - **tcky_f / tcky_r:** each clock edge paired with the y crossing it causes. y falls after tf1
+    (slot b = 0 after a = 1) and rises after tr1 + 500 ps (a = 1 after b = 0). Each crossing is
+    searched from 20 ps before its edge.
+  - **emin:** the least differential over the 13 slots from 1.5 ns (a slots at tr1 + k x
+    500 ps, b slots at tf1 + k x 500 ps):
+    - It is read at each slot's mid-UI: half-way between the y crossings that bound the slot,
+      that is its own edge plus that edge's tcky and the next edge plus its own. This is how
+      muxmm reads it.
+    - It is signed by the expected bit (the selected source's value at the slot's edge), so a
+      wrong bit reads negative.
+    - The reads are indices on a 0.5 ps linearized grid. linearize starts a new plot, so the
+      edge times cross over as ngspice variables.
+- Exits 1: when the vdsat vector or any edge or crossing measure is missing.
+- Hazards: a read at fixed half-clock points (1.625 ns + k x 250 ps) falls about 75 ps before
+  y's mid-UI at ss_hot and read 301.7 mV. Pairing the clock fall after 1.9 ns with the y
+  crossing after the rise at 2.0 ns printed -194 ps.
+- crossed.py reads emin against the row mux_vmin's limit (0.25 V). Ideal inputs and no
+  mismatch make it a block figure; muxmm is the row's bench.
+
+#### mf_study (benches/blocks/mf_study.py, `make mf-study`; outside CI)
+- The variants:
+  - fbmcml_latch three ways, made by substitution from lane/fbmcml_latch.sp in a copy under
+    build/mf_study/: MF as built; a plain res_high_po load of equal drop (MF removed, loads
+    shortened); the load alone (MF removed).
+  - The equal-drop length comes from an op at tt of the latch held transparent and fully
+    switched, over lengths in 0.01 um steps. It is then fixed at every corner.
+  - Each variant's fbdiv2 has an offset on l1's track device xmd1: a VCVS in series with its
+    gate lowers it by v(os), the same as raising its threshold by as much.
+- The sweep:
+  - The three dividers run side by side under one ideal differential sine clock at the clock
+    level (vdd-0.5 V common mode, 0.2 V a side). The sine keeps cml_buf's own bandwidth out of
+    the limit.
+  - Each point is 40 clock periods from one .ic state, as fbdiv2_tb. The clock list is fixed
+    (2-14 GHz), and so is the offset list (0-400 mV).
+- A point works when, over the last 16 periods:
+  - q crosses zero once a clock period (gaps 0.5-1.5 periods, none missing at the window's
+    ends);
+  - |q| reaches 0.1 V between crossings.
+- The highest working clock is the highest listed clock at which that offset and every lower
+  clock work.
+- Also printed: each variant's drop (fully switched) and DC gain (transparent).
+- Exits 1 when a run fails, a measure fails, or any variant does not divide at the lowest clock
+  with no offset.
+- The paper's criterion is "the output pattern is correct, regardless of amplitude". The 0.1 V
+  floor (an eighth of the nominal 0.8 V) keeps a ripple that no stage could read from counting
+  as a divide.

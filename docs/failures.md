@@ -540,6 +540,17 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   simulate; muxout at tt read the same figures to 5 digits, and the clock run took 108 CPU s
   against 307.
 
+- **The termination table's operating points took gmin stepping.** The model's termination
+  table (32 codes, an op and two AC runs each: 96 solves) took 71 CPU s at tt, and every output
+  stage bench ran it twice (both bias ends): idle at tt took 201 CPU s, of which its own deck
+  10 s. Cause: each nb line of bias_mirror is a cascoded diode (the unit's gate on its
+  cascode's drain), which Newton from 0 V does not find: an op of bias_mirror alone took 467
+  iterations, the whole deck's 529 (gmin stepping). Fix: a .nodeset of 0.9 V on the seven nb
+  lines inside lane/bias_mirror.sp (a start, not a condition): the later solves took 27
+  iterations, the table 20 s with the same figures to the last digit, idle at tt 66 CPU s with
+  the same figures (`signoff sim signoff/caimux.toml idle --corner tt`), deemph 423 -> 209 s,
+  preshoot 346 -> 178 s.
+
 ## Calibration benches (termcal, dcc; model/cal.py)
 
 - The model's block runs (model/__init__.py run_ngspice: termination tables, clock, stage,
@@ -591,6 +602,16 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   its run; a copy whose predriver pass was made too weak to recharge in time (W=0.42 L=4)
   passed it, and so did drv_out's floating gates. Fix: the check compares against the active
   operating point (benches/blocks/outstage.sp), and that copy now fails it.
+- **fbmcml_mux2_tb read its eye a quarter UI early (design review R45).**
+  - What failed: the eye-centre minimum was read at fixed half-clock midpoints (1.625 ns + k x
+    250 ps). These ignore the clock buffer's delay (18 ps) and the mux's clock-to-y (56 ps), so
+    the read fell 75 ps before y's mid-UI at ss_hot: 301.7 mV where mid-UI reads 462.3 mV.
+    docs/crossed.md carried 0.27-0.372 V from it. Its tcky paired the clock fall after 1.9 ns
+    with the y crossing after the rise at 2.0 ns and printed -194 ps.
+  - Cause: the read times came from the bench clock, not from y's own crossings.
+  - Fix: the clock edges are measured at the mux pins and clock-to-y from the edge that causes
+    the crossing (56 ps at ss_hot). The read is at y's mid-UI, signed by the expected bit.
+  - After the fix: 0.355-0.473 V over the 8 corners (docs/crossed.md).
 
 ## Drawn block txmux (layout/txmux.tcl, `make layout`)
 
