@@ -38,9 +38,12 @@ step() {  # step NAME LOG command...: runs one step, its output in LOG; on failu
   echo "flow: $name done in $((SECONDS - t0)) s"
 }
 
+# eight threads: its detailed routing took 1352 CPU s (pin access twice, the second after one
+# antenna diode) and 14 min of wall time on two threads beside the spec benches, the longest
+# job of the CI run; with eight it takes a larger share of a loaded machine
 step "the stock flow" "$WORK/flow/make.log" \
   make -C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$WORK/flow" \
-  NUM_CORES="${FLOW_CORES:-2}"
+  NUM_CORES="${FLOW_CORES:-8}"
 for f in 6_final.odb 6_final.sdc 6_final.spef 6_final.gds; do
   [ -s "$RESULTS/$f" ] || { echo "flow: the flow wrote no $f" >&2; exit 1; }
 done
