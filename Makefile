@@ -8,7 +8,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BITS ?= 200
 
-.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model model-check capture divstart crossed dccloop mf-study
+.PHONY: setup layout layout-plot flow flow-plot lane test signoff pytest pending channel ladder plots clean rtl model model-check capture divstart crossed dccloop mf-study reach
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -106,6 +106,15 @@ divstart:
 
 crossed: setup
 	$(PYTHON) benches/blocks/crossed.py --ref
+
+# outside CI, at tt: the model on boards of 50, 65, 70 and 80 cm, txmux extracted as in CI: the
+# board's loss at 2 GHz and the best two-tap and three-tap preset and opening at each (the
+# datasheet's reach table). The 65 and 70 cm parameter files are generated into
+# build/reach/CORNER (params.toml with only the length changed; never committed). One set of
+# block runs for all four boards: about 8 CPU minutes, one thread.
+reach: setup layout
+	$(PYTHON) benches/blocks/reach.py --corner $(CORNER) \
+	  --txmux build/extracted/txmux_joined.spice --work build/reach/$(CORNER)
 
 # outside CI: what the feedback device MF buys where a stage is bandwidth-limited: fbdiv2's
 # highest working clock against an offset on one track device, with MF as built, a plain load

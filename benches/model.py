@@ -1,67 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the statistical model of the Caimux lane at one corner (command bench `model`).
-
-signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and
-$SIGNOFF_DIR set; by hand, `python3 benches/model.py --corner tt` writes the corner's header
-(benches/blocks/header.py) and takes the leaves from lane/. It makes its own block runs
-(nothing is cached, design review R19):
-
-  term    R(pad) and term_rep against tcode 0-31 (one ngspice run of AC and  model/pulse.py
-          DC points)
-  clock   duty at the mux clock pins against dcc_code, 45 % and 55 % input    model/clock.py
-          (one ngspice run, a few transients, fitted)
-  stage   the output stage's Norton pulses of the three taps at four presets  model/pulse.py
-          (pre, post) and its pad admittance, at the logic's tcode (one run)
-  cal     dcc_rc's step response and gain with strongarm as its load, and    model/cal.py
-          strongarm's trip points straight and swapped (one run each)
-
-then runs the logic on that plant (model/loops.py; a logic that cannot run fails the bench),
-joins the stage to the channel's scikit-rf network and searches the presets (model/__init__.py,
-search; design review R41): every legal (pre, post) (pre 0-15, post 0-28, pre + post <= 40: 458
-pairs) ranked by its noise-free peak-distortion opening at the pulse's peak phase, the
-statistical eye (model/eye.py, with the duty residual at the logic's dcc_code) scanned on the
-best five and on the 29 two-tap presets (pre 0); the best preset is the scanned one with the
-largest vertical opening, and the logic is trained again with it loaded. It prints
-`name = number`:
-
-  vopen_mv          vertical opening at BER 1e-12 at the eye centre, best preset (row model_vopen)
-  training_us       the logic's training time on the plant, the best preset loaded
-  tcode dcc_code pre post edge_sel   the codes the logic found and the preset it read back
-  vopen_two_tap_mv, post_two_tap     the best two-tap preset (pre 0) and its opening
-  pre_ranked, post_ranked, vopen_ranked_mv   the best of the five ranked presets
-  pd_mv, search_rank the best preset's peak-distortion opening and its place in the ranking
-  presets_ranked, presets_scanned    pairs ranked, pairs scanned statistically
-  prbs7_eye_mv      the model's noise-free eye height of 127-bit PRBS7 at that preset
-  hopen_ui          phases with an eye open at 1e-12, in UI
-  duty_pct          duty at the mux clock pins at dcc_code from the 45 % bench clock (the model's)
-  rpad_ohm          R(pad) at tcode; rrep_ohm term_rep's resistance referred to the pad there
-  train_err         the logic's error bits at the end of training
-  duty_fit_residual_pct_in45/55   the duty fit's largest residual (when a point is left over)
-  duty_stopped_codes_in45/55      codes at which the clock at ckm stopped (kept out of the fit)
-  per_unit_spread_main/post/pre_pct   how far each tap is from strictly proportional to its units
-  tau_*, det_*, cmp_*              the plant's detector poles and gain, and the comparator's
-                    trips, from model/cal.py's runs
-  cpu_term_s cpu_clock_s cpu_stage_s cpu_cal_s cpu_train_s cpu_search_s cpu_s   CPU seconds of
-                    each run (ngspice; the two Icarus trainings), of the search and of the
-                    whole bench
-and the vertical opening at each two-tap preset (vopen_mv_postK) and at each ranked one
-(vopen_mv_preJ_postK).
-
-Outside CI, once at tt (`make model-check`):
-  --linearity    the stage run directly at (0, 0), (6, 20) and (15, 25), one bit on all three
-                 taps as the muxes give it, against the combination of the four presets:
-                 direct_pulse_error_pct_preJ_postK (far-end pulse, largest difference in % of
-                 its peak), direct_norton_error_pct_preJ_postK, direct_vopen_mv_preJ_postK
-                 beside model_vopen_mv_preJ_postK
-  --full-search  the statistical scan of all 458 presets: full_pre, full_post, full_vopen_mv
-                 (its best), full_vopen_mv_at_search (the search's choice, scanned the same way),
-                 full_rank_of_best (where the ranking put the full search's best)
-
-Plots (PNG in the work folder): model_scan.png (vertical opening at 1e-12 and the BER at the
-mid threshold against phase), model_pulse.png (far-end pulse at the best preset) and
-model_presets.png (the ranking's peak-distortion opening over (pre, post)).
-Exits non-zero when a simulation fails or a figure cannot be computed.
-"""
+"""The model bench: the Caimux lane's statistical model at one corner, on both boards."""
 import argparse
 import os
 import resource
@@ -79,19 +17,21 @@ from model import (LEVELS, SimulationError, blocks_source, corner_files,  # noqa
 from model import pulse  # noqa: E402
 
 
-def plots(work, res, corner, source):
+def plots(work, res, corner, source, board="channel network", suffix="", row_mv=50):
+    """model_scan, model_pulse and model_presets (PNG) of one board's search in work; row_mv:
+    the opening its row asks for (dotted)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     a = res["arrays"]
-    tag = (f"model bench, {corner}: {source}, channel network\npre={res['pre']}, "
+    tag = (f"model bench, {corner}: {source}, {board}\npre={res['pre']}, "
            f"post={res['post']}, tcode={res['tcode']}, dcc_code={res['dcc_code']}")
     fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     x, vo = a["scan"]
     ax.plot(x / pulse.UI, vo * 1e3, "C0", label="vertical opening at 1e-12")
     ax.set_xlabel("sampling phase from the eye centre (UI)")
     ax.set_ylabel("opening (mV)", color="C0")
-    ax.axhline(50, color="C0", ls=":", lw=0.8)
+    ax.axhline(row_mv, color="C0", ls=":", lw=0.8)
     ax2 = ax.twinx()
     ax2.semilogy(a["phase"] / pulse.UI, np.maximum(a["ber"], 1e-21), "C3", label="BER at 0 V")
     ax2.set_ylabel("BER at the mid threshold", color="C3")
@@ -99,7 +39,7 @@ def plots(work, res, corner, source):
     ax.set_title(tag, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(work / "model_scan.png")
+    fig.savefig(work / f"model_scan{suffix}.png")
     plt.close(fig)
     fig, ax = plt.subplots(figsize=(5.2, 3.2), dpi=100)
     t, v = a["pulse"]
@@ -113,7 +53,7 @@ def plots(work, res, corner, source):
     ax.set_title(tag, fontsize=7)
     ax.grid(alpha=0.3)
     fig.tight_layout()
-    fig.savefig(work / "model_pulse.png")
+    fig.savefig(work / f"model_pulse{suffix}.png")
     plt.close(fig)
     fig, ax = plt.subplots(figsize=(5.2, 3.4), dpi=100)
     grid = np.full((pulse.PRE_MAX + 1, pulse.POST_MAX + 1), np.nan)
@@ -127,7 +67,7 @@ def plots(work, res, corner, source):
     ax.legend(fontsize=7, loc="upper right")
     ax.set_title(tag + "\nthe ranking over every legal preset (pre + post <= 40)", fontsize=7)
     fig.tight_layout()
-    fig.savefig(work / "model_presets.png")
+    fig.savefig(work / f"model_presets{suffix}.png")
     plt.close(fig)
 
 
@@ -154,6 +94,11 @@ def trace_plot(work, res, corner, source):
 
 
 LINEARITY_PRESETS = ((0, 0), (6, 20), (15, 25))
+# the long board's figures: its key in model_at_corner's out["long"], the bench's name
+LONG = {"vopen_mv": "vopen_long_mv", "vopen_two_tap_mv": "vopen_two_tap_long_mv",
+        "vopen_ranked_mv": "vopen_ranked_long_mv", "prbs7_eye_mv": "prbs7_eye_long_mv",
+        "pd_mv": "pd_long_mv", "hopen_ui": "hopen_long_ui", "cpu_search_s": "cpu_search_long_s"}
+LONG_TOO = ("pre", "post", "post_two_tap", "pre_ranked", "post_ranked", "search_rank")
 
 
 def linearity_check(work, header, netlist, vdd, res, presets=LINEARITY_PRESETS):
@@ -213,13 +158,16 @@ def main():
             Path(netlist).write_text("".join(q.read_text() for q in leaves)
                                      + Path(args.txmux).read_text())
         source = blocks_source(netlist)
-        res = model_at_corner(work, header, netlist, vdd, args.duty_in, full=args.full_search)
+        res = model_at_corner(work, header, netlist, vdd, args.duty_in, full=args.full_search,
+                              boards=("spec", "long"))
         if args.linearity:
             res.update(linearity_check(work / "linearity", header, netlist, vdd, res))
     except (SimulationError, RuntimeError, OSError, ValueError) as e:
         sys.stderr.write(f"model bench: {e}\n")
         return 1
     plots(work, res, args.corner, source)
+    long_ = {**res["long"], "tcode": res["tcode"], "dcc_code": res["dcc_code"]}
+    plots(work, long_, args.corner, source, "long board's channel network (80 cm)", "_long", 30)
     trace_plot(work, res, args.corner, source)
     if args.full_search:
         every = res["arrays"]["full"]
@@ -230,8 +178,12 @@ def main():
     res["cpu_model_s"] = time.process_time() - t0
     ch = resource.getrusage(resource.RUSAGE_CHILDREN)
     res["cpu_s"] = res["cpu_model_s"] + ch.ru_utime + ch.ru_stime
-    for k, v in res.items():
-        if k == "arrays" or v is None:
+    figures = dict(res)
+    # the long board's search, named as its rows read it
+    figures.update({LONG.get(k, f"{k}_long"): v for k, v in res["long"].items()
+                    if k in LONG or k in LONG_TOO})
+    for k, v in figures.items():
+        if k == "arrays" or v is None or isinstance(v, dict):
             continue
         if isinstance(v, (int, np.integer)):
             print(f"{k} = {int(v)}")

@@ -12,10 +12,12 @@ parameters come from block runs at the corner.
 Every table is rebuilt by the bench that uses it, from as few runs as its form needs: nothing
 here caches.
 This file holds the one way the model runs ngspice, and model_at_corner: the block runs, the
-logic's training on the plant, the preset search (search: every legal (pre, post) ranked by its
-peak-distortion opening, the statistical eye on the best five and on the 29 two-tap presets)
-and the best preset (the model bench prints it; the lane bench imports it:
-`from model import model_at_corner`).
+logic's training on the plant, the preset search on each board asked for (search: every legal
+(pre, post) ranked by its peak-distortion opening, the statistical eye on the best five and on
+the 29 two-tap presets) and the best preset (the model bench prints it; the lane benches import
+it: `from model import model_at_corner`). A board is a channel parameter file (BOARDS); the
+stage's Norton pulses are the same on every board, since its pads are held at a fixed voltage,
+so one stage run serves them all.
 """
 import os
 import resource
@@ -134,6 +136,23 @@ BER = 1e-12
 POSTS = range(0, 29)           # the two-tap presets (pre 0) the search scans whole
 N_RANKED = 5                   # the ranked presets the search scans (design review R41)
 CLOCK_LEVELS = ("ckbuf_dcc", "fbdiv2", "txfinal")   # the levels the clock run .includes
+# the boards the stage is joined to: a name and its channel parameter file (channel/channel.py)
+BOARDS = {"spec": ROOT / "channel" / "params.toml",        # the specification's, 50 cm
+          "long": ROOT / "channel" / "params_long.toml"}   # the same stripline at 80 cm
+
+
+def board_params(board):
+    """The channel parameters of a board: a name of BOARDS, or a parameter file's path. A
+    missing or unreadable file raises (OSError, ValueError)."""
+    sys.path.insert(0, str(ROOT / "channel"))
+    import channel
+    path = Path(BOARDS.get(board, board))
+    if not path.is_file():
+        raise OSError(f"board {board}: no parameter file {path}")
+    try:
+        return channel.load(path)
+    except Exception as e:                     # tomllib's own errors
+        raise ValueError(f"board {board}: {path} is not a parameter file ({e})") from e
 
 
 def plant_at_corner(term, duty, det, os_, sense_):
@@ -270,19 +289,86 @@ def full_search(far, duty_pct, scan=None):
     return out
 
 
-def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, log=print,
-                    full=False):
-    """The model at one corner: the block runs, the logic's codes, the preset search (search)
-    and the logic trained again with the best preset loaded. Returns a dict: tcode, dcc_code,
-    pre, post, edge_sel, training_us, the plant's detector and comparator figures
-    (model/cal.py), vopen_mv, prbs7_eye_mv, the two-tap best (post_two_tap, vopen_two_tap_mv),
-    the figures below, and the run's arrays (key 'arrays') for plots. full: also the statistical
-    scan of every legal preset (outside CI), its best preset and opening (full_*)."""
-    from . import cal, clock, eye, pulse
+def board_search(stage, params, duty_pct, full=False):
+    """The stage joined to one board (channel parameters `params`) and the preset search on it:
+    the board's far end (pulse.FarEnd), search, the best preset's statistical scan, BER at the
+    mid threshold and noise-free PRBS7 eye. Returns a dict: pre, post, vopen_mv,
+    prbs7_eye_mv, hopen_ui, post_two_tap, vopen_two_tap_mv, pre_ranked, post_ranked,
+    vopen_ranked_mv, pd_mv, search_rank, presets_ranked, presets_scanned, cpu_search_s (the
+    search alone), the opening at each two-tap and each ranked preset (vopen_mv_postK,
+    vopen_mv_preJ_postK), and 'arrays' for plots; full: also the statistical scan of every
+    legal preset (outside CI), its best preset and opening (full_*), its CPU time, and its
+    openings in arrays['full']."""
+    from . import eye, pulse
     sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
     import prbs
+    far = pulse.FarEnd(stage, params)
+    out = {}
+    s0 = time.process_time()
+    found = search(far, duty_pct)
+    out["cpu_search_s"] = time.process_time() - s0
+    scans = found["scans"]
+    for k in POSTS:
+        out[f"vopen_mv_post{k}"] = scans[0, k][4] * 1e3
+    for j, k in found["order"][:N_RANKED]:
+        out[f"vopen_mv_pre{j}_post{k}"] = scans[j, k][4] * 1e3
+    best = found["best"]
+    every = None
+    if full:
+        s0 = time.process_time()
+        every = full_search(far, duty_pct)
+        out["cpu_full_search_s"] = time.process_time() - s0
+        fb = max(every, key=lambda jk: (every[jk], -jk[0], -jk[1]))
+        out.update({"full_pre": fb[0], "full_post": fb[1], "full_vopen_mv": every[fb] * 1e3,
+                    "full_rank_of_best": found["order"].index(fb) + 1,
+                    "full_vopen_mv_at_search": every[best] * 1e3})
+    p, ph, vo, centre, vc = scans[best]
+    step = ph[1] - ph[0]
+    b = np.tile(prbs.prbs7(127), 2)           # 254 bits: each bit once even, once odd
+    h, _ = eye.eye_height(p, b, duty_pct)
+    b2 = found["best_two_tap"]
+    out.update({
+        "pre": best[0], "post": best[1], "vopen_mv": vc * 1e3, "prbs7_eye_mv": h * 1e3,
+        "hopen_ui": float((vo > 0).sum() * step / pulse.UI),
+        "post_two_tap": b2[1], "vopen_two_tap_mv": scans[b2][4] * 1e3,
+        "pre_ranked": found["best_ranked"][0], "post_ranked": found["best_ranked"][1],
+        "vopen_ranked_mv": scans[found["best_ranked"]][4] * 1e3,
+        "pd_mv": found["pd"][best] * 1e3, "search_rank": found["order"].index(best) + 1,
+        "presets_ranked": len(found["pd"]), "presets_scanned": len(scans),
+        "arrays": {"scan": (ph - centre, vo), "pulse": (p.t, p.p), "centre": centre,
+                   "t_bit": p.t_bit, "ber": [ber_mid(p, x, duty_pct) for x in ph],
+                   "phase": ph - centre, "pd": found["pd"], "far": far, "full": every},
+    })
+    return out
+
+
+# the first board's figures that model_at_corner gives at its top level, as before boards
+_LANE_KEYS = ("vopen_mv", "prbs7_eye_mv", "hopen_ui")
+_SEARCH_KEYS = ("post_two_tap", "vopen_two_tap_mv", "pre_ranked", "post_ranked",
+                "vopen_ranked_mv", "pd_mv", "search_rank", "presets_ranked", "presets_scanned")
+
+
+def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, log=print,
+                    full=False, boards=("spec",)):
+    """The model at one corner: the block runs, the logic's codes, the preset search (search)
+    on each board of `boards` (names of BOARDS or parameter files' paths) and the logic
+    trained again with the first board's best preset loaded. The block runs, the stage run and
+    both trainings are made once for all boards.
+
+    Returns a dict: tcode, dcc_code, edge_sel, training_us, the plant's detector and comparator
+    figures (model/cal.py), and the first board's search (board_search): pre, post, vopen_mv,
+    prbs7_eye_mv, the two-tap best (post_two_tap, vopen_two_tap_mv), the figures below, and the
+    run's arrays (key 'arrays') for plots. Each further board b gets out[b], board_search's
+    dict for that board. full: also the statistical scan of every legal preset on the first
+    board (outside CI), its best preset and opening (full_*)."""
+    from . import cal, clock, pulse
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    boards = tuple(boards)
+    if not boards or len(set(boards)) != len(boards):
+        raise ValueError(f"boards {boards}: one or more boards, each once")
+    # every board's parameters before the block runs: a missing file fails at once
+    params = {b: board_params(b) for b in boards}
     levels = levels or [ROOT / "lane" / f"{lv}.sp" for lv in CLOCK_LEVELS]
     out = {}
     term, out["cpu_term_s"] = pulse.term_table(work, header, netlist, vdd)
@@ -307,25 +393,13 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
     stage = pulse.Stage(work, header, netlist, vdd, tcode)
     out["cpu_stage_s"] = stage.cpu_s
     pm, pp, pe = stage.proportionality()
-    far = pulse.FarEnd(stage)
-    s0 = time.process_time()
-    found = search(far, duty_pct)
-    out["cpu_search_s"] = time.process_time() - s0
-    scans = found["scans"]
-    for k in POSTS:
-        out[f"vopen_mv_post{k}"] = scans[0, k][4] * 1e3
-    for j, k in found["order"][:N_RANKED]:
-        out[f"vopen_mv_pre{j}_post{k}"] = scans[j, k][4] * 1e3
-    best = found["best"]
-    pre, post = best
-    if full:
-        s0 = time.process_time()
-        every = full_search(far, duty_pct)
-        out["cpu_full_search_s"] = time.process_time() - s0
-        fb = max(every, key=lambda jk: (every[jk], -jk[0], -jk[1]))
-        out.update({"full_pre": fb[0], "full_post": fb[1], "full_vopen_mv": every[fb] * 1e3,
-                    "full_rank_of_best": found["order"].index(fb) + 1,
-                    "full_vopen_mv_at_search": every[best] * 1e3})
+    lane = board_search(stage, params[boards[0]], duty_pct, full=full)
+    out["cpu_search_s"] = lane.pop("cpu_search_s")
+    out.update({k: v for k, v in lane.items() if k.startswith("vopen_mv_pre")
+                or k.startswith("vopen_mv_post")})
+    out.update({k: v for k, v in lane.items() if k.startswith("full_")
+                or k == "cpu_full_search_s"})
+    pre, post = lane["pre"], lane["post"]
     # the logic again, its registers loaded with the best preset: the codes it reports
     again = train_on_plant(work, plant, duty_in, post=post, pre=pre)
     if (again["tcode"], again["dcc_code"]) != (tcode, dcc_code):
@@ -342,31 +416,20 @@ def model_at_corner(work, header, netlist, vdd, duty_in=DUTY_IN, levels=None, lo
     out["training_us"] = float(again["training_us"])
     out["train_err"] = int(again["train_err"])
     edge_sel = int(again["edge_sel"])
-    p, ph, vo, centre, vc = scans[best]
-    step = ph[1] - ph[0]
-    b = np.tile(prbs.prbs7(127), 2)           # 254 bits: each bit once even, once odd
-    h, _ = eye.eye_height(p, b, duty_pct)
-    b2 = found["best_two_tap"]
+    out.update({k: lane[k] for k in _LANE_KEYS})
+    out.update({"tcode": tcode, "dcc_code": dcc_code, "pre": pre, "post": post,
+                "edge_sel": edge_sel})
+    out.update({k: lane[k] for k in _SEARCH_KEYS})
     out.update({
-        "vopen_mv": vc * 1e3, "prbs7_eye_mv": h * 1e3,
-        "hopen_ui": float((vo > 0).sum() * step / pulse.UI),
-        "tcode": tcode, "dcc_code": dcc_code, "pre": pre, "post": post, "edge_sel": edge_sel,
-        "post_two_tap": b2[1], "vopen_two_tap_mv": scans[b2][4] * 1e3,
-        "pre_ranked": found["best_ranked"][0], "post_ranked": found["best_ranked"][1],
-        "vopen_ranked_mv": scans[found["best_ranked"]][4] * 1e3,
-        "pd_mv": found["pd"][best] * 1e3, "search_rank": found["order"].index(best) + 1,
-        "presets_ranked": len(found["pd"]), "presets_scanned": len(scans),
         "duty_pct": duty_pct, "rpad_ohm": float(r_pad[tcode]),
         "rrep_ohm": float(term["r_rep"][tcode]),
         "per_unit_spread_main_pct": pm, "per_unit_spread_post_pct": pp,
         "per_unit_spread_pre_pct": pe,
-        "arrays": {"trace": again.get("trace", []),
-                   "r_pad": r_pad, "scan": (ph - centre, vo), "pulse": (p.t, p.p),
-                   "centre": centre, "t_bit": p.t_bit, "duty": duty,
-                   "ber": [ber_mid(p, x, duty_pct) for x in ph], "phase": ph - centre,
-                   "pd": found["pd"], "stage": stage, "far": far,
-                   "full": every if full else None},
+        "arrays": {"trace": again.get("trace", []), "r_pad": r_pad, "duty": duty,
+                   "stage": stage, **lane["arrays"]},
     })
+    for b in boards[1:]:
+        out[b] = board_search(stage, params[b], duty_pct)
     return out
 
 

@@ -24,8 +24,11 @@ tail runs for tens of UI (at the best preset 1-5 mV a cursor over its first twen
 0.1 mV sixty UI on). A later bit (n > 0) is read before its own start, on the pulse's rise:
 PRE = 4 of them, since the channel is causal and its main lobe rises within a UI of its peak
 (from two to five UI before the peak the far-end pulse reads its window's floor, at most
-0.012 mV at any corner and post code, at ff_cold); further back the window holds only its
-wrapped-around tail, no signal of the later bits.
+0.012 mV at any corner and post code, at ff_cold); a pre tap's own lobe reaches a UI further
+(on the long board at its best preset, (6, 28), -1.7 to -1.8 mV two UI before the peak), and
+from three to eight UI before the peak either board reads its floor, at most 0.007 mV at its
+best presets at any corner. Further back the window holds only its wrapped-around tail, no
+signal of the later bits.
 
 Statistics (ones; the zeros are their mirror image, since b and -b are equally likely). For a
 random-jitter offset delta ~ N(0, sigma_j) of the sampling time, the value is
@@ -147,21 +150,6 @@ class Pulse:
         return c, n
 
 
-def _split_add(pmf, idx_float, weight, out):
-    """out += weight x pmf placed at fractional offset idx_float bins (linear split).
-    Returns the variance that the split adds, in bins^2: a (1 - a) for the fraction a."""
-    i0 = int(np.floor(idx_float))
-    a = idx_float - i0
-    n = len(pmf)
-    for j, wt in ((i0, weight * (1 - a)), (i0 + 1, weight * a)):
-        if wt == 0:
-            continue
-        lo, hi = max(0, j), min(len(out), j + n)
-        if lo < hi:
-            out[lo:hi] += wt * pmf[lo - j:hi - j]
-    return a * (1 - a)
-
-
 def isi_bins(c):
     """The bins that hold sum_n b_n c_n / 2 whole: 2 H + 1, centred, with
 
@@ -185,13 +173,26 @@ def isi_pmf(c, nbins=None):
     pmf = np.zeros(nbins)
     pmf[nbins // 2] = 1.0
     var_bins = 0.0
+    lo, hi = nbins // 2, nbins // 2 + 1          # the bins that hold mass so far
     for ck in c:
         h = ck / 2 / DV
         if abs(h) < 1e-6:
             continue
         new = np.zeros(nbins)
-        var_bins += _split_add(pmf, h, 0.5, new) / 2
-        var_bins += _split_add(pmf, -h, 0.5, new) / 2
+        # pmf placed at +-h, each split between bins floor(x) and floor(x) + 1 by the
+        # fraction a, on the support alone (the rest would add zeros)
+        for x in (h, -h):
+            i0 = int(np.floor(x))
+            a = x - i0
+            for j, wt in ((i0, 0.5 * (1 - a)), (i0 + 1, 0.5 * a)):
+                if wt == 0:
+                    continue
+                l2, h2 = max(0, lo + j), min(nbins, hi + j)
+                if l2 < h2:
+                    new[l2:h2] += wt * pmf[l2 - j:h2 - j]
+            var_bins += a * (1 - a) / 2
+        m = int(np.ceil(abs(h)))
+        lo, hi = max(0, lo - m), min(nbins, hi + m)
         pmf = new
     if abs(pmf.sum() - 1) > 1e-12:
         raise ValueError(f"ISI distribution lost {1 - pmf.sum():.3g} of its mass off its bins")
@@ -249,12 +250,20 @@ def ones_pdf(pulse, tau_even, duty_pct, sigma_n, sigma_j, v_half=None):
     for cn, far, sd in bits:
         part = np.zeros(nb)
         nf = len(far)
-        # main and first neighbours: exactly at each jitter offset, over the four patterns
-        for (cm1, c0, cp1), wt in zip(cn, wts):
-            for bm in (-1, 1):
-                for bp in (-1, 1):
-                    mu = (c0 + bm * cm1 + bp * cp1) / 2
-                    _split_add(far, mu / DV + nb // 2 - nf // 2, 0.25 * wt, part)
+        # main and first neighbours: exactly at each jitter offset, over the four patterns;
+        # far placed at each mean (linear split) is far convolved with the means' weights
+        pos = np.concatenate([(cn[:, 1] + bm * cn[:, 0] + bp * cn[:, 2]) / 2 / DV
+                              + nb // 2 - nf // 2 for bm in (-1, 1) for bp in (-1, 1)])
+        wt4 = np.tile(0.25 * wts, 4)
+        i0 = np.floor(pos).astype(int)
+        a = pos - i0
+        k0 = i0.min()
+        kern = np.zeros(i0.max() - k0 + 2)
+        np.add.at(kern, i0 - k0, wt4 * (1 - a))
+        np.add.at(kern, i0 + 1 - k0, wt4 * a)
+        full = np.convolve(kern, far)
+        lo, hi = max(0, k0), min(nb, k0 + len(full))
+        part[lo:hi] = full[lo - k0:hi - k0]
         # the normal part: direct convolution (non-negative terms, exact far into the tails)
         if sd < DV / 10:
             g = np.ones(1)

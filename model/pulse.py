@@ -398,7 +398,12 @@ def channel_terms(f, ntw_params=None):
 
 class FarEnd:
     """Far-end differential pulse response of each preset: V_far = I_N Z_pad T by FFT over a
-    window of T_WIN (the channel's delay and tail fit within it)."""
+    window of T_WIN (the channel's delay and tail fit within it). On the long board (80 cm,
+    main lobe at 6.2 ns) the window's last ns reads at most 7 uV at the best presets at every
+    corner; the tail past it wraps round onto the window's floor (3-7 uV), so a window twice
+    as long opens the best presets 0.05-0.09 mV more on either board (0.1 %), the long
+    board's best two-tap one 0.14-0.16 mV more. The stage's windows hold its pulses with the
+    pads at a fixed voltage, so no board enters them."""
 
     T_WIN = 64e-9
     DT = 2e-12

@@ -1014,6 +1014,27 @@ ranking). The statistical and peak-distortion openings of the 458 correlate at 0
 specification's board the pre tap buys 0 to 1.6 mV (the three best presets lie within about
 1.5 mV of each other at each corner), as the architecture expects.
 
+The model joins the one stage run to each board's network: the specification's board
+(channel/params.toml, 50 cm) and the long board (channel/params_long.toml, the same stripline
+and package at 80 cm, 22.41 dB at 2 GHz). The stage's pads are held at a fixed voltage in its
+run, so no board enters the stage, and each board gets its own far end and search.
+
+The far end's 64 ns window holds the long board's pulse:
+- main lobe at 6.2 ns;
+- at most 7 uV in the window's last ns at the best presets at any corner;
+- a window twice as long opens the best preset 0.05-0.06 mV more and the best two-tap preset
+  0.14-0.16 mV more (the tail past the window wraps onto its floor, 3-7 uV);
+- at 32 ns the best reads 0.26 mV low at tt.
+
+The pre tap's lobe reaches two UI before the peak (-1.7 to -1.8 mV, within the four later bits
+counted). The ISI grid held every distribution with its two spare bins (design review R37's
+sizing).
+
+The search's scans were made 1.7-1.8 times faster with the same values: the near cursors'
+placements are one convolution, and the ISI distribution's steps run on its support. The
+openings at every scanned preset were equal to 6e-17 V at tt. The two boards' searches take
+34-40 and 42-45 CPU s a corner, against 53-64 s for one board before.
+
 ## The drawn block txmux
 
 Since the pre-cursor tap, txmux is ckm_buf and three muxes, drawn as pre mux | gap | main mux |
@@ -1503,7 +1524,78 @@ crash or a scenario missing from the results.
 - **--cost** also runs a 120 ns transient of PRBS7 at 4 Gb/s into ladder.sp with a 1 ps step
   ceiling, and prints its CPU time.
 
-<!-- model and lane benches -->
+### The model bench (benches/model.py, command bench `model`)
+
+signoff runs it at each corner with $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD and
+$SIGNOFF_DIR set; by hand, `python3 benches/model.py --corner tt` writes the corner's header
+(benches/blocks/header.py) and takes the leaves from lane/. It makes its own block runs (nothing
+is cached, design review R19):
+
+| run | what it gives | where |
+|---|---|---|
+| term | R(pad) and term_rep against tcode 0-31 (one ngspice run of AC and DC points) | model/pulse.py |
+| clock | duty at the mux clock pins against dcc_code, 45 % and 55 % input (one ngspice run, a few transients, fitted) | model/clock.py |
+| stage | the output stage's Norton pulses of the three taps at four presets (pre, post) and its pad admittance, at the logic's tcode (one run) | model/pulse.py |
+| cal | dcc_rc's step response and gain with strongarm as its load, and strongarm's trip points straight and swapped (one run each) | model/cal.py |
+
+It then runs the logic on that plant (model/loops.py; a logic that cannot run fails the bench),
+joins the stage to each board's scikit-rf network (the specification's board, channel/params.toml,
+50 cm, and the long board, channel/params_long.toml, 80 cm; the stage's pads are held at a fixed
+voltage in its run, so one stage run serves both boards) and searches the presets on each
+(model/__init__.py, search; design review R41): every legal (pre, post) (pre 0-15, post 0-28,
+pre + post <= 40: 458 pairs) ranked by its noise-free peak-distortion opening at the pulse's peak
+phase, the statistical eye (model/eye.py, with the duty residual at the logic's dcc_code) scanned
+on the best five and on the 29 two-tap presets (pre 0); the best preset is the scanned one with
+the largest vertical opening. The logic is trained again with the specification's board's best
+preset loaded. It prints `name = number`:
+
+| figure | what it is |
+|---|---|
+| vopen_mv | vertical opening at BER 1e-12 at the eye centre, best preset (row model_vopen) |
+| training_us | the logic's training time on the plant, the best preset loaded (row training_time) |
+| tcode, dcc_code, pre, post, edge_sel | the codes the logic found and the preset it read back |
+| vopen_two_tap_mv, post_two_tap | the best two-tap preset (pre 0) and its opening |
+| pre_ranked, post_ranked, vopen_ranked_mv | the best of the five ranked presets |
+| pd_mv, search_rank | the best preset's peak-distortion opening and its place in the ranking |
+| presets_ranked, presets_scanned | pairs ranked, pairs scanned statistically |
+| prbs7_eye_mv | the model's noise-free eye height of 127-bit PRBS7 at that preset |
+| hopen_ui | phases with an eye open at 1e-12, in UI |
+| duty_pct | duty at the mux clock pins at dcc_code from the 45 % bench clock (the model's) |
+| rpad_ohm, rrep_ohm | R(pad) at tcode; term_rep's resistance referred to the pad there |
+| train_err | the logic's error bits at the end of training |
+| duty_fit_residual_pct_in45/55 | the duty fit's largest residual (when a point is left over) |
+| duty_stopped_codes_in45/55 | codes at which the clock at ckm stopped (kept out of the fit) |
+| per_unit_spread_main/post/pre_pct | how far each tap is from strictly proportional to its units |
+| tau_\*, det_\*, cmp_\* | the plant's detector poles and gain, and the comparator's trips, from model/cal.py's runs |
+| vopen_mv_postK, vopen_mv_preJ_postK | the opening at each two-tap preset and at each ranked one |
+| vopen_long_mv | the long board's opening at 1e-12 and 0.5 UI at its best preset, the same noise, jitter and duty residual (row model_vopen_long) |
+| pre_long, post_long | the long board's best preset |
+| vopen_two_tap_long_mv, post_two_tap_long | the long board's best two-tap preset and its opening |
+| pre_ranked_long, post_ranked_long, vopen_ranked_long_mv, pd_long_mv, search_rank_long | as above, on the long board |
+| prbs7_eye_long_mv, hopen_long_ui | the long board's noise-free PRBS7 eye and horizontal opening at its best preset |
+| cpu_term_s, cpu_clock_s, cpu_stage_s, cpu_cal_s, cpu_train_s | CPU seconds of each run (ngspice; the two Icarus trainings) |
+| cpu_search_s, cpu_search_long_s | CPU seconds of each board's search |
+| cpu_model_s, cpu_s | the bench's own Python, and the whole bench with its children |
+
+Outside CI, once at tt (`make model-check`):
+
+- `--linearity`: the stage run directly at (0, 0), (6, 20) and (15, 25), one bit on all three
+  taps as the muxes give it, against the combination of the four presets:
+  direct_pulse_error_pct_preJ_postK (far-end pulse, largest difference in % of its peak),
+  direct_norton_error_pct_preJ_postK, direct_vopen_mv_preJ_postK beside
+  model_vopen_mv_preJ_postK (the specification's board).
+- `--full-search`: the statistical scan of all 458 presets on the specification's board:
+  full_pre, full_post, full_vopen_mv (its best), full_vopen_mv_at_search (the search's choice,
+  scanned the same way), full_rank_of_best (where the ranking put the full search's best).
+
+Plots (PNG in the work folder), for each board (the long board's with the suffix _long):
+model_scan.png (vertical opening at 1e-12 and the BER at the mid threshold against phase),
+model_pulse.png (far-end pulse at the best preset) and model_presets.png (the ranking's
+peak-distortion opening over (pre, post)); training_trace.png and .csv (the logic's training).
+The bench exits non-zero when a simulation fails, a board's parameter file is missing, or a
+figure cannot be computed.
+
+<!-- lane benches -->
 
 ### Block benches (benches/blocks/)
 

@@ -551,6 +551,21 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
   the same figures (`signoff sim signoff/caimux.toml idle --corner tt`), deemph 423 -> 209 s,
   preshoot 346 -> 178 s.
 
+- **The long board doubled the preset search's cost.**
+  - What failed: a second board's search doubled the model bench's search CPU (the budget of
+    design review R41). At tt the old scans of the long board's 34 presets took 61.8-66.9 CPU s,
+    against 29.6-57.9 s for the specification's 32 presets (build/hB1/exact_tt*.txt).
+  - Cause: each statistical scan spent 70 % of its time in the Python overhead of `_split_add`:
+    260 placements a bit a phase for the near cursors, and 4 a far cursor in the ISI
+    distribution's convolution.
+  - Fix: the near placements became one direct convolution with the means' weights, and the ISI
+    steps run on the distribution's support alone. The scan is 1.7-1.8 times faster with
+    openings equal to 6e-17 V. Both boards' searches now cost 77-84 CPU s a corner, against
+    53-64 s for one board before.
+- (Finding, not a failure) The long board's best preset, two taps or three, sits at post 28,
+  the register's top, at every corner. The reach table shows the same from 65 cm up. The post
+  range is what bounds the two-tap reach.
+
 ## Calibration benches (termcal, dcc; model/cal.py)
 
 - The model's block runs (model/__init__.py run_ngspice: termination tables, clock, stage,
