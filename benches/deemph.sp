@@ -1,6 +1,7 @@
 * deemph: post-cursor de-emphasis of the transistor output stage, codes 0-28, dynamic
 .include $ROOT/lane/outstage.sp
-.option method=gear noinit
+* KLU: deemph at tt 209 -> 182 CPU s, preshoot 178 -> 161 s, every figure the same
+.option method=gear noinit klu
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
 Ibias 0 ibias 100u

@@ -1,6 +1,7 @@
 * preshoot: pre-cursor preshoot of the transistor output stage, pre codes 0-15, post 0, dynamic
 .include $ROOT/lane/outstage.sp
-.option method=gear noinit
+* KLU: deemph at tt 209 -> 182 CPU s, preshoot 178 -> 161 s, every figure the same
+.option method=gear noinit klu
 Vdd vdd 0 {vdd}
 * bias: 100 uA with rbias of source impedance (set by atcode.py: each end of the range) into bias_mirror
 Ibias 0 ibias 100u
