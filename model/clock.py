@@ -28,7 +28,9 @@ CODES = (-64, -21, 0, 21, 63)     # five codes: four coefficients and a residual
 DUTIES = (45.0, 55.0)
 N_PERIODS = 4
 T_SETTLE = 2.0e-9
-T_STEP = 2e-12
+# step ceiling: against 2 ps (the model bench's clock run at tt, ten transients) 4 ps moved every
+# duty by at most 0.003 % and every detector mean by at most 0.026 mV, for 55 % of the CPU
+T_STEP = 4e-12
 
 
 def clock_path(vdd, sel="0"):
