@@ -1,48 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: the whole Caimux transistor lane at one corner, PRBS7 through the channel.
-
-Run by signoff as the command bench `lane` (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST and
-works in $SIGNOFF_DIR), or by hand: `python3 benches/lane.py --corner tt` (then it writes the
-corner's header itself and takes the leaves from lane/). The model bench's script comes first:
-the block runs at the corner, the logic (rtl/) trained on that plant and the statistical eye
-(model/, as benches/model.py runs it) give tcode, dcc_code and the best preset (pre, post)
-(design review R11: no code comes from the corner's name). Then it writes one ngspice deck:
-the bench clock (2 GHz, 45/55 duty, 50 ohm a side), the bias (100 uA through 1 Mohm), the
-logic's word from a PRBS7 source clocked by the lane's own clk250 and driven onto d[15:0]
-through the output stage of the logic's flops (a kit inverter, DRIVER below), the lane in
-register mode with those codes (no training: design review R8), REXT, the channel on each
-side, and the far end (200 fF, 50 ohm a side to the driver's output common mode). From the
-far-end differential voltage it finds the best sampling phase and prints:
-
-  errors, bits            PRBS7 errors over the bits compared after start-up, against the
-                          sequence in its true polarity only (an inverted lane reads errors)
-  polarity                +1, or -1 when the far end matches the complement better (R23)
-  eye_height_mv           vertical opening at the best phase (ones' lowest less zeros' highest)
-  eye_width_ui            the run of phases around it with an open eye, in UI
-  energy_pj_bit           lane supply energy over the compared bits, a bit
-  capture_setup_ps, capture_hold_ps, capture_margin_ps
-                          ev/od at txfinal's capture flip-flops against the capturing ck edge
-                          (ck_swap's select is tied high in the lane, as edge_sel = 1)
-  f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz
-                          the divided clocks, counted over the run from power-up (R3)
-  predrv_edge_ps          20-80 % edge of the main predriver at the output pair's gates (R9)
-  cpu_s, cpu_s_per_bit    ngspice's CPU time of the lane run, and the time points and Newton
-                          iterations it took (R10); cpu_model_s the model's part
-  tcode dcc_code pre post edge_sel   the codes the logic found on the model and the preset it
-                          read back (edge_sel is the logic's register, fixed at 1; the lane
-                          takes no edge_sel)
-  model_prbs7_eye_mv, model_error_pct   the model's noise-free PRBS7 eye at the same codes and
-                          preset and its difference from the lane's eye height, in % (row
-                          model_agreement; not computed when --pre or --post overrides the
-                          preset)
-Main's latency through txfinal is one UI longer than with two taps (its third rank); the
-analysis finds the PRBS7 alignment itself, in the sequence's own polarity.
-Each figure is the schematic's (wire loads included) with the drawn block txmux from its
-extraction where signoff gives it (the netlist says so, and the eye's title with it); the bits
-simulated are printed.
-Exits non-zero when ngspice fails, warns of a dropped condition, or a figure cannot be
-computed.
-"""
+"""Lane bench: the whole Caimux transistor lane at one corner, PRBS7 through a board's channel."""
 import argparse
 import os
 import re
@@ -58,11 +15,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
 sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 import prbs  # noqa: E402
-sys.path.insert(0, str(ROOT))     # the model package, ahead of benches/model.py (the model bench)
+sys.path.insert(0, str(ROOT))     # the model package, ahead of benches/model.py
 from model import SimulationError, model_at_corner  # noqa: E402
 
 UI = 250e-12
-T_START = 20e-9          # power-up: dividers, PRBS start, the tree's latency and the channel
+# start-up before the compared bits: the first bit of the sequence reaches the far end of the
+# 50 cm board at 11.1 ns (tt), and 5.4 ns more let the slow tail of the bits sent before it
+# settle. The 80 cm board's first bit comes 2.0 ns later and its tail is slower: compared from
+# 19 ns its eye read 1.9 % low, from 30 ns 0.8 % (tt)
+T_START = 16.5e-9
+BOARDS = {"spec": (ROOT / "channel" / "ladder.sp", T_START),
+          "long": (ROOT / "channel" / "ladder_long.sp", 30e-9)}
 LEVELS = ["ckbuf_dcc", "fbdiv2", "tree16to2", "txfinal", "outstage", "caimux_lane"]
 
 
@@ -70,28 +33,43 @@ def bits_of(value, n):
     return [(value >> i) & 1 for i in range(n)]
 
 
-# Step setting, chosen by a convergence run at tt against the as-built 5 ps ceiling with trtol
-# cut to 1 (benches/lanebench/converge.py, docs/failures.md): xtrtol = 7 gives trtol back from
-# the XSPICE source's cut, and a 10 ps ceiling held the eye height within 0.44 %, the capture
-# setup and hold within 0.7 ps and every far-end crossing within 0.76 ps (120 bits)
+# step: the XSPICE source cuts trtol to 1 and xtrtol = 7 gives it back; a 10 ps ceiling held
+# the eye within 0.44 % and every crossing within 0.76 ps of a 5 ps one (converge.py, tt)
 TMAX = "10p"
 XTRTOL = 7
+SOLVER = "klu"
 
-# The stage that drives d[15:0] on chip: the port buffer the logic's flow puts on each d16
-# output, sky130_fd_sc_hd__buf_2 (flow/config.mk names it; the routed netlist has it on all 16).
-# The PRBS flops' outputs feed it through dac_bridges with real edges. It runs from its own
-# source at vdd (the logic's supply), so energy_pj_bit stays the lane's. Run alone from an 80 ps
-# edge into d's 20 fF of wire and a tree input (cmos_ddrmux; benches/blocks/d_driver.sp at the
-# four corners), it switches in 50-91 ps falling
-# and 133-204 ps rising (20-80 %) over the four corners, the slowest rise at ss_cold
-# (inv_1, the flop's own output stage, which the lane took before the flow was built: 79-155
-# and 260-399 ps); the word settles well over 3 ns before the tree captures it.
+# d[15:0]'s driver: the logic's port buffer, on its own supply so energy_pj_bit stays the lane's
 DRIVER = "sky130_fd_sc_hd__buf_2"
+# the PRBS register's start pulse ends before clk250's first rising edge (about 1.2 ns, from
+# the dividers' .ic), so the first word clocked is the sequence's
+T_INIT_NS = 0.5
+
+
+def divider_ic(vdd):
+    """.ic lines that start the tree's three CMOS dividers (500, 250, 125 MHz) with q low."""
+    # on inner nets: q and qb are ports, whose .ic is dropped. At t = 0 ck1g is high (xdiv1's
+    # slave transparent); c500 and clk250 are low (xdiv2's and xdiv3's masters transparent)
+    hi = f"{vdd}"
+    L = [f".ic v(xl.xtree.xdiv1.m)=0 v(xl.xtree.xdiv1.mf)={hi} "
+         f"v(xl.xtree.xdiv1.s)={hi} v(xl.xtree.xdiv1.sb)=0"]
+    for k in (2, 3):
+        L.append(f".ic v(xl.xtree.xdiv{k}.m)={hi} v(xl.xtree.xdiv{k}.mf)=0 "
+                 f"v(xl.xtree.xdiv{k}.s)={hi} v(xl.xtree.xdiv{k}.sb)=0")
+    return L
+
+
+def txfinal_ic(vdd):
+    """.ic line that starts txfinal's latches that hold at t = 0 (ckm low) at a zero."""
+    lo = f"{vdd - 0.4:.2f}"
+    return [".ic " + " ".join(f"v(xl.xtx.{q}_p)={lo} v(xl.xtx.{q}_n)={vdd}"
+                              for q in ("em", "om", "oh", "pb", "qb"))]
 
 
 def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=None,
-         tmax=TMAX, xtrtol=XTRTOL, t_start=None):
+         tmax=TMAX, xtrtol=XTRTOL, t_start=None, solver=None):
     t_start = T_START if t_start is None else t_start
+    solver = SOLVER if solver is None else solver
     tstop = t_start + (nbits + 4) * UI
     d = " ".join(f"d{i}" for i in range(16))
     vcm = vdd - 8e-3 * 50          # 8 mA a side into 50 ohm on chip: the driver's common mode
@@ -105,24 +83,24 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
     L += [f".include {channel or ROOT / 'channel' / 'ladder.sp'}",
           ".option num_threads=1",
           f"Vdd vdd 0 {vdd}",
-          # bias: 100 uA with 1 Mohm of source impedance
+          # bias: 100 uA, 1 Mohm
           "Ibias 0 ibias 100u", "Rbias ibias 0 1meg",
-          # the 2 GHz bench clock, ck_p high for duty % of the period, 50 ohm a side
+          # bench clock: 2 GHz, ck_p high for duty % of the period, 50 ohm a side
           f"Vckp ckp_s 0 pulse({lo} {hi} 0 {tr} {tr} {th - tr} {per})",
           f"Vckn ckn_s 0 pulse({hi} {lo} 0 {tr} {tr} {th - tr} {per})",
           "Rckp ckp_s ck2g_p 50", "Rckn ckn_s ck2g_n 50",
-          # the logic's output stage on d[15:0], a kit cell on the logic's own supply
+          # the logic's supply
           f"Vlogic vlogic 0 {vdd}"]
     L.append(prbs.kit_cell(DRIVER))
-    L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic", inverts=False))
+    L.append(prbs.xspice_source(vdd, driver=DRIVER, supply="vlogic", inverts=False,
+                                t_init_ns=T_INIT_NS))
     for name, value, n in (("tcode", codes["tcode"], 5), ("dcc_code", codes["dcc_code"] & 0x7F, 7),
                            ("post", codes["post"], 5), ("pre", codes["pre"], 4)):
         for i, b in enumerate(bits_of(value, n)):
             L.append(f"V{name}{i} {name}{i} 0 {vdd if b else 0}")
     for name, val in (("idle", 0), ("swap", 0), ("rep_en", 0), ("cmp_clk", 0)):
         L.append(f"V{name} {name} 0 {vdd if val else 0}")
-    # REXT = 8 x 50 ohm from the rext pin to vdd (term_rep is a 1/8 copy of term_seg); in
-    # register mode rep_en and cmp_clk stay low and the calibration blocks draw nothing
+    # REXT = 8 x 50 ohm to vdd; register mode: rep_en and cmp_clk low
     L += ["Rrext rext vdd 400", "Rterm_hi term_hi 0 1meg", "Rdcc_hi dcc_hi 0 1meg",
           f"Xl ck2g_p ck2g_n ibias {d} clk250 clk125 "
           + " ".join(f"tcode{i}" for i in range(5)) + " "
@@ -130,21 +108,24 @@ def deck(corner, vdd, header, netlist, codes, nbits, duty, levels=None, channel=
           + " ".join(f"post{i}" for i in range(5)) + " "
           + " ".join(f"pre{i}" for i in range(4))
           + " idle swap rep_en term_hi dcc_hi cmp_clk rext txp txn vdd 0 caimux_lane",
-          # the board and the far end
+          # board and far end
           "Xchp txp fp chan_se", "Xchn txn fn chan_se",
           "Cfp fp 0 200f", "Cfn fn 0 200f",
           f"Vcm vcm 0 {vcm:.4f}", "Rfp fp vcm 50", "Rfn fn vcm 50",
-          # ngspice has no noise: fbdiv2's ring would sit at its symmetric operating point, so
-          # the bench sets its two latches apart at t = 0, as noise does on silicon. fbdiv2's
-          # outputs are the lane's nets c1g_p/c1g_n (an .ic on a subcircuit's port is dropped
-          # with a warning: design review R12); m_p/m_n are inside fbdiv2. Both states start:
-          # benches/blocks/divstart.py
+          # no noise in ngspice: fbdiv2 would sit at its symmetric point, so its latches start
+          # apart (c1g_p/c1g_n are the lane's nets: an .ic on fbdiv2's port is dropped)
           f".ic v(xl.c1g_p)={vdd} v(xl.c1g_n)={vdd - 0.4:.2f} "
           f"v(xl.xdiv.m_p)={vdd} v(xl.xdiv.m_n)={vdd - 0.4:.2f}",
-          # the strongarms' SR latches are bistable and never clocked in register mode: their
-          # outputs are set low, as the logic's reset leaves them after a first comparison
+          # the strongarms' SR latches, never clocked in register mode: low, as after reset
           ".ic v(term_hi)=0 v(dcc_hi)=0",
+          # the tree's CMOS dividers are static and bistable: with no .ic their start comes
+          # from the operating point, which the solver alone moves
+          *divider_ic(vdd),
+          # so are txfinal's latches while they hold: their start is the output's first bits,
+          # whose residue in the channel's slow tail reaches the compared bits
+          *txfinal_ic(vdd),
           *([f".option xtrtol={xtrtol}"] if xtrtol else []),
+          *([".option klu"] if solver == "klu" else []),
           ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
           "option numdgt=7",
           f"tran 1p {tstop:.4e} 0 {tmax}",
@@ -177,10 +158,7 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
     vdiff = data[:, 1] - data[:, 2]
     idd = -data[:, 3]
     out = {}
-    # sampling grid: the bench clock fixes the UI; compare the last nbits UIs. First pass:
-    # the PRBS7 alignment and the opening at each of 50 phases; the best phase has the fewest
-    # errors, then the widest opening. Only the sequence's true polarity is a match; the
-    # polarity is read at the phase that matches best in either polarity.
+    # the last nbits UIs at 50 phases: fewest errors, then widest opening, true polarity only
     t_first = tstop - nbits * UI - 2 * UI
 
     def sample(ph):
@@ -201,9 +179,7 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
         if pol is None or match < pol[0]:
             pol = (match, polarity)
     err, _, ph, ref = best
-    # second pass, with the alignment of the best phase held: the opening against the offset
-    # from it; the eye width is the run of offsets around it where the eye is open, and the
-    # eye's centre the middle of that run
+    # at the best phase's alignment: the opening against offset; width, centre
     offs = np.arange(-100, 100) / 100
     op = np.array([opening(sample(ph + o), ref) for o in offs])
     k = 100
@@ -228,7 +204,7 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
     q = np.trapezoid(idd[m], t[m])
     out["energy_pj_bit"] = vdd * q / nbits * 1e12
     out["supply_ma"] = q / (nbits * UI) * 1e3
-    # capture margin: txfinal captures ev and od on the falling edge of its mux clock
+    # capture margin: ev/od against ckm's falling edge
     ckm = data[:, 4] - data[:, 5]
     edges = crossings(t, ckm, 0.0, -1)
     edges = edges[edges > t_start]
@@ -247,11 +223,11 @@ def analyse(data, vdd, nbits, tstop, t_start=T_START):
     out["capture_setup_ps"] = min(setups) * 1e12
     out["capture_hold_ps"] = min(holds) * 1e12
     out["capture_margin_ps"] = min(out["capture_setup_ps"], out["capture_hold_ps"])
-    # divided clocks from power-up on
+    # divided clocks
     for name, col in (("f_ck1g_mhz", 10), ("f_ck500_mhz", 11), ("f_clk250_mhz", 12),
                       ("f_clk125_mhz", 13)):
         out[name] = freq_mhz(t, data[:, col], vdd, 5e-9)
-    # main predriver edge at the output pair's gates, 20-80 % of its swing
+    # main predriver edge, 20-80 %
     pm = data[:, 14] - data[:, 15]
     m = t > t_start
     amp = 0.5 * (np.percentile(pm[m], 98) - np.percentile(pm[m], 2))
@@ -315,15 +291,25 @@ def main():
     ap.add_argument("--pre", type=int, help="override the corner's pre code")
     ap.add_argument("--work", help="run folder (default: $SIGNOFF_DIR or build/lane/CORNER)")
     ap.add_argument("--levels", nargs="*", help="level files in place of lane/'s (bring-up)")
-    ap.add_argument("--channel", help="channel subcircuit file in place of channel/ladder.sp")
+    ap.add_argument("--board", choices=tuple(BOARDS), default="spec",
+                    help="the board: its ladder, its start-up and the model's search")
+    ap.add_argument("--channel", help="channel subcircuit file in place of the board's ladder")
     ap.add_argument("--tmax", default=TMAX, help="tran step ceiling (convergence runs)")
     ap.add_argument("--xtrtol", type=float, default=XTRTOL,
                     help=".option xtrtol; 0 leaves ngspice's cut of trtol to 1 for XSPICE "
                          "(convergence runs)")
-    ap.add_argument("--t-start", type=float, default=T_START, help="start-up before the compared bits, s")
+    ap.add_argument("--t-start", type=float, help="start-up before the compared bits, s "
+                    "(default: the board's)")
+    ap.add_argument("--solver", choices=("sparse", "klu"), default=SOLVER,
+                    help="the transient's linear solver (comparison runs)")
     args = ap.parse_args()
+    ladder, t_start = BOARDS[args.board]
+    channel = args.channel or ladder
+    args.t_start = t_start if args.t_start is None else args.t_start
 
-    work = Path(args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lane" / args.corner).resolve()
+    work = Path(args.work or os.environ.get("SIGNOFF_DIR")
+                or ROOT / "build" / ("lane" if args.board == "spec" else f"lane_{args.board}")
+                / args.corner).resolve()
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or
                 {"tt": 1.8, "ss_hot": 1.71, "ss_cold": 1.71, "ff_cold": 1.89}[args.corner])
@@ -346,14 +332,12 @@ def main():
         if args.txmux:
             files = [f for f in files if f.stem != "txmux"] + [Path(args.txmux)]
         Path(netlist).write_text("".join(f.read_text() for f in files))
-    # the codes: the logic trained on the model at this corner (the same block runs, plant and
-    # training as the model bench), then the model's best preset; nothing is read from the
-    # corner's name (design review R11). --pre and --post override the preset by hand only. The lane
-    # takes no edge_sel: ck_swap's select is tied high inside it.
+    # codes: the logic trained on the model at this corner, the board's best preset
     t_model = time.process_time()
     c_model = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        m = model_at_corner(work / "model", header, netlist, vdd, args.duty)
+        m = model_at_corner(work / "model", header, netlist, vdd, args.duty,
+                            boards=(args.board,))
     except (SimulationError, RuntimeError, OSError, ValueError) as e:
         sys.exit(f"lane: the model at this corner failed: {e}")
     if m.get("edge_sel") is None or m.get("training_us") is None:
@@ -368,7 +352,8 @@ def main():
         codes["pre"] = args.pre
     override = args.post is not None or args.pre is not None
     text, tstop = deck(args.corner, vdd, header, netlist, codes, args.bits, args.duty,
-                      args.levels, args.channel, args.tmax, args.xtrtol, args.t_start)
+                      args.levels, channel, args.tmax, args.xtrtol, args.t_start,
+                      args.solver)
     (work / "lane.sp").write_text(text)
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     p = subprocess.run(["ngspice", "-b", "lane.sp"], cwd=work, capture_output=True, text=True)
@@ -379,9 +364,8 @@ def main():
     if p.returncode != 0 or not (work / "lane.txt").exists():
         sys.stderr.write((p.stdout + p.stderr)[-3000:])
         sys.exit("lane: ngspice failed")
-    # a dropped initial condition, a missing model or a failed measure voids the run; the
-    # kit's "IKR too small - model effect disabled" on the pad diodes is the model's own
-    # ikr = 0 (no high-injection knee) and changes nothing
+    # the kit's "IKR too small - model effect disabled" on the pad diodes is harmless (its ikr
+    # = 0, no high-injection knee)
     fatal = [ln for ln in (p.stdout + p.stderr).splitlines()
              if any(k in ln.lower() for k in ("non-existent node", "could not find",
                                               "measure", "timestep too small", "singular"))
@@ -396,8 +380,7 @@ def main():
     out.update(rusage(p.stdout))
     for k in ("tcode", "dcc_code", "pre", "post", "edge_sel"):
         out[k] = codes[k]
-    # the model beside the transistor lane: its noise-free PRBS7 eye at the same codes and
-    # preset, against the lane's eye height (row model_agreement)
+    # the model's noise-free PRBS7 eye at the same codes and preset
     out["model_prbs7_eye_mv"] = m["prbs7_eye_mv"]
     out["model_vopen_mv"] = m["vopen_mv"]
     out["model_training_us"] = m["training_us"]
@@ -405,16 +388,17 @@ def main():
     if not override and not closed:
         out["model_error_pct"] = 100 * abs(m["prbs7_eye_mv"] - out["eye_height_mv"]) / out["eye_height_mv"]
     out["cpu_model_s"] = cpu_model
-    # every figure is printed, a closed eye's too (errors and polarity say why), before the
-    # bench fails on it
+    # a closed eye's figures too, before the bench fails
     for k, v in out.items():
         print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
-    # the far-end eye, in the run folder (and where --eye says)
+    # far-end eye
     drawn = bool(re.search(r"^\* txmux, extracted by (Magic|the project)",
                            Path(netlist).read_text(), re.M))
     source = ("schematic with wire loads, txmux extracted from its layout" if drawn
               else "schematic with wire loads")
-    title = (f"far-end eye, {args.corner}, {args.bits} bits PRBS7\n{source}\n"
+    board = {"spec": "50 cm board", "long": "80 cm board"}[args.board] if not args.channel \
+        else f"channel {Path(args.channel).name}"
+    title = (f"far-end eye, {board}, {args.corner}, {args.bits} bits PRBS7\n{source}\n"
              f"logic's codes on the model: tcode={codes['tcode']} dcc_code={codes['dcc_code']} "
              f"pre={codes['pre']} post={codes['post']} edge_sel={codes['edge_sel']}")
     for path in [work / "eye.png"] + ([Path(args.eye)] if args.eye else []):

@@ -1,4 +1,5 @@
 """Tests of the lane bench's own parts: the PRBS7 source, the checker and the eye analysis."""
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -118,3 +119,61 @@ def test_deck_drives_every_lane_port_in_order_with_the_preset():
                            ("dcc_code", -5 & 0x7F, 7)):
         got = sum((src[f"V{name}{i}"] > 0.9) << i for i in range(n))
         assert got == value, (name, got, value)
+
+
+def subckt_instances(paths):
+    """{subcircuit: {instance (lower case): subcircuit it instantiates}} over SPICE files."""
+    subs, cur = {}, None
+    for path in paths:
+        for line in path.read_text().replace("\n+", " ").splitlines():
+            w = line.split()
+            if not w:
+                continue
+            if w[0].lower() == ".subckt":
+                cur = subs.setdefault(w[1], {})
+            elif w[0].lower() == ".ends":
+                cur = None
+            elif cur is not None and w[0][0].lower() == "x":
+                cur[w[0].lower()] = [x for x in w if "=" not in x][-1]
+    return subs
+
+
+def test_every_ic_names_an_inner_net():
+    """Each .ic of the deck sits on a net of the subcircuit that holds it, not on one of its
+    ports (ngspice drops an .ic on a port with a warning), and the tree's three CMOS dividers
+    all have one on each of m, mf, s and sb."""
+    files = [ROOT / "lane" / f"{c}.sp" for c in lane.LEVELS + ["cmos_div2", "fbmcml_latch"]]
+    subs = subckt_instances(files)
+    text, _ = lane.deck("tt", 1.8, "h.spice", "n.spice",
+                        {"tcode": 16, "dcc_code": 31, "pre": 0, "post": 26, "edge_sel": 1},
+                        16, 45.0)
+    nodes = [n for ln in text.splitlines() if ln.startswith(".ic")
+             for n in re.findall(r"v\(([^)]+)\)", ln)]
+    assert nodes
+    for node in nodes:
+        *path, net = node.split(".")
+        sub = "caimux_lane" if path else None
+        for inst in path[1:]:
+            sub = subs[sub][inst]
+        if sub:
+            assert net not in subckt_ports(next(f for f in files
+                                                if f".subckt {sub} " in f.read_text()), sub), node
+    divs = [i for i, s in subs["tree16to2"].items() if s == "cmos_div2"]
+    assert len(divs) == 3
+    for d in divs:
+        for net in ("m", "mf", "s", "sb"):
+            assert f"xl.xtree.{d}.{net}" in nodes
+
+
+def test_board_and_solver_reach_the_deck():
+    """--board long takes the long ladder and a longer start-up; the solver option reaches the
+    deck only when asked for."""
+    ladder, t_start = lane.BOARDS["long"]
+    assert ladder.name == "ladder_long.sp" and t_start > lane.BOARDS["spec"][1]
+    codes = {"tcode": 16, "dcc_code": 31, "pre": 3, "post": 20, "edge_sel": 1}
+    text, tstop = lane.deck("tt", 1.8, "h", "n", codes, 16, 45.0, channel=ladder,
+                            t_start=t_start, solver="klu")
+    assert f".include {ladder}" in text and ".option klu" in text.splitlines()
+    assert abs(tstop - (t_start + 20 * lane.UI)) < 1e-15
+    text, _ = lane.deck("tt", 1.8, "h", "n", codes, 16, 45.0, solver="sparse")
+    assert ".option klu" not in text and "ladder.sp" in text

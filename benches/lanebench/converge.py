@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Compare two lane runs of the same deck at different step settings (design review R10).
+"""Compare two lane runs of the same deck at different step settings.
 
 Usage: python3 benches/lanebench/converge.py REF_DIR RUN_DIR [BITS]
 Each folder holds a lane.txt written by benches/lane.py. Prints the far-end differential

@@ -41,14 +41,16 @@ def word_terms():
 
 
 def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d", driver=None,
-                  supply="vdd", inverts=False):
+                  supply="vdd", inverts=False, t_init_ns=2.0):
     """XSPICE netlist lines: 16 flip-flops on the rising edge of `clk` driving d0..d15.
 
     With driver (a kit cell's subcircuit name, one input and one output, ports A VGND VNB VPB
     VPWR and X or Y, powered from `supply`), each flop's output goes through a dac_bridge with
     real edges into that cell, which drives d with its own impedance: the flop's true output
     into a buffer, its complement into an inverter (inverts=True), so d keeps its polarity.
-    Without it the dac_bridges drive d directly, with no source impedance."""
+    Without it the dac_bridges drive d directly, with no source impedance. The start pulse
+    (t_init_ns long) must end before clk's first rising edge: the first word clocked after it
+    is the sequence's."""
     L = ["* PRBS7 source, 16 bits a word, clocked by the lane's clk250 (benches/lanebench/prbs.py)",
          f".model prbs_adc adc_bridge(in_low={0.3*vdd:.3f} in_high={0.7*vdd:.3f} rise_delay=1e-12 fall_delay=1e-12)",
          f".model prbs_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise={t_edge_ps}p t_fall={t_edge_ps}p)",
@@ -57,7 +59,7 @@ def xspice_source(vdd, t_launch_ps=200, t_edge_ps=80, clk="clk250", prefix="d", 
          ".model prbs_buf d_buffer(rise_delay=1p fall_delay=1p)",
          f"Aprbs_clk [{clk}] [prbs_dclk] prbs_adc",
          # a start pulse sets the word's last bit so the register leaves the all-zero state
-         f"Vprbs_init prbs_init 0 pwl(0 {vdd} 2n {vdd} 2.05n 0)",
+         f"Vprbs_init prbs_init 0 pwl(0 {vdd} {t_init_ns:g}n {vdd} {t_init_ns + 0.05:g}n 0)",
          "Aprbs_init [prbs_init] [prbs_dinit] prbs_adc"]
     for i, t in enumerate(word_terms()):
         ins = " ".join(f"prbs_q{j}" for j in t)

@@ -1595,7 +1595,86 @@ peak-distortion opening over (pre, post)); training_trace.png and .csv (the logi
 The bench exits non-zero when a simulation fails, a board's parameter file is missing, or a
 figure cannot be computed.
 
-<!-- lane benches -->
+### The lane bench (benches/lane.py; command benches lane and lane_long)
+
+Run by signoff as the command bench `lane` (every corner, the specification's 50 cm board) and
+`lane_long` (`--board long`, the 80 cm board, tt only). It reads $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST and works in $SIGNOFF_DIR; by hand, `python3 benches/lane.py --corner tt
+[--board long] [--txmux build/extracted/txmux_joined.spice]` writes the corner's header itself
+and takes the leaves from lane/.
+
+Codes. The model bench's script runs first: the block runs at the corner, the logic (rtl/)
+trained on that plant and the statistical eye (model/) through the board's scikit-rf network
+give tcode, dcc_code and the board's best three-tap preset (pre, post), which the logic's
+second training loads and reads back. No code comes from the corner's name. --pre and --post
+override the preset by hand only (then no model agreement is computed). The lane takes no
+edge_sel: ck_swap's select is tied high inside it.
+
+Deck. One ngspice deck: the bench clock (2 GHz, 45/55 duty, 50 ohm a side); the bias (100 uA
+through 1 Mohm); the logic's word from a PRBS7 source (benches/lanebench/prbs.py: 16 XSPICE
+flip-flops clocked by the lane's own clk250) driven onto d[15:0] through the logic's port buffer
+(sky130_fd_sc_hd__buf_2, the cell the flow puts on each d output) on its own supply, so that
+energy_pj_bit stays the lane's; the lane in register mode with those codes (no training in the
+transistor run); REXT = 8 x 50 ohm to vdd; the board's ladder on each side (channel/ladder.sp or
+channel/ladder_long.sp, subcircuit chan_se); the far end, 200 fF and 50 ohm a side to the
+driver's output common mode.
+
+Initial state. ngspice has no noise, and the lane's bistables would otherwise start wherever the
+operating point puts them, which the linear solver alone moves. The deck sets each by .ic on
+nets that are not subcircuit ports (an .ic on a port is dropped with a warning): fbdiv2's two
+latches apart (c1g_p/c1g_n and its inner m_p/m_n); the strongarms' SR latches low (never clocked
+in register mode); the tree's three static CMOS dividers (500, 250, 125 MHz) with q low, on
+their inner nets m, mf, s, sb; and txfinal's five latches that hold at t = 0 (em, om, oh, pb,
+qb) at a zero. The PRBS register's start pulse ends (0.5 ns) before clk250's first rising edge
+(about 1.2 ns), so the first word it clocks is already the sequence's.
+
+Step and solver. `.option xtrtol=7` gives back the trtol that the XSPICE source cuts to 1; the
+step ceiling is 10 ps (a convergence run at tt against a 5 ps ceiling, benches/lanebench/
+converge.py: eye height within 0.44 %, crossings within 0.76 ps). The transient runs with
+`.option klu`. With every bistable set, KLU and the default sparse solver gave the same
+time points, iterations and figures to the printed digit at tt (far-end crossings within
+0.000 ps), and KLU took 20-38 % less CPU.
+
+Start-up. The compared bits are the last `--bits` (200) UIs; before them the run covers
+power-up: the dividers, the PRBS start, the tree's latency (one clk250 period to capture the
+first word, then the tree and txfinal), the board's delay (3.49 ns on the 50 cm board, 5.51 ns
+on the 80 cm one) and the channel's slow tail, through which the bits sent before the sequence
+(the output's first state and the register's start word) still reach the compared bits.
+The first bit of the sequence reaches the far end of the 50 cm board at 11.1 ns (11.0-11.1 ns
+from ff_cold to ss_cold), and 16.5 ns of start-up reads the same figures as any later window.
+On the 80 cm board it arrives at 13.2 ns and the tail is slower: from 19 ns the eye read 1.9 %
+below its steady state, and the bench's 30 ns read it 0.8 % below.
+
+Figures (each printed as `name = value`):
+
+- errors, bits: PRBS7 errors over the compared bits, against the sequence in its true polarity
+  only (an inverted lane reads errors).
+- polarity: +1, or -1 when the far end matches the complement better.
+- eye_height_mv: vertical opening at the best phase (ones' lowest less zeros' highest); the best
+  phase has the fewest errors, then the widest opening, over 50 phases.
+- eye_width_ui: the run of phases around it with an open eye.
+- energy_pj_bit, supply_ma: lane supply energy (and current) over the compared bits.
+- capture_setup_ps, capture_hold_ps, capture_margin_ps: ev/od at txfinal's capture flip-flops
+  against the capturing edge of ckm (ck_swap's select tied high, as edge_sel = 1).
+- f_ck1g_mhz, f_ck500_mhz, f_clk250_mhz, f_clk125_mhz: the divided clocks, from power-up on.
+- predrv_edge_ps, predrv_swing_mv: 20-80 % edge and swing of the main predriver at the output
+  pair's gates.
+- cpu_s, cpu_s_per_bit, tran_points, tran_iterations, iterations_per_point: ngspice's CPU time
+  of the lane run and the time points and Newton iterations it took; cpu_model_s the model's
+  part.
+- tcode, dcc_code, pre, post, edge_sel: the codes the logic found on the model and the preset
+  it read back (edge_sel is the logic's register, fixed at 1).
+- model_prbs7_eye_mv, model_vopen_mv, model_error_pct: the model's noise-free PRBS7 eye at the
+  same codes and preset on the same board, and its difference from the lane's eye height in %
+  (rows model_agreement and model_agreement_long).
+
+Main's latency through txfinal is one UI longer than with two taps (its third rank); the
+analysis finds the PRBS7 alignment itself. Each figure is the schematic's (wire loads included)
+with the drawn block txmux from its extraction where signoff gives it (the netlist says so, and
+the eye's title with it); the bits simulated are printed. The bench exits non-zero when ngspice
+fails or warns of a dropped condition, or a figure cannot be computed; a closed eye's figures
+are printed before it fails.
+
 
 ### Block benches (benches/blocks/)
 

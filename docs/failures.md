@@ -84,6 +84,22 @@ lane bench, as each note says.
   sky130_fd_sc_hd__inv_1 (the output stage of the kit's dfxtp_1, the logic's output flops).
   Run: the lane at tt (`signoff sim signoff/caimux.toml lane --corner tt`, schematic, txmux
   extracted, 200 bits): 0 errors, eye 183.07 mV against 182.8 before.
+- **The lane's figures depended on the linear solver.**
+  - *What failed:* with `.option klu` the lane at tt read the eye 1.5 % lower than with the
+    sparse solver, on the same deck and codes.
+  - *Cause:* the deck left several bistables to the operating point: the tree's three static
+    CMOS dividers and txfinal's holding fbMCML latches. Different solvers land them in
+    different states. The output's first bits then differ, and their residue in the channel's
+    slow tail (about 7 ns time constant, 4.5 mV at the first compared bit) moved the eye. Known
+    here, from an older lane: the dividers started differently under KLU.
+  - *Fix:* .ic on every such bistable, on inner nets (dividers: m, mf, s, sb; txfinal: em, om,
+    oh, pb, qb). With that, sparse and KLU read the same figures to the last digit.
+- **The long board's eye read low from the start-up.**
+  - *What failed:* at a start-up of 18.5 ns (the 50 cm board's margin plus the extra 2 ns of
+    delay), the 80 cm board's eye read 1.9 % below its steady state.
+  - *Cause:* the long board's tail is slower, so the bits sent before the sequence still reach
+    the first compared bits.
+  - *Fix:* a 30 ns start-up for the long board (0.76 % low).
 
 ## bias_mirror, idac_dcc, ckbuf_dcc
 
