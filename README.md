@@ -2,7 +2,8 @@
 
 Caimux is transmitter IP for the ports of a network-switch ASIC that drive a front-panel
 retimer. It takes a 32-bit word at 125 MHz and drives a 100 ohm differential pad pair at
-4 Gb/s NRZ through about 50 cm of FR4 (14 dB at 2 GHz). Feedback MOS current-mode logic
+4 Gb/s NRZ through about 50 cm of FR4 (14 dB at 2 GHz), and with its three taps through a
+long board of 80 cm of the same stripline (22.4 dB at 2 GHz). Feedback MOS current-mode logic
 (Tanabe et al., "0.18-um CMOS 10-Gb/s multiplexer/demultiplexer ICs using current mode logic
 with tolerance to threshold voltage fluctuation", IEEE JSSC 2001, section IV) runs where the
 2 GHz half-rate clock runs: the first divide-by-two and the final 2:1 muxes; every slower stage
@@ -26,9 +27,12 @@ least 50 mV above Vdsat through a transient at the slow and crossed ss corners (
 with res and cap low on the drawn block (row mux_vmin_crossed, the worst of the three muxes).
 The model searches the 458 legal (pre, post) presets, ranked by peak distortion and the best
 five scanned (docs/design.md, "The model's three taps and preset search"); on the
-specification's board the pre tap buys at most 1.6 mV. signoff/pending holds one of the
-architecture's budgets (idac_dcc's step at the mux clock pins), the long board's six rows and
-the drawn output stage (txout), which later issues build. docs/datasheet.md is the
+specification's board the pre tap buys at most 1.6 mV; on the long board it is what opens the
+eye (the model's best two-tap opening there is under 10 mV at every corner), and at equal
+opening it adds about 2.6 dB of reach (the reach table below, `make reach`). The whole
+transistor lane runs the long board at tt (bench lane_long) at the preset the logic loads.
+signoff/pending holds one of the architecture's budgets (idac_dcc's step at the mux clock pins)
+and the drawn output stage (txout), which a later issue builds. docs/datasheet.md is the
 IP's datasheet, its tables from the CI run named in it.
 
 ## Block diagram
@@ -216,16 +220,21 @@ docs/design.md.
 - lane (benches/lane.py): first the model bench's script at the corner (block runs, the logic
   trained on that plant, the statistical eye), which gives tcode, dcc_code, the best preset
   (pre, post) and edge_sel (fixed at 1); then the whole transistor lane in register mode with those
-  codes, 200 PRBS7 bits compared after 20 ns of start-up in the sequence's own polarity (an
+  codes, 200 PRBS7 bits compared after 16.5 ns of start-up in the sequence's own polarity (an
   inverted output counts as errors; the lane prints its polarity): errors, bits, eye height
   and width at the far-end pad, energy per bit from the lane's supply, the capture margin at
-  txfinal's flip-flops (design review R2, R17), the divided clocks from power-up (R3), the main
-  predriver's 20-80 % edge at the output pair (R9), ngspice's time points, Newton iterations and
-  CPU seconds (R8, R10), and the model's PRBS7 eye beside the lane's (model_error_pct).
+  txfinal's flip-flops, the divided clocks from power-up, the main predriver's 20-80 % edge at
+  the output pair, ngspice's time points, Newton iterations and CPU seconds, and the model's
+  PRBS7 eye beside the lane's (model_error_pct). Its transient runs on KLU with every bistable
+  (the tree's dividers, txfinal's holding latches) set by .ic.
+- lane_long (benches/lane.py --board long, tt): the same through the 80 cm long board
+  (channel/ladder_long.sp) after 30 ns of start-up, the logic trained on the model with the
+  long board and its best three-tap preset loaded.
 - model (benches/model.py): the vertical opening at 1e-12 (2 ps RMS random jitter, 1 mV RMS
   noise, the duty residual at the logic's code; every earlier bit the pulse's window holds and
   four pre-cursors) at every two-tap preset and at the five best of the 458 legal (pre, post)
-  ranked by peak distortion, the best preset and the best two-tap one, the codes, the training
+  ranked by peak distortion, the best preset and the best two-tap one, the same on the long
+  board (vopen_long_mv, pre_long, post_long, the best two-tap opening), the codes, the training
   time, the plots model_scan.png, model_pulse.png and model_presets.png in its run folder.
   `make model-check` (outside CI) runs the stage directly at three presets against the model's
   combination and the full statistical scan of the 458 against the search.
@@ -238,7 +247,7 @@ docs/design.md.
   (50 fixed-seed mismatch samples at the slow corners, txmux clocked through cml_dly as txfinal
   clocks it, the worst of the three muxes), tree (the serialiser tree against its documented bit order, its clock and words
   through kit inverters), rtl (the logic on Icarus through cocotb against the loops' plant: 27
-  scenarios, PRE's clamp and PRESET among them, the training-cycle counter held to the bench's own count of clk125 edges), channel,
+  scenarios, PRE's clamp and PRESET among them, the training-cycle counter held to the bench's own count of clk125 edges), channel (both boards' ladders against their scikit-rf networks),
   and the calibration benches named in signoff/caimux.toml.
 - flow (flow/run.sh): ctrl_top through the stock OpenROAD flow, then its setup and hold slack
   (worst over the slow and fast Liberty, and each), Magic's DRC errors, netgen's LVS mismatches,
@@ -268,20 +277,24 @@ which `make test` prints.
   build/lane/eye_tt.png (`make lane CORNER=ss_hot` for another corner).
 - `make test` draws txmux (`make layout`: Magic runs layout/txmux.tcl into
   build/layout/txmux.gds), runs `signoff run signoff/caimux.toml` (every bench at every corner,
-  the logic's OpenROAD flow and its checks, and the planted faults) and `signoff run signoff/txmux.toml` (the drawn block alone: DRC, LVS,
+  the logic's OpenROAD flow and its checks, and the planted faults) and, beside it with two jobs
+  at a time, `signoff run signoff/txmux.toml` (the drawn block alone: DRC, LVS,
   extraction, its rows at every corner, its planted fault), the project's Python tests
   (tests/), then prints signoff/pending. .ci/run calls it. Magic is needed besides the tools
   above.
 
 Other targets: `make layout` (the drawn block alone), `make layout-plot` (docs/txmux_layout.png
 from its GDS, with KLayout's Python: `make layout-plot PYTHON_EXE=$PYTHON_EXE`), `make flow` (the
-logic through the OpenROAD flow and its checks, in build/flow; 2 cores) and
+logic through the OpenROAD flow and its checks, in build/flow; 8 threads) and
 `make flow-plot` (docs/ctrl_top_layout.png from its GDS), `make rtl`
 (lint, synthesis check and the logic's bench), `make model` (the model
 at one corner), `make capture`, `make divstart` and `make crossed` (design runs outside CI at the
 four corners and the crossed ones, results in docs/), `make dccloop CORNER=tt DUTY=45` (the
 logic's TERM and DCC searches closed on the transistor blocks in one run, 2.2-2.8 CPU hours;
-results in docs/review.md), `make ladder` (channel/ladder.sp from
-channel/params.toml), `make channel` (the channel bench and docs/channel_loss.png). Block benches
+results in docs/review.md), `make reach` (the model at tt on boards of 50, 65, 70 and 80 cm: the
+datasheet's reach table, about 8 CPU minutes), `make mf-study` (what the feedback device buys:
+fbdiv2's highest working clock against an offset, three load variants, docs/mf_study.png),
+`make ladder` (channel/ladder.sp and channel/ladder_long.sp from their parameter files),
+`make channel` (the channel bench and docs/channel_loss.png). Block benches
 (design aids, not sign-off) run one at a time: `benches/blocks/run.sh benches/blocks/DECK.sp
 CORNER`.
