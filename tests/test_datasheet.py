@@ -172,3 +172,188 @@ def test_termcal_log_without_a_reading_fails(run, capsys, key):
     assert rc == 1
     assert f"no line '{key} = number'" in err
     assert (run / "datasheet.md").read_text() == before
+
+
+def log_of(run, bench, corner):
+    """A bench's `name = value` lines in the scratch run (the first of a name)."""
+    got = {}
+    for ln in (run / "caimux" / "spec" / bench / corner / "command.log").read_text().splitlines():
+        k, eq, v = ln.partition(" = ")
+        if eq:
+            got.setdefault(k.strip(), v.strip())
+    return got
+
+
+def edit_log(run, bench, corner, key, value=None):
+    """Drop a line of a bench's log in the scratch run, or give it another value."""
+    log = run / "caimux" / "spec" / bench / corner / "command.log"
+    lines = log.read_text().splitlines(keepends=True)
+    out = [ln for ln in lines if not ln.startswith(f"{key} =")]
+    assert len(out) < len(lines), f"{log} has no line {key}"
+    if value is not None:
+        out.append(f"{key} = {value}\n")
+    log.write_text("".join(out))
+
+
+def edit_value(run, row, where, value):
+    values = run / "caimux" / "spec" / "values.csv"
+    rows = list(csv.DictReader(open(values)))
+    hit = [r for r in rows if r["row"] == row and r["where"] == where]
+    assert hit, f"values.csv has no {row} at {where}"
+    for r in hit:
+        r["value"] = str(value)
+    with open(values, "w", newline="") as fh:
+        w = csv.DictWriter(fh, fieldnames=["row", "where", "value", "unit", "netlist"])
+        w.writeheader()
+        w.writerows(rows)
+
+
+def extracted(run, bench, corner, drawn=True):
+    """Give a bench's cells.spice in the scratch run Magic's extraction of txmux, or not."""
+    cells = run / "caimux" / "spec" / bench / corner / "cells.spice"
+    text = "".join(ln for ln in cells.read_text().splitlines(keepends=True)
+                   if not ln.startswith("* txmux, extracted by"))
+    cells.write_text(("* txmux, extracted by Magic\n" if drawn else "") + text)
+
+
+def block(run):
+    text = (run / "datasheet.md").read_text()
+    return text[text.index(datasheet.BEGIN):text.index(datasheet.END)]
+
+
+def g4(x):
+    return f"{float(x):.4g}"
+
+
+def test_channel_table_gives_both_boards_from_the_channel_log(run, capsys):
+    """The channels' table: each board's loss at 2 GHz (ladder; network), pulse error, peak and
+    delay as the channel bench's log printed them, beside the board's rows."""
+    fake_flow(run, FLOW)
+    rc, err = generate(run, capsys)
+    assert rc == 0, err
+    ch = log_of(run, "channel", "tt")
+    text = block(run)
+    assert "### The channels" in text
+    for tag, what, cm, rows in (("", "specification's board (channel/params.toml)", "50",
+                                 "channel_loss, channel_pulse"),
+                                ("long_", "long board (channel/params_long.toml)", "80",
+                                 "channel_long_loss, channel_long_pulse")):
+        line = (f"| {what} | {cm} | {g4(ch[tag + 'loss_db'])}; {g4(ch[tag + 'loss_net_db'])} "
+                f"| {g4(ch[tag + 'pulse_error_pct'])} | {g4(ch[tag + 'pulse_peak_mv'])} "
+                f"| {g4(ch[tag + 'pulse_delay_ns'])} | {rows} | ladder vs scikit-rf network |")
+        assert line in text, line
+
+
+def test_long_board_table_gives_the_model_and_lane_long(run, capsys):
+    """The long board's tables: the model's opening, best preset and best two-tap preset at
+    every corner from its log, and lane_long's codes, eye, errors, bits and model_error_pct at
+    tt from lane_long's own log."""
+    fake_flow(run, FLOW)
+    rc, err = generate(run, capsys)
+    assert rc == 0, err
+    text = block(run)
+    assert "### The long board (80 cm)" in text
+    for c in ("tt", "ss_hot", "ss_cold", "ff_cold"):
+        m = log_of(run, "model", c)
+        line = (f"| {c} | {g4(m['vopen_long_mv'])} | ({m['pre_long']}, {m['post_long']}) "
+                f"| ({m['post_two_tap_long']}) {g4(m['vopen_two_tap_long_mv'])} "
+                f"| {g4(m['prbs7_eye_long_mv'])} | {g4(m['hopen_long_ui'])} "
+                f"| {m['tcode']}, {m['dcc_code']} | model (schematic blocks, channel network)")
+        assert line in text, line
+    ln, m = log_of(run, "lane_long", "tt"), log_of(run, "model", "tt")
+    codes = ", ".join(ln[k] for k in ("tcode", "dcc_code", "pre", "post"))
+    assert codes == ", ".join(m[k] for k in ("tcode", "dcc_code", "pre_long", "post_long"))
+    line = (f"| tt | {codes} | {g4(ln['eye_height_mv'])} | {g4(ln['eye_width_ui'])} "
+            f"| {ln['errors']} | {ln['bits']} | {ln['polarity']} "
+            f"| {g4(ln['model_prbs7_eye_mv'])} | {g4(ln['model_error_pct'])} "
+            f"| schematic, wire loads")
+    assert line in text, line
+    assert "| ss_hot | " + codes not in text.split("bench lane_long")[1]
+
+
+def test_long_rows_take_lane_longs_bits_and_source(run, capsys):
+    """The long board's lane rows take their PRBS7 bits from lane_long's log, not the lane's,
+    and say "txmux extracted" only where lane_long's cells.spice holds the extraction."""
+    fake_flow(run, FLOW)
+    bits = int(float(log_of(run, "lane_long", "tt")["bits"])) - 1
+    edit_log(run, "lane_long", "tt", "bits", bits)
+    edit_value(run, "prbs7_bits_long", "tt", bits)
+    extracted(run, "lane_long", "tt", False)
+    extracted(run, "lane", "tt", True)
+    rc, err = generate(run, capsys)
+    assert rc == 0, err
+    rows = {ln.split(" | ")[1]: ln for ln in block(run).splitlines() if ln.startswith("| ")
+            and len(ln.split(" | ")) > 2}
+    for name in ("prbs7_errors_long", "prbs7_bits_long", "model_agreement_long"):
+        assert f" | {bits} | met" in rows[name], rows[name]
+        src = ("model against the schematic lane" if name == "model_agreement_long"
+               else "schematic, wire loads")
+        assert f" | {src} | {bits} | " in rows[name], rows[name]
+    lane_bits = log_of(run, "lane", "tt")["bits"]
+    assert f" | {lane_bits} | met" in rows["prbs7_errors_tt"]
+    assert "txmux extracted" in rows["prbs7_errors_tt"]
+
+
+@pytest.mark.parametrize("bench,corner,key", [
+    ("lane_long", "tt", "bits"), ("lane_long", "tt", "model_error_pct"),
+    ("lane_long", "tt", "pre"), ("model", "ss_hot", "vopen_long_mv"),
+    ("model", "ff_cold", "post_two_tap_long"), ("channel", "tt", "long_loss_net_db"),
+    ("channel", "tt", "pulse_delay_ns")])
+def test_long_board_log_without_a_figure_fails(run, capsys, bench, corner, key):
+    """A figure the new tables (or a lane_long row's bits) need, missing from its log, stops
+    the generator with the log and the figure named, and leaves the datasheet."""
+    fake_flow(run, FLOW)
+    before = (run / "datasheet.md").read_text()
+    edit_log(run, bench, corner, key)
+    rc, err = generate(run, capsys)
+    assert rc == 1
+    assert f"{bench}/{corner}/command.log" in err and f"'{key} = number'" in err, err
+    assert (run / "datasheet.md").read_text() == before
+
+
+@pytest.mark.parametrize("bench,corner,key,row", [
+    ("lane_long", "tt", "model_error_pct", "model_agreement_long"),
+    ("model", "ss_cold", "vopen_long_mv", "model_vopen_long"),
+    ("channel", "tt", "long_loss_db", "channel_long_loss"),
+    ("channel", "tt", "long_pulse_error_pct", "channel_long_pulse")])
+def test_long_board_log_against_its_row_fails(run, capsys, bench, corner, key, row):
+    """A log that reads otherwise than values.csv's row in the same run stops the generator."""
+    fake_flow(run, FLOW)
+    x = float(log_of(run, bench, corner)[key])
+    edit_log(run, bench, corner, key, 2 * x + 1)
+    rc, err = generate(run, capsys)
+    assert rc == 1
+    assert row in err and f"{bench}/{corner}/command.log" in err, err
+
+
+def test_lane_long_at_other_codes_than_the_model_says_so(run, capsys):
+    fake_flow(run, FLOW)
+    pre = int(log_of(run, "lane_long", "tt")["pre"])
+    edit_log(run, "lane_long", "tt", "pre", pre + 1)
+    rc, err = generate(run, capsys)
+    assert rc == 0, err
+    line = [ln for ln in block(run).split("bench lane_long")[1].splitlines()
+            if ln.startswith("| tt |")][0]
+    assert f", {pre + 1}, " in line and "(differs from the model bench's run)" in line
+
+
+def test_results_take_lane_longs_bits(run):
+    """tools/results.py's reading of the run: a lane_long row's line takes lane_long's bits and
+    its extraction; a log without bits stops it."""
+    import results
+    spec = run / "caimux" / "spec"
+    bits = int(float(log_of(run, "lane_long", "tt")["bits"])) - 1
+    edit_log(run, "lane_long", "tt", "bits", bits)
+    extracted(run, "lane_long", "tt", True)
+    results.SPEC_DIRS[:] = [str(spec)]
+    rows, lanes = results.values([spec])
+    lim = datasheet.tomllib.loads((ROOT / "signoff" / "caimux.limits.toml").read_text())
+    s = next(x for x in lim["spec"] if x["name"] == "prbs7_errors_long")
+    line = results.line_of(s, "<= 0", "errors", [0.0], "tt", "lane_long", lanes, {})
+    assert line == ("| prbs7_errors_long | <= 0 errors | 0 errors | tt "
+                    f"| schematic, wire loads; txmux extracted | {bits} | met |"), line
+    edit_log(run, "lane_long", "tt", "bits")
+    rows, lanes = results.values([spec])
+    with pytest.raises(SystemExit) as e:
+        results.line_of(s, "<= 0", "errors", [0.0], "tt", "lane_long", lanes, {})
+    assert "lane_long/tt/command.log" in str(e.value)

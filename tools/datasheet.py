@@ -9,11 +9,17 @@ markers:
 
   electrical   every row of the locked limits file at each corner (spec/values.csv), with its
                limit, its source (tools/results.py's, "txmux extracted" where the bench's
-               cells.spice holds Magic's extraction) and the PRBS7 bits the lane compared;
-               then the project's own rows (signoff/caimux.toml)
+               cells.spice holds Magic's extraction) and the PRBS7 bits the lane compared
+               (a lane_long row: the bits of lane_long's own log); then the project's own
+               rows (signoff/caimux.toml)
+  channels     both boards' loss at 2 GHz (ladder; network), pulse error, pulse peak and
+               delay (spec/channel/*/command.log, the channel bench's one run)
   model        the model bench's figures a corner (spec/model/CORNER/command.log) beside the
                codes the lane ran at (spec/lane/CORNER/command.log), and the opening at each
                post code
+  long board   the model bench's long-board figures a corner (opening, best preset, best
+               two-tap preset) and the long board's transistor lane where it ran
+               (spec/lane_long/CORNER/command.log: codes, eye, errors, bits, model_error_pct)
   energy       the lane's energy per bit and supply current, the model's training time
   txmux        the drawn block's checks, area and rows (TXMUX_RUN's report.json, values.csv)
   flow         the logic's build (spec/flow/*/command.log, lines `name = number`)
@@ -21,7 +27,8 @@ markers:
 A figure that is missing, unparsed or not a finite number stops the script with a message
 naming the file and the figure; the datasheet is then left as it was. A row listed in
 signoff/pending with no figure reads "not measured" with the pending list's reason. Where the
-run's report.json judges a row, its verdict must agree with the limit applied here.
+run's report.json judges a row, its verdict must agree with the limit applied here, and where a
+table shows a row's figure from a bench's log, the log must agree with values.csv.
 """
 import argparse
 import csv
@@ -59,6 +66,13 @@ MODEL_KEYS = ("vopen_mv", "hopen_ui", "pre", "post", "vopen_two_tap_mv", "post_t
               "dcc_code", "edge_sel", "duty_pct", "training_us", "train_err", "rpad_ohm",
               "prbs7_eye_mv")
 LANE_CODES = ("tcode", "dcc_code", "pre", "post")
+CHANNEL_KEYS = ("loss_db", "loss_net_db", "pulse_error_pct", "pulse_peak_mv", "pulse_delay_ns")
+CHANNEL_BOARDS = (("", "specification's board", "params.toml"),
+                  ("long_", "long board", "params_long.toml"))   # the channel bench's prefixes
+LONG_KEYS = ("vopen_long_mv", "pre_long", "post_long", "vopen_two_tap_long_mv",
+             "post_two_tap_long", "prbs7_eye_long_mv", "hopen_long_ui", "tcode", "dcc_code")
+LANE_LONG_KEYS = ("errors", "bits", "polarity", "eye_height_mv", "eye_width_ui",
+                  "model_prbs7_eye_mv", "model_error_pct") + LANE_CODES
 
 
 class Missing(Exception):
@@ -114,6 +128,15 @@ def agree(a, b, what):
         raise Missing(f"{what}: {a:g} against {b:g} in the same run")
 
 
+def board_cm(params):
+    """A board's length in cm from its parameter file (channel/PARAMS, [board] length in m)."""
+    f = ROOT / "channel" / params
+    try:
+        return 100 * float(tomllib.loads(f.read_text())["board"]["length"])
+    except (OSError, KeyError, TypeError, ValueError) as e:
+        raise Missing(f"{f}: no board length ({e})")
+
+
 def fmt(x):
     return f"{x:.1f}" if abs(x) >= 1e4 else f"{x:.4g}"
 
@@ -127,7 +150,8 @@ class Run:
             if not f.is_file():
                 raise Missing(f"{f}: no such file")
         results.SPEC_DIRS[:] = [str(self.spec)]
-        self.rows, self.lane = results.values([self.spec])
+        self.rows, self.lanes = results.values([self.spec])
+        self.lane = self.lanes["lane"]
         self.report = json.loads((self.dir / "report.json").read_text())
         self.judged = {i["name"]: i for i in
                        self.report.get("checks", {}).get("spec", {}).get("items", [])}
@@ -162,6 +186,24 @@ class Run:
                                                               key=lambda kv: kv[1])
             out.append((f"{' '.join(w.split()[1:])}, worst of {len(samples)}", [x]))
         return out, sorted(mine)
+
+    def agree_rows(self, bench, path, got, corner=None):
+        """Every row whose figure is bench's reads in values.csv what the bench's log at path
+        printed (got: its `name = value` lines); corner None: each row's first corner (a bench
+        that runs once)."""
+        for s in self.lim["spec"] + self.cfg.get("spec", []):
+            b, _, key = s["figure"].partition(".")
+            c = corner or s.get("corners", self.corners)[0]
+            if b != bench or c not in s.get("corners", self.corners):
+                continue
+            xs = [x for x in self.rows.get(s["name"], {}).get(c, []) if x not in ("", None)]
+            if not xs:
+                continue
+            if key not in got:
+                raise Missing(f"{path}: no line '{key} = number' (row {s['name']})")
+            agree(number(xs[0], f"values.csv: {s['name']} at {c}"),
+                  number(got[key], f"{path}: {key}"),
+                  f"{s['name']} at {c}: values.csv and {path.relative_to(self.dir.parent)}")
 
     def corner_note(self):
         """The limits file's own comment on its corners, as one paragraph."""
@@ -201,11 +243,11 @@ class Run:
                 if results.drawn_in(bench, w):
                     src += "; txmux extracted"
                 sources.setdefault(src, []).append(c)
-            if bench == "lane":
-                if (c, "bits") not in self.lane:
-                    raise Missing(f"{self.spec / 'lane' / c / 'command.log'}: no line "
+            if bench in results.LANES:
+                if (c, "bits") not in self.lanes[bench]:
+                    raise Missing(f"{self.spec / bench / c / 'command.log'}: no line "
                                   "'bits = number'")
-                bits[c] = self.lane[(c, "bits")]
+                bits[c] = self.lanes[bench][(c, "bits")]
         if len(none) == len(row_corners):
             state = "not measured"
         elif bad:
@@ -249,8 +291,9 @@ class Run:
                 "data state). '-' in a corner's column: the row is not taken at that corner. "
                 "A row whose bench runs once (channel, rtl, flow) or sets its own corner "
                 "(div_start_crossed) stands under tt, as the limits file writes it. PRBS7 bits: "
-                "the bits the transistor lane compared at each corner; '-' where the row's "
-                "bench is not the lane.", "",
+                "the bits the transistor lane compared at each corner (the long board's rows: "
+                "the bits its own lane run, lane_long, compared); '-' where the row's bench is "
+                "not a lane.", "",
                 "### The project's own rows (signoff/caimux.toml)", "", head, rule]
         out += [self.row_line(s) for s in self.cfg.get("spec", [])]
         return out
@@ -303,6 +346,93 @@ class Run:
                 cells.append(f"**{v[k]:.1f}**" if k == best else f"{v[k]:.1f}")
             out.append(f"| {k} | " + " | ".join(cells) + " |")
         return out
+
+    def channels(self):
+        """Both boards from the channel bench's one run: loss at 2 GHz, the ladder's (the rows')
+        and the network's, the pulse's error, peak and delay."""
+        logs = sorted(self.spec.glob("channel/*/command.log"))
+        if len(logs) != 1:
+            raise Missing(f"{self.spec}/channel/*/command.log: {len(logs)} logs, one expected "
+                          "(the channel bench runs once)")
+        keys = [tag + k for tag, _, _ in CHANNEL_BOARDS for k in CHANNEL_KEYS]
+        got = read_log(logs[0], keys)
+        self.agree_rows("channel", logs[0], got)
+        rows = {s["figure"].split(".")[1]: s["name"] for s in self.lim["spec"]
+                if s["figure"].startswith("channel.")}
+        out = ["### The channels", "",
+               "The channel bench's one run: the generated ngspice RLGC ladder of each board "
+               "(AC from 10 MHz to 6 GHz, and one 250 ps pulse) against the scikit-rf network "
+               "of its parameter file, pads excluded. Loss at 2 GHz: -20 log10 |SDD21|. Pulse "
+               "error: the largest difference between the ladder's pulse and the FFT of the "
+               "network's S21, in % of the FFT pulse's peak. Delay: the pulse's peak against "
+               "the source pulse's centre.", "",
+               "| board | length (cm) | loss at 2 GHz, ladder; network (dB) | pulse error (%) "
+               "| pulse peak, ladder (mV) | delay (ns) | rows | source |",
+               "|---|---|---|---|---|---|---|---|"]
+        for tag, what, params in CHANNEL_BOARDS:
+            names = ", ".join(rows[tag + k] for k in CHANNEL_KEYS if tag + k in rows) or "-"
+            out.append(f"| {what} (channel/{params}) | {board_cm(params):.4g} "
+                       f"| {fmt(got[tag + 'loss_db'])}; {fmt(got[tag + 'loss_net_db'])} "
+                       f"| {fmt(got[tag + 'pulse_error_pct'])} | {fmt(got[tag + 'pulse_peak_mv'])} "
+                       f"| {fmt(got[tag + 'pulse_delay_ns'])} | {names} | {SOURCE['channel']} |")
+        return out + ["", f"From {logs[0].relative_to(self.dir.parent)}."]
+
+    def long_board(self):
+        """The model bench's long-board figures a corner, and the long board's transistor lane
+        (lane_long) at every corner its rows are taken at."""
+        mlong = {}
+        for c in self.corners:
+            path = self.spec / "model" / c / "command.log"
+            mlong[c] = read_log(path, LONG_KEYS)
+            self.agree_rows("model", path, printed(path), c)
+        out = [f"### The long board ({board_cm('params_long.toml'):.4g} cm)", "",
+               "The model on the long board (channel/params_long.toml's network) at each corner: "
+               "the opening at 1e-12 and 0.5 UI with the same 2 ps RMS random jitter, 1 mV RMS "
+               "noise and duty residual at the logic's dcc_code as on the specification's board, "
+               "at the long board's best three-tap preset and at its best two-tap one (pre 0); "
+               "the logic's tcode and dcc_code are the corner's.", "",
+               "| corner | vertical opening at 1e-12, 0.5 UI (mV) | best preset (pre, post) "
+               "| best two-tap (post): opening (mV) | PRBS7 eye, noise-free (mV) "
+               "| horizontal opening at 1e-12 (UI) | tcode, dcc_code | source |",
+               "|---" * 8 + "|"]
+        for c in self.corners:
+            m = mlong[c]
+            src = SOURCE["model"] + ("; txmux extracted" if results.drawn_in("model", c) else "")
+            out.append(f"| {c} | {fmt(m['vopen_long_mv'])} "
+                       f"| ({int(m['pre_long'])}, {int(m['post_long'])}) "
+                       f"| ({int(m['post_two_tap_long'])}) {fmt(m['vopen_two_tap_long_mv'])} "
+                       f"| {fmt(m['prbs7_eye_long_mv'])} | {fmt(m['hopen_long_ui'])} "
+                       f"| {int(m['tcode'])}, {int(m['dcc_code'])} | {src} |")
+        where = [c for c in self.corners if any(
+            s["figure"].startswith("lane_long.") and c in s.get("corners", self.corners)
+            for s in self.lim["spec"])]
+        if not where:
+            raise Missing("signoff/caimux.limits.toml: no row of bench lane_long")
+        out += ["", "The whole transistor lane through the long board's ladder "
+                "(channel/ladder_long.sp), bench lane_long: the logic trained on the model with "
+                "the long board, then PRBS7 in the sequence's own polarity at the logic's codes, "
+                "pre included (rows prbs7_errors_long, prbs7_bits_long, model_agreement_long):",
+                "", "| corner | lane ran at tcode, dcc_code, pre, post | eye height (mV) "
+                "| eye width (UI) | errors | bits | polarity | model's PRBS7 eye, noise-free (mV) "
+                "| model_error_pct (%) | source |", "|---" * 10 + "|"]
+        for c in where:
+            path = self.spec / "lane_long" / c / "command.log"
+            ln = read_log(path, LANE_LONG_KEYS)
+            self.agree_rows("lane_long", path, printed(path), c)
+            m = mlong[c]
+            codes = ", ".join(str(int(ln[k])) for k in LANE_CODES)
+            model = (m["tcode"], m["dcc_code"], m["pre_long"], m["post_long"])
+            if any(int(ln[k]) != int(x) for k, x in zip(LANE_CODES, model)):
+                codes += " (differs from the model bench's run)"
+            src = SOURCE["lane_long"] + ("; txmux extracted"
+                                         if results.drawn_in("lane_long", c) else "")
+            out.append(f"| {c} | {codes} | {fmt(ln['eye_height_mv'])} "
+                       f"| {fmt(ln['eye_width_ui'])} | {int(ln['errors'])} | {int(ln['bits'])} "
+                       f"| {int(ln['polarity'])} | {fmt(ln['model_prbs7_eye_mv'])} "
+                       f"| {fmt(ln['model_error_pct'])} | {src} |")
+        return out + ["", "model_error_pct: the difference between the model's noise-free PRBS7 "
+                      "eye height at the lane's preset and the lane's eye height, in % of the "
+                      "lane's."]
 
     def energy(self):
         rows = {s["figure"]: s for s in self.lim["spec"]}
@@ -432,8 +562,8 @@ def build(name, caimux, txmux):
            + (f"rows not passed: {', '.join(failed)}; " if failed else "every row passed; ")
            + f"planted faults {caught} of {len(faults)} caught). Every figure below is that "
            "run's.", ""]
-    for part in (run.electrical, run.termination, run.model, run.energy, run.txmux_block,
-                 run.flow):
+    for part in (run.electrical, run.termination, run.channels, run.model, run.long_board,
+                 run.energy, run.txmux_block, run.flow):
         out += part() + [""]
     return out + [END]
 

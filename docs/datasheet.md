@@ -356,6 +356,34 @@ From caimux/spec/flow/tt/command.log (the flow bench's own report lines).
 
 <!-- end of datasheet tables -->
 
+## Reach: the model at tt on boards of 50 to 80 cm
+
+Not from the CI run above and not a row: this table is from the reach run of this issue
+(`make reach` at tt, which runs benches/blocks/reach.py; outside CI), made on the issue's
+working tree with the model and the script that commit 7dde03a holds. Source: the model
+(schematic blocks, txmux extracted) on the same stripline and package at four lengths: 50 cm
+(channel/params.toml), 80 cm (channel/params_long.toml), and 65 and 70 cm (params.toml with only
+the board's length changed, written into the run's own folder). One set of block runs at tt
+serves every length, at the logic's codes there (tcode 16, dcc_code 31). The opening is at BER
+1e-12 and 0.5 UI with 2 ps RMS random jitter, 1 mV RMS noise and the duty residual at the
+logic's dcc_code; it is statistical, so no bits were simulated. Loss: the board's network at
+2 GHz, pads excluded. Three taps: the best preset of the model's search (every legal (pre, post)
+ranked by its peak-distortion opening, the best five and every two-tap preset scanned
+statistically). Two taps: the best of the scanned presets with the pre-cursor tap off (pre 0).
+
+| board | loss at 2 GHz (dB) | two taps: best (pre, post) | opening (mV) | three taps: best (pre, post) | opening (mV) |
+|---|---|---|---|---|---|
+| 50 cm | 14.20 | (0, 26) | 149.4 | (0, 26) | 149.4 |
+| 65 cm | 18.30 | (0, 28) | 75.3 | (3, 28) | 89.7 |
+| 70 cm | 19.67 | (0, 28) | 50.8 | (4, 28) | 73.3 |
+| 80 cm | 22.41 | (0, 28) | 7.5 | (6, 28) | 48.4 |
+
+At equal opening the pre-cursor tap adds about 2.6 dB of reach (design review R43). Three taps
+open 48.4 mV at 80 cm (22.41 dB). Two taps open as much at about 70.6 cm (19.83 dB), by linear
+interpolation between the 70 and 80 cm rows. That is 2.58 dB, or about 9 cm of this stripline.
+From 65 cm up the best preset sits at post 28, the top of the post register, for two taps and
+for three, so the post range is what bounds the two-tap reach.
+
 ## Plots
 
 | plot | what | from |
