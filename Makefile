@@ -64,13 +64,16 @@ flow-plot:
 	$(PYTHON_EXE) layout/plot.py build/flow/flow/results/sky130hd/ctrl_top/base/6_final.gds \
 	  docs/ctrl_top_layout.png 700 700
 
-# txmux's run (a few minutes, two jobs at a time) goes beside caimux's, whose last minutes run
-# one bench on one core; its log is printed after caimux's
+# caimux's run takes sixteen jobs at a time: signoff starts them in the order of the limits
+# file's rows, which puts the flow (23 minutes of wall time beside the benches) and lane_long
+# late, and the CI run of commit 6710430 at eight jobs ended its spec phase on them after 2898 s
+# with the machine part idle; txmux's run (a few minutes, two jobs at a time) goes beside it,
+# its log printed after caimux's
 test: setup layout
 	@mkdir -p build
 	@rc=0; \
 	signoff run signoff/txmux.toml -j 2 > build/signoff_txmux.log 2>&1 & txmux=$$!; \
-	signoff run signoff/caimux.toml 2>&1 | tee build/signoff.log || rc=1; \
+	signoff run signoff/caimux.toml -j 16 2>&1 | tee build/signoff.log || rc=1; \
 	wait $$txmux || rc=1; \
 	cat build/signoff_txmux.log; \
 	$(PYTHON) -m pytest -q tests || rc=1; \

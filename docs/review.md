@@ -80,11 +80,13 @@ dc00939 (2026-12-20, empty HOME, 1740 s) unless the row says otherwise.
 | R35 the release has no route past a pending project row | new rows met, budget rows met or closed | the new rows drv_tail and mux_vmin_crossed are met, with no goal (their own bounds suffice); nine of the ten budget rows closed against the architecture's restated budgets (cml_buf's edge 31.1 ps at tt, 37.1 at ss_hot; ckbuf_dcc 7.13 mA at tt, steps <= 0.193 % a code at ck; the mux's swing >= 0.42 V a side everywhere; txfinal 10.7 mA as one block; cmos2cml's tail 607 mV above Vdsat at ff_cold; the predrivers 9.16 + 3.06 mA at tt, within the bias's 5 %; bias_mirror R26; training 7.9-9.7 us; the latch's gain >= 1.43 at the crossed corners); budget.idac_dcc_ends stays with its figure. `signoff run --release` of signoff/caimux.toml and signoff/txmux.toml on the CI clone of dc00939: both SIGNOFF PASS (caimux 31 of 31 rows, goals 2 of 2, 8 of 8 faults, 1195 + 782 s; txmux 3 of 3 rows, 1 of 1 fault) | answered |
 | R36 a duty code can stop the clock the logic runs on | no code stops the clock | idac_dcc's unit current from a resistor of the loads' own poly, I = (vdd - Vgs) / 4R, so its offset no longer follows the poly (from nb, the range at ck ran 10.6 % at ff_cold to 17.8 % at ss_hot and the end codes stopped ckm there). New block deck benches/blocks/ckpath_ends.sp (the clock path to clk125 and ckm, schematic): at codes -64 and +63 from 45 % and 55 % ckm and clk125 run at tt, ss_hot, ss_cold and ff_cold (ckm 24.4 % at -64 from 45 % at ss_hot, the shortest pulse); a copy with a divider's clock tied off reads clk125 stopped, all_run 0. With dcc_sign planted the search ends at an end code and ckm keeps running (dcc bench, ss_hot). Range at ck 8.18-9.96 % over six corners (tb_ckbuf_dcc). The step at the mux clock pins near the ends stays over 0.35 % (signoff/pending) | answered |
 
-## Review of the first release and of the plan beyond it (R37-R43)
+## Review of the first release and of the plan beyond it (R37-R45)
 
 The findings of the review of commit 5331534 and of the plan for the three-tap FFE, the long
 board and the drawn output stage. The issue "The pre-cursor tap" answers R37, R39 and R41 and
-starts on R38; R40 and R42 belong to the output stage drawn, R43 to the long board. Runs are
+starts on R38; R40 and R42 belong to the output stage drawn; the issue "The long board" answers
+R43, R44 and R45 (R44 and R45 come from a held-out measurement of the final mux against its
+reference paper's claim) and goes on with R38. Runs are
 named by what ran: `signoff sim signoff/caimux.toml BENCH --corner C` on the working tree of
 that issue, a block bench (`benches/blocks/run.sh DECK CORNER`), or the CI run named in the
 README's results. Each new test or bench was run once on a scratch copy with its guarded term
@@ -98,4 +100,6 @@ broken, as its row says.
 | R40 a drawn pad under the specified 200 fF | pad and ESD sized together to 200 fF +-10 % on the extraction; a row | the issue "The output stage drawn" | open (that issue) |
 | R41 a search over every (pre, post) breaks CI | rank by peak distortion, scan the best five; compare once with a full scan | model/__init__.py search: 458 legal pairs ranked by c_0 - sum |c_n| at the pulse's peak phase, the statistical scan on the best five and the 29 two-tap presets: 44-57 CPU s a corner. `make model-check` at tt, txmux extracted: the search's (0, 26) at 149.37 mV in 50 CPU s, the full scan's the same preset at the same opening in 601 s (fourth in the ranking); on the schematic both (1, 26) at 149.47 mV (57 against 673 s). tests/test_model_search.py fails on copies that drop the ranking's abs (2 failed) or scan only the first (1 failed) | answered |
 | R42 a layout fault a return-loss row cannot catch | txout's zout rows on the extraction, the fault on bit 4's legs | the issue "The output stage drawn" | open (that issue) |
-| R43 the tap's reach overstated | the gain at equal opening; a reach table at 50, 65, 70, 80 cm | the issue "The long board" (its reach table); on the specification's board the model's best presets lie within 1.6 mV of the best two-tap one at every corner (model bench) | open (that issue) |
+| R43 the tap's reach overstated | the gain at equal opening; a reach table at 50, 65, 70, 80 cm | `make reach` (benches/blocks/reach.py; the model at tt, txmux extracted, one set of block runs for the four boards; the reach run of the issue "The long board"): two taps open 149.4 / 75.3 / 50.8 / 7.5 mV at 50 / 65 / 70 / 80 cm (14.2 / 18.3 / 19.7 / 22.4 dB), three taps 149.4 / 89.7 / 73.3 / 48.4 mV at (0, 26), (3, 28), (4, 28), (6, 28); at equal opening two taps reach 48.4 mV at about 70.6 cm (19.8 dB, linear between the 70 and 80 cm rows): the pre tap adds about 2.6 dB of reach. The datasheet's reach table and the architecture's 70 cm row hold it. From 65 cm up post sits at 28, the top of its register, with two taps and three | answered |
+| R44 the feedback device is a fixed resistance, what it buys unmeasured | what MF is and buys, from a run; the paper's comparison where a stage is bandwidth-limited; change only on a gain | docs/design.md (Signal levels, Feedback MCML): MF (gate at vss) is a triode PMOS of about 1.5 kohm (mux) or 2.8 kohm (latch) across each load; it buys the load's lower resistance, the designed drop and DC gain (1.9 mux, 1.6 latch), as a plain res_high_po of equal drop does. muxmm at ss_hot, nominal, txmux from its schematic with substituted fbmcml_mux2 variants: 502.3 mV as built, 494.8 / 505.5 mV with a plain load of equal drop at tt / at ss_hot, 651.1 mV with MF removed; +100 mV on one data device costs 17.9 / 17.9 / 14.8 / 26.4 mV. `make mf-study` (benches/blocks/mf_study.py, fbdiv2 under a sine clock, offset 0-400 mV on one track device, tt and ss_hot, docs/mf_study.png): with the plain load of equal drop the divider runs 0.5-1 GHz faster than with MF at every offset up to 300 mV with about the same offset tolerance (10.5 against 9.5 GHz at tt, 9 against 8 GHz at ss_hot at 0 mV); the load alone keeps dividing to 400 mV. The paper's gain does not appear with MF a fixed resistance. The design is unchanged: the gain of a plain load (0.5-1 GHz in fbdiv2, a few mV in the mux) does not pay for redrawing txmux. Two broken copies of mf_study fail | answered (no change) |
+| R45 fbmcml_mux2_tb reads its eye a quarter UI early | read at the output's own mid-UI, pair tcky's edges, regenerate docs/crossed.md's rows | benches/blocks/fbmcml_mux2_tb.sp reads each slot at y's mid-UI (half-way between the crossings that bound it, each clock edge plus its own clock-to-y) signed by the expected bit, and pairs each clock edge with the crossing it causes: at ss_hot 462.3 mV (301.7 before) and clock-to-y 56.2 / 56.4 ps (-193.8 before), against muxmm's nominal 462.1 mV (txmux extracted, ss_hot). docs/crossed.md's fbmcml_mux2_tb rows rerun (`crossed.py --section`): eye centre 0.402 / 0.406 / 0.355 / 0.439 / 0.413 / 0.462 / 0.473 / 0.359 V over the eight corners (0.27-0.372 before). A copy without the clock-to-y term reads 353.0 mV, one with a sign error -519.2 mV | answered |
