@@ -558,14 +558,19 @@ benches/blocks/run.sh at tt, ss_hot, ss_cold, ff_cold.
 
 - **The termination table's operating points took gmin stepping.** The model's termination
   table (32 codes, an op and two AC runs each: 96 solves) took 71 CPU s at tt, and every output
-  stage bench ran it twice (both bias ends): idle at tt took 201 CPU s, of which its own deck
-  10 s. Cause: each nb line of bias_mirror is a cascoded diode (the unit's gate on its
-  cascode's drain), which Newton from 0 V does not find: an op of bias_mirror alone took 467
-  iterations, the whole deck's 529 (gmin stepping). Fix: a .nodeset of 0.9 V on the seven nb
-  lines inside lane/bias_mirror.sp (a start, not a condition): the later solves took 27
-  iterations, the table 20 s with the same figures to the last digit, idle at tt 66 CPU s with
-  the same figures (`signoff sim signoff/caimux.toml idle --corner tt`), deemph 423 -> 209 s,
-  preshoot 346 -> 178 s.
+  stage bench runs it twice (both bias ends): idle at tt took 201 CPU s, its own deck 10 s.
+  Cause at tt: each nb line of bias_mirror is a cascoded diode (the unit's gate on its cascode's
+  drain), which Newton from 0 V does not find: an op of bias_mirror alone took 467 iterations,
+  the whole deck's 529 (gmin stepping). Fix: a .nodeset of 0.9 V on the seven nb lines inside
+  lane/bias_mirror.sp (a start, not a condition): at tt the later solves took 27 iterations,
+  the table 20 s with the same figures to the last digit, idle 66 CPU s with the same figures
+  (`signoff sim signoff/caimux.toml idle --corner tt`). Not fixed at the cold corners: in the
+  CI run of commit 6710430 idle took 88 / 67 / 259 / 279 CPU s at tt / ss_hot / ss_cold /
+  ff_cold (205 / 182 / 62 / 205 in that of 403dfb6). At ss_cold an op after an alter converges
+  in 30 iterations from the previous solution without the nodeset and takes 752 with it (the
+  nodeset is applied again at every op); at ff_cold every op of the output stage falls to gmin
+  stepping (526-531 iterations) with or without it, bias_mirror alone converging in 11. Open:
+  the element that stops Newton in the output stage at -40 C is not found yet.
 
 - **The long board doubled the preset search's cost.**
   - What failed: a second board's search doubled the model bench's search CPU (the budget of
