@@ -95,7 +95,7 @@ broken, as its row says.
 | finding | what it asks | answered by | state |
 |---|---|---|---|
 | R37 the model's ISI grid can refuse a valid pulse | the grid sized so that no mass leaves it; a test on many far cursors of a fraction of a bin | model/eye.py: isi_bins = 2 H + 1, H = sum of ceil(|c_n| / 2 DV) over the cursors + 2 (a cursor split between two bins moves mass up to its ceiling in bins); the check that raises on lost mass stays. tests/test_model_eye.py test_many_far_cursors_of_a_fraction_of_a_bin: forty far cursors of 60 uV beside 0.3 V and 50 mV; the opening within 0.1 mV of the exact lattice distribution. On the previous model/eye.py (a copy): 1 failed, "ISI distribution lost 3.65e-05 of its mass off its bins"; on the fix it passes | answered |
-| R38 CI at the edge of its 30 minutes | each new bench's CPU a corner; faults on the shortest bench; the search ranked first | the planted fault post_polarity no longer reruns the model bench (its patch stays caught on deemph); the new fault pre_polarity reruns the preshoot bench (0.7-1.0 CPU minute a bias end); the search ranks before it scans (R41); txmux's extraction simulated with its fingers joined (layout/merge_fingers.py: 554 instances become 135; the lane's transient on Magic's netlist had doubled, 905.9 against 400 CPU s at tt). In the CI run of 403dfb6 the spec phase alone ran about 48 minutes (the lane 690-1070 CPU s a corner, its model part 350-460, the flow last); each bench's CPU a corner is in the issue's closing note. Next, not tried: KLU in the lane's transient, ckm_buf's tails as fewer wider fingers, the dcc bench stopping at an end code | open: CI over 30 minutes |
+| R38 CI at the edge of its 30 minutes | each new bench's CPU a corner; faults on the shortest bench; the search ranked first | issue "The pre-cursor tap": post_polarity aimed at deemph alone, pre_polarity at preshoot, the search ranked (R41), txmux's fingers joined. Issue "The long board": a .nodeset on bias_mirror's nb lines (idle at tt 201 -> 66 CPU s; it costs at ss_cold, docs/failures.md); KLU in the lane with every bistable set by .ic, the PRBS register started earlier and 16.5 ns of start-up in place of 20 (the lane's ngspice at tt 716 -> 414, ff_cold 1072 -> 610 CPU s, CI runs of 403dfb6 and 962fe6a), KLU in deemph and preshoot, the model's clock run at a 4 ps step ceiling (184 -> 106 CPU s at tt), the two boards' searches 1.7-1.8 times faster, the flow on eight threads, txmux's run beside caimux's and caimux at sixteen jobs. CI run of 962fe6a: spec phase 2389 s (41 rows), faults 806 s, CI wall time 3291 s, against 4007 s in that of 403dfb6 with the long board not built. Still over 30 minutes: signoff starts benches in the order of the limits file's rows, which puts the flow (23 min of wall time beside the benches, its detailed routing 1500 CPU s with pin access run twice) and lane_long (850 CPU s) last; the output stage's operating points fall to gmin stepping at -40 C (idle 186-206 CPU s at ss_cold and ff_cold against 52-70 at tt and ss_hot) | open: CI over 30 minutes (3291 s) |
 | R39 a third mux and two latches overload cml_buf | the buffer resized for twelve pairs; edge, headroom, capture margin and mux_vmin_crossed rerun | ckm_buf (lane/ckm_buf.sp), a gain stage and a 7 mA driver, 0.5 V a side; cml_buf stays in ckbuf_dcc. cml_buf_tb (schematic, the drawn spine's load): 32.8 ps tt, 37.8 ss_hot, 35.3 ss_cold (cml_buf into the same load: 47.4, 55.3, 52.4); tails >= 105 mV at ss_hot (txfinal_tails); capture margin 226.8 / 121.1 / 139.5 / 139.6 ps (capture.py); mux_vmin_crossed 270.7 mV worst of 50, txmux extracted (muxmm_x, worst of the three muxes) | answered |
 | R40 a drawn pad under the specified 200 fF | pad and ESD sized together to 200 fF +-10 % on the extraction; a row | the issue "The output stage drawn" | open (that issue) |
 | R41 a search over every (pre, post) breaks CI | rank by peak distortion, scan the best five; compare once with a full scan | model/__init__.py search: 458 legal pairs ranked by c_0 - sum |c_n| at the pulse's peak phase, the statistical scan on the best five and the 29 two-tap presets: 44-57 CPU s a corner. `make model-check` at tt, txmux extracted: the search's (0, 26) at 149.37 mV in 50 CPU s, the full scan's the same preset at the same opening in 601 s (fourth in the ranking); on the schematic both (1, 26) at 149.47 mV (57 against 673 s). tests/test_model_search.py fails on copies that drop the ranking's abs (2 failed) or scan only the first (1 failed) | answered |
