@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches" / "lanebench"))
-from model import (LEVELS, SimulationError, blocks_source, corner_files,  # noqa: E402
-                   model_at_corner, DUTY_IN)
+from model import (SimulationError, blocks_source, corner_files,  # noqa: E402
+                   model_at_corner, with_txmux, DUTY_IN)
 from model import pulse  # noqa: E402
 
 
@@ -151,12 +151,7 @@ def main():
     try:
         header, netlist, vdd = corner_files(work, args.corner)
         if args.txmux:
-            if os.environ.get("SIGNOFF_NETLIST"):
-                raise RuntimeError("--txmux is for runs by hand: signoff gives the netlist")
-            leaves = [q for q in sorted((ROOT / "lane").glob("*.sp"))
-                      if q.stem not in LEVELS and q.stem != "txmux"]
-            Path(netlist).write_text("".join(q.read_text() for q in leaves)
-                                     + Path(args.txmux).read_text())
+            with_txmux(netlist, args.txmux)
         source = blocks_source(netlist)
         res = model_at_corner(work, header, netlist, vdd, args.duty_in, full=args.full_search,
                               boards=("spec", "long"))

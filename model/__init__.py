@@ -103,6 +103,16 @@ def corner_files(work, corner=None):
     return str(h), str(n), hdr.CORNERS[corner][1]
 
 
+def with_txmux(netlist, txmux):
+    """By hand only: rewrite the leaves' netlist with the drawn block txmux from its extracted
+    netlist `txmux` in place of lane/txmux.sp (signoff gives the netlist itself: refused)."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        raise RuntimeError("--txmux is for runs by hand: signoff gives the netlist")
+    leaves = [q for q in sorted((ROOT / "lane").glob("*.sp"))
+              if q.stem not in LEVELS and q.stem != "txmux"]
+    Path(netlist).write_text("".join(q.read_text() for q in leaves) + Path(txmux).read_text())
+
+
 # the levels under lane/ (.included by the decks that use them; every other file is a leaf)
 LEVELS = ("caimux_lane", "ckbuf_dcc", "fbdiv2", "outstage", "tree16to2", "txfinal")
 

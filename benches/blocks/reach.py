@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Reach table: the model at one corner on the stripline at 50, 65, 70 and 80 cm of board."""
 import argparse
-import os
 import re
 import sys
 from pathlib import Path
@@ -12,8 +11,8 @@ ROOT = Path(__file__).resolve().parent.parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "channel"))
 import channel  # noqa: E402
-from model import (BOARDS, LEVELS, SimulationError, blocks_source, board_params,  # noqa: E402
-                   corner_files, model_at_corner)
+from model import (BOARDS, SimulationError, blocks_source, board_params,  # noqa: E402
+                   corner_files, model_at_corner, with_txmux)
 
 LENGTHS_CM = (50, 65, 70, 80)
 F_LOSS = 2e9                   # the loss is read at the Nyquist frequency, pads excluded
@@ -72,12 +71,7 @@ def main():
             raise ValueError("the table's first board is the specification's (50 cm)")
         header, netlist, vdd = corner_files(work, args.corner)
         if args.txmux:
-            if os.environ.get("SIGNOFF_NETLIST"):
-                raise RuntimeError("--txmux is for runs by hand: signoff gives the netlist")
-            leaves = [q for q in sorted((ROOT / "lane").glob("*.sp"))
-                      if q.stem not in LEVELS and q.stem != "txmux"]
-            Path(netlist).write_text("".join(q.read_text() for q in leaves)
-                                     + Path(args.txmux).read_text())
+            with_txmux(netlist, args.txmux)
         source = blocks_source(netlist)
         res = model_at_corner(work, header, netlist, vdd, boards=boards)
     except (SimulationError, RuntimeError, OSError, ValueError) as e:
