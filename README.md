@@ -27,7 +27,8 @@ least 50 mV above Vdsat through a transient at the slow and crossed ss corners (
 with res and cap low on the drawn block (row mux_vmin_crossed, the worst of the three muxes).
 The model searches the 458 legal (pre, post) presets, ranked by peak distortion and the best
 five scanned (docs/design.md, "The model's three taps and preset search"); on the
-specification's board the pre tap buys at most 1.6 mV; on the long board it is what opens the
+specification's board the pre tap buys at most 1.9 mV (ss_cold: 147.62 against 145.74 mV for
+the best two-tap preset, CI run of 962fe6a); on the long board it is what opens the
 eye (the model's best two-tap opening there is under 10 mV at every corner), and at equal
 opening it adds about 2.6 dB of reach (the reach table below, `make reach`). The whole
 transistor lane runs the long board at tt (bench lane_long) at the preset the logic loads.

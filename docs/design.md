@@ -1011,8 +1011,10 @@ statistical scan of the 458 (`make model-check`, tt): with txmux extracted both 
 149.37 mV (the search 50 CPU s, the full scan 601 s; the full scan's best stood fourth in the
 ranking); on the schematic both chose (1, 26) at 149.47 mV (57 against 673 s; first in the
 ranking). The statistical and peak-distortion openings of the 458 correlate at 0.995. On the
-specification's board the pre tap buys 0 to 1.6 mV (the three best presets lie within about
-1.5 mV of each other at each corner), as the architecture expects.
+specification's board the pre tap buys 0 to 1.9 mV (the model bench in the CI run of 962fe6a:
+the best preset against the best two-tap one, 149.45 / 147.76 / 147.62 / 154.67 against
+149.45 / 146.27 / 145.74 / 153.30 mV at tt / ss_hot / ss_cold / ff_cold), as the architecture
+expects.
 
 The model joins the one stage run to each board's network: the specification's board
 (channel/params.toml, 50 cm) and the long board (channel/params_long.toml, the same stripline
