@@ -82,10 +82,11 @@ flow-plot:
 	  docs/ctrl_top_layout.png 700 700
 
 # caimux's run takes sixteen jobs at a time: signoff starts them in the order of the limits
-# file's rows, which puts the flow and lane_long late, and the CI run of commit 6710430 at eight
-# jobs ended its spec phase on them after 2898 s with the machine part idle; txmux's run (a few
-# minutes) and txout's (its bench and fault, about 20 minutes in the CI run of b24eae2), two
-# jobs at a time each, go beside it, their logs printed after caimux's
+# file's rows, which the locked file now lists longest first (the lane, lane_long, the flow,
+# deemph, preshoot, the model); before that order the CI run of commit 6710430 at eight jobs
+# ended its spec phase on the flow and lane_long after 2898 s with the machine part idle;
+# txmux's run (a few minutes) and txout's (its bench and fault, about 20 minutes in the CI run
+# of b24eae2), two jobs at a time each, go beside it, their logs printed after caimux's
 test: setup layout
 	@mkdir -p build
 	@rc=0; \

@@ -35,7 +35,11 @@ eye (the model's best two-tap opening there is under 10 mV at every corner), and
 opening it adds about 2.6 dB of reach (the reach table below, `make reach`). The whole
 transistor lane runs the long board at tt (bench lane_long) at the preset the logic loads.
 signoff/pending holds one of the architecture's budgets (idac_dcc's step at the mux clock
-pins). docs/datasheet.md is the IP's datasheet, its tables from the CI run named in it.
+pins) and what the plan's second step beyond the release adds and is not built yet: the
+locked rows of the launch and its jitter (tx_launch_low, tx_launch_high, tx_edge, tx_dj, tx_rj,
+tx_tj), of the supply through its package (supply_ripple) and of energy (energy_target, unmet),
+the clock buffer ckbuf_dcc drawn with its configuration's rows and planted fault, the decap leaf,
+and a circuit fault that fails a row of the model. docs/datasheet.md is the IP's datasheet, its tables from the CI run named in it.
 
 ## Block diagram
 
