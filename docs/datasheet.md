@@ -109,8 +109,8 @@ write that starts training writes the other fields as they are to stay (0x0005: 
 Bring-up as the logic's bench runs it: release rst_n (the lane idles); write POST and PRE with
 the preset (the model's best for the specified channel is in its corner tables below; PRE 0
 first when the new POST would exceed 40 less the PRE now stored: a write is clamped against the
-other tap as it stands), WAIT and TMO
-if not at their reset values; write CTRL = 0x0005; wait for train_done (STATUS[0]); read
+other tap as it stands), WAIT and TMO if not at their reset values; write CTRL = 0x0005
+(repeat it after the die temperature moves: Training); wait for train_done (STATUS[0]); read
 train_err (STATUS[2:1]) and the codes (CODES); write CTRL with idle = 0 and the source.
 
 ## Registers (rtl/regs.sv)
@@ -169,6 +169,9 @@ trip codes, so the comparator's offset (and in TERM the replica sinks' mismatch)
 - TCYC counts the clk125 cycles spent in TERM, DCC and PRESET, from the cycle after the one that
   took go to the one that raises train_done: training time = TCYC x 8 ns. The logic's bench
   holds TCYC within 2 of its own count of clk125 edges in every scenario that trains.
+- dcc_code holds the duty-cycle row (dcc_error) only near the die temperature at which it was
+  trained. A code trained at -40 C and held while the die reaches 105 C misses the row at the
+  fast corner. Training (go) is therefore repeated after the die temperature moves.
 - At ss_hot, dcc_code's end codes stop the clock at the mux clock pins, and with it the
   dividers the logic runs on (signoff/pending, budget.idac_dcc_ends): a DCC run that walks to an
   end code can stop the sequencer. The codes the logic found in the model at every corner stay 31
