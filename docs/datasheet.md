@@ -172,10 +172,10 @@ trip codes, so the comparator's offset (and in TERM the replica sinks' mismatch)
 - dcc_code holds the duty-cycle row (dcc_error) only near the die temperature at which it was
   trained. A code trained at -40 C and held while the die reaches 105 C misses the row at the
   fast corner. Training (go) is therefore repeated after the die temperature moves.
-- At ss_hot, dcc_code's end codes stop the clock at the mux clock pins, and with it the
-  dividers the logic runs on (signoff/pending, budget.idac_dcc_ends): a DCC run that walks to an
-  end code can stop the sequencer. The codes the logic found in the model at every corner stay 31
-  or more from either end (the model's corner tables below).
+- No dcc_code stops the clock the logic runs on: the clock path's block bench
+  (benches/blocks/ckpath_ends.sp, schematic, run by hand; design review R36) read ckm and clk125
+  running at codes -64 and +63 from 45 % and 55 % clocks at tt, ss_hot, ss_cold and ff_cold, so
+  a DCC run that walks to an end code keeps the sequencer's clocks and ends with its error bit.
 
 ## How the tables were made
 
